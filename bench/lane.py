@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""The Gilda lane in ngspice: PRBS7 through the driver, pads and channel, compared with what was sent."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import energy_per_bit, eye, prbs7, read_wrdata, ripple  # noqa: E402
+from bench import kitcells  # noqa: E402
+
+UNIT_INTERVAL = 62.5e-12
+WORD_PERIOD = 8 * UNIT_INTERVAL
+SETTLE_BITS = 127
+MAX_LATENCY_BITS = 24
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+LEVELS = ["lane/lm84.sp", "lane/drv.sp", "lane/lane.sp"]
+FAR_END = ["bench/channel.sp", "bench/supply.sp"]
+BEHAVIOURAL = ["bench/behav/blocks.sp", "cells/decap.sp"]
+ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"interrupted due to error|no such vector|unable to open|undefined parameter")
+
+# Power-on reset and the divider's phase. The synchronised reset lets div2 go at a known k0 edge, so the
+# bench can change d at the falling edges of ck2 and keep 250 ps of set-up and hold at lm21.
+RESET_RELEASE = 1.11e-9
+FIRST_CK2_RISE = 1.75e-9
+
+# Largest time step. At ff (-5 C) a 2 ps step ends in "timestep too small" at a supply bondwire within
+# the first few nanoseconds; 1 ps runs through, at about twice the CPU time.
+LARGEST_STEP = {"ff": "1p"}
+
+
+def corner_from_limits(name):
+    limits = tomllib.loads((ROOT / "signoff/gilda.limits.toml").read_text())
+    for corner in limits["corner"]:
+        if corner["name"] == name:
+            return {"name": name, "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+                    **corner.get("params", {})}
+    raise SystemExit(f"lane: no corner {name} in signoff/gilda.limits.toml")
+
+
+def own_header(corner, folder):
+    path = folder / "header.spice"
+    path.write_text(f"* {corner['name']}\n"
+                    f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm\n"
+                    f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
+                    f".param rscale={corner['rscale']} cscale={corner['cscale']}\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    return path
+
+
+def codes(args, corner_name):
+    table = tomllib.loads((ROOT / "bench/codes.toml").read_text())
+    chosen = dict(table["emphasis"]) | dict(table["corner"][corner_name])
+    for key in ("rise", "fall", "td", "pcal", "ncal"):
+        if getattr(args, key) is not None:
+            chosen[key] = getattr(args, key)
+    return chosen
+
+
+def bits_of(value, width):
+    if not 0 <= value < 2 ** width:
+        raise SystemExit(f"lane: code {value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def pwl(times, levels, vdd):
+    points = []
+    for time, level in zip(times, levels):
+        if points and points[-1][1] == level:
+            continue
+        if points:
+            points.append((time - 5e-12, points[-1][1]))
+        points.append((time + 5e-12, level))
+    return " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
+
+
+def mean_pad_levels(chosen, vdd):
+    """Mean Thevenin levels of the two pads over a PRBS7 period, for the coupling capacitors' charge."""
+    pulse = 32 / 127 * (12e-12 + 1.4e-12 * chosen["td"]) / UNIT_INTERVAL
+    rise, fall = bits_of(chosen["rise"], 4), bits_of(chosen["fall"], 4)
+    high_p = 32 * 64 / 127
+    high_n = 32 * 63 / 127
+    for index, size in enumerate((1, 2, 4, 8)):
+        high_p += size * (pulse if rise[index] else 0) + size * ((1 - pulse) if fall[index] else 1)
+        high_n += size * ((1 - pulse) if rise[index] else 0) + size * (pulse if fall[index] else 1)
+    return vdd * high_p / 62, vdd * high_n / 62
+
+
+def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
+    vdd = corner["vdd"]
+    first_fall = FIRST_CK2_RISE + WORD_PERIOD / 2
+    words = math.ceil(len(stream) / 8)
+    stop = first_fall + (SETTLE_BITS + compared + MAX_LATENCY_BITS + 2) * UNIT_INTERVAL
+
+    lines = [f"* Gilda lane at {corner['name']}", f".include {header}"]
+    lines += [f".include {path}" for path in netlist]
+    lines += [f".include {ROOT / path}" for path in LEVELS + FAR_END]
+    lines += [f".param cw={args.wire}"]
+
+    lines += ["", "* supplies", "xsupply vdd_die vss_die supply", "vbench vbench 0 {vdd}"]
+
+    lines += ["", "* clocks through kit buffers"]
+    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        lines.append(f"v{phase} {phase}_ideal 0 pulse(0 {{vdd}} {index * 62.5e-12:.4e} 10p 10p 115p 250p)")
+        lines.append(f"x{phase} 0 vbench {phase}_ideal {phase} BUFx4_ASAP7_75t_R")
+
+    lines += ["", "* data through kit inverters, so each source carries the complement"]
+    for lane_bit in range(8):
+        levels = [1] + [1 - stream[8 * word + lane_bit] if 8 * word + lane_bit < len(stream) else 1
+                        for word in range(words)]
+        times = [0.0] + [first_fall + word * WORD_PERIOD for word in range(words)]
+        lines.append(f"vd{lane_bit} d{lane_bit}_ideal 0 pwl({pwl(times, levels, vdd)})")
+        lines.append(f"xd{lane_bit} 0 vbench d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
+    lines.append(f"vpor por_ideal 0 pwl(0 0 {RESET_RELEASE - 5e-12:.6e} 0 {RESET_RELEASE + 5e-12:.6e} {vdd})")
+    lines.append("xpor 0 vbench por_ideal por INVx2_ASAP7_75t_R")
+
+    lines += ["", "* register outputs"]
+    static = {"en": 1, "idle": 0}
+    static |= {f"td{index}": bit for index, bit in enumerate(bits_of(chosen["td"], 5))}
+    static |= {f"rise{index}": bit for index, bit in enumerate(bits_of(chosen["rise"], 4))}
+    static |= {f"fall{index}": bit for index, bit in enumerate(bits_of(chosen["fall"], 4))}
+    static |= {f"pcal{index}": bit for index, bit in enumerate(bits_of(chosen["pcal"], 6))}
+    static |= {f"ncal{index}": bit for index, bit in enumerate(bits_of(chosen["ncal"], 6))}
+    lines += [f"v{name} {name} 0 {{vdd*{bit}}}" for name, bit in static.items()]
+
+    ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en idle td0 td1 td2 td3 td4 "
+             "rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 "
+             "ncal0 ncal1 ncal2 ncal3 ncal4 ncal5 padp padn ckw vdd_die vss_die")
+    lines += ["", "* the lane", f"xlane {ports} lane cw={{cw}}", "cckw ckw vss_die 2f"]
+
+    mean_p, mean_n = mean_pad_levels(chosen, vdd)
+    lines += ["", "* far end, coupling capacitors at their mean charge", "xchannel padp padn opt channel"]
+    lines.append(f".ic v(xchannel.wirep)={mean_p:.4f} v(xchannel.anode)=0.25 "
+                 f"v(xchannel.wiren)={mean_n:.4f} v(xchannel.cathode)=0")
+
+    # The lane starts from zero with the supply ramping (uic): its latches and dynamic nodes make a DC
+    # operating point unreliable, and the reset and the settling bits bring it to its running state.
+    lines += ["", f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata {wave_file} v(opt) v(vdd_die) v(vss_die) i(v.xsupply.vsupply)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", first_fall
+
+
+def simulate(deck_path, folder, log_path):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | ({"SPICE_USERINIT_DIR": str(folder)} if (folder / ".spiceinit").exists() else {}))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log_path.read_text(errors="replace")
+    found = ERROR_LINE.search(text)
+    if done.returncode or found:
+        raise SystemExit(f"lane: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log_path}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def plot_eye(path, time, signal, start, latency, phase, threshold, corner, compared):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    first = start + latency * UNIT_INTERVAL + phase - UNIT_INTERVAL
+    last = first + compared * UNIT_INTERVAL
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for index in range(compared):
+        window = np.linspace(first + index * UNIT_INTERVAL, first + (index + 2) * UNIT_INTERVAL, 161)
+        if window[-1] > last + UNIT_INTERVAL:
+            break
+        axes.plot((window - window[0]) * 1e12, np.interp(window, time, signal), color="tab:blue", lw=0.4, alpha=0.5)
+    axes.axhline(threshold, color="tab:red", lw=0.8)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("equivalent VCSEL current (mA)")
+    axes.set_title(f"Optical eye, 16 Gb/s PRBS7, corner {corner}")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true", help="run the behavioural stand-ins of bench/behav")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--rise", type=int)
+    parser.add_argument("--fall", type=int)
+    parser.add_argument("--td", type=int)
+    parser.add_argument("--pcal", type=int)
+    parser.add_argument("--ncal", type=int)
+    parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
+    parser.add_argument("--step", help="largest time step (default 2p, 1p at ff)")
+    parser.add_argument("--plot", help="write the eye as a PNG here")
+    parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling one")
+    args = parser.parse_args()
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lane").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER") and not args.behavioural:
+        corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                  "temp": float(os.environ["SIGNOFF_TEMP"])}
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])]
+    elif args.behavioural:
+        corner = corner_from_limits(args.corner)
+        kit = folder / "kitcells.spice"
+        kit.write_text(kitcells.cells(KIT_CELLS))
+        header, netlist = own_header(corner, folder), [ROOT / path for path in BEHAVIOURAL] + [kit]
+    else:
+        raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane)")
+
+    args.step = args.step or LARGEST_STEP.get(corner["name"], "2p")
+    chosen = codes(args, corner["name"])
+    compared = args.periods * 127
+    stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
+    wave_file = folder / "lane.wave"
+    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared)
+    deck_path = folder / "lane.sp"
+    deck_path.write_text(text)
+    wave_file.unlink(missing_ok=True)
+    cpu = simulate(deck_path, folder, folder / "lane.log")
+
+    waves = read_wrdata(wave_file, ["v(opt)", "v(vdd_die)", "v(vss_die)", "i(v.xsupply.vsupply)"])
+    time = waves["time"]
+    start = first_fall + SETTLE_BITS * UNIT_INTERVAL
+    result = eye(time, waves["v(opt)"], stream[SETTLE_BITS:SETTLE_BITS + compared], UNIT_INTERVAL, start,
+                 max_latency_bits=MAX_LATENCY_BITS)
+    window = start + result["latency_bits"] * UNIT_INTERVAL
+    supply_ripple = ripple(time, waves["v(vdd_die)"], waves["v(vss_die)"], window, window + compared * UNIT_INTERVAL)
+    energy = energy_per_bit(time, [corner["vdd"]] * len(time), -waves["i(v.xsupply.vsupply)"], window, compared,
+                            UNIT_INTERVAL)
+
+    plot = args.plot or (folder / "eye.png")
+    plot_eye(plot, time, waves["v(opt)"], start, result["latency_bits"], result["phase"], result["threshold"],
+             corner["name"], compared)
+
+    figures = {
+        "prbs7_errors": result["errors"],
+        "prbs7_bits": result["bits"],
+        "eye_height_ma": result["height"],
+        "eye_width_ui": result["width_ui"],
+        "ripple_mv": supply_ripple * 1e3,
+        "energy_pj_per_bit": energy * 1e12,
+        "latency_bits": result["latency_bits"],
+        "threshold_ma": result["threshold"],
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
