@@ -26,9 +26,11 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        dummy driven by tog, which toggles exactly in the UIs where the data does not (see S3), so
        every UI draws about the same charge. The 50 pF decap is split into 30 pF direct and 20 pF
        behind 14 ohm.
-     - Lane at tt: RIPPLE_TT. With the dummy disconnected (tog held low in a copy of the lane):
-       RIPPLE_NODUMMY. With the whole decap direct (49 pF and 1 pF): RIPPLE_DIRECT. The ripple row is
-       judged at every corner in CI. The split sweep at ff has not been run.
+     - Lane at tt with every emphasis code on: 16.5 mV. With the dummy disconnected (tog held low in
+       a copy of the lane): 27.1 mV. With the whole decap direct (49 pF and 1 pF) the power-on ramp
+       left the supply loop ringing between 0.49 and 0.96 V at 4 ns and the run stopped at 5.0 ns, so
+       the damped part is what settles the supply. The ripple row is judged at every corner in CI
+       (README). The split has not been swept at ff.
    * - R2
      - Rprec returns to ground, so in the pull-down step the replica and Rprec both go to ground, rcal
        sits at 0 V for every code and ncal ends on a rail (-19 % or +29 % impedance).
@@ -55,7 +57,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        and the mux41 phases (en).
      - The lane starts div2 from power-on at every corner with no initial condition on its nodes,
        and the bench changes d on the falling edges of ck2 that this start predicts; the lane is
-       error-free at tt (DIV2_RUN). The sequencer is not built yet.
+       error-free at tt, ss and ff (README). The sequencer is not built yet.
    * - R5
      - With Rprec open every decision says "too strong", pcal ends at 0 with no time-out, and the
        lane sends traffic at 64.7 ohm with no flag.

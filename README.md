@@ -37,10 +37,34 @@ bench models in `bench/`.
 All figures below come from the schematic netlist (nothing on ASAP7 is drawn), from the run named
 in each table. A transistor run proves no low error rate: it gives the bits it compared.
 
-RESULTS_TABLE
+Lane and block benches on the circuits of commit afeb17d (schematic netlist, 381 compared bits a
+corner). tt and ss come from `signoff run signoff/gilda.toml`. In that run the lane stopped at ff
+with a 2 ps step (doc/failures.md), so the ff column of the lane is the same deck with the 1 ps step
+that `bench/lane.py` now uses at ff, run by ngspice directly and measured by the same code in `meas/`.
+CI runs every corner again through signoff. Limits are the specification's; a row marked
+"ss" is judged at the slow corner only, "tt" at the typical corner only.
 
-The lane costs about CPU_PER_BIT CPU seconds a bit at tt (LANE_CPU_TT s of ngspice CPU time for
-508 bits and the power-on start), so each corner takes about 20 minutes on one core.
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.06 mA | 3.37 mA | 4.30 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | 0.86 UI | 0.79 UI | 0.86 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 16.5 mV | 10.2 mV | 26.8 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.386 pJ/b | 0.342 pJ/b | 0.439 pJ/b |
+| t_d range (at most 16 ps, at least 40 ps) | 10.4 to 68.4 ps | 13.5 to 108.6 ps | 8.3 to 44.7 ps |
+| largest t_d step (at most 4 ps), steps backwards (0) | 2.17 ps, 0 | 3.43 ps, 0 | 1.41 ps, 0 |
+
+The t_d rows come from `bench/blocks/dline.sp` (dline and edge, every code). The eye, ripple and
+energy come from one run of the whole lane at each corner with the codes below. At tt the lane
+without the balancing dummy (tog held low in a copy) had 27.1 mV of ripple against 16.5 mV with it,
+and the same eye. The plot is the tt eye that `bench/lane.py` wrote in that run (`make lane` writes
+the same plot).
+
+![tt eye](plots/eye_tt.png)
+
+The lane costs about 2 CPU seconds a bit: 1034 s of ngspice CPU time at tt and 990 s at ss for
+the power-on start and 508 bits, and about 1700 s (wall clock) at ff, where it runs with a 1 ps step. The corners run side by
+side, so `make test` takes about half an hour on a machine with three free cores.
 
 ## How the lane is run
 
@@ -88,12 +112,20 @@ bias, 30.4 ps rise and 42.5 ps fall (20 to 80 %), and 24.6 ps to the 50 % point 
 ## The technique before transistors
 
 The lane was first closed on behavioural stand-ins of every leaf block (`bench/behav/blocks.sp`,
-same names and ports, scaffolding only). At tt it is error-free over 381 bits with a 3.05 mA eye.
+same names and ports, scaffolding only). With the codes below, `make behavioural` at tt is
+error-free over 381 bits with a 3.63 mA, 0.94 UI eye.
 At ss, with the rise code and t_d at their best (rise 15, td code 12, about 27 ps in the
 behavioural delay line), the eye height grows over every fall code, so the fall emphasis is worth
 training (design review finding R6):
 
-FALLSCAN_TABLE
+| fall code | 0 | 2 | 4 | 8 | 12 | 15 |
+|---|---|---|---|---|---|---|
+| eye height (mA) | 3.17 | 3.24 | 3.31 | 3.46 | 3.61 | 3.73 |
+| eye width (UI) | 0.86 | 0.88 | 0.89 | 0.91 | 0.93 | 0.94 |
+
+These are behavioural-lane figures over one compared PRBS7 period (127 bits) each, from `make
+fallscan` with the bench and behavioural blocks of commit afeb17d; the scan first chose rise code 15 of 0, 3, ..., 15 and td code 12 of
+0, 4, ..., 28.
 
 ![fall-code scan](plots/fallscan_ss.png)
 
