@@ -87,8 +87,8 @@ def pwl(times, levels, vdd):
 def mean_pad_levels(chosen, vdd):
     """Mean Thevenin levels of the two pads over a PRBS7 period, for the coupling capacitors' charge.
 
-    t_d is taken as 12 ps + 1.4 ps a code. The transistor line differs by a few picoseconds, which
-    moves the mean by a few millivolts, well inside what the 127 settling bits absorb.
+    t_d is taken as 12 ps + 1.4 ps a code. With every emphasis code on, the transistor line's own t_d
+    (bench/blocks/dline.sp) moves these means by at most about 5 mV at the lane's td codes.
     """
     pulse = 32 / 127 * (12e-12 + 1.4e-12 * chosen["td"]) / UNIT_INTERVAL
     rise, fall = bits_of(chosen["rise"], 4), bits_of(chosen["fall"], 4)

@@ -37,12 +37,10 @@ bench models in `bench/`.
 All figures below come from the schematic netlist (nothing on ASAP7 is drawn), from the run named
 in each table. A transistor run proves no low error rate: it gives the bits it compared.
 
-Lane and block benches on the circuits of commit afeb17d (schematic netlist, 381 compared bits a
-corner). tt and ss come from `signoff run signoff/gilda.toml`. In that run the lane stopped at ff
-with a 2 ps step (doc/failures.md), so the ff column of the lane is the same deck with the 1 ps step
-that `bench/lane.py` now uses at ff, run by ngspice directly and measured by the same code in `meas/`.
-CI runs every corner again through signoff. Limits are the specification's; a row marked
-"ss" is judged at the slow corner only, "tt" at the typical corner only.
+Lane and block benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a clean
+clone) of commit 3281ba5, schematic netlist, 381 compared bits a corner. Limits are the
+specification's; a row marked "ss" is judged at the slow corner only, "tt" at the typical corner
+only.
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -57,14 +55,14 @@ CI runs every corner again through signoff. Limits are the specification's; a ro
 The t_d rows come from `bench/blocks/dline.sp` (dline and edge, every code). The eye, ripple and
 energy come from one run of the whole lane at each corner with the codes below. At tt the lane
 without the balancing dummy (tog held low in a copy) had 27.1 mV of ripple against 16.5 mV with it,
-and the same eye. The plot is the tt eye that `bench/lane.py` wrote in that run (`make lane` writes
-the same plot).
+and the same eye. The plot is the tt eye that `bench/lane.py` wrote in an earlier signoff run of the
+same circuits, which gave the same tt figures (`make lane` writes the same plot).
 
 ![tt eye](plots/eye_tt.png)
 
-The lane costs about 2 CPU seconds a bit: 1034 s of ngspice CPU time at tt and 990 s at ss for
-the power-on start and 508 bits, and about 1700 s (wall clock) at ff, where it runs with a 1 ps step. The corners run side by
-side, so `make test` takes about half an hour on a machine with three free cores.
+In that run the lane took 938 s of ngspice CPU time at tt and 866 s at ss for the power-on start
+and 508 bits, about 1.8 s a bit, and 1648 s at ff, where it runs with a 1 ps step. The corners run
+side by side, so `make test` took about half an hour on 8 cores.
 
 ## How the lane is run
 
@@ -124,8 +122,8 @@ training (design review finding R6):
 | eye width (UI) | 0.86 | 0.88 | 0.89 | 0.91 | 0.93 | 0.94 |
 
 These are behavioural-lane figures over one compared PRBS7 period (127 bits) each, from `make
-fallscan` with the bench and behavioural blocks of commit afeb17d; the scan first chose rise code 15 of 0, 3, ..., 15 and td code 12 of
-0, 4, ..., 28.
+fallscan` with the bench and behavioural blocks of commit afeb17d. The scan first chose rise code
+15 of 0, 3, ..., 15 and td code 12 of 0, 4, ..., 28.
 
 ![fall-code scan](plots/fallscan_ss.png)
 

@@ -24,6 +24,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The first mux41 was slow and pattern dependent.** Its branches were three-high clocked inverters. The internal node took 35 ps edges, stale charge in idle branch stacks moved an edge by 5 ps, and ser had 18 ps edges, 3.2 ps of duty-cycle distortion and 4.7 ps of skew to serb. The window decoders are now shared, so each branch is two high with its data device next to the output node, and ser and serb have two output inverters and a cross-coupled pair.
 
+**Newton stalled on the kit's extracted cells.** In the serialiser bench the kit's BUFx4 and INVx2 netlists, with their extracted parasitics, took about 13 iterations a time point. That bench sets `vntol=1e-5 abstol=1e-10`, which brings it to about 3. The lane deck does not need it: there the same options gave no speed-up at tt.
+
 **The cross-coupled pair fought in idle.** With en low both outputs were parked high and the pair drew static current at about 0.65 V. Its pull-downs now go through a foot switched by en.
 
 **The clock source's duty error became data duty-cycle distortion.** The kit BUFx4 sources have 2.4 ps (tt) to 5.5 ps (ss) of duty error, which gave 2.7 ps of DCD on ser. ckbuf's stages were re-ratioed, leaving about 3 ps at ss.
@@ -37,6 +39,12 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **One-unit groups drifted against the main path.** A taper sized for one unit is mostly wire load and drifted 2.2 to 2.8 ps across corners. The one-unit groups use the two-unit taper and one unit of dummy gate load.
 
 **Dummy gates with shorted channels broke the operating point.** As in div2, gate loads with drain, source and bulk on one node made the matrix singular at ff. The dummy is a pair of inverter-wired loads and a capacitor.
+
+**The predriver bench started its big stages in crowbar.** Its stimulus bits started at mid-supply and the run stopped with a time step too small. They start at 0 V now. The same bench also had a digital node named like the analog tog net, which held tog stuck, and compared strings in ngspice control code, which does not work, so edge directions were wrong. Both were rewritten.
+
+## Measurement code
+
+**A test tolerance hid a factor of two.** `pytest.approx` has a default absolute tolerance of 1e-12, larger than a per-bit energy in joules, so a planted factor-of-2 error in the energy code passed. The energy tests pass `abs=0`.
 
 ## Delay line and edge
 
