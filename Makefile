@@ -1,9 +1,9 @@
-# Gilda: unit tests, sign-off, and the lane runs behind the plots
+# Gilda: unit tests, sign-off, and the runs behind the plots and the committed parameters
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: test unit signoff lane behavioural fallscan optics kitcells
+.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics kitcells
 
 test: unit signoff
 
@@ -13,10 +13,29 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# transistor lane at tt through signoff, with its eye plot
+# transistor lane at tt through signoff (fits, training on the model, lane, model on the same bits)
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
-	cp build/signoff/gilda/spec/lane/tt/eye.png plots/eye_tt.png
+	cp build/signoff/gilda.sim.lane/spec/lane/tt/eye.png plots/eye_tt.png
+
+# model bench at tt: fits, training, idle return and the 1e-12 eye
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+reset:
+	$(SIGNOFF) sim $(CONFIG) reset
+
+# typical model parameters for the logic bench, generated from the schematic at tt
+params:
+	$(PYTHON) bench/fits.py --corner tt --folder build/fits/tt --out model/params_tt.txt
+
+# training trace at tt on the committed parameters
+training:
+	$(PYTHON) bench/model.py --corner tt --params model/params_tt.txt --train-only --folder build/training/tt
+	cp build/training/tt/training.png plots/training_tt.png
 
 # behavioural lane at tt
 behavioural:

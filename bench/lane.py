@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""The Gilda lane in ngspice: PRBS7 through the driver, pads and channel, compared with what was sent."""
+"""The Gilda lane: codes trained by the logic on the model, PRBS7 on transistors, and the model on the same bits."""
 
 import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -19,7 +18,9 @@ from bench import kitcells  # noqa: E402
 
 UNIT_INTERVAL = 62.5e-12
 WORD_PERIOD = 8 * UNIT_INTERVAL
-SETTLE_BITS = 127
+# Settling bits. The supply starts up and the coupling capacitors at their mean charge, so the bits
+# before the compared ones only take up the power-on reset and the first data edges.
+SETTLE_BITS = 48
 MAX_LATENCY_BITS = 24
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["lane/lm84.sp", "lane/drv.sp", "lane/lane.sp"]
@@ -33,9 +34,10 @@ ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|times
 RESET_RELEASE = 1.11e-9
 FIRST_CK2_RISE = 1.75e-9
 
-# Largest time step. At ff (-5 C) a 2 ps step ends in "timestep too small" at a supply bondwire within
-# the first few nanoseconds; 1 ps runs through, at about twice the CPU time.
-LARGEST_STEP = {"ff": "1p"}
+# Largest time step. At ff (-5 C) Newton fails on a 2 ps step across a clock edge within the first few
+# nanoseconds and no shorter retry converges, so ngspice stops with "timestep too small". The node it
+# names is only the first unconverged one in its order. 1.5 ps runs through from a supply that starts up.
+LARGEST_STEP = {"ff": "1.5p"}
 
 
 def corner_from_limits(name):
@@ -58,13 +60,47 @@ def own_header(corner, folder):
     return path
 
 
-def codes(args, corner_name):
-    table = tomllib.loads((ROOT / "bench/codes.toml").read_text())
-    chosen = dict(table["emphasis"]) | dict(table["corner"][corner_name])
-    for key in ("rise", "fall", "td", "pcal", "ncal"):
-        if getattr(args, key) is not None:
-            chosen[key] = getattr(args, key)
-    return chosen
+# Behavioural lane codes: the best of the behavioural fall-code scan at ss (rise 15, fall 15, td code 12,
+# about 27 ps in the behavioural line) and the codes nearest 50 ohm at tt.
+BEHAVIOURAL_CODES = {"rise": 15, "fall": 15, "td": 12, "pcal": 25, "ncal": 25}
+CODE_NAMES = ("rise", "fall", "td", "pcal", "ncal")
+
+
+def given_codes(args):
+    return {key: getattr(args, key) for key in CODE_NAMES if getattr(args, key) is not None}
+
+
+def trained_codes(corner_name, folder):
+    """Fits at this corner, then zcal and the eye search of the real logic on the model."""
+    from bench import model
+
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        trained = model.train_at_corner(folder, corner_name)
+    except model.BenchFailed as failure:
+        raise SystemExit(f"lane: training on the model failed: {failure}") from None
+    return trained
+
+
+def model_eye(trained, chosen, stream, compared):
+    """The model on the same bits with the same codes, measured as the transistor lane is."""
+    from bench import model
+
+    try:
+        run = model.model_wave(trained["params"].parent, trained["params"], chosen, bits=len(stream),
+                               binary=trained["binary"], name="compare")
+    except model.BenchFailed as failure:
+        raise SystemExit(f"lane: model run failed: {failure}") from None
+    # The logic's generator has run since bring-up, so its bits are PRBS7 from another point of the
+    # period. Three whole periods are compared, which holds the same patterns as the transistor lane.
+    bits = run["bits"]
+    if len(bits) < len(stream) or not any(bits) or any(bits[n + 7] != bits[n] ^ bits[n + 1]
+                                                      for n in range(len(bits) - 7)):
+        raise SystemExit("lane: the logic's bits on the model are not PRBS7")
+    start = run["start"] + SETTLE_BITS * UNIT_INTERVAL
+    result = eye(run["time"], run["opt_ma"], bits[SETTLE_BITS:SETTLE_BITS + compared], UNIT_INTERVAL, start,
+                 max_latency_bits=model.MAX_LATENCY_BITS)
+    return result, run["cpu_s"]
 
 
 def bits_of(value, width):
@@ -84,20 +120,16 @@ def pwl(times, levels, vdd):
     return " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
 
 
-def mean_pad_levels(chosen, vdd):
+def mean_pad_levels(vdd):
     """Mean Thevenin levels of the two pads over a PRBS7 period, for the coupling capacitors' charge.
 
-    t_d is taken as 12 ps + 1.4 ps a code. With every emphasis code on, the transistor line's own t_d
-    (bench/blocks/dline.sp) moves these means by at most about 5 mV at the lane's td codes.
+    Taken from the architecture's unit counts. A rise unit sits at P = 0, N = 1 and a fall unit at
+    P = 1, N = 0 whether or not its code bit is set, so the mean is the same for every code: the main
+    group's 32 units follow the data (64 ones in 127 bits) and the 15 fall units hold side P high, the
+    15 rise units side N. The pulses move it by 2p|f - r| VDD/62 (p, the share of time a pulse is on),
+    which is zero at equal rise and fall codes.
     """
-    pulse = 32 / 127 * (12e-12 + 1.4e-12 * chosen["td"]) / UNIT_INTERVAL
-    rise, fall = bits_of(chosen["rise"], 4), bits_of(chosen["fall"], 4)
-    high_p = 32 * 64 / 127
-    high_n = 32 * 63 / 127
-    for index, size in enumerate((1, 2, 4, 8)):
-        high_p += size * (pulse if rise[index] else 0) + size * ((1 - pulse) if fall[index] else 1)
-        high_n += size * ((1 - pulse) if rise[index] else 0) + size * (pulse if fall[index] else 1)
-    return vdd * high_p / 62, vdd * high_n / 62
+    return vdd * (32 * 64 / 127 + 15) / 62, vdd * (32 * 63 / 127 + 15) / 62
 
 
 def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
@@ -129,7 +161,7 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
     lines.append("xpor 0 vbench por_ideal por INVx2_ASAP7_75t_R")
 
     lines += ["", "* register outputs"]
-    static = {"en": 1, "idle": 0}
+    static = {"en": 1, "on_main": 1, "on_rise": 1, "on_fall": 1, "on_dummy": 1}
     static |= {f"td{index}": bit for index, bit in enumerate(bits_of(chosen["td"], 5))}
     static |= {f"rise{index}": bit for index, bit in enumerate(bits_of(chosen["rise"], 4))}
     static |= {f"fall{index}": bit for index, bit in enumerate(bits_of(chosen["fall"], 4))}
@@ -137,34 +169,37 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
     static |= {f"ncal{index}": bit for index, bit in enumerate(bits_of(chosen["ncal"], 6))}
     lines += [f"v{name} {name} 0 {{vdd*{bit}}}" for name, bit in static.items()]
 
-    ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en idle td0 td1 td2 td3 td4 "
+    ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en on_main on_rise on_fall on_dummy "
+             "td0 td1 td2 td3 td4 "
              "rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 "
              "ncal0 ncal1 ncal2 ncal3 ncal4 ncal5 padp padn ckw vdd_die vss_die")
     lines += ["", "* the lane", f"xlane {ports} lane cw={{cw}}", "cckw ckw vss_die 2f"]
 
-    mean_p, mean_n = mean_pad_levels(chosen, vdd)
+    mean_p, mean_n = mean_pad_levels(vdd)
     lines += ["", "* far end, coupling capacitors at their mean charge", "xchannel padp padn opt channel"]
     lines.append(f".ic v(xchannel.wirep)={mean_p:.4f} v(xchannel.anode)=0.25 "
                  f"v(xchannel.wiren)={mean_n:.4f} v(xchannel.cathode)=0")
 
-    # The lane starts from zero with the supply ramping (uic): its latches and dynamic nodes make a DC
-    # operating point unreliable, and the reset and the settling bits bring it to its running state.
-    lines += ["", f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", f"wrdata {wave_file} v(opt) v(vdd_die) v(vss_die) i(v.xsupply.vsupply)", ".endc", ".end"]
+    # The lane's nodes start from zero (uic) on a supply that is already up: its latches and dynamic nodes
+    # make a DC operating point unreliable, and the reset and the settling bits bring it to its running state.
+    lines += ["", ".options klu", f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {wave_file} v(opt) v(vdd_die) v(vss_die) i(v.xsupply.vsupply)", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
 
 
 def simulate(deck_path, folder, log_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # CPU time of the ngspice process alone, from its own rusage. ngspice's "Total analysis time" is
+    # wall-clock time and grows with the machine's load.
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | ({"SPICE_USERINIT_DIR": str(folder)} if (folder / ".spiceinit").exists() else {}))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=os.environ | ({"SPICE_USERINIT_DIR": str(folder)} if (folder / ".spiceinit").exists() else {}))
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
     found = ERROR_LINE.search(text)
-    if done.returncode or found:
-        raise SystemExit(f"lane: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log_path}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if process.returncode or found:
+        raise SystemExit(f"lane: ngspice failed ({found[0].strip() if found else f'exit {process.returncode}'}); see {log_path}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def plot_eye(path, time, signal, start, latency, phase, threshold, corner, compared):
@@ -202,9 +237,9 @@ def main():
     parser.add_argument("--pcal", type=int)
     parser.add_argument("--ncal", type=int)
     parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
-    parser.add_argument("--step", help="largest time step (default 2p, 1p at ff)")
+    parser.add_argument("--step", help="largest time step (default 2p, 1.5p at ff)")
     parser.add_argument("--plot", help="write the eye as a PNG here")
-    parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling one")
+    parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling bits")
     args = parser.parse_args()
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lane").resolve()
@@ -222,7 +257,16 @@ def main():
         raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane)")
 
     args.step = args.step or LARGEST_STEP.get(corner["name"], "2p")
-    chosen = codes(args, corner["name"])
+    report = {}
+    trained = None
+    if args.behavioural:
+        chosen = BEHAVIOURAL_CODES | given_codes(args)
+    else:
+        # Codes given on the command line (design sweeps) replace trained ones; signoff gives none.
+        trained = trained_codes(corner["name"], folder / "model")
+        chosen = {key: trained[key] for key in CODE_NAMES} | given_codes(args)
+        report = {"model_train_eye_ma": trained["eye_height_ma"], "fit_cpu_s": trained["fit_cpu_s"],
+                  "train_cpu_s": trained["build_cpu_s"] + trained["cpu_s"]}
     compared = args.periods * 127
     stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
     wave_file = folder / "lane.wave"
@@ -257,6 +301,12 @@ def main():
         "threshold_ma": result["threshold"],
         "cpu_s": cpu,
     }
+    figures |= chosen
+    if trained is not None:
+        modelled, model_cpu = model_eye(trained, chosen, stream, compared)
+        figures |= {"model_eye_height_ma": modelled["height"], "model_eye_width_ui": modelled["width_ui"],
+                    "model_eye_error_pct": abs(modelled["height"] - result["height"]) / result["height"] * 100}
+        figures |= report | {"model_cpu_s": model_cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

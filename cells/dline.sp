@@ -29,8 +29,8 @@ Cw_tdb4 tdb4 vss {cw*cscale}
 Nan n1 in vss vss nmos_rvt l=20n nfin=6 $ kept small, it loads ser
 Nap n1 in vdd vdd pmos_rvt l=20n nfin=9 $ 1.5x the pull-down, equal rise and fall with the loads
 Nbn n2 n1 vss vss nmos_rvt l=20n nfin=11 $ sets the step with the n2 loads
-Nbp n2 n1 vdd vdd pmos_rvt l=20n nfin=14 $ balances the pull-down under the n2 loads
-Ncn out n2 vss vss nmos_rvt l=20n nfin=3 $ drives two gate inputs in edge
+Nbp n2 n1 vdd vdd pmos_rvt l=20n nfin=17 $ same 1.5 ratio as the first stage, so rising and falling outputs grow alike with the code
+Ncn out n2 vss vss nmos_rvt l=20n nfin=3 $ drives one level gate in edge
 Ncp out n2 vdd vdd pmos_rvt l=20n nfin=4 $ 1.3x the pull-down, equal edges
 
 * switched loads
@@ -40,44 +40,44 @@ Ncp out n2 vdd vdd pmos_rvt l=20n nfin=4 $ 1.3x the pull-down, equal edges
 * load at ground, which gives the floating net a DC path.
 Nsn10 n1 td0 c10 vss nmos_rvt l=20n nfin=1 $ 1 x one fin, equal switch time constant in every bit
 Nsp10 n1 tdb0 c10 vdd pmos_rvt l=20n nfin=1 $ same as the nmos side
-C10 c10 vss {0.18f*cscale} $ 1 x 0.33 fF a unit on n1, less the wire load
+C10 c10 vss {0.21f*cscale} $ 1 x 0.36 fF a unit on n1, less the wire load
 R10 c10 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn11 n1 td1 c11 vss nmos_rvt l=20n nfin=2 $ 2 x one fin, equal switch time constant in every bit
 Nsp11 n1 tdb1 c11 vdd pmos_rvt l=20n nfin=2 $ same as the nmos side
-C11 c11 vss {0.51f*cscale} $ 2 x 0.33 fF a unit on n1, less the wire load
+C11 c11 vss {0.58f*cscale} $ 2 x 0.36 fF a unit on n1, less the wire load
 R11 c11 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn12 n1 td2 c12 vss nmos_rvt l=20n nfin=4 $ 4 x one fin, equal switch time constant in every bit
 Nsp12 n1 tdb2 c12 vdd pmos_rvt l=20n nfin=4 $ same as the nmos side
-C12 c12 vss {1.17f*cscale} $ 4 x 0.33 fF a unit on n1, less the wire load
+C12 c12 vss {1.31f*cscale} $ 4 x 0.36 fF a unit on n1, less the wire load
 R12 c12 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn13 n1 td3 c13 vss nmos_rvt l=20n nfin=8 $ 8 x one fin, equal switch time constant in every bit
 Nsp13 n1 tdb3 c13 vdd pmos_rvt l=20n nfin=8 $ same as the nmos side
-C13 c13 vss {2.49f*cscale} $ 8 x 0.33 fF a unit on n1, less the wire load
+C13 c13 vss {2.77f*cscale} $ 8 x 0.36 fF a unit on n1, less the wire load
 R13 c13 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn14 n1 td4 c14 vss nmos_rvt l=20n nfin=16 $ 16 x one fin, equal switch time constant in every bit
 Nsp14 n1 tdb4 c14 vdd pmos_rvt l=20n nfin=16 $ same as the nmos side
-C14 c14 vss {5.13f*cscale} $ 16 x 0.33 fF a unit on n1, less the wire load
+C14 c14 vss {5.60f*cscale} $ 16 x 0.36 fF a unit on n1, less the wire load and 0.1 fF, so the 15 to 16 step matches the others at ss
 R14 c14 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 
 Nsn20 n2 td0 c20 vss nmos_rvt l=20n nfin=1 $ 1 x one fin, equal switch time constant in every bit
 Nsp20 n2 tdb0 c20 vdd pmos_rvt l=20n nfin=1 $ same as the nmos side
-C20 c20 vss {0.42f*cscale} $ 1 x 0.57 fF a unit on n2, less the wire load
+C20 c20 vss {0.47f*cscale} $ 1 x 0.625 fF a unit on n2, less the wire load
 R20 c20 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn21 n2 td1 c21 vss nmos_rvt l=20n nfin=2 $ 2 x one fin, equal switch time constant in every bit
 Nsp21 n2 tdb1 c21 vdd pmos_rvt l=20n nfin=2 $ same as the nmos side
-C21 c21 vss {0.99f*cscale} $ 2 x 0.57 fF a unit on n2, less the wire load
+C21 c21 vss {1.10f*cscale} $ 2 x 0.625 fF a unit on n2, less the wire load
 R21 c21 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn22 n2 td2 c22 vss nmos_rvt l=20n nfin=4 $ 4 x one fin, equal switch time constant in every bit
 Nsp22 n2 tdb2 c22 vdd pmos_rvt l=20n nfin=4 $ same as the nmos side
-C22 c22 vss {2.13f*cscale} $ 4 x 0.57 fF a unit on n2, less the wire load
+C22 c22 vss {2.35f*cscale} $ 4 x 0.625 fF a unit on n2, less the wire load
 R22 c22 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn23 n2 td3 c23 vss nmos_rvt l=20n nfin=8 $ 8 x one fin, equal switch time constant in every bit
 Nsp23 n2 tdb3 c23 vdd pmos_rvt l=20n nfin=8 $ same as the nmos side
-C23 c23 vss {4.41f*cscale} $ 8 x 0.57 fF a unit on n2, less the wire load
+C23 c23 vss {4.85f*cscale} $ 8 x 0.625 fF a unit on n2, less the wire load
 R23 c23 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 Nsn24 n2 td4 c24 vss nmos_rvt l=20n nfin=16 $ 16 x one fin, equal switch time constant in every bit
 Nsp24 n2 tdb4 c24 vdd pmos_rvt l=20n nfin=16 $ same as the nmos side
-C24 c24 vss {8.97f*cscale} $ 16 x 0.57 fF a unit on n2, less the wire load
+C24 c24 vss {9.70f*cscale} $ 16 x 0.625 fF a unit on n2, less the wire load and 0.15 fF, as on n1
 R24 c24 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
 
 Cw_n1 n1 vss {cw*cscale}

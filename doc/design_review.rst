@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reviewers who had no part in it and worked concrete
-cases through it. A second reading of the plan and the specification added cases S1 to S4. Each row
+cases through it. A second reading of the plan and the specification added cases S1 to S4, and a
+reading of the first lane's netlists and CI logs added R7 to R11. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures name their run; "lane" means ``signoff sim signoff/gilda.toml lane`` on the schematic
 netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
@@ -46,8 +47,12 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Offset trim with both inputs on vref before the SAR; 6-bit cal legs over 0.5 to 1.75 times
        the nominal conductance; the SAR returns the nearest code; a rail code fails the calibration.
      - The unit's legs are built: ``bench/blocks/zout.sp`` finds 50 ohm at codes 25/25 (tt), 40/38
-       (ss) and 14/15 (ff), none at a rail, in steps of 1.6 to 2.5 %. The comparator, trim and the
-       2-sigma case at ss are not built yet (``signoff/pending``).
+       (ss) and 14/15 (ff), none at a rail, in steps of 1.6 to 2.5 %. gilda_zcal trims first, runs
+       both input orders and keeps their rounded mean. The logic bench's ``cal_orders`` test checks
+       it with a 2.9-step comparator offset on the model. A comparator gives only a sign and the trim
+       step is about one code, so each order ends on the last code before its threshold and the mean
+       lands within one code of balance, not always on the nearest code. The comparator circuit and
+       the 2-sigma case at ss are not built yet (``signoff/pending``).
    * - R4
      - wclk came after the idle gate, so in idle the sequencer lost its clock and the lane never woke.
        An asynchronous gate could also send a runt pulse into div2.
@@ -55,16 +60,19 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - div2, ckw and wclk never stop. div2's reset comes from power-on through two flops on k0, so
        ck2 first rises on the third k0 rising edge after por falls. Idle gates only the lm21 clocks
        and the mux41 phases (en).
-     - The lane starts div2 from power-on at every corner with no initial condition on its nodes,
-       and the bench changes d on the falling edges of ck2 that this start predicts; the lane is
-       error-free at tt, ss and ff (README). The sequencer is not built yet.
+     - The lane starts div2 from power-on at every corner with no initial condition on its nodes.
+       The logic runs wclk, gilda_ctrl and gilda_prbs from ckw, and the sequencer on pclk; the
+       logic bench's ``ckw_missing`` test stops the bench phases and sees ckw_missing and timeout
+       with the lane kept out of traffic.
    * - R5
      - With Rprec open every decision says "too strong", pcal ends at 0 with no time-out, and the
        lane sends traffic at 64.7 ohm with no flag.
      - major
      - A rail code in either order, or two orders further apart than the trim allows, fails the
        calibration; it is retried once, then the lane stays out of traffic and reports it.
-     - Not built yet: the logic bench's case of a calibration that cannot succeed is an open item.
+     - Logic bench tests ``rprec_open`` and ``rprec_short`` (the model's replica with the precision
+       resistor open or shorted): the calibration fails in both orders, is retried once, sets
+       cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle.
    * - R6
      - With the relaxation frequency taken from the input current, any undershoot slowed the fall,
        so fall emphasis would train to zero and the technique would never show.
@@ -93,7 +101,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Idle, wake and traffic control will run on wclk, which never stops; only configuration and
        calibration stay on pclk. The wake time is counted from the request, with the bench at the
        slowest allowed pclk.
-     - Not built yet: an open item (``wake_control_clock``) in ``signoff/pending``.
+     - Idle, wake and traffic run on wclk in gilda_ctrl, counted from txidle. The model bench's
+       idle return runs with pclk at 25 MHz: 7 word clocks at 16 and at 8 Gb/s at ss and ff
+       (``signoff sim signoff/gilda.toml model``, model figures).
    * - S3
      - tog as the XNOR of successive bits, seen only as a level, does not toggle during runs: 1111
        and 1010 differ by the whole 0.5 pC each UI, about 88 mV at ff, and 1100 switches the dummy
@@ -111,4 +121,54 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The units will be enabled only once the pipeline is full, PRBS7 filler is sent until
        traffic starts, and the first host word taken is signalled. The idle-return bench will hold
        the host word at zero during wake.
-     - Not built yet: an open item (``wake_filler``) in ``signoff/pending``.
+     - gilda_ctrl enables the groups only after the pipeline is full, sends PRBS7 filler from the
+       seed until traffic and flags word_taken. The logic bench's ``idle_wake`` test checks the
+       filler with the host word at zero, and the model bench's idle return holds the host word at
+       zero during wake.
+   * - R7
+     - A disabled emphasis unit held P = N, an enabled one P = 0, N = 1 (rise) or P = 1, N = 0
+       (fall), so the pads' static differential moved with the codes (169 mV for rise 15, fall 0),
+       every code change during training stepped the coupling capacitors' charge, and wake started
+       with up to 1.1 mA of junction offset.
+     - major
+     - A disabled unit holds its group's steady level on both sides, so every code leaves the same
+       static pattern. The lane bench's starting charge of the coupling capacitors is code-free.
+     - ``bench/blocks/emph.sp``: static_spread_mv, the spread of the pads' static differential over
+       codes (0, 0), (15, 0), (0, 15) and (15, 15), is a row of the project's own (at most 5 mV):
+       0.005 mV at tt.
+   * - R8
+     - t_d was taken at the edge outputs into 1 fF stand-ins and from side P only, and the
+       predriver's taper lost a 16 ps pulse at ss, so td_low and td_step failed at the unit gates.
+     - serious
+     - The pulse is formed in the predriver's last stage from the main level and its delayed copy,
+       so only full-width levels cross the tapers. The dline bench drives the real predriver into
+       both real driver sides and takes every pulse at the unit gates.
+     - ``bench/blocks/dline.sp`` at tt, ss and ff: shortest pulse 10.7, 15.3 and 8.3 ps, longest
+       63.1, 100.4 and 40.8 ps, largest step 2.1, 3.3 and 1.3 ps, none backwards. The first
+       predriver's width transfer at ss is in ``doc/failures.md``.
+   * - R9
+     - The ff lane ran past the bench's time-out in a CI run on a slower machine, and fits at full
+       lane cost would add 1300 to 2400 s.
+     - serious
+     - Fits are one ngspice run a block with codes stepped inside the run. The lane runs at ff with
+       a 1.5 ps largest step from a supply that starts up, and 48 settling bits instead of 127.
+       The cause of the step limit at ff was not found (``doc/failures.md``).
+     - Each bench prints its CPU time (cpu_s, fit_cpu_s, train_cpu_s, model_cpu_s). The fits still
+       take 466 to 713 CPU s against a few minutes (``signoff/pending``).
+   * - R10
+     - The planned model-row fault moved only static levels that the model computed from unit
+       counts, so the model could not see it.
+     - major
+     - The model takes each side's static levels for every state and code from fits of the
+       predriver and both sides, and the unit conductance tables for pcal and ncal.
+     - ``bench/fits.py`` writes the lev_* and g_* tables at each corner. The planted base-leg fault
+       comes with the calibration circuits (``signoff/pending``).
+   * - R11
+     - One idle input switched the leg enables of all 124 units at once, about 6.4 mA, which would
+       ring the supply by 65 mV peak to peak, and the model fed only a Thevenin driver.
+     - major
+     - Separate enables on_main, on_rise, on_fall and on_dummy, turned on one word clock apart by
+       gilda_ctrl. The model's supply takes the fitted static current of each wake stage.
+     - Logic bench ``idle_wake`` (the stages at their word clocks). Model bench idle return, 7 word
+       clocks at both rates at ss and ff. The model's supply ripple does not yet agree with the
+       schematic's (``signoff/pending``).

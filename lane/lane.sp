@@ -1,5 +1,5 @@
 * lane: the Gilda transmit lane from eight 2 Gb/s streams to the two pads
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en idle
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en on_main on_rise on_fall on_dummy
 + td0 td1 td2 td3 td4 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + padp padn ckw vdd vss cw=0.15f
@@ -14,19 +14,29 @@ xmux41 q0 q1 q2 q3 k0 k90 k180 k270 en ser serb tog vdd vss mux41 cw={cw}
 
 * emphasis timing
 xdline ser serb td0 td1 td2 td3 td4 serd serdb vdd vss dline cw={cw}
-xedge ser serb serd serdb m mb rp rpb fp fpb vdd vss edge cw={cw}
+xedge ser serb serd serdb m mb md mdb vdd vss edge cw={cw}
 
 * predriver
-xpredrv m mb rp rpb fp fpb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 idle
+xpredrv m mb md mdb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
++ on_main on_rise on_fall on_dummy
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
-+ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep vdd vss predrv cw={cw}
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep vdd vss predrv cw={cw}
 
 * driver sides
-xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 pu0 pu1 pu2 pu3 pu4 pu5 pu6
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep padp vdd vss drv cw={cw}
-xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3 pu0 pu1 pu2 pu3 pu4 pu5 pu6
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep padn vdd vss drv cw={cw}
+xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep padp vdd vss drv cw={cw}
+xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep padn vdd vss drv cw={cw}
 
 * supply decoupling
 xdecap vdd vss decap cw={cw}

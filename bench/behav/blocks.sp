@@ -83,65 +83,111 @@ xd slow serd vdd vss behav_buf
 xdb slowb serdb vdd vss behav_buf
 .ends dline
 
-.subckt edge ser serb serd serdb m mb rp rpb fp fpb vdd vss cw=0.15f
+.subckt edge ser serb serd serdb m mb md mdb vdd vss cw=0.15f
 bm mi vss v = {v(ser)}
 bmb mbi vss v = {v(serb)}
-brp rpi vss v = {(v(vdd)-v(vss))*hi(v(ser),v(vdd))*hi(v(serdb),v(vdd))}
-brpb rpbi vss v = {(v(vdd)-v(vss))*(1-hi(v(ser),v(vdd))*hi(v(serdb),v(vdd)))}
-bfp fpi vss v = {(v(vdd)-v(vss))*hi(v(serb),v(vdd))*hi(v(serd),v(vdd))}
-bfpb fpbi vss v = {(v(vdd)-v(vss))*(1-hi(v(serb),v(vdd))*hi(v(serd),v(vdd)))}
+bmd mdi vss v = {v(serd)}
+bmdb mdbi vss v = {v(serdb)}
 xm mi m vdd vss behav_buf
 xmb mbi mb vdd vss behav_buf
-xrp rpi rp vdd vss behav_buf
-xrpb rpbi rpb vdd vss behav_buf
-xfp fpi fp vdd vss behav_buf
-xfpb fpbi fpb vdd vss behav_buf
+xmd mdi md vdd vss behav_buf
+xmdb mdbi mdb vdd vss behav_buf
 .ends edge
 
-* one gated gate signal: out = en ? in : level
-.subckt behav_gate in en out vdd vss level=0
-bsel sel vss v = {v(in)*hi(v(en),v(vdd)) + level*(v(vdd)-v(vss))*(1-hi(v(en),v(vdd)))}
-xout sel out vdd vss behav_buf
-.ends behav_gate
-
-.subckt predrv m mb rp rpb fp fpb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 idle
+* pulse gates: rise is m high and md low, fall is m low and md high, each with its code bit
+.subckt predrv m mb md mdb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
++ on_main on_rise on_fall on_dummy
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
-+ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep vdd vss cw=0.15f
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep vdd vss cw=0.15f
 xpm mb gpm vdd vss behav_buf
 xnm m gnm vdd vss behav_buf
-xpr0 rpb rise0 gpr0 vdd vss behav_gate level=1
-xpr1 rpb rise1 gpr1 vdd vss behav_gate level=1
-xpr2 rpb rise2 gpr2 vdd vss behav_gate level=1
-xpr3 rpb rise3 gpr3 vdd vss behav_gate level=1
-xnr0 rp rise0 gnr0 vdd vss behav_gate level=1
-xnr1 rp rise1 gnr1 vdd vss behav_gate level=1
-xnr2 rp rise2 gnr2 vdd vss behav_gate level=1
-xnr3 rp rise3 gnr3 vdd vss behav_gate level=1
-xpf0 fp fall0 gpf0 vdd vss behav_gate level=0
-xpf1 fp fall1 gpf1 vdd vss behav_gate level=0
-xpf2 fp fall2 gpf2 vdd vss behav_gate level=0
-xpf3 fp fall3 gpf3 vdd vss behav_gate level=0
-xnf0 fpb fall0 gnf0 vdd vss behav_gate level=0
-xnf1 fpb fall1 gnf1 vdd vss behav_gate level=0
-xnf2 fpb fall2 gnf2 vdd vss behav_gate level=0
-xnf3 fpb fall3 gnf3 vdd vss behav_gate level=0
-bpu0 pu0 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal0),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu1 pu1 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal1),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu2 pu2 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal2),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu3 pu3 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal3),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu4 pu4 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal4),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu5 pu5 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal5),v(vdd))*(1-hi(v(idle),v(vdd))))}
-bpu6 pu6 vss v = {(v(vdd)-v(vss))*hi(v(idle),v(vdd))}
-bpd0 pd0 vss v = {(v(vdd)-v(vss))*hi(v(ncal0),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd1 pd1 vss v = {(v(vdd)-v(vss))*hi(v(ncal1),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd2 pd2 vss v = {(v(vdd)-v(vss))*hi(v(ncal2),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd3 pd3 vss v = {(v(vdd)-v(vss))*hi(v(ncal3),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd4 pd4 vss v = {(v(vdd)-v(vss))*hi(v(ncal4),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd5 pd5 vss v = {(v(vdd)-v(vss))*hi(v(ncal5),v(vdd))*(1-hi(v(idle),v(vdd)))}
-bpd6 pd6 vss v = {(v(vdd)-v(vss))*(1-hi(v(idle),v(vdd)))}
-bkeep keep vss v = {v(idle)}
+brise rp vss v = {hi(v(m),v(vdd))*(1-hi(v(md),v(vdd)))}
+bfall fp vss v = {(1-hi(v(m),v(vdd)))*hi(v(md),v(vdd))}
+bpr0 pr0 vss v = {(v(vdd)-v(vss))*(1-v(rp)*hi(v(rise0),v(vdd)))}
+bnr0 nr0 vss v = {(v(vdd)-v(vss))*v(rp)*hi(v(rise0),v(vdd))}
+bpf0 pf0 vss v = {(v(vdd)-v(vss))*v(fp)*hi(v(fall0),v(vdd))}
+bnf0 nf0 vss v = {(v(vdd)-v(vss))*(1-v(fp)*hi(v(fall0),v(vdd)))}
+bpr1 pr1 vss v = {(v(vdd)-v(vss))*(1-v(rp)*hi(v(rise1),v(vdd)))}
+bnr1 nr1 vss v = {(v(vdd)-v(vss))*v(rp)*hi(v(rise1),v(vdd))}
+bpf1 pf1 vss v = {(v(vdd)-v(vss))*v(fp)*hi(v(fall1),v(vdd))}
+bnf1 nf1 vss v = {(v(vdd)-v(vss))*(1-v(fp)*hi(v(fall1),v(vdd)))}
+bpr2 pr2 vss v = {(v(vdd)-v(vss))*(1-v(rp)*hi(v(rise2),v(vdd)))}
+bnr2 nr2 vss v = {(v(vdd)-v(vss))*v(rp)*hi(v(rise2),v(vdd))}
+bpf2 pf2 vss v = {(v(vdd)-v(vss))*v(fp)*hi(v(fall2),v(vdd))}
+bnf2 nf2 vss v = {(v(vdd)-v(vss))*(1-v(fp)*hi(v(fall2),v(vdd)))}
+bpr3 pr3 vss v = {(v(vdd)-v(vss))*(1-v(rp)*hi(v(rise3),v(vdd)))}
+bnr3 nr3 vss v = {(v(vdd)-v(vss))*v(rp)*hi(v(rise3),v(vdd))}
+bpf3 pf3 vss v = {(v(vdd)-v(vss))*v(fp)*hi(v(fall3),v(vdd))}
+bnf3 nf3 vss v = {(v(vdd)-v(vss))*(1-v(fp)*hi(v(fall3),v(vdd)))}
+xpr0 pr0 gpr0 vdd vss behav_buf
+xnr0 nr0 gnr0 vdd vss behav_buf
+xpf0 pf0 gpf0 vdd vss behav_buf
+xnf0 nf0 gnf0 vdd vss behav_buf
+xpr1 pr1 gpr1 vdd vss behav_buf
+xnr1 nr1 gnr1 vdd vss behav_buf
+xpf1 pf1 gpf1 vdd vss behav_buf
+xnf1 nf1 gnf1 vdd vss behav_buf
+xpr2 pr2 gpr2 vdd vss behav_buf
+xnr2 nr2 gnr2 vdd vss behav_buf
+xpf2 pf2 gpf2 vdd vss behav_buf
+xnf2 nf2 gnf2 vdd vss behav_buf
+xpr3 pr3 gpr3 vdd vss behav_buf
+xnr3 nr3 gnr3 vdd vss behav_buf
+xpf3 pf3 gpf3 vdd vss behav_buf
+xnf3 nf3 gnf3 vdd vss behav_buf
+bpum0 pum0 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal0),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum1 pum1 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal1),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum2 pum2 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal2),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum3 pum3 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal3),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum4 pum4 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal4),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum5 pum5 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal5),v(vdd))*hi(v(on_main),v(vdd)))}
+bpum6 pum6 vss v = {(v(vdd)-v(vss))*(1-hi(v(on_main),v(vdd)))}
+bpdm0 pdm0 vss v = {(v(vdd)-v(vss))*hi(v(ncal0),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm1 pdm1 vss v = {(v(vdd)-v(vss))*hi(v(ncal1),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm2 pdm2 vss v = {(v(vdd)-v(vss))*hi(v(ncal2),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm3 pdm3 vss v = {(v(vdd)-v(vss))*hi(v(ncal3),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm4 pdm4 vss v = {(v(vdd)-v(vss))*hi(v(ncal4),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm5 pdm5 vss v = {(v(vdd)-v(vss))*hi(v(ncal5),v(vdd))*hi(v(on_main),v(vdd))}
+bpdm6 pdm6 vss v = {(v(vdd)-v(vss))*hi(v(on_main),v(vdd))}
+bpur0 pur0 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal0),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur1 pur1 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal1),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur2 pur2 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal2),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur3 pur3 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal3),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur4 pur4 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal4),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur5 pur5 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal5),v(vdd))*hi(v(on_rise),v(vdd)))}
+bpur6 pur6 vss v = {(v(vdd)-v(vss))*(1-hi(v(on_rise),v(vdd)))}
+bpdr0 pdr0 vss v = {(v(vdd)-v(vss))*hi(v(ncal0),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr1 pdr1 vss v = {(v(vdd)-v(vss))*hi(v(ncal1),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr2 pdr2 vss v = {(v(vdd)-v(vss))*hi(v(ncal2),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr3 pdr3 vss v = {(v(vdd)-v(vss))*hi(v(ncal3),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr4 pdr4 vss v = {(v(vdd)-v(vss))*hi(v(ncal4),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr5 pdr5 vss v = {(v(vdd)-v(vss))*hi(v(ncal5),v(vdd))*hi(v(on_rise),v(vdd))}
+bpdr6 pdr6 vss v = {(v(vdd)-v(vss))*hi(v(on_rise),v(vdd))}
+bpuf0 puf0 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal0),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf1 puf1 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal1),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf2 puf2 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal2),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf3 puf3 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal3),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf4 puf4 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal4),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf5 puf5 vss v = {(v(vdd)-v(vss))*(1-hi(v(pcal5),v(vdd))*hi(v(on_fall),v(vdd)))}
+bpuf6 puf6 vss v = {(v(vdd)-v(vss))*(1-hi(v(on_fall),v(vdd)))}
+bpdf0 pdf0 vss v = {(v(vdd)-v(vss))*hi(v(ncal0),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf1 pdf1 vss v = {(v(vdd)-v(vss))*hi(v(ncal1),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf2 pdf2 vss v = {(v(vdd)-v(vss))*hi(v(ncal2),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf3 pdf3 vss v = {(v(vdd)-v(vss))*hi(v(ncal3),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf4 pdf4 vss v = {(v(vdd)-v(vss))*hi(v(ncal4),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf5 pdf5 vss v = {(v(vdd)-v(vss))*hi(v(ncal5),v(vdd))*hi(v(on_fall),v(vdd))}
+bpdf6 pdf6 vss v = {(v(vdd)-v(vss))*hi(v(on_fall),v(vdd))}
+bkeep keep vss v = {(v(vdd)-v(vss))*(1-hi(v(on_main),v(vdd)))}
 .ends predrv
+
+* 6 kohm to mid-supply while keep is high
+.subckt keeper keep pad vdd vss cw=0.15f
+bpark pad vss i = {(v(pad)-0.5*(v(vdd)+v(vss)))/6k*hi(v(keep)-v(vss),v(vdd)-v(vss))}
+.ends keeper
 
 * conductance slice: 3100 ohm / k at code 25, spanning 0.5 to 1.75 times that over the 63 codes
 .subckt unit in out pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 vdd vss k=1 cw=0.15f

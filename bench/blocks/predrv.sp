@@ -6,6 +6,7 @@ predrv block bench: gate edges, P/N and main/pulse skew, charge per UI, power
 .include ../../build/kitcells.spice
 .include ../../cells/predrv.sp
 .include ../../cells/unit.sp
+.include ../../cells/keeper.sp
 .include ../../lane/drv.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
@@ -44,52 +45,43 @@ aflip [hold togen] flip and
 anext [togbit flip] tognext xor
 atog tognext clk NULL NULL togbit NULL flop
 
-* edge pulses of width tpulse, all outputs through one gate delay
+* main level and its copy delayed by tpulse, all outputs through one gate delay
 adelay s7 late pulsedelay
 .model pulsedelay d_buffer(rise_delay={tpulse} fall_delay={tpulse})
 amdrive s7 mdrive inv
 ambdrive s7 mbdrive buf
-arpdrive [s7 ~late] rpdrive nand
-arpbdrive [s7 ~late] rpbdrive and
-afpdrive [~s7 late] fpdrive nand
-afpbdrive [~s7 late] fpbdrive and
+amddrive late mddrive inv
+amdbdrive late mdbdrive buf
 atogdrive togbit togdrive inv
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
 .model buf d_buffer(rise_delay=1p fall_delay=1p)
-.model nand d_nand(rise_delay=1p fall_delay=1p)
 .model and d_and(rise_delay=1p fall_delay=1p)
 
 * ideal 10 ps edges, then kit inverters as source impedance
 * Unknown bits start at 0 V. At mid-supply every large predrv stage starts in crowbar and the
 * transient stops at once with a time step too small.
-adac [mdrive mbdrive rpdrive rpbdrive fpdrive fpbdrive togdrive]
-+ [mideal mbideal rpideal rpbideal fpideal fpbideal togideal] dac
+adac [mdrive mbdrive mddrive mdbdrive togdrive]
++ [mideal mbideal mdideal mdbideal togideal] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
 Xsm 0 vddsrc mideal msrc INVx2_ASAP7_75t_R
 Xsmb 0 vddsrc mbideal mbsrc INVx2_ASAP7_75t_R
-Xsrp 0 vddsrc rpideal rpsrc INVx2_ASAP7_75t_R
-Xsrpb 0 vddsrc rpbideal rpbsrc INVx2_ASAP7_75t_R
-Xsfp 0 vddsrc fpideal fpsrc INVx2_ASAP7_75t_R
-Xsfpb 0 vddsrc fpbideal fpbsrc INVx2_ASAP7_75t_R
+Xsmd 0 vddsrc mdideal mdsrc INVx2_ASAP7_75t_R
+Xsmdb 0 vddsrc mdbideal mdbsrc INVx2_ASAP7_75t_R
 Xstog 0 vddsrc togideal togsrc INVx2_ASAP7_75t_R
 Cw_m msrc 0 {cw*cscale}
 Cw_mb mbsrc 0 {cw*cscale}
-Cw_rp rpsrc 0 {cw*cscale}
-Cw_rpb rpbsrc 0 {cw*cscale}
-Cw_fp fpsrc 0 {cw*cscale}
-Cw_fpb fpbsrc 0 {cw*cscale}
+Cw_md mdsrc 0 {cw*cscale}
+Cw_mdb mdbsrc 0 {cw*cscale}
 Cw_tog togsrc 0 {cw*cscale}
 
 * input current sense
 Vsm msrc m 0
 Vsmb mbsrc mb 0
-Vsrp rpsrc rp 0
-Vsrpb rpbsrc rpb 0
-Vsfp fpsrc fp 0
-Vsfpb fpbsrc fpb 0
+Vsmd mdsrc md 0
+Vsmdb mdbsrc mdb 0
 Vstog togsrc tog 0
 
-* codes: emphasis all on or all off, cal code 25 on both sides, not idle
+* codes: emphasis all on or all off, cal code 25 on both sides, every group enabled
 Vrise0 rise0 0 {vdd*rise}
 Vrise1 rise1 0 {vdd*rise}
 Vrise2 rise2 0 {vdd*rise}
@@ -98,7 +90,7 @@ Vfall0 fall0 0 {vdd*fall}
 Vfall1 fall1 0 {vdd*fall}
 Vfall2 fall2 0 {vdd*fall}
 Vfall3 fall3 0 {vdd*fall}
-Vidle idle 0 0
+Von on 0 {vdd}
 Vpcal0 pcal0 0 {vdd}
 Vpcal1 pcal1 0 0
 Vpcal2 pcal2 0 0
@@ -113,16 +105,25 @@ Vncal4 ncal4 0 {vdd}
 Vncal5 ncal5 0 0
 
 * device under test
-Xdut m mb rp rpb fp fpb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 idle
+Xdut m mb md mdb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on on on on
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
-+ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep vddpre 0 predrv cw={cw}
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep vddpre 0 predrv cw={cw}
 
 * both driver sides, pads into 50 ohm to mid-supply
-Xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 pu0 pu1 pu2 pu3 pu4 pu5 pu6
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep padp vdddrv 0 drv cw={cw}
-Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3 pu0 pu1 pu2 pu3 pu4 pu5 pu6
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep padn vdddrv 0 drv cw={cw}
+Xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep padp vdddrv 0 drv cw={cw}
+Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
++ pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
++ pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
++ puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
++ keep padn vdddrv 0 drv cw={cw}
 Rpadp padp mid 50
 Rpadn padn mid 50
 
@@ -161,14 +162,14 @@ while pass < 3
   let ppre = -ipre*vsup*1e3
   let pdrv = -idrv*vsup*1e3
 
-* leg enables at cal code 25, not idle
+* leg enables at cal code 25, every group on
   if pass = 0
     let enerr = 0
-    foreach x pu1 pu2 pu5 pd0 pd3 pd4 pd6
+    foreach x pum1 pum2 pum5 pdm0 pdm3 pdm4 pdm6 pur1 pur2 pur5 pdr0 pdr3 pdr4 pdr6 puf1 puf2 puf5 pdf0 pdf3 pdf4 pdf6
       meas tran vx find v($x) at=$&tend
       let enerr = enerr + (vx lt 0.9*vsup)
     end
-    foreach x pu0 pu3 pu4 pu6 pd1 pd2 pd5 keep
+    foreach x pum0 pum3 pum4 pum6 pdm1 pdm2 pdm5 pur0 pur3 pur4 pur6 pdr1 pdr2 pdr5 puf0 puf3 puf4 puf6 pdf1 pdf2 pdf5 keep
       meas tran vx find v($x) at=$&tend
       let enerr = enerr + (vx gt 0.1*vsup)
     end
@@ -177,7 +178,7 @@ while pass < 3
 
 * input load, charge over each input's first rising edge
   if pass = 0
-    foreach x m mb rp rpb fp fpb tog
+    foreach x m mb md mdb tog
       let tx = -1
       meas tran tx when v($x)=$&vh rise=1 td=$&t0
       let failed = failed + (tx lt 0)
@@ -241,16 +242,12 @@ while pass < 3
       if (vnow - vh)*(vold - vh) < 0
         if vnow > vh
           set grp = r
-          set pin = rpb
-          set nin = rp
           set pl = fall
           set pt = rise
           set nl = rise
           set nt = fall
         else
           set grp = f
-          set pin = fp
-          set nin = fpb
           set pl = rise
           set pt = fall
           set nl = fall
@@ -299,10 +296,11 @@ while pass < 3
           let tpoe = -1
           let tno = -1
           let tnoe = -1
-          meas tran tpi when v($pin)=$&vh $pl=1 td=$&ta
-          meas tran tpie when v($pin)=$&vh $pt=1 td=$&ta
-          meas tran tni when v($nin)=$&vh $nl=1 td=$&ta
-          meas tran tnie when v($nin)=$&vh $nt=1 td=$&ta
+* side P's pulse starts from mb and ends from md, side N's from m and mdb
+          meas tran tpi when v(mb)=$&vh $pl=1 td=$&ta
+          meas tran tpie when v(md)=$&vh $pt=1 td=$&ta
+          meas tran tni when v(m)=$&vh $nl=1 td=$&ta
+          meas tran tnie when v(mdb)=$&vh $nt=1 td=$&ta
           meas tran tpo when v(gp$grp$g)=$&vh $pl=1 td=$&ta
           meas tran tpoe when v(gp$grp$g)=$&vh $pt=1 td=$&ta
           meas tran tno when v(gn$grp$g)=$&vh $nl=1 td=$&ta

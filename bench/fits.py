@@ -1,0 +1,692 @@
+#!/usr/bin/env python3
+"""Fits the real-number model's parameters at one corner from short ngspice runs of the lane's blocks."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import kitcells  # noqa: E402
+from meas import prbs7, read_wrdata  # noqa: E402
+
+TEMPLATES = ROOT / "bench/fits"
+LANE = ROOT / "lane/lane.sp"
+LEVELS = ["lane/drv.sp"]
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+
+UNIT_INTERVAL = 62.5e-12
+UNITS_PER_SIDE = 62
+SIDE_OHM = 50.0
+CAL_CODES = range(64)
+EMPHASIS_CODES = range(16)
+TD_CODES = range(32)
+STATES = ("high", "low", "rpulse", "fpulse")
+STAGES = ("off", "dummy", "main", "rise", "all")
+SIDES = ("p", "n")
+EMPHASIS_SIZES = (1, 2, 4, 8)
+
+# The behavioural lane did best with a pulse of about 27 ps. The charge fit runs at the td code nearest
+# it, because the charge of a transition depends on the pulse.
+CHARGE_TD_TARGET = 27e-12
+
+# The comparator is not built yet. Its offset stays 0 and its trim step is the design value.
+CMP_OFFSET = 0.0
+CMP_TRIM_LSB = 3.5e-3
+
+RUN_MINUTES = 20
+PARALLEL_RUNS = 2
+
+# Largest time step of the transient fits. At ff (-5 C) a 2 ps step ends in "timestep too small" at ser
+# about 50 ps after a ser edge, as the lane does; 1.5 ps runs through and moves no fitted edge by more than 3 %.
+LARGEST_STEP = {"ff": "1.5p"}
+
+ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|"
+                        r"interrupted due to error|no such vector|no such variable|unable to open|"
+                        r"undefined parameter|too (few|many) parameters for subcircuit|is not a valid .* line|"
+                        r"no such command|unknown subckt|could not find")
+ECHOED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+PLACEHOLDER = re.compile(r"@(\w+)@")
+
+
+class FitFailed(Exception):
+    pass
+
+
+# corner, header and netlist
+
+def corner_from_limits(name):
+    limits = tomllib.loads((ROOT / "signoff/gilda.limits.toml").read_text())
+    for corner in limits["corner"]:
+        if corner["name"] == name:
+            params = {key: float(value) for key, value in corner.get("params", {}).items()}
+            return {"name": name, "process": corner["process"], "vdd": float(corner["vdd"]),
+                    "temp": float(corner["temp"]), **params}
+    raise SystemExit(f"fits: no corner {name} in signoff/gilda.limits.toml")
+
+
+def own_setup(corner, folder):
+    """Header and cell netlist outside signoff, written as bench/lane.py writes its own.
+
+    The cells are copied into one file at the start, as signoff does, so that every run of the fits
+    sees the same circuit while the cells are being edited.
+    """
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("fits: PDK_ROOT is not set")
+    header = folder / "header.spice"
+    header.write_text(f"* {corner['name']}\n"
+                      f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm\n"
+                      f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
+                      f".param rscale={corner['rscale']} cscale={corner['cscale']}\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+                     + "\n" + kitcells.cells(KIT_CELLS))
+    return header, [cells]
+
+
+def signoff_setup():
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+              "temp": float(os.environ["SIGNOFF_TEMP"])}
+    for name in ("rscale", "cscale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SystemExit(f"fits: SIGNOFF_{name.upper()} is not set")
+        corner[name] = float(value)
+    return corner, Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])]
+
+
+# subcircuits and the lane's instances
+
+def joined_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip() if "$" in line else line.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(paths):
+    ports = {}
+    for path in paths:
+        for line in joined_lines(Path(path).read_text(errors="replace")):
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def lane_instances(text):
+    """The instances in the lane subcircuit: name, subcircuit, nodes and parameters."""
+    instances, inside = [], False
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "lane":
+            inside = True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX":
+            params = [word for word in words[1:] if "=" in word]
+            rest = [word.lower() for word in words[1:] if "=" not in word]
+            instances.append({"name": words[0].lower(), "subckt": rest[-1], "nodes": rest[:-1], "params": params})
+    return instances
+
+
+def pick(instances, ports, subckt, count=1):
+    """The lane's instances of one subcircuit, each with its ports mapped to the lane's nets."""
+    found = [instance for instance in instances if instance["subckt"] == subckt]
+    if len(found) != count:
+        raise FitFailed(f"lane/lane.sp has {len(found)} instances of {subckt}, the fits expect {count}")
+    if subckt not in ports:
+        raise FitFailed(f"no netlist defines {subckt}")
+    for instance in found:
+        if len(instance["nodes"]) != len(ports[subckt]):
+            raise FitFailed(f"lane/lane.sp instance {instance['name']} has {len(instance['nodes'])} nodes, "
+                            f"{subckt} has {len(ports[subckt])} ports")
+        instance["nets"] = dict(zip(ports[subckt], instance["nodes"]))
+    return found
+
+
+def rendered(instance, renamed=None):
+    """The instance line with the lane's nets, except those the fit renames by port."""
+    renamed = renamed or {}
+    nodes = [renamed.get(port, net) for port, net in instance["nets"].items()]
+    text = " ".join([instance["name"], *nodes, instance["subckt"], *instance["params"]])
+    lines, line = [], ""
+    for word in text.split():
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += (" " if line else "") + word
+    return "\n".join(lines + [line])
+
+
+def net(instance, port):
+    if port not in instance["nets"]:
+        raise FitFailed(f"{instance['subckt']} has no port {port}")
+    return instance["nets"][port]
+
+
+# decks and runs
+
+def filled(template, values):
+    text = (TEMPLATES / template).read_text()
+    missing = sorted(set(PLACEHOLDER.findall(text)) - set(values))
+    if missing:
+        raise FitFailed(f"bench/fits/{template}: no value for {', '.join(missing)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
+
+
+def setup_lines(context, levels=True):
+    lines = [f".include {context['header']}", *(f".include {path}" for path in context["netlist"])]
+    if levels:
+        lines.append(f".include {context['levels']}")
+    return "\n".join(lines + [".param cw=0.15f"])
+
+
+RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
+RUNNING = set()
+STOPPING = threading.Event()
+
+
+def simulate(folder, name, text):
+    """Runs one deck and returns its log and ngspice's own CPU time."""
+    deck = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck.write_text(text)
+    environment = dict(os.environ)
+    if (folder / ".spiceinit").exists():
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    with RUNS, open(log_path, "w") as log:
+        if STOPPING.is_set():
+            raise FitFailed(f"the {name} run was not started after an earlier failure")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=environment)
+        RUNNING.add(process)
+        timed_out = threading.Event()
+        timer = threading.Timer(RUN_MINUTES * 60, lambda: (timed_out.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+            RUNNING.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if timed_out.is_set():
+        raise FitFailed(f"the {name} run passed its {RUN_MINUTES} minutes; see {log_path}")
+    text = log_path.read_text(errors="replace")
+    found = ERROR_LINE.search(text)
+    if process.returncode or found:
+        reason = found[0].strip() if found else f"exit {process.returncode}"
+        raise FitFailed(f"the {name} run failed ({reason}); see {log_path}")
+    return text, cpu
+
+
+def stop_runs():
+    STOPPING.set()
+    for process in list(RUNNING):
+        process.kill()
+
+
+def echoed(text, names, run):
+    values = {}
+    for name, value in ECHOED.findall(text):
+        values[name] = value
+    result = {}
+    for name in names:
+        if name not in values:
+            raise FitFailed(f"the {run} run printed no {name}")
+        try:
+            number = float(values[name])
+        except ValueError:
+            raise FitFailed(f"the {run} run printed {name} = {values[name]}") from None
+        if not math.isfinite(number):
+            raise FitFailed(f"the {run} run printed {name} = {values[name]}")
+        result[name] = number
+    return result
+
+
+# unit conductance
+
+def fit_unit(context):
+    text = filled("unit.sp", {"setup": setup_lines(context, levels=False),
+                              "codes": " ".join(map(str, CAL_CODES))})
+    log, cpu = simulate(context["folder"], "unit", text)
+    names = [f"g_{leg}_{code}" for leg in ("pu", "pd") for code in CAL_CODES]
+    values = echoed(log, names, "unit")
+    for name, value in values.items():
+        if value <= 0:
+            raise FitFailed(f"the unit run gave {name} = {value}")
+    values["fit_pcal"] = nearest_code([values[f"g_pu_{code}"] for code in CAL_CODES])
+    values["fit_ncal"] = nearest_code([values[f"g_pd_{code}"] for code in CAL_CODES])
+    return values, cpu
+
+
+def nearest_code(conductances):
+    side = [1 / (UNITS_PER_SIDE * g) for g in conductances]
+    return int(np.argmin([abs(ohm - SIDE_OHM) for ohm in side]))
+
+
+# the lane's driver
+
+LANE_PORTS = (["on_main", "on_rise", "on_fall", "on_dummy", "vdd", "vss"] + [f"rise{index}" for index in range(4)]
+              + [f"fall{index}" for index in range(4)] + [f"pcal{index}" for index in range(6)]
+              + [f"ncal{index}" for index in range(6)])
+
+
+def driver(context):
+    """The lane's predriver and its two sides, P first, with the nets the decks drive and probe."""
+    instances, ports = context["instances"], context["ports"]
+    predrv, = pick(instances, ports, "predrv")
+    for port in LANE_PORTS:
+        if net(predrv, port) != port:
+            raise FitFailed(f"the lane ties predrv port {port} to {net(predrv, port)}, not to its own port")
+    sides = {net(predrv, "gpm"): "p", net(predrv, "gnm"): "n"}
+    drvs = sorted(pick(instances, ports, "drv", 2), key=lambda instance: sides.get(net(instance, "gm")) != "p")
+    if [sides.get(net(instance, "gm")) for instance in drvs] != ["p", "n"]:
+        raise FitFailed("the lane's drv instances are not driven by gpm and gnm")
+    nets = {port: net(predrv, port) for port in ("m", "mb", "md", "mdb", "tog")}
+    nets |= {"padp": net(drvs[0], "pad"), "padn": net(drvs[1], "pad")}
+    gates = {}
+    for side in SIDES:
+        gates[f"g{side}m"] = net(predrv, f"g{side}m")
+        for group in ("r", "f"):
+            for index in range(4):
+                gates[f"g{side}{group}{index}"] = net(predrv, f"g{side}{group}{index}")
+    return [predrv, *drvs], nets, gates
+
+
+def fit_levels(context, pcal, ncal, emphasis_codes=EMPHASIS_CODES):
+    instances, nets, _ = driver(context)
+    text = filled("levels.sp", {"setup": setup_lines(context),
+                                "instances": "\n".join(rendered(instance) for instance in instances),
+                                "pcal": pcal, "ncal": ncal, "emphasis_codes": " ".join(map(str, emphasis_codes)),
+                                **nets})
+    log, cpu = simulate(context["folder"], "levels", text)
+    names = [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
+             for group in ("rise", "fall") for code in emphasis_codes]
+    names += [f"rout_{side}_s{state}" for side in SIDES for state in range(4)]
+    names += [f"{kind}_{side}_e{stage}" for kind in ("lev", "rout") for side in SIDES for stage in range(5)]
+    names += [f"idd_e{stage}" for stage in range(5)]
+    printed = echoed(log, names, "levels")
+
+    values = {}
+    for side in SIDES:
+        for state, state_name in enumerate(STATES):
+            for group in ("rise", "fall"):
+                for code in emphasis_codes:
+                    values[f"lev_{side}_{state_name}_{group}_{code}"] = printed[f"lev_{side}_s{state}_{group}_{code}"]
+    for side in SIDES:
+        for state, state_name in enumerate(STATES):
+            values[f"rout_{side}_{state_name}"] = printed[f"rout_{side}_s{state}"]
+    for side in SIDES:
+        for stage, stage_name in enumerate(STAGES):
+            values[f"lev_{side}_{stage_name}"] = printed[f"lev_{side}_e{stage}"]
+            values[f"rout_{side}_{stage_name}"] = printed[f"rout_{side}_e{stage}"]
+    for stage, stage_name in enumerate(STAGES):
+        values[f"idd_{stage_name}"] = printed[f"idd_e{stage}"]
+    for name, value in values.items():
+        if name.startswith(("rout", "idd")) and value <= 0:
+            raise FitFailed(f"the levels run gave {name} = {value}")
+    values["keep_level"] = 0.5 * (values["lev_p_off"] + values["lev_n_off"])
+    values["keep_res"] = 0.5 * (values["rout_p_off"] + values["rout_n_off"])
+    return values, cpu
+
+
+# waveforms
+
+def crossings(time, signal, level):
+    """Times where the signal crosses level, linearly interpolated, and their directions (+1 rising)."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+# serialiser
+
+def fit_serialiser(context):
+    instances, ports = context["instances"], context["ports"]
+    ckbuf, = pick(instances, ports, "ckbuf")
+    mux, = pick(instances, ports, "mux41")
+    loads = pick(instances, ports, "dline") + pick(instances, ports, "edge")
+    body = [rendered(instance) for instance in (ckbuf, mux, *loads)]
+    nets = {port: net(ckbuf, port) for port in ("ck0", "ck90", "ck180", "ck270")}
+    nets |= {port: net(mux, port) for port in ("q0", "q1", "q2", "q3", "ser", "serb")}
+    text = filled("serialiser.sp", {"setup": setup_lines(context),
+                                    "instances": "\n".join(body), "step": context["step"], **nets})
+    _, cpu = simulate(context["folder"], "serialiser", text)
+    names = [f"v({nets[name]})" for name in ("ck0", "ck90", "ck180", "ck270", "ser")]
+    waves = read_wrdata(context["folder"] / "serialiser.txt", names)
+    vdd = context["corner"]["vdd"]
+    phases = [crossings(waves["time"], waves[name], vdd / 2) for name in names[:4]]
+    ser_times, ser_directions = crossings(waves["time"], waves[names[4]], vdd / 2)
+
+    # Pattern 1010 before the switch and 0101 after it: a rising ser edge follows k0 or k180 before it
+    # and k90 or k270 after it. Each ser edge is paired with the latest such phase edge, and the edges
+    # launched in one whole clock period of each pattern are kept.
+    delays = {1: [], -1: []}
+    for start, stop, rising_slots in ((375e-12, 625e-12, (0, 2)), (1000e-12, 1250e-12, (1, 3))):
+        for when, direction in zip(ser_times, ser_directions):
+            if not start <= when < stop + 100e-12:
+                continue
+            slots = rising_slots if direction > 0 else tuple(slot for slot in range(4) if slot not in rising_slots)
+            launches = [t for slot in slots for t, d in zip(*phases[slot]) if d > 0 and t < when]
+            if launches and start <= max(launches) < stop:
+                delays[direction].append(when - max(launches))
+    if len(delays[1]) != 4 or len(delays[-1]) != 4:
+        raise FitFailed(f"serialiser: found {len(delays[1])} rising and {len(delays[-1])} falling ser edges, "
+                        "expected 4 of each")
+    rise, fall = np.mean(delays[1]), np.mean(delays[-1])
+    return {"ser_delay": 0.5 * (rise + fall), "ser_dcd": fall - rise}, cpu
+
+
+# pulse width, edges and skew at the unit gates
+
+def timing_nets(context):
+    instances, nets, gates = driver(context)
+    dline, = pick(context["instances"], context["ports"], "dline")
+    edge, = pick(context["instances"], context["ports"], "edge")
+    for index in range(5):
+        if net(dline, f"td{index}") != f"td{index}":
+            raise FitFailed(f"the lane ties dline port td{index} to {net(dline, f'td{index}')}")
+    if (net(edge, "ser"), net(edge, "serb")) != (net(dline, "ser"), net(dline, "serb")):
+        raise FitFailed("edge and dline do not share ser and serb in the lane")
+    for port in ("m", "mb", "md", "mdb"):
+        if net(edge, port) != nets[port]:
+            raise FitFailed(f"edge port {port} does not drive predrv port {port} in the lane")
+    nets |= {"ser": net(dline, "ser"), "serb": net(dline, "serb")}
+    return [dline, edge, *instances], nets, gates
+
+
+def gate_edges(time, signal, vdd, count, window, name):
+    times, directions = crossings(time, signal, vdd / 2)
+    inside = (times >= window[0]) & (times <= window[1])
+    times, directions = times[inside], directions[inside]
+    if len(times) != count:
+        raise FitFailed(f"{name} crosses mid-supply {len(times)} times in {window[0] * 1e12:.0f} to "
+                        f"{window[1] * 1e12:.0f} ps, expected {count}")
+    return times, directions
+
+
+def transition_time(time, signal, at, vdd, rising):
+    """20-80 % time of the edge whose mid-supply crossing is at."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts, _ = crossings(time, signal, start_level)
+    ends, _ = crossings(time, signal, end_level)
+    before, after = starts[starts <= at], ends[ends >= at]
+    if not len(before) or not len(after):
+        raise FitFailed("a main gate edge does not span 20 to 80 % of the supply")
+    return after[0] - before[-1]
+
+
+# Each td code gets a rising and then a falling ser edge, each followed by a quiet spell that grows with
+# the code and outlasts the widest pulse seen at ss by more than 40 ps. The codes run in Gray order, so
+# one switch moves at a time, and the next rising edge waits for it. The line's code complements come
+# from one-fin inverters, and the 16-weight switch still cost code 16 a 0.45 ps shorter pulse after
+# 80 ps at tt, so the wait grows with the weight.
+TIMING_FIRST_EDGE = 20e-12
+TIMING_MARGIN = 10e-12
+GRAY_TD_CODES = [code ^ (code >> 1) for code in TD_CODES]
+
+# The run ends this long after the last quiet spell, so the last fall pulse also clears the path delay.
+TIMING_TAIL = 100e-12
+
+
+def timing_spacing(code):
+    return 60e-12 + 3.6e-12 * code
+
+
+def timing_settle(old_code, new_code):
+    return 40e-12 + 12e-12 * (old_code ^ new_code)
+
+
+def pwl_text(initial, changes, vdd):
+    """PWL points of a logic source: its initial level, then a 10 ps edge centred on each change."""
+    points, level = [(0.0, initial)], initial
+    for when, new in changes:
+        if new != level:
+            points += [(when - 5e-12, level), (when + 5e-12, new)]
+            level = new
+    return " ".join(f"{when:.4e} {value * vdd:.4g}" for when, value in points)
+
+
+def timing_schedule(td_codes):
+    rising, falling, code_changes, when = [], [], [], TIMING_FIRST_EDGE
+    for index, code in enumerate(td_codes):
+        rising.append(when)
+        falling.append(when + timing_spacing(code))
+        when += 2 * timing_spacing(code)
+        if index + 1 < len(td_codes):
+            code_changes.append((when, td_codes[index + 1]))
+            when += timing_settle(code, td_codes[index + 1])
+    return rising, falling, code_changes, when + TIMING_TAIL
+
+
+def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
+    instances, nets, gates = timing_nets(context)
+    vdd = context["corner"]["vdd"]
+    rising, falling, code_changes, stop = timing_schedule(td_codes)
+    ser_changes = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
+    sources = {"ser_points": pwl_text(1, [(when, 1 - level) for when, level in ser_changes], vdd),
+               "serb_points": pwl_text(0, ser_changes, vdd)}
+    for bit in range(5):
+        sources[f"td{bit}_points"] = pwl_text((td_codes[0] >> bit) & 1,
+                                              [(when, (code >> bit) & 1) for when, code in code_changes], vdd)
+    probes = " ".join(f"v({gate})" for gate in gates.values())
+    text = filled("timing.sp", {"setup": setup_lines(context),
+                                "instances": "\n".join(rendered(instance) for instance in instances),
+                                "pcal": pcal, "ncal": ncal, "probes": probes, "stop": f"{stop:.4e}",
+                                "step": context["step"], **sources, **nets})
+    _, cpu = simulate(context["folder"], "timing", text)
+
+    waves = read_wrdata(context["folder"] / "timing.txt", [f"v({gate})" for gate in gates.values()])
+    time = waves["time"]
+    weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
+    widths = {(group, code): [] for group in ("rise", "fall") for code in td_codes}
+    skews, rises, falls, spread = [], [], [], 0.0
+    for side in SIDES:
+        main_name = gates[f"g{side}m"]
+        main, directions = gate_edges(time, waves[f"v({main_name})"], vdd, 2 * len(td_codes), (0, time[-1]),
+                                      main_name)
+        for at, direction in zip(main, directions):
+            (rises if direction > 0 else falls).append(
+                transition_time(time, waves[f"v({main_name})"], at, vdd, direction > 0))
+        delay = main[0] - rising[0]
+        for index, code in enumerate(td_codes):
+            # A fall pulse must end before the code moves on, as seen through the same path delay.
+            moved = code_changes[index][0] + delay if index < len(code_changes) else time[-1]
+            for group, pulse, start, end in (("rise", "r", main[2 * index], main[2 * index + 1]),
+                                             ("fall", "f", main[2 * index + 1], moved)):
+                side_widths = []
+                for size in range(4):
+                    name = gates[f"g{side}{pulse}{size}"]
+                    edges, _ = gate_edges(time, waves[f"v({name})"], vdd, 2, (start - 20e-12, end),
+                                          f"{name} at td code {code}")
+                    if edges[1] > end - TIMING_MARGIN:
+                        raise FitFailed(f"the {group} pulse on {name} at td code {code} runs too late")
+                    side_widths.append(edges[1] - edges[0])
+                    skews.append((weights[size], edges[0] - start))
+                spread = max(spread, max(side_widths) - min(side_widths))
+                widths[group, code].append(float(np.dot(weights, side_widths)))
+
+    values = {}
+    for code in td_codes:
+        for group in ("rise", "fall"):
+            values[f"td_{group}_{code}"] = float(np.mean(widths[group, code]))
+            spread = max(spread, abs(widths[group, code][0] - widths[group, code][1]))
+    values["gate_tr"] = float(np.mean(rises))
+    values["gate_tf"] = float(np.mean(falls))
+    values["pulse_skew"] = float(sum(weight * skew for weight, skew in skews) / sum(weight for weight, _ in skews))
+    return values, spread, cpu
+
+
+# charge per UI
+
+CHARGE_START = 40
+CHARGE_LEAD = 2
+CHARGE_BITS = 16
+CHARGE_FIRST_EDGE = 50e-12
+
+
+def fit_charge(context, pcal, ncal, td_code):
+    """Mean supply charge of a UI with and of one without a data transition, static current included."""
+    instances, nets, _ = timing_nets(context)
+    bits = prbs7(127)[CHARGE_START:CHARGE_START + CHARGE_LEAD + CHARGE_BITS]
+    toggle = [0]
+    for index in range(1, len(bits)):
+        toggle.append(toggle[-1] ^ (bits[index] == bits[index - 1]))
+    vdd = context["corner"]["vdd"]
+    edges = [CHARGE_FIRST_EDGE + index * UNIT_INTERVAL for index in range(len(bits))]
+    stop = CHARGE_FIRST_EDGE + (len(bits) + 1) * UNIT_INTERVAL
+    timing_supply = {"vdd": "vtiming"}
+    body = [rendered(instance, timing_supply if instance["subckt"] in ("dline", "edge") else None)
+            for instance in instances]
+
+    # The kit inverters invert, so the ideal sources carry the complements.
+    sources = {"ser_points": pwl_text(1 - bits[0], [(when, 1 - bit) for when, bit in zip(edges, bits)], vdd),
+               "serb_points": pwl_text(bits[0], list(zip(edges, bits)), vdd),
+               "tog_points": pwl_text(1, [(when, 1 - level) for when, level in zip(edges, toggle)], vdd)}
+    text = filled("charge.sp", {"setup": setup_lines(context),
+                                "instances": "\n".join(body), "pcal": pcal, "ncal": ncal, "td": td_code,
+                                "stop": f"{stop:.4e}", "step": context["step"], **sources, **nets})
+    _, cpu = simulate(context["folder"], "charge", text)
+    waves = read_wrdata(context["folder"] / "charge.txt", [f"v({nets['m']})", "i(vdd)"])
+    time, supply = waves["time"], -waves["i(vdd)"]
+
+    # Each UI's window opens 10 ps before its data edge reaches the predriver.
+    first = next(index for index in range(1, len(bits)) if bits[index] != bits[index - 1])
+    boundary = CHARGE_FIRST_EDGE + first * UNIT_INTERVAL
+    arrivals, _ = crossings(time, waves[f"v({nets['m']})"], vdd / 2)
+    arrivals = arrivals[arrivals > boundary]
+    if not len(arrivals):
+        raise FitFailed("charge: m never moved")
+    offset = arrivals[0] - boundary - 10e-12
+    charge = {True: [], False: []}
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (supply[1:] + supply[:-1]) * np.diff(time))])
+    for index in range(CHARGE_LEAD, len(bits)):
+        start = CHARGE_FIRST_EDGE + index * UNIT_INTERVAL + offset
+        stop_window = start + UNIT_INTERVAL
+        if stop_window > time[-1]:
+            raise FitFailed("charge: the run ends inside a UI window")
+        quantity = np.interp(stop_window, time, cumulative) - np.interp(start, time, cumulative)
+        charge[bits[index] != bits[index - 1]].append(quantity)
+    if not charge[True] or not charge[False]:
+        raise FitFailed("charge: the pattern needs UIs with and without a transition")
+    means = (float(np.mean(charge[True])), float(np.mean(charge[False])))
+    return means, (len(charge[True]), len(charge[False])), cpu
+
+
+# the parameter file
+
+def written(corner, values, notes):
+    lines = [f"# generated by bench/fits.py at {corner['name']}; do not edit by hand"]
+    lines += [f"# {note}" for note in notes]
+    for name, value in values.items():
+        lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def nearest_td(timing, target):
+    mean = {code: 0.5 * (timing[f"td_rise_{code}"] + timing[f"td_fall_{code}"]) for code in TD_CODES}
+    return min(TD_CODES, key=lambda code: abs(mean[code] - target))
+
+
+def run_fits(context):
+    cpu = {}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        try:
+            serial = pool.submit(fit_serialiser, context)
+            unit, cpu["unit"] = fit_unit(context)
+            pcal, ncal = unit["fit_pcal"], unit["fit_ncal"]
+            levels = pool.submit(fit_levels, context, pcal, ncal)
+            timing = pool.submit(fit_timing, context, pcal, ncal)
+            timing_values, spread, cpu["timing"] = timing.result()
+            td_code = nearest_td(timing_values, CHARGE_TD_TARGET)
+            (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
+            level_values, cpu["levels"] = levels.result()
+            serial_values, cpu["serialiser"] = serial.result()
+        except BaseException:
+            stop_runs()
+            raise
+
+    corner = context["corner"]
+    values = {name: corner[name] for name in ("vdd", "temp", "rscale", "cscale")}
+    values |= unit
+    values |= {name: value for name, value in level_values.items() if not name.startswith("keep")}
+    values |= timing_values | serial_values
+    static = level_values["idd_all"] * UNIT_INTERVAL
+    values |= {"q_ui_trans": with_transition - static, "q_ui_notrans": without - static}
+    values |= {"keep_level": level_values["keep_level"], "keep_res": level_values["keep_res"]}
+    values |= {"cmp_offset": CMP_OFFSET, "cmp_trim_lsb": CMP_TRIM_LSB}
+    notes = [f"levels, t_d, edges and charge at pcal {pcal}, ncal {ncal}, every enable on; rout and the wake "
+             "stages at rise 15, fall 15 in a steady high; idd with the pads open",
+             "td_* is the width at the unit gates, the mean of both sides of the four groups weighted by their "
+             f"units; groups and sides differ by at most {spread * 1e12:.1f} ps",
+             f"q_ui_* is the charge above idd_all * UI, at td code {td_code}, rise 15, fall 15, pads open, over "
+             f"{counts[0]} UIs with and {counts[1]} without a transition",
+             "ser_delay runs from the lane's phase pins to ser; ser_dcd is a high bit's width less one UI",
+             "cmp_offset and cmp_trim_lsb are stated, not fitted: the comparator is not built yet"]
+    return values, notes, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/fits, or build/fits/CORNER)")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    args = parser.parse_args()
+
+    if os.environ.get("SIGNOFF_HEADER"):
+        corner, header, netlist = signoff_setup()
+        if args.corner and args.corner != corner["name"]:
+            raise SystemExit(f"fits: --corner {args.corner} under signoff at {corner['name']}")
+        folder = Path(args.folder or Path(os.environ["SIGNOFF_DIR"]) / "fits").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        corner = corner_from_limits(args.corner or "tt")
+        folder = Path(args.folder or ROOT / "build/fits" / corner["name"]).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = own_setup(corner, folder)
+    context = {"folder": folder, "header": header, "netlist": netlist, "corner": corner,
+               "step": LARGEST_STEP.get(corner["name"], "2p")}
+
+    # The levels above the cells are copied at the start too, so every run sees the same driver.
+    context["levels"] = folder / "lane_levels.spice"
+    context["levels"].write_text("\n".join((ROOT / path).read_text() for path in LEVELS))
+    try:
+        context["instances"] = lane_instances(LANE.read_text())
+        context["ports"] = subckt_ports(netlist + [context["levels"]])
+        values, notes, cpu = run_fits(context)
+    except FitFailed as failure:
+        raise SystemExit(f"fits: {failure}") from None
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(written(corner, values, notes))
+    for name, seconds in cpu.items():
+        print(f"fit_{name}_cpu_s = {seconds:.4g}")
+    print(f"fit_cpu_s = {sum(cpu.values()):.4g}")
+
+
+if __name__ == "__main__":
+    main()

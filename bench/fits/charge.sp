@@ -1,0 +1,65 @@
+* fit: supply charge per UI of the predriver, its dummy and both sides
+@setup@
+
+.param td=@td@ pcal=@pcal@ ncal=@ncal@
+
+* The delay line and edge gates have their own supply, so vdd feeds the predriver and sides alone.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vtiming vtiming 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* data and tog from ideal 10 ps edges through kit inverters, so each source carries the complement
+Vser_ideal ser_ideal 0 pwl(@ser_points@)
+Vserb_ideal serb_ideal 0 pwl(@serb_points@)
+Vtog_ideal tog_ideal 0 pwl(@tog_points@)
+Xser 0 vbench ser_ideal @ser@ INVx2_ASAP7_75t_R
+Xserb 0 vbench serb_ideal @serb@ INVx2_ASAP7_75t_R
+Xtog 0 vbench tog_ideal @tog@ INVx2_ASAP7_75t_R
+
+* enables and codes, every emphasis unit on
+Von_dummy on_dummy 0 {vdd}
+Von_main on_main 0 {vdd}
+Von_rise on_rise 0 {vdd}
+Von_fall on_fall 0 {vdd}
+Vrise0 rise0 0 {vdd}
+Vrise1 rise1 0 {vdd}
+Vrise2 rise2 0 {vdd}
+Vrise3 rise3 0 {vdd}
+Vfall0 fall0 0 {vdd}
+Vfall1 fall1 0 {vdd}
+Vfall2 fall2 0 {vdd}
+Vfall3 fall3 0 {vdd}
+Vtd0 td0 0 {vdd*(td-2*floor(td/2))}
+Vtd1 td1 0 {vdd*(floor(td/2)-2*floor(td/4))}
+Vtd2 td2 0 {vdd*(floor(td/4)-2*floor(td/8))}
+Vtd3 td3 0 {vdd*(floor(td/8)-2*floor(td/16))}
+Vtd4 td4 0 {vdd*(floor(td/16)-2*floor(td/32))}
+Vpcal0 pcal0 0 {vdd*(pcal-2*floor(pcal/2))}
+Vpcal1 pcal1 0 {vdd*(floor(pcal/2)-2*floor(pcal/4))}
+Vpcal2 pcal2 0 {vdd*(floor(pcal/4)-2*floor(pcal/8))}
+Vpcal3 pcal3 0 {vdd*(floor(pcal/8)-2*floor(pcal/16))}
+Vpcal4 pcal4 0 {vdd*(floor(pcal/16)-2*floor(pcal/32))}
+Vpcal5 pcal5 0 {vdd*(floor(pcal/32)-2*floor(pcal/64))}
+Vncal0 ncal0 0 {vdd*(ncal-2*floor(ncal/2))}
+Vncal1 ncal1 0 {vdd*(floor(ncal/2)-2*floor(ncal/4))}
+Vncal2 ncal2 0 {vdd*(floor(ncal/4)-2*floor(ncal/8))}
+Vncal3 ncal3 0 {vdd*(floor(ncal/8)-2*floor(ncal/16))}
+Vncal4 ncal4 0 {vdd*(floor(ncal/16)-2*floor(ncal/32))}
+Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
+
+* delay line, edge gates, predriver and both sides, pads open
+@instances@
+
+.options rshunt=1e10
+.options klu noopiter gminsteps=0
+
+.tran 1p @stop@ 0 @step@
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata charge.txt v(@ser@) v(@m@) i(vdd)
+.endc
+.end

@@ -1,0 +1,130 @@
+* fit: static levels and output resistance of both driver sides
+@setup@
+
+* State 0 is a steady high, 1 a steady low, 2 just after a rising edge (m high, md still low)
+* and 3 just after a falling edge. Wake stage 0 has every group off, 1 adds the dummy, 2 the
+* main group, 3 the rise group and 4 the fall group.
+.param state=0 stage=4 rise=15 fall=15 pcal=@pcal@ ncal=@ncal@
+.param mlevel={1-(state-2*floor(state/2))} mdlevel={abs(floor(state/2)-mlevel)}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* main level and its delayed copy
+Vm @m@ 0 {vdd*mlevel}
+Vmb @mb@ 0 {vdd*(1-mlevel)}
+Vmd @md@ 0 {vdd*mdlevel}
+Vmdb @mdb@ 0 {vdd*(1-mdlevel)}
+Vtog @tog@ 0 0
+
+* enables
+Von_dummy on_dummy 0 {vdd*min(stage,1)}
+Von_main on_main 0 {vdd*min(max(stage-1,0),1)}
+Von_rise on_rise 0 {vdd*min(max(stage-2,0),1)}
+Von_fall on_fall 0 {vdd*max(stage-3,0)}
+
+* codes
+Vrise0 rise0 0 {vdd*(rise-2*floor(rise/2))}
+Vrise1 rise1 0 {vdd*(floor(rise/2)-2*floor(rise/4))}
+Vrise2 rise2 0 {vdd*(floor(rise/4)-2*floor(rise/8))}
+Vrise3 rise3 0 {vdd*(floor(rise/8)-2*floor(rise/16))}
+Vfall0 fall0 0 {vdd*(fall-2*floor(fall/2))}
+Vfall1 fall1 0 {vdd*(floor(fall/2)-2*floor(fall/4))}
+Vfall2 fall2 0 {vdd*(floor(fall/4)-2*floor(fall/8))}
+Vfall3 fall3 0 {vdd*(floor(fall/8)-2*floor(fall/16))}
+Vpcal0 pcal0 0 {vdd*(pcal-2*floor(pcal/2))}
+Vpcal1 pcal1 0 {vdd*(floor(pcal/2)-2*floor(pcal/4))}
+Vpcal2 pcal2 0 {vdd*(floor(pcal/4)-2*floor(pcal/8))}
+Vpcal3 pcal3 0 {vdd*(floor(pcal/8)-2*floor(pcal/16))}
+Vpcal4 pcal4 0 {vdd*(floor(pcal/16)-2*floor(pcal/32))}
+Vpcal5 pcal5 0 {vdd*(floor(pcal/32)-2*floor(pcal/64))}
+Vncal0 ncal0 0 {vdd*(ncal-2*floor(ncal/2))}
+Vncal1 ncal1 0 {vdd*(floor(ncal/2)-2*floor(ncal/4))}
+Vncal2 ncal2 0 {vdd*(floor(ncal/4)-2*floor(ncal/8))}
+Vncal3 ncal3 0 {vdd*(floor(ncal/8)-2*floor(ncal/16))}
+Vncal4 ncal4 0 {vdd*(floor(ncal/16)-2*floor(ncal/32))}
+Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
+
+* predriver and both sides
+@instances@
+
+* test currents for the output resistance
+Ipadp 0 @padp@ 0
+Ipadn 0 @padn@ 0
+
+* Open legs leave their mid nodes between two off devices. 1e10 ohm draws under 0.1 nA.
+.options rshunt=1e10
+
+* The tapers defeat a direct Newton start, and gmin stepping then takes about 1400 iterations
+* an operating point against about 80 for source stepping alone. At ff the dynamic source steps
+* failed at a few codes, and the transient operating point behind them failed after 300 s, so the
+* steps are fixed at 20. The unit fit keeps dynamic steps, which fixed steps broke at ff.
+.options klu noopiter gminsteps=0 srcsteps=20
+
+.control
+* emphasis codes at the fitted cal codes
+foreach code @emphasis_codes@
+  foreach state 0 1 2 3
+    alterparam rise = $code
+    alterparam fall = 0
+    alterparam state = $state
+    reset
+    op
+    let level = v(@padp@)
+    echo "lev_p_s{$state}_rise_{$code} = $&level"
+    let level = v(@padn@)
+    echo "lev_n_s{$state}_rise_{$code} = $&level"
+  end
+end
+foreach code @emphasis_codes@
+  foreach state 0 1 2 3
+    alterparam rise = 0
+    alterparam fall = $code
+    alterparam state = $state
+    reset
+    op
+    let level = v(@padp@)
+    echo "lev_p_s{$state}_fall_{$code} = $&level"
+    let level = v(@padn@)
+    echo "lev_n_s{$state}_fall_{$code} = $&level"
+  end
+end
+
+* output resistance at full emphasis, the slope about the operating point
+foreach state 0 1 2 3
+  alterparam rise = 15
+  alterparam fall = 15
+  alterparam state = $state
+  reset
+  tf v(@padp@) ipadp
+  let resistance = transfer_function
+  echo "rout_p_s{$state} = $&resistance"
+  tf v(@padn@) ipadn
+  let resistance = transfer_function
+  echo "rout_n_s{$state} = $&resistance"
+end
+
+* wake stages in a steady high
+foreach stage 0 1 2 3 4
+  alterparam rise = 15
+  alterparam fall = 15
+  alterparam state = 0
+  alterparam stage = $stage
+  reset
+  op
+  let level = v(@padp@)
+  echo "lev_p_e{$stage} = $&level"
+  let level = v(@padn@)
+  echo "lev_n_e{$stage} = $&level"
+  let current = -i(vdd)
+  echo "idd_e{$stage} = $&current"
+  tf v(@padp@) ipadp
+  let resistance = transfer_function
+  echo "rout_p_e{$stage} = $&resistance"
+  tf v(@padn@) ipadn
+  let resistance = transfer_function
+  echo "rout_n_e{$stage} = $&resistance"
+end
+.endc
+.end

@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Model bench: fits, emphasis training with the real logic, idle return and the 1e-12 eye on the model."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+UNIT_INTERVAL = 62.5e-12
+MAX_LATENCY_BITS = 64
+WAVE_BITS = 1016
+
+# Stated noise. The optical output carries 20 uA rms. Every data edge is launched by one edge of
+# a bench phase, so it carries that phase's 0.3 ps rms, independent from edge to edge.
+NOISE_MA = 0.020
+JITTER_S = 0.3e-12
+
+BENCHES = {"train": "tb/model_train.sv", "idle": "tb/model_idle.sv"}
+COMMON = "tb/model_common.sv"
+FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
+FAILURE = re.compile(r"%(Fatal|Error)\b.*$", re.M)
+RUN_TIMEOUT_S = 1800
+
+
+class BenchFailed(Exception):
+    pass
+
+
+def file_list(path):
+    names = []
+    for line in (ROOT / path).read_text().splitlines():
+        line = line.split("//")[0].strip()
+        if line:
+            names.append(str(ROOT / line))
+    return names
+
+
+def start(command, folder, log):
+    stream = open(log, "w")
+    stream.write(" ".join(str(part) for part in command) + "\n")
+    stream.flush()
+    return subprocess.Popen([str(part) for part in command], cwd=folder, stdout=stream,
+                            stderr=subprocess.STDOUT, text=True), stream
+
+
+def finish(process, stream, log, what, timeout=RUN_TIMEOUT_S):
+    """Wait for one run and return its CPU seconds (its own and its children's) and its log text."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            stream.close()
+            raise BenchFailed(f"{what} timed out after {timeout} s; see {log}")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    stream.close()
+    text = Path(log).read_text(errors="replace")
+    failures = [match[0] for match in FAILURE.finditer(text)]
+    if process.returncode or failures:
+        fatal = [line for line in failures if line.startswith("%Fatal")]
+        detail = (fatal or failures)[0].strip() if failures else f"exit {process.returncode}"
+        raise BenchFailed(f"{what} failed ({detail}); see {log}")
+    return usage.ru_utime + usage.ru_stime, text
+
+
+def run_together(runs):
+    """Start every (command, folder, log, what) at once and wait for all. Returns (cpu_s, log text) of each."""
+    started = [(start(command, folder, log), log, what) for command, folder, log, what in runs]
+    results = []
+    failures = []
+    for (process, stream), log, what in started:
+        try:
+            results.append(finish(process, stream, log, what))
+        except BenchFailed as failure:
+            failures.append(str(failure))
+            results.append(None)
+    if failures:
+        raise BenchFailed("; ".join(failures))
+    return results
+
+
+def figures(text, names, what):
+    found = {name: value for name, value in FIGURE.findall(text)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchFailed(f"{what} printed no {', '.join(missing)}")
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise BenchFailed(f"{what} printed {name} = {found[name]!r}") from None
+    return values
+
+
+def build(folder, names=tuple(BENCHES)):
+    """Build the Verilator binaries side by side with one job each. Returns the paths and the CPU seconds."""
+    sources = file_list("rtl/files.f") + file_list("model/files.f") + [str(ROOT / COMMON)]
+    runs = []
+    for name in names:
+        top = Path(BENCHES[name]).stem
+        command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", top,
+                   "--Mdir", folder / f"obj_{name}", "-o", top] + sources + [ROOT / BENCHES[name]]
+        runs.append((command, folder, folder / f"build_{name}.log", f"Verilator build of {BENCHES[name]}"))
+    results = run_together(runs)
+    binaries = {name: folder / f"obj_{name}" / Path(BENCHES[name]).stem for name in names}
+    return binaries, sum(cpu for cpu, _ in results)
+
+
+def fits(folder, corner):
+    """Fit the model's parameters at this corner. Returns the file and the CPU seconds."""
+    params = folder / "params.txt"
+    command = [sys.executable, ROOT / "bench/fits.py", "--out", params]
+    if not os.environ.get("SIGNOFF_HEADER"):
+        command += ["--corner", corner, "--folder", folder / "fits"]
+    (cpu, _), = run_together([(command, ROOT, folder / "fits.log", "bench/fits.py")])
+    return params, cpu
+
+
+def train(folder, params, binary=None, seed=1):
+    """Calibrate and train the emphasis codes on the noise-free model with the real logic.
+
+    Returns the codes (rise, fall, td, pcal, ncal, trim), the best eye height (mA) with its
+    latency and phase, the evaluation count, the trace file and the CPU seconds.
+    """
+    binary = binary or build(folder, ("train",))[0]["train"]
+    trace = folder / "training.txt"
+    command = [binary, f"+params={params}", "+noise=0", f"+seed={seed}", f"+trace={trace}"]
+    (cpu, text), = run_together([(command, folder, folder / "train.log", "model_train")])
+    names = ["rise", "fall", "td", "pcal", "ncal", "trim", "eye_height_ma", "latency_ui", "phase_ps", "evaluations"]
+    values = figures(text, names, "model_train")
+    result = {name: int(values[name]) for name in ("rise", "fall", "td", "pcal", "ncal", "trim", "evaluations")}
+    result |= {"eye_height_ma": values["eye_height_ma"], "latency_ui": int(values["latency_ui"]),
+               "phase_ps": values["phase_ps"], "trace": trace, "cpu_s": cpu}
+    return result
+
+
+def train_at_corner(folder, corner, params=None):
+    """Fits (unless a parameter file is given), builds model_train and trains, for the lane bench.
+
+    Returns what train() does, plus params, binary, fit_cpu_s (0 with a given file) and build_cpu_s,
+    so that model_wave() can run on the same parameters and binary.
+    """
+    fit_cpu = 0.0
+    if params is None:
+        params, fit_cpu = fits(folder, corner)
+    binaries, build_cpu = build(folder, ("train",))
+    trained = train(folder, params, binaries["train"])
+    return trained | {"params": params, "binary": binaries["train"], "fit_cpu_s": fit_cpu, "build_cpu_s": build_cpu}
+
+
+def wave_command(folder, params, binary, codes, bits, noise, seed, name):
+    for key in ("rise", "fall", "td", "pcal", "ncal"):
+        if key not in codes:
+            raise BenchFailed(f"model wave: no {key} code given")
+    wave, sent = folder / f"{name}.wave", folder / f"{name}.sent"
+    command = [binary, f"+params={params}", f"+noise={1 if noise else 0}", f"+seed={seed}",
+               f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}",
+               f"+pcal={codes['pcal']}", f"+ncal={codes['ncal']}",
+               f"+wave_bits={bits}", f"+opt_wave={wave}", f"+sent={sent}"]
+    return command, wave, sent
+
+
+def read_wave(wave, sent):
+    from meas import read_wrdata
+
+    fields = sent.read_text().split()
+    if len(fields) != 4 or fields[0] != "start_s" or fields[2] != "bits" or set(fields[3]) - {"0", "1"}:
+        raise BenchFailed(f"{sent} is not 'start_s T bits 0101...'")
+    waves = read_wrdata(wave, ["opt_ma"])
+    return {"time": waves["time"], "opt_ma": waves["opt_ma"], "bits": [int(bit) for bit in fields[3]],
+            "start": float(fields[1])}
+
+
+def model_wave(folder, params, codes, bits=WAVE_BITS, noise=False, seed=1, binary=None, name="model"):
+    """Run the model with given codes and the logic's PRBS7 over `bits` bits.
+
+    codes holds rise, fall, td, pcal and ncal. pcal and ncal are loaded through CALOVR, and the
+    calibration does not run. Returns time (s), opt_ma (mA), the bits the logic sent, start (s,
+    the ckw edge that launched the first of them) and the CPU seconds.
+    """
+    binary = binary or build(folder, ("train",))[0]["train"]
+    command, wave, sent = wave_command(folder, params, binary, codes, bits, noise, seed, name)
+    (cpu, _), = run_together([(command, folder, folder / f"{name}.log", "model_train (waveform)")])
+    return read_wave(wave, sent) | {"cpu_s": cpu}
+
+
+def idle_command(folder, params, binary, codes, seed):
+    return [binary, f"+params={params}", f"+seed={seed}",
+            f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--params", help="parameter file to use in place of running the fits")
+    parser.add_argument("--train-only", action="store_true", help="stop after training and print the codes")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the model's noise in the idle bench")
+    args = parser.parse_args()
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or f"build/modelbench/{args.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    report = {}
+    try:
+        # fits
+        if args.params:
+            params = Path(args.params).resolve()
+            if not params.is_file():
+                raise BenchFailed(f"no parameter file {params}")
+        else:
+            params, report["fit_cpu_s"] = fits(folder, args.corner)
+
+        # training
+        binaries, report["build_cpu_s"] = build(folder, ("train",) if args.train_only else tuple(BENCHES))
+        trained = train(folder, params, binaries["train"])
+        report["train_cpu_s"] = trained["cpu_s"]
+        codes = {key: trained[key] for key in ("rise", "fall", "td", "pcal", "ncal")}
+        try:
+            from bench.plot_training import plot_training
+            plot_training(trained["trace"], folder / "training.png", args.corner)
+        except (ImportError, ValueError) as problem:
+            raise BenchFailed(f"training plot: {problem}") from None
+
+        if not args.train_only:
+            # idle return with noise, and the noise-free waveform for the statistical eye
+            wave_run, wave, sent = wave_command(folder, params, binaries["train"], codes, WAVE_BITS, False,
+                                                args.seed, "stateye")
+            idle_run = idle_command(folder, params, binaries["idle"], codes, args.seed)
+            (idle_cpu, idle_text), (wave_cpu, _) = run_together([
+                (idle_run, folder, folder / "idle.log", "model_idle"),
+                (wave_run, folder, folder / "stateye.log", "model_train (waveform)")])
+            report["model_cpu_s"] = idle_cpu + wave_cpu
+            idle = figures(idle_text, ["idle_words_16g", "idle_words_8g", "codes_kept"], "model_idle")
+
+            from meas.stateye import stateye
+            waveform = read_wave(wave, sent)
+            statistical = stateye(waveform["time"], waveform["opt_ma"], waveform["bits"], UNIT_INTERVAL,
+                                  waveform["start"], NOISE_MA, JITTER_S, ber=1e-12,
+                                  max_latency_bits=MAX_LATENCY_BITS)
+    except (BenchFailed, ValueError, OSError) as failure:
+        for name, value in report.items():
+            print(f"{name} = {value:.4g}")
+        raise SystemExit(f"model: {failure}") from None
+
+    printed = {}
+    if not args.train_only:
+        printed |= {name: int(value) for name, value in idle.items()}
+        printed["eye_width_1e12_ui"] = statistical["width_ui"]
+        printed["ber_centre"] = statistical["ber_centre"]
+    printed |= codes
+    printed |= {"trim": trained["trim"], "model_eye_height_ma": trained["eye_height_ma"],
+                "evaluations": trained["evaluations"]}
+    printed |= report
+    for name, value in printed.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,236 @@
+`timescale 1ps/100fs
+// Impedance calibration on pclk. We first trim the comparator with both inputs on vref, then run a
+// 6-bit SAR for pcal on replica A and for ncal on replica B, each in both input orders, and keep the
+// rounded mean of the two orders. A code on a rail or two orders too far apart fail the run, which
+// is retried once from the trim before the failure is reported.
+
+module gilda_zcal #(
+  parameter int POWER_CYCLES  = 16,
+  parameter int SETTLE_CYCLES = 8,
+  parameter int STROBE_CYCLES = 4,
+  parameter int SPREAD_MAX    = 4
+) (
+  input  logic       pclk,
+  input  logic       rst_n,
+  input  logic       go,
+  input  logic       abort,
+  input  logic       cmp_out,
+
+  output logic       cal_on,
+  output logic       cal_zero,
+  output logic       cal_sel,
+  output logic       cal_swap,
+  output logic [5:0] cal_pcode,
+  output logic [5:0] cal_ncode,
+  output logic [4:0] cal_trim,
+  output logic       cal_clk,
+
+  output logic [1:0] phase,
+  output logic       busy,
+  output logic       done,
+  output logic       fail,
+  output logic       retried,
+  output logic [5:0] pcal,
+  output logic [5:0] ncal,
+  output logic [4:0] trim,
+  output logic [5:0] pcal_order0,
+  output logic [5:0] pcal_order1,
+  output logic [5:0] ncal_order0,
+  output logic [5:0] ncal_order1
+);
+
+  localparam logic [1:0] PHASE_NONE = 2'd0;
+  localparam logic [1:0] PHASE_TRIM = 2'd1;
+  localparam logic [1:0] PHASE_PCAL = 2'd2;
+  localparam logic [1:0] PHASE_NCAL = 2'd3;
+
+  localparam logic [1:0] ST_IDLE   = 2'd0;
+  localparam logic [1:0] ST_POWER  = 2'd1;
+  localparam logic [1:0] ST_SETTLE = 2'd2;
+  localparam logic [1:0] ST_STROBE = 2'd3;
+
+  logic [1:0] state;
+  logic [7:0] count;
+  logic [2:0] bit_index;
+  logic [5:0] work;
+  logic [5:0] trial;
+  logic       cmp_sync;
+  logic       decision;
+  logic       above;
+  logic       keep;
+  logic [5:0] result;
+  logic [5:0] order0;
+
+  gilda_sync cmp_synchroniser (.clk(pclk), .rst_n(rst_n), .d(cmp_out), .q(cmp_sync));
+
+  // Comparator and replica controls
+  assign trial     = work | (6'd1 << bit_index);
+  assign cal_on    = busy;
+  assign cal_zero  = phase == PHASE_TRIM;
+  assign cal_sel   = phase == PHASE_NCAL;
+  assign cal_trim  = phase == PHASE_TRIM ? trial[4:0] : trim;
+  assign cal_pcode = phase == PHASE_PCAL ? trial : pcal;
+  assign cal_ncode = phase == PHASE_NCAL ? trial : ncal;
+
+  // SAR decision
+  // The comparator reads the other way round when the inputs are swapped, so we undo it here.
+  assign decision = cmp_sync;
+  assign above    = decision ^ cal_swap;
+  always_comb
+    case (phase)
+      PHASE_TRIM: keep = decision;
+      PHASE_PCAL: keep = !above;
+      default:    keep = above;
+    endcase
+  assign result = keep ? trial : work;
+
+  // Order checks, with one retry from the trim after a failed run
+  function automatic logic on_rail(input logic [5:0] code);
+    on_rail = code == 6'd0 || code == 6'd63;
+  endfunction
+
+  function automatic logic too_far(input logic [5:0] first, input logic [5:0] second);
+    logic [5:0] distance;
+    distance = first > second ? first - second : second - first;
+    too_far  = distance > 6'(SPREAD_MAX);
+  endfunction
+
+  function automatic logic [5:0] rounded_mean(input logic [5:0] first, input logic [5:0] second);
+    rounded_mean = 6'(({1'b0, first} + {1'b0, second} + 7'd1) >> 1);
+  endfunction
+
+  logic orders_bad;
+  assign order0     = phase == PHASE_PCAL ? pcal_order0 : ncal_order0;
+  assign orders_bad = on_rail(order0) || on_rail(result) || too_far(order0, result);
+
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= ST_IDLE;
+      phase       <= PHASE_NONE;
+      count       <= '0;
+      bit_index   <= '0;
+      work        <= '0;
+      cal_swap    <= 1'b0;
+      cal_clk     <= 1'b0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      retried     <= 1'b0;
+      pcal        <= 6'd32;
+      ncal        <= 6'd32;
+      trim        <= 5'd16;
+      pcal_order0 <= '0;
+      pcal_order1 <= '0;
+      ncal_order0 <= '0;
+      ncal_order1 <= '0;
+    end else if (abort) begin
+      state    <= ST_IDLE;
+      phase    <= PHASE_NONE;
+      cal_swap <= 1'b0;
+      cal_clk  <= 1'b0;
+      busy     <= 1'b0;
+      done     <= 1'b0;
+      fail     <= 1'b0;
+      retried  <= 1'b0;
+    end else begin
+      case (state)
+        ST_IDLE:
+          if (go) begin
+            state   <= ST_POWER;
+            count   <= '0;
+            busy    <= 1'b1;
+            done    <= 1'b0;
+            fail    <= 1'b0;
+            retried <= 1'b0;
+          end
+
+        // Power up, then start the trim
+        ST_POWER: begin
+          count <= count + 8'd1;
+          if (count == 8'(POWER_CYCLES - 1)) begin
+            state     <= ST_SETTLE;
+            phase     <= PHASE_TRIM;
+            cal_swap  <= 1'b0;
+            count     <= '0;
+            bit_index <= 3'd4;
+            work      <= '0;
+          end
+        end
+
+        ST_SETTLE: begin
+          count <= count + 8'd1;
+          if (count == 8'(SETTLE_CYCLES - 1)) begin
+            state   <= ST_STROBE;
+            count   <= '0;
+            cal_clk <= 1'b1;
+          end
+        end
+
+        // Decide at the end of the strobe, once the decision has passed the synchroniser
+        ST_STROBE: begin
+          count <= count + 8'd1;
+          if (count == 8'(STROBE_CYCLES - 1)) begin
+            cal_clk <= 1'b0;
+            count   <= '0;
+            state   <= ST_SETTLE;
+
+            if (bit_index != 3'd0) begin
+              work      <= result;
+              bit_index <= bit_index - 3'd1;
+            end else begin
+              work      <= '0;
+              bit_index <= 3'd5;
+
+              case (phase)
+                PHASE_TRIM: begin
+                  trim  <= result[4:0];
+                  phase <= PHASE_PCAL;
+                end
+
+                PHASE_PCAL:
+                  if (!cal_swap) begin
+                    pcal_order0 <= result;
+                    cal_swap    <= 1'b1;
+                  end else begin
+                    pcal_order1 <= result;
+                    cal_swap    <= 1'b0;
+                    if (orders_bad) begin
+                      phase   <= PHASE_NONE;
+                      retried <= 1'b1;
+                      state   <= retried ? ST_IDLE : ST_POWER;
+                      busy    <= !retried;
+                      fail    <= retried;
+                    end else begin
+                      pcal  <= rounded_mean(pcal_order0, result);
+                      phase <= PHASE_NCAL;
+                    end
+                  end
+
+                default:
+                  if (!cal_swap) begin
+                    ncal_order0 <= result;
+                    cal_swap    <= 1'b1;
+                  end else begin
+                    ncal_order1 <= result;
+                    cal_swap    <= 1'b0;
+                    phase       <= PHASE_NONE;
+                    if (orders_bad) begin
+                      retried <= 1'b1;
+                      state   <= retried ? ST_IDLE : ST_POWER;
+                      busy    <= !retried;
+                      fail    <= retried;
+                    end else begin
+                      ncal  <= rounded_mean(ncal_order0, result);
+                      state <= ST_IDLE;
+                      busy  <= 1'b0;
+                      done  <= 1'b1;
+                    end
+                  end
+              endcase
+            end
+          end
+        end
+      endcase
+    end
+
+endmodule

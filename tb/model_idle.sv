@@ -1,0 +1,260 @@
+`timescale 1ps/100fs
+// Idle return on the model: idle, wake and the word clock after which every bit is right
+
+module model_idle;
+  localparam logic [7:0] CTRL = 8'h00;
+  localparam logic [7:0] BANK16 = 8'h04;
+  localparam logic [7:0] BANK8 = 8'h08;
+  localparam logic [7:0] CAL = 8'h0C;
+  localparam logic [7:0] CALOVR = 8'h10;
+  localparam logic [7:0] STATUS = 8'h14;
+  localparam logic [31:0] START = 32'h1;
+  localparam logic [31:0] RATE8 = 32'h2;
+  localparam logic [31:0] OVERRIDE = 32'h10;
+  localparam int PHASES = 25;
+  localparam int MAX_LATENCY = 64;
+  localparam int MAX_CYCLES = 512;
+  localparam real WORD_PERIOD = 2000.0;
+
+  // clocks and resets
+  logic por_n;
+  logic pclk;
+  logic presetn;
+  real  pclk_half = 20000.0;
+
+  initial begin
+    por_n = 0;
+    presetn = 0;
+    pclk = 0;
+  end
+
+  // verilator lint_off ZERODLY
+  always #(pclk_half) pclk = ~pclk;
+  // verilator lint_on ZERODLY
+
+  // APB
+  logic        psel, penable, pwrite, pready, pslverr;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+
+  // lane side
+  logic        ckw, wclk, word_taken, cmp_out;
+  logic [31:0] word;
+  logic        txidle;
+  logic [7:0]  d;
+  logic        en, on_main, on_rise, on_fall, on_dummy;
+  logic [4:0]  td, cal_trim;
+  logic [3:0]  rise, fall;
+  logic [5:0]  pcal, ncal, cal_pcode, cal_ncode;
+  logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
+  real         opt_ma, vdd_die, vss_die, pad_p, pad_n;
+
+  gilda_logic logic_top (
+    .por_n, .ckw, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .wclk, .word, .txidle, .word_taken, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise,
+    .fall, .pcal, .ncal, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_pcode, .cal_ncode, .cal_trim,
+    .cal_clk, .cmp_out
+  );
+
+  gilda_model model_top (
+    .por_n, .ckw, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise, .fall, .pcal, .ncal,
+    .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode, .cal_ncode, .cal_trim, .cmp_out,
+    .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
+  );
+
+  model_apb_host host (.pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
+
+  model_eye_probe #(.PHASES(PHASES), .MAX_CYCLES(MAX_CYCLES), .MAX_LATENCY(MAX_LATENCY)) probe (
+    .ckw, .opt_ma, .d
+  );
+
+  // settings
+  int idle_length = 64;
+  int window_words = 96;
+  int traffic_cycles = 48;
+  int ready_timeout_us = 100;
+
+  logic [31:0] control = START;
+
+  // results
+  int  worst_16g = 0;
+  int  worst_8g = 0;
+  logic kept = 1;
+
+  // Host: words from a 31-bit LFSR, held at zero from the wake until the first word is taken.
+  // At 8 Gb/s the lane takes a word every second word clock.
+  logic        hold_zero;
+  logic        half_rate;
+  logic        pace;
+  logic [30:0] host_state;
+
+  function automatic logic [31:0] next_host_word();
+    logic [31:0] value;
+    for (int k = 0; k < 32; k++) begin
+      value[k] = host_state[30];
+      host_state = {host_state[29:0], host_state[30] ^ host_state[27]};
+    end
+    return value;
+  endfunction
+
+  always @(posedge wclk)
+    if (hold_zero) begin
+      word <= 0;
+      pace <= 0;
+    end else begin
+      if (!half_rate || pace) word <= next_host_word();
+      pace <= !pace;
+    end
+
+  function automatic logic [31:0] bank_word(input int rise_code, input int fall_code, input int td_code);
+    return {19'b0, 5'(td_code), 4'(fall_code), 4'(rise_code)};
+  endfunction
+
+  // Poll STATUS until the masked bits equal value. A failure flag ends the run.
+  task automatic wait_status(input logic [31:0] mask, input logic [31:0] value, input string what);
+    logic [31:0] status;
+    realtime began = $realtime;
+    forever begin
+      host.read(STATUS, status);
+      if ((status & mask) == value) break;
+      if (status[2] || status[3] || status[4])
+        $fatal(1, "idle: failure while waiting for %s, STATUS = 0x%08h", what, status);
+      if ($realtime - began > ready_timeout_us * 1.0e6)
+        $fatal(1, "idle: no %s after %0d us, STATUS = 0x%08h", what, ready_timeout_us, status);
+      #200000;
+    end
+  endtask
+
+  task automatic read_codes(output logic [31:0] codes [3]);
+    host.read(BANK16, codes[0]);
+    host.read(BANK8, codes[1]);
+    host.read(CAL, codes[2]);
+  endtask
+
+  // Sampling point from traffic, then idle and wake at the rate in use
+  task automatic idle_and_wake(input string label, input int stride, output int words);
+    logic [31:0] codes_before [3];
+    logic [31:0] codes_after [3];
+    realtime fall_time, last_error;
+    int compared, errors;
+    int window_cycles = 4 * window_words + 4;
+
+    // sampling point
+    repeat (64) @(posedge wclk);
+    probe.record(traffic_cycles);
+    probe.find_eye(stride, 0, probe.bits);
+    if (probe.height <= 0.0)
+      $fatal(1, "idle: %s eye closed in traffic (%.4f mA)", label, probe.height);
+    read_codes(codes_before);
+
+    // idle
+    @(posedge wclk);
+    #1 txidle = 1;
+    wait_status(32'h41, 32'h40, "idle");
+    repeat (idle_length) @(posedge wclk);
+
+    // wake, recording from just before txidle falls
+    hold_zero = 1;
+    fork
+      probe.record(window_cycles);
+      begin
+        @(posedge ckw);
+        @(posedge wclk);
+        #1 txidle = 0;
+        fall_time = $realtime;
+
+        // word_taken is high in the cycle whose closing edge takes the first (zero) word
+        do @(negedge wclk); while (!word_taken);
+        hold_zero = 0;
+      end
+    join
+    probe.slice(stride, fall_time, compared, errors, last_error);
+    words = probe.words_until_clean(fall_time, last_error, errors, WORD_PERIOD);
+
+    // A late error leaves too few clean words behind it to count as recovered
+    if ((last_error - fall_time) / WORD_PERIOD > window_words - 16) words = window_words;
+
+    wait_status(32'h1, 32'h1, "traffic after wake");
+    read_codes(codes_after);
+    for (int k = 0; k < 3; k++)
+      if (codes_before[k] != codes_after[k]) begin
+        kept = 0;
+        $display("idle: %s register %0d changed over idle: 0x%08h then 0x%08h", label, k,
+                 codes_before[k], codes_after[k]);
+      end
+
+    $display("idle: %s, traffic eye %.4f mA at latency %0d UI and phase %.1f ps", label, probe.height,
+             probe.latency, probe.phase * 62.5 / PHASES);
+    $display("idle: %s, after wake %0d errors in %0d bits, the last %.2f word clocks after txidle fell: %0d",
+             label, errors, compared, (last_error - fall_time) / WORD_PERIOD, words);
+  endtask
+
+  task automatic switch_rate(input logic to_half);
+    host.write(CTRL, to_half ? control | RATE8 : control);
+    half_rate = to_half;
+    wait_status(32'h81, to_half ? 32'h81 : 32'h01, to_half ? "traffic at 8 Gb/s" : "traffic at 16 Gb/s");
+  endtask
+
+  initial begin
+    real pclk_mhz;
+    int rise_code, fall_code, td_code, rise8, fall8, td8;
+    int far_rise, far_fall, pcal_code, ncal_code;
+    int words;
+
+    word = 0;
+    txidle = 0;
+    hold_zero = 0;
+    half_rate = 0;
+    pace = 0;
+    host_state = 31'h5A5A_1234;
+    if ($value$plusargs("pclk_mhz=%f", pclk_mhz)) pclk_half = 0.5e6 / pclk_mhz;
+    if (!($value$plusargs("rise=%d", rise_code) && $value$plusargs("fall=%d", fall_code)
+          && $value$plusargs("td=%d", td_code)))
+      $fatal(1, "idle: give the trained codes as +rise= +fall= +td=");
+    if (!$value$plusargs("rise8=%d", rise8)) rise8 = rise_code;
+    if (!$value$plusargs("fall8=%d", fall8)) fall8 = fall_code;
+    if (!$value$plusargs("td8=%d", td8)) td8 = td_code;
+    if (!$value$plusargs("far_rise=%d", far_rise)) far_rise = 15;
+    if (!$value$plusargs("far_fall=%d", far_fall)) far_fall = 0;
+    void'($value$plusargs("idle_length=%d", idle_length));
+    void'($value$plusargs("window_words=%d", window_words));
+    void'($value$plusargs("ready_timeout_us=%d", ready_timeout_us));
+    if (window_words < 48 || 4 * window_words + 4 > MAX_CYCLES)
+      $fatal(1, "idle: +window_words=%0d out of range", window_words);
+
+    // bring-up into traffic at 16 Gb/s with host words
+    #10000;
+    por_n = 1;
+    repeat (4) @(negedge pclk);
+    presetn = 1;
+    host.write(BANK16, bank_word(rise_code, fall_code, td_code));
+    host.write(BANK8, bank_word(rise8, fall8, td8));
+    if ($value$plusargs("pcal=%d", pcal_code) && $value$plusargs("ncal=%d", ncal_code)) begin
+      host.write(CALOVR, {18'b0, 6'(ncal_code), 2'b0, 6'(pcal_code)});
+      control = START | OVERRIDE;
+    end
+    host.write(CTRL, control);
+    wait_status(32'h1, 32'h1, "traffic after bring-up");
+
+    // trained codes at both rates
+    idle_and_wake("16 Gb/s trained", 1, words);
+    worst_16g = words;
+    switch_rate(1);
+    idle_and_wake("8 Gb/s trained", 2, words);
+    worst_8g = words;
+
+    // rise and fall codes far apart at both rates
+    host.write(BANK8, bank_word(far_rise, far_fall, td8));
+    host.write(BANK16, bank_word(far_rise, far_fall, td_code));
+    idle_and_wake("8 Gb/s far apart", 2, words);
+    if (words > worst_8g) worst_8g = words;
+    switch_rate(0);
+    idle_and_wake("16 Gb/s far apart", 1, words);
+    if (words > worst_16g) worst_16g = words;
+
+    $display("idle_words_16g = %0d", worst_16g);
+    $display("idle_words_8g = %0d", worst_8g);
+    $display("codes_kept = %0d", kept);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,12 @@
+* two-block lane for the fit parser tests
+.subckt lane a b out vdd vss cw=0.15f
+xfirst a b mid vdd vss pair cw={cw}
+* a comment between instances
+xsecond mid
++ out vdd vss single cw={cw} $ continued on the next line
+xthird mid out2 vdd vss single
+.ends lane
+
+.subckt other x y
+xhidden x y vdd vss pair
+.ends other

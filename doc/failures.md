@@ -6,7 +6,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The lane's DC operating point did not converge.** With every block on transistors, gmin stepping and source stepping both failed at tt, with or without the optics, and with `rshunt=1e10`. The TSPC flops and latches leave dynamic nodes floating in one clock state, and the loop of a bistable latch has no unique DC solution. The lane now starts from zero with `uic`: the supply ramps up over 0.4 ns, the bias inductors and the optical states start at the 5 mA bias point, and the coupling capacitors start at their mean charge through `.ic`. The power-on reset and the 127 settling bits bring the lane to its running state before any bit is compared.
 
-**The lane stopped at ff with a time step too small.** At FF, 0.735 V and -5 C, with a 2 ps largest step, ngspice gave up within the first 0.7 to 2.6 ns with its trouble at a supply bondwire node, whichever way the supply started (a 0.4 ns or 2 ns ramp, or a precharged decap), with gear integration, looser tolerances, a larger gmin or rshunt. The same deck at 25 C, or with the bondwire inductors taken out, ran through. The fast cold devices switch the 2 nH supply loop harder than a 2 ps step can follow. The lane runs with a 1 ps largest step at ff, which costs about twice the CPU time; tt and ss keep 2 ps.
+**The lane stopped at ff with a time step too small.** At FF, 0.735 V and -5 C, with a 2 ps largest step, ngspice gave up within the first 0.7 to 2.6 ns. The first runs blamed a supply bondwire node, but that name is only the first unconverged node in ngspice's order: with the supply instance moved to the end of the deck, the same failure names a node inside a bench clock buffer. Every failure comes 25 to 35 ps after an edge of the bench's clock sources, while ckbuf and its loads switch. The first 2 ps step fails, and each of the 14 retries down to 2.5e-24 s runs its full iteration limit without converging. Each of these only moved the failure by a few clock edges: a capacitor at the bondwire node, 100 pF from vss_die to ground, a slower, raised-cosine or precharged supply start, no kit cells on the clocks or data, the optics replaced by a resistor, every cal leg on or off, the decap all direct, one block at a time on ideal rails, itl4, reltol 1e-4, xmu, gear, trtol, rshunt, cshunt, KLU, and abstol 1e-10 with vntol 1e-5 (with and without chgtol) or gmin 1e-15. The device behind it has not been found. Every largest step of 1.5 ps or less runs through. The lane runs with 1.5 ps at ff, which gives the figures of a 1 ps run (ff, first predriver: 0/381, 4.311 against 4.310 mA, 27.2 mV both) for 29 % less CPU time (1519 against 2153 s). The fits use 1.5 ps at ff for the same reason.
 
 **A gate capacitor in div2 made the matrix singular.** div2 balanced the load on k180 with transistors whose drain, source and bulk were all on one rail. The model's inner drain and source nodes then had no path, ngspice warned of a singular matrix at them, and the lane's run stopped. The load is now a dummy inverter of the same fins, driving its own wire load.
 
@@ -69,3 +69,115 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **The idle keeper parked the pad off centre.** With 1-fin devices and 5.6k/7.9k resistors the idle pad sat at 0.327 V at tt. The keeper is a 4-fin pmos and a 3-fin nmos with 10k each, within 2.1 mV of VDD/2 at every corner.
 
 **The supply split first tried for the decap was worse.** A large damped part near 6 ohm let each UI's own charge dip dominate. The default split is 30 pF direct and 20 pF behind 14 ohm, to be swept at ff on the lane.
+
+## Model benches
+
+**Time stamps of the model waveform repeated.** Inside a task, Verilator 5.046 drops the fraction of `$realtime` when it is part of an expression among the arguments of `$fdisplay` (`$realtime * 1.0e-12`), so rows 0.5 ps apart were written with the same time and meas.wave refused the file. model_train copies `$realtime` into a variable before it prints.
+
+**The NaN check on opt_ma never fired.** In Verilator 5.046 `x != x` is false and `x == x` is true when x is a NaN. In the probe's own test a NaN waveform therefore went on into the eye search and stopped there as a record of only ones. The probe now tests that opt_ma lies within 1e30 either side, and its known-answer bench (`tests/test_model_bench.py`, case nan) checks that a NaN stops the run.
+
+**The probe's known-answer bench kept stale values.** Its synthetic waveform declared variables with initialisers inside the loop of an initial block, where they are static and were set only once, so 11 of its 13 checks failed on a wrong waveform. The variables are declared at the top of the block and assigned in the loop.
+
+**The first training stopped while it was still gaining.** With two fixed fine passes after the coarse pass, the run at tt on hand-written development parameters of the model ended at rise 9, fall 14, td 21 and 4.52 mA after 48 evaluations, and its last pass had still raised the eye from 4.49 to 4.52 mA. The fine passes now repeat until a pass gains nothing, at most four.
+
+## Model
+
+**The first run stopped at its first step.** It ended at t = 0.5 ps on "side 0 source 0 V behind 0 ohm". Each analog block reads the others' outputs of the step before, so the channel saw the driver's outputs before the driver had written any. The channel and the supply now wait one step, then start from the driver's first outputs (coupling capacitors at the mean charge, supply at the DC point of the first current).
+
+**The step was 0.6 ps, not 0.5 ps.** The step signal toggled every 0.25 ps, below the 100 fs time precision, and Verilator rounded the delay to 0.3 ps. The blocks now advance on both edges of a signal that toggles every 0.5 ps.
+
+**Products with $realtime were rounded.** In Verilator 5.046 `$realtime * 1e-12` came out rounded to whole picoseconds and `$realtime * 2.0` gave 0, so the waveform rows had repeated time stamps and meas/eye.py rejected them. The time is now copied into a real before any product. Sums and differences with $realtime were checked and are exact.
+
+**The eye was closed by a spurious first edge.** With each edge recorded as a step of +1 or -1, the main drive sat at its upper clamp and the eye had 183 errors in 381 bits. Verilator starts every variable at 0, so the initial `ser = 1` was itself an edge and the ramp base became 2. Each edge now records the change from the last recorded level, so an event without a change adds nothing.
+
+**A comment stopped the build.** A comment that starts with the word Verilator is read by Verilator as a pragma (BADVLTPRAGMA). The comment was reworded.
+
+**A third of the CPU time went to the scheduler.** With the blocks on the rising edge of a step signal high for 0.2 ps and low for 0.3 ps, 1000 bits took 0.33 s of CPU. On both edges of a signal toggling every 0.5 ps they took 0.21 s with the same eye. The two testbenches that drive the channel and the supply alone still made two edges a step, so those blocks ran at twice the rate and `model/far_end_check.py` showed a 3.4 mA error against ngspice until the testbenches were changed to match.
+
+**NaN checks never fired.** The model's NaN checks were written as `x != x`, which Verilator 5.046 folds to false (the model benches met the same fault in their probe). For a NaN made as 0/0, `x != x` printed 0 and `!(x > -1e30 && x < 1e30)` printed 1. Every check is now a range test, and a parameter file that holds nan or inf stops the model at load.
+
+**The clock phases could start from unset settings.** The four phases read the seed, the jitter and the stop time that another initial block of the same module set, and the order of initial blocks is not defined, so a phase could have started with no jitter and a stop time of 0. This was found on reading, not in a run. Each phase now reads its own settings.
+
+**The supply ripple of the model does not agree with the schematic.** With the fitted parameters the model gives 55.9, 34.5 and 63.9 mV peak to peak at tt, ss and ff (`python3 model/unit_eye.py` at the lane's codes before training: rise 15, fall 15, td 9, 4 and 16, pcal and ncal 25/25, 40/38 and 14/15), against 16.5, 10.2 and 26.8 mV on the schematic of commit 3281ba5. The tt fit has 0.455 pC per UI with a transition and 0.180 pC without, and with the two set equal the model gives 13.2 mV. The difference is the charge that the fit finds following the data in the rebuilt predriver, and it stays open until the transistor lane at the new circuits shows its ripple.
+
+## Logic
+
+**The PRBS31 check aligned a few bits early.** The logic bench looked for the start of PRBS31 on d as the first run of 31 ones. The last PRBS7 word before the switch can end in ones, so the run began a few bits before the seed and 1047 of 2333 compared bits came out wrong with a correct generator. The bench now takes the last 31 ones of the run, where the seed ends.
+
+**The PRBS31 test ran short of bits at the slowest pclk.** With pclk at 25 MHz the APB write that selects PRBS31 finished late in a fixed recording window, and only 1512 bits were left against the 2000 that the test asks for. The recording now starts with the write and lasts 600 ckw cycles.
+
+**The calibration cannot return the nearest code within one input order.** A comparator decision gives only a sign, the trim step (3.5 mV) is about one code at balance, and a replica puts one code on both of its units, so no half-code reference exists. Each order's SAR therefore ends on the last code before its threshold, and the rounded mean of the two orders lands within one code of balance. It is the nearest code only when the offset left after the trim is about half a code. In `signoff sim signoff/gilda.toml logic` (model, typical parameters, comparator offset of 2.9 trim steps) the pcal orders read 24 and 26 and the mean 25 was the nearest code. A half-code step would need one replica unit at the next code, which the replica ports do not carry.
+
+## Fits
+
+**Every operating point of the driver took gmin stepping.** A DC operating point of the predriver with both sides failed the direct Newton start and went through dynamic gmin stepping, about 1400 iterations and 8 to 13 s at tt. With `noopiter gminsteps=0` source stepping alone finds it in about 75 iterations (0.7 s), and the fits use that.
+
+**Stepping codes by DC continuation was slower still.** A DC sweep that stepped a case index through the states and codes, with the code bits as behavioural sources, fell back to stepping at nearly every point and took 331 s for 128 cases at tt before a point failed. Sweeping two emphasis bits as nested DC sources also restarted at every point. The levels fit takes one operating point for each code and state.
+
+**Fixed and dynamic source steps each failed somewhere at ff.** With dynamic steps, 3 of the levels fit's 137 operating points at ff failed, and the transient operating point behind each failed too after about 300 s, so the run passed its time-out. Twenty fixed steps ran through those points, but made every operating point of the unit fit fail at ff. The levels deck uses 20 fixed steps and the other decks dynamic ones. At ff three points of the main wake stage still fall back to the transient operating point, which then succeeds.
+
+**The serialiser fit had no operating point.** The mux's dynamic flops and the kit buffers stopped the transient operating point with a time step too small. The supplies ramp from zero and the run starts with uic, as in the lane.
+
+**A variable name ran into the text in ngspice.** In an echo, `$code_$state` reads as a variable `code_`, which is empty, and ngspice reports nothing. The decks write `{$code}`.
+
+**Stepping td inside one run shortened pulses after a large switch moved.** With 20 ps between a code change and the next edge, code 16 gave 23.6 ps at tt against 36.75 ps from a run of its own, and with 80 ps it was still 0.45 ps short. The line's code complements come from one-fin inverters driving up to 64 switch fins. The codes now run in Gray order with a wait of 40 ps plus 12 ps for each unit of the moved switch's weight, and all 32 codes are within 0.09 ps of separate runs at tt. At ss the last fall pulse then ran past the end of the run, which now has 100 ps more.
+
+**A 2 ps step failed at ff.** The timing fit at ff stopped with "timestep too small" at ser about 50 ps after a ser edge. Gear integration, vntol 1e-5 with abstol 1e-10, itl4 50, the default sparse solver in place of KLU and a plain two-device inverter as the source all failed the same way. A 1 ps step runs through, so the transient fits use 1 ps at ff, as the lane bench does.
+
+**The balancing dummy falls short at ff.** The charge fit (predriver, dummy and both sides, pads open, rise 15, fall 15, td nearest 27 ps) gives 575 fC above the static current for a UI with a data transition and 348 fC for one where only tog moves at ff, so 227 fC follows the data against the ripple budget's 0.15 pC per transition. At tt the same figures are 472 and 385 fC (87 fC) and at ss 440 and 356 fC (84 fC).
+
+**The fits take more than a few CPU minutes.** The final runs took 466 CPU s at tt (unit 14, serialiser 15, levels 187, timing 224, charge 26), 481 s at ss and 713 s at ff (timing 403 s at the 1 ps step), two runs at a time on the shared machine. Each Newton iteration of the predriver with both sides costs 7 to 13 ms of device evaluation, the levels fit needs 137 operating points of about 75 iterations, and the timing fit 9.7 ns of transient. One Gray-ordered timing run replaced 32 runs of 0.5 ns, which took 334 s at tt.
+
+## Predriver, second version
+
+**The first predriver lost the narrow pulses in its tapers.** Before the change we drove dline, edge and the first predriver into both driver sides (pads into 50 ohm) at ss, every td code, and took each pulse's width at the edge outputs and at the sixteen unit gates. Codes 0 and 1 gave no usable pulse at the gates, code 2 gave runts, and the first full pulses came at code 3, where the gate widths already spread from 14.0 to 22.4 ps. The run was a one-off ngspice deck on the cells of commit ca006e0, schematic, at ss (0.665 V, 95 C).
+
+| td code | rp (ps) | rpb (ps) | fp (ps) | fpb (ps) | pulses at the unit gates | width there (ps) |
+|---|---|---|---|---|---|---|
+| 0 | 13.5 | 13.9 | 14.2 | 12.5 | 0 of 16 | none |
+| 1 | 15.9 | 17.9 | 16.6 | 17.0 | 2 of 16 | 6.1 to 6.9 |
+| 2 | 18.6 | 21.3 | 19.3 | 20.5 | 15 of 16 | 7.2 to 17.3 |
+| 3 | 21.5 | 24.5 | 22.1 | 23.6 | 16 of 16 | 14.0 to 22.4 |
+| 4 | 24.4 | 27.8 | 25.1 | 26.8 | 16 of 16 | 20.3 to 26.8 |
+| 5 | 27.4 | 30.9 | 28.1 | 29.8 | 16 of 16 | 24.8 to 30.4 |
+| 8 | 36.7 | 40.4 | 37.4 | 39.2 | 16 of 16 | 35.9 to 40.5 |
+| 16 | 61.7 | 64.6 | 62.5 | 63.4 | 16 of 16 | 61.3 to 65.0 |
+| 31 | 108.4 | 108.1 | 109.1 | 106.8 | 16 of 16 | 105.3 to 110.6 |
+
+The predriver now forms each pulse in its last stage from the main level m and its delayed copy md, each on its own taper, so only full-width levels cross a taper.
+
+**Both ends of a pulse now came from one line output, and the rise and fall widths drifted apart.** The old pulse gates ended every pulse on a falling line output (serdb for rise, serd for fall). md follows serd both ways, so a rise pulse ends on a rising output and a fall pulse on a falling one, and the line's two stages, with pmos to nmos ratios of 1.5 and 1.27, grew the two differently with the code: 94.6 against 106.0 ps at code 31 at ss, at the edge outputs. The second stage now has the first stage's ratio (17 fins), which left 95.2 against 98.3 ps, most of it a fixed offset.
+
+**The last stages turned the shortest pulses into runts.** With last stages at a fan-out of about 8 into the unit gates, a 10.2 ps rise pulse at the edge cell arrived as 7.6 ps at the side-P gates at tt and swung only 70 % of the supply. The emphasis last stages and their enable stages are twice as strong per unit now, and the main level taper drives them at a fan-out of about 3.5.
+
+**The level taper's two edge directions differed, and so did the four pulse kinds.** With pmos to nmos at 1.25 to 1.4, the pmos-led edge crossed the main level taper 3.4 to 5 ps later than the nmos-led one at ss. The pulses that start on the slow edge came out short and the others long: 16.0 to 21.9 ps at code 0 at ss. A ratio of 2 in the level tapers brought the kinds within 2.2 ps of each other, but it moved the main P/N skew up (last entry).
+
+**The shortest pulse then sat above 16 ps at ss.** Code 0 gave up to 17.5 ps at the unit gates. The inverter ahead of m in the edge cell is weaker now (4 and 5 fins), so it takes more of the line's fixed delay off every pulse, and side N's pulse-ending devices are half as large again as side P's. Code 0 is now 15.3 ps at ss.
+
+**td_high missed at ff by a hair.** With load units of 0.35 and 0.60 fF the shortest code-31 pulse at ff was 39.9992 ps. The units are now 0.36 and 0.625 fF, and the most significant loads are trimmed by 0.1 and 0.15 fF so the 15 to 16 step at ss stays in line with the others. ff now gives 40.8 ps, 0.8 ps above the limit.
+
+**A DC operating point of the dline bench took 46 s, and a run per code about 70 s.** Gmin stepping failed every time and source stepping finished after about 3800 iterations, so 32 codes would have cost over 35 minutes at tt. The bench now starts from zero with the supply ramping and steps every code in one transient.
+
+**Switching codes inside that run shortened two pulses.** The line's code inverters are minimum size, so at ss a load switched in 100 ps before an edge was not yet fully on, and the code-16 rise pulse came out 2.4 ps short, which gave a 6.0 ps step. With 500 ps windows the code-31 fall edge was also still inside the line when the next code switched in. The bits now change 150 ps ahead in 600 ps windows (100 ps ahead in 350 ps windows at ff).
+
+**The bench stopped at ff with a time step too small.** With a 2 ps largest step, with or without gear integration, ngspice gave up about 80 ps after the first edges, at a node inside the kit inverter that drives ser. Looser tolerances (reltol 2e-3) or a 1 ps step ran through, and the bench uses gear and 1 ps at ff.
+
+**The emph bench's operating points would not converge.** A .dc sweep over the codes lost its solution at the first code step and fell back to a transient operating point that failed. Fresh operating points converged through source stepping in about 2 s at tt and ss, but at ff some failed in the kit inverters' extracted networks, some needed more than 100 iterations, and the transient fallback stopped with a time step too small at its default 100 ns step. The bench now feeds m, mb, md and mdb from static sources, goes straight to source stepping, raises the iteration limit to 1000, sets rshunt to 100 Mohm and gmin to 1 nS (under 0.1 mV on the pad levels), runs the transient fallback at 1 ps for 1 ns, and solves each new code in the previous data state before changing the data. tt and ss now run through (342 s and 178 s of CPU). At ff an operating point still fails at rise code 7 in the last attempt, so the bench gives no ff figures yet. The next attempt should take the static levels from one transient that steps through the states, as the dline bench does.
+
+**The balancing dummy no longer matched a data edge.** The new level tapers and last stages draw more charge: at tt a data edge took 492 to 501 fC with every emphasis unit on and 265 to 271 fC with none, against 160 fC for a tog edge with the old 150 fF dummy capacitors, 330 fC apart. With 470 fF a tog edge draws 386 to 389 fC at tt (short predriver runs with both driver sides as load, one edge of each kind). The predriver bench (PRBS7) at ss gives an imbalance of 146 fC per UI with every emphasis unit on and 72 fC with none, against 0.15 pC. The capacitors scale with cscale while most of a data edge's charge sits in transistor gates, so the dummy falls behind at ff (the fits' entry above gives 227 fC there). Gate loads in place of the capacitors should track the corners and were not tried.
+
+**The predriver's P/N skew is still over its budget.** On the predriver bench at ss the gate edges of side P and side N differ by up to 4.9 ps beyond the skew of their inputs (8.1 ps with it), against 2 ps and the first version's 3.4 ps. At the unit gates in the dline bench, where the edge cell's own m and mb skew is included, the main edges differ by 3.2 ps at tt, 3.7 ps at ss and 2.9 ps at ff. The main/pulse skew is within budget: -0.6 to -0.5 ps on the predriver bench at ss, 0.6 to 0.7 ps in the dline bench at every corner. The ratio of 2 in the level tapers, which evens the pulse kinds, is the cause. A stronger pmos in the main stacked inverter should narrow the skew for both data directions, but it loads the level taper and costs td_high at ff, where only 0.8 ps is left, so it was not tried.
+
+## Emphasis bench
+
+**The emph bench's operating points still failed at ff.** Each static state was its own operating point, and at ff source stepping lost the solution around rise code 7. The bench now steps through the loop states in one transient from zero and through the open-pad states in a second one, with the data levels and code bits from piecewise-constant sources through kit inverters, as the dline bench does. Each level is read at the end of its hold, and no figures are printed when a read fails or when the level moved by more than 1e-4 of its code's high-to-low step over the last quarter of the hold. Loop states hold 250 ps and open-pad states 600 ps after a 1 ns start, and 400 ps and 1 ns at ss, where 250 ps left 2.5e-4. A largest step of 4 or 10 ps stopped with a time step too small at the first code change (also with direct sources in place of the kit inverters, with trap integration, and with cshunt at 1 and 10 aF), so the bench keeps 2 ps, and 1 ps at ff. With `signoff sim signoff/gilda.toml emph` (schematic) the largest drift was 8.5e-5 at tt, 3.8e-5 at ff and 9.8e-5 at ss, and the runs took 361 s, 673 s and 513 s. The transient carries none of the old rshunt and gmin, so the figures moved a little: at tt the largest rise share is 46.641 % against 46.632 %, and the static spread 0.0066 mV against 0.0050 mV.
+
+## Lane bench and training
+
+**The ff lane ran past its time-out in CI.** On a slower machine of the same kind the ff lane took longer than the bench's 45 minutes: it ran with a 1 ps step, 127 settling bits and a supply that ramped from zero, and CPU time on machines of this kind varies by a factor of two. The ff lane now runs with a 1.5 ps step, the supply starts up with the bondwires carrying current, and 48 settling bits replace 127, because with the ramp it was the supply's ringing for some 7 ns that set the count (from 93 bits on the tt figures equalled those after 127). With the rebuilt predriver a 1.5 ps step still stopped at 0.86 ns when the supply ramped from zero, and ran through from a supply that starts up. The bench prints the CPU time of each step.
+
+**The model's bits were taken for the lane's.** The first lane bench with training compared the logic's PRBS7 on the model with the bits sent to the transistor lane and stopped at every corner, because the logic's generator has run since bring-up and its bits start at another point of the period. The bench now checks that the model's bits obey the PRBS7 recurrence and measures the model's eye on its own bits, over the same three whole periods.
+
+**The rebuilt predriver broke the ripple row at ff.** With the trained codes (rise 12, fall 15, td 31) the ff lane was error-free with a 4.69 mA eye but had 40.7 mV of ripple against 40 mV, steady at 38 to 40.5 mV in every 64-bit window, so it was no start-up remnant. The charge fit showed 227 fC a UI following the data at ff against 87 fC at tt, because the dummy's capacitors shrink with cscale while the data edges' gate charge grows. The dummy capacitors went from 470 to 800 fF, which leaves -1, 83 and 61 fC at tt, ss and ff on the same fit.
+
+**The model's eye is 30 % high at ss (first attempt).** On the same bits and trained codes (rise 10, fall 15, td 13, pcal 40, ncal 38) the transistor lane gave 3.39 mA and the model 4.43 mA, against 11.6 % at tt and 3.3 % at ff. The model's eye is also wider at ss (0.85 against 0.78 UI). Its data path carries no data-dependent jitter and its unit-gate waveforms are ramps with the fitted edge times, while at ss the predriver's P/N skew is 4.9 ps and its edges are slowest; the next attempt is to fit the gate waveform's shape and the P/N skew from the timing fit and carry them into the pulse block.
