@@ -34,10 +34,10 @@ ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|times
 RESET_RELEASE = 1.11e-9
 FIRST_CK2_RISE = 1.75e-9
 
-# Largest time step. At ff (-5 C) Newton fails on a 2 ps step across a clock edge within the first few
-# nanoseconds and no shorter retry converges, so ngspice stops with "timestep too small". The node it
-# names is only the first unconverged one in its order. 1.5 ps runs through from a supply that starts up.
-LARGEST_STEP = {"ff": "1.5p"}
+# Largest time step. With a 2 ps step Newton can fail across a clock edge and no shorter retry converges,
+# so ngspice stops with "timestep too small" (first met at ff, later at 9.3 ns at tt). The node it names
+# is only the first unconverged one in its order. Every corner runs at 1.5 ps.
+LARGEST_STEP = "1.5p"
 
 
 def corner_from_limits(name):
@@ -237,7 +237,7 @@ def main():
     parser.add_argument("--pcal", type=int)
     parser.add_argument("--ncal", type=int)
     parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
-    parser.add_argument("--step", help="largest time step (default 2p, 1.5p at ff)")
+    parser.add_argument("--step", help="largest time step (default 1.5p)")
     parser.add_argument("--plot", help="write the eye as a PNG here")
     parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling bits")
     args = parser.parse_args()
@@ -256,7 +256,7 @@ def main():
     else:
         raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane)")
 
-    args.step = args.step or LARGEST_STEP.get(corner["name"], "2p")
+    args.step = args.step or LARGEST_STEP
     report = {}
     trained = None
     if args.behavioural:
