@@ -150,8 +150,8 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The ff lane ran past the bench's time-out in a CI run on a slower machine, and fits at full
        lane cost would add 1300 to 2400 s.
      - serious
-     - Fits are one ngspice run a block with codes stepped inside the run. The lane runs at ff with
-       a 1.5 ps largest step from a supply that starts up, and 48 settling bits instead of 127.
+     - Fits are one ngspice run a block with codes stepped inside the run. The lane runs at a
+       1.5 ps largest step from a supply that starts up, and 48 settling bits instead of 127.
        The cause of the step limit at ff was not found (``doc/failures.md``).
      - Each bench prints its CPU time (cpu_s, fit_cpu_s, train_cpu_s, model_cpu_s). The fits still
        take 466 to 713 CPU s against a few minutes (``signoff/pending``).

@@ -9,71 +9,134 @@ get their own boost, with a pulse width t_d set by a switched-load delay line. T
 y = a - C·|a(1 - z^-alpha)| of "A Differential Push-Pull Voltage Mode Driver for Vertical-Cavity
 Surface Emitting Laser" (Section 3.1), with an independent coefficient for each edge.
 
-This first lane is on transistors from the eight 2 Gb/s streams to the pads. Calibration, the
-logic, the real-number model, the 8 Gb/s mode and idle are not built yet; `signoff/pending` lists
-every open item.
+The lane trains itself. Its SystemVerilog logic (`rtl/`) brings the lane up, calibrates the
+impedance codes and searches the emphasis codes on a real-number model of the lane (`model/`),
+whose parameters are fitted from the corner's transistors each time the bench runs. The
+transistor lane then runs with the codes read back from the logic's registers, and the model runs
+on the same bits so that the two eyes can be compared. The calibration circuits themselves
+(replica, comparator, vref) are not built yet, so pcal and ncal come from the logic's calibration
+against the model's replicas and an ideal comparator. `signoff/pending` lists every open item.
 
 ## Block diagram
 
 ```
- d0..d7 2 Gb/s ──► lm84 (4 x lm21, 2:1 latch-mux on ck2) ── q0..q3 4 Gb/s
+ APB (pclk 25..200 MHz) ─► gilda_regs (codes, banks per rate, status) ─► gilda_zcal ─► pcal ncal trim
+ host word 32b, txidle (wclk) ─► gilda_prbs ─► gilda_ser32to8 (ckw) ─► d[7:0] 2 Gb/s
+ gilda_ctrl (wclk: traffic, idle, wake, drain, rate) ─► en, on_main on_rise on_fall on_dummy, code bank
+ ──────────────────────────────────────── transistors ────────────────────────────────────────
+ d0..d7 ──► lm84 (4 x lm21, 2:1 latch-mux on ck2) ── q0..q3 4 Gb/s
  ck0/90/180/270 4 GHz ─► ckbuf ─► div2 (reset from por, synchronised to k0) ─► ck2, ck2b, ckw
-                           └────► mux41 (retimers on k270/k90, quarter-rate 4:1) ─► ser, serb, tog
- ser ─► dline (td, 5 bits) ─► serd ─► edge: m = ser, rp = ser·!serd, fp = !ser·serd
- m rp fp (+ complements), tog, rise[3:0] fall[3:0] ─► predrv (gating, tapers, balancing dummy)
- predrv ─► drv side P: main 32u | rise 1,2,4,8u | fall 1,2,4,8u ─► pad P
-       └─► drv side N: the complements                        ─► pad N
+                           └────► mux41 (retimers, quarter-rate 4:1) ─► ser, serb, tog
+ ser ─► dline (td, 5 bits) ─► serd ─► edge ─► m, md (main level and its delayed copy, + complements)
+ m md, tog, rise[3:0] fall[3:0], on_* ─► predrv: level tapers, pulse formed in the last stage,
+                                          code and group enables, balancing dummy, keep = !on_main
+ predrv ─► drv side P: main 32u | rise 1,2,4,8u | fall 1,2,4,8u | keeper ─► pad P
+       └─► drv side N: the complements                                  ─► pad N
  pad ─ 150 fF ─ 300 pH ─ 200 pF ─ VCSEL 50 ohm || 300 fF ─ 200 pF ─ 300 pH ─ pad
  VCSEL junction current ─► rate-equation optics ─► equivalent VCSEL current (the eye)
  VDD ─ 1 nH ─ vdd_die, vss_die ─ 1 nH ─ ground, 50 pF on die (decap)
 ```
 
 One block a file: the leaf cells are in `cells/` (ckbuf, div2, lm21, mux41, dline, edge, predrv,
-unit, decap) and the levels above in `lane/` (lm84, drv, lane). The far end and the supply are
-bench models in `bench/`.
+unit, keeper, decap) and the levels above in `lane/` (lm84, drv, lane). The far end and the supply
+are bench models in `bench/`.
+
+## Driver and emphasis
+
+Each side has 62 units, and every unit drives at all times, so the impedance does not move with a
+code. On side P the main units drive m, the rise units a pulse that is high for t_d after a
+rising edge, and the fall units a level that drops for t_d after a falling edge. Side N drives
+the complements. A disabled emphasis unit holds its group's steady level (a rise unit sits at
+P = 0, N = 1 and a fall unit at P = 1, N = 0), exactly as an enabled one does between pulses, so
+every code leaves the same static pattern and the coupling capacitors' charge does not move when
+a code changes. The emph bench shows it: the pads' static differential moves by microvolts over
+the codes.
+
+The pulse is formed in the predriver's last stage from the main level and its delayed copy, so
+only full-width levels travel through the tapers. A narrow pulse sent through the first
+predriver's four-stage taper was lost at ss (its table is in `doc/failures.md`), and the dline
+bench now takes t_d at the unit gates of both sides.
+
+Four enables (on_main, on_rise, on_fall, on_dummy) turn the groups and the balancing dummy on one
+word clock apart at wake, so the supply sees the current in steps. While on_main is low the keeper
+parks both pads at VDD/2.
 
 ## Results
 
-All figures below come from the schematic netlist (nothing on ASAP7 is drawn), from the run named
-in each table. A transistor run proves no low error rate: it gives the bits it compared.
+All transistor figures come from the schematic netlist (nothing on ASAP7 is drawn), and the model
+figures from the real-number model fitted at the same corner in the same run. A transistor run
+proves no low error rate: it gives the bits it compared. A rate from the model is an estimate
+under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
-Lane and block benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a clean
-clone) of commit 3281ba5, schematic netlist, 381 compared bits a corner. Limits are the
-specification's; a row marked "ss" is judged at the slow corner only, "tt" at the typical corner
-only.
+Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
+clean clone) of commit 091562b. Transistor rows come from the schematic netlist with 381 compared
+bits a corner; model rows come from the model fitted at that corner in the same run. Limits are
+the specification's, and a row marked "ss" or "tt" is judged at that corner only. The codes are
+the ones the logic trained on the model at each corner and read back from its registers.
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
-| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.06 mA | 3.37 mA | 4.30 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | 0.86 UI | 0.79 UI | 0.86 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 16.5 mV | 10.2 mV | 26.8 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.386 pJ/b | 0.342 pJ/b | 0.439 pJ/b |
-| t_d range (at most 16 ps, at least 40 ps) | 10.4 to 68.4 ps | 13.5 to 108.6 ps | 8.3 to 44.7 ps |
-| largest t_d step (at most 4 ps), steps backwards (0) | 2.17 ps, 0 | 3.43 ps, 0 | 1.41 ps, 0 |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 3.73 mA | 3.35 mA | 4.69 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.78 UI | 0.85 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 26.1 mV | 18.2 mV | 24.3 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.637 pJ/b | 0.568 pJ/b | 0.734 pJ/b |
+| model eye height on the same bits (model) | 4.51 mA | 4.42 mA | 4.84 mA |
+| model against transistors on eye height (at most 20 %) | 20.7 % | 31.9 % | 3.1 % |
+| trained codes rise, fall, td, pcal, ncal | 6, 10, 27, 25, 25 | 10, 15, 13, 40, 38 | 11, 15, 30, 14, 14 |
+| t_d at the unit gates (at most 16 ps, at least 40 ps) | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
+| largest t_d step (at most 4 ps), steps backwards (0) | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
+| largest rise and fall emphasis (at least 40 %) | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.6 % |
+| emphasis at code 0 (at most 2.5 %), largest step (at most 5 %) | 0.01, 0.01 %; 3.12, 3.12 % | 0.02, 0.00 %; 3.12, 3.12 % | 0.01, 0.00 %; 3.12, 3.12 % |
+| emphasis steps backwards (0) | 0 | 0 | 0 |
+| static differential spread over codes (at most 5 mV, own row) | 0.007 mV | 0.011 mV | 0.012 mV |
+| idle to error-free traffic, 16 and 8 Gb/s (at most 32 word clocks, model) | 7, 7 | 7, 7 | 7, 7 |
+| codes kept over idle (model) | 1 | 1 | 1 |
+| eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.76 UI | 0.78 UI | 0.78 UI |
 
-The t_d rows come from `bench/blocks/dline.sp` (dline and edge, every code). The eye, ripple and
-energy come from one run of the whole lane at each corner with the codes below. At tt the lane
-without the balancing dummy (tog held low in a copy) had 27.1 mV of ripple against 16.5 mV with it,
-and the same eye. The plot is the tt eye that `bench/lane.py` wrote in an earlier signoff run of the
-same circuits, which gave the same tt figures (`make lane` writes the same plot).
+The model's eye is within 20 % of the transistors' at ff but not at tt and ss, where it is high:
+its data path carries no data-dependent jitter and its gate edges are ramps (`doc/failures.md`),
+so the row stays open. The lane's ripple is judged over the compared bits with the rebuilt predriver and
+800 fF dummy capacitors. The eye plot is the tt eye of `make lane`.
 
 ![tt eye](plots/eye_tt.png)
 
-In that run the lane took 938 s of ngspice CPU time at tt and 866 s at ss for the power-on start
-and 508 bits, about 1.8 s a bit, and 1648 s at ff, where it runs with a 1 ps step. The corners run
-side by side, so `make test` took about half an hour on 8 cores.
+CPU time of each step, from the same run. The whole `.ci/run` took 39 minutes on 8 cores, with
+the three lane benches side by side.
 
-## How the lane is run
+| CPU time (s) | tt | ss | ff |
+|---|---|---|---|
+| lane, ngspice | 1610 | 1555 | 1731 |
+| lane, fits | 362 | 342 | 453 |
+| lane, build and training | 71 | 72 | 74 |
+| lane, model run | 2 | 2 | 2 |
+| model bench, fits | 422 | 460 | 661 |
+| model bench, idle and eye runs | 90 | 89 | 89 |
 
-`bench/lane.py` builds the deck from the corner's header and cell netlist (`$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`), the levels in `lane/`, the channel and supply models and two kit cells as
-source impedances. The four clock phases come from ideal 10 ps edges through kit BUFx4 cells, the
-eight data streams and por through kit INVx2 cells. The supply ramps from zero over 0.4 ns and por
-is released at 1.11 ns. div2 then starts ck2 on the third rising edge of k0, and the bench changes
-d on the falling edges of ck2 from 2.0 ns on. PRBS7 (x^7 + x^6 + 1, seed 0x7F) runs for 127 bits to
-settle, and the next 381 bits are compared at the eye centre. The coupling capacitors start at
-their mean charge. The script exits non-zero when ngspice reports an error, and prints:
+The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with
+0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
+fault `tests/faults/zcal_one_order.patch` was caught by the logic bench.
+
+## How the lane bench runs
+
+`bench/lane.py` is the lane bench. At each corner it first fits the model (`bench/fits.py`, below),
+then builds the training bench (`tb/model_train.sv`: gilda_logic around gilda_model in Verilator)
+and lets the logic bring the lane up on the model. gilda_zcal finds pcal and ncal against the
+model's replicas, and the bench searches rise, fall and td on the model's eye, writing each
+candidate through BANK16. The codes read back from the registers go to the transistor lane as
+static register outputs.
+
+The deck takes the corner's header and cell netlist (`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`),
+the levels in `lane/`, the channel and supply models and two kit cells as source impedances. The
+four clock phases come from ideal 10 ps edges through kit BUFx4 cells, the eight data streams and
+por through kit INVx2 cells. The supply starts up with the bondwires carrying current, every
+other node starts at zero, and por is released at 1.11 ns. div2 then starts ck2 on the third
+rising edge of k0, and the bench changes d on the falling edges of ck2 from 2.0 ns on. PRBS7
+(x^7 + x^6 + 1, seed 0x7F) runs for 48 bits to settle, and the next 381 bits are compared at the
+eye centre. The coupling capacitors start at their mean charge, which is the same for every code.
+The largest time step is 1.5 ps at every corner, because a 2 ps step can stop with a time step too
+small (`doc/failures.md`). Last, the model runs with the same
+codes on the same PRBS7 bits, sent by the logic, and its eye is measured by the same code.
 
 | figure | meaning |
 |---|---|
@@ -82,17 +145,222 @@ their mean charge. The script exits non-zero when ngspice reports an error, and 
 | ripple_mv | peak to peak of vdd_die - vss_die over the compared bits |
 | energy_pj_per_bit | supply energy over the compared bits (three whole PRBS7 periods) per bit, clock buffers in, VCSEL bias out |
 | latency_bits, threshold_ma | where the eye was found, for the record |
-| cpu_s | ngspice's own CPU time |
+| rise, fall, td, pcal, ncal | the codes the logic trained and read back |
+| model_eye_height_ma, model_eye_width_ui | the model's eye on the same bits with the same codes |
+| model_eye_error_pct | abs(model - transistors) / transistors on eye height |
+| model_train_eye_ma | the best eye the training found on the model |
+| cpu_s, fit_cpu_s, train_cpu_s, model_cpu_s | CPU time of the lane's ngspice run, the fits, the Verilator build and training, and the model run |
 
-The eye, ripple and energy measurements are our own code in `meas/`, with tests in `tests/`.
+The eye, ripple, energy and statistical-eye measurements are our own code in `meas/`, with tests
+in `tests/`.
 
-Until the calibration loop and the model's training exist, the codes come from `bench/codes.toml`:
+## The model and its fits
 
-| code | tt | ss | ff | from |
+The model is the lane and its bench world in real-number SystemVerilog for Verilator, one module a
+block, on a fixed 0.5 ps step (`model/README.md` describes it). The serialiser and mux give bit
+times with the fitted delay and duty error, the pulse block gives the unit-gate waveforms with
+t_d from the corner's table, each driver side is a Thevenin source with fitted levels and output
+resistance, and the channel, the optics and the supply are the same networks and rate equations
+as the ngspice bench. The calibration replicas, vref and an ideal comparator with an offset give
+the logic its decisions.
+
+`bench/fits.py` makes the parameters at the bench's corner from five short ngspice runs on the
+corner's schematic netlist, each stepping its codes inside one run on ideal supplies: unit
+conductance against pcal and ncal, the static levels of both sides for every state and code and
+for every wake stage, t_d and gate edges against td at the unit gates, the serialiser's delay and
+duty error, and the charge per UI with and without a data transition. `model/params_tt.txt` is the
+typical file the logic bench uses, generated by `make params` and not edited by hand.
+
+## Training and idle return on the model
+
+The `model` bench (`bench/model.py`) runs at every corner. It fits the model, builds two Verilator
+benches that put the real logic around the model, trains the emphasis codes, measures the return
+from idle and takes the statistical eye.
+
+Training (`tb/model_train.sv`) brings the lane up through APB at 100 MHz with PRBS7 from the logic,
+so zcal finds pcal and ncal on the model's replicas. It then searches rise, fall and td on the
+noise-free model. Each candidate is written through BANK16, and once the codes reach the lane's
+pins the bench waits 16 ckw cycles and records 256 bits of opt_ma. The eye height is the opening
+at the best latency and sampling phase, on a 2.5 ps grid. The search goes one code at a time: td
+over every fourth code, then rise and fall over every third, then passes of td within 3 codes and
+of rise and fall within 2 codes of the best point, until a pass finds nothing better (at most
+four). `make training` draws the trace at tt from the committed parameters.
+
+![training trace](plots/training_tt.png)
+
+The return from idle (`tb/model_idle.sv`) runs with the stated noise and with pclk at 25 MHz, the
+slowest APB clock. After bring-up at 16 Gb/s with host words, the sampling point is the eye centre
+on 384 bits of traffic. The host then raises txidle, waits 64 word clocks after STATUS shows idle,
+drops txidle and holds the word at zero until word_taken. From txidle falling, 96 word clocks of
+opt_ma are sliced at that point and every bit, filler and host words alike, is compared with what
+the logic put on d. idle_words is the word clock, counted from txidle falling, after which every
+bit is right. The same runs at 8 Gb/s after a rate switch (one bit of each doubled pair is
+compared), and then with rise 15 and fall 0 in both banks at 8 and 16 Gb/s. The worst of each rate
+is printed. BANK8 holds the codes trained at 16 Gb/s. codes_kept is 1 when BANK16, BANK8 and CAL
+read the same before and after every idle.
+
+The eye width at 1e-12 (`meas/stateye.py`) takes the noise-free model waveform over 1016 bits.
+Each bit's chance of a wrong decision at a sampling offset is Q(margin / 20 uA), the average over
+the bits is the bathtub, and the bathtub is convolved with a 0.3 ps rms Gaussian, the jitter that
+each data edge carries from its phase edge.
+
+## The logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, listed in compile order in `rtl/files.f`, with
+`gilda_logic` as its top. It runs on two clocks. The word clock wclk is ckw divided by four inside
+gilda_logic, and it runs whenever ckw does, so lane control, the PRBS generator and the 32:8
+serialiser keep their clock in idle. The registers, the calibration and the bring-up sequencer run
+on the APB clock pclk (25 to 200 MHz). Every signal between the two sides passes two flops, and a
+code bank is taken on the word clock only once two samples of it agree. por_n resets the ckw and
+wclk side (its release is retimed on ckw), and presetn resets the pclk side.
+
+| module | clock | does |
+|---|---|---|
+| gilda_prbs | wclk | PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a word, bit 0 first; PRBS7 is also the wake filler |
+| gilda_ser32to8 | ckw | 32:8, d[7:0] straight from flops, d[0] first; each bit twice at 8 Gb/s |
+| gilda_regs | pclk | APB3 registers |
+| gilda_zcal | pclk | offset trim, pcal and ncal SARs in both input orders, rail and spread checks, one retry |
+| gilda_ctrl | wclk | idle, wake, traffic, drain, rate switch, word_taken, the code bank in use |
+| gilda_seq | pclk | bring-up with a time-out in every waiting state, clock-present check |
+| gilda_sync | either | two-flop synchroniser |
+
+### Bring-up
+
+Writing 1 to CTRL.start takes the lane out of traffic, waits until it is idle, checks that ckw
+runs, calibrates, loads pcal and ncal and asks for traffic. Writing 0 takes the lane back to idle.
+The clock-present check waits for three edges of a beat that toggles every 64 word clocks, seen
+through the synchroniser on pclk. A missing beat for 1024 pclk cycles sets STATUS.ckw_missing in
+any state but idle. With CTRL.cal_override set, the calibration is skipped and CALOVR is loaded.
+A code of 0 or 63 is never loaded: the sequencer fails instead and the pins keep their codes.
+
+| state (STATUS[11:8]) | name | leaves on | time-out (pclk cycles) |
+|---|---|---|---|
+| 0 | idle | start = 1 | none |
+| 1 | reset | lane idle | 1024 |
+| 2 | clock check | three beat edges | 1024, sets ckw_missing |
+| 3, 4, 5 | trim, pcal, ncal | calibration done or failed | 4096 in each |
+| 6 | load | next cycle | none |
+| 7 | wake | lane in traffic | 1024 |
+| 8 | ready | start = 0 or ckw missing | none |
+| 9 | fail | start = 0 | none |
+
+A time-out sets STATUS.timeout and ends in fail.
+
+### Calibration
+
+The comparator is trimmed first with both inputs on vref (cal_zero). A 5-bit SAR on cal_trim
+keeps the largest trim code that still reads high, so the offset left is positive and below one
+trim step. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
+then with cal_swap set, where the logic inverts each decision. Replica B, with the found pcal on
+its pull-up, gives ncal the same way. Each decision gets 8 pclk cycles of settling and a strobe of
+4 cycles on cal_clk, and cmp_out is read through two flops at the end of the strobe. A whole run is
+29 decisions, 364 pclk cycles (1.8 us at 200 MHz).
+
+In each order the SAR ends on the last code before its threshold. The offset left after the trim
+puts the thresholds of the two orders on either side of vref, and we keep the mean of the two codes
+rounded up. Note that this lands within one code of balance, and on the nearest code only when the
+remaining offset is about half a code. The comparator gives only a sign and the trim step is about
+one code, so nothing finer is observable with these replicas.
+
+A code of 0 or 63 in either order, or two orders more than 4 codes apart, fails the run. The
+calibration then starts again from the trim, once. A second failure sets STATUS.cal_fail, the
+lane stays idle and pcal and ncal keep their codes (32 after reset).
+
+### Idle, wake and rate
+
+The host asks for idle on txidle, sampled on wclk. Counted in rising edges of wclk after the host
+lowers txidle, so that edge 1 is the first to see it low, wake runs as below at either rate.
+
+| wclk edge | event |
+|---|---|
+| 2 | en high, PRBS7 filler from the all-ones seed |
+| 6 | on_dummy |
+| 7, 8, 9 | on_main, on_rise, on_fall |
+| 21 | word_taken high for one word clock |
+| 22 | the first host word is taken |
+
+word_taken is high for exactly one word clock, and the word on `word` at the rising edge of wclk
+that ends it is the first host word sent. After that a host word is taken at every wclk edge at
+16 Gb/s and at every second edge at 8 Gb/s. Leaving traffic (txidle high, start low or a rate
+change) sends two more filler words, then turns off fall, rise, main and the dummy one word clock
+apart, with en low together with the dummy. The codes on td, rise, fall, pcal and ncal do not change
+over idle. A rate switch is a drain, a change to the other code bank and a wake. With CTRL.prbs_en
+set, PRBS7 or PRBS31 takes the place of the host words and word_taken stays low. PRBS31 restarts
+from its all-ones seed at every wake.
+
+### Ports of gilda_logic
+
+| port | dir | width | clock | meaning |
 |---|---|---|---|---|
-| rise, fall | 15, 15 | 15, 15 | 15, 15 | the behavioural lane's best at ss (`make fallscan`) |
-| td | 9 | 4 | 16 | the delay-line code nearest the behavioural best of about 27 ps, from `bench/blocks/dline.sp` at each corner |
-| pcal, ncal | 25, 25 | 40, 38 | 14, 15 | the codes nearest 50 ohm in `bench/blocks/zout.sp` at each corner |
+| por_n | in | 1 | async | power-on reset, active low |
+| ckw | in | 1 | | 2 GHz from div2 |
+| pclk, presetn | in | 1 | | APB clock and reset |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | pclk | APB3 request |
+| prdata, pready, pslverr | out | 32, 1, 1 | pclk | APB3 response; pready is always high, pslverr on an unmapped address or a write to a read-only register |
+| wclk | out | 1 | | ckw / 4, 500 MHz, never stops |
+| word | in | 32 | wclk | host word, bit 0 sent first |
+| txidle | in | 1 | wclk | idle request |
+| word_taken | out | 1 | wclk | the word at the next edge is the first host word after wake |
+| d | out | 8 | ckw | to lm84, d[0] first |
+| en, on_main, on_rise, on_fall, on_dummy | out | 1 each | wclk | clock gates and unit-group enables |
+| td, rise, fall | out | 5, 4, 4 | wclk | codes of the bank in use |
+| pcal, ncal | out | 6, 6 | pclk | lane calibration codes |
+| cal_on, cal_zero, cal_sel, cal_swap | out | 1 each | pclk | replicas and comparator on, trim phase, replica B, input order swapped |
+| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 5 | pclk | replica codes and offset trim (16 is no correction) |
+| cal_clk | out | 1 | pclk | comparator strobe |
+| cmp_out | in | 1 | async | comparator decision |
+
+### Registers
+
+APB3, byte addresses, 32 bits. Bits not listed read 0 and ignore writes.
+
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | [0] start, [1] rate (1: 8 Gb/s), [2] prbs_en, [3] prbs31, [4] cal_override | 0x00000000 |
+| 0x04 | BANK16 | rw | [3:0] rise, [7:4] fall, [12:8] td, used at 16 Gb/s | 0x000009FF (rise 15, fall 15, td 9) |
+| 0x08 | BANK8 | rw | same fields, used at 8 Gb/s | 0x000009FF |
+| 0x0C | CAL | ro | [5:0] pcal found, [13:8] ncal found, [20:16] trim found | 0x00102020 |
+| 0x10 | CALOVR | rw | [5:0] pcal, [13:8] ncal | 0x00002020 |
+| 0x14 | STATUS | ro | [0] ready, [1] cal_done, [2] cal_fail, [3] ckw_missing, [4] timeout, [5] retried, [6] idle, [7] rate in use, [11:8] sequencer state | 0x00000040 |
+| 0x18 | CALDBG | ro | [5:0] pcal order 0, [13:8] pcal order 1, [21:16] ncal order 0, [29:24] ncal order 1 | 0x00000000 |
+
+cal_done, cal_fail, retried, timeout and ckw_missing hold until start is written again.
+cal_fail is also set when the sequencer refuses to load a rail code.
+
+### Logic bench and reset test
+
+`bench/logic.py` builds `tb/logic_gilda.sv` with the logic and the model in Verilator once, then
+runs it in five cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
+200 MHz. The expected codes come from the parameter file: pcal is the code whose replica A node is
+nearest vref, ncal the code whose replica B node is nearest vref at that pcal, and the trim is the
+largest code that still reads high. The PRBS references are written into the run folder by
+`meas/prbs.py`. The script prints each test as pass or fail, then `failures` and `tests`, and exits
+non-zero only when the build or a case cannot run or a test does not report.
+
+| case | plusargs | test | checks |
+|---|---|---|---|
+| main | +cmp_offset (2.9 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
+| | | bring_up | ready with cal_done and no failure flag, pcal and ncal within one code of the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
+| | | cal_orders | trim as expected, 5 trim strobes and 6 in each order of both SARs, each code the rounded mean of its orders, the orders parted by the offset left after the trim |
+| | | prbs7 | 1280 bits on d against PRBS7 |
+| | | prbs31 | PRBS31 on d from its seed, at least 2000 bits |
+| | | idle_wake | en and every group off in idle, the wake steps at their word clocks, the first host word taken at most 26 word clocks after txidle falls, PRBS7 filler from the seed while the host word is zero, codes kept |
+| | | word_taken | one pulse, host words 0 to 11 on d in order from the word presented at its closing edge |
+| | | rate_switch | 16 to 8 to 16 Gb/s, a drain through idle each time, each bank's codes on the pins, bits doubled at 8 Gb/s, host words in order at both rates |
+| rprec_open | +rprec=open | rprec_open | cal_fail after one retry, an order on code 0, reset codes kept in CAL and on the pins, the lane never leaves idle, no rail code on the pins |
+| rprec_short | +rprec=short | rprec_short | the same with code 63 |
+| ckw_missing | +ckw_stop=100000 | ckw_missing | ckw_missing and timeout, no calibration started, the lane never leaves idle |
+| override | | cal_override | CALOVR loaded without a comparator strobe |
+| | | override_rail | a rail code in CALOVR refused with cal_fail, the pins keep their codes |
+| | | restart | start cleared during the pcal search stops the calibration, and the next start calibrates at once |
+
+`bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
+running, releases them, and checks every one of the 24 outputs for x or z in reset and 50 ns
+later. It prints `unknown_outputs`, the count of outputs unknown at either check.
+
+The planted fault `tests/faults/zcal_one_order.patch` makes gilda_zcal keep the code of input order
+0. The logic bench catches it in cal_orders, where pcal is no longer the rounded mean of its two
+orders.
 
 ## The far end and the optics
 
@@ -110,11 +378,9 @@ bias, 30.4 ps rise and 42.5 ps fall (20 to 80 %), and 24.6 ps to the 50 % point 
 ## The technique before transistors
 
 The lane was first closed on behavioural stand-ins of every leaf block (`bench/behav/blocks.sp`,
-same names and ports, scaffolding only). With the codes below, `make behavioural` at tt is
-error-free over 381 bits with a 3.63 mA, 0.94 UI eye.
-At ss, with the rise code and t_d at their best (rise 15, td code 12, about 27 ps in the
-behavioural delay line), the eye height grows over every fall code, so the fall emphasis is worth
-training (design review finding R6):
+same names and ports, scaffolding only). At ss, with the rise code and t_d at their best (rise 15,
+td code 12, about 27 ps in the behavioural delay line), the eye height grows over every fall code,
+so the fall emphasis is worth training (design review finding R6):
 
 | fall code | 0 | 2 | 4 | 8 | 12 | 15 |
 |---|---|---|---|---|---|---|
@@ -122,8 +388,9 @@ training (design review finding R6):
 | eye width (UI) | 0.86 | 0.88 | 0.89 | 0.91 | 0.93 | 0.94 |
 
 These are behavioural-lane figures over one compared PRBS7 period (127 bits) each, from `make
-fallscan` with the bench and behavioural blocks of commit afeb17d. The scan first chose rise code
-15 of 0, 3, ..., 15 and td code 12 of 0, 4, ..., 28.
+fallscan` with the bench and behavioural blocks of commit afeb17d, before the predriver was
+rebuilt. The scan first chose rise code 15 of 0, 3, ..., 15 and td code 12 of 0, 4, ..., 28. The
+behavioural stand-ins now carry the new ports, and the behavioural lane has not been rerun on them.
 
 ![fall-code scan](plots/fallscan_ss.png)
 
@@ -132,12 +399,16 @@ fallscan` with the bench and behavioural blocks of commit afeb17d. The scan firs
 The project needs `signoff`, the sign-off command installed on these machines. It is the
 project's sign-off, and only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the open list. It also needs ngspice 45, the ASAP7 kit under
-`$PDK_ROOT` and Python 3.11 with the packages in `requirements.txt`.
+`$PDK_ROOT`, Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in
+`requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make test` | unit tests of `meas/`, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff) |
-| `make lane` | the transistor lane at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
+| `make test` | unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted fault) |
+| `make lane` | the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
+| `make model`, `make logic`, `make reset` | the model bench at tt, the logic bench and the reset test through `signoff sim` |
+| `make params` | regenerates `model/params_tt.txt` from the schematic at tt |
+| `make training` | the training trace at tt on the committed parameters, `plots/training_tt.png` |
 | `make behavioural` | the behavioural lane at tt |
 | `make fallscan` | the fall-code scan of the behavioural lane at ss, writing `plots/fallscan_ss.png` |
 | `make optics` | the optics and channel-loss plots |
@@ -150,8 +421,12 @@ CI (`.ci/run`) installs the Python packages, runs `make test` and prints `signof
 |---|---|
 | `cells/` | leaf blocks, one hand-written SPICE subcircuit each |
 | `lane/` | lm84, one driver side (drv) and the lane top |
-| `bench/` | lane bench, channel and supply models, behavioural stand-ins, block benches, codes |
-| `meas/` | eye, ripple, energy and PRBS7 code |
+| `rtl/` | the logic, synthesisable SystemVerilog, top gilda_logic |
+| `model/` | the real-number model, top gilda_model, and its typical parameters |
+| `tb/` | SystemVerilog testbenches: logic bench, reset test, training and idle return on the model |
+| `bench/` | lane, model, logic and reset benches, fits, channel and supply models, behavioural stand-ins, block benches |
+| `meas/` | eye, statistical eye, ripple, energy and PRBS code |
+| `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table and design failures |
 | `plots/` | PNG plots, each made by the script named in its section |

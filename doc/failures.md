@@ -183,3 +183,5 @@ The predriver now forms each pulse in its last stage from the main level m and i
 **The model's eye is 30 % high at ss (first attempt).** On the same bits and trained codes (rise 10, fall 15, td 13, pcal 40, ncal 38) the transistor lane gave 3.39 mA and the model 4.43 mA, against 11.6 % at tt and 3.3 % at ff. The model's eye is also wider at ss (0.85 against 0.78 UI). Its data path carries no data-dependent jitter and its unit-gate waveforms are ramps with the fitted edge times, while at ss the predriver's P/N skew is 4.9 ps and its edges are slowest; the next attempt is to fit the gate waveform's shape and the P/N skew from the timing fit and carry them into the pulse block.
 
 **The tt lane stopped with a time step too small.** In the CI run of commit bf7e4ea the tt lane, at a 2 ps largest step with the trained codes (rise 6, fall 10, td 27) and the 800 fF dummy, stopped at 9.3 ns with the same Newton failure as ff, while ss ran through at 2 ps and ff at 1.5 ps. The failure is not tied to the start-up or to one corner. The lane now runs at a 1.5 ps largest step at every corner, which costs about a third more CPU time at tt and ss.
+
+**The model's eye was 20.7 % high at tt in CI.** In the CI run of 091562b, with the parameters refitted for the 800 fF dummy, training chose rise 6, fall 10 and td 27 at tt, and the model's eye exceeded the transistors' 3.73 mA by 20.7 %, against 11.6 % at rise 8, fall 12, td 24 before. The model row stays open at tt and ss with this and the ss entry above as its first attempt.
