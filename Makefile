@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics kitcells
+.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics blocks
 
 test: unit signoff
 
@@ -28,6 +28,12 @@ logic:
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset
 
+# block benches of bench/blocks at tt, outside the sign-off
+blocks:
+	$(SIGNOFF) sim signoff/blocks.toml predrv --corner tt
+	$(SIGNOFF) sim signoff/blocks.toml serializer --corner tt
+	$(SIGNOFF) sim signoff/blocks.toml zout --corner tt
+
 # typical model parameters for the logic bench, generated from the schematic at tt
 params:
 	$(PYTHON) bench/fits.py --corner tt --folder build/fits/tt --out model/params_tt.txt
@@ -47,8 +53,3 @@ fallscan:
 
 optics:
 	$(PYTHON) bench/plot_optics.py
-
-# kit cells for the block benches in bench/blocks, renamed for the OSDI FinFET models
-kitcells:
-	mkdir -p build
-	$(PYTHON) bench/kitcells.py INVx2_ASAP7_75t_R BUFx4_ASAP7_75t_R --output build/kitcells.spice

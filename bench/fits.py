@@ -482,11 +482,10 @@ def timing_schedule(td_codes):
     return rising, falling, code_changes, when + TIMING_TAIL
 
 
-def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
+def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, stop, step):
+    """One transient of ser edges and td codes through the lane's path; the unit gates' waveforms."""
     instances, nets, gates = timing_nets(context)
     vdd = context["corner"]["vdd"]
-    rising, falling, code_changes, stop = timing_schedule(td_codes)
-    ser_changes = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
     sources = {"ser_points": pwl_text(1, [(when, 1 - level) for when, level in ser_changes], vdd),
                "serb_points": pwl_text(0, ser_changes, vdd)}
     for bit in range(5):
@@ -496,14 +495,24 @@ def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
     text = filled("timing.sp", {"setup": setup_lines(context),
                                 "instances": "\n".join(rendered(instance) for instance in instances),
                                 "pcal": pcal, "ncal": ncal, "probes": probes, "stop": f"{stop:.4e}",
-                                "step": context["step"], **sources, **nets})
-    _, cpu = simulate(context["folder"], "timing", text)
+                                "step": step, "wave": f"{name}.txt", **sources, **nets})
+    _, cpu = simulate(context["folder"], name, text)
+    waves = read_wrdata(context["folder"] / f"{name}.txt", [f"v({gate})" for gate in gates.values()])
+    return waves, gates, cpu
 
-    waves = read_wrdata(context["folder"] / "timing.txt", [f"v({gate})" for gate in gates.values()])
+
+def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
+    vdd = context["corner"]["vdd"]
+    rising, falling, code_changes, stop = timing_schedule(td_codes)
+    ser_changes = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
+    waves, gates, cpu = gate_run(context, "timing", pcal, ncal, ser_changes, td_codes, code_changes, stop,
+                                 context["step"])
     time = waves["time"]
     weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
     widths = {(group, code): [] for group in ("rise", "fall") for code in td_codes}
     skews, rises, falls, spread = [], [], [], 0.0
+    ser_times = [when for pair in zip(rising, falling) for when in pair]
+    main_delays = {}
     for side in SIDES:
         main_name = gates[f"g{side}m"]
         main, directions = gate_edges(time, waves[f"v({main_name})"], vdd, 2 * len(td_codes), (0, time[-1]),
@@ -511,6 +520,8 @@ def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
         for at, direction in zip(main, directions):
             (rises if direction > 0 else falls).append(
                 transition_time(time, waves[f"v({main_name})"], at, vdd, direction > 0))
+        for at, direction, when in zip(main, directions, ser_times):
+            main_delays.setdefault((side, direction > 0), []).append(at - when)
         delay = main[0] - rising[0]
         for index, code in enumerate(td_codes):
             # A fall pulse must end before the code moves on, as seen through the same path delay.
@@ -537,7 +548,80 @@ def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
     values["gate_tr"] = float(np.mean(rises))
     values["gate_tf"] = float(np.mean(falls))
     values["pulse_skew"] = float(sum(weight * skew for weight, skew in skews) / sum(weight for weight, _ in skews))
+
+    # A main gate that rises crosses mid-supply later than one that falls, and side N runs a little
+    # apart from side P. Both move the pads' edges against each other and cost eye at the pads.
+    delay = {key: float(np.mean(found)) for key, found in main_delays.items()}
+    values["gate_rise_lag"] = float(np.mean([delay[side, True] - delay[side, False] for side in SIDES]))
+    values["side_skew"] = float(0.5 * (delay["n", True] + delay["n", False] - delay["p", True] - delay["p", False]))
     return values, spread, cpu
+
+
+# A pulse that follows a one-UI run is shorter, because the delayed copy of a one-UI pulse leaves the
+# line and the md taper narrowed. A few codes each get a one-UI high and, apart from it, a one-UI low,
+# each followed by a long run so that no later edge cuts its pulse. Codes in between are interpolated,
+# since t_d is close to linear in the code.
+SHORT_TD_CODES = [0, 4, 12, 8, 24, 28, 20, 16, 31]
+
+# At tt a 2 ps step stopped this run with a time step too small at the ser inverter.
+SHORT_STEP = "1.5p"
+
+
+def short_schedule(td_codes):
+    """Edges of ser for each code: a one-UI high, a long low and high, a one-UI low, a long high."""
+    changes, code_changes, when = [], [], TIMING_FIRST_EDGE
+    for index, code in enumerate(td_codes):
+        spacing = max(timing_spacing(code), 2 * UNIT_INTERVAL)
+        first_rise = when
+        short_fall = first_rise + UNIT_INTERVAL
+        rise = short_fall + spacing
+        fall = rise + spacing
+        short_rise = fall + UNIT_INTERVAL
+        last_fall = short_rise + spacing
+        changes += [(first_rise, 1), (short_fall, 0), (rise, 1), (fall, 0), (short_rise, 1), (last_fall, 0)]
+        when = last_fall + spacing
+        if index + 1 < len(td_codes):
+            code_changes.append((when, td_codes[index + 1]))
+            when += timing_settle(code, td_codes[index + 1])
+    return changes, code_changes, when + TIMING_TAIL
+
+
+def fit_short(context, pcal, ncal, timing, td_codes=SHORT_TD_CODES):
+    vdd = context["corner"]["vdd"]
+    changes, code_changes, stop = short_schedule(td_codes)
+    waves, gates, cpu = gate_run(context, "short", pcal, ncal, changes, td_codes, code_changes, stop, SHORT_STEP)
+    time = waves["time"]
+    weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
+    delays = {(group, code): [] for group in ("rise", "fall") for code in td_codes}
+    for side in SIDES:
+        main_name = gates[f"g{side}m"]
+        main, _ = gate_edges(time, waves[f"v({main_name})"], vdd, 6 * len(td_codes), (0, time[-1]), main_name)
+        for index, code in enumerate(td_codes):
+            _, short_fall, rise, _, short_rise, last_fall = main[6 * index:6 * index + 6]
+            for group, pulse, start, end in (("fall", "f", short_fall, rise), ("rise", "r", short_rise, last_fall)):
+                long_width = timing[f"td_{group}_{code}"]
+                widths = []
+                for size in range(4):
+                    # At ss a long code can leave a pulse too short to reach mid-supply: width 0.
+                    name = gates[f"g{side}{pulse}{size}"]
+                    found, _ = crossings(time, waves[f"v({name})"], vdd / 2)
+                    found = found[(found >= start - 5e-12) & (found <= end - TIMING_MARGIN)]
+                    if len(found) not in (0, 2):
+                        raise FitFailed(f"{name} after a one-UI run at td code {code} crosses mid-supply "
+                                        f"{len(found)} times, expected 0 or 2")
+                    widths.append(found[1] - found[0] if len(found) else 0.0)
+                # The line's delay of that edge, as the model's delayed copy needs it: where the long
+                # pulse of the run before outlasts the UI, the short pulse starts late by the difference.
+                delays[group, code].append(float(np.dot(weights, widths)) + max(0.0, long_width - UNIT_INTERVAL))
+
+    values = {}
+    for group in ("rise", "fall"):
+        measured = [float(np.mean(delays[group, code])) for code in td_codes]
+        order = np.argsort(td_codes)
+        for code in TD_CODES:
+            values[f"td_{group}_short_{code}"] = float(np.interp(code, np.array(td_codes)[order],
+                                                                 np.array(measured)[order]))
+    return values, cpu
 
 
 # charge per UI
@@ -621,8 +705,10 @@ def run_fits(context):
             levels = pool.submit(fit_levels, context, pcal, ncal)
             timing = pool.submit(fit_timing, context, pcal, ncal)
             timing_values, spread, cpu["timing"] = timing.result()
+            short = pool.submit(fit_short, context, pcal, ncal, timing_values)
             td_code = nearest_td(timing_values, CHARGE_TD_TARGET)
             (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
+            short_values, cpu["short"] = short.result()
             level_values, cpu["levels"] = levels.result()
             serial_values, cpu["serialiser"] = serial.result()
         except BaseException:
@@ -633,7 +719,7 @@ def run_fits(context):
     values = {name: corner[name] for name in ("vdd", "temp", "rscale", "cscale")}
     values |= unit
     values |= {name: value for name, value in level_values.items() if not name.startswith("keep")}
-    values |= timing_values | serial_values
+    values |= timing_values | short_values | serial_values
     static = level_values["idd_all"] * UNIT_INTERVAL
     values |= {"q_ui_trans": with_transition - static, "q_ui_notrans": without - static}
     values |= {"keep_level": level_values["keep_level"], "keep_res": level_values["keep_res"]}
@@ -642,6 +728,8 @@ def run_fits(context):
              "stages at rise 15, fall 15 in a steady high; idd with the pads open",
              "td_* is the width at the unit gates, the mean of both sides of the four groups weighted by their "
              f"units; groups and sides differ by at most {spread * 1e12:.1f} ps",
+             "td_*_short is the line's delay of an edge that ends a one-UI run, measured at codes "
+             f"{' '.join(map(str, sorted(SHORT_TD_CODES)))} and interpolated between them",
              f"q_ui_* is the charge above idd_all * UI, at td code {td_code}, rise 15, fall 15, pads open, over "
              f"{counts[0]} UIs with and {counts[1]} without a transition",
              "ser_delay runs from the lane's phase pins to ser; ser_dcd is a high bit's width less one UI",

@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -33,6 +35,13 @@ ERROR_LINE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|times
 # bench can change d at the falling edges of ck2 and keep 250 ps of set-up and hold at lm21.
 RESET_RELEASE = 1.11e-9
 FIRST_CK2_RISE = 1.75e-9
+
+# The lane leaves idle with its first bits. Until then the keeper holds the pads and the coupling
+# capacitors keep the charge they start with. With the groups on from the start the pads sat in a
+# steady low through the reset, which took some 50 mV off that charge and left a drift of 0.1 to
+# 0.15 mA over the compared bits. The groups come on 650 ps after the first word is launched, inside
+# the first run of seven ones, about when its first edge reaches the unit gates at tt.
+WAKE_AFTER_FIRST_WORD = 650e-12
 
 # Largest time step. With a 2 ps step Newton can fail across a clock edge and no shorter retry converges,
 # so ngspice stops with "timestep too small" (first met at ff, later at 9.3 ns at tt). The node it names
@@ -109,7 +118,8 @@ def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def pwl(times, levels, vdd):
+def edge_points(times, levels):
+    """Corners of a logic waveform with 10 ps edges centred on the given times, levels 0 or 1."""
     points = []
     for time, level in zip(times, levels):
         if points and points[-1][1] == level:
@@ -117,22 +127,85 @@ def pwl(times, levels, vdd):
         if points:
             points.append((time - 5e-12, points[-1][1]))
         points.append((time + 5e-12, level))
-    return " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
+    return points
+
+
+def smooth_source(name, node, points, vdd):
+    """A behavioural source that follows the corners without giving ngspice a breakpoint at each.
+
+    A breakpoint cuts the next step to a tenth, and the lane's sources have thousands of corners.
+    pwl() holds its end values beyond the points given, so the first and last are repeated
+    far outside the run.
+    """
+    corners = [(-1.0, points[0][1])] + [point for point in points if point[0] > 0] + [(1.0, points[-1][1])]
+    pairs = ", ".join(f"{time:.6e},{level * vdd:.4g}" for time, level in corners)
+    return f"b{name} {node} 0 v=pwl(time, {pairs})"
 
 
 def mean_pad_levels(vdd):
-    """Mean Thevenin levels of the two pads over a PRBS7 period, for the coupling capacitors' charge.
+    """Mean Thevenin levels of the two pads over a PRBS7 period, from the architecture's unit counts.
 
-    Taken from the architecture's unit counts. A rise unit sits at P = 0, N = 1 and a fall unit at
-    P = 1, N = 0 whether or not its code bit is set, so the mean is the same for every code: the main
-    group's 32 units follow the data (64 ones in 127 bits) and the 15 fall units hold side P high, the
-    15 rise units side N. The pulses move it by 2p|f - r| VDD/62 (p, the share of time a pulse is on),
-    which is zero at equal rise and fall codes.
+    A rise unit sits at P = 0, N = 1 and a fall unit at P = 1, N = 0 whether or not its code bit is set,
+    so without pulses the mean is the same for every code: the main group's 32 units follow the data
+    (64 ones in 127 bits), the 15 fall units hold side P high and the 15 rise units side N. Used for
+    the behavioural lane, whose rise and fall codes are equal, so the pulses add nothing.
     """
     return vdd * (32 * 64 / 127 + 15) / 62, vdd * (32 * 63 / 127 + 15) / 62
 
 
-def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
+def pulse_shares(delays, step=0.1e-12):
+    """Shares of time that the rise and the fall pulse are on over a PRBS7 period.
+
+    delays maps rise, rise_short, fall and fall_short to the line's delay of an edge, the short one
+    for an edge that ends a one-UI run. Both pulses come from ser and its delayed copies, as in the
+    model: rise = ser and not delayed, fall = not ser and delayed.
+    """
+    bits = prbs7(3 * 127)
+    edges = [(index * UNIT_INTERVAL, bit) for index, bit in enumerate(bits) if index and bit != bits[index - 1]]
+    time = np.arange(127 * UNIT_INTERVAL, 254 * UNIT_INTERVAL, step)
+    ser = np.array(bits)[np.floor(time / UNIT_INTERVAL + 1e-9).astype(int)]
+    shares = {}
+    for group, level in (("rise", 1), ("fall", 0)):
+        delayed = np.full(time.shape, bits[0])
+        last = None
+        for when, bit in edges:
+            short = last is not None and when - last < 1.5 * UNIT_INTERVAL
+            last = when
+            delay = delays[f"{group}_short"] if short and bit == level else delays[group]
+            delayed[time >= when + delay] = bit
+        pulse = (ser == 1) & (delayed == 0) if group == "rise" else (ser == 0) & (delayed == 1)
+        shares[group] = float(np.mean(pulse))
+    return shares
+
+
+def fitted_pad_means(params, codes):
+    """Mean open-circuit levels of the two pads in PRBS7 traffic, from this corner's fitted levels.
+
+    The same sum as the model's: 64 highs and 63 lows in 127 bits, and each pulse level for its share
+    of the period. Unequal rise and fall codes move the mean by tens of millivolts, and 200 pF started
+    off that charge drifts for some 15 ns.
+    """
+    from bench.logic import read_params
+
+    values = read_params(params)
+
+    def fitted(name):
+        if name not in values or not math.isfinite(values[name]):
+            raise SystemExit(f"lane: {params} holds no {name}")
+        return values[name]
+
+    def level(side, state):
+        return (fitted(f"lev_{side}_{state}_rise_{codes['rise']}") + fitted(f"lev_{side}_{state}_fall_{codes['fall']}")
+                - 0.5 * (fitted(f"lev_{side}_{state}_rise_0") + fitted(f"lev_{side}_{state}_fall_0")))
+
+    shares = pulse_shares({f"{group}{kind}": fitted(f"td_{group}{kind}_{codes['td']}")
+                           for group in ("rise", "fall") for kind in ("", "_short")})
+    return tuple((64 * level(side, "high") + 63 * level(side, "low")) / 127
+                 + shares["rise"] * (level(side, "rpulse") - level(side, "high"))
+                 + shares["fall"] * (level(side, "fpulse") - level(side, "low")) for side in ("p", "n"))
+
+
+def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad_means):
     vdd = corner["vdd"]
     first_fall = FIRST_CK2_RISE + WORD_PERIOD / 2
     words = math.ceil(len(stream) / 8)
@@ -145,9 +218,11 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
 
     lines += ["", "* supplies", "xsupply vdd_die vss_die supply", "vbench vbench 0 {vdd}"]
 
-    lines += ["", "* clocks through kit buffers"]
+    lines += ["", "* clocks through kit buffers, each period written out as one pulse of the phase"]
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        lines.append(f"v{phase} {phase}_ideal 0 pulse(0 {{vdd}} {index * 62.5e-12:.4e} 10p 10p 115p 250p)")
+        delay = index * UNIT_INTERVAL
+        lines.append(f"b{phase} {phase}_ideal 0 v={{vdd}}*u(time-{delay:.4e})*pwl(time-{delay:.4e}"
+                     f"-250p*floor((time-{delay:.4e})/250p), 0,0, 10p,1, 125p,1, 135p,0, 250p,0)")
         lines.append(f"x{phase} 0 vbench {phase}_ideal {phase} BUFx4_ASAP7_75t_R")
 
     lines += ["", "* data through kit inverters, so each source carries the complement"]
@@ -155,13 +230,16 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
         levels = [1] + [1 - stream[8 * word + lane_bit] if 8 * word + lane_bit < len(stream) else 1
                         for word in range(words)]
         times = [0.0] + [first_fall + word * WORD_PERIOD for word in range(words)]
-        lines.append(f"vd{lane_bit} d{lane_bit}_ideal 0 pwl({pwl(times, levels, vdd)})")
+        lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd))
         lines.append(f"xd{lane_bit} 0 vbench d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
-    lines.append(f"vpor por_ideal 0 pwl(0 0 {RESET_RELEASE - 5e-12:.6e} 0 {RESET_RELEASE + 5e-12:.6e} {vdd})")
+    lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd))
     lines.append("xpor 0 vbench por_ideal por INVx2_ASAP7_75t_R")
 
     lines += ["", "* register outputs"]
-    static = {"en": 1, "on_main": 1, "on_rise": 1, "on_fall": 1, "on_dummy": 1}
+    wake = first_fall + WAKE_AFTER_FIRST_WORD
+    for group in ("main", "rise", "fall"):
+        lines.append(smooth_source(f"on_{group}", f"on_{group}", edge_points([0.0, wake], [0, 1]), vdd))
+    static = {"en": 1, "on_dummy": 1}
     static |= {f"td{index}": bit for index, bit in enumerate(bits_of(chosen["td"], 5))}
     static |= {f"rise{index}": bit for index, bit in enumerate(bits_of(chosen["rise"], 4))}
     static |= {f"fall{index}": bit for index, bit in enumerate(bits_of(chosen["fall"], 4))}
@@ -175,14 +253,17 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared):
              "ncal0 ncal1 ncal2 ncal3 ncal4 ncal5 padp padn ckw vdd_die vss_die")
     lines += ["", "* the lane", f"xlane {ports} lane cw={{cw}}", "cckw ckw vss_die 2f"]
 
-    mean_p, mean_n = mean_pad_levels(vdd)
+    mean_p, mean_n = pad_means
     lines += ["", "* far end, coupling capacitors at their mean charge", "xchannel padp padn opt channel"]
     lines.append(f".ic v(xchannel.wirep)={mean_p:.4f} v(xchannel.anode)=0.25 "
                  f"v(xchannel.wiren)={mean_n:.4f} v(xchannel.cathode)=0")
 
     # The lane's nodes start from zero (uic) on a supply that is already up: its latches and dynamic nodes
     # make a DC operating point unreliable, and the reset and the settling bits bring it to its running state.
-    lines += ["", ".options klu", f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
+    # Newton tolerances loosened from the defaults: device evaluation is 87 % of the run, and on the
+    # lanes of 091562b these took a quarter of the iterations off and moved the eye by under 0.1 %.
+    lines += ["", ".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9",
+              f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {wave_file} v(opt) v(vdd_die) v(vss_die) i(v.xsupply.vsupply)", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
 
@@ -270,7 +351,9 @@ def main():
     compared = args.periods * 127
     stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
     wave_file = folder / "lane.wave"
-    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared)
+    pad_means = (fitted_pad_means(trained["params"], chosen) if trained is not None
+                 else mean_pad_levels(corner["vdd"]))
+    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared, pad_means)
     deck_path = folder / "lane.sp"
     deck_path.write_text(text)
     wave_file.unlink(missing_ok=True)

@@ -18,6 +18,7 @@ from meas.prbs import prbs7, prbs31  # noqa: E402
 
 PARAMS = "model/params_tt.txt"
 BENCH = "tb/logic_gilda.sv"
+HARNESS = "tb/model_harness.sv"
 TOP = "logic_gilda"
 R_PREC = 1550.0
 
@@ -92,7 +93,7 @@ def read_file_list(path):
 
 def build(folder):
     sources = (read_file_list(ROOT / "model" / "files.f") + read_file_list(ROOT / "rtl" / "files.f")
-               + [str(ROOT / BENCH)])
+               + [str(ROOT / HARNESS), str(ROOT / BENCH)])
     command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", TOP,
                "-Mdir", str(folder / "obj"), "-o", TOP] + sources
     began = time.time()

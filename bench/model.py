@@ -22,7 +22,7 @@ NOISE_MA = 0.020
 JITTER_S = 0.3e-12
 
 BENCHES = {"train": "tb/model_train.sv", "idle": "tb/model_idle.sv"}
-COMMON = "tb/model_common.sv"
+COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 FAILURE = re.compile(r"%(Fatal|Error)\b.*$", re.M)
 RUN_TIMEOUT_S = 1800
@@ -105,7 +105,7 @@ def figures(text, names, what):
 
 def build(folder, names=tuple(BENCHES)):
     """Build the Verilator binaries side by side with one job each. Returns the paths and the CPU seconds."""
-    sources = file_list("rtl/files.f") + file_list("model/files.f") + [str(ROOT / COMMON)]
+    sources = file_list("rtl/files.f") + file_list("model/files.f") + [str(ROOT / name) for name in COMMON]
     runs = []
     for name in names:
         top = Path(BENCHES[name]).stem

@@ -164,11 +164,57 @@ module gilda_driver (
     endcase
   endfunction
 
-  // traffic mean of a side over PRBS7 (64 ones, 63 zeros, 32 pulses of each kind in 127 bits)
+  // Share of time a pulse is on over a PRBS7 period, from ser and its delayed copy as gilda_pulse
+  // forms them, on a 0.1 ps grid over the middle of three periods
+  function automatic real pulse_share(bit rise_group, real long_delay, real short_delay);
+    localparam int BITS = 381;
+    bit  bits [BITS];
+    real edge_time [BITS];
+    bit  edge_bit [BITS];
+    real delayed_time [BITS];
+    logic [6:0] lfsr;
+    int  edges, next, on;
+    bit  delayed;
+    real now;
+
+    lfsr = 7'h7f;
+    for (int index = 0; index < BITS; index++) begin
+      bits[index] = lfsr[6];
+      lfsr = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+    end
+    edges = 0;
+    for (int index = 1; index < BITS; index++)
+      if (bits[index] != bits[index - 1]) begin
+        edge_time[edges] = index * UNIT_INTERVAL;
+        edge_bit[edges] = bits[index];
+        delayed_time[edges] = edge_time[edges]
+            + ((edges > 0 && edge_time[edges] - edge_time[edges - 1] < 1.5 * UNIT_INTERVAL
+                && bits[index] == rise_group) ? short_delay : long_delay);
+        edges++;
+      end
+
+    delayed = bits[0];
+    next = 0;
+    on = 0;
+    for (int step = 0; step < 127 * 625; step++) begin
+      now = 127.0 * UNIT_INTERVAL + 0.1 * step;
+      while (next < edges && delayed_time[next] <= now) begin
+        delayed = edge_bit[next];
+        next++;
+      end
+      if (rise_group ? (bits[int'($floor(now / UNIT_INTERVAL))] && !delayed)
+                     : (!bits[int'($floor(now / UNIT_INTERVAL))] && delayed)) on++;
+    end
+    return on / (127.0 * 625.0);
+  endfunction
+
+  // traffic mean of a side over PRBS7 (64 ones and 63 zeros in 127 bits, and the pulses' shares)
   function automatic real traffic_mean(int side, int r, int f, int code);
     real rise_share, fall_share;
-    rise_share = 32.0 / 127.0 * gilda_params::indexed("td_rise", code) * 1e12 / UNIT_INTERVAL;
-    fall_share = 32.0 / 127.0 * gilda_params::indexed("td_fall", code) * 1e12 / UNIT_INTERVAL;
+    rise_share = pulse_share(1, gilda_params::indexed("td_rise", code) * 1e12,
+                             gilda_params::indexed("td_rise_short", code) * 1e12);
+    fall_share = pulse_share(0, gilda_params::indexed("td_fall", code) * 1e12,
+                             gilda_params::indexed("td_fall_short", code) * 1e12);
     return (64.0 * state_level(side, HIGH, r, f) + 63.0 * state_level(side, LOW, r, f)) / 127.0
            + rise_share * (state_level(side, RPULSE, r, f) - state_level(side, HIGH, r, f))
            + fall_share * (state_level(side, FPULSE, r, f) - state_level(side, LOW, r, f));

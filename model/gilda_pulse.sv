@@ -1,8 +1,8 @@
 `timescale 1ps/100fs
 /* verilator lint_off ZERODLY */
 // dline, edge and predrv: the drive at the unit gates. The line delays ser by the corner's t_d for
-// each edge, edge forms m = ser, rp = ser & !serd and fp = !ser & serd, and the predriver delivers
-// them to both sides as ramps with the fitted gate edge times and pulse skew. The outputs are the
+// each edge, less where the edge ends a one-UI run, edge forms m = ser, rp = ser & !serd and fp = !ser & serd, and the predriver delivers
+// them to both sides as ramps with the fitted gate edge times, pulse skew, rise lag and side skew. The outputs are the
 // logical values of m, rp and fp at each side's gates, in [0, 1]. The predriver's charge per UI is
 // drawn at every ser edge and, in a quiet UI, at every tog edge.
 module gilda_pulse #(
@@ -19,12 +19,18 @@ module gilda_pulse #(
 );
   localparam int MAIN = 0, RISE = 1, FALL = 2;
   localparam int DEPTH = 16;
+  localparam real UNIT_INTERVAL = 62.5;
 
   real td_rise [32];
   real td_fall [32];
+  real td_rise_short [32];
+  real td_fall_short [32];
+  real last_ser_edge;
   real ramp_rise;
   real ramp_fall;
   real pulse_skew;
+  real rise_lag;
+  real side_skew;
   real q_trans;
   real q_quiet;
   real q_quiet_alone;
@@ -53,7 +59,14 @@ module gilda_pulse #(
       td_fall[code] = gilda_params::indexed("td_fall", code) * 1e12;
       if (!(td_rise[code] > 0.0 && td_rise[code] < 250.0 && td_fall[code] > 0.0 && td_fall[code] < 250.0))
         $fatal(1, "gilda_pulse: t_d at code %0d out of range (%g ps, %g ps)", code, td_rise[code], td_fall[code]);
+      td_rise_short[code] = gilda_params::indexed("td_rise_short", code) * 1e12;
+      td_fall_short[code] = gilda_params::indexed("td_fall_short", code) * 1e12;
+      if (!(td_rise_short[code] > 0.0 && td_rise_short[code] < 250.0
+            && td_fall_short[code] > 0.0 && td_fall_short[code] < 250.0))
+        $fatal(1, "gilda_pulse: short-run t_d at code %0d out of range (%g ps, %g ps)", code,
+               td_rise_short[code], td_fall_short[code]);
     end
+    last_ser_edge = -1.0e6;
 
     // A linear ramp spends 60 % of its length between 20 and 80 %.
     ramp_rise = gilda_params::get("gate_tr") * 1e12 / 0.6;
@@ -63,6 +76,10 @@ module gilda_pulse #(
       $fatal(1, "gilda_pulse: gate edges %g ps, %g ps out of range", ramp_rise, ramp_fall);
     if (!(pulse_skew > -20.0 && pulse_skew < 20.0))
       $fatal(1, "gilda_pulse: pulse_skew %g ps out of range", pulse_skew);
+    rise_lag = gilda_params::get("gate_rise_lag") * 1e12;
+    side_skew = gilda_params::get("side_skew") * 1e12;
+    if (!(rise_lag > -20.0 && rise_lag < 20.0 && side_skew > -20.0 && side_skew < 20.0))
+      $fatal(1, "gilda_pulse: gate_rise_lag %g ps or side_skew %g ps out of range", rise_lag, side_skew);
 
     q_trans = gilda_params::get("q_ui_trans");
     q_quiet = gilda_params::get("q_ui_notrans");
@@ -84,8 +101,11 @@ module gilda_pulse #(
 
   // dline, one delayed assignment for each edge
   always @(ser) begin
-    serd_rise <= #(td_rise[td]) ser;
-    serd_fall <= #(td_fall[td]) ser;
+    bit short_run;
+    short_run = $realtime - last_ser_edge < 1.5 * UNIT_INTERVAL;
+    last_ser_edge = $realtime;
+    serd_rise <= #((ser && short_run) ? td_rise_short[td] : td_rise[td]) ser;
+    serd_fall <= #((!ser && short_run) ? td_fall_short[td] : td_fall[td]) ser;
   end
 
   // edge
@@ -101,16 +121,21 @@ module gilda_pulse #(
   always @(tog) add_charge($realtime + LATENCY, on_dummy ? q_quiet : q_quiet_alone);
 
   // A unit is an inverter, so a side's output rises on a falling gate. Side P drives m, rp and
-  // !fp, side N their complements.
+  // !fp, side N their complements. A main gate that rises is late by rise_lag against one that
+  // falls. A pulse keeps its fitted width, so both its edges move with the main edge it follows.
   task automatic add_edge(int signal, logic value, real time_ps);
     real change;
     bit p_gate_falls;
+    bit p_main_falls;
+    real p_shift;
     change = (value ? 1.0 : 0.0) - last_value[signal];
     if (change == 0.0) return;
     last_value[signal] = value ? 1.0 : 0.0;
     p_gate_falls = (signal == FALL) ? !value : value;
-    push(0, signal, time_ps, change, p_gate_falls ? ramp_fall : ramp_rise);
-    push(1, signal, time_ps, change, p_gate_falls ? ramp_rise : ramp_fall);
+    p_main_falls = (signal == MAIN) ? value : (signal == RISE);
+    p_shift = p_main_falls ? -0.5 * rise_lag : 0.5 * rise_lag;
+    push(0, signal, time_ps + p_shift - 0.5 * side_skew, change, p_gate_falls ? ramp_fall : ramp_rise);
+    push(1, signal, time_ps - p_shift + 0.5 * side_skew, change, p_gate_falls ? ramp_rise : ramp_fall);
   endtask
 
   task automatic push(int side, int signal, real time_ps, real change, real ramp);

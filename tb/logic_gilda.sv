@@ -24,17 +24,10 @@ module logic_gilda;
   localparam logic [31:0] CODES16 = {19'd0, 5'd11, 4'd6, 4'd13};
   localparam logic [31:0] CODES8  = {19'd0, 5'd22, 4'd2, 4'd4};
 
-  // Clocks and resets
-  logic por_n = 1'b0;
-  logic pclk = 1'b0;
-  logic presetn = 1'b0;
-  real  pclk_half = 2500.0;
-
-  /* verilator lint_off ZERODLY */
-  always #(pclk_half) pclk = !pclk;
-  /* verilator lint_on ZERODLY */
-
-  // APB
+  // Resets and APB
+  logic        por_n = 1'b0;
+  logic        presetn = 1'b0;
+  logic        pclk;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -44,29 +37,18 @@ module logic_gilda;
   logic        pready, pslverr;
 
   // Lane side
-  logic        ckw, wclk, word_taken, cmp_out;
+  logic        ckw, wclk, word_taken;
   logic [31:0] word = 32'd0;
   logic        txidle = 1'b1;
   logic [7:0]  d;
   logic        en, on_main, on_rise, on_fall, on_dummy;
-  logic [4:0]  td, cal_trim;
+  logic [4:0]  td;
   logic [3:0]  rise, fall;
-  logic [5:0]  pcal, ncal, cal_pcode, cal_ncode;
+  logic [5:0]  pcal, ncal;
   logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
-  real         opt_ma, vdd_die, vss_die, pad_p, pad_n;
+  real         opt_ma;
 
-  gilda_logic dut (
-    .por_n, .ckw, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .pslverr, .wclk, .word, .txidle, .word_taken, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy,
-    .td, .rise, .fall, .pcal, .ncal, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_pcode,
-    .cal_ncode, .cal_trim, .cal_clk, .cmp_out
-  );
-
-  gilda_model model (
-    .por_n, .ckw, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise, .fall, .pcal,
-    .ncal, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode, .cal_ncode, .cal_trim,
-    .cmp_out, .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
-  );
+  model_harness #(.PCLK_MHZ(200.0)) harness (.*);
 
   // Test bookkeeping
 
@@ -736,11 +718,9 @@ module logic_gilda;
 
   initial begin
     string run_case;
-    real pclk_mhz;
     int fill_start, first_word;
 
     if (!$value$plusargs("case=%s", run_case)) $fatal(1, "bench: +case=NAME missing");
-    if ($value$plusargs("pclk_mhz=%f", pclk_mhz)) pclk_half = 0.5e6 / pclk_mhz;
     if (!$value$plusargs("limit_ns=%d", limit_ns)) limit_ns = 40000;
     read_bits("prbs7", prbs7_bits);
     read_bits("prbs31", prbs31_bits);

@@ -16,50 +16,23 @@ module model_idle;
   localparam int MAX_CYCLES = 512;
   localparam real WORD_PERIOD = 2000.0;
 
-  // clocks and resets
-  logic por_n;
-  logic pclk;
-  logic presetn;
-  real  pclk_half = 20000.0;
-
-  initial begin
-    por_n = 0;
-    presetn = 0;
-    pclk = 0;
-  end
-
-  // verilator lint_off ZERODLY
-  always #(pclk_half) pclk = ~pclk;
-  // verilator lint_on ZERODLY
-
-  // APB
-  logic        psel, penable, pwrite, pready, pslverr;
+  // resets, APB and lane side
+  logic        por_n = 0;
+  logic        presetn = 0;
+  logic        pclk, psel, penable, pwrite, pready, pslverr;
   logic [7:0]  paddr;
   logic [31:0] pwdata, prdata;
-
-  // lane side
-  logic        ckw, wclk, word_taken, cmp_out;
+  logic        ckw, wclk, word_taken;
   logic [31:0] word;
   logic        txidle;
   logic [7:0]  d;
-  logic        en, on_main, on_rise, on_fall, on_dummy;
-  logic [4:0]  td, cal_trim;
-  logic [3:0]  rise, fall;
-  logic [5:0]  pcal, ncal, cal_pcode, cal_ncode;
-  logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
-  real         opt_ma, vdd_die, vss_die, pad_p, pad_n;
+  real         opt_ma;
 
-  gilda_logic logic_top (
-    .por_n, .ckw, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .wclk, .word, .txidle, .word_taken, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise,
-    .fall, .pcal, .ncal, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_pcode, .cal_ncode, .cal_trim,
-    .cal_clk, .cmp_out
-  );
-
-  gilda_model model_top (
-    .por_n, .ckw, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise, .fall, .pcal, .ncal,
-    .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode, .cal_ncode, .cal_trim, .cmp_out,
-    .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
+  model_harness #(.PCLK_MHZ(25.0)) harness (
+    .por_n, .presetn, .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .ckw, .wclk, .word, .txidle, .word_taken, .d, .opt_ma, .en(), .on_main(), .on_rise(), .on_fall(),
+    .on_dummy(), .td(), .rise(), .fall(), .pcal(), .ncal(), .cal_on(), .cal_zero(), .cal_sel(), .cal_swap(),
+    .cal_clk()
   );
 
   model_apb_host host (.pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
@@ -196,7 +169,6 @@ module model_idle;
   endtask
 
   initial begin
-    real pclk_mhz;
     int rise_code, fall_code, td_code, rise8, fall8, td8;
     int far_rise, far_fall, pcal_code, ncal_code;
     int words;
@@ -207,7 +179,6 @@ module model_idle;
     half_rate = 0;
     pace = 0;
     host_state = 31'h5A5A_1234;
-    if ($value$plusargs("pclk_mhz=%f", pclk_mhz)) pclk_half = 0.5e6 / pclk_mhz;
     if (!($value$plusargs("rise=%d", rise_code) && $value$plusargs("fall=%d", fall_code)
           && $value$plusargs("td=%d", td_code)))
       $fatal(1, "idle: give the trained codes as +rise= +fall= +td=");

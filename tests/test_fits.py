@@ -105,6 +105,19 @@ def test_timing_schedule_spacing():
     assert stop == rising[1] + 2 * fits.timing_spacing(3) + fits.TIMING_TAIL
 
 
+def test_short_schedule_has_one_ui_runs():
+    changes, code_changes, stop = fits.short_schedule([0, 8])
+    assert [level for _, level in changes] == [1, 0, 1, 0, 1, 0] * 2
+    times = [when for when, _ in changes]
+    ui = fits.UNIT_INTERVAL
+    for first in (0, 6):
+        gaps = np.diff(times[first:first + 6])
+        assert gaps[0] == pytest.approx(ui) and gaps[3] == pytest.approx(ui)
+        assert min(gaps[1], gaps[2], gaps[4]) > 1.5 * ui
+    assert len(code_changes) == 1 and times[5] < code_changes[0][0] < times[6]
+    assert stop > times[-1]
+
+
 def test_gray_order_moves_one_bit():
     codes = fits.GRAY_TD_CODES
     assert sorted(codes) == list(range(32))

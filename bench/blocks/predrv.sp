@@ -1,14 +1,6 @@
-predrv block bench: gate edges, P/N and main/pulse skew, charge per UI, power
+* predrv: gate edges, P/N and main/pulse skew at the unit gates, charge per UI, power
 * PRBS7 at 16 Gb/s through kit inverters into predrv, both driver sides as its load
-
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-* kit cells renamed for the OSDI models: make kitcells
-.include ../../build/kitcells.spice
-.include ../../cells/predrv.sp
-.include ../../cells/unit.sp
-.include ../../cells/keeper.sp
 .include ../../lane/drv.sp
-.temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .param tpulse=25p cw=0.15f
 .param rise=1 fall=1 togon=1

@@ -1,14 +1,6 @@
-* serializer block bench: ckbuf, div2, lm84 and mux41 at 16 Gb/s on PRBS7
+* serializer: ckbuf, div2, lm84 and mux41 at 16 Gb/s on PRBS7, ser/serb edges and skew
 * data sources are PRBS7 from meas/prbs.py, seed 0x7f, written out as PWL
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-* kit cells renamed for the OSDI models: make kitcells
-.include ../../build/kitcells.spice
-.include ../../cells/ckbuf.sp
-.include ../../cells/div2.sp
-.include ../../cells/lm21.sp
 .include ../../lane/lm84.sp
-.include ../../cells/mux41.sp
-.temp 25
 .param vdd=0.7 rscale=1 cscale=1 cw=0.15f
 * looser vntol and abstol keep Newton from stalling on the extracted kit cells
 .options method=gear vntol=1e-5 abstol=1e-10

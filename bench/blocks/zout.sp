@@ -1,10 +1,7 @@
-drv output impedance at the cal codes
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+* zout: output impedance of one driver side at its cal codes, every group enabled
+.include ../../lane/drv.sp
 .param vdd=0.7 rscale=1 cscale=1
 .param pcal=25 ncal=25
-.include ../../cells/unit.sp
-.include ../../lane/drv.sp
 
 * code bits
 .param pb0={pcal-2*floor(pcal/2)} pb1={floor(pcal/2)-2*floor(pcal/4)} pb2={floor(pcal/4)-2*floor(pcal/8)}
@@ -16,7 +13,7 @@ drv output impedance at the cal codes
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* traffic enables
+* leg enables in traffic, one set for all three groups
 Vpu0 pu0 0 {vdd*(1-pb0)}
 Vpu1 pu1 0 {vdd*(1-pb1)}
 Vpu2 pu2 0 {vdd*(1-pb2)}
@@ -37,7 +34,11 @@ Vkeep keep 0 0
 Vmain gmain 0 0
 Vemph gemph 0 0
 
-Xdrv gmain gemph gemph gemph gemph gemph gemph gemph gemph pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 keep pad vdd vss drv
+Xdrv gmain gemph gemph gemph gemph gemph gemph gemph gemph
++ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
++ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
++ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
++ keep pad vdd vss drv
 
 * A disabled leg leaves its mid node between two off devices, and the
 * operating point fails at ff without a shunt. 1e10 ohm draws under 0.1 nA,

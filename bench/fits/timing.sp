@@ -64,6 +64,6 @@ Rpadn @padn@ mid 50
 set wr_singlescale
 set wr_vecnames
 run
-wrdata timing.txt @probes@
+wrdata @wave@ @probes@
 .endc
 .end

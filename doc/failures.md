@@ -185,3 +185,18 @@ The predriver now forms each pulse in its last stage from the main level m and i
 **The tt lane stopped with a time step too small.** In the CI run of commit bf7e4ea the tt lane, at a 2 ps largest step with the trained codes (rise 6, fall 10, td 27) and the 800 fF dummy, stopped at 9.3 ns with the same Newton failure as ff, while ss ran through at 2 ps and ff at 1.5 ps. The failure is not tied to the start-up or to one corner. The lane now runs at a 1.5 ps largest step at every corner, which costs about a third more CPU time at tt and ss.
 
 **The model's eye was 20.7 % high at tt in CI.** In the CI run of 091562b, with the parameters refitted for the 800 fF dummy, training chose rise 6, fall 10 and td 27 at tt, and the model's eye exceeded the transistors' 3.73 mA by 20.7 %, against 11.6 % at rise 8, fall 12, td 24 before. The model row stays open at tt and ss with this and the ss entry above as its first attempt.
+
+**The model's eye against the transistors, second attempt.** The first period of the tt lane of the CI run of 091562b was rerun with the pads, the unit gates and the coupling capacitors probed, and set against the model on the same patterns. Three differences were found and two were wrong in the model:
+- The bench, not the model. The lane ran with every group on from t = 0, so the pads sat in a steady low through the reset until the first bits reached the unit gates at 2.62 ns, and that moved the coupling capacitors' differential charge by 44 mV. The start charge also left out the pulses, which move the mean by 17 mV at rise 6, fall 10. The optical mean over the first period was then 0.17 to 0.25 mA above the model's and drifted by 0.13 to 0.15 mA over the compared bits at tt and ff. The start charge now comes from the fitted levels and the pulses' share of a PRBS7 period, and the groups come on with the first bits (`bench/lane.py`), which held the drift to 0.015 mA over the first period.
+- A pulse that follows a one-UI run is shorter. At td code 27 the rise and fall pulses at the unit gates were 40 to 47 ps after a one-UI run and 54 to 56 ps after longer runs, because the delayed copy of a one-UI pulse leaves the line and the md taper narrowed. Half of the PRBS7 edges end a one-UI run, and the model had given them all the full width. A sixth fit run (`fit_short`) now measures the line's delay of such an edge at nine td codes, and `gilda_pulse` uses it. At ss the longest codes leave no pulse after a one-UI run.
+- A rising main gate crosses mid-supply 2.5 ps later than a falling one (3.6 ps in the lane, where ser and serb also differ), and side N runs 0.7 ps from side P. Both are now fitted and placed in the pulse block. They moved the model's eye by 0.2 % only.
+On the transistor predriver, both sides and the channel with ideal supplies and ideal ser (one PRBS7 period at rise 6, fall 10, td 27, tt), the model's eye went from 4.551 to 4.080 mA against 3.972 mA. On the CI waveforms of 091562b, with a first five-code version of the short-run fit, the model's error fell from 20.7 to 8.1 % at tt, from 31.9 to 19.9 % at ss and from 3.1 to 2.8 % at ff. Tried on the same comparison and not kept: 50 and 100 fF more pad capacitance (a side's own output capacitance in an AC run is 47 fF at 18 GHz and 91 fF at 2 GHz) lowered the model's eye by 0.4 and 0.9 %; gate ramps 1.5 to 3 times the fitted ones lowered it by up to 4 %, but the gate edges measured in the lane are the fitted ones; and a gate-drain coupling of 1 to 4 fF a unit raised the model's eye instead of lowering it.
+With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the source and tolerance change below) trained rise 11, fall 15, td 24 at tt and rise 11, fall 15, td 12 at ss. The transistor lane gave 4.44 and 3.46 mA with 0 errors in 381 bits, and the model 4.61 and 4.28 mA, so the error is 3.8 % at tt, within the row, and 23.8 % at ss, still missed (second attempt at ss). At ss the model against the transistor predriver, sides and channel on ideal supplies and an ideal ser is only 3.2 % high (4.294 against 4.162 mA on one PRBS7 period), so the rest comes from the serialiser and the supply. In the first 14.6 ns of the ss lane the ser edges move by 12 ps peak to peak about their bit times, with about 2 ps rms left within each class of run length before the edge and under 1.5 ps between the four mux slots, and a rising main gate crosses 8.7 ps later than a falling one, against 2.6 ps in the timing fit, whose ser and serb come from kit inverters. The next attempt is to fit the serialiser's data-dependent edge times into the model's serialiser and to drive the timing runs with the mux's own edges.
+
+**A 1.75 ps step also stopped at ff.** With the sources as behavioural pwl and looser Newton tolerances, the ff lane of 091562b at 1.75 ps stopped at 1.410 ns with a time step too small, where the 2 ps run stops, and with rshunt at 1e12 it stopped at 7.72 ns instead. The tt lane at 2 ps stops at 9.295 ns with or without rshunt. Each time a step at the cap fails Newton and twelve cuts down to 2.5e-24 s fail as well. Five of eight failures came 29 to 45 ps after a rising ck0 or ck180 edge, with the output of div2's k180 load inverter moving most, and a 1 fF diagnostic capacitor there moved the tt failure to 5.795 ns. The cause was not found, so the lane keeps 1.5 ps.
+
+## Block benches
+
+**The predriver and serializer benches could only run the typical models.** Both loaded the tt model file by its path on the machine, fixed the temperature at 25 C and read the kit cells from `build/kitcells.spice`, which only `make kitcells` writes. They now include nothing but `lane/drv.sp` and `lane/lm84.sp`, and `signoff sim signoff/blocks.toml BENCH --corner X` gives them the corner's models, temperature, vdd, rscale and cscale and the netlists of the cells they use, kit INVx2 and BUFx4 included. At ss the predriver bench still gives the figures of the earlier runs: 4.87 ps of P/N skew at the unit gates beyond that of the inputs (8.11 ps with it) and a main/pulse skew of -0.61 to -0.45 ps.
+
+**The zout bench no longer matched the driver side.** It instantiated drv with one set of leg enables, from before the main, rise and fall groups got their own, and ngspice stopped at once with too few parameters for drv. The bench now gives the three groups the same enables from the cal code, as in traffic. At code 25 a side measures 50.2 ohm in both states at tt and 65.3 ohm (high) and 63.3 ohm (low) at ss, where calibration picks a higher code.

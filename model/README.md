@@ -18,7 +18,7 @@ one step earlier.
 | `gilda_phases` | bench clock sources | four 4 GHz phases, each edge placed at its nominal time plus its own Gaussian jitter |
 | `gilda_div2` | ckbuf, div2 | ck2 from k0 after a two-flop synchroniser of por_n, so ck2 first rises on the third k0 edge |
 | `gilda_serializer` | lm84, mux41 | captures d at each ck2 rise, sends d[0] to d[7] on the next eight phase edges, parks ser high while en is low, and makes tog |
-| `gilda_pulse` | dline, edge, predrv | rp and fp from ser and its delayed copies, gate ramps with the fitted edge times, and the predriver's charge per UI |
+| `gilda_pulse` | dline, edge, predrv | rp and fp from ser and its delayed copies (a shorter delay for an edge that ends a one-UI run), gate ramps with the fitted edge times, rise lag and side skew, and the predriver's charge per UI |
 | `gilda_driver` | drv (both sides), keeper | a Thevenin source per side from the fitted levels, moved to the lane's pcal and ncal |
 | `gilda_channel` | pads, bondwires, coupling, VCSEL | the lumped network of `bench/channel.sp`, integrated by Runge-Kutta on the step |
 | `gilda_optics` | rate equations | the optics subcircuit of `bench/channel.sp` with the stated optical noise added |
@@ -81,7 +81,7 @@ these keys and stops on any that is missing:
 | `g_pu_0` .. `g_pu_63`, `g_pd_0` .. `g_pd_63`, `fit_pcal`, `fit_ncal` | driver, replicas |
 | `lev_S_X_rise_c`, `lev_S_X_fall_c`, `rout_S_X` | driver in traffic |
 | `lev_S_E`, `rout_S_E`, `idd_E`, `keep_level`, `keep_res` | driver in the wake stages and idle |
-| `td_rise_c`, `td_fall_c`, `gate_tr`, `gate_tf`, `pulse_skew` | pulse |
+| `td_rise_c`, `td_fall_c`, `td_rise_short_c`, `td_fall_short_c`, `gate_tr`, `gate_tf`, `pulse_skew`, `gate_rise_lag`, `side_skew` | pulse |
 | `ser_delay`, `ser_dcd` | serialiser |
 | `q_ui_trans`, `q_ui_notrans` | predriver charge |
 | `cmp_offset`, `cmp_trim_lsb` | comparator |
