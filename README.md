@@ -69,7 +69,7 @@ proves no low error rate: it gives the bits it compared. A rate from the model i
 under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
 Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
-clean clone) of commit 091562b. Transistor rows come from the schematic netlist with 381 compared
+clean clone) of commit 287a837. Transistor rows come from the schematic netlist with 381 compared
 bits a corner; model rows come from the model fitted at that corner in the same run. Limits are
 the specification's, and a row marked "ss" or "tt" is judged at that corner only. The codes are
 the ones the logic trained on the model at each corner and read back from its registers.
@@ -77,13 +77,13 @@ the ones the logic trained on the model at each corner and read back from its re
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
-| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 3.73 mA | 3.35 mA | 4.69 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.78 UI | 0.85 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 26.1 mV | 18.2 mV | 24.3 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.637 pJ/b | 0.568 pJ/b | 0.734 pJ/b |
-| model eye height on the same bits (model) | 4.51 mA | 4.42 mA | 4.84 mA |
-| model against transistors on eye height (at most 20 %) | 20.7 % | 31.9 % | 3.1 % |
-| trained codes rise, fall, td, pcal, ncal | 6, 10, 27, 25, 25 | 10, 15, 13, 40, 38 | 11, 15, 30, 14, 14 |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.44 mA | 3.46 mA | 4.77 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | 0.80 UI | 0.79 UI | 0.86 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 19.3 mV | 18.5 mV | 23.3 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.662 pJ/b | 0.573 pJ/b | 0.734 pJ/b |
+| model eye height on the same bits (model) | 4.61 mA | 4.28 mA | 4.83 mA |
+| model against transistors on eye height (at most 20 %) | 3.9 % | 23.8 % | 1.3 % |
+| trained codes rise, fall, td, pcal, ncal | 11, 15, 24, 25, 25 | 11, 15, 12, 40, 38 | 12, 15, 31, 14, 14 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
 | largest rise and fall emphasis (at least 40 %) | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.6 % |
@@ -92,26 +92,26 @@ the ones the logic trained on the model at each corner and read back from its re
 | static differential spread over codes (at most 5 mV, own row) | 0.007 mV | 0.011 mV | 0.012 mV |
 | idle to error-free traffic, 16 and 8 Gb/s (at most 32 word clocks, model) | 7, 7 | 7, 7 | 7, 7 |
 | codes kept over idle (model) | 1 | 1 | 1 |
-| eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.76 UI | 0.78 UI | 0.78 UI |
+| eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.75 UI | 0.80 UI | 0.79 UI |
 
-The model's eye is within 20 % of the transistors' at ff but not at tt and ss, where it is high:
-its data path carries no data-dependent jitter and its gate edges are ramps (`doc/failures.md`),
-so the row stays open. The lane's ripple is judged over the compared bits with the rebuilt predriver and
-800 fF dummy capacitors. The eye plot is the tt eye of `make lane`.
+The model's eye is within 20 % of the transistors' at tt and ff but not at ss, where it is 24 %
+high: on the transistors the die supply and the serialiser's data-dependent edges cost the ss eye
+some 0.7 mA that the model does not see (`doc/failures.md`), so the row stays open. The lane's
+ripple is judged over the compared bits. The eye plot is the tt eye of this run.
 
 ![tt eye](plots/eye_tt.png)
 
-CPU time of each step, from the same run. The whole `.ci/run` took 39 minutes on 8 cores, with
+CPU time of each step, from the same run. The whole `.ci/run` took 27 minutes on 8 cores, with
 the three lane benches side by side.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 1610 | 1555 | 1731 |
-| lane, fits | 362 | 342 | 453 |
-| lane, build and training | 71 | 72 | 74 |
+| lane, ngspice | 880 | 878 | 959 |
+| lane, fits | 521 | 504 | 605 |
+| lane, build and training | 62 | 57 | 57 |
 | lane, model run | 2 | 2 | 2 |
-| model bench, fits | 422 | 460 | 661 |
-| model bench, idle and eye runs | 90 | 89 | 89 |
+| model bench, fits | 478 | 486 | 612 |
+| model bench, idle and eye runs | 74 | 61 | 61 |
 
 The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with
 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
