@@ -190,8 +190,10 @@ The predriver now forms each pulse in its last stage from the main level m and i
 - The bench, not the model. The lane ran with every group on from t = 0, so the pads sat in a steady low through the reset until the first bits reached the unit gates at 2.62 ns, and that moved the coupling capacitors' differential charge by 44 mV. The start charge also left out the pulses, which move the mean by 17 mV at rise 6, fall 10. The optical mean over the first period was then 0.17 to 0.25 mA above the model's and drifted by 0.13 to 0.15 mA over the compared bits at tt and ff. The start charge now comes from the fitted levels and the pulses' share of a PRBS7 period, and the groups come on with the first bits (`bench/lane.py`), which held the drift to 0.015 mA over the first period.
 - A pulse that follows a one-UI run is shorter. At td code 27 the rise and fall pulses at the unit gates were 40 to 47 ps after a one-UI run and 54 to 56 ps after longer runs, because the delayed copy of a one-UI pulse leaves the line and the md taper narrowed. Half of the PRBS7 edges end a one-UI run, and the model had given them all the full width. A sixth fit run (`fit_short`) now measures the line's delay of such an edge at nine td codes, and `gilda_pulse` uses it. At ss the longest codes leave no pulse after a one-UI run.
 - A rising main gate crosses mid-supply 2.5 ps later than a falling one (3.6 ps in the lane, where ser and serb also differ), and side N runs 0.7 ps from side P. Both are now fitted and placed in the pulse block. They moved the model's eye by 0.2 % only.
+
 On the transistor predriver, both sides and the channel with ideal supplies and ideal ser (one PRBS7 period at rise 6, fall 10, td 27, tt), the model's eye went from 4.551 to 4.080 mA against 3.972 mA. On the CI waveforms of 091562b, with a first five-code version of the short-run fit, the model's error fell from 20.7 to 8.1 % at tt, from 31.9 to 19.9 % at ss and from 3.1 to 2.8 % at ff. Tried on the same comparison and not kept: 50 and 100 fF more pad capacitance (a side's own output capacitance in an AC run is 47 fF at 18 GHz and 91 fF at 2 GHz) lowered the model's eye by 0.4 and 0.9 %; gate ramps 1.5 to 3 times the fitted ones lowered it by up to 4 %, but the gate edges measured in the lane are the fitted ones; and a gate-drain coupling of 1 to 4 fF a unit raised the model's eye instead of lowering it.
-With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the source and tolerance change below) trained rise 11, fall 15, td 24 at tt and rise 11, fall 15, td 12 at ss. The transistor lane gave 4.44 and 3.46 mA with 0 errors in 381 bits, and the model 4.61 and 4.28 mA, so the error is 3.8 % at tt, within the row, and 23.8 % at ss, still missed (second attempt at ss). At ss the model against the transistor predriver, sides and channel on ideal supplies and an ideal ser is only 3.2 % high (4.294 against 4.162 mA on one PRBS7 period), so the rest comes from the serialiser and the supply. In the first 14.6 ns of the ss lane the ser edges move by 12 ps peak to peak about their bit times, with about 2 ps rms left within each class of run length before the edge and under 1.5 ps between the four mux slots, and a rising main gate crosses 8.7 ps later than a falling one, against 2.6 ps in the timing fit, whose ser and serb come from kit inverters. In the CI run of 287a837, with the lane's sources and tolerances of that commit, the error was 3.9 % at tt, 23.8 % at ss (4.28 against 3.46 mA) and 1.3 % at ff. The first 14.6 ns of the ss lane with both die rails on ideal sources gave a 3.87 mA eye on the first PRBS7 period against 3.50 mA with the bench supply, while the model's eye does not move when its supply is made ideal, so about 0.37 mA of the ss gap is the supply's and about 0.29 mA lies between that lane and the same predriver and sides on an ideal ser. A third run of the same 14.6 ns tied vss_die to the board and put both bondwires' inductance in the vdd path: the differential ripple stayed at 18.3 mV, the die's common-mode bounce against the board fell from 288 to 9 mV peak to peak, and the eye came back to 3.83 mA. The supply's share of the ss gap is therefore the die's common-mode bounce, not its differential ripple. How the bounce reaches the eye is not found yet. A fourth run with the bench's clock and data sources and their kit cells on the die's rails instead of the board's gave 3.59 mA, so the board-referenced inputs carry only a small part of it. The model splits the die voltage evenly between the rails and has no common-mode bounce, and its differential ripple at ss was 37.5 mV peak to peak against 18.5 mV on the transistors (3 PRBS7 periods, trained codes). Model experiments on the ss waveforms of that CI run, kept in no file: the far end referenced to the board with the pads' common current returning through both bondwires, which gave 200 mV of common mode at the pads against 145 mV on the transistors, left the eye at 4.28 mA, also with a rise lag of 8.9 ps; random jitter of 2 ps rms on every phase edge lowered it to 4.19 mA; and a delay of 400 ps a volt of die-supply droop on every ser edge lowered it to 4.14 mA with the transistors' eye width (0.78 UI). The next attempt is to find the path from the bounce to the eye on the transistors, then to carry it, the serialiser's data-dependent edges and the lane's gate rise lag into the model.
+
+With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the source and tolerance change below) trained rise 11, fall 15, td 24 at tt and rise 11, fall 15, td 12 at ss. The transistor lane gave 4.44 and 3.46 mA with 0 errors in 381 bits, and the model 4.61 and 4.28 mA, so the error is 3.8 % at tt, within the row, and 23.8 % at ss, still missed (second attempt at ss). At ss the model against the transistor predriver, sides and channel on ideal supplies and an ideal ser is only 3.2 % high (4.294 against 4.162 mA on one PRBS7 period), so the rest comes from the serialiser and the supply. In the first 14.6 ns of the ss lane the ser edges move by 12 ps peak to peak about their bit times, with about 2 ps rms left within each class of run length before the edge and under 1.5 ps between the four mux slots, and a rising main gate crosses 8.7 ps later than a falling one, against 2.6 ps in the timing fit, whose ser and serb come from kit inverters. In the CI run of 287a837, with the lane's sources and tolerances of that commit, the error was 3.9 % at tt, 23.8 % at ss (4.28 against 3.46 mA) and 1.3 % at ff. The first 14.6 ns of the ss lane with both die rails on ideal sources gave a 3.87 mA eye on the first PRBS7 period against 3.50 mA with the bench supply, while the model's eye does not move when its supply is made ideal, so about 0.37 mA of the ss gap is the supply's and about 0.29 mA lies between that lane and the same predriver and sides on an ideal ser. A third run of the same 14.6 ns tied vss_die to the board and put both bondwires' inductance in the vdd path: the differential ripple stayed at 18.3 mV, the die's common-mode bounce against the board fell from 288 to 9 mV peak to peak, and the eye came back to 3.83 mA. The supply's share of the ss gap is therefore the die's common-mode bounce, not its differential ripple. How the bounce reaches the eye is not found yet. A fourth run with the bench's clock and data sources and their kit cells on the die's rails instead of the board's gave 3.59 mA, so the board-referenced inputs carry only a small part of it. The model splits the die voltage evenly between the rails and has no common-mode bounce, and its differential ripple at ss was 37.5 mV peak to peak against 18.5 mV on the transistors (3 PRBS7 periods, trained codes). Model experiments on the ss waveforms of that CI run, kept in no file: the far end referenced to the board with the pads' common current returning through both bondwires, which gave 200 mV of common mode at the pads against 145 mV on the transistors, left the eye at 4.28 mA, and at 4.20 mA with a rise lag of 8.9 ps, the same as without it; random jitter of 2 ps rms on every phase edge lowered it to 4.19 mA; and a delay of 400 ps a volt of die-supply droop on every ser edge lowered it to 4.14 mA with the transistors' eye width (0.78 UI). The next attempt is to find the path from the bounce to the eye on the transistors, then to carry it, the serialiser's data-dependent edges and the lane's gate rise lag into the model.
 
 **A 1.75 ps step also stopped at ff.** With the sources as behavioural pwl and looser Newton tolerances, the ff lane of 091562b at 1.75 ps stopped at 1.410 ns with a time step too small, where the 2 ps run stops, and with rshunt at 1e12 it stopped at 7.72 ns instead. The tt lane at 2 ps stops at 9.295 ns with or without rshunt. Each time a step at the cap fails Newton and twelve cuts down to 2.5e-24 s fail as well. Five of eight failures came 29 to 45 ps after a rising ck0 or ck180 edge, with the output of div2's k180 load inverter moving most, and a 1 fF diagnostic capacitor there moved the tt failure to 5.795 ns. The cause was not found, so the lane keeps 1.5 ps.
 
