@@ -195,6 +195,8 @@ On the transistor predriver, both sides and the channel with ideal supplies and 
 
 With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the source and tolerance change below) trained rise 11, fall 15, td 24 at tt and rise 11, fall 15, td 12 at ss. The transistor lane gave 4.44 and 3.46 mA with 0 errors in 381 bits, and the model 4.61 and 4.28 mA, so the error is 3.8 % at tt, within the row, and 23.8 % at ss, still missed (second attempt at ss). At ss the model against the transistor predriver, sides and channel on ideal supplies and an ideal ser is only 3.2 % high (4.294 against 4.162 mA on one PRBS7 period), so the rest comes from the serialiser and the supply. In the first 14.6 ns of the ss lane the ser edges move by 12 ps peak to peak about their bit times, with about 2 ps rms left within each class of run length before the edge and under 1.5 ps between the four mux slots, and a rising main gate crosses 8.7 ps later than a falling one, against 2.6 ps in the timing fit, whose ser and serb come from kit inverters. In the CI run of 287a837, with the lane's sources and tolerances of that commit, the error was 3.9 % at tt, 23.8 % at ss (4.28 against 3.46 mA) and 1.3 % at ff. The first 14.6 ns of the ss lane with both die rails on ideal sources gave a 3.87 mA eye on the first PRBS7 period against 3.50 mA with the bench supply, while the model's eye does not move when its supply is made ideal, so about 0.37 mA of the ss gap is the supply's and about 0.29 mA lies between that lane and the same predriver and sides on an ideal ser. A third run of the same 14.6 ns tied vss_die to the board and put both bondwires' inductance in the vdd path: the differential ripple stayed at 18.3 mV, the die's common-mode bounce against the board fell from 288 to 9 mV peak to peak, and the eye came back to 3.83 mA. The supply's share of the ss gap is therefore the die's common-mode bounce, not its differential ripple. How the bounce reaches the eye is not found yet. A fourth run with the bench's clock and data sources and their kit cells on the die's rails instead of the board's gave 3.59 mA, so the board-referenced inputs carry only a small part of it. The model splits the die voltage evenly between the rails and has no common-mode bounce, and its differential ripple at ss was 37.5 mV peak to peak against 18.5 mV on the transistors (3 PRBS7 periods, trained codes). Model experiments on the ss waveforms of that CI run, kept in no file: the far end referenced to the board with the pads' common current returning through both bondwires, which gave 200 mV of common mode at the pads against 145 mV on the transistors, left the eye at 4.28 mA, and at 4.20 mA with a rise lag of 8.9 ps, the same as without it; random jitter of 2 ps rms on every phase edge lowered it to 4.19 mA; and a delay of 400 ps a volt of die-supply droop on every ser edge lowered it to 4.14 mA with the transistors' eye width (0.78 UI). The next attempt is to find the path from the bounce to the eye on the transistors, then to carry it, the serialiser's data-dependent edges and the lane's gate rise lag into the model.
 
+**The model's eye against the transistors, third attempt: the bench's references.** The logic that drives d, por and the register outputs sits on the die, but the lane bench drove them from the board, so the die's common-mode bounce against the board (288 mV peak to peak at ss) landed on the leg enables' inputs and the delay-line code. With the register outputs, d and por on the die's rails as well as the clock sources, the first 14.6 ns of the ss lane gave 3.80 mA against 3.50 mA, close to the 3.83 mA with vss_die tied to the board. The bench change (d, por and the register outputs on vss_die with the logic's own supply, the phases still from the board) is commit d602510 on branch die-ref. A CI run on a clean clone of it met every lane row and gave a model error of 3.7 % at tt, 14.5 % at ss (3.74 against 4.28 mA) and 1.9 % at ff, and signoff ended FAIL only because the open model_error row had nothing left under it. The row's removal is commit 0f39c1b on branch die-ref-met. Neither is on the main line yet, because CI could not be run again on them before this session ended.
+
 **A 1.75 ps step also stopped at ff.** With the sources as behavioural pwl and looser Newton tolerances, the ff lane of 091562b at 1.75 ps stopped at 1.410 ns with a time step too small, where the 2 ps run stops, and with rshunt at 1e12 it stopped at 7.72 ns instead. The tt lane at 2 ps stops at 9.295 ns with or without rshunt. Each time a step at the cap fails Newton and twelve cuts down to 2.5e-24 s fail as well. Five of eight failures came 29 to 45 ps after a rising ck0 or ck180 edge, with the output of div2's k180 load inverter moving most, and a 1 fF diagnostic capacitor there moved the tt failure to 5.795 ns. The cause was not found, so the lane keeps 1.5 ps.
 
 ## Block benches
