@@ -128,6 +128,12 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The fits take more than a few CPU minutes.** The final runs took 466 CPU s at tt (unit 14, serialiser 15, levels 187, timing 224, charge 26), 481 s at ss and 713 s at ff (timing 403 s at the 1 ps step), two runs at a time on the shared machine. Each Newton iteration of the predriver with both sides costs 7 to 13 ms of device evaluation, the levels fit needs 137 operating points of about 75 iterations, and the timing fit 9.7 ns of transient. One Gray-ordered timing run replaced 32 runs of 0.5 ns, which took 334 s at tt.
 
+**The short-run fit stopped with a time step too small at tt.** Its first run at the 2 ps step of the tt timing fit stopped at 3.41 ns at the ser inverter, the same failure as the lane's. It now runs at 1.5 ps at every corner.
+
+**The short-run schedule gave code 0 no long runs.** The first schedule spaced the long runs by the timing fit's spacing, which is 60 ps at code 0, under the 1.5 UI that marks a run as short, so every pulse of that code counted as short. Its unit test caught it before a run, and the long runs are now at least 2 UI.
+
+**At ss a pulse after a one-UI run can vanish.** At td codes 24 and above the gates of the smallest fall group never reached mid-supply after a one-UI high, and the measurement stopped. A missing crossing pair now counts as a width of 0, and the line's delay is taken from the width plus the part of the long pulse that outlasts the UI.
+
 ## Predriver, second version
 
 **The first predriver lost the narrow pulses in its tapers.** Before the change we drove dline, edge and the first predriver into both driver sides (pads into 50 ohm) at ss, every td code, and took each pulse's width at the edge outputs and at the sixteen unit gates. Codes 0 and 1 gave no usable pulse at the gates, code 2 gave runts, and the first full pulses came at code 3, where the gate widths already spread from 14.0 to 22.4 ps. The run was a one-off ngspice deck on the cells of commit ca006e0, schematic, at ss (0.665 V, 95 C).
@@ -171,12 +177,6 @@ The predriver now forms each pulse in its last stage from the main level m and i
 ## Emphasis bench
 
 **The emph bench's operating points still failed at ff.** Each static state was its own operating point, and at ff source stepping lost the solution around rise code 7. The bench now steps through the loop states in one transient from zero and through the open-pad states in a second one, with the data levels and code bits from piecewise-constant sources through kit inverters, as the dline bench does. Each level is read at the end of its hold, and no figures are printed when a read fails or when the level moved by more than 1e-4 of its code's high-to-low step over the last quarter of the hold. Loop states hold 250 ps and open-pad states 600 ps after a 1 ns start, and 400 ps and 1 ns at ss, where 250 ps left 2.5e-4. A largest step of 4 or 10 ps stopped with a time step too small at the first code change (also with direct sources in place of the kit inverters, with trap integration, and with cshunt at 1 and 10 aF), so the bench keeps 2 ps, and 1 ps at ff. With `signoff sim signoff/gilda.toml emph` (schematic) the largest drift was 8.5e-5 at tt, 3.8e-5 at ff and 9.8e-5 at ss, and the runs took 361 s, 673 s and 513 s. The transient carries none of the old rshunt and gmin, so the figures moved a little: at tt the largest rise share is 46.641 % against 46.632 %, and the static spread 0.0066 mV against 0.0050 mV.
-
-**The short-run fit stopped with a time step too small at tt.** Its first run at the 2 ps step of the tt timing fit stopped at 3.41 ns at the ser inverter, the same failure as the lane's. It now runs at 1.5 ps at every corner.
-
-**The short-run schedule gave code 0 no long runs.** The first schedule spaced the long runs by the timing fit's spacing, which is 60 ps at code 0, under the 1.5 UI that marks a run as short, so every pulse of that code counted as short. Its unit test caught it before a run, and the long runs are now at least 2 UI.
-
-**At ss a pulse after a one-UI run can vanish.** At td codes 24 and above the gates of the smallest fall group never reached mid-supply after a one-UI high, and the measurement stopped. A missing crossing pair now counts as a width of 0, and the line's delay is taken from the width plus the part of the long pulse that outlasts the UI.
 
 ## Lane bench and training
 
