@@ -130,7 +130,7 @@ def edge_points(times, levels):
     return points
 
 
-def smooth_source(name, node, points, vdd):
+def smooth_source(name, node, points, vdd, reference="0"):
     """A behavioural source that follows the corners without giving ngspice a breakpoint at each.
 
     A breakpoint cuts the next step to a tenth, and the lane's sources have thousands of corners.
@@ -139,7 +139,7 @@ def smooth_source(name, node, points, vdd):
     """
     corners = [(-1.0, points[0][1])] + [point for point in points if point[0] > 0] + [(1.0, points[-1][1])]
     pairs = ", ".join(f"{time:.6e},{level * vdd:.4g}" for time, level in corners)
-    return f"b{name} {node} 0 v=pwl(time, {pairs})"
+    return f"b{name} {node} {reference} v=pwl(time, {pairs})"
 
 
 def mean_pad_levels(vdd):
@@ -216,7 +216,12 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     lines += [f".include {ROOT / path}" for path in LEVELS + FAR_END]
     lines += [f".param cw={args.wire}"]
 
-    lines += ["", "* supplies", "xsupply vdd_die vss_die supply", "vbench vbench 0 {vdd}"]
+    # The logic that drives d, por and the register outputs sits on the die, so its levels ride on
+    # vss_die. Board-referenced sources turned the die's common-mode bounce (288 mV at ss) into
+    # glitches on the leg enables and the delay-line code. Its own supply keeps its current off
+    # the lane's bondwires. The phases come from the bench and stay on the board.
+    lines += ["", "* supplies", "xsupply vdd_die vss_die supply", "vbench vbench 0 {vdd}",
+              "vlogic logic vss_die {vdd}"]
 
     lines += ["", "* clocks through kit buffers, each period written out as one pulse of the phase"]
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
@@ -230,22 +235,22 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
         levels = [1] + [1 - stream[8 * word + lane_bit] if 8 * word + lane_bit < len(stream) else 1
                         for word in range(words)]
         times = [0.0] + [first_fall + word * WORD_PERIOD for word in range(words)]
-        lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd))
-        lines.append(f"xd{lane_bit} 0 vbench d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
-    lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd))
-    lines.append("xpor 0 vbench por_ideal por INVx2_ASAP7_75t_R")
+        lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd, "vss_die"))
+        lines.append(f"xd{lane_bit} vss_die logic d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
+    lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd, "vss_die"))
+    lines.append("xpor vss_die logic por_ideal por INVx2_ASAP7_75t_R")
 
     lines += ["", "* register outputs"]
     wake = first_fall + WAKE_AFTER_FIRST_WORD
     for group in ("main", "rise", "fall"):
-        lines.append(smooth_source(f"on_{group}", f"on_{group}", edge_points([0.0, wake], [0, 1]), vdd))
+        lines.append(smooth_source(f"on_{group}", f"on_{group}", edge_points([0.0, wake], [0, 1]), vdd, "vss_die"))
     static = {"en": 1, "on_dummy": 1}
     static |= {f"td{index}": bit for index, bit in enumerate(bits_of(chosen["td"], 5))}
     static |= {f"rise{index}": bit for index, bit in enumerate(bits_of(chosen["rise"], 4))}
     static |= {f"fall{index}": bit for index, bit in enumerate(bits_of(chosen["fall"], 4))}
     static |= {f"pcal{index}": bit for index, bit in enumerate(bits_of(chosen["pcal"], 6))}
     static |= {f"ncal{index}": bit for index, bit in enumerate(bits_of(chosen["ncal"], 6))}
-    lines += [f"v{name} {name} 0 {{vdd*{bit}}}" for name, bit in static.items()]
+    lines += [f"v{name} {name} vss_die {{vdd*{bit}}}" for name, bit in static.items()]
 
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en on_main on_rise on_fall on_dummy "
              "td0 td1 td2 td3 td4 "
