@@ -221,5 +221,7 @@ if $fails = 0
 else
   echo dline: $fails codes without a full set of pulse widths, no t_d figures
 end
+* ngspice's CPU time over every analysis of this run, for the bench's time-out
+rusage time
 .endc
 .end

@@ -284,5 +284,7 @@ if $fails = 0
 else
   echo emph: $fails failed readings or unsettled levels, no figures
 end
+* ngspice's CPU time over every analysis of this run, for the bench's time-out
+rusage time
 .endc
 .end

@@ -69,7 +69,8 @@ proves no low error rate: it gives the bits it compared. A rate from the model i
 under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
 Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
-clean clone) of commit 287a837. Transistor rows come from the schematic netlist with 381 compared
+clean clone) of commit d602510, which holds today's lane bench (that run's sign-off ended FAIL only
+because the model's row was still listed as open). Transistor rows come from the schematic netlist with 381 compared
 bits a corner; model rows come from the model fitted at that corner in the same run. Limits are
 the specification's, and a row marked "ss" or "tt" is judged at that corner only. The codes are
 the ones the logic trained on the model at each corner and read back from its registers.
@@ -77,12 +78,12 @@ the ones the logic trained on the model at each corner and read back from its re
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
-| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.44 mA | 3.46 mA | 4.77 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | 0.80 UI | 0.79 UI | 0.86 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 19.3 mV | 18.5 mV | 23.3 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.662 pJ/b | 0.573 pJ/b | 0.734 pJ/b |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.45 mA | 3.74 mA | 4.74 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.79 UI | 0.86 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 19.3 mV | 18.8 mV | 22.8 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.662 pJ/b | 0.572 pJ/b | 0.733 pJ/b |
 | model eye height on the same bits (model) | 4.61 mA | 4.28 mA | 4.83 mA |
-| model against transistors on eye height (at most 20 %) | 3.9 % | 23.8 % | 1.3 % |
+| model against transistors on eye height (at most 20 %) | 3.7 % | 14.5 % | 1.9 % |
 | trained codes rise, fall, td, pcal, ncal | 11, 15, 24, 25, 25 | 11, 15, 12, 40, 38 | 12, 15, 31, 14, 14 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
@@ -94,24 +95,30 @@ the ones the logic trained on the model at each corner and read back from its re
 | codes kept over idle (model) | 1 | 1 | 1 |
 | eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.75 UI | 0.80 UI | 0.79 UI |
 
-The model's eye is within 20 % of the transistors' at tt and ff but not at ss, where it is 24 %
-high: on the transistors the die supply and the serialiser's data-dependent edges cost the ss eye
-some 0.7 mA that the model does not see (`doc/failures.md`), so the row stays open. The lane's
-ripple is judged over the compared bits. The eye plot is the tt eye of this run.
+The model's eye is within 20 % of the transistors' at every corner. At ss it is 14.5 % high: the
+transistor lane's die supply bounces against the board by some 290 mV peak to peak, which the
+model's supply does not show, and the serialiser's edges carry data-dependent jitter that the
+model leaves out (`doc/failures.md`). The lane's ripple is judged over the compared bits. The eye
+plot is the tt eye of the CI run of 287a837, whose tt lane gave the same eye to 0.01 mA.
 
 ![tt eye](plots/eye_tt.png)
 
-CPU time of each step, from the same run. The whole `.ci/run` took 27 minutes on 8 cores, with
+CPU time of each step, from the same run. The whole `.ci/run` took 30 minutes on 8 cores, with
 the three lane benches side by side.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 880 | 878 | 959 |
-| lane, fits | 521 | 504 | 605 |
-| lane, build and training | 62 | 57 | 57 |
-| lane, model run | 2 | 2 | 2 |
-| model bench, fits | 478 | 486 | 612 |
-| model bench, idle and eye runs | 74 | 61 | 61 |
+| lane, ngspice | 880 | 836 | 1017 |
+| lane, fits | 633 | 609 | 734 |
+| lane, build and training | 75 | 72 | 64 |
+| lane, model run | 3 | 3 | 2 |
+| model bench, fits | 523 | 473 | 586 |
+| model bench, idle and eye runs | 62 | 64 | 68 |
+
+The dline and emph decks end with ngspice's analysis CPU time ("Total analysis time"), which that
+run did not print yet. At ff, their slowest corner, they took 314 s and 702 s
+(`signoff sim signoff/gilda.toml dline --corner ff` and the same for emph, each run alone on this
+machine), against time-outs of 30 minutes each.
 
 The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with
 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
@@ -129,7 +136,9 @@ static register outputs.
 The deck takes the corner's header and cell netlist (`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`),
 the levels in `lane/`, the channel and supply models and two kit cells as source impedances. The
 four clock phases come from ideal 10 ps edges through kit BUFx4 cells, the eight data streams and
-por through kit INVx2 cells. The supply starts up with the bondwires carrying current, every
+por through kit INVx2 cells. The phases are the board's and are referenced to it; d, por and the
+static register outputs stand for the logic on the die, so they are referenced to vss_die and the
+INVx2 cells have a supply of their own between vss_die and a node one VDD above it. The supply starts up with the bondwires carrying current, every
 other node starts at zero, and por is released at 1.11 ns. div2 then starts ck2 on the third
 rising edge of k0, and the bench changes d on the falling edges of ck2 from 2.0 ns on. PRBS7
 (x^7 + x^6 + 1, seed 0x7F) runs for 48 bits to settle, and the next 381 bits are compared at the
