@@ -69,8 +69,7 @@ proves no low error rate: it gives the bits it compared. A rate from the model i
 under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
 Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
-clean clone) of commit d602510, which holds today's lane bench (that run's sign-off ended FAIL only
-because the model's row was still listed as open). Transistor rows come from the schematic netlist with 381 compared
+clean clone) of commit 6cbe53b. Transistor rows come from the schematic netlist with 381 compared
 bits a corner; model rows come from the model fitted at that corner in the same run. Limits are
 the specification's, and a row marked "ss" or "tt" is judged at that corner only. The codes are
 the ones the logic trained on the model at each corner and read back from its registers.
@@ -103,22 +102,26 @@ plot is the tt eye of the CI run of 287a837, whose tt lane gave the same eye to 
 
 ![tt eye](plots/eye_tt.png)
 
-CPU time of each step, from the same run. The whole `.ci/run` took 30 minutes on 8 cores, with
-the three lane benches side by side.
+CPU time of each step, from the same run. The whole `.ci/run` took 28 minutes on 8 cores, with
+the three lane benches side by side. The dline and emph rows are ngspice's own analysis time
+("Total analysis time", printed at the end of each deck).
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 880 | 836 | 1017 |
-| lane, fits | 633 | 609 | 734 |
-| lane, build and training | 75 | 72 | 64 |
-| lane, model run | 3 | 3 | 2 |
-| model bench, fits | 523 | 473 | 586 |
-| model bench, idle and eye runs | 62 | 64 | 68 |
+| lane, ngspice | 841 | 832 | 934 |
+| lane, fits | 580 | 554 | 673 |
+| lane, build and training | 79 | 75 | 75 |
+| lane, model run | 2 | 2 | 2 |
+| model bench, fits | 558 | 515 | 573 |
+| model bench, idle and eye runs | 60 | 62 | 65 |
+| dline, ngspice | 382 | 395 | 416 |
+| emph, ngspice | 555 | 755 | 946 |
 
-The dline and emph decks end with ngspice's analysis CPU time ("Total analysis time"), which that
-run did not print yet. At ff, their slowest corner, they took 314 s and 702 s
-(`signoff sim signoff/gilda.toml dline --corner ff` and the same for emph, each run alone on this
-machine), against time-outs of 30 minutes each.
+Run alone on this machine at ff, dline and emph took 314 s and 702 s, so the CPU time of a bench
+grows by a third or more when the benches share the cores. Each bench's time-out (`minutes` in
+`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner in this run, all steps
+together: lane 28 of 80 minutes, model 12 of 40 (with the Verilator build and training), dline 7
+of 30 and emph 16 of 40.
 
 The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with
 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
