@@ -130,8 +130,10 @@ def edge_points(times, levels):
     return points
 
 
-def smooth_source(name, node, points, vdd, reference="0"):
-    """A behavioural source that follows the corners without giving ngspice a breakpoint at each.
+def smooth_source(name, node, points, vdd):
+    """A behavioural source on vss_die that follows the corners without a breakpoint at each.
+
+    Every such source stands for the logic on the die, so it rides on the die's vss.
 
     A breakpoint cuts the next step to a tenth, and the lane's sources have thousands of corners.
     pwl() holds its end values beyond the points given, so the first and last are repeated
@@ -139,7 +141,7 @@ def smooth_source(name, node, points, vdd, reference="0"):
     """
     corners = [(-1.0, points[0][1])] + [point for point in points if point[0] > 0] + [(1.0, points[-1][1])]
     pairs = ", ".join(f"{time:.6e},{level * vdd:.4g}" for time, level in corners)
-    return f"b{name} {node} {reference} v=pwl(time, {pairs})"
+    return f"b{name} {node} vss_die v=pwl(time, {pairs})"
 
 
 def mean_pad_levels(vdd):
@@ -235,15 +237,15 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
         levels = [1] + [1 - stream[8 * word + lane_bit] if 8 * word + lane_bit < len(stream) else 1
                         for word in range(words)]
         times = [0.0] + [first_fall + word * WORD_PERIOD for word in range(words)]
-        lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd, "vss_die"))
+        lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd))
         lines.append(f"xd{lane_bit} vss_die logic d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
-    lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd, "vss_die"))
+    lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd))
     lines.append("xpor vss_die logic por_ideal por INVx2_ASAP7_75t_R")
 
     lines += ["", "* register outputs"]
     wake = first_fall + WAKE_AFTER_FIRST_WORD
     for group in ("main", "rise", "fall"):
-        lines.append(smooth_source(f"on_{group}", f"on_{group}", edge_points([0.0, wake], [0, 1]), vdd, "vss_die"))
+        lines.append(smooth_source(f"on_{group}", f"on_{group}", edge_points([0.0, wake], [0, 1]), vdd))
     static = {"en": 1, "on_dummy": 1}
     static |= {f"td{index}": bit for index, bit in enumerate(bits_of(chosen["td"], 5))}
     static |= {f"rise{index}": bit for index, bit in enumerate(bits_of(chosen["rise"], 4))}
