@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -184,6 +185,9 @@ def main():
 
     print(f"failures = {failures}")
     print(f"tests = {tests}")
+    # CPU time of the Verilator build and the test runs, for the bench's time-out
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     if broken:
         for line in broken:
             sys.stderr.write(f"logic: {line}\n")

@@ -5,6 +5,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -57,6 +58,9 @@ def main():
         sys.exit("reset: the test printed no result")
     if int(checked.group(1)) != 24:
         sys.exit(f"reset: {checked.group(1)} outputs checked, expected 24")
+    # CPU time of the Icarus build and run, for the bench's time-out
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

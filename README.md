@@ -103,29 +103,33 @@ plot is the tt eye of the CI run of 287a837, whose tt lane gave the same eye to 
 
 ![tt eye](plots/eye_tt.png)
 
-CPU time of each step, from the same run. The whole `.ci/run` took 28 minutes on 8 cores, with
-the three lane benches side by side. The dline and emph rows are ngspice's own analysis time
-("Total analysis time", printed at the end of each deck).
+CPU time of each step, from the CI run of cdb9bed, the slowest of the clean-clone runs so far:
+its `.ci/run` took 35 minutes on 8 cores against 28 minutes for the run of 6cbe53b above, with the
+same row figures, and its lane's ngspice runs took 1156 to 1315 s against 832 to 934 s. The
+dline and emph rows are ngspice's own analysis time ("Total analysis time", printed at the end of
+each deck).
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 841 | 832 | 934 |
-| lane, fits | 580 | 554 | 673 |
-| lane, build and training | 79 | 75 | 75 |
-| lane, model run | 2 | 2 | 2 |
-| model bench, fits | 558 | 515 | 573 |
-| model bench, idle and eye runs | 60 | 62 | 65 |
-| dline, ngspice | 382 | 395 | 416 |
-| emph, ngspice | 555 | 755 | 946 |
+| lane, ngspice | 1187 | 1156 | 1315 |
+| lane, fits | 536 | 510 | 626 |
+| lane, build and training | 72 | 71 | 72 |
+| lane, model run | 3 | 3 | 2 |
+| model bench, fits | 614 | 623 | 778 |
+| model bench, idle and eye runs | 91 | 72 | 86 |
+| model bench, Verilator build and training | 113, 36 | 121, 30 | 138, 24 |
+| dline, ngspice | 362 | 376 | 451 |
+| emph, ngspice | 510 | 776 | 1034 |
 
 Run alone on this machine at ff, dline and emph took 314 s and 702 s, so the CPU time of a bench
-grows by a third or more when the benches share the cores. Each bench's time-out (`minutes` in
-`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner in this run, all steps
-together: lane 28 of 80 minutes, model 12 of 40 (with the Verilator build and training), dline 7
-of 30 and emph 16 of 40.
+grows by a third or more when the benches share the cores. The logic bench took 153 s and the
+reset bench 0.2 s of CPU (`cpu_s`, `signoff sim signoff/gilda.toml logic` and `reset`, run alone).
+Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its
+slowest corner in the run above, all steps together: lane 34 of 80 minutes, model 17 of 40,
+dline 8 of 30, emph 17 of 40, logic 3 of 10 and reset under 1 of 5.
 
-The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with
-0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
+In both CI runs the logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14
+tests with 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
 fault `tests/faults/zcal_one_order.patch` was caught by the logic bench.
 
 ## How the lane bench runs
