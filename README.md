@@ -124,9 +124,11 @@ each deck).
 Run alone on this machine at ff, dline and emph took 314 s and 702 s, so the CPU time of a bench
 grows by a third or more when the benches share the cores. The logic bench took 153 s and the
 reset bench 0.2 s of CPU (`cpu_s`, `signoff sim signoff/gilda.toml logic` and `reset`, run alone).
-Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its
-slowest corner in the run above, all steps together: lane 34 of 80 minutes, model 17 of 40,
-dline 8 of 30, emph 17 of 40, logic 3 of 10 and reset under 1 of 5.
+The CI run of 97454c6 took 32 minutes, with the lane's ngspice runs at 980 to 1071 s, but its
+emph bench took the most yet at ff, 1094 s. Each bench's time-out (`minutes` in
+`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner in the slower of these
+two runs, all steps together: lane 34 of 80 minutes, model 17 of 40, dline 8 of 30, emph 18 of 50,
+logic 3 of 10 and reset under 1 of 5.
 
 In both CI runs the logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14
 tests with 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted

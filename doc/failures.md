@@ -178,7 +178,7 @@ The predriver now forms each pulse in its last stage from the main level m and i
 
 **The emph bench's operating points still failed at ff.** Each static state was its own operating point, and at ff source stepping lost the solution around rise code 7. The bench now steps through the loop states in one transient from zero and through the open-pad states in a second one, with the data levels and code bits from piecewise-constant sources through kit inverters, as the dline bench does. Each level is read at the end of its hold, and no figures are printed when a read fails or when the level moved by more than 1e-4 of its code's high-to-low step over the last quarter of the hold. Loop states hold 250 ps and open-pad states 600 ps after a 1 ns start, and 400 ps and 1 ns at ss, where 250 ps left 2.5e-4. A largest step of 4 or 10 ps stopped with a time step too small at the first code change (also with direct sources in place of the kit inverters, with trap integration, and with cshunt at 1 and 10 aF), so the bench keeps 2 ps, and 1 ps at ff. With `signoff sim signoff/gilda.toml emph` (schematic) the largest drift was 8.5e-5 at tt, 3.8e-5 at ff and 9.8e-5 at ss, and the runs took 361 s, 673 s and 513 s. The transient carries none of the old rshunt and gmin, so the figures moved a little: at tt the largest rise share is 46.641 % against 46.632 %, and the static spread 0.0066 mV against 0.0050 mV.
 
-**The emph bench's time-out was never set from its CPU time.** The bench had no `minutes` key, so signoff's default of 30 minutes applied, and the deck printed no CPU time. With `rusage time` at the end of the dline and emph decks, the CI run of 6cbe53b printed 946 s of ngspice analysis time for emph at ff, beside the other benches (702 s run alone), which leaves a factor of 1.9 against 30 minutes, under the factor of two that machines of this kind can differ by. emph now has 40 minutes, a factor of 2.5. The next clean-clone CI run, of cdb9bed, was slower throughout (35 minutes against 28): emph took 1034 s at ff, a factor of 2.3, and dline 451 s against its 30 minutes.
+**The emph bench's time-out was never set from its CPU time.** The bench had no `minutes` key, so signoff's default of 30 minutes applied, and the deck printed no CPU time. With `rusage time` at the end of the dline and emph decks, the CI run of 6cbe53b printed 946 s of ngspice analysis time for emph at ff, beside the other benches (702 s run alone), which leaves a factor of 1.9 against 30 minutes, under the factor of two that machines of this kind can differ by. emph now has 40 minutes, a factor of 2.5. The next clean-clone CI run, of cdb9bed, was slower throughout (35 minutes against 28): emph took 1034 s at ff, a factor of 2.3, and dline 451 s against its 30 minutes. The run after it, of 97454c6, gave emph 1094 s at ff, so emph now has 50 minutes, a factor of 2.7 over the slowest run seen.
 
 ## Lane bench and training
 
