@@ -6,7 +6,7 @@
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep vdd vss cw=0.15f
++ keep vdd vss cw=0.15f dummy=1
 
 * Only full-width levels travel through the tapers: m and its delayed copy md each reach the last
 * stage on their own taper, and the pulse is the overlap of the two there. A narrow pulse would
