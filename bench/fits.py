@@ -31,6 +31,7 @@ SIDE_OHM = 50.0
 CAL_CODES = range(64)
 EMPHASIS_CODES = range(16)
 TD_CODES = range(32)
+DECAP = {"cdirect": "decap_cdirect", "cdamped": "decap_cdamped", "rdamp": "decap_rdamp"}
 STATES = ("high", "low", "rpulse", "fpulse")
 STAGES = ("off", "dummy", "main", "rise", "all")
 SIDES = ("p", "n")
@@ -149,6 +150,43 @@ def lane_instances(text):
     return instances
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+def spice_number(text):
+    found = NUMBER.fullmatch(text.lower())
+    if not found:
+        raise FitFailed(f"{text!r} is not a number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def lane_defaults(text):
+    """The parameter defaults on the lane's .subckt line, as written there."""
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lane":
+            defaults = {}
+            for word in words[2:]:
+                if "=" not in word:
+                    continue
+                name, _, value = word.partition("=")
+                if not name or not value:
+                    raise FitFailed(f"the lane's subckt line has a garbled default {word!r}")
+                spice_number(value)
+                defaults[name.lower()] = value
+            return defaults
+    raise FitFailed("lane/lane.sp has no .subckt lane line")
+
+
+def stated_decap(defaults):
+    """The decap split as the lane states it, in farad and ohm, unscaled."""
+    missing = [name for name in DECAP if name not in defaults]
+    if missing:
+        raise FitFailed(f"the lane's subckt line has no default for {', '.join(missing)}")
+    return {DECAP[name]: spice_number(defaults[name]) for name in DECAP}
+
+
 def pick(instances, ports, subckt, count=1):
     """The lane's instances of one subcircuit, each with its ports mapped to the lane's nets."""
     found = [instance for instance in instances if instance["subckt"] == subckt]
@@ -164,9 +202,10 @@ def pick(instances, ports, subckt, count=1):
     return found
 
 
-def rendered(instance, renamed=None):
-    """The instance line with the lane's nets, except those the fit renames by port."""
-    renamed = renamed or {}
+def rendered(instance, supply="vdd", renamed=None):
+    """The instance line with the lane's nets, except its supply and those the fit renames by port."""
+    net(instance, "vdd")
+    renamed = {"vdd": supply, **(renamed or {})}
     nodes = [renamed.get(port, net) for port, net in instance["nets"].items()]
     text = " ".join([instance["name"], *nodes, instance["subckt"], *instance["params"]])
     lines, line = [], ""
@@ -198,7 +237,8 @@ def setup_lines(context, levels=True):
     lines = [f".include {context['header']}", *(f".include {path}" for path in context["netlist"])]
     if levels:
         lines.append(f".include {context['levels']}")
-    return "\n".join(lines + [".param cw=0.15f"])
+    defaults = " ".join(f"{name}={value}" for name, value in context["defaults"].items())
+    return "\n".join(lines + [f".param {defaults}"])
 
 
 RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
@@ -287,7 +327,7 @@ def nearest_code(conductances):
 
 # the lane's driver
 
-LANE_PORTS = (["on_main", "on_rise", "on_fall", "on_dummy", "vdd", "vss"] + [f"rise{index}" for index in range(4)]
+LANE_PORTS = (["on_main", "on_rise", "on_fall", "on_dummy", "vss"] + [f"rise{index}" for index in range(4)]
               + [f"fall{index}" for index in range(4)] + [f"pcal{index}" for index in range(6)]
               + [f"ncal{index}" for index in range(6)])
 
@@ -314,29 +354,100 @@ def driver(context):
     return [predrv, *drvs], nets, gates
 
 
-def fit_levels(context, pcal, ncal, emphasis_codes=EMPHASIS_CODES):
+# Emphasis levels move smoothly with the code, so each state and group is run at a few codes and
+# interpolated between them; the checks are run too and must sit on the interpolation.
+LEVEL_ANCHORS = (0, 5, 10, 15)
+LEVEL_CHECKS = (8,)
+LEVEL_CHECK_LIMIT = 2e-3
+
+
+def interpolated(measured, anchors, codes):
+    """A table over codes, linear in the code between the anchors and measured where measured, and the
+    largest error of the interpolation at the measured codes that are not anchors."""
+    anchors = sorted(anchors)
+    missing = [code for code in anchors if code not in measured]
+    if missing:
+        raise FitFailed(f"no measurement at anchor codes {missing}")
+    line = np.interp(list(codes), anchors, [measured[code] for code in anchors])
+    table = {code: float(measured.get(code, value)) for code, value in zip(codes, line)}
+    error = max((abs(float(np.interp(code, anchors, [measured[anchor] for anchor in anchors])) - value)
+                 for code, value in measured.items() if code not in anchors), default=0.0)
+    return table, error
+
+
+def level_control(codes, pads):
+    """The levels deck's control lines: an op at every state and code, then the rout and wake points."""
+    lines = []
+
+    def point(state, stage, rise, fall):
+        lines.extend([f"alterparam state = {state}", f"alterparam stage = {stage}", f"alterparam rise = {rise}",
+                      f"alterparam fall = {fall}", "reset"])
+
+    def levels(tag, current=False):
+        lines.append("op")
+        for side in SIDES:
+            lines.extend([f"let level = v({pads[side]})", f'echo "lev_{side}_{tag} = $&level"'])
+        if current:
+            lines.extend(["let current = -i(vdd)", f'echo "idd_{tag} = $&current"'])
+
+    def resistance(tag):
+        lines.extend(["ac lin 1 1 1", f"let resistance = real(v({pads['p']}))", f'echo "rout_p_{tag} = $&resistance"',
+                  f"let resistance = imag(v({pads['n']}))", f'echo "rout_n_{tag} = $&resistance"'])
+
+    # emphasis codes
+    for state in range(4):
+        point(state, 4, 0, 0)
+        levels(f"s{state}_0")
+        for group in ("rise", "fall"):
+            for code in codes:
+                if code:
+                    point(state, 4, *((code, 0) if group == "rise" else (0, code)))
+                    levels(f"s{state}_{group}_{code}")
+
+    # rout at full emphasis and the wake stages in a steady high
+    for state in (1, 2, 3):
+        point(state, 4, 15, 15)
+        resistance(f"s{state}")
+    for stage in range(5):
+        point(0, stage, 15, 15)
+        levels(f"e{stage}", current=True)
+        resistance(f"e{stage}")
+    return "\n".join(lines)
+
+
+def fit_levels(context, pcal, ncal):
     instances, nets, _ = driver(context)
+    codes = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
+    pads = {"p": nets["padp"], "n": nets["padn"]}
     text = filled("levels.sp", {"setup": setup_lines(context),
                                 "instances": "\n".join(rendered(instance) for instance in instances),
-                                "pcal": pcal, "ncal": ncal, "emphasis_codes": " ".join(map(str, emphasis_codes)),
-                                **nets})
+                                "pcal": pcal, "ncal": ncal, "points": level_control(codes, pads), **nets})
     log, cpu = simulate(context["folder"], "levels", text)
-    names = [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
-             for group in ("rise", "fall") for code in emphasis_codes]
-    names += [f"rout_{side}_s{state}" for side in SIDES for state in range(4)]
+    names = [f"lev_{side}_s{state}_0" for side in SIDES for state in range(4)]
+    names += [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
+              for group in ("rise", "fall") for code in codes if code]
+    names += [f"rout_{side}_s{state}" for side in SIDES for state in (1, 2, 3)]
     names += [f"{kind}_{side}_e{stage}" for kind in ("lev", "rout") for side in SIDES for stage in range(5)]
     names += [f"idd_e{stage}" for stage in range(5)]
     printed = echoed(log, names, "levels")
 
-    values = {}
+    values, worst = {}, 0.0
     for side in SIDES:
         for state, state_name in enumerate(STATES):
             for group in ("rise", "fall"):
-                for code in emphasis_codes:
-                    values[f"lev_{side}_{state_name}_{group}_{code}"] = printed[f"lev_{side}_s{state}_{group}_{code}"]
+                measured = {code: printed[f"lev_{side}_s{state}_{group}_{code}" if code else f"lev_{side}_s{state}_0"]
+                            for code in codes}
+                table, error = interpolated(measured, LEVEL_ANCHORS, EMPHASIS_CODES)
+                worst = max(worst, error)
+                for code, level in table.items():
+                    values[f"lev_{side}_{state_name}_{group}_{code}"] = level
+    if worst > LEVEL_CHECK_LIMIT:
+        raise FitFailed(f"levels: the checks at codes {LEVEL_CHECKS} sit {worst * 1e3:.2f} mV off the "
+                        f"interpolation, over {LEVEL_CHECK_LIMIT * 1e3:.0f} mV")
     for side in SIDES:
-        for state, state_name in enumerate(STATES):
-            values[f"rout_{side}_{state_name}"] = printed[f"rout_{side}_s{state}"]
+        values[f"rout_{side}_high"] = printed[f"rout_{side}_e4"]
+        for state in (1, 2, 3):
+            values[f"rout_{side}_{STATES[state]}"] = printed[f"rout_{side}_s{state}"]
     for side in SIDES:
         for stage, stage_name in enumerate(STAGES):
             values[f"lev_{side}_{stage_name}"] = printed[f"lev_{side}_e{stage}"]
@@ -348,7 +459,7 @@ def fit_levels(context, pcal, ncal, emphasis_codes=EMPHASIS_CODES):
             raise FitFailed(f"the levels run gave {name} = {value}")
     values["keep_level"] = 0.5 * (values["lev_p_off"] + values["lev_n_off"])
     values["keep_res"] = 0.5 * (values["rout_p_off"] + values["rout_n_off"])
-    return values, cpu
+    return values, worst, cpu
 
 
 # waveforms
@@ -363,19 +474,23 @@ def crossings(time, signal, level):
 
 # serialiser
 
+# One whole clock period of each data pattern, before and after the switch at 625 ps
+SERIALISER_PERIODS = ((375e-12, 625e-12, (0, 2)), (1000e-12, 1250e-12, (1, 3)))
+
+
 def fit_serialiser(context):
     instances, ports = context["instances"], context["ports"]
     ckbuf, = pick(instances, ports, "ckbuf")
     mux, = pick(instances, ports, "mux41")
     loads = pick(instances, ports, "dline") + pick(instances, ports, "edge")
-    body = [rendered(instance) for instance in (ckbuf, mux, *loads)]
+    body = [rendered(instance, "vclk") for instance in (ckbuf, mux)] + [rendered(instance) for instance in loads]
     nets = {port: net(ckbuf, port) for port in ("ck0", "ck90", "ck180", "ck270")}
     nets |= {port: net(mux, port) for port in ("q0", "q1", "q2", "q3", "ser", "serb")}
     text = filled("serialiser.sp", {"setup": setup_lines(context),
                                     "instances": "\n".join(body), "step": context["step"], **nets})
     _, cpu = simulate(context["folder"], "serialiser", text)
     names = [f"v({nets[name]})" for name in ("ck0", "ck90", "ck180", "ck270", "ser")]
-    waves = read_wrdata(context["folder"] / "serialiser.txt", names)
+    waves = read_wrdata(context["folder"] / "serialiser.txt", names + ["i(vclk)"])
     vdd = context["corner"]["vdd"]
     phases = [crossings(waves["time"], waves[name], vdd / 2) for name in names[:4]]
     ser_times, ser_directions = crossings(waves["time"], waves[names[4]], vdd / 2)
@@ -384,7 +499,7 @@ def fit_serialiser(context):
     # and k90 or k270 after it. Each ser edge is paired with the latest such phase edge, and the edges
     # launched in one whole clock period of each pattern are kept.
     delays = {1: [], -1: []}
-    for start, stop, rising_slots in ((375e-12, 625e-12, (0, 2)), (1000e-12, 1250e-12, (1, 3))):
+    for start, stop, rising_slots in SERIALISER_PERIODS:
         for when, direction in zip(ser_times, ser_directions):
             if not start <= when < stop + 100e-12:
                 continue
@@ -396,7 +511,18 @@ def fit_serialiser(context):
         raise FitFailed(f"serialiser: found {len(delays[1])} rising and {len(delays[-1])} falling ser edges, "
                         "expected 4 of each")
     rise, fall = np.mean(delays[1]), np.mean(delays[-1])
-    return {"ser_delay": 0.5 * (rise + fall), "ser_dcd": fall - rise}, cpu
+
+    # clock path current over the same whole periods
+    time, supply = waves["time"], -waves["i(vclk)"]
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (supply[1:] + supply[:-1]) * np.diff(time))])
+    charge = sum(np.interp(stop, time, cumulative) - np.interp(start, time, cumulative)
+                 for start, stop, _ in SERIALISER_PERIODS)
+    if SERIALISER_PERIODS[-1][1] > time[-1]:
+        raise FitFailed("serialiser: the run ends inside a clock period")
+    current = charge / sum(stop - start for start, stop, _ in SERIALISER_PERIODS)
+    if not math.isfinite(current) or current <= 0:
+        raise FitFailed(f"serialiser: the clock path drew {current} A")
+    return {"ser_delay": 0.5 * (rise + fall), "ser_dcd": fall - rise, "idd_serialiser": float(current)}, cpu
 
 
 # pulse width, edges and skew at the unit gates
@@ -439,17 +565,33 @@ def transition_time(time, signal, at, vdd, rising):
     return after[0] - before[-1]
 
 
-# Each td code gets a rising and then a falling ser edge, each followed by a quiet spell that grows with
-# the code and outlasts the widest pulse seen at ss by more than 40 ps. The codes run in Gray order, so
-# one switch moves at a time, and the next rising edge waits for it. The line's code complements come
-# from one-fin inverters, and the 16-weight switch still cost code 16 a 0.45 ps shorter pulse after
-# 80 ps at tt, so the wait grows with the weight.
+# t_d is close to linear in the code, with small steps where the binary weights meet, so it is run at code
+# 0, the one-hot codes, 15 and 31 and interpolated between them in the code. The other codes run are
+# checks and must sit on the interpolation. The one-hot sum over code 0 misses the line's growth with
+# the load by up to 6 ps at code 31 (tt), so it is only printed.
+TD_ANCHORS = (0, 1, 2, 4, 8, 15, 16, 31)
+TD_CHECK_LIMIT = 2e-12
+
+# A pulse that follows a one-UI run is shorter, because the delayed copy of a one-UI pulse leaves the
+# line and the md taper narrowed. These codes get a one-UI high and a one-UI low, each followed by a long
+# run so that no later edge cuts its pulse. Codes in between are interpolated. At ss the pulse after a
+# one-UI run vanishes between codes 16 and 24, so the codes stay 4 apart.
+SHORT_TD_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+TD_CHECKS = (7,)
+
+# Each edge that is measured is followed by a quiet spell that grows with the code and outlasts the
+# widest pulse seen at ss by more than 40 ps. Before each code change the line is idle, and the next edge
+# waits for the change. The long pulses run first, each code a rise and a fall after long runs, because
+# at ss a long fall 170 ps after a one-UI low came out 2.5 ps wider (code 31). The line's code complements come from one-fin inverters, and the 16-weight switch
+# still cost code 16 a 0.45 ps shorter pulse after 80 ps at tt, so the wait grows with the weight.
 TIMING_FIRST_EDGE = 20e-12
 TIMING_MARGIN = 10e-12
-GRAY_TD_CODES = [code ^ (code >> 1) for code in TD_CODES]
 
 # The run ends this long after the last quiet spell, so the last fall pulse also clears the path delay.
 TIMING_TAIL = 100e-12
+
+# At tt a 2 ps step stopped the one-UI runs with a time step too small at the ser inverter.
+TIMING_STEP = "1.5p"
 
 
 def timing_spacing(code):
@@ -470,16 +612,59 @@ def pwl_text(initial, changes, vdd):
     return " ".join(f"{when:.4e} {value * vdd:.4g}" for when, value in points)
 
 
-def timing_schedule(td_codes):
-    rising, falling, code_changes, when = [], [], [], TIMING_FIRST_EDGE
-    for index, code in enumerate(td_codes):
-        rising.append(when)
-        falling.append(when + timing_spacing(code))
-        when += 2 * timing_spacing(code)
-        if index + 1 < len(td_codes):
-            code_changes.append((when, td_codes[index + 1]))
-            when += timing_settle(code, td_codes[index + 1])
-    return rising, falling, code_changes, when + TIMING_TAIL
+def timing_order(codes):
+    """The codes in the order of least total settling, starting from code 0."""
+    codes = sorted(set(codes))
+    if 0 not in codes:
+        raise FitFailed("the timing run starts at td code 0")
+    count = len(codes)
+    best = {(1 << codes.index(0), codes.index(0)): (0.0, [0])}
+    for mask in range(1, 1 << count):
+        for last in range(count):
+            if (mask, last) not in best:
+                continue
+            cost, order = best[mask, last]
+            for following in range(count):
+                if mask >> following & 1:
+                    continue
+                key = (mask | 1 << following, following)
+                step = cost + timing_settle(codes[last], codes[following])
+                if key not in best or step < best[key][0]:
+                    best[key] = (step, order + [codes[following]])
+    full = (1 << count) - 1
+    return min((value for (mask, _), value in best.items() if mask == full), key=lambda value: value[0])[1]
+
+
+def timing_schedule(long_codes, short_codes):
+    """ser edges and td code changes for the timing run, and the role of each ser edge.
+
+    Each long code gets a rise and a fall after long runs, from a low ser. Each short code then gets,
+    from the level the code before left, a one-UI run, a long run, a long run of the other level and a
+    second one-UI run; the edges that end the one-UI runs give the short pulses and the others are not
+    used. Returns the ser changes, their roles, the code changes and the stop time.
+    """
+    sequence = [(code, False) for code in long_codes] + [(code, True) for code in short_codes]
+    changes, roles, code_changes, when, level = [], [], [], TIMING_FIRST_EDGE, 0
+    for index, (code, short) in enumerate(sequence):
+        spacing = timing_spacing(code)
+        if short:
+            spacing = max(spacing, 2 * UNIT_INTERVAL)
+            gaps = [UNIT_INTERVAL, spacing, spacing, UNIT_INTERVAL, spacing]
+            names = [None, "short_fall", None, None, "short_rise"]
+            if level:
+                names = [None, "short_rise", None, None, "short_fall"]
+        else:
+            gaps = [spacing, spacing]
+            names = ["long_rise", "long_fall"] if not level else ["long_fall", "long_rise"]
+        for gap, name in zip(gaps, names):
+            level = 1 - level
+            changes.append((when, level))
+            roles.append((name, code))
+            when += gap
+        if index + 1 < len(sequence):
+            code_changes.append((when, sequence[index + 1][0]))
+            when += timing_settle(code, sequence[index + 1][0])
+    return changes, roles, code_changes, when + TIMING_TAIL
 
 
 def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, stop, step):
@@ -501,50 +686,95 @@ def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, sto
     return waves, gates, cpu
 
 
-def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
+def one_hot_error(table, codes):
+    """Largest error of the sum of one-hot increments over code 0 at the given codes."""
+    errors = []
+    for code in codes:
+        total = table[0] + sum(table[1 << bit] - table[0] for bit in range(5) if code >> bit & 1)
+        errors.append(abs(total - table[code]))
+    return max(errors, default=0.0)
+
+
+def fit_timing(context, pcal, ncal):
+    """Long and short pulse widths, gate edges and skews from one run of the lane's path."""
     vdd = context["corner"]["vdd"]
-    rising, falling, code_changes, stop = timing_schedule(td_codes)
-    ser_changes = sorted([(when, 1) for when in rising] + [(when, 0) for when in falling])
-    waves, gates, cpu = gate_run(context, "timing", pcal, ncal, ser_changes, td_codes, code_changes, stop,
-                                 context["step"])
+    # The long codes run backwards so that they end at code 0, where the short ones start.
+    long_codes = timing_order(set(TD_ANCHORS) | set(TD_CHECKS))[::-1]
+    short_codes = timing_order(SHORT_TD_CODES)
+    changes, roles, code_changes, stop = timing_schedule(long_codes, short_codes)
+    td_codes = long_codes + short_codes
+    waves, gates, cpu = gate_run(context, "timing", pcal, ncal, changes, td_codes, code_changes, stop, TIMING_STEP)
     time = waves["time"]
     weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
-    widths = {(group, code): [] for group in ("rise", "fall") for code in td_codes}
-    skews, rises, falls, spread = [], [], [], 0.0
-    ser_times = [when for pair in zip(rising, falling) for when in pair]
-    main_delays = {}
+    widths = {(kind, group, code): [] for kind in ("long", "short") for group in ("rise", "fall") for code in td_codes}
+    skews, rises, falls, spread, main_delays = [], [], [], 0.0, {}
     for side in SIDES:
         main_name = gates[f"g{side}m"]
-        main, directions = gate_edges(time, waves[f"v({main_name})"], vdd, 2 * len(td_codes), (0, time[-1]),
-                                      main_name)
-        for at, direction in zip(main, directions):
-            (rises if direction > 0 else falls).append(
-                transition_time(time, waves[f"v({main_name})"], at, vdd, direction > 0))
-        for at, direction, when in zip(main, directions, ser_times):
-            main_delays.setdefault((side, direction > 0), []).append(at - when)
-        delay = main[0] - rising[0]
-        for index, code in enumerate(td_codes):
-            # A fall pulse must end before the code moves on, as seen through the same path delay.
-            moved = code_changes[index][0] + delay if index < len(code_changes) else time[-1]
-            for group, pulse, start, end in (("rise", "r", main[2 * index], main[2 * index + 1]),
-                                             ("fall", "f", main[2 * index + 1], moved)):
-                side_widths = []
-                for size in range(4):
-                    name = gates[f"g{side}{pulse}{size}"]
-                    edges, _ = gate_edges(time, waves[f"v({name})"], vdd, 2, (start - 20e-12, end),
+        main, directions = gate_edges(time, waves[f"v({main_name})"], vdd, len(changes), (0, time[-1]), main_name)
+        delay = main[0] - changes[0][0]
+        for index, ((when, _), (role, code), at, direction) in enumerate(zip(changes, roles, main, directions)):
+            if role is None:
+                continue
+            # A pulse must end before the next edge, and before the code moves on as seen through the path.
+            end = main[index + 1] if index + 1 < len(main) else time[-1]
+            end = min([end] + [moved + delay for moved, _ in code_changes if moved > when])
+            kind, group = role.split("_")
+            pulse = group[0]
+            if kind == "long":
+                (rises if direction > 0 else falls).append(
+                    transition_time(time, waves[f"v({main_name})"], at, vdd, direction > 0))
+                main_delays.setdefault((side, direction > 0), []).append(at - when)
+            side_widths = []
+            for size in range(4):
+                name = gates[f"g{side}{pulse}{size}"]
+                if kind == "long":
+                    edges, _ = gate_edges(time, waves[f"v({name})"], vdd, 2, (at - 20e-12, end),
                                           f"{name} at td code {code}")
                     if edges[1] > end - TIMING_MARGIN:
                         raise FitFailed(f"the {group} pulse on {name} at td code {code} runs too late")
+                    skews.append((weights[size], edges[0] - at))
                     side_widths.append(edges[1] - edges[0])
-                    skews.append((weights[size], edges[0] - start))
+                else:
+                    # At ss a long code can leave a pulse too short to reach mid-supply: width 0.
+                    found, _ = crossings(time, waves[f"v({name})"], vdd / 2)
+                    found = found[(found >= at - 5e-12) & (found <= end - TIMING_MARGIN)]
+                    if len(found) not in (0, 2):
+                        raise FitFailed(f"{name} after a one-UI run at td code {code} crosses mid-supply "
+                                        f"{len(found)} times, expected 0 or 2")
+                    side_widths.append(found[1] - found[0] if len(found) else 0.0)
+            if kind == "long":
                 spread = max(spread, max(side_widths) - min(side_widths))
-                widths[group, code].append(float(np.dot(weights, side_widths)))
+            widths[kind, group, code].append(float(np.dot(weights, side_widths)))
 
-    values = {}
-    for code in td_codes:
-        for group in ("rise", "fall"):
-            values[f"td_{group}_{code}"] = float(np.mean(widths[group, code]))
-            spread = max(spread, abs(widths[group, code][0] - widths[group, code][1]))
+    values, checks = {}, {}
+    long_codes = sorted(long_codes)
+    for group in ("rise", "fall"):
+        measured = {}
+        for code in long_codes:
+            found = widths["long", group, code]
+            if len(found) != 2:
+                raise FitFailed(f"timing: {len(found)} long {group} pulses at td code {code}, expected 2")
+            measured[code] = float(np.mean(found))
+            spread = max(spread, abs(found[0] - found[1]))
+        table, checks[group] = interpolated(measured, TD_ANCHORS, TD_CODES)
+        checks[f"{group}_sum"] = one_hot_error(measured, [code for code in long_codes if bin(code).count("1") > 1])
+        values |= {f"td_{group}_{code}": width for code, width in table.items()}
+
+        # The line's delay of that edge, as the model's delayed copy needs it: where the long pulse of the
+        # run before outlasts the UI, the short pulse starts late by the difference.
+        short = {}
+        for code in SHORT_TD_CODES:
+            found = widths["short", group, code]
+            if len(found) != 2:
+                raise FitFailed(f"timing: {len(found)} short {group} pulses at td code {code}, expected 2")
+            short[code] = float(np.mean(found)) + max(0.0, table[code] - UNIT_INTERVAL)
+        short_table, _ = interpolated(short, SHORT_TD_CODES, TD_CODES)
+        values |= {f"td_{group}_short_{code}": delay for code, delay in short_table.items()}
+    worst = max(checks["rise"], checks["fall"])
+    if worst > TD_CHECK_LIMIT:
+        raise FitFailed(f"timing: the check codes sit {worst * 1e12:.2f} ps off the interpolation, over "
+                        f"{TD_CHECK_LIMIT * 1e12:.0f} ps")
+
     values["gate_tr"] = float(np.mean(rises))
     values["gate_tf"] = float(np.mean(falls))
     values["pulse_skew"] = float(sum(weight * skew for weight, skew in skews) / sum(weight for weight, _ in skews))
@@ -554,74 +784,8 @@ def fit_timing(context, pcal, ncal, td_codes=GRAY_TD_CODES):
     delay = {key: float(np.mean(found)) for key, found in main_delays.items()}
     values["gate_rise_lag"] = float(np.mean([delay[side, True] - delay[side, False] for side in SIDES]))
     values["side_skew"] = float(0.5 * (delay["n", True] + delay["n", False] - delay["p", True] - delay["p", False]))
-    return values, spread, cpu
-
-
-# A pulse that follows a one-UI run is shorter, because the delayed copy of a one-UI pulse leaves the
-# line and the md taper narrowed. A few codes each get a one-UI high and, apart from it, a one-UI low,
-# each followed by a long run so that no later edge cuts its pulse. Codes in between are interpolated,
-# since t_d is close to linear in the code.
-SHORT_TD_CODES = [0, 4, 12, 8, 24, 28, 20, 16, 31]
-
-# At tt a 2 ps step stopped this run with a time step too small at the ser inverter.
-SHORT_STEP = "1.5p"
-
-
-def short_schedule(td_codes):
-    """Edges of ser for each code: a one-UI high, a long low and high, a one-UI low, a long high."""
-    changes, code_changes, when = [], [], TIMING_FIRST_EDGE
-    for index, code in enumerate(td_codes):
-        spacing = max(timing_spacing(code), 2 * UNIT_INTERVAL)
-        first_rise = when
-        short_fall = first_rise + UNIT_INTERVAL
-        rise = short_fall + spacing
-        fall = rise + spacing
-        short_rise = fall + UNIT_INTERVAL
-        last_fall = short_rise + spacing
-        changes += [(first_rise, 1), (short_fall, 0), (rise, 1), (fall, 0), (short_rise, 1), (last_fall, 0)]
-        when = last_fall + spacing
-        if index + 1 < len(td_codes):
-            code_changes.append((when, td_codes[index + 1]))
-            when += timing_settle(code, td_codes[index + 1])
-    return changes, code_changes, when + TIMING_TAIL
-
-
-def fit_short(context, pcal, ncal, timing, td_codes=SHORT_TD_CODES):
-    vdd = context["corner"]["vdd"]
-    changes, code_changes, stop = short_schedule(td_codes)
-    waves, gates, cpu = gate_run(context, "short", pcal, ncal, changes, td_codes, code_changes, stop, SHORT_STEP)
-    time = waves["time"]
-    weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
-    delays = {(group, code): [] for group in ("rise", "fall") for code in td_codes}
-    for side in SIDES:
-        main_name = gates[f"g{side}m"]
-        main, _ = gate_edges(time, waves[f"v({main_name})"], vdd, 6 * len(td_codes), (0, time[-1]), main_name)
-        for index, code in enumerate(td_codes):
-            _, short_fall, rise, _, short_rise, last_fall = main[6 * index:6 * index + 6]
-            for group, pulse, start, end in (("fall", "f", short_fall, rise), ("rise", "r", short_rise, last_fall)):
-                long_width = timing[f"td_{group}_{code}"]
-                widths = []
-                for size in range(4):
-                    # At ss a long code can leave a pulse too short to reach mid-supply: width 0.
-                    name = gates[f"g{side}{pulse}{size}"]
-                    found, _ = crossings(time, waves[f"v({name})"], vdd / 2)
-                    found = found[(found >= start - 5e-12) & (found <= end - TIMING_MARGIN)]
-                    if len(found) not in (0, 2):
-                        raise FitFailed(f"{name} after a one-UI run at td code {code} crosses mid-supply "
-                                        f"{len(found)} times, expected 0 or 2")
-                    widths.append(found[1] - found[0] if len(found) else 0.0)
-                # The line's delay of that edge, as the model's delayed copy needs it: where the long
-                # pulse of the run before outlasts the UI, the short pulse starts late by the difference.
-                delays[group, code].append(float(np.dot(weights, widths)) + max(0.0, long_width - UNIT_INTERVAL))
-
-    values = {}
-    for group in ("rise", "fall"):
-        measured = [float(np.mean(delays[group, code])) for code in td_codes]
-        order = np.argsort(td_codes)
-        for code in TD_CODES:
-            values[f"td_{group}_short_{code}"] = float(np.interp(code, np.array(td_codes)[order],
-                                                                 np.array(measured)[order]))
-    return values, cpu
+    errors = {"check": worst, "sum": max(checks["rise_sum"], checks["fall_sum"])}
+    return values, spread, errors, cpu
 
 
 # charge per UI
@@ -642,8 +806,7 @@ def fit_charge(context, pcal, ncal, td_code):
     vdd = context["corner"]["vdd"]
     edges = [CHARGE_FIRST_EDGE + index * UNIT_INTERVAL for index in range(len(bits))]
     stop = CHARGE_FIRST_EDGE + (len(bits) + 1) * UNIT_INTERVAL
-    timing_supply = {"vdd": "vtiming"}
-    body = [rendered(instance, timing_supply if instance["subckt"] in ("dline", "edge") else None)
+    body = [rendered(instance, "vtiming" if instance["subckt"] in ("dline", "edge") else "vdd")
             for instance in instances]
 
     # The kit inverters invert, so the ideal sources carry the complements.
@@ -704,12 +867,10 @@ def run_fits(context):
             pcal, ncal = unit["fit_pcal"], unit["fit_ncal"]
             levels = pool.submit(fit_levels, context, pcal, ncal)
             timing = pool.submit(fit_timing, context, pcal, ncal)
-            timing_values, spread, cpu["timing"] = timing.result()
-            short = pool.submit(fit_short, context, pcal, ncal, timing_values)
+            timing_values, spread, td_errors, cpu["timing"] = timing.result()
             td_code = nearest_td(timing_values, CHARGE_TD_TARGET)
             (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
-            short_values, cpu["short"] = short.result()
-            level_values, cpu["levels"] = levels.result()
+            level_values, level_error, cpu["levels"] = levels.result()
             serial_values, cpu["serialiser"] = serial.result()
         except BaseException:
             stop_runs()
@@ -719,22 +880,35 @@ def run_fits(context):
     values = {name: corner[name] for name in ("vdd", "temp", "rscale", "cscale")}
     values |= unit
     values |= {name: value for name, value in level_values.items() if not name.startswith("keep")}
-    values |= timing_values | short_values | serial_values
+    values |= timing_values | serial_values
     static = level_values["idd_all"] * UNIT_INTERVAL
     values |= {"q_ui_trans": with_transition - static, "q_ui_notrans": without - static}
     values |= {"keep_level": level_values["keep_level"], "keep_res": level_values["keep_res"]}
     values |= {"cmp_offset": CMP_OFFSET, "cmp_trim_lsb": CMP_TRIM_LSB}
+    values |= stated_decap(context["defaults"])
+    measured_td = sorted(set(TD_ANCHORS) | set(TD_CHECKS))
+    measured_levels = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
     notes = [f"levels, t_d, edges and charge at pcal {pcal}, ncal {ncal}, every enable on; rout and the wake "
              "stages at rise 15, fall 15 in a steady high; idd with the pads open",
+             f"lev_*_rise_* and lev_*_fall_* measured at codes {' '.join(map(str, measured_levels))}, linear in "
+             f"the code between {' '.join(map(str, LEVEL_ANCHORS))}; the others sit within "
+             f"{level_error * 1e3:.2f} mV of that line",
              "td_* is the width at the unit gates, the mean of both sides of the four groups weighted by their "
              f"units; groups and sides differ by at most {spread * 1e12:.1f} ps",
+             f"td_rise_* and td_fall_* measured at codes {' '.join(map(str, measured_td))}, linear in the code "
+             f"between {' '.join(map(str, TD_ANCHORS))}; the others sit within {td_errors['check'] * 1e12:.2f} ps "
+             f"of that line, and within {td_errors['sum'] * 1e12:.2f} ps of the one-hot sum",
              "td_*_short is the line's delay of an edge that ends a one-UI run, measured at codes "
              f"{' '.join(map(str, sorted(SHORT_TD_CODES)))} and interpolated between them",
              f"q_ui_* is the charge above idd_all * UI, at td code {td_code}, rise 15, fall 15, pads open, over "
              f"{counts[0]} UIs with and {counts[1]} without a transition",
              "ser_delay runs from the lane's phase pins to ser; ser_dcd is a high bit's width less one UI",
-             "cmp_offset and cmp_trim_lsb are stated, not fitted: the comparator is not built yet"]
-    return values, notes, cpu
+             "idd_serialiser is the mean current of ckbuf and mux41 over whole clock periods of 1010 and 0101 data",
+             "cmp_offset and cmp_trim_lsb are stated, not fitted: the comparator is not built yet",
+             "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled"]
+    checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
+              "level_check_error_mv": level_error * 1e3}
+    return values, notes, cpu, checks
 
 
 def main():
@@ -764,13 +938,17 @@ def main():
     try:
         context["instances"] = lane_instances(LANE.read_text())
         context["ports"] = subckt_ports(netlist + [context["levels"]])
-        values, notes, cpu = run_fits(context)
+        context["defaults"] = lane_defaults(LANE.read_text())
+        stated_decap(context["defaults"])
+        values, notes, cpu, checks = run_fits(context)
     except FitFailed as failure:
         raise SystemExit(f"fits: {failure}") from None
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(written(corner, values, notes))
+    for name, error in checks.items():
+        print(f"fit_{name} = {error:.3g}")
     for name, seconds in cpu.items():
         print(f"fit_{name}_cpu_s = {seconds:.4g}")
     print(f"fit_cpu_s = {sum(cpu.values()):.4g}")

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -50,10 +51,57 @@ def test_pick_port_count_mismatch(lane):
         fits.pick(instances, ports, "pair")
 
 
-def test_rendered_renames_by_port(lane):
+def test_rendered_puts_the_supply_on_the_deck(lane):
     instances, ports = lane
     first, = fits.pick(instances, ports, "pair")
-    assert fits.rendered(first, {"vdd": "vtiming"}) == "xfirst a b mid vtiming vss pair cw={cw}"
+    assert fits.rendered(first) == "xfirst a b mid vdd vss pair cw={cw}"
+    assert fits.rendered(first, "vtiming") == "xfirst a b mid vtiming vss pair cw={cw}"
+    assert fits.rendered(first, "vclk", {"out": "probe"}) == "xfirst a b probe vclk vss pair cw={cw}"
+
+
+def test_rendered_needs_a_supply_port(lane):
+    instances, ports = lane
+    first, = fits.pick(instances, dict(ports, pair=["in1", "in2", "out", "vcc", "vss"]), "pair")
+    with pytest.raises(fits.FitFailed, match="no port vdd"):
+        fits.rendered(first)
+
+
+def test_lane_defaults_from_the_subckt_line():
+    defaults = fits.lane_defaults((CASES / "fits_lane.sp").read_text())
+    assert defaults == {"cw": "0.15f", "dummy": "1", "cdirect": "30p", "cdamped": "20p", "rdamp": "14"}
+
+
+@pytest.mark.parametrize("case", ["fits_lane_garbled.sp", "fits_lane_bad_number.sp", "fits_cells.sp"])
+def test_lane_defaults_garbled_or_missing(case):
+    with pytest.raises(fits.FitFailed):
+        fits.lane_defaults((CASES / case).read_text())
+
+
+def test_stated_decap_in_farad_and_ohm():
+    defaults = fits.lane_defaults((CASES / "fits_lane.sp").read_text())
+    assert fits.stated_decap(defaults) == {"decap_cdirect": pytest.approx(30e-12),
+                                           "decap_cdamped": pytest.approx(20e-12), "decap_rdamp": 14.0}
+    del defaults["cdamped"]
+    with pytest.raises(fits.FitFailed, match="cdamped"):
+        fits.stated_decap(defaults)
+
+
+def test_setup_defines_the_lane_defaults(tmp_path):
+    context = {"header": tmp_path / "header.spice", "netlist": [tmp_path / "cells.spice"],
+               "levels": tmp_path / "levels.spice", "defaults": {"cw": "0.15f", "dummy": "1"}}
+    assert fits.setup_lines(context).splitlines()[-1] == ".param cw=0.15f dummy=1"
+
+
+@pytest.mark.parametrize("text, value", [("30p", 30e-12), ("0.15f", 0.15e-15), ("14", 14.0), ("2meg", 2e6),
+                                         ("1.5e-3", 1.5e-3), ("10kohm", 1e4)])
+def test_spice_number(text, value):
+    assert fits.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "p30", "{cw}", "1..2"])
+def test_spice_number_garbled(text):
+    with pytest.raises(fits.FitFailed):
+        fits.spice_number(text)
 
 
 def test_echoed_values():
@@ -96,32 +144,79 @@ def test_pwl_text_centres_each_edge():
     assert text == "0.0000e+00 0.7 1.9500e-10 0.7 2.0500e-10 0"
 
 
-def test_timing_schedule_spacing():
-    rising, falling, changes, stop = fits.timing_schedule([2, 3])
-    first = fits.TIMING_FIRST_EDGE
-    assert rising == [first, first + 2 * fits.timing_spacing(2) + fits.timing_settle(2, 3)]
-    assert falling == [first + fits.timing_spacing(2), rising[1] + fits.timing_spacing(3)]
-    assert changes == [(first + 2 * fits.timing_spacing(2), 3)]
-    assert stop == rising[1] + 2 * fits.timing_spacing(3) + fits.TIMING_TAIL
+def test_timing_schedule_long_codes():
+    changes, roles, code_changes, stop = fits.timing_schedule([2, 3], [])
+    first, spacing = fits.TIMING_FIRST_EDGE, fits.timing_spacing
+    second = first + 2 * spacing(2) + fits.timing_settle(2, 3)
+    assert changes == [(first, 1), (first + spacing(2), 0), (second, 1), (second + spacing(3), 0)]
+    assert roles == [("long_rise", 2), ("long_fall", 2), ("long_rise", 3), ("long_fall", 3)]
+    assert code_changes == [(first + 2 * spacing(2), 3)]
+    assert stop == pytest.approx(second + 2 * spacing(3) + fits.TIMING_TAIL)
 
 
-def test_short_schedule_has_one_ui_runs():
-    changes, code_changes, stop = fits.short_schedule([0, 8])
-    assert [level for _, level in changes] == [1, 0, 1, 0, 1, 0] * 2
+def test_timing_schedule_one_ui_runs():
+    changes, roles, code_changes, stop = fits.timing_schedule([0], [0, 8])
+    assert [level for _, level in changes] == [1, 0] + [1, 0, 1, 0, 1] + [0, 1, 0, 1, 0]
+    assert [role for role, _ in roles[2:7]] == [None, "short_fall", None, None, "short_rise"]
+    assert [role for role, _ in roles[7:]] == [None, "short_rise", None, None, "short_fall"]
+    assert [code for _, code in code_changes] == [0, 8]
     times = [when for when, _ in changes]
     ui = fits.UNIT_INTERVAL
-    for first in (0, 6):
-        gaps = np.diff(times[first:first + 6])
+    for first in (2, 7):
+        gaps = np.diff(times[first:first + 5])
         assert gaps[0] == pytest.approx(ui) and gaps[3] == pytest.approx(ui)
-        assert min(gaps[1], gaps[2], gaps[4]) > 1.5 * ui
-    assert len(code_changes) == 1 and times[5] < code_changes[0][0] < times[6]
-    assert stop > times[-1]
+        assert min(gaps[1], gaps[2]) >= 2 * ui - 1e-15
+    assert times[6] < code_changes[1][0] < times[7]
+    assert times[-1] + 2 * ui < stop
 
 
-def test_gray_order_moves_one_bit():
-    codes = fits.GRAY_TD_CODES
-    assert sorted(codes) == list(range(32))
-    assert all(bin(old ^ new).count("1") == 1 for old, new in zip(codes, codes[1:]))
+def test_short_edges_follow_one_ui_and_precede_long_runs():
+    codes = list(fits.SHORT_TD_CODES)
+    changes, roles, _, stop = fits.timing_schedule([], codes)
+    times = [when for when, _ in changes] + [stop]
+    ui = fits.UNIT_INTERVAL
+    for index, (role, code) in enumerate(roles):
+        if role:
+            assert times[index] - times[index - 1] == pytest.approx(ui)
+            assert times[index + 1] - times[index] >= fits.timing_spacing(code) - 1e-15
+            assert changes[index][1] == (1 if role == "short_rise" else 0)
+
+
+def test_timing_order_starts_at_zero_and_keeps_every_code():
+    codes = {0, 1, 2, 4, 8, 15, 16, 31}
+    order = fits.timing_order(codes)
+    assert order[0] == 0 and sorted(order) == sorted(codes)
+    settle = sum(fits.timing_settle(old, new) for old, new in zip(order, order[1:]))
+    ascending = sorted(codes)
+    assert settle <= sum(fits.timing_settle(old, new) for old, new in zip(ascending, ascending[1:]))
+    with pytest.raises(fits.FitFailed):
+        fits.timing_order({1, 2})
+
+
+def test_interpolated_keeps_measured_and_reports_checks():
+    measured = {0: 10.0, 4: 14.0, 8: 18.0, 6: 16.5}
+    table, error = fits.interpolated(measured, (0, 4, 8), range(9))
+    assert table[2] == pytest.approx(12.0) and table[6] == 16.5 and table[7] == pytest.approx(17.0)
+    assert error == pytest.approx(0.5)
+    with pytest.raises(fits.FitFailed, match="anchor"):
+        fits.interpolated({0: 1.0, 8: 2.0}, (0, 4, 8), range(9))
+
+
+def test_one_hot_sum():
+    weights = [1.0, 2.1, 4.0, 8.3, 16.0]
+    table = {code: 10.0 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(32)}
+    assert fits.one_hot_error(table, [3, 15, 31]) == pytest.approx(0.0)
+    table[31] += 1.5
+    assert fits.one_hot_error(table, [3, 15, 31]) == pytest.approx(1.5)
+
+
+def test_level_control_covers_every_name():
+    text = fits.level_control([0, 5, 15], {"p": "padp", "n": "padn"})
+    echoed = set(re.findall(r'echo "(\w+) = ', text))
+    assert "lev_p_s3_fall_15" in echoed and "lev_n_s0_0" in echoed and "rout_n_s2" in echoed
+    assert "idd_e0" in echoed and "rout_p_e4" in echoed and "lev_p_s1_rise_0" not in echoed
+    assert text.count("\nop\n") + text.startswith("op\n") == 4 * 5 + 5
+    assert text.count("ac lin 1 1 1") == 3 + 5
 
 
 def test_nearest_code_is_nearest_50_ohm():

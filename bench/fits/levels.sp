@@ -49,9 +49,10 @@ Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
 * predriver and both sides
 @instances@
 
-* test currents for the output resistance
-Ipadp 0 @padp@ 0
-Ipadn 0 @padn@ 0
+* Test currents for the output resistance. Side N's is in quadrature, so the real part of
+* v(padp) and the imaginary part of v(padn) each hold their own side's resistance alone.
+Ipadp 0 @padp@ dc 0 ac 1
+Ipadn 0 @padn@ dc 0 ac 1 90
 
 * Open legs leave their mid nodes between two off devices. 1e10 ohm draws under 0.1 nA.
 .options rshunt=1e10
@@ -59,72 +60,11 @@ Ipadn 0 @padn@ 0
 * The tapers defeat a direct Newton start, and gmin stepping then takes about 1400 iterations
 * an operating point against about 80 for source stepping alone. At ff the dynamic source steps
 * failed at a few codes, and the transient operating point behind them failed after 300 s, so the
-* steps are fixed at 20. The unit fit keeps dynamic steps, which fixed steps broke at ff.
+* steps are fixed at 20. The unit fit keeps dynamic steps, which fixed steps broke at ff. A dc
+* sweep fails its first point here even where op converges, so each point is its own op.
 .options klu noopiter gminsteps=0 srcsteps=20
 
 .control
-* emphasis codes at the fitted cal codes
-foreach code @emphasis_codes@
-  foreach state 0 1 2 3
-    alterparam rise = $code
-    alterparam fall = 0
-    alterparam state = $state
-    reset
-    op
-    let level = v(@padp@)
-    echo "lev_p_s{$state}_rise_{$code} = $&level"
-    let level = v(@padn@)
-    echo "lev_n_s{$state}_rise_{$code} = $&level"
-  end
-end
-foreach code @emphasis_codes@
-  foreach state 0 1 2 3
-    alterparam rise = 0
-    alterparam fall = $code
-    alterparam state = $state
-    reset
-    op
-    let level = v(@padp@)
-    echo "lev_p_s{$state}_fall_{$code} = $&level"
-    let level = v(@padn@)
-    echo "lev_n_s{$state}_fall_{$code} = $&level"
-  end
-end
-
-* output resistance at full emphasis, the slope about the operating point
-foreach state 0 1 2 3
-  alterparam rise = 15
-  alterparam fall = 15
-  alterparam state = $state
-  reset
-  tf v(@padp@) ipadp
-  let resistance = transfer_function
-  echo "rout_p_s{$state} = $&resistance"
-  tf v(@padn@) ipadn
-  let resistance = transfer_function
-  echo "rout_n_s{$state} = $&resistance"
-end
-
-* wake stages in a steady high
-foreach stage 0 1 2 3 4
-  alterparam rise = 15
-  alterparam fall = 15
-  alterparam state = 0
-  alterparam stage = $stage
-  reset
-  op
-  let level = v(@padp@)
-  echo "lev_p_e{$stage} = $&level"
-  let level = v(@padn@)
-  echo "lev_n_e{$stage} = $&level"
-  let current = -i(vdd)
-  echo "idd_e{$stage} = $&current"
-  tf v(@padp@) ipadp
-  let resistance = transfer_function
-  echo "rout_p_e{$stage} = $&resistance"
-  tf v(@padn@) ipadn
-  let resistance = transfer_function
-  echo "rout_n_e{$stage} = $&resistance"
-end
+@points@
 .endc
 .end

@@ -7,6 +7,7 @@
 * The mux's dynamic flops have no reliable operating point, so the supplies ramp from zero
 * and the run starts with uic, as the lane's does.
 Vdd vdd 0 pwl(0 0 100p {vdd})
+Vclk vclk 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 Vbench vbench 0 pwl(0 0 100p {vdd})
 Ven en 0 pwl(0 0 100p {vdd})
@@ -34,7 +35,7 @@ Vtd2 td2 0 0
 Vtd3 td3 0 0
 Vtd4 td4 0 0
 
-* clock buffer and mux, with the delay line and edge gates as the load on ser
+* clock buffer and mux on vclk, with the delay line and edge gates as the load on ser
 @instances@
 
 .options method=gear
@@ -44,6 +45,6 @@ Vtd4 td4 0 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata serialiser.txt v(@ck0@) v(@ck90@) v(@ck180@) v(@ck270@) v(@ser@) v(@serb@)
+wrdata serialiser.txt v(@ck0@) v(@ck90@) v(@ck180@) v(@ck270@) v(@ser@) v(@serb@) i(vclk)
 .endc
 .end
