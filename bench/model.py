@@ -22,6 +22,8 @@ NOISE_MA = 0.020
 JITTER_S = 0.3e-12
 
 BENCHES = {"train": "tb/model_train.sv", "idle": "tb/model_idle.sv"}
+IDLE_COUNTS = ["idle_words_16g", "idle_words_8g", "codes_kept"]
+IDLE_RIPPLES = ["traffic_ripple_mv", "wake_ripple_mv"]
 COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 FAILURE = re.compile(r"%(Fatal|Error)\b.*$", re.M)
@@ -101,6 +103,15 @@ def figures(text, names, what):
         except ValueError:
             raise BenchFailed(f"{what} printed {name} = {found[name]!r}") from None
     return values
+
+
+def idle_figures(text):
+    """The idle bench's counts and its die supply ripples (mV peak to peak), each of them required."""
+    values = figures(text, IDLE_COUNTS + IDLE_RIPPLES, "model_idle")
+    for name in IDLE_RIPPLES:
+        if not 0.0 <= values[name] < 1.0e3:
+            raise BenchFailed(f"model_idle printed {name} = {values[name]}")
+    return {name: int(values[name]) for name in IDLE_COUNTS} | {name: values[name] for name in IDLE_RIPPLES}
 
 
 def build(folder, names=tuple(BENCHES)):
@@ -241,7 +252,7 @@ def main():
                 (idle_run, folder, folder / "idle.log", "model_idle"),
                 (wave_run, folder, folder / "stateye.log", "model_train (waveform)")])
             report["model_cpu_s"] = idle_cpu + wave_cpu
-            idle = figures(idle_text, ["idle_words_16g", "idle_words_8g", "codes_kept"], "model_idle")
+            idle = idle_figures(idle_text)
 
             from meas.stateye import stateye
             waveform = read_wave(wave, sent)
@@ -255,7 +266,7 @@ def main():
 
     printed = {}
     if not args.train_only:
-        printed |= {name: int(value) for name, value in idle.items()}
+        printed |= idle
         printed["eye_width_1e12_ui"] = statistical["width_ui"]
         printed["ber_centre"] = statistical["ber_centre"]
     printed |= codes

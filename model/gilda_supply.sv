@@ -1,7 +1,7 @@
 `timescale 1ps/100fs
 // Bench supply and on-die decap: the ideal source, both 1 nH bondwires with their 0.1 ohm, and
-// the decap's direct and damped parts. The die current closes through both bondwires, so the
-// die rails sit symmetric about the source's midpoint.
+// the decap's direct and damped parts, whose split comes from the parameter file. The die
+// current closes through both bondwires, so the die rails sit symmetric about the source's midpoint.
 module gilda_supply #(
   parameter real STEP = 0.5e-12
 ) (
@@ -25,9 +25,17 @@ module gilda_supply #(
 
   initial begin
     source = gilda_params::get("vdd");
-    c_direct = 30e-12 * gilda_params::get("cscale");
-    c_damped = 20e-12 * gilda_params::get("cscale");
-    r_damp = 14.0 * gilda_params::get("rscale");
+    c_direct = gilda_params::get("decap_cdirect") * gilda_params::get("cscale");
+    c_damped = gilda_params::get("decap_cdamped") * gilda_params::get("cscale");
+    r_damp = gilda_params::get("decap_rdamp") * gilda_params::get("rscale");
+    if (!(c_direct > 1e-12 && c_direct < 1e-9 && c_damped >= 0.0 && c_damped < 1e-9 && r_damp < 1e3))
+      $fatal(1, "gilda_supply: decap %g F direct, %g F behind %g ohm out of range", c_direct, c_damped, r_damp);
+
+    // The damped branch's own time constant must stay well above the step, or the integration
+    // goes unstable. A split with no damped part is allowed.
+    if (c_damped > 0.0 && !(r_damp * c_direct * c_damped / (c_direct + c_damped) > 4.0 * STEP))
+      $fatal(1, "gilda_supply: damped decap time constant below %g s", 4.0 * STEP);
+
     loop_current = 0.0;
     v_direct = source;
     v_damped = source;
@@ -39,10 +47,10 @@ module gilda_supply #(
 
   function automatic void slope(real i, real v, real vd, real load, output real di, output real dv, output real dvd);
     real damp;
-    damp = (v - vd) / r_damp;
+    damp = c_damped > 0.0 ? (v - vd) / r_damp : 0.0;
     di = (source - R_LOOP * i - v) / L_LOOP;
     dv = (i - load - damp) / c_direct;
-    dvd = damp / c_damped;
+    dvd = c_damped > 0.0 ? damp / c_damped : 0.0;
   endfunction
 
   always @(step) if (waited) advance(); else waited = 1;

@@ -53,6 +53,36 @@ module model_idle;
   int  worst_16g = 0;
   int  worst_8g = 0;
   logic kept = 1;
+  real traffic_ripple = -1.0;
+  real wake_ripple = -1.0;
+
+  // Die supply extremes while a window is open, read once a step. The model's supply outputs
+  // change only on its step, so no peak falls between two reads.
+  bit  supply_open = 0;
+  real supply_low;
+  real supply_high;
+
+  always @(harness.model_top.step)
+    if (supply_open) begin
+      real die;
+      die = harness.vdd_die - harness.vss_die;
+      if (!(die > 0.0 && die < 2.0)) $fatal(1, "idle: die supply at %g V", die);
+      if (die < supply_low) supply_low = die;
+      if (die > supply_high) supply_high = die;
+    end
+
+  task automatic open_supply_window();
+    supply_low = 1.0e9;
+    supply_high = -1.0e9;
+    supply_open = 1;
+  endtask
+
+  // Peak to peak in mV since the window opened
+  function automatic real close_supply_window(input string what);
+    supply_open = 0;
+    if (supply_high < supply_low) $fatal(1, "idle: no die supply sample over %s", what);
+    return 1.0e3 * (supply_high - supply_low);
+  endfunction
 
   // Host: words from a 31-bit LFSR, held at zero from the wake until the first word is taken.
   // At 8 Gb/s the lane takes a word every second word clock.
@@ -111,10 +141,20 @@ module model_idle;
     realtime fall_time, last_error;
     int compared, errors;
     int window_cycles = 4 * window_words + 4;
+    real traffic_mv, wake_mv;
 
-    // sampling point
+    // sampling point, with the die supply over the same ckw cycles
     repeat (64) @(posedge wclk);
-    probe.record(traffic_cycles);
+    fork
+      probe.record(traffic_cycles);
+      begin
+        @(posedge ckw);
+        open_supply_window();
+        repeat (traffic_cycles) @(posedge ckw);
+        traffic_mv = close_supply_window("traffic");
+      end
+    join
+    if (traffic_ripple < 0.0) traffic_ripple = traffic_mv;
     probe.find_eye(stride, 0, probe.bits);
     if (probe.height <= 0.0)
       $fatal(1, "idle: %s eye closed in traffic (%.4f mA)", label, probe.height);
@@ -135,12 +175,16 @@ module model_idle;
         @(posedge wclk);
         #1 txidle = 0;
         fall_time = $realtime;
+        open_supply_window();
 
         // word_taken is high in the cycle whose closing edge takes the first (zero) word
         do @(negedge wclk); while (!word_taken);
         hold_zero = 0;
+        @(posedge wclk);
+        wake_mv = close_supply_window("wake");
       end
     join
+    if (wake_mv > wake_ripple) wake_ripple = wake_mv;
     probe.slice(stride, fall_time, compared, errors, last_error);
     words = probe.words_until_clean(fall_time, last_error, errors, WORD_PERIOD);
 
@@ -160,6 +204,8 @@ module model_idle;
              probe.latency, probe.phase * 62.5 / PHASES);
     $display("idle: %s, after wake %0d errors in %0d bits, the last %.2f word clocks after txidle fell: %0d",
              label, errors, compared, (last_error - fall_time) / WORD_PERIOD, words);
+    $display("idle: %s, die supply %.2f mV peak to peak in traffic and %.2f mV from txidle falling (%.3f us) to word_taken",
+             label, traffic_mv, wake_mv, fall_time * 1.0e-6);
   endtask
 
   task automatic switch_rate(input logic to_half);
@@ -226,6 +272,8 @@ module model_idle;
     $display("idle_words_16g = %0d", worst_16g);
     $display("idle_words_8g = %0d", worst_8g);
     $display("codes_kept = %0d", kept);
+    $display("traffic_ripple_mv = %.2f", traffic_ripple);
+    $display("wake_ripple_mv = %.2f", wake_ripple);
     $finish;
   end
 endmodule

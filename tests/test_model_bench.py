@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from bench.model import BenchFailed, figures, read_wave
+from bench.model import BenchFailed, figures, idle_figures, read_wave
 from bench.plot_training import read_trace
 
 ROOT = Path(__file__).resolve().parent.parent
+SUPPLY_CASE = Path(__file__).parent / "cases/params_supply.txt"
 
 
 @pytest.fixture(scope="module")
@@ -85,3 +86,82 @@ def test_figures():
         figures(text, ["td"], "model_train")
     with pytest.raises(BenchFailed):
         figures("td = x\n", ["td"], "model_train")
+
+
+IDLE_TEXT = ("idle: 16 Gb/s trained, die supply 40.13 mV peak to peak in traffic\n"
+             "idle_words_16g = 7\nidle_words_8g = 7\ncodes_kept = 1\n"
+             "traffic_ripple_mv = 40.13\nwake_ripple_mv = 88.19\n")
+
+
+def test_idle_figures():
+    values = idle_figures(IDLE_TEXT)
+    assert values == {"idle_words_16g": 7, "idle_words_8g": 7, "codes_kept": 1,
+                      "traffic_ripple_mv": pytest.approx(40.13), "wake_ripple_mv": pytest.approx(88.19)}
+    assert isinstance(values["idle_words_16g"], int)
+
+
+@pytest.mark.parametrize("name", ["traffic_ripple_mv", "wake_ripple_mv", "idle_words_16g"])
+def test_idle_figure_missing(name):
+    text = "".join(line + "\n" for line in IDLE_TEXT.splitlines() if not line.startswith(name))
+    with pytest.raises(BenchFailed, match=name):
+        idle_figures(text)
+
+
+@pytest.mark.parametrize("value", ["-1.00", "nan", "inf", "x"])
+def test_idle_ripple_garbled(value):
+    with pytest.raises(BenchFailed, match="wake_ripple_mv"):
+        idle_figures(IDLE_TEXT.replace("wake_ripple_mv = 88.19", f"wake_ripple_mv = {value}"))
+
+
+@pytest.fixture(scope="module")
+def supply_bench(tmp_path_factory):
+    """The supply loop alone (tb/model_unit_supply.sv), built once."""
+    folder = tmp_path_factory.mktemp("supply")
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "model_unit_supply",
+               "--Mdir", str(folder), "-o", "model_unit_supply", str(ROOT / "model/gilda_params.sv"),
+               str(ROOT / "model/gilda_supply.sv"), str(ROOT / "tb/model_unit_supply.sv")]
+    built = subprocess.run(command, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    return folder / "model_unit_supply"
+
+
+def run_supply(binary, folder, changes):
+    """Run the supply bench on the case file with some lines replaced (None drops a name)."""
+    lines = []
+    for line in SUPPLY_CASE.read_text().splitlines():
+        name = line.split()[0] if line and not line.startswith("#") else None
+        if name in changes:
+            if changes[name] is not None:
+                lines.append(f"{name} {changes[name]}")
+        else:
+            lines.append(line)
+    params = folder / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    wave = folder / "supply.txt"
+    done = subprocess.run([str(binary), f"+params={params}", f"+wave={wave}"], capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0:
+        return done, None
+    rows = [line.split() for line in wave.read_text().splitlines()[1:]]
+    return done, [(float(time), float(vdd) - float(vss)) for time, vdd, vss in rows]
+
+
+@pytest.mark.parametrize("name", ["decap_cdirect", "decap_cdamped", "decap_rdamp"])
+def test_supply_needs_decap(supply_bench, tmp_path, name):
+    done, _ = run_supply(supply_bench, tmp_path, {name: None})
+    assert done.returncode != 0
+    assert f"has no parameter {name}" in done.stdout + done.stderr
+
+
+def test_supply_follows_decap(supply_bench, tmp_path):
+    """The damped part takes the ring after the 7 mA step at 2 ns down within a few ns. The DC point is the
+    loop's 0.2 ohm with any split."""
+    swings = []
+    for changes in ({}, {"decap_cdirect": "5e-11", "decap_cdamped": "0"}):
+        done, wave = run_supply(supply_bench, tmp_path, changes)
+        assert done.returncode == 0, done.stdout + done.stderr
+        ring = [die for time, die in wave if 4.0e-9 <= time < 6.0e-9]
+        settled = [die for time, die in wave if time >= 11.5e-9]
+        swings.append(max(ring) - min(ring))
+        assert sum(settled) / len(settled) == pytest.approx(0.7 - 0.2 * 4e-3, abs=1.5e-3)
+    assert swings[1] > 2.0 * swings[0]
