@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics blocks
+.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep
 
 test: unit signoff
 
@@ -53,3 +53,10 @@ fallscan:
 
 optics:
 	$(PYTHON) bench/plot_optics.py
+
+# design sweeps of the transistor lane outside signoff: SWEEP=decap (split and damping at ff) or
+# SWEEP=dummy (dummy size at tt, ss and ff); SWEEP_OPTIONS passes more, for example --workers 4
+SWEEP ?= decap
+SWEEP_OPTIONS ?=
+sweep:
+	$(PYTHON) bench/sweep.py --set $(SWEEP) --folder build/sweep/$(SWEEP) --out build/sweep/$(SWEEP).md $(SWEEP_OPTIONS)

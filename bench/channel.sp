@@ -30,11 +30,13 @@ Cphoton logphoton 0 1 ic=1.402 $ ic: ln of the photon state at the 5 mA bias
 Bout opt 0 V=ith+kout*exp(v(logphoton))
 .ends optics
 
-.subckt channel padp padn opt
+.subckt channel padp padn opt vss_die
 
 * pads
-Cpadp padp 0 {150f*cscale}
-Cpadn padn 0 {150f*cscale}
+* The pad metal and the ESD diodes face the substrate, which is vss_die, so their charge returns
+* through the die's rails and not through the board.
+Cpadp padp vss_die {150f*cscale} $ pad and ESD
+Cpadn padn vss_die {150f*cscale} $ pad and ESD
 
 * bondwires
 Lwirep padp wirep 300p

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import energy_per_bit, eye, prbs7, read_wrdata, ripple  # noqa: E402
+from meas import common_mode_bounce, energy_split, eye, prbs7, read_wrdata, ripple, ripple_windows  # noqa: E402
 from bench import kitcells  # noqa: E402
 
 UNIT_INTERVAL = 62.5e-12
@@ -43,10 +43,32 @@ FIRST_CK2_RISE = 1.75e-9
 # the first run of seven ones, about when its first edge reaches the unit gates at tt.
 WAKE_AFTER_FIRST_WORD = 650e-12
 
+# Wake preload. The sides' current takes some 400 ps after the enables to reach its traffic level (tt),
+# and a sink that stepped off with the enables left 6 mA missing for that time: 26 mV of overshoot and
+# a ring of 23 mV in the first 64 bits after 4 ns. The sink therefore holds the bondwires at the start
+# current for 500 ps after the enables and then fades over 1.5 ns, near one period of the supply's
+# resonance, so the start current's error against the traffic excites little ring.
+PRELOAD_HOLD = 500e-12
+PRELOAD_FADE = 1.5e-9
+
 # Largest time step. With a 2 ps step Newton can fail across a clock edge and no shorter retry converges,
 # so ngspice stops with "timestep too small" (first met at ff, later at 9.3 ns at tt). The node it names
 # is only the first unconverged one in its order. Every corner runs at 1.5 ps.
 LARGEST_STEP = "1.5p"
+
+# Supply currents. The three sense sources of lane/lane.sp split the lane's supply by part, and the
+# supply's own source gives the total.
+SUPPLY = "i(v.xsupply.vsupply)"
+PARTS = {"units": "i(v.xlane.vsense_drv)", "predrv": "i(v.xlane.vsense_pre)", "clocks": "i(v.xlane.vsense_clk)"}
+RIPPLE_WINDOW_BITS = 64
+
+# The VCSEL's series resistance in bench/channel.sp, which the pads drive through the coupling capacitors
+JUNCTION_OHM = 50.0
+
+# Bondwire start without a parameter file (behavioural lane)
+BEHAVIOURAL_START = 6e-3
+
+WAVES = ["v(opt)", "v(vdd_die)", "v(vss_die)", SUPPLY, *PARTS.values()]
 
 
 def corner_from_limits(name):
@@ -180,13 +202,7 @@ def pulse_shares(delays, step=0.1e-12):
     return shares
 
 
-def fitted_pad_means(params, codes):
-    """Mean open-circuit levels of the two pads in PRBS7 traffic, from this corner's fitted levels.
-
-    The same sum as the model's: 64 highs and 63 lows in 127 bits, and each pulse level for its share
-    of the period. Unequal rise and fall codes move the mean by tens of millivolts, and 200 pF started
-    off that charge drifts for some 15 ns.
-    """
+def fitted_values(params):
     from bench.logic import read_params
 
     values = read_params(params)
@@ -196,18 +212,72 @@ def fitted_pad_means(params, codes):
             raise SystemExit(f"lane: {params} holds no {name}")
         return values[name]
 
+    return values, fitted
+
+
+def state_levels(fitted, codes):
+    """Open-circuit level of each side in each state at the codes, and the pulses' shares of time."""
     def level(side, state):
         return (fitted(f"lev_{side}_{state}_rise_{codes['rise']}") + fitted(f"lev_{side}_{state}_fall_{codes['fall']}")
                 - 0.5 * (fitted(f"lev_{side}_{state}_rise_0") + fitted(f"lev_{side}_{state}_fall_0")))
 
+    levels = {(side, state): level(side, state) for side in ("p", "n") for state in ("high", "low", "rpulse", "fpulse")}
     shares = pulse_shares({f"{group}{kind}": fitted(f"td_{group}{kind}_{codes['td']}")
                            for group in ("rise", "fall") for kind in ("", "_short")})
-    return tuple((64 * level(side, "high") + 63 * level(side, "low")) / 127
-                 + shares["rise"] * (level(side, "rpulse") - level(side, "high"))
-                 + shares["fall"] * (level(side, "fpulse") - level(side, "low")) for side in ("p", "n"))
+    return levels, shares
 
 
-def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad_means):
+def state_weights(shares):
+    """Share of a PRBS7 period in each state: 64 highs and 63 lows, the pulses taking their share of each."""
+    return {"high": 64 / 127 - shares["rise"], "rpulse": shares["rise"],
+            "low": 63 / 127 - shares["fall"], "fpulse": shares["fall"]}
+
+
+def fitted_pad_means(params, codes):
+    """Mean open-circuit levels of the two pads in PRBS7 traffic, from this corner's fitted levels.
+
+    The same sum as the model's: 64 highs and 63 lows in 127 bits, and each pulse level for its share
+    of the period. Unequal rise and fall codes move the mean by tens of millivolts, and 200 pF started
+    off that charge drifts for some 15 ns.
+    """
+    _, fitted = fitted_values(params)
+    levels, shares = state_levels(fitted, codes)
+    weights = state_weights(shares)
+    return tuple(sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n"))
+
+
+def traffic_current(params, codes, vdd):
+    """The lane's mean supply current in PRBS7 traffic, as far as the fits give it, in amperes.
+
+    Returns the total and its parts: the units' static current (pads open), the charge of the
+    predriver, its dummy and the sides above it, the load current that the pads drive through the
+    coupling capacitors into the VCSEL, and the serialiser when the file holds it. The delay line
+    and the edge gates are left out (the charge fit feeds them apart), and so are the clock buffers
+    and the divider.
+    """
+    values, fitted = fitted_values(params)
+    levels, shares = state_levels(fitted, codes)
+    weights = state_weights(shares)
+    means = {side: sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n")}
+
+    # Each side is a divider between the rails, so it takes the share level/vdd of its pad current
+    # from vdd. The loop current flows out of one pad and into the other.
+    load = 0.0
+    for state, weight in weights.items():
+        swing = levels["p", state] - levels["n", state]
+        loop = (fitted(f"rout_p_{state}") + fitted(f"rout_n_{state}") + JUNCTION_OHM)
+        current = (swing - (means["p"] - means["n"])) / loop
+        load += weight * current * swing / vdd
+
+    parts = {"static": fitted("idd_all"),
+             "charge": (64 * fitted("q_ui_trans") + 63 * fitted("q_ui_notrans")) / 127 / UNIT_INTERVAL,
+             "load": load}
+    if "idd_serialiser" in values:
+        parts["serialiser"] = fitted("idd_serialiser")
+    return sum(parts.values()), parts
+
+
+def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad_means, start_current):
     vdd = corner["vdd"]
     first_fall = FIRST_CK2_RISE + WORD_PERIOD / 2
     words = math.ceil(len(stream) / 8)
@@ -218,19 +288,19 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     lines += [f".include {ROOT / path}" for path in LEVELS + FAR_END]
     lines += [f".param cw={args.wire}"]
 
-    # The logic that drives d, por and the register outputs sits on the die, so its levels ride on
-    # vss_die. Board-referenced sources turned the die's common-mode bounce (288 mV at ss) into
-    # glitches on the leg enables and the delay-line code. Its own supply keeps its current off
-    # the lane's bondwires. The phases come from the bench and stay on the board.
-    lines += ["", "* supplies", "xsupply vdd_die vss_die supply", "vbench vbench 0 {vdd}",
+    # The logic that drives d, por and the register outputs, and the phase buffers, sit on the die,
+    # so their levels ride on vss_die. Board-referenced sources turned the die's common-mode bounce
+    # (288 mV at ss) into glitches on the leg enables and the delay-line code. Their own supply keeps
+    # their current off the lane's bondwires.
+    lines += ["", "* supplies", f"xsupply vdd_die vss_die supply istart={start_current:.6g}",
               "vlogic logic vss_die {vdd}"]
 
     lines += ["", "* clocks through kit buffers, each period written out as one pulse of the phase"]
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = index * UNIT_INTERVAL
-        lines.append(f"b{phase} {phase}_ideal 0 v={{vdd}}*u(time-{delay:.4e})*pwl(time-{delay:.4e}"
+        lines.append(f"b{phase} {phase}_ideal vss_die v={{vdd}}*u(time-{delay:.4e})*pwl(time-{delay:.4e}"
                      f"-250p*floor((time-{delay:.4e})/250p), 0,0, 10p,1, 125p,1, 135p,0, 250p,0)")
-        lines.append(f"x{phase} 0 vbench {phase}_ideal {phase} BUFx4_ASAP7_75t_R")
+        lines.append(f"x{phase} vss_die logic {phase}_ideal {phase} BUFx4_ASAP7_75t_R")
 
     lines += ["", "* data through kit inverters, so each source carries the complement"]
     for lane_bit in range(8):
@@ -258,10 +328,21 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
              "td0 td1 td2 td3 td4 "
              "rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 "
              "ncal0 ncal1 ncal2 ncal3 ncal4 ncal5 padp padn ckw vdd_die vss_die")
-    lines += ["", "* the lane", f"xlane {ports} lane cw={{cw}}", "cckw ckw vss_die 2f"]
+    sizes = "".join(f" {name}={value}" for name, value in lane_sizes(args).items())
+    lines += ["", "* the lane", f"xlane {ports} lane cw={{cw}}{sizes}", "cckw ckw vss_die 2f"]
+
+    # The bondwires start at the traffic current, and until the groups are on this sink draws what the
+    # lane's blocks do not, so the bondwires see no step at the wake. A start at 6 mA with the groups'
+    # 8 mA step at the wake rang through the first compared bits.
+    faded = wake + PRELOAD_HOLD + PRELOAD_FADE
+    if faded > first_fall + SETTLE_BITS * UNIT_INTERVAL:
+        raise SystemExit("lane: the wake preload runs into the compared bits")
+    blocks = "-".join(PARTS.values())
+    lines += ["", "* wake preload", f"bpreload vdd_die vss_die i=pwl(time, -1,1, {wake + PRELOAD_HOLD:.6e},1, "
+              f"{faded:.6e},0, 1,0)*({start_current:.6g}-{blocks})"]
 
     mean_p, mean_n = pad_means
-    lines += ["", "* far end, coupling capacitors at their mean charge", "xchannel padp padn opt channel"]
+    lines += ["", "* far end, coupling capacitors at their mean charge", "xchannel padp padn opt vss_die channel"]
     lines.append(f".ic v(xchannel.wirep)={mean_p:.4f} v(xchannel.anode)=0.25 "
                  f"v(xchannel.wiren)={mean_n:.4f} v(xchannel.cathode)=0")
 
@@ -271,8 +352,21 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     # lanes of 091562b these took a quarter of the iterations off and moved the eye by under 0.1 %.
     lines += ["", ".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9",
               f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {wave_file} v(opt) v(vdd_die) v(vss_die) i(v.xsupply.vsupply)", ".endc", ".end"]
+              "set wr_vecnames", "run", f"wrdata {wave_file} {' '.join(WAVES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
+
+
+def lane_sizes(args):
+    """Dummy size and decap split for the lane's subckt, when given; the lane's own defaults otherwise."""
+    sizes = {}
+    if args.dummy is not None:
+        sizes["dummy"] = f"{args.dummy:g}"
+    if args.decap is not None:
+        fields = args.decap.split(",")
+        if len(fields) != 3:
+            raise SystemExit(f"lane: --decap takes CDIRECT,CDAMPED,RDAMP, got {args.decap}")
+        sizes |= dict(zip(("cdirect", "cdamped", "rdamp"), fields))
+    return sizes
 
 
 def simulate(deck_path, folder, log_path):
@@ -317,6 +411,8 @@ def plot_eye(path, time, signal, start, latency, phase, threshold, corner, compa
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="run the behavioural stand-ins of bench/behav")
+    parser.add_argument("--params", help="parameter file of this corner: run the transistor lane outside signoff "
+                                         "with the given codes, no fits, no training and no model")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--rise", type=int)
@@ -324,15 +420,29 @@ def main():
     parser.add_argument("--td", type=int)
     parser.add_argument("--pcal", type=int)
     parser.add_argument("--ncal", type=int)
+    parser.add_argument("--dummy", type=float, help="size of the predriver's balancing dummy (lane default 1)")
+    parser.add_argument("--decap", help="decap split CDIRECT,CDAMPED,RDAMP, for example 30p,20p,14")
     parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
     parser.add_argument("--step", help="largest time step (default 1.5p)")
     parser.add_argument("--plot", help="write the eye as a PNG here")
     parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling bits")
     args = parser.parse_args()
+    if args.periods < 1:
+        raise SystemExit("lane: --periods must be at least 1")
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or "build/lane").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER") and not args.behavioural:
+    if args.params:
+        if os.environ.get("SIGNOFF_HEADER") or args.behavioural:
+            raise SystemExit("lane: --params runs the transistor lane outside signoff only")
+        missing = [key for key in CODE_NAMES if getattr(args, key) is None]
+        if missing:
+            raise SystemExit(f"lane: --params needs every code; missing {', '.join(missing)}")
+        from bench.fits import own_setup
+
+        corner = corner_from_limits(args.corner)
+        header, netlist = own_setup(corner, folder)
+    elif os.environ.get("SIGNOFF_HEADER") and not args.behavioural:
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
                   "temp": float(os.environ["SIGNOFF_TEMP"])}
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -342,39 +452,58 @@ def main():
         kit.write_text(kitcells.cells(KIT_CELLS))
         header, netlist = own_header(corner, folder), [ROOT / path for path in BEHAVIOURAL] + [kit]
     else:
-        raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane)")
+        raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane), "
+                         "or outside it with --params and every code")
 
     args.step = args.step or LARGEST_STEP
     report = {}
     trained = None
+    params = None
     if args.behavioural:
         chosen = BEHAVIOURAL_CODES | given_codes(args)
+    elif args.params:
+        params = Path(args.params).resolve()
+        chosen = given_codes(args)
     else:
         # Codes given on the command line (design sweeps) replace trained ones; signoff gives none.
         trained = trained_codes(corner["name"], folder / "model")
+        params = trained["params"]
         chosen = {key: trained[key] for key in CODE_NAMES} | given_codes(args)
         report = {"model_train_eye_ma": trained["eye_height_ma"], "fit_cpu_s": trained["fit_cpu_s"],
                   "train_cpu_s": trained["build_cpu_s"] + trained["cpu_s"]}
     compared = args.periods * 127
     stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
     wave_file = folder / "lane.wave"
-    pad_means = (fitted_pad_means(trained["params"], chosen) if trained is not None
-                 else mean_pad_levels(corner["vdd"]))
-    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared, pad_means)
+    if params is not None:
+        pad_means = fitted_pad_means(params, chosen)
+        start_current, start_parts = traffic_current(params, chosen, corner["vdd"])
+    else:
+        pad_means = mean_pad_levels(corner["vdd"])
+        start_current, start_parts = BEHAVIOURAL_START, {}
+    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared, pad_means,
+                            start_current)
     deck_path = folder / "lane.sp"
     deck_path.write_text(text)
     wave_file.unlink(missing_ok=True)
     cpu = simulate(deck_path, folder, folder / "lane.log")
 
-    waves = read_wrdata(wave_file, ["v(opt)", "v(vdd_die)", "v(vss_die)", "i(v.xsupply.vsupply)"])
+    waves = read_wrdata(wave_file, WAVES)
     time = waves["time"]
     start = first_fall + SETTLE_BITS * UNIT_INTERVAL
     result = eye(time, waves["v(opt)"], stream[SETTLE_BITS:SETTLE_BITS + compared], UNIT_INTERVAL, start,
                  max_latency_bits=MAX_LATENCY_BITS)
     window = start + result["latency_bits"] * UNIT_INTERVAL
-    supply_ripple = ripple(time, waves["v(vdd_die)"], waves["v(vss_die)"], window, window + compared * UNIT_INTERVAL)
-    energy = energy_per_bit(time, [corner["vdd"]] * len(time), -waves["i(v.xsupply.vsupply)"], window, compared,
-                            UNIT_INTERVAL)
+    stop = window + compared * UNIT_INTERVAL
+    vdd_die, vss_die = waves["v(vdd_die)"], waves["v(vss_die)"]
+    supply_ripple = ripple(time, vdd_die, vss_die, window, stop)
+    windows = ripple_windows(time, vdd_die, vss_die, window, compared, UNIT_INTERVAL, RIPPLE_WINDOW_BITS)
+    bounce = common_mode_bounce(time, vdd_die, vss_die, window, stop)
+
+    # Every part at the corner's vdd, as the total is taken
+    voltage = np.full(time.shape, corner["vdd"])
+    split = energy_split(time, voltage, -waves[SUPPLY], {name: waves[vector] for name, vector in PARTS.items()},
+                         window, compared, UNIT_INTERVAL)
+    traffic = split["total"] / (corner["vdd"] * UNIT_INTERVAL)
 
     plot = args.plot or (folder / "eye.png")
     plot_eye(plot, time, waves["v(opt)"], start, result["latency_bits"], result["phase"], result["threshold"],
@@ -386,7 +515,15 @@ def main():
         "eye_height_ma": result["height"],
         "eye_width_ui": result["width_ui"],
         "ripple_mv": supply_ripple * 1e3,
-        "energy_pj_per_bit": energy * 1e12,
+        "ripple_first_mv": windows[0] * 1e3,
+        "ripple_last_mv": windows[-1] * 1e3,
+        "cm_bounce_mv": bounce * 1e3,
+        "energy_pj_per_bit": split["total"] * 1e12,
+        **{f"energy_{name}_pj_per_bit": value * 1e12 for name, value in split["parts"].items()},
+        "energy_parts_error_pct": split["error_pct"],
+        "supply_start_ma": start_current * 1e3,
+        **{f"supply_start_{name}_ma": value * 1e3 for name, value in start_parts.items()},
+        "supply_traffic_ma": traffic * 1e3,
         "latency_bits": result["latency_bits"],
         "threshold_ma": result["threshold"],
         "cpu_s": cpu,

@@ -67,7 +67,7 @@ Vp sourcep 0 dc 0.35 ac 0.5
 Vn sourcen 0 dc 0.35 ac 0.5 180
 Rp sourcep padp 50
 Rn sourcen padn 50
-Xchannel padp padn opt channel
+Xchannel padp padn opt 0 channel
 .control
 set wr_singlescale
 set wr_vecnames

@@ -44,3 +44,18 @@ def energy_per_bit(time, voltage, current, start, bits, unit_interval):
         raise ValueError(f"energy_per_bit: energy is negative ({energy!r} J); "
                          f"check the sign of the supply current")
     return energy / int(bits)
+
+
+def energy_split(time, voltage, total, parts, start, bits, unit_interval):
+    """Return the energy per bit of the total and of each part, and the parts' shortfall.
+
+    total is the supply's delivered current and parts maps a name to the current of one part,
+    each positive when drawn from the supply. Every figure is taken as energy_per_bit takes it,
+    on the same window. error_pct is (sum of parts - total) / total in percent.
+    """
+    if not parts:
+        raise ValueError("energy_split: no parts given")
+    whole = energy_per_bit(time, voltage, total, start, bits, unit_interval)
+    shares = {name: energy_per_bit(time, voltage, current, start, bits, unit_interval)
+              for name, current in parts.items()}
+    return {"total": whole, "parts": shares, "error_pct": (sum(shares.values()) - whole) / whole * 100}

@@ -52,7 +52,7 @@ vp sourcep 0 pwl({side_p})
 vn sourcen 0 pwl({side_n})
 rp sourcep padp 50
 rn sourcen padn 50
-xchannel padp padn opt channel
+xchannel padp padn opt 0 channel
 .ic v(xchannel.wirep)={mean} v(xchannel.anode)=0.25 v(xchannel.wiren)={mean} v(xchannel.cathode)=0
 + v(padp)={mean} v(padn)={mean}
 .tran 0.1p {(BITS - 1) * UNIT_INTERVAL:.6e} 0 0.1p uic

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.energy import energy_per_bit
+from meas.energy import energy_per_bit, energy_split
 
 UNIT_INTERVAL = 62.5e-12
 
@@ -95,3 +95,62 @@ def test_bad_unit_interval():
     time = irregular_time(20e-9)
     with pytest.raises(ValueError):
         energy_per_bit(time, np.full_like(time, 0.7), np.full_like(time, 1e-3), 1e-9, 127, 0.0)
+
+
+# energy by part
+
+def split_waves(end=20e-9):
+    time = irregular_time(end)
+    parts = {"units": np.full_like(time, 5e-3), "predrv": 4e-3 + 2e-3 * np.sin(2 * np.pi * 2e9 * time),
+             "clocks": np.full_like(time, 1e-3)}
+    return time, parts
+
+
+def test_split_known_answer():
+    time, parts = split_waves()
+    total = sum(parts.values())
+    result = energy_split(time, np.full_like(time, 0.7), total, parts, 1e-9, 127, UNIT_INTERVAL)
+    assert result["total"] == pytest.approx(0.7 * 10e-3 * UNIT_INTERVAL, rel=1e-3)
+    assert result["parts"]["units"] == pytest.approx(0.7 * 5e-3 * UNIT_INTERVAL, rel=1e-9)
+    assert result["parts"]["clocks"] == pytest.approx(0.7 * 1e-3 * UNIT_INTERVAL, rel=1e-9)
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_split_shortfall_of_a_missing_part():
+    # a decap's share left out of the parts shows as the parts' shortfall
+    time, parts = split_waves()
+    total = sum(parts.values()) + 0.5e-3
+    result = energy_split(time, np.full_like(time, 0.7), total, parts, 1e-9, 127, UNIT_INTERVAL)
+    assert result["error_pct"] == pytest.approx(-0.5 / 10.5 * 100, rel=1e-3)
+
+
+def test_split_scales_by_two():
+    time, parts = split_waves()
+    total = sum(parts.values())
+    voltage = np.full_like(time, 0.7)
+    once = energy_split(time, voltage, total, parts, 1e-9, 254, UNIT_INTERVAL)
+    twice = energy_split(time, voltage, 2 * total, {name: 2 * value for name, value in parts.items()}, 1e-9, 254,
+                         UNIT_INTERVAL)
+    assert twice["total"] == pytest.approx(2 * once["total"], rel=1e-12)
+    assert twice["parts"] == pytest.approx({name: 2 * value for name, value in once["parts"].items()}, rel=1e-12)
+    assert twice["error_pct"] == pytest.approx(once["error_pct"], abs=1e-9)
+
+
+def test_split_needs_parts():
+    time, parts = split_waves()
+    with pytest.raises(ValueError, match="no parts"):
+        energy_split(time, np.full_like(time, 0.7), sum(parts.values()), {}, 1e-9, 127, UNIT_INTERVAL)
+
+
+def test_split_part_too_short():
+    time, parts = split_waves()
+    parts["clocks"] = parts["clocks"][:-1]
+    with pytest.raises(ValueError, match="clocks|current"):
+        energy_split(time, np.full_like(time, 0.7), parts["units"], parts, 1e-9, 127, UNIT_INTERVAL)
+
+
+def test_split_part_with_nan():
+    time, parts = split_waves()
+    parts["predrv"][50] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        energy_split(time, np.full_like(time, 0.7), parts["units"], parts, 1e-9, 127, UNIT_INTERVAL)
