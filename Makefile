@@ -3,9 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep
 
-test: unit signoff
+test: deps unit signoff
+
+# tools and Python packages a fresh machine lacks
+deps:
+	bash bench/deps.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -14,12 +18,12 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # transistor lane at tt through signoff (fits, training on the model, lane, model on the same bits)
-lane:
+lane: deps
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	cp build/signoff/gilda.sim.lane/spec/lane/tt/eye.png plots/eye_tt.png
 
 # model bench at tt: fits, training, idle return and the 1e-12 eye
-model:
+model: deps
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 logic:
@@ -58,5 +62,5 @@ optics:
 # SWEEP=dummy (dummy size at tt, ss and ff); SWEEP_OPTIONS passes more, for example --workers 4
 SWEEP ?= decap
 SWEEP_OPTIONS ?=
-sweep:
+sweep: deps
 	$(PYTHON) bench/sweep.py --set $(SWEEP) --folder build/sweep/$(SWEEP) --out build/sweep/$(SWEEP).md $(SWEEP_OPTIONS)
