@@ -327,9 +327,10 @@ def nearest_code(conductances):
 
 # the lane's driver
 
-LANE_PORTS = (["on_main", "on_rise", "on_fall", "on_dummy", "vss"] + [f"rise{index}" for index in range(4)]
+LANE_PORTS = (["on_main", "on_rise", "on_fall", "vss"] + [f"rise{index}" for index in range(4)]
               + [f"fall{index}" for index in range(4)] + [f"pcal{index}" for index in range(6)]
               + [f"ncal{index}" for index in range(6)])
+DUMMY_PORTS = (["on_dummy", "vss"] + [f"rise{index}" for index in range(4)] + [f"fall{index}" for index in range(4)])
 
 
 def driver(context):
@@ -343,7 +344,8 @@ def driver(context):
     drvs = sorted(pick(instances, ports, "drv", 2), key=lambda instance: sides.get(net(instance, "gm")) != "p")
     if [sides.get(net(instance, "gm")) for instance in drvs] != ["p", "n"]:
         raise FitFailed("the lane's drv instances are not driven by gpm and gnm")
-    nets = {port: net(predrv, port) for port in ("m", "mb", "md", "mdb", "tog")}
+    nets = {port: net(predrv, port) for port in ("m", "mb", "md", "mdb")}
+    nets["tog"] = net(dummy(context), "tog")
     nets |= {"padp": net(drvs[0], "pad"), "padn": net(drvs[1], "pad")}
     gates = {}
     for side in SIDES:
@@ -352,6 +354,15 @@ def driver(context):
             for index in range(4):
                 gates[f"g{side}{group}{index}"] = net(predrv, f"g{side}{group}{index}")
     return [predrv, *drvs], nets, gates
+
+
+def dummy(context):
+    """The balancing dummy beside the predriver. Only the charge fit runs it, since tog is still in the others."""
+    found, = pick(context["instances"], context["ports"], "predrv_dummy")
+    for port in DUMMY_PORTS:
+        if net(found, port) != port:
+            raise FitFailed(f"the lane ties predrv_dummy port {port} to {net(found, port)}, not to its own port")
+    return found
 
 
 # Emphasis levels move smoothly with the code, so each state and group is run at a few codes and
@@ -795,10 +806,15 @@ CHARGE_LEAD = 2
 CHARGE_BITS = 16
 CHARGE_FIRST_EDGE = 50e-12
 
+# With the balancing dummy built of gates, trapezoidal integration at 2 ps stopped on a time step too
+# small at the ser source at tt; gear at 1.5 ps runs through at every corner.
+CHARGE_STEP = "1.5p"
+
 
 def fit_charge(context, pcal, ncal, td_code):
     """Mean supply charge of a UI with and of one without a data transition, static current included."""
     instances, nets, _ = timing_nets(context)
+    instances = instances + [dummy(context)]
     bits = prbs7(127)[CHARGE_START:CHARGE_START + CHARGE_LEAD + CHARGE_BITS]
     toggle = [0]
     for index in range(1, len(bits)):
@@ -815,7 +831,7 @@ def fit_charge(context, pcal, ncal, td_code):
                "tog_points": pwl_text(1, [(when, 1 - level) for when, level in zip(edges, toggle)], vdd)}
     text = filled("charge.sp", {"setup": setup_lines(context),
                                 "instances": "\n".join(body), "pcal": pcal, "ncal": ncal, "td": td_code,
-                                "stop": f"{stop:.4e}", "step": context["step"], **sources, **nets})
+                                "stop": f"{stop:.4e}", "step": CHARGE_STEP, **sources, **nets})
     _, cpu = simulate(context["folder"], "charge", text)
     waves = read_wrdata(context["folder"] / "charge.txt", [f"v({nets['m']})", "i(vdd)"])
     time, supply = waves["time"], -waves["i(vdd)"]

@@ -8,6 +8,13 @@ Vsupply supplytop 0 {vdd}
 Rvdd supplytop vddbond 0.1 $ bondwire and trace loss
 Lvdd vddbond vdd_die 1n ic={istart}
 Lvss vss_die vssbond 1n ic={istart}
+
+* Bondwire loss at high frequency. With the pads on the die, nothing but these two inductors ties the
+* die's common mode to the board, and trapezoidal integration rang it at half the time step's rate
+* (39 mV peak to peak at tt). 1 kohm across each wire damps that and adds 0.01 ohm of series loss at
+* the supply loop's 540 MHz.
+Rvddloss vddbond vdd_die 1k
+Rvssloss vss_die vssbond 1k
 Rvss vssbond 0 0.1 $ bondwire and trace loss
 
 * die rails less the drop of istart across Rvdd and Rvss

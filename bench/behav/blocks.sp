@@ -95,8 +95,8 @@ xmdb mdbi mdb vdd vss behav_buf
 .ends edge
 
 * pulse gates: rise is m high and md low, fall is m low and md high, each with its code bit
-.subckt predrv m mb md mdb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
-+ on_main on_rise on_fall on_dummy
+.subckt predrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
++ on_main on_rise on_fall
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
@@ -183,6 +183,11 @@ bpdf5 pdf5 vss v = {(v(vdd)-v(vss))*hi(v(ncal5),v(vdd))*hi(v(on_fall),v(vdd))}
 bpdf6 pdf6 vss v = {(v(vdd)-v(vss))*hi(v(on_fall),v(vdd))}
 bkeep keep vss v = {(v(vdd)-v(vss))*(1-hi(v(on_main),v(vdd)))}
 .ends predrv
+
+* balancing dummy, no charge in the behavioural lane
+.subckt predrv_dummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd vss cw=0.15f dummy=1
+Rtog tog vss 1g
+.ends predrv_dummy
 
 * 6 kohm to mid-supply while keep is high
 .subckt keeper keep pad vdd vss cw=0.15f

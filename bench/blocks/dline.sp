@@ -40,8 +40,8 @@ Xedge ser serb serd serdb m mb md mdb vdd 0 edge cw=0.15f
 
 * Every emphasis unit on, tog held, cal code 25 on both sides at every corner. The cal code
 * moves the pads only, and the unit gates carry the same data devices at any code.
-Xpredrv m mb md mdb low vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd
+Xpredrv m mb md mdb vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd
 + vdd low low vdd vdd low vdd low low vdd vdd low
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6

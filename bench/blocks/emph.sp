@@ -47,8 +47,8 @@ Xsrc_fall2 0 vdd fall2_in fall2 INVx2_ASAP7_75t_R
 Xsrc_fall3 0 vdd fall3_in fall3 INVx2_ASAP7_75t_R
 
 * every enable on, tog held, cal code 25 on both sides at every corner
-Xpredrv m mb md mdb low rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
-+ vdd vdd vdd vdd
+Xpredrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
++ vdd vdd vdd
 + vdd low low vdd vdd low vdd low low vdd vdd low
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6

@@ -97,13 +97,14 @@ Vncal4 ncal4 0 {vdd}
 Vncal5 ncal5 0 0
 
 * device under test
-Xdut m mb md mdb tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on on on on
+Xdut m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on on on
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
 + gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3 gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
 + keep vddpre 0 predrv cw={cw}
+Xdummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on vddpre 0 predrv_dummy cw={cw}
 
 * both driver sides, pads into 50 ohm to mid-supply
 Xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3

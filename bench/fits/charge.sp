@@ -52,7 +52,7 @@ Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
 @instances@
 
 .options rshunt=1e10
-.options klu noopiter gminsteps=0
+.options klu noopiter gminsteps=0 method=gear reltol=5e-3 vntol=1e-4 abstol=1e-9
 
 .tran 1p @stop@ 0 @step@
 
