@@ -145,144 +145,64 @@ xpdf5 ncal5 pdf6 pdf5 vdd vss predrv_and n=2 p=2 cw={cw} $ static, sized for set
 * which hold tog still, solve the predriver without it.
 .subckt predrv_dummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd vss cw=0.15f dummy=1
 
-* tog moves in every UI where the data does not. Each of its edges switches one of two copies of a
-* side's path from the taper to the unit gates, so a quiet UI draws a data edge's charge with the same
-* devices at every corner. A copy's delayed taper starts from the other copy's first stage, so it
-* arrives inverted and the last stages switch as levels where the data forms pulses, and the code
-* bits gate the emphasis stages as they do in the data path.
-* The emphasis path is built at half size. At full size it drew 270 fC a toggle at tt with rise 15
-* and fall 15, where the data's pulses draw 129 fC: while a pulse lasts its units stop fighting the
-* main group, and the static current saved takes back about half of its charge. The main gates are
-* 53 units rather than 32 to carry the taper load that the halved last stages leave off.
-* dummy scales every part in whole fins. At 0 every device keeps one fin, because the models refuse
-* nfin=0 and a device with m=0 leaves the matrix singular, so hold on_dummy low for no dummy at all.
-.func dummyfins(count) {max(1,floor(count*dummy+0.5))}
-xtogb tog togb vdd vss predrv_inv n={dummyfins(3)} p={dummyfins(4)} cw={cw*dummy} $ about the edge cell's output stage
-xdp0 tog on_dummy dp0 vdd vss predrv_nand2f na={dummyfins(40)} nb={dummyfins(40)} pa={dummyfins(28)} pb={dummyfins(28)}
-+ cw={cw*dummy} $ gated first stage, tog's load as before
-xdn0 togb on_dummy dn0 vdd vss predrv_nand2f na={dummyfins(40)} nb={dummyfins(40)} pa={dummyfins(28)} pb={dummyfins(28)}
-+ cw={cw*dummy} $ same as the first copy
-xdp dp0 dn0 rise0 rise1 rise2 rise3 riseb0 riseb1 riseb2 riseb3 fall0 fall1 fall2 fall3
-+ vdd vss predrv_dummyp s={dummy} cw={cw}
-xdn dn0 dp0 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 fallb0 fallb1 fallb2 fallb3
-+ vdd vss predrv_dummyn s={dummy} cw={cw}
+* tog moves in every UI where the data does not, and each of its edges charges one of two copies:
+* a taper into the data gates of units, as a data edge charges the unit gates through the
+* predriver. Gate loads follow VDD and the devices at every corner, where an ideal capacitor
+* followed cscale. The emphasis segments are gated by the code bits, so the dummy's charge follows
+* the codes as the pulses do. dummy scales every load and taper in whole fins; at 0 every device
+* keeps one fin, because the models refuse nfin=0, so hold on_dummy low for no dummy at all.
 
-* code complements
-xriseb0 rise0 riseb0 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xriseb1 rise1 riseb1 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xriseb2 rise2 riseb2 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xriseb3 rise3 riseb3 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xfallb0 fall0 fallb0 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xfallb1 fall1 fallb1 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xfallb2 fall2 fallb2 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
-xfallb3 fall3 fallb3 vdd vss predrv_inv n=1 p=1 cw={cw} $ static
+* first stages
+xtogb tog togb vdd vss predrv_inv n=3 p=4 cw={cw} $ about the edge cell's output stage
+xdp1 tog on_dummy dp1 vdd vss predrv_nand2f na=40 nb=40 pa=28 pb=28 cw={cw} $ gated first stage, tog's load as before
+xdn1 togb on_dummy dn1 vdd vss predrv_nand2f na=40 nb=40 pa=28 pb=28 cw={cw} $ same as the first copy
+
+* copies
+xdp dp1 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 vdd vss predrv_dummy_copy s={dummy} cw={cw}
+xdn dn1 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 vdd vss predrv_dummy_copy s={dummy} cw={cw}
 .ends predrv_dummy
 
-* dummy copy of side P
-.subckt predrv_dummyp a1 b0 rise0 rise1 rise2 rise3 riseb0 riseb1 riseb2 riseb3 fall0 fall1 fall2 fall3
-+ vdd vss s=1 cw=0.15f
+* one copy of the dummy
+.subckt predrv_dummy_copy in rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 vdd vss s=1 cw=0.15f
++ main=94 seg=1.3
 .func fins(count) {max(1,floor(count*s+0.5))}
-.param cwd={cw*s}
 
-* level tapers
-xa2 a1 a2 vdd vss predrv_invf n={fins(80)} p={fins(160)} cw={cwd} $ as xap2
-xa3 a2 a vdd vss predrv_invf n={fins(320)} p={fins(640)} cw={cwd} $ as xap3
-xb1 b0 b1 vdd vss predrv_invf n={fins(15)} p={fins(21)} cw={cwd} $ half of xbp1
-xb2 b1 b vdd vss predrv_invf n={fins(60)} p={fins(84)} cw={cwd} $ half of xbp2
+* taper
+xt2 in t2 vdd vss predrv_invf n={fins(80)} p={fins(112)} cw={cw} $ fan-out 4
+xt3 t2 t3 vdd vss predrv_invf n={fins(320)} p={fins(450)} cw={cw} $ drives the main loads in about a data edge's time
 
-* enable stages
-xer0 b riseb0 er0 vdd vss predrv_nor2f na={fins(12)} nb={fins(12)} pa={fins(24)} pb={fins(36)} cw={cwd} $ half of xbpr0
-xer1 b riseb1 er1 vdd vss predrv_nor2f na={fins(12)} nb={fins(12)} pa={fins(24)} pb={fins(36)} cw={cwd} $ half of xbpr1
-xer2 b riseb2 er2 vdd vss predrv_nor2f na={fins(24)} nb={fins(24)} pa={fins(48)} pb={fins(72)} cw={cwd} $ half of xbpr2
-xer3 b riseb3 er3 vdd vss predrv_nor2f na={fins(48)} nb={fins(48)} pa={fins(96)} pb={fins(144)} cw={cwd} $ half of xbpr3
-xef0 b fall0 ef0 vdd vss predrv_nand2f na={fins(18)} nb={fins(27)} pa={fins(15)} pb={fins(15)} cw={cwd} $ half of xbpf0
-xef1 b fall1 ef1 vdd vss predrv_nand2f na={fins(18)} nb={fins(27)} pa={fins(15)} pb={fins(15)} cw={cwd} $ half of xbpf1
-xef2 b fall2 ef2 vdd vss predrv_nand2f na={fins(36)} nb={fins(54)} pa={fins(30)} pb={fins(30)} cw={cwd} $ half of xbpf2
-xef3 b fall3 ef3 vdd vss predrv_nand2f na={fins(72)} nb={fins(108)} pa={fins(60)} pb={fins(60)} cw={cwd} $ half of xbpf3
+* main loads, twelve equal parts of under eight units each
+xgm1 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm2 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm3 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm4 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm5 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm6 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm7 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm8 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm9 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm10 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm11 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
+xgm12 t3 vdd vss predrv_gateload np={fins(30*main/12)} nn={fins(22*main/12)} cw={cw} $ a twelfth of the main load
 
-* last stages
-xm a gm vdd vss predrv_stack na={fins(480)} nb={fins(720)} pa={fins(624)} pb={fins(960)} cw={cwd} $ as xpm
-xr0 a er0 gr0 vdd vss predrv_nand2f na={fins(20)} nb={fins(30)} pa={fins(26)} pb={fins(18)} cw={cwd} $ half of xpr0
-xr1 a er1 gr1 vdd vss predrv_nand2f na={fins(20)} nb={fins(30)} pa={fins(26)} pb={fins(18)} cw={cwd} $ half of xpr1
-xr2 a er2 gr2 vdd vss predrv_nand2f na={fins(40)} nb={fins(60)} pa={fins(52)} pb={fins(36)} cw={cwd} $ half of xpr2
-xr3 a er3 gr3 vdd vss predrv_nand2f na={fins(80)} nb={fins(120)} pa={fins(104)} pb={fins(72)} cw={cwd} $ half of xpr3
-xf0 a ef0 gf0 vdd vss predrv_nor2f na={fins(20)} nb={fins(14)} pa={fins(26)} pb={fins(40)} cw={cwd} $ half of xpf0
-xf1 a ef1 gf1 vdd vss predrv_nor2f na={fins(20)} nb={fins(14)} pa={fins(26)} pb={fins(40)} cw={cwd} $ half of xpf1
-xf2 a ef2 gf2 vdd vss predrv_nor2f na={fins(40)} nb={fins(28)} pa={fins(52)} pb={fins(80)} cw={cwd} $ half of xpf2
-xf3 a ef3 gf3 vdd vss predrv_nor2f na={fins(80)} nb={fins(56)} pa={fins(104)} pb={fins(160)} cw={cwd} $ half of xpf3
-
-* unit gates
-* The main gates are 32 units' data gates and 21 units for the halved last stages, in loads of at
-* most eight units. As one load of 53 units they stopped a bare predriver run on a time step too small.
-xgm1 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm2 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm3 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm4 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm5 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm6 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm7 gm vdd vss predrv_gateload np={fins(150)} nn={fins(110)} cw={cwd} $ five units
-xgr0 gr0 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ one unit and its padding, at half
-xgr1 gr1 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ two units, at half
-xgr2 gr2 vdd vss predrv_gateload np={fins(60)} nn={fins(44)} cw={cwd} $ four units, at half
-xgr3 gr3 vdd vss predrv_gateload np={fins(120)} nn={fins(88)} cw={cwd} $ eight units, at half
-xgf0 gf0 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ one unit and its padding, at half
-xgf1 gf1 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ two units, at half
-xgf2 gf2 vdd vss predrv_gateload np={fins(60)} nn={fins(44)} cw={cwd} $ four units, at half
-xgf3 gf3 vdd vss predrv_gateload np={fins(120)} nn={fins(88)} cw={cwd} $ eight units, at half
-.ends predrv_dummyp
-
-* dummy copy of side N
-.subckt predrv_dummyn a1 b0 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 fallb0 fallb1 fallb2 fallb3
-+ vdd vss s=1 cw=0.15f
-.func fins(count) {max(1,floor(count*s+0.5))}
-.param cwd={cw*s}
-
-* level tapers
-xa2 a1 a2 vdd vss predrv_invf n={fins(80)} p={fins(160)} cw={cwd} $ as xan2
-xa3 a2 a vdd vss predrv_invf n={fins(320)} p={fins(640)} cw={cwd} $ as xan3
-xb1 b0 b1 vdd vss predrv_invf n={fins(15)} p={fins(21)} cw={cwd} $ half of xbn1
-xb2 b1 b vdd vss predrv_invf n={fins(75)} p={fins(105)} cw={cwd} $ half of xbn2
-
-* enable stages
-xer0 b rise0 er0 vdd vss predrv_nand2f na={fins(18)} nb={fins(27)} pa={fins(15)} pb={fins(15)} cw={cwd} $ half of xbnr0
-xer1 b rise1 er1 vdd vss predrv_nand2f na={fins(18)} nb={fins(27)} pa={fins(15)} pb={fins(15)} cw={cwd} $ half of xbnr1
-xer2 b rise2 er2 vdd vss predrv_nand2f na={fins(36)} nb={fins(54)} pa={fins(30)} pb={fins(30)} cw={cwd} $ half of xbnr2
-xer3 b rise3 er3 vdd vss predrv_nand2f na={fins(72)} nb={fins(108)} pa={fins(60)} pb={fins(60)} cw={cwd} $ half of xbnr3
-xef0 b fallb0 ef0 vdd vss predrv_nor2f na={fins(16)} nb={fins(12)} pa={fins(24)} pb={fins(36)} cw={cwd} $ half of xbnf0
-xef1 b fallb1 ef1 vdd vss predrv_nor2f na={fins(16)} nb={fins(12)} pa={fins(24)} pb={fins(36)} cw={cwd} $ half of xbnf1
-xef2 b fallb2 ef2 vdd vss predrv_nor2f na={fins(32)} nb={fins(24)} pa={fins(48)} pb={fins(72)} cw={cwd} $ half of xbnf2
-xef3 b fallb3 ef3 vdd vss predrv_nor2f na={fins(64)} nb={fins(48)} pa={fins(96)} pb={fins(144)} cw={cwd} $ half of xbnf3
-
-* last stages
-xm a gm vdd vss predrv_stack na={fins(480)} nb={fins(720)} pa={fins(624)} pb={fins(960)} cw={cwd} $ as xnm
-xr0 a er0 gr0 vdd vss predrv_nor2f na={fins(20)} nb={fins(21)} pa={fins(26)} pb={fins(40)} cw={cwd} $ half of xnr0
-xr1 a er1 gr1 vdd vss predrv_nor2f na={fins(20)} nb={fins(21)} pa={fins(26)} pb={fins(40)} cw={cwd} $ half of xnr1
-xr2 a er2 gr2 vdd vss predrv_nor2f na={fins(40)} nb={fins(42)} pa={fins(52)} pb={fins(80)} cw={cwd} $ half of xnr2
-xr3 a er3 gr3 vdd vss predrv_nor2f na={fins(80)} nb={fins(84)} pa={fins(104)} pb={fins(160)} cw={cwd} $ half of xnr3
-xf0 a ef0 gf0 vdd vss predrv_nand2f na={fins(20)} nb={fins(30)} pa={fins(26)} pb={fins(36)} cw={cwd} $ half of xnf0
-xf1 a ef1 gf1 vdd vss predrv_nand2f na={fins(20)} nb={fins(30)} pa={fins(26)} pb={fins(36)} cw={cwd} $ half of xnf1
-xf2 a ef2 gf2 vdd vss predrv_nand2f na={fins(40)} nb={fins(60)} pa={fins(52)} pb={fins(72)} cw={cwd} $ half of xnf2
-xf3 a ef3 gf3 vdd vss predrv_nand2f na={fins(80)} nb={fins(120)} pa={fins(104)} pb={fins(144)} cw={cwd} $ half of xnf3
-
-* unit gates
-* The main gates are 32 units' data gates and 21 units for the halved last stages, in loads of at
-* most eight units. As one load of 53 units they stopped a bare predriver run on a time step too small.
-xgm1 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm2 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm3 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm4 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm5 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm6 gm vdd vss predrv_gateload np={fins(240)} nn={fins(176)} cw={cwd} $ eight units
-xgm7 gm vdd vss predrv_gateload np={fins(150)} nn={fins(110)} cw={cwd} $ five units
-xgr0 gr0 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ one unit and its padding, at half
-xgr1 gr1 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ two units, at half
-xgr2 gr2 vdd vss predrv_gateload np={fins(60)} nn={fins(44)} cw={cwd} $ four units, at half
-xgr3 gr3 vdd vss predrv_gateload np={fins(120)} nn={fins(88)} cw={cwd} $ eight units, at half
-xgf0 gf0 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ one unit and its padding, at half
-xgf1 gf1 vdd vss predrv_gateload np={fins(30)} nn={fins(22)} cw={cwd} $ two units, at half
-xgf2 gf2 vdd vss predrv_gateload np={fins(60)} nn={fins(44)} cw={cwd} $ four units, at half
-xgf3 gf3 vdd vss predrv_gateload np={fins(120)} nn={fins(88)} cw={cwd} $ eight units, at half
-.ends predrv_dummyn
+* emphasis segments, switched by the code bits
+xsr0 t2 rise0 sr0 vdd vss predrv_nand2f na={fins(10)} nb={fins(10)} pa={fins(13)} pb={fins(13)} cw={cw} $ one code unit
+xsr1 t2 rise1 sr1 vdd vss predrv_nand2f na={fins(20)} nb={fins(20)} pa={fins(26)} pb={fins(26)} cw={cw} $ two code units
+xsr2 t2 rise2 sr2 vdd vss predrv_nand2f na={fins(40)} nb={fins(40)} pa={fins(52)} pb={fins(52)} cw={cw} $ four code units
+xsr3 t2 rise3 sr3 vdd vss predrv_nand2f na={fins(80)} nb={fins(80)} pa={fins(104)} pb={fins(104)} cw={cw} $ eight code units
+xsf0 t2 fall0 sf0 vdd vss predrv_nand2f na={fins(10)} nb={fins(10)} pa={fins(13)} pb={fins(13)} cw={cw} $ one code unit
+xsf1 t2 fall1 sf1 vdd vss predrv_nand2f na={fins(20)} nb={fins(20)} pa={fins(26)} pb={fins(26)} cw={cw} $ two code units
+xsf2 t2 fall2 sf2 vdd vss predrv_nand2f na={fins(40)} nb={fins(40)} pa={fins(52)} pb={fins(52)} cw={cw} $ four code units
+xsf3 t2 fall3 sf3 vdd vss predrv_nand2f na={fins(80)} nb={fins(80)} pa={fins(104)} pb={fins(104)} cw={cw} $ eight code units
+xgr0 sr0 vdd vss predrv_gateload np={fins(30*seg)} nn={fins(22*seg)} cw={cw} $ one code unit of load
+xgr1 sr1 vdd vss predrv_gateload np={fins(60*seg)} nn={fins(44*seg)} cw={cw} $ two code units of load
+xgr2 sr2 vdd vss predrv_gateload np={fins(120*seg)} nn={fins(88*seg)} cw={cw} $ four code units of load
+xgr3 sr3 vdd vss predrv_gateload np={fins(240*seg)} nn={fins(176*seg)} cw={cw} $ eight code units of load
+xgf0 sf0 vdd vss predrv_gateload np={fins(30*seg)} nn={fins(22*seg)} cw={cw} $ one code unit of load
+xgf1 sf1 vdd vss predrv_gateload np={fins(60*seg)} nn={fins(44*seg)} cw={cw} $ two code units of load
+xgf2 sf2 vdd vss predrv_gateload np={fins(120*seg)} nn={fins(88*seg)} cw={cw} $ four code units of load
+xgf3 sf3 vdd vss predrv_gateload np={fins(240*seg)} nn={fins(176*seg)} cw={cw} $ eight code units of load
+.ends predrv_dummy_copy
 
 * fast inverter
 * Low-threshold devices in every switching stage, because with regular ones the last stages
