@@ -17,7 +17,7 @@ from bench import model  # noqa: E402
 
 CODE_NAMES = ("rise", "fall", "td", "pcal", "ncal")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-LANE_DEFAULT_DECAP = "30p,20p,14"
+LANE_DEFAULT_DECAP = "40p,10p,14"
 
 # The decap budget is 50 pF: a direct part, the rest behind the damping resistor, and one point
 # with all of it direct.

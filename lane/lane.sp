@@ -2,7 +2,11 @@
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 por en on_main on_rise on_fall on_dummy
 + td0 td1 td2 td3 td4 rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
 + pcal0 pcal1 pcal2 pcal3 pcal4 pcal5 ncal0 ncal1 ncal2 ncal3 ncal4 ncal5
-+ padp padn ckw vdd vss cw=0.15f dummy=1 cdirect=30p cdamped=20p rdamp=14
++ padp padn ckw vdd vss cw=0.15f dummy=0.9 cdirect=40p cdamped=10p rdamp=14
+
+* The balancing dummy runs at 0.9 of its full size, the least of the sizes swept on the lane that
+* kept the supply ripple at or under 25 mV at every corner (20.9 mV at ff), and the decap is 40 pF
+* direct and 10 pF damped, which gave 16.7 mV at ff against 20.0 mV for 30 and 20 pF.
 
 * supply current sense
 * Each group of blocks takes its supply through its own 0 V source, so a bench can split the

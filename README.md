@@ -134,6 +134,53 @@ In both CI runs the logic bench (`bench/logic.py`, model with `model/params_tt.t
 tests with 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
 fault `tests/faults/zcal_one_order.patch` was caught by the logic bench.
 
+## Supply decoupling and the dummy's size
+
+The decap's 50 pF budget was split and damped in a sweep at ff, the corner with the most ripple,
+and the balancing dummy was then sized over the three corners. Every point is the transistor lane
+(schematic) outside signoff with `make sweep` (`bench/sweep.py`) on commit a087d19: one compared
+PRBS7 period after the 48 settling bits, the codes trained on the model at each corner (rise,
+fall, td, pcal, ncal of 11, 15, 24, 25, 25 at tt, 11, 15, 12, 40, 38 at ss and 12, 15, 31, 14, 14
+at ff), and parameter files fitted outside signoff on commit 72fb98e, whose dummy came before the
+final one. Those files set the bondwires' start current, which the bench's preload carries until
+the groups are on. The points at size 0.9 ran on the same commit through `bench/lane.py --params`
+with the same codes and files. Every point that ran through had 0 errors in 127 bits.
+
+| decap at ff (direct, damped, damping) | ripple (mV) | first, last 64 bits (mV) | eye (mA) |
+|---|---|---|---|
+| 20 pF, 30 pF, 7 ohm | 24.85 | 23.05, 24.85 | 4.793 |
+| 20 pF, 30 pF, 14 ohm | 26.84 | 24.57, 26.84 | 4.796 |
+| 20 pF, 30 pF, 28 ohm | 28.90 | 25.89, 28.90 | 4.801 |
+| 30 pF, 20 pF, 7 ohm | stopped with a time step too small at 8.0 ns | | |
+| 30 pF, 20 pF, 14 ohm (the earlier split) | 20.02 | 18.23, 20.02 | 4.790 |
+| 30 pF, 20 pF, 28 ohm | 20.68 | 18.97, 20.68 | 4.792 |
+| 40 pF, 10 pF, 7 ohm | 16.41 | 15.63, 16.41 | 4.786 |
+| 40 pF, 10 pF, 14 ohm (chosen) | 16.74 | 15.61, 16.74 | 4.786 |
+| 40 pF, 10 pF, 28 ohm | 16.97 | 15.71, 16.97 | 4.787 |
+| 50 pF, none | 14.86 | 14.40, 14.86 | 4.784 |
+
+In traffic the direct part takes each UI's edge charge, so the more of the budget is direct, the
+less ripple. All 50 pF direct gives the least, but it leaves the 540 MHz loop of the bondwires
+and the decap with no damping, and every step of the lane's current (wake, a rate switch) would
+ring in it. We keep 10 pF behind 14 ohm, 1.9 mV above the all-direct split, and the damping
+resistor moves the ripple by under 0.6 mV. The energy was 0.731 pJ/b at every split. One point
+stopped with a time step too small, as the ff lane has done before (`doc/failures.md`).
+
+| dummy size | tt ripple (mV), energy (pJ/b) | ss ripple (mV), energy (pJ/b) | ff ripple (mV), energy (pJ/b) |
+|---|---|---|---|
+| 1 | 13.85, 0.609 | 7.87, 0.526 | 16.74, 0.731 |
+| 0.9 (chosen) | 17.43, 0.594 | 11.33, 0.514 | 20.95, 0.712 |
+| 0.75 | 23.82, 0.572 | 17.79, 0.495 | 29.84, 0.682 |
+| 0.5 | 36.59, 0.535 | 29.66, 0.464 | 47.18, 0.634 |
+| 0.25 | 49.76, 0.497 | 42.72, 0.433 | 66.52, 0.585 |
+| 0 | 62.98, 0.461 | 56.11, 0.403 | 86.68, 0.537 |
+
+The dummy at 0.9 of its full size is the least of these that holds the ripple at or under 25 mV at
+every corner, and it saves 0.015 pJ/b at tt against the full size. The dummy's share of the
+energy is about 0.15 pJ/b at tt at full size (0.609 against 0.461 pJ/b without it), against about
+0.21 pJ/b for the earlier 800 fF capacitors. At size 0 every device of the dummy keeps one fin, so
+that row still carries a few fC a toggle.
+
 ## How the lane bench runs
 
 `bench/lane.py` is the lane bench. At each corner it first fits the model (`bench/fits.py`, below),
@@ -146,36 +193,70 @@ static register outputs.
 The deck takes the corner's header and cell netlist (`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`),
 the levels in `lane/`, the channel and supply models and two kit cells as source impedances. The
 four clock phases come from ideal 10 ps edges through kit BUFx4 cells, the eight data streams and
-por through kit INVx2 cells. The phases are the board's and are referenced to it; d, por and the
-static register outputs stand for the logic on the die, so they are referenced to vss_die and the
-INVx2 cells have a supply of their own between vss_die and a node one VDD above it. The supply starts up with the bondwires carrying current, every
-other node starts at zero, and por is released at 1.11 ns. div2 then starts ck2 on the third
-rising edge of k0, and the bench changes d on the falling edges of ck2 from 2.0 ns on. PRBS7
-(x^7 + x^6 + 1, seed 0x7F) runs for 48 bits to settle, and the next 381 bits are compared at the
-eye centre. The coupling capacitors start at their mean charge in PRBS7 traffic, taken from the
-fitted levels and the share of time each pulse is on at the trained codes. The lane sits in idle
-until its first bits, with the main, rise and fall groups off and the keeper holding the pads, so
-the capacitors keep that charge through the reset. The groups come on together 650 ps after the
-first word is launched, inside the first run of seven ones. The largest time step is 1.5 ps at every corner, because a 2 ps step can stop with a time step too
-small (`doc/failures.md`). The stimulus sources are behavioural pwl functions, which give ngspice no
+por through kit INVx2 cells. Every one of these sources stands for a circuit on the die (the
+clock distribution and the logic), so the sources and their kit cells are referenced to vss_die
+and have a supply of their own between vss_die and a node one VDD above it. The pads' 150 fF of
+pad and ESD capacitance returns to vss_die, because the pad metal and the ESD diodes face the
+substrate. With the pads returned to the board, the predriver's P/N skew pumped charge through
+the bondwires and the die's common mode moved 329 mV against the board at ss. The lane bench
+prints that bounce (cm_bounce_mv).
+
+The lane's blocks take their supply through three 0 V sources inside `lane/lane.sp`: the clock
+buffers, divider and serialiser (ckbuf, div2, lm84, mux41), the emphasis path (dline, edge,
+predrv and the balancing dummy), and the two driver sides. The bench integrates each over the
+compared bits and prints the energy per bit of each part beside the total, and how far the sum of
+the parts is from the total (the decap and the pad capacitors take the rest).
+
+The supply starts with the die rails up and the bondwires carrying the traffic current that the
+fits give: the units' static current, the charge per UI of the predriver, dummy and sides, the
+load current that the pads drive into the VCSEL at the trained codes, and the serialiser's clock
+path. The divider, lm84, the delay line and the edge gates are left out, which makes the start
+about 1 mA off at tt. Until the lane wakes, a bench sink on the die draws the difference between
+that current and what the lane draws, so the bondwire current does not step at wake. The sink
+holds for 500 ps after the groups come on and then fades out over 1.5 ns, because the sides take
+about 400 ps to reach their current and a sink that stepped off with the enables rang into the
+compared bits. Each bondwire carries 1 kohm in parallel as its loss at high frequency, which
+keeps trapezoidal integration from ringing the die's common mode (`doc/failures.md`).
+
+Every other node starts at zero, and por is released at 1.11 ns. div2 then starts ck2 on the
+third rising edge of k0, and the bench changes d on the falling edges of ck2 from 2.0 ns on.
+PRBS7 (x^7 + x^6 + 1, seed 0x7F) runs for 48 bits to settle, and the next 381 bits are compared
+at the eye centre. The coupling capacitors start at their mean charge in PRBS7 traffic, taken from
+the fitted levels and the share of time each pulse is on at the trained codes. The lane sits in
+idle until its first bits, with the main, rise and fall groups off and the keeper holding the
+pads, so the capacitors keep that charge through the reset. The groups come on together 650 ps
+after the first word is launched, inside the first run of seven ones. The largest time step is
+1.5 ps at every corner, because a 2 ps step can stop with a time step too small
+(`doc/failures.md`). The stimulus sources are behavioural pwl functions, which give ngspice no
 breakpoint at every edge, and the Newton tolerances are looser than the defaults (reltol 5e-3,
 vntol 0.1 mV, abstol 1 nA). On the lanes of 091562b the two took about a quarter of the CPU time
 off and moved the eye, ripple and energy by under 0.2 % (reltol 5e-3 run at tt, 1e-2 at every
-corner). Last, the model runs with the same
-codes on the same PRBS7 bits, sent by the logic, and its eye is measured by the same code.
+corner). Last, the model runs with the same codes on the same PRBS7 bits, sent by the logic, and
+its eye is measured by the same code.
 
 | figure | meaning |
 |---|---|
 | prbs7_errors, prbs7_bits | bits on the wrong side of the threshold at the eye centre, and bits compared |
 | eye_height_ma, eye_width_ui | opening at the centre (equivalent VCSEL current) and open width at the threshold |
 | ripple_mv | peak to peak of vdd_die - vss_die over the compared bits |
+| ripple_first_mv, ripple_last_mv | the same in the first and in the last 64-bit window of the compared bits |
+| cm_bounce_mv | peak to peak of the die's common mode, (vdd_die + vss_die) / 2, against the board over the compared bits |
 | energy_pj_per_bit | supply energy over the compared bits (three whole PRBS7 periods) per bit, clock buffers in, VCSEL bias out |
+| energy_units_pj_per_bit, energy_predrv_pj_per_bit, energy_clocks_pj_per_bit | the same for the driver sides, for the emphasis path with the predriver and dummy, and for the clock buffers, divider and serialiser, from the lane's own sense sources |
+| energy_parts_error_pct | sum of the three parts less the total, in percent of the total |
+| supply_start_ma, supply_traffic_ma | the bondwires' start current from the fits (and its parts), and the mean supply current measured over the compared bits |
 | latency_bits, threshold_ma | where the eye was found, for the record |
 | rise, fall, td, pcal, ncal | the codes the logic trained and read back |
 | model_eye_height_ma, model_eye_width_ui | the model's eye on the same bits with the same codes |
 | model_eye_error_pct | abs(model - transistors) / transistors on eye height |
 | model_train_eye_ma | the best eye the training found on the model |
 | cpu_s, fit_cpu_s, train_cpu_s, model_cpu_s | CPU time of the lane's ngspice run, the fits, the Verilator build and training, and the model run |
+
+For design sweeps the same script runs the transistor lane outside signoff, with its own header
+and cell netlist, given codes and a given parameter file (`--params`), so no fits and no training
+run: `--dummy` and `--decap CDIRECT,CDAMPED,RDAMP` set the lane's dummy size and decap split, and
+`--periods` the compared PRBS7 periods. `bench/sweep.py` (`make sweep`) fits and trains once a
+corner and runs the points in parallel workers, one folder and one ngspice thread each.
 
 The eye, ripple, energy and statistical-eye measurements are our own code in `meas/`, with tests
 in `tests/`.

@@ -20,6 +20,12 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The optical model's first Newton step failed.** From zero, the log-photon state took a step to about -3400 and the operating point failed. The model carries a `.nodeset` near the 5 mA bias, and an initial condition at the same point for `uic` runs.
 
+**The die's common mode rang at half the step rate.** With the pads' capacitance on vss_die, nothing but the two bondwires tied the die's common mode to the board, and trapezoidal integration rang that node pair at 333 GHz, one period every two 1.5 ps steps. On the tt lane with the gate-built dummy the die's common mode grew to 39 mV peak to peak over the first PRBS7 period while the differential supply was unchanged. A 1 kohm resistor across each bondwire, which adds 0.01 ohm of series loss at the supply loop's 540 MHz, took it to 0.38 mV with the same 17.6 mV of differential ripple (300 ohm gave 0.21 mV). The bench supply carries the 1 kohm.
+
+**A preload that stepped off with the group enables still rang.** The bondwires start at the traffic current from the fits, so before wake a bench sink on the die draws what the lane does not. When the sink stepped off at the enables, the die overshot by 26 mV and the 64-bit window from 4.1 to 8.1 ns at tt held 23.0 mV (36.5 mV with no sink), because the sides take about 400 ps after the enables to reach their 6 mA. The sink now holds for 500 ps after the enables and fades to zero over 1.5 ns, and every 64-bit window from 2.1 ns on is 15.3 to 17.6 mV at tt (first PRBS7 period, the fits of model/params_tt.txt, the predriver with the 800 fF dummy).
+
+**The first balancing dummy built of gates stopped the ff lane.** The first version copied one side's switching path for each polarity of tog: level tapers, delayed taper, enable stages, last stages and 53 units of data gates, inside predrv. The charge fit stopped with a time step too small at tt under trapezoidal integration at 2 ps (gear at 1.5 ps runs through, and the charge fit now uses it at every corner), and the levels fit at ff lost an operating point whose transient fallback ran for minutes. Moved into a subcircuit of its own beside the predriver, the fits ran through, but the ff lane stopped within its first 0.5 ns with a time step too small at every point of the decap sweep, also with the dummy at size 0, while the same bench with the earlier cells ran through. The dummy is now two tapers into unit data gates with code-gated emphasis segments (Predriver, below), and the ff lane runs through.
+
 ## Clocks and serialiser
 
 **The first mux41 was slow and pattern dependent.** Its branches were three-high clocked inverters. The internal node took 35 ps edges, stale charge in idle branch stacks moved an edge by 5 ps, and ser had 18 ps edges, 3.2 ps of duty-cycle distortion and 4.7 ps of skew to serb. The window decoders are now shared, so each branch is two high with its data device next to the output node, and ser and serb have two output inverters and a cross-coupled pair.
@@ -41,6 +47,14 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **Dummy gates with shorted channels broke the operating point.** As in div2, gate loads with drain, source and bulk on one node made the matrix singular at ff. The dummy is a pair of inverter-wired loads and a capacitor.
 
 **The predriver bench started its big stages in crowbar.** Its stimulus bits started at mid-supply and the run stopped with a time step too small. They start at 0 V now. The same bench also had a digital node named like the analog tog net, which held tog stuck, and compared strings in ngspice control code, which does not work, so edge directions were wrong. Both were rewritten.
+
+**A copy of the emphasis path over-balanced the dummy.** In the first gate-built dummy a full-size copy of the emphasis path, switched as levels, drew 270 fC a toggle at tt with rise 15 and fall 15, where the data's pulses draw 129 fC, so the dummy over-balanced by 114 fC. While a pulse lasts its units stop fighting the main group, and the static current saved takes back about half of the pulse's charge. Halving the emphasis copy and adding 21 units to its main gates balanced it. That dummy was replaced for the reason under Lane and bench.
+
+**A dummy of size 0 could not be drawn with no devices.** nfin=0 is refused by the models, m on a subcircuit instance is ignored for these devices, m=0 on the devices leaves the matrix singular at the device's internal node, and m of 1e-3 or 0.05 stopped with a time step too small. Every device of the dummy keeps at least one fin, so a dummy of size 0 still draws about 4 fC a toggle, and on_dummy low is the dummy switched off.
+
+**One large gate load stopped a predriver run.** A single load of 53 units' data gates gave a time step too small in a predriver deck behind the 2 nH / 50 pF supply at tt. Loads of under eight units each run through, and the dummy's main load is twelve equal parts.
+
+**The ideal-capacitor dummy could not follow the corners.** Its 800 fF times cscale drew 592, 523 and 545 fC a toggle at tt, ss and ff on the charge deck (rise 15, fall 15, td near 27 ps), so the charge that follows the data was -23, +72 and +61 fC, and it cost 0.21 pJ/b at tt. The dummy is now two tapers into the data gates of units, 94 units of main load and 1.3 units of load for each code unit behind nand gates on the code bits, sized from two charge runs at tt (64 and 128 units). On the same deck the charge that follows the data is -3.7 and -1.8 fC at tt (codes 0/0 and 15/15) and 5.6 fC at 11/15, 38.6 and 20.4 fC at ss, and -18.7 and 31.4 fC at ff, and it draws 449 fC a toggle at tt with rise 15 and fall 15 and 321 fC with both codes at 0.
 
 ## Measurement code
 
@@ -100,6 +114,10 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The supply ripple of the model does not agree with the schematic.** With the fitted parameters the model gives 55.9, 34.5 and 63.9 mV peak to peak at tt, ss and ff (`python3 model/unit_eye.py` at the lane's codes before training: rise 15, fall 15, td 9, 4 and 16, pcal and ncal 25/25, 40/38 and 14/15), against 16.5, 10.2 and 26.8 mV on the schematic of commit 3281ba5. The tt fit has 0.455 pC per UI with a transition and 0.180 pC without, and with the two set equal the model gives 13.2 mV. The difference is the charge that the fit finds following the data in the rebuilt predriver, and it stays open until the transistor lane at the new circuits shows its ripple.
 
+**The model's wake ring is several times the plan's.** The model bench's idle-return runs give 86 to 88 mV peak to peak on the model's die supply from txidle falling to the first host word at tt, against about 15 mV planned for a staged wake. The model draws the whole fitted charge per UI from the first serialiser edge after en, with every group's share, while on transistors a disabled group's unit gates do not move, and the worst 2 ns of the ring lies where the main, rise and fall groups come on. The charge per UI would have to be fitted for each enable state, as the static current is. The figure is printed (wake_ripple_mv) and the fix is an open item.
+
+**The model's traffic ripple is about twice the transistors'.** The model bench's traffic ripple at tt is 40.1 mV over the host's PRBS31 words (30.7 mV on PRBS7 with the trained codes, noise off), against 17.6 to 19.3 mV on the transistor lane. In model runs on modified copies of the model (kept in no file), the ripple was 13.5 mV with the driver's load current left out, 19.1 mV with each UI's charge drawn as a steady current, and 27.1 and 21.7 mV with the charge pulse two and four times wider. The model draws each UI's charge as one triangle of 15 ps, about 68 mA at its peak, on the 30 pF direct decap, while in the lane the charge spreads over the pulse's two ends and the clock and serialiser stages. The open item model_supply carries it.
+
 ## Logic
 
 **The PRBS31 check aligned a few bits early.** The logic bench looked for the start of PRBS31 on d as the first run of 31 ones. The last PRBS7 word before the switch can end in ones, so the run began a few bits before the seed and 1047 of 2333 compared bits came out wrong with a correct generator. The bench now takes the last 31 ones of the run, where the seed ends.
@@ -133,6 +151,18 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **The short-run schedule gave code 0 no long runs.** The first schedule spaced the long runs by the timing fit's spacing, which is 60 ps at code 0, under the 1.5 UI that marks a run as short, so every pulse of that code counted as short. Its unit test caught it before a run, and the long runs are now at least 2 UI.
 
 **At ss a pulse after a one-UI run can vanish.** At td codes 24 and above the gates of the smallest fall group never reached mid-supply after a one-UI high, and the measurement stopped. A missing crossing pair now counts as a width of 0, and the line's delay is taken from the width plus the part of the long pulse that outlasts the UI.
+
+**t_d is not the sum of its one-hot steps.** Taking each code's width as code 0 plus the one-hot increments of its bits missed code 31 by 5.7 ps at tt, 12.6 ps at ss and 2.1 ps at ff, because the switched loads sit on both inner nodes and the delay grows faster than the binary sum. The timing fit measures codes 0, 1, 2, 4, 8, 15, 16 and 31 and interpolates in the code between them, with code 7 as a check (0.26, 0.42 and 0.15 ps off the line at tt, ss and ff against a 2 ps bound). The one-hot sum's error is printed beside it.
+
+**Long pulses taken after one-UI runs came out wide.** With the long pulses measured inside the one-UI pattern, a long fall 170 ps after a one-UI low was up to 2.5 ps wider at ss at code 31. The long pulses now run first, in their own rise and fall pairs.
+
+**One-UI runs eight codes apart missed the ss table.** At codes 0, 8, 16, 24, 28 and 31 the short-pulse table at ss was 21 ps off at code 20, because the short pulse vanishes between codes 16 and 24 there. The one-UI runs stay four codes apart.
+
+**A DC sweep of the levels still failed.** A `dc` sweep of a test source failed at its first point even where `op` converged, with behavioural inputs, with a supply ramp and with a plain source, and its transient operating point then ran for about 6 minutes. The levels fit keeps one `op` for each point, at codes 0, 5, 10 and 15 with a check at 8, and takes the output resistance from one `ac` run with side N's test current in quadrature in place of two `tf` runs.
+
+**A 3 ps step stopped the timing run at tt.** It ended with a time step too small at the ser source, 137 ps into the run, so the timing run keeps 1.5 ps.
+
+**The fits still take about 5 CPU minutes a corner.** After the changes above they took 322, 302 and 347 CPU s at tt, ss and ff (from 661, 686 and 898 s) with every parameter within 0.5 ps, 0.3 mV and 0.08 % of the earlier fits and the model's training eye unchanged to 0.001 mA (`bench/fits.py` outside signoff, run side by side on a shared machine). The timing run takes about 210 s of it: 8.7 ns of the delay line, edge, predriver and both sides at 1.5 ps, of which the one-UI runs are about 5 ns. The levels fit takes 45 to 72 s, about 1 s an operating point with 20 fixed source steps.
 
 ## Predriver, second version
 
