@@ -526,9 +526,11 @@ everything that failed is on the open list. It also needs ngspice 45, the ASAP7 
 
 | command | what it does |
 |---|---|
-| `make test` | unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted fault) |
-| `make lane` | the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
-| `make model`, `make logic`, `make reset` | the model bench at tt, the logic bench and the reset test through `signoff sim` |
+| `make deps` | installs what a fresh machine lacks (`bench/deps.sh`): the Debian packages of a missing tool, then the packages in `requirements.txt` |
+| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted fault) |
+| `make lane` | `make deps`, then the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
+| `make model`, `make logic`, `make reset` | the model bench at tt (after `make deps`), the logic bench and the reset test through `signoff sim` |
+| `make sweep SWEEP=decap` or `SWEEP=dummy` | the lane sweeps of the decap split at ff and of the dummy size at every corner, outside signoff, written to `build/sweep/` |
 | `make params` | regenerates `model/params_tt.txt` from the schematic at tt |
 | `make training` | the training trace at tt on the committed parameters, `plots/training_tt.png` |
 | `make behavioural` | the behavioural lane at tt |
@@ -536,7 +538,8 @@ everything that failed is on the open list. It also needs ngspice 45, the ASAP7 
 | `make optics` | the optics and channel-loss plots |
 | `make blocks` | the predriver, serialiser and impedance block benches at tt, outside CI |
 
-CI (`.ci/run`) installs the Python packages, runs `make test` and prints `signoff/pending`.
+CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
+`signoff/pending`.
 
 ## Files
 

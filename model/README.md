@@ -85,6 +85,7 @@ these keys and stops on any that is missing:
 | `ser_delay`, `ser_dcd` | serialiser |
 | `q_ui_trans`, `q_ui_notrans` | predriver charge |
 | `cmp_offset`, `cmp_trim_lsb` | comparator |
+| `decap_cdirect`, `decap_cdamped`, `decap_rdamp` | supply: the lane's decap split, stated from its defaults in `lane/lane.sp`, before cscale and rscale |
 
 An optional `q_ui_notrans_nodummy` gives the charge of a quiet UI with the dummy off. Without it
 such a UI draws nothing, which overstates the ripple of the wake stages before the dummy.
