@@ -358,10 +358,10 @@ def driver(context):
 
 def dummy(context):
     """The balancing dummy beside the predriver. Only the charge fit runs it, since tog is still in the others."""
-    found, = pick(context["instances"], context["ports"], "dummy")
+    found, = pick(context["instances"], context["ports"], "balance")
     for port in DUMMY_PORTS:
         if net(found, port) != port:
-            raise FitFailed(f"the lane ties dummy port {port} to {net(found, port)}, not to its own port")
+            raise FitFailed(f"the lane ties balance port {port} to {net(found, port)}, not to its own port")
     return found
 
 

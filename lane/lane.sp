@@ -37,7 +37,7 @@ xpredrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
 + keep vdd_pre vss predrv cw={cw}
-xdummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd_pre vss dummy cw={cw} dummy={dummy}
+xdummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd_pre vss balance cw={cw} size={dummy}
 
 * driver sides
 xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3

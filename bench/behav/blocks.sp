@@ -185,9 +185,9 @@ bkeep keep vss v = {(v(vdd)-v(vss))*(1-hi(v(on_main),v(vdd)))}
 .ends predrv
 
 * balancing dummy, no charge in the behavioural lane
-.subckt dummy tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd vss cw=0.15f dummy=1
+.subckt balance tog rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on_dummy vdd vss cw=0.15f size=1
 Rtog tog vss 1g
-.ends dummy
+.ends balance
 
 * 6 kohm to mid-supply while keep is high
 .subckt keeper keep pad vdd vss cw=0.15f

@@ -48,6 +48,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The predriver bench started its big stages in crowbar.** Its stimulus bits started at mid-supply and the run stopped with a time step too small. They start at 0 V now. The same bench also had a digital node named like the analog tog net, which held tog stuck, and compared strings in ngspice control code, which does not work, so edge directions were wrong. Both were rewritten.
 
+**The dummy was missing from the sign-off netlist.** As a second top-level subcircuit in `cells/predrv.sp`, the dummy ran in every run outside signoff, but signoff builds each cell's netlist from the cell's own subcircuit and what it instantiates, so the lane under signoff had no dummy, and in a clean-clone CI run of ecc803b the lane bench stopped in its fits at tt, and that run was ended. The dummy is now a library cell of its own (`cells/balance.sp`, listed in `signoff/gilda.toml`), with its gates under its own names. A cell named dummy failed at once: ngspice keeps subcircuit and parameter names in one table, so the lane's dummy size parameter was undefined beside it.
+
 **A copy of the emphasis path over-balanced the dummy.** In the first gate-built dummy a full-size copy of the emphasis path, switched as levels, drew 270 fC a toggle at tt with rise 15 and fall 15, where the data's pulses draw 129 fC, so the dummy over-balanced by 114 fC. While a pulse lasts its units stop fighting the main group, and the static current saved takes back about half of the pulse's charge. Halving the emphasis copy and adding 21 units to its main gates balanced it. That dummy was replaced for the reason under Lane and bench.
 
 **A dummy of size 0 could not be drawn with no devices.** nfin=0 is refused by the models, m on a subcircuit instance is ignored for these devices, m=0 on the devices leaves the matrix singular at the device's internal node, and m of 1e-3 or 0.05 stopped with a time step too small. Every device of the dummy keeps at least one fin, so a dummy of size 0 still draws about 4 fC a toggle, and on_dummy low is the dummy switched off.
