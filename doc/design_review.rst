@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had no part in it and worked concrete
 cases through it. A second reading of the plan and the specification added cases S1 to S4, and a
-reading of the first lane's netlists and CI logs added R7 to R11. Each row
+reading of the first lane's netlists and CI logs added R7 to R11, and a reading of the trained lane
+with reruns of its ss lane added R12 to R18. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures name their run; "lane" means ``signoff sim signoff/gilda.toml lane`` on the schematic
 netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
@@ -25,13 +26,14 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - serious
      - Ripple is budgeted as data-dependent charge per transition. The predriver carries a balancing
        dummy driven by tog, which toggles exactly in the UIs where the data does not (see S3), so
-       every UI draws about the same charge. The 50 pF decap is split into 30 pF direct and 20 pF
-       behind 14 ohm.
+       every UI draws about the same charge. The 50 pF decap is split into 40 pF direct and 10 pF
+       behind 14 ohm, from a sweep at ff (R13).
      - Lane at tt with every emphasis code on: 16.5 mV. With the dummy disconnected (tog held low in
        a copy of the lane): 27.1 mV. With the whole decap direct (49 pF and 1 pF) the power-on ramp
        left the supply loop ringing between 0.49 and 0.96 V at 4 ns and the run stopped at 5.0 ns, so
        the damped part is what settles the supply. The ripple row is judged at every corner in CI
-       (README). The split has not been swept at ff.
+       (README). The split was swept at ff on the lane (README): all 50 pF direct gave the least
+       ripple in traffic, 14.9 mV, and 40 and 10 pF 16.7 mV.
    * - R2
      - Rprec returns to ground, so in the pull-down step the replica and Rprec both go to ground, rcal
        sits at 0 V for every code and ncal ends on a rail (-19 % or +29 % impedance).
@@ -172,3 +174,82 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Logic bench ``idle_wake`` (the stages at their word clocks). Model bench idle return, 7 word
        clocks at both rates at ss and ff. The model's supply ripple does not yet agree with the
        schematic's (``signoff/pending``).
+   * - R12
+     - The pads' 150 fF returned to the board's ground, so with the predriver's P/N skew at ss the
+       pads' common-mode charge went through the bondwires and the die's common mode moved 329 mV
+       against the board. The model, whose supply has no common mode, could not follow it.
+     - major
+     - Pad and ESD capacitance returns to vss_die, and the bench's phase buffers sit on a
+       die-referenced supply as the logic's sources do. Each bondwire carries 1 kohm in parallel,
+       because with nothing else tying the die's common mode to the board trapezoidal integration
+       rang it at half the step rate (``doc/failures.md``). The lane bench prints cm_bounce_mv.
+     - CI run of ba20f4e (schematic, 381 bits a corner): cm_bounce_mv 0.59, 0.63 and 0.45 mV at
+       tt, ss and ff, against 329 mV on the ss lane before; the ss eye 3.84 mA against 3.74 mA in
+       the CI run of 6cbe53b, and the model's error at ss 11.5 % against 14.5 %.
+   * - R13
+     - The trained lane's energy rose to 0.662 pJ/b at tt, a third of it in the balancing dummy's
+       two 800 fF capacitors (about 0.21 pJ/b) and a third in the units' static current, and the
+       decap's damping had never been swept.
+     - major
+     - The dummy is built of gates (R17). The decap split and its damping were swept at ff on the
+       lane, then the dummy size at every corner (``make sweep``). The lane bench prints the energy
+       of the driver sides, of the emphasis path with the predriver and dummy, and of the clocks
+       with the serialiser, from sense sources in the lane.
+     - CI run of ba20f4e: 0.594, 0.514 and 0.712 pJ/b at tt, ss and ff. At tt 0.271 pJ/b in the
+       driver sides, 0.314 in the emphasis path with the predriver and dummy and 0.009 in the
+       clocks with the serialiser, within 0.05 % of the total. The sweep (README, decap and dummy
+       tables) chose 40 pF direct and 10 pF behind 14 ohm and a dummy at 0.9 of full size.
+   * - R14
+     - The fits took 570 to 690 CPU s a corner and ran twice a corner (lane and model benches),
+       about a third of CI's CPU time, with the zcal bench still to come.
+     - major
+     - The levels fit runs four codes and a check a state instead of every code, with one ``ac``
+       run for the output resistance, and one timing run takes the long pulses at nine codes and
+       the one-UI runs at nine. Every fit prints its CPU time.
+     - CI run of ba20f4e: the fits took 401 to 459 CPU s a corner (510 to 786 s before), with
+       t_d within 0.5 ps of the earlier fits outside signoff (the pulse after a one-UI run 4.5 ps
+       apart at ss code 20, where it vanishes), levels within 0.3 mV and resistances within 0.08 %, and
+       the model's error 1.4, 11.5 and 1.1 %. The aim of about 2 CPU minutes is not met
+       (open item ``fit_time``), and the run took 41 minutes.
+   * - R15
+     - Each input order of the calibration ends on the last code before its threshold, so the
+       rounded mean of two whole-code orders can sit almost a code (2 % at tt, 2.6 % at ff) from
+       balance, and the pull-down's worst case reaches 13 to 14 % against 12 %.
+     - serious
+     - A final half-code decision in each order, with the replica's second unit one code up.
+     - Not built yet: it comes with the calibration circuits (open item ``zcal_nearest_code``).
+   * - R16
+     - A zcal bench that simulates both driver sides through every calibration costs 150 s or more
+       a calibration, past any time-out for 30 samples a corner.
+     - serious
+     - The calibration transient holds only the replicas, vref and the comparator, the sides'
+       impedance is a DC run at the found codes with the same offsets, and t_d and the static
+       levels are fitted cheaply (R14).
+     - Not built yet: it comes with the calibration circuits and the zcal bench (rows zout and
+       zout_samples in ``signoff/pending``).
+   * - R17
+     - The dummy's ideal capacitors scale with cscale while the data charge they balance is gate
+       charge that follows VDD, so the full dummy over-balanced ss and under-balanced ff, and its
+       charge did not follow the emphasis codes.
+     - major
+     - The dummy is two tapers into the data gates of 94 units, with emphasis segments of 1.3 units
+       a code unit behind nand gates on the code bits. It is a cell of its own (``balance``)
+       beside the predriver.
+     - The charge deck of the fits (predriver, dummy and both sides, pads open, td near 27 ps): the
+       charge that follows the data is -3.7 and -1.8 fC at tt (codes 0/0 and 15/15), 38.6 and 20.4
+       fC at ss and -18.7 and 31.4 fC at ff, against -23, +72 and +61 fC for the 800 fF capacitors
+       at 15/15. In the CI run of ba20f4e the ripple is 17.2, 11.5 and 21.8 mV at
+       tt, ss and ff.
+   * - R18
+     - The bondwires started at 6 mA while traffic draws about 14 mA, and the groups came on
+       together at the first bits, so the compared bits began on a start-up ring (27.6 mV from 4 to
+       8 ns at ss against 13.5 to 15.5 mV after).
+     - major
+     - The bondwires start at the traffic current from the fits, and a bench sink draws the
+       difference until the groups come on, holds 500 ps and fades out over 1.5 ns. The lane bench
+       prints the ripple of the first and the last 64-bit window beside the whole, and the model
+       bench prints the wake's ring (wake_ripple_mv).
+     - CI run of ba20f4e: the first and last 64-bit windows of the compared bits give 15.0 and
+       16.7 mV at tt, 10.0 and 10.9 mV at ss and 21.7 and 21.1 mV at ff. The model's wake ring
+       (84.9 to 139.2 mV) is overstated by the model's charge feed (open item
+       ``model_wake_charge``).

@@ -28,17 +28,18 @@ against the model's replicas and an ideal comparator. `signoff/pending` lists ev
  ck0/90/180/270 4 GHz ─► ckbuf ─► div2 (reset from por, synchronised to k0) ─► ck2, ck2b, ckw
                            └────► mux41 (retimers, quarter-rate 4:1) ─► ser, serb, tog
  ser ─► dline (td, 5 bits) ─► serd ─► edge ─► m, md (main level and its delayed copy, + complements)
- m md, tog, rise[3:0] fall[3:0], on_* ─► predrv: level tapers, pulse formed in the last stage,
-                                          code and group enables, balancing dummy, keep = !on_main
+ m md, rise[3:0] fall[3:0], on_* ─► predrv: level tapers, pulse formed in the last stage,
+                                     code and group enables, keep = !on_main
+ tog, rise[3:0] fall[3:0], on_dummy ─► balance: tapers into unit data gates, segments on the codes
  predrv ─► drv side P: main 32u | rise 1,2,4,8u | fall 1,2,4,8u | keeper ─► pad P
        └─► drv side N: the complements                                  ─► pad N
  pad ─ 150 fF ─ 300 pH ─ 200 pF ─ VCSEL 50 ohm || 300 fF ─ 200 pF ─ 300 pH ─ pad
  VCSEL junction current ─► rate-equation optics ─► equivalent VCSEL current (the eye)
- VDD ─ 1 nH ─ vdd_die, vss_die ─ 1 nH ─ ground, 50 pF on die (decap)
+ VDD ─ 1 nH ─ vdd_die, vss_die ─ 1 nH ─ ground, 50 pF on die (decap, 40 pF direct, 10 pF damped)
 ```
 
 One block a file: the leaf cells are in `cells/` (ckbuf, div2, lm21, mux41, dline, edge, predrv,
-unit, keeper, decap) and the levels above in `lane/` (lm84, drv, lane). The far end and the supply
+balance, unit, keeper, decap) and the levels above in `lane/` (lm84, drv, lane). The far end and the supply
 are bench models in `bench/`.
 
 ## Driver and emphasis
@@ -61,6 +62,15 @@ Four enables (on_main, on_rise, on_fall, on_dummy) turn the groups and the balan
 word clock apart at wake, so the supply sees the current in steps. While on_main is low the keeper
 parks both pads at VDD/2.
 
+The balancing dummy (`cells/balance.sp`) keeps the supply's charge the same in every UI. tog,
+from a second 4:1 mux matched to the data mux, moves in exactly the UIs where the data does not,
+and each of its edges drives one of two tapers into the data gates of 94 units, with segments of
+1.3 units a code unit behind gates on the rise and fall code bits. A data edge charges the unit
+gates through the predriver, and a quiet UI charges the same kind of gates, so the balance holds
+over the corners and the codes: on the fits' charge deck at full size the charge that follows
+the data is at most 39 fC at any corner and code tried, against a budget of 150 fC. The lane runs the dummy at 0.9 of that size, the least that holds the ripple at
+or under 25 mV at every corner in the sweep below.
+
 ## Results
 
 All transistor figures come from the schematic netlist (nothing on ASAP7 is drawn), and the model
@@ -69,21 +79,29 @@ proves no low error rate: it gives the bits it compared. A rate from the model i
 under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
 Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
-clean clone) of commit 6cbe53b. Transistor rows come from the schematic netlist with 381 compared
-bits a corner; model rows come from the model fitted at that corner in the same run. Limits are
-the specification's, and a row marked "ss" or "tt" is judged at that corner only. The codes are
-the ones the logic trained on the model at each corner and read back from its registers.
+clean clone, empty HOME, read-only shared documents beside it) of commit ba20f4e. Transistor rows
+come from the schematic netlist with 381 compared bits a corner; model rows come from the model
+fitted at that corner in the same run. Limits are the specification's, and a row marked "ss" or
+"tt" is judged at that corner only. The codes are the ones the logic trained on the model at each
+corner and read back from its registers. The run ended SIGNOFF OPEN with 26 of 32 items of the
+specification met; the six open ones are the calibration bench and the logic's flow, not built
+yet (`signoff/pending`).
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
-| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.45 mA | 3.74 mA | 4.74 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.79 UI | 0.86 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 19.3 mV | 18.8 mV | 22.8 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.662 pJ/b | 0.572 pJ/b | 0.733 pJ/b |
-| model eye height on the same bits (model) | 4.61 mA | 4.28 mA | 4.83 mA |
-| model against transistors on eye height (at most 20 %) | 3.7 % | 14.5 % | 1.9 % |
-| trained codes rise, fall, td, pcal, ncal | 11, 15, 24, 25, 25 | 11, 15, 12, 40, 38 | 12, 15, 31, 14, 14 |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.55 mA | 3.84 mA | 4.75 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.82 UI | 0.85 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 17.2 mV | 11.5 mV | 21.8 mV |
+| the same in the first and in the last 64-bit window | 15.0, 16.7 mV | 10.0, 10.9 mV | 21.7, 21.1 mV |
+| die common mode against the board, peak to peak (no limit) | 0.59 mV | 0.63 mV | 0.45 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.594 pJ/b | 0.514 pJ/b | 0.712 pJ/b |
+| of it driver sides, emphasis path with predriver and dummy, clocks with serialiser | 0.271, 0.314, 0.009 pJ/b | 0.246, 0.261, 0.008 pJ/b | 0.302, 0.399, 0.011 pJ/b |
+| sum of the three parts against the total | -0.05 % | -0.05 % | -0.00 % |
+| supply current, bondwires' start from the fits and measured in traffic | 14.70, 13.58 mA | 13.27, 12.37 mA | 16.52, 15.49 mA |
+| model eye height on the same bits (model) | 4.61 mA | 4.28 mA | 4.80 mA |
+| model against transistors on eye height (at most 20 %) | 1.4 % | 11.5 % | 1.1 % |
+| trained codes rise, fall, td, pcal, ncal | 11, 15, 23, 25, 25 | 11, 15, 12, 40, 38 | 11, 15, 30, 14, 14 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
 | largest rise and fall emphasis (at least 40 %) | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.6 % |
@@ -92,47 +110,62 @@ the ones the logic trained on the model at each corner and read back from its re
 | static differential spread over codes (at most 5 mV, own row) | 0.007 mV | 0.011 mV | 0.012 mV |
 | idle to error-free traffic, 16 and 8 Gb/s (at most 32 word clocks, model) | 7, 7 | 7, 7 | 7, 7 |
 | codes kept over idle (model) | 1 | 1 | 1 |
-| eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.75 UI | 0.80 UI | 0.79 UI |
+| eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.75 UI | 0.80 UI | 0.78 UI |
+| model's own supply ripple in traffic and at wake (model, no limit) | 51.1, 112.2 mV | 33.2, 84.9 mV | 77.6, 139.2 mV |
 
-The model's eye is within 20 % of the transistors' at every corner. At ss it is 14.5 % high: the
-transistor lane's die supply bounces against the board (288 mV peak to peak in a rerun of the
-first 14.6 ns of the ss lane of the CI run of 287a837, schematic), which the model's supply does
-not show, and the serialiser's edges carry data-dependent jitter that the
-model leaves out (`doc/failures.md`). The lane's ripple is judged over the compared bits. The eye
-plot is the tt eye of the CI run of 287a837, whose tt lane gave the same eye to 0.01 mA.
+The pads now return to the die, and the die's common mode moves by under 1 mV against the board,
+against 288 to 329 mV before. In this run the ss eye is 3.84 mA against 3.74 mA in the CI run of
+6cbe53b, and the model's error at ss 11.5 % against 14.5 %. What is left of it lies mostly in the
+serialiser's data-dependent edges, which the model leaves out (`doc/failures.md`). The ripple is steady over the compared bits:
+the first and the last 64-bit windows are within 2 mV of each other at every corner. At ff it is
+21.8 mV, under the 25 mV stretch row but above the 20 mV we aimed at. The dummy at full size
+gave 16.7 mV there in the sweep below, for 0.015 pJ/b more at tt, and the lane runs it at 0.9
+because that is the least size that holds the stretch row at every corner. The energy at tt fell
+from 0.662 to 0.594 pJ/b. In the sweep the dummy at 0.9 costs about 0.13 pJ/b at tt (0.594
+against 0.461 pJ/b without it), where the 800 fF capacitors cost about 0.21 pJ/b. Each part of the
+energy comes from the lane's own sense sources, and the three add up to the total within 0.05 %.
+
+The model's own supply ripple is two to four times the transistors' because the model draws each
+UI's charge as one 15 ps triangle, and its wake ring counts every group's charge from the first
+serialiser edge; both are open items (`signoff/pending`) and bear on no row.
+
+The eye plot is the tt eye of this run, drawn by `bench/lane.py`.
 
 ![tt eye](plots/eye_tt.png)
 
-CPU time of each step, from the CI run of cdb9bed, the slowest of the clean-clone runs so far:
-its `.ci/run` took 35 minutes on 8 cores against 28 minutes for the run of 6cbe53b above, with the
-same row figures, and its lane's ngspice runs took 1156 to 1315 s against 832 to 934 s. The
-dline and emph rows are ngspice's own analysis time ("Total analysis time", printed at the end of
-each deck).
+### Running it on a fresh machine
+
+`make lane` runs the lane bench at tt, and `make test` runs the unit tests and the whole sign-off.
+Each first runs `bench/deps.sh`, which installs the Debian packages of any missing tool and then
+the Python packages in `requirements.txt`.
+
+CPU time of each step in the same CI run. The run took 41 minutes on 8 cores, with every bench
+side by side, against 33 minutes for the CI run of 7173cc1 before these changes. The fits came
+down from 510 to 786 s a corner to 401 to 459 s, but the lane's ngspice runs went from 1156 to
+1315 s (CI run of cdb9bed) to 1440 to 1475 s. The lane's deck now carries the dummy's gates and the
+preload source, but the emph bench, whose predriver lost its dummy, also took 1496 s at ff against
+946 to 1094 s in the earlier CI runs, so the machine was busier too. The two causes were not
+measured apart. The dline and emph rows are
+ngspice's own analysis time.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 1187 | 1156 | 1315 |
-| lane, fits | 536 | 510 | 626 |
-| lane, build and training | 72 | 71 | 72 |
-| lane, model run | 3 | 3 | 2 |
-| model bench, fits | 614 | 623 | 778 |
-| model bench, idle and eye runs | 91 | 72 | 86 |
-| model bench, Verilator build and training | 113, 36 | 121, 30 | 138, 24 |
-| dline, ngspice | 362 | 376 | 451 |
-| emph, ngspice | 510 | 776 | 1034 |
+| lane, ngspice | 1440 | 1452 | 1475 |
+| lane, fits | 425 | 402 | 459 |
+| lane, build and training | 114 | 109 | 110 |
+| lane, model run | 3 | 3 | 3 |
+| model bench, fits | 430 | 401 | 448 |
+| model bench, idle and eye runs | 129 | 124 | 108 |
+| model bench, Verilator build and training | 158, 39 | 152, 34 | 132, 28 |
+| dline, ngspice | 576 | 571 | 664 |
+| emph, ngspice | 799 | 1149 | 1496 |
 
-Run alone on this machine at ff, dline and emph took 314 s and 702 s, so the CPU time of a bench
-grows by a third or more when the benches share the cores. The logic bench took 153 s and the
-reset bench 0.2 s of CPU (`cpu_s`, `signoff sim signoff/gilda.toml logic` and `reset`, run alone).
-The CI run of 97454c6 took 32 minutes, with the lane's ngspice runs at 980 to 1071 s, but its
-emph bench took the most yet at ff, 1094 s. Each bench's time-out (`minutes` in
-`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner in the slower of these
-two runs, all steps together: lane 34 of 80 minutes, model 17 of 40, dline 8 of 30, emph 18 of 50,
-logic 3 of 10 and reset under 1 of 5.
-
-In both CI runs the logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14
-tests with 0 failures, and the reset test in Icarus found 0 unknown outputs. The planted
-fault `tests/faults/zcal_one_order.patch` was caught by the logic bench.
+Each bench's time-out (`minutes` in `signoff/gilda.toml`) is still at least twice its CPU time at
+its slowest corner here, all steps together: lane 35 of 80 minutes, model 13 of 40, dline 11 of 30
+and emph 25 of 50. The logic bench took 207 s of CPU against 10 minutes and the reset test 0.2 s.
+The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with 0
+failures, the reset test in Icarus found 0 unknown outputs, and the planted fault
+`tests/faults/zcal_one_order.patch` was caught by the logic bench.
 
 ## Supply decoupling and the dummy's size
 
@@ -210,8 +243,8 @@ the parts is from the total (the decap and the pad capacitors take the rest).
 The supply starts with the die rails up and the bondwires carrying the traffic current that the
 fits give: the units' static current, the charge per UI of the predriver, dummy and sides, the
 load current that the pads drive into the VCSEL at the trained codes, and the serialiser's clock
-path. The divider, lm84, the delay line and the edge gates are left out, which makes the start
-about 1 mA off at tt. Until the lane wakes, a bench sink on the die draws the difference between
+path. The divider, lm84, the delay line and the edge gates are left out, and the sum still came
+out 0.9 to 1.1 mA above the traffic current measured in the CI run of ba20f4e. Until the lane wakes, a bench sink on the die draws the difference between
 that current and what the lane draws, so the bondwire current does not step at wake. The sink
 holds for 500 ps after the groups come on and then fades out over 1.5 ns, because the sides take
 about 400 ps to reach their current and a sink that stepped off with the enables rang into the
@@ -280,17 +313,23 @@ resistance, and the channel, the optics and the supply are the same networks and
 as the ngspice bench. The calibration replicas, vref and an ideal comparator with an offset give
 the logic its decisions.
 
-`bench/fits.py` makes the parameters at the bench's corner from six short ngspice runs on the
+`bench/fits.py` makes the parameters at the bench's corner from five short ngspice runs on the
 corner's schematic netlist, each stepping its codes inside one run on ideal supplies: unit
-conductance against pcal and ncal, the static levels of both sides for every state and code and
-for every wake stage, t_d and gate edges against td at the unit gates, the serialiser's delay and
-duty error, and the charge per UI with and without a data transition. The sixth run gives the
-delay line's delay of an edge that ends a one-UI run at nine td codes. The delayed copy of a
-one-UI pulse leaves the line narrowed, so the pulse after such a run is shorter: 40 to 47 ps
-against 54 to 56 ps after longer runs on the tt lane at td code 27 (schematic, a rerun of the
-first PRBS7 period of the tt lane of the CI run of 091562b), and at ss the longest codes leave no pulse at all.
-The timing run also gives how much later a rising main gate crosses mid-supply than a falling one
-(about 2.5 ps) and how far side N runs from side P. `model/params_tt.txt` is the
+conductance against pcal and ncal, the static levels of both sides for every state and wake stage,
+t_d and gate edges against td at the unit gates, the serialiser's delay, duty error and current,
+and the charge per UI with and without a data transition (predriver, dummy and both sides, pads
+open). The levels are measured at emphasis codes 0, 5, 10 and 15 and taken as linear between
+them, with code 8 as a check, and the output resistance comes from one `ac` run a state. The
+timing run takes the long pulses at codes 0, 1, 2, 4, 8, 15, 16 and 31, interpolated in the code
+with code 7 as a check (the line's delay grows faster than the sum of its one-hot steps, by up to
+12.6 ps at ss), and then the delay of an edge that ends a one-UI run at every fourth code. The
+delayed copy of a one-UI pulse leaves the line narrowed, so the pulse after such a run is
+shorter: 40 to 47 ps against 54 to 56 ps after longer runs on the tt lane at td code 27
+(schematic, a rerun of the first PRBS7 period of the tt lane of the CI run of 091562b), and at ss
+the longest codes leave no pulse at all. The timing run also gives how much later a rising main
+gate crosses mid-supply than a falling one (about 2.5 ps) and how far side N runs from side P.
+Each fit prints its CPU time and its check errors. The decap split is written into the file as
+stated values from the lane's defaults, for the model's supply. `model/params_tt.txt` is the
 typical file the logic bench uses, generated by `make params` and not edited by hand.
 
 ## Training and idle return on the model

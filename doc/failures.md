@@ -116,9 +116,9 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The supply ripple of the model does not agree with the schematic.** With the fitted parameters the model gives 55.9, 34.5 and 63.9 mV peak to peak at tt, ss and ff (`python3 model/unit_eye.py` at the lane's codes before training: rise 15, fall 15, td 9, 4 and 16, pcal and ncal 25/25, 40/38 and 14/15), against 16.5, 10.2 and 26.8 mV on the schematic of commit 3281ba5. The tt fit has 0.455 pC per UI with a transition and 0.180 pC without, and with the two set equal the model gives 13.2 mV. The difference is the charge that the fit finds following the data in the rebuilt predriver, and it stays open until the transistor lane at the new circuits shows its ripple.
 
-**The model's wake ring is several times the plan's.** The model bench's idle-return runs give 86 to 88 mV peak to peak on the model's die supply from txidle falling to the first host word at tt, against about 15 mV planned for a staged wake. The model draws the whole fitted charge per UI from the first serialiser edge after en, with every group's share, while on transistors a disabled group's unit gates do not move, and the worst 2 ns of the ring lies where the main, rise and fall groups come on. The charge per UI would have to be fitted for each enable state, as the static current is. The figure is printed (wake_ripple_mv) and the fix is an open item.
+**The model's wake ring is several times the plan's.** The model bench's idle-return runs gave 86 to 88 mV peak to peak on the model's die supply from txidle falling to the first host word at tt with the 30 and 20 pF decap (112 mV with 40 and 10 pF in the CI run of ba20f4e), against about 15 mV planned for a staged wake. The model draws the whole fitted charge per UI from the first serialiser edge after en, with every group's share, while on transistors a disabled group's unit gates do not move, and the worst 2 ns of the ring lies where the main, rise and fall groups come on. The charge per UI would have to be fitted for each enable state, as the static current is. The figure is printed (wake_ripple_mv) and the fix is an open item.
 
-**The model's traffic ripple is about twice the transistors'.** The model bench's traffic ripple at tt is 40.1 mV over the host's PRBS31 words (30.7 mV on PRBS7 with the trained codes, noise off), against 17.6 to 19.3 mV on the transistor lane. In model runs on modified copies of the model (kept in no file), the ripple was 13.5 mV with the driver's load current left out, 19.1 mV with each UI's charge drawn as a steady current, and 27.1 and 21.7 mV with the charge pulse two and four times wider. The model draws each UI's charge as one triangle of 15 ps, about 68 mA at its peak, on the 30 pF direct decap, while in the lane the charge spreads over the pulse's two ends and the clock and serialiser stages. The open item model_supply carries it.
+**The model's traffic ripple is about twice the transistors'.** The model bench's traffic ripple at tt was 40.1 mV over the host's PRBS31 words with the 30 and 20 pF decap (30.7 mV on PRBS7 with the trained codes, noise off), and 51.1 mV with 40 and 10 pF in the CI run of ba20f4e, against 17.2 mV on the transistor lane of the same run. In model runs on modified copies of the model (kept in no file), the ripple was 13.5 mV with the driver's load current left out, 19.1 mV with each UI's charge drawn as a steady current, and 27.1 and 21.7 mV with the charge pulse two and four times wider. The model draws each UI's charge as one triangle of 15 ps, about 68 mA at its peak, on the 30 pF direct decap, while in the lane the charge spreads over the pulse's two ends and the clock and serialiser stages. The open item model_supply carries it.
 
 ## Logic
 
@@ -164,7 +164,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **A 3 ps step stopped the timing run at tt.** It ended with a time step too small at the ser source, 137 ps into the run, so the timing run keeps 1.5 ps.
 
-**The fits still take about 5 CPU minutes a corner.** After the changes above they took 322, 302 and 347 CPU s at tt, ss and ff (from 661, 686 and 898 s) with every parameter within 0.5 ps, 0.3 mV and 0.08 % of the earlier fits and the model's training eye unchanged to 0.001 mA (`bench/fits.py` outside signoff, run side by side on a shared machine). The timing run takes about 210 s of it: 8.7 ns of the delay line, edge, predriver and both sides at 1.5 ps, of which the one-UI runs are about 5 ns. The levels fit takes 45 to 72 s, about 1 s an operating point with 20 fixed source steps.
+**The fits still take about 5 CPU minutes a corner.** After the changes above they took 322, 302 and 347 CPU s at tt, ss and ff (from 661, 686 and 898 s) with t_d within 0.5 ps of the earlier fits (4.5 ps at ss code 20 for the pulse after a one-UI run, where that pulse vanishes), levels within 0.3 mV, resistances within 0.08 % and the model's training eye unchanged to 0.001 mA (`bench/fits.py` outside signoff, run side by side on a shared machine), and 401 to 459 s in the CI run of ba20f4e, where every bench shares the cores. The timing run takes about 210 s of it: 8.7 ns of the delay line, edge, predriver and both sides at 1.5 ps, of which the one-UI runs are about 5 ns. The levels fit takes 45 to 72 s, about 1 s an operating point with 20 fixed source steps.
 
 ## Predriver, second version
 
