@@ -115,9 +115,10 @@ yet (`signoff/pending`).
 
 The pads now return to the die, and the die's common mode moves by under 1 mV against the board,
 against 288 to 329 mV before. In this run the ss eye is 3.84 mA against 3.74 mA in the CI run of
-6cbe53b, and the model's error at ss 11.5 % against 14.5 %. What is left of it lies mostly in the
-serialiser's data-dependent edges, which the model leaves out (`doc/failures.md`). The ripple is steady over the compared bits:
-the first and the last 64-bit windows are within 2 mV of each other at every corner. At ff it is
+6cbe53b, and the model's error at ss 11.5 % against 14.5 %. The model still leaves out the
+serialiser's data-dependent edges, which earlier reruns of the ss lane named as the other part of
+that gap (`doc/failures.md`). The ripple is steady over the compared bits: the first and the last
+64-bit windows are within 2 mV of each other at every corner. At ff it is
 21.8 mV, under the 25 mV stretch row but above the 20 mV we aimed at. The dummy at full size
 gave 16.7 mV there in the sweep below, for 0.015 pJ/b more at tt, and the lane runs it at 0.9
 because that is the least size that holds the stretch row at every corner. The energy at tt fell
@@ -125,9 +126,10 @@ from 0.662 to 0.594 pJ/b. In the sweep the dummy at 0.9 costs about 0.13 pJ/b at
 against 0.461 pJ/b without it), where the 800 fF capacitors cost about 0.21 pJ/b. Each part of the
 energy comes from the lane's own sense sources, and the three add up to the total within 0.05 %.
 
-The model's own supply ripple is two to four times the transistors' because the model draws each
-UI's charge as one 15 ps triangle, and its wake ring counts every group's charge from the first
-serialiser edge; both are open items (`signoff/pending`) and bear on no row.
+The model's own supply ripple in traffic is about three times the transistors', on the host's
+PRBS31 words rather than PRBS7. Model experiments point to its charge feed, which draws each UI's
+charge as one 15 ps triangle, and its wake ring counts every group's charge from the first
+serialiser edge after en. Both are open items (`signoff/pending`) and bear on no row.
 
 The eye plot is the tt eye of this run, drawn by `bench/lane.py`.
 
@@ -171,7 +173,8 @@ failures, the reset test in Icarus found 0 unknown outputs, and the planted faul
 
 The decap's 50 pF budget was split and damped in a sweep at ff, the corner with the most ripple,
 and the balancing dummy was then sized over the three corners. Every point is the transistor lane
-(schematic) outside signoff with `make sweep` (`bench/sweep.py`) on commit a087d19: one compared
+(schematic) outside signoff with `make sweep` (`bench/sweep.py`) on commit a087d19, whose dummy
+is the circuit of `cells/balance.sp` before it moved into that cell: one compared
 PRBS7 period after the 48 settling bits, the codes trained on the model at each corner (rise,
 fall, td, pcal, ncal of 11, 15, 24, 25, 25 at tt, 11, 15, 12, 40, 38 at ss and 12, 15, 31, 14, 14
 at ff), and parameter files fitted outside signoff on commit 72fb98e, whose dummy came before the
