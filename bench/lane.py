@@ -233,6 +233,10 @@ def state_weights(shares):
             "low": 63 / 127 - shares["fall"], "fpulse": shares["fall"]}
 
 
+def mean_levels(levels, weights):
+    return {side: sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n")}
+
+
 def fitted_pad_means(params, codes):
     """Mean open-circuit levels of the two pads in PRBS7 traffic, from this corner's fitted levels.
 
@@ -242,8 +246,8 @@ def fitted_pad_means(params, codes):
     """
     _, fitted = fitted_values(params)
     levels, shares = state_levels(fitted, codes)
-    weights = state_weights(shares)
-    return tuple(sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n"))
+    means = mean_levels(levels, state_weights(shares))
+    return means["p"], means["n"]
 
 
 def traffic_current(params, codes, vdd):
@@ -251,14 +255,14 @@ def traffic_current(params, codes, vdd):
 
     Returns the total and its parts: the units' static current (pads open), the charge of the
     predriver, its dummy and the sides above it, the load current that the pads drive through the
-    coupling capacitors into the VCSEL, and the serialiser when the file holds it. The delay line
-    and the edge gates are left out (the charge fit feeds them apart), and so are the clock buffers
-    and the divider.
+    coupling capacitors into the VCSEL, and the clock buffers with mux41 when the file holds them. The
+    delay line and the edge gates are left out (the charge fit feeds them apart), and so are the
+    divider and lm84.
     """
     values, fitted = fitted_values(params)
     levels, shares = state_levels(fitted, codes)
     weights = state_weights(shares)
-    means = {side: sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n")}
+    means = mean_levels(levels, weights)
 
     # Each side is a divider between the rails, so it takes the share level/vdd of its pad current
     # from vdd. The loop current flows out of one pad and into the other.
@@ -420,7 +424,7 @@ def main():
     parser.add_argument("--td", type=int)
     parser.add_argument("--pcal", type=int)
     parser.add_argument("--ncal", type=int)
-    parser.add_argument("--dummy", type=float, help="size of the predriver's balancing dummy (lane default 1)")
+    parser.add_argument("--dummy", type=float, help="size of the balancing dummy (default: the lane's own)")
     parser.add_argument("--decap", help="decap split CDIRECT,CDAMPED,RDAMP, for example 30p,20p,14")
     parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
     parser.add_argument("--step", help="largest time step (default 1.5p)")

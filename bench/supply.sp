@@ -8,6 +8,7 @@ Vsupply supplytop 0 {vdd}
 Rvdd supplytop vddbond 0.1 $ bondwire and trace loss
 Lvdd vddbond vdd_die 1n ic={istart}
 Lvss vss_die vssbond 1n ic={istart}
+Rvss vssbond 0 0.1 $ bondwire and trace loss
 
 * Bondwire loss at high frequency. With the pads on the die, nothing but these two inductors ties the
 * die's common mode to the board, and trapezoidal integration rang it at half the time step's rate
@@ -15,7 +16,6 @@ Lvss vss_die vssbond 1n ic={istart}
 * the supply loop's 540 MHz.
 Rvddloss vddbond vdd_die 1k
 Rvssloss vss_die vssbond 1k
-Rvss vssbond 0 0.1 $ bondwire and trace loss
 
 * die rails less the drop of istart across Rvdd and Rvss
 .ic v(vdd_die)={vdd-0.1*istart} v(vss_die)={0.1*istart}

@@ -67,8 +67,9 @@ from a second 4:1 mux matched to the data mux, moves in exactly the UIs where th
 and each of its edges drives one of two tapers into the data gates of 94 units, with segments of
 1.3 units a code unit behind gates on the rise and fall code bits. A data edge charges the unit
 gates through the predriver, and a quiet UI charges the same kind of gates, so the balance holds
-over the corners and the codes: on the fits' charge deck at full size the charge that follows
-the data is at most 39 fC at any corner and code tried, against a budget of 150 fC. The lane runs the dummy at 0.9 of that size, the least that holds the ripple at
+over the corners and the codes: on the fits' charge deck at full size (schematic, runs outside
+signoff on the circuit of commit a087d19, `doc/failures.md`) the charge that follows the data is
+at most 39 fC at any corner and code tried, against a budget of 150 fC. The lane runs the dummy at 0.9 of that size, the least that holds the ripple at
 or under 25 mV at every corner in the sweep below.
 
 ## Results
@@ -164,7 +165,7 @@ ngspice's own analysis time.
 
 Each bench's time-out (`minutes` in `signoff/gilda.toml`) is still at least twice its CPU time at
 its slowest corner here, all steps together: lane 35 of 80 minutes, model 13 of 40, dline 11 of 30
-and emph 25 of 50. The logic bench took 207 s of CPU against 10 minutes and the reset test 0.2 s.
+and emph 25 of 60 (emph had 50 minutes in that run, a factor of 2.0, and was raised after it). The logic bench took 207 s of CPU against 10 minutes and the reset test 0.2 s.
 The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with 0
 failures, the reset test in Icarus found 0 unknown outputs, and the planted fault
 `tests/faults/zcal_one_order.patch` was caught by the logic bench.

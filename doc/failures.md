@@ -22,6 +22,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The die's common mode rang at half the step rate.** With the pads' capacitance on vss_die, nothing but the two bondwires tied the die's common mode to the board, and trapezoidal integration rang that node pair at 333 GHz, one period every two 1.5 ps steps. On the tt lane with the gate-built dummy the die's common mode grew to 39 mV peak to peak over the first PRBS7 period while the differential supply was unchanged. A 1 kohm resistor across each bondwire, which adds 0.01 ohm of series loss at the supply loop's 540 MHz, took it to 0.38 mV with the same 17.6 mV of differential ripple (300 ohm gave 0.21 mV). The bench supply carries the 1 kohm.
 
+**One point of the decap sweep stopped at ff.** With 30 pF direct and 20 pF behind 7 ohm, the ff lane of the sweep (`make sweep SWEEP=decap` on commit a087d19, one PRBS7 period) stopped at 8.0 ns with a time step too small, naming the bondwire node, while the nine other splits ran through. It is the same failure as the ff lane's earlier ones, whose device has not been found. The point is kept in the sweep's table as stopped. The split chosen, 40 pF and 10 pF behind 14 ohm, ran through in the sweep and in CI.
+
 **A preload that stepped off with the group enables still rang.** The bondwires start at the traffic current from the fits, so before wake a bench sink on the die draws what the lane does not. When the sink stepped off at the enables, the die overshot by 26 mV and the 64-bit window from 4.1 to 8.1 ns at tt held 23.0 mV (36.5 mV with no sink), because the sides take about 400 ps after the enables to reach their 6 mA. The sink now holds for 500 ps after the enables and fades to zero over 1.5 ns, and every 64-bit window from 2.1 ns on is 15.3 to 17.6 mV at tt (first PRBS7 period, the fits of model/params_tt.txt, the predriver with the 800 fF dummy).
 
 **The first balancing dummy built of gates stopped the ff lane.** The first version copied one side's switching path for each polarity of tog: level tapers, delayed taper, enable stages, last stages and 53 units of data gates, inside predrv. The charge fit stopped with a time step too small at tt under trapezoidal integration at 2 ps (gear at 1.5 ps runs through, and the charge fit now uses it at every corner), and the levels fit at ff lost an operating point whose transient fallback ran for minutes. Moved into a subcircuit of its own beside the predriver, the fits ran through, but the ff lane stopped within its first 0.5 ns with a time step too small at every point of the decap sweep, also with the dummy at size 0, while the same bench with the earlier cells ran through. The dummy is now two tapers into unit data gates with code-gated emphasis segments (Predriver, below), and the ff lane runs through.
