@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import model  # noqa: E402
+from bench.fits import LANE, lane_defaults  # noqa: E402
 
 CODE_NAMES = ("rise", "fall", "td", "pcal", "ncal")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-LANE_DEFAULT_DECAP = "40p,10p,14"
+
+# the dummy sweep runs at the lane's own decap split
+LANE_DEFAULT_DECAP = ",".join(lane_defaults(LANE.read_text())[name] for name in ("cdirect", "cdamped", "rdamp"))
 
 # The decap budget is 50 pF: a direct part, the rest behind the damping resistor, and one point
 # with all of it direct.
