@@ -3,7 +3,8 @@
 
 * State 0 is a steady high, 1 a steady low, 2 just after a rising edge (m high, md still low)
 * and 3 just after a falling edge. Wake stage 0 has every group off, 1 adds the dummy, 2 the
-* main group, 3 the rise group and 4 the fall group.
+* main group, 3 the rise group and 4 the fall group. The dummy is not in this deck (tog is still,
+* so it draws no more than leakage), so stage 1 gives the levels of stage 0.
 .param state=0 stage=4 rise=15 fall=15 pcal=@pcal@ ncal=@ncal@
 .param mlevel={1-(state-2*floor(state/2))} mdlevel={abs(floor(state/2)-mlevel)}
 
@@ -16,10 +17,8 @@ Vm @m@ 0 {vdd*mlevel}
 Vmb @mb@ 0 {vdd*(1-mlevel)}
 Vmd @md@ 0 {vdd*mdlevel}
 Vmdb @mdb@ 0 {vdd*(1-mdlevel)}
-Vtog @tog@ 0 0
 
 * enables
-Von_dummy on_dummy 0 {vdd*min(stage,1)}
 Von_main on_main 0 {vdd*min(max(stage-1,0),1)}
 Von_rise on_rise 0 {vdd*min(max(stage-2,0),1)}
 Von_fall on_fall 0 {vdd*max(stage-3,0)}

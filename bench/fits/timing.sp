@@ -15,10 +15,8 @@ Vser_ideal ser_ideal 0 pwl(@ser_points@)
 Vserb_ideal serb_ideal 0 pwl(@serb_points@)
 Xser 0 vbench ser_ideal @ser@ INVx2_ASAP7_75t_R
 Xserb 0 vbench serb_ideal @serb@ INVx2_ASAP7_75t_R
-Vtog @tog@ 0 0
 
 * enables and codes, every emphasis unit on
-Von_dummy on_dummy 0 {vdd}
 Von_main on_main 0 {vdd}
 Von_rise on_rise 0 {vdd}
 Von_fall on_fall 0 {vdd}
