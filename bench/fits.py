@@ -386,6 +386,17 @@ def interpolated(measured, anchors, codes):
     return table, error
 
 
+# A disabled emphasis unit holds its group's steady level, so a group's code moves the pads only in
+# the state just after its own edge: the rise code in state 2, the fall code in state 3. Every other
+# state and group is run at code 0 and, as a check that it does not move, at the top code.
+VARYING_LEVELS = {(2, "rise"), (3, "fall")}
+
+
+def level_codes(state, group, codes):
+    """The codes at which one state and group is run."""
+    return codes if (state, group) in VARYING_LEVELS else [0, max(EMPHASIS_CODES)]
+
+
 def level_control(codes, pads):
     """The levels deck's control lines: an op at every state and code, then the rout and wake points."""
     lines = []
@@ -410,7 +421,7 @@ def level_control(codes, pads):
         point(state, 4, 0, 0)
         levels(f"s{state}_0")
         for group in ("rise", "fall"):
-            for code in codes:
+            for code in level_codes(state, group, codes):
                 if code:
                     point(state, 4, *((code, 0) if group == "rise" else (0, code)))
                     levels(f"s{state}_{group}_{code}")
@@ -436,7 +447,7 @@ def fit_levels(context, pcal, ncal):
     log, cpu = simulate(context["folder"], "levels", text)
     names = [f"lev_{side}_s{state}_0" for side in SIDES for state in range(4)]
     names += [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
-              for group in ("rise", "fall") for code in codes if code]
+              for group in ("rise", "fall") for code in level_codes(state, group, codes) if code]
     names += [f"rout_{side}_s{state}" for side in SIDES for state in (1, 2, 3)]
     names += [f"{kind}_{side}_e{stage}" for kind in ("lev", "rout") for side in SIDES for stage in range(5)]
     names += [f"idd_e{stage}" for stage in range(5)]
@@ -447,14 +458,18 @@ def fit_levels(context, pcal, ncal):
         for state, state_name in enumerate(STATES):
             for group in ("rise", "fall"):
                 measured = {code: printed[f"lev_{side}_s{state}_{group}_{code}" if code else f"lev_{side}_s{state}_0"]
-                            for code in codes}
-                table, error = interpolated(measured, LEVEL_ANCHORS, EMPHASIS_CODES)
+                            for code in level_codes(state, group, codes)}
+                if (state, group) in VARYING_LEVELS:
+                    table, error = interpolated(measured, LEVEL_ANCHORS, EMPHASIS_CODES)
+                else:
+                    table = {code: measured[0] for code in EMPHASIS_CODES}
+                    error = abs(measured[max(EMPHASIS_CODES)] - measured[0])
                 worst = max(worst, error)
                 for code, level in table.items():
                     values[f"lev_{side}_{state_name}_{group}_{code}"] = level
     if worst > LEVEL_CHECK_LIMIT:
-        raise FitFailed(f"levels: the checks at codes {LEVEL_CHECKS} sit {worst * 1e3:.2f} mV off the "
-                        f"interpolation, over {LEVEL_CHECK_LIMIT * 1e3:.0f} mV")
+        raise FitFailed(f"levels: the checks sit {worst * 1e3:.2f} mV off the interpolation or off code 0, "
+                        f"over {LEVEL_CHECK_LIMIT * 1e3:.0f} mV")
     for side in SIDES:
         values[f"rout_{side}_high"] = printed[f"rout_{side}_e4"]
         for state in (1, 2, 3):
@@ -678,9 +693,97 @@ def timing_schedule(long_codes, short_codes):
     return changes, roles, code_changes, when + TIMING_TAIL
 
 
-def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, stop, step):
-    """One transient of ser edges and td codes through the lane's path; the unit gates' waveforms."""
+# The long timing run carries each side's units as their data gates alone (predrv_gateload, the fins of
+# the unit's data devices times each instance's k), so it evaluates about half the devices. The pulse
+# widths at the unit gates then come out within 0.1 ps of a run with both sides (tt), but the gate edges
+# come out 1.3 to 1.5 ps slower, because the stand-in's drains swing from rail to rail while a unit's
+# data devices hang on their legs. So a short run with both sides and the pads at one code gives the
+# gate edges, the rise lag and the side skew, and its widths must sit on the long run's.
+EDGE_CODE = 16
+LOAD_CHECK_LIMIT = 1e-12
+UNIT = ROOT / "cells/unit.sp"
+DRV = ROOT / "lane/drv.sp"
+GATE_LOAD = {"pmos_rvt": "np", "nmos_rvt": "nn"}
+FINS = re.compile(r"\{k\*(\d+)\}|\{k\}")
+
+
+def subckt_body(path, name):
+    """The device and instance lines of one subcircuit in a file, continuation lines joined."""
+    body, inside = [], False
+    for line in joined_lines(Path(path).read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            body.append(words)
+    if not body:
+        raise FitFailed(f"{path.name} defines no subcircuit {name}")
+    return body
+
+
+def unit_gate_fins(path=None):
+    """Fins per k of the unit's data devices, the ones gated by port in, by device model."""
+    fins = {model: 0 for model in GATE_LOAD}
+    for words in subckt_body(path or UNIT, "unit"):
+        if words[0][0] not in "nNmM" or len(words) < 6 or words[2].lower() != "in":
+            continue
+        model = words[5].lower()
+        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if model not in GATE_LOAD or params.get("l") != "20n":
+            raise FitFailed(f"unit device {words[0]} on in is {model} l={params.get('l')}, "
+                            "which predrv_gateload does not carry")
+        found = FINS.fullmatch(params.get("nfin", ""))
+        if not found:
+            raise FitFailed(f"unit device {words[0]} has nfin={params.get('nfin')}, expected {{k*N}}")
+        fins[model] += int(found[1] or 1)
+    if not all(fins.values()):
+        raise FitFailed("the unit has no pmos or no nmos data device on in")
+    return fins
+
+
+def drv_units(path=None):
+    """(gate port, k) of each unit instance in a driver side."""
+    units = []
+    for words in subckt_body(path or DRV, "drv"):
+        if words[0][0] not in "xX":
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if nodes[-1] != "unit":
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            units.append((nodes[0], int(params["k"])))
+        except (KeyError, ValueError):
+            raise FitFailed(f"drv unit {words[0]} has no whole k") from None
+    if not units:
+        raise FitFailed("drv has no unit instances")
+    return units
+
+
+def gate_loads(drvs):
+    """Lines that load each side's unit gates with the data gates of its units alone."""
+    fins = unit_gate_fins()
+    lines = []
+    for side, instance in zip(SIDES, drvs):
+        for port, k in drv_units():
+            sizes = " ".join(f"{GATE_LOAD[model]}={count * k}" for model, count in fins.items())
+            lines.append(f"xload{side}_{port} {net(instance, port)} vdd vss predrv_gateload {sizes} cw={{cw}}")
+    return "\n".join(lines)
+
+
+def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, stop, step, sides=True):
+    """One transient of ser edges and td codes through the lane's path; the unit gates' waveforms.
+    Without sides the unit gates carry their data gates alone."""
     instances, nets, gates = timing_nets(context)
+    if sides:
+        load = f"* pads into the loop's 50 ohm a side\nRpadp {nets['padp']} mid 50\nRpadn {nets['padn']} mid 50"
+    else:
+        load = "* the units' data gates alone\n" + gate_loads(instances[3:])
+        instances = instances[:3]
     vdd = context["corner"]["vdd"]
     sources = {"ser_points": pwl_text(1, [(when, 1 - level) for when, level in ser_changes], vdd),
                "serb_points": pwl_text(0, ser_changes, vdd)}
@@ -690,7 +793,7 @@ def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, sto
     probes = " ".join(f"v({gate})" for gate in gates.values())
     text = filled("timing.sp", {"setup": setup_lines(context),
                                 "instances": "\n".join(rendered(instance) for instance in instances),
-                                "pcal": pcal, "ncal": ncal, "probes": probes, "stop": f"{stop:.4e}",
+                                "load": load, "pcal": pcal, "ncal": ncal, "probes": probes, "stop": f"{stop:.4e}",
                                 "step": step, "wave": f"{name}.txt", **sources, **nets})
     _, cpu = simulate(context["folder"], name, text)
     waves = read_wrdata(context["folder"] / f"{name}.txt", [f"v({gate})" for gate in gates.values()])
@@ -706,18 +809,13 @@ def one_hot_error(table, codes):
     return max(errors, default=0.0)
 
 
-def fit_timing(context, pcal, ncal):
-    """Long and short pulse widths, gate edges and skews from one run of the lane's path."""
-    vdd = context["corner"]["vdd"]
-    # The long codes run backwards so that they end at code 0, where the short ones start.
-    long_codes = timing_order(set(TD_ANCHORS) | set(TD_CHECKS))[::-1]
-    short_codes = timing_order(SHORT_TD_CODES)
-    changes, roles, code_changes, stop = timing_schedule(long_codes, short_codes)
-    td_codes = long_codes + short_codes
-    waves, gates, cpu = gate_run(context, "timing", pcal, ncal, changes, td_codes, code_changes, stop, TIMING_STEP)
+def pulse_widths(waves, gates, vdd, changes, roles, code_changes):
+    """Pulse widths at the unit gates of one timing run, weighted over the four groups, by kind, group
+    and code, with the main gates' edges and delays and the pulses' skews."""
     time = waves["time"]
     weights = np.array(EMPHASIS_SIZES, dtype=float) / sum(EMPHASIS_SIZES)
-    widths = {(kind, group, code): [] for kind in ("long", "short") for group in ("rise", "fall") for code in td_codes}
+    widths = {(kind, group, code): [] for kind in ("long", "short") for group in ("rise", "fall")
+              for _, code in roles}
     skews, rises, falls, spread, main_delays = [], [], [], 0.0, {}
     for side in SIDES:
         main_name = gates[f"g{side}m"]
@@ -756,6 +854,33 @@ def fit_timing(context, pcal, ncal):
             if kind == "long":
                 spread = max(spread, max(side_widths) - min(side_widths))
             widths[kind, group, code].append(float(np.dot(weights, side_widths)))
+    return widths, skews, rises, falls, spread, main_delays
+
+
+def fit_timing(context, pcal, ncal):
+    """Long and short pulse widths and skews from one run of the lane's path into the unit gates, and the
+    gate edges from a short run with both sides."""
+    vdd = context["corner"]["vdd"]
+    # The long codes run backwards so that they end at code 0, where the short ones start.
+    long_codes = timing_order(set(TD_ANCHORS) | set(TD_CHECKS))[::-1]
+    short_codes = timing_order(SHORT_TD_CODES)
+    changes, roles, code_changes, stop = timing_schedule(long_codes, short_codes)
+    waves, gates, cpu = gate_run(context, "timing", pcal, ncal, changes, long_codes + short_codes, code_changes,
+                                 stop, TIMING_STEP, sides=False)
+    widths, skews, _, _, spread, _ = pulse_widths(waves, gates, vdd, changes, roles, code_changes)
+
+    edge_changes, edge_roles, _, edge_stop = timing_schedule([EDGE_CODE], [])
+    waves, gates, edge_cpu = gate_run(context, "edges", pcal, ncal, edge_changes, [EDGE_CODE], [], edge_stop,
+                                      TIMING_STEP)
+    cpu += edge_cpu
+    edge_widths, _, rises, falls, edge_spread, main_delays = pulse_widths(waves, gates, vdd, edge_changes,
+                                                                          edge_roles, [])
+    spread = max(spread, edge_spread)
+    load_error = max(abs(np.mean(edge_widths["long", group, EDGE_CODE]) - np.mean(widths["long", group, EDGE_CODE]))
+                     for group in ("rise", "fall"))
+    if load_error > LOAD_CHECK_LIMIT:
+        raise FitFailed(f"timing: with both sides the pulses at td code {EDGE_CODE} sit {load_error * 1e12:.2f} ps "
+                        f"off the gate-load run, over {LOAD_CHECK_LIMIT * 1e12:.0f} ps")
 
     values, checks = {}, {}
     long_codes = sorted(long_codes)
@@ -795,7 +920,7 @@ def fit_timing(context, pcal, ncal):
     delay = {key: float(np.mean(found)) for key, found in main_delays.items()}
     values["gate_rise_lag"] = float(np.mean([delay[side, True] - delay[side, False] for side in SIDES]))
     values["side_skew"] = float(0.5 * (delay["n", True] + delay["n", False] - delay["p", True] - delay["p", False]))
-    errors = {"check": worst, "sum": max(checks["rise_sum"], checks["fall_sum"])}
+    errors = {"check": worst, "sum": max(checks["rise_sum"], checks["fall_sum"]), "load": load_error}
     return values, spread, errors, cpu
 
 
@@ -906,14 +1031,18 @@ def run_fits(context):
     measured_levels = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
     notes = [f"levels, t_d, edges and charge at pcal {pcal}, ncal {ncal}, every enable on; rout and the wake "
              "stages at rise 15, fall 15 in a steady high; idd with the pads open",
-             f"lev_*_rise_* and lev_*_fall_* measured at codes {' '.join(map(str, measured_levels))}, linear in "
-             f"the code between {' '.join(map(str, LEVEL_ANCHORS))}; the others sit within "
-             f"{level_error * 1e3:.2f} mV of that line",
+             f"lev_*_rpulse_rise_* and lev_*_fpulse_fall_* measured at codes {' '.join(map(str, measured_levels))}, "
+             f"linear in the code between {' '.join(map(str, LEVEL_ANCHORS))}; the other levels are the code-0 "
+             f"level, since a disabled unit holds its group's steady level, and code 15 sits within "
+             f"{level_error * 1e3:.3f} mV of it, as the checks of the line do",
              "td_* is the width at the unit gates, the mean of both sides of the four groups weighted by their "
              f"units; groups and sides differ by at most {spread * 1e12:.1f} ps",
              f"td_rise_* and td_fall_* measured at codes {' '.join(map(str, measured_td))}, linear in the code "
              f"between {' '.join(map(str, TD_ANCHORS))}; the others sit within {td_errors['check'] * 1e12:.2f} ps "
              f"of that line, and within {td_errors['sum'] * 1e12:.2f} ps of the one-hot sum",
+             "td_* comes from a run with each side's units as their data gates alone; gate_tr, gate_tf, "
+             f"gate_rise_lag and side_skew from a run at td code {EDGE_CODE} with both sides and the pads, whose "
+             f"pulses sit within {td_errors['load'] * 1e12:.2f} ps of the first run's",
              "td_*_short is the line's delay of an edge that ends a one-UI run, measured at codes "
              f"{' '.join(map(str, sorted(SHORT_TD_CODES)))} and interpolated between them",
              f"q_ui_* is the charge above idd_all * UI, at td code {td_code}, rise 15, fall 15, pads open, over "
@@ -923,6 +1052,7 @@ def run_fits(context):
              "cmp_offset and cmp_trim_lsb are stated, not fitted: the comparator is not built yet",
              "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
+              "td_load_error_ps": td_errors["load"] * 1e12,
               "level_check_error_mv": level_error * 1e3}
     return values, notes, cpu, checks
 

@@ -46,21 +46,22 @@ Vncal3 ncal3 0 {vdd*(floor(ncal/8)-2*floor(ncal/16))}
 Vncal4 ncal4 0 {vdd*(floor(ncal/16)-2*floor(ncal/32))}
 Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
 
-* delay line, edge gates, predriver and both sides
+* delay line, edge gates, predriver, and both sides or their units' data gates
 @instances@
 
-* pads into the loop's 50 ohm a side
-Rpadp @padp@ mid 50
-Rpadn @padn@ mid 50
+@load@
 
 .options rshunt=1e10
-.options klu noopiter gminsteps=0
+* With the units' data gates alone at ff, trapezoidal integration stopped at 0.73 ns and gear with
+* the charge fit's looser tolerances at 1.23 ns, both with a time step too small at the ser inverter.
+.options klu noopiter gminsteps=0 method=gear
 
 .tran 1p @stop@ 0 @step@
 
 .control
 set wr_singlescale
 set wr_vecnames
+save @probes@
 run
 wrdata @wave@ @probes@
 .endc
