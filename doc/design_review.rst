@@ -183,7 +183,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        die-referenced supply as the logic's sources do. Each bondwire carries 1 kohm in parallel,
        because with nothing else tying the die's common mode to the board trapezoidal integration
        rang it at half the step rate (``doc/failures.md``). The lane bench prints cm_bounce_mv.
-     - CI run of ba20f4e (schematic, 381 bits a corner): cm_bounce_mv 0.59, 0.63 and 0.45 mV at
+     - CI run of 689ad75 (schematic, 381 bits a corner): cm_bounce_mv 0.56, 0.63 and 0.43 mV at
        tt, ss and ff, against 329 mV on the ss lane before; the ss eye 3.84 mA against 3.74 mA in
        the CI run of 6cbe53b, and the model's error at ss 11.5 % against 14.5 %.
    * - R13
@@ -195,22 +195,27 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        lane, then the dummy size at every corner (``make sweep``). The lane bench prints the energy
        of the driver sides, of the emphasis path with the predriver and dummy, and of the clocks
        with the serialiser, from sense sources in the lane.
-     - CI run of ba20f4e: 0.594, 0.514 and 0.712 pJ/b at tt, ss and ff. At tt 0.271 pJ/b in the
+     - CI run of 689ad75: 0.594, 0.514 and 0.712 pJ/b at tt, ss and ff. At tt 0.271 pJ/b in the
        driver sides, 0.314 in the emphasis path with the predriver and dummy and 0.009 in the
        clocks with the serialiser, within 0.05 % of the total. The sweep (README, decap and dummy
-       tables) chose 40 pF direct and 10 pF behind 14 ohm and a dummy at 0.9 of full size.
+       tables) chose 40 pF direct and 10 pF behind 14 ohm and a dummy at 0.9 of full size; at
+       0.95 the ff ripple is 18.6 mV but the tt energy 0.602 pJ/b, so no swept size meets both
+       the 20 mV and the 0.6 pJ/b aimed at.
    * - R14
      - The fits took 570 to 690 CPU s a corner and ran twice a corner (lane and model benches),
        about a third of CI's CPU time, with the zcal bench still to come.
      - major
-     - The levels fit runs four codes and a check a state instead of every code, with one ``ac``
-       run for the output resistance, and one timing run takes the long pulses at nine codes and
-       the one-UI runs at nine. Every fit prints its CPU time.
-     - CI run of ba20f4e: the fits took 401 to 459 CPU s a corner (510 to 786 s before), with
-       t_d within 0.5 ps of the earlier fits outside signoff (the pulse after a one-UI run 4.5 ps
-       apart at ss code 20, where it vanishes), levels within 0.3 mV and resistances within 0.08 %, and
-       the model's error 1.4, 11.5 and 1.1 %. The aim of about 2 CPU minutes is not met
-       (open item ``fit_time``), and the run took 41 minutes.
+     - The levels fit runs four codes and a check where a code moves the pads and code 0 with a
+       check at 15 elsewhere, with one ``ac`` run for the output resistance. One timing run, with
+       each side's units as their data gates alone, takes the long pulses at nine codes and the
+       one-UI runs at nine, and a short run with both sides gives the gate edges and checks the
+       widths. Every fit prints its CPU time.
+     - CI run of ba20f4e: 401 to 459 CPU s a corner (510 to 786 s before). CI run of 689ad75:
+       240 to 338 s, and 194 and 198 s at tt with one bench at a time; the pulses within 0.13 ps
+       of the earlier fits outside signoff (the pulse after a one-UI run 4.4 ps apart at ss code 20,
+       where it vanishes), the levels, resistances and charges unchanged, and the model's error
+       1.3, 11.5 and 1.0 %. The aim of about 2 CPU minutes is not met after three recorded
+       attempts (open item ``fit_time``); the run took 33 minutes, against 41 before.
    * - R15
      - Each input order of the calibration ends on the last code before its threshold, so the
        rounded mean of two whole-code orders can sit almost a code (2 % at tt, 2.6 % at ff) from
@@ -238,7 +243,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The charge deck of the fits (predriver, dummy and both sides, pads open, td near 27 ps): the
        charge that follows the data is -3.7 and -1.8 fC at tt (codes 0/0 and 15/15), 38.6 and 20.4
        fC at ss and -18.7 and 31.4 fC at ff, against -23, +72 and +61 fC for the 800 fF capacitors
-       at 15/15. In the CI run of ba20f4e the ripple is 17.2, 11.5 and 21.8 mV at
+       at 15/15. In the CI run of 689ad75 the ripple is 17.2, 11.5 and 21.9 mV at
        tt, ss and ff.
    * - R18
      - The bondwires started at 6 mA while traffic draws about 14 mA, and the groups came on
@@ -249,7 +254,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        difference until the groups come on, holds 500 ps and fades out over 1.5 ns. The lane bench
        prints the ripple of the first and the last 64-bit window beside the whole, and the model
        bench prints the wake's ring (wake_ripple_mv).
-     - CI run of ba20f4e: the first and last 64-bit windows of the compared bits give 15.0 and
-       16.7 mV at tt, 10.0 and 10.9 mV at ss and 21.7 and 21.1 mV at ff. The model's wake ring
-       (84.9 to 139.2 mV) is overstated by the model's charge feed (open item
+     - CI run of 689ad75: the first and last 64-bit windows of the compared bits give 15.0 and
+       16.7 mV at tt, 10.0 and 10.9 mV at ss and 21.6 and 21.1 mV at ff. The model's wake ring
+       (84.8 to 139.0 mV) is overstated by the model's charge feed (open item
        ``model_wake_charge``).

@@ -80,7 +80,7 @@ proves no low error rate: it gives the bits it compared. A rate from the model i
 under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each phase edge).
 
 Lane, block and model benches from `signoff run signoff/gilda.toml` in a CI run (`.ci/run` on a
-clean clone, empty HOME, read-only shared documents beside it) of commit ba20f4e. Transistor rows
+clean clone, empty HOME, read-only shared documents beside it) of commit 689ad75. Transistor rows
 come from the schematic netlist with 381 compared bits a corner; model rows come from the model
 fitted at that corner in the same run. Limits are the specification's, and a row marked "ss" or
 "tt" is judged at that corner only. The codes are the ones the logic trained on the model at each
@@ -93,15 +93,15 @@ yet (`signoff/pending`).
 | PRBS7 bit errors at the eye centre (0) | 0 of 381 | 0 of 381 | 0 of 381 |
 | eye height, equivalent VCSEL current (at least 2.0 mA, ss) | 4.55 mA | 3.84 mA | 4.75 mA |
 | eye width at the threshold (at least 0.6 UI, ss) | 0.81 UI | 0.82 UI | 0.85 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 17.2 mV | 11.5 mV | 21.8 mV |
-| the same in the first and in the last 64-bit window | 15.0, 16.7 mV | 10.0, 10.9 mV | 21.7, 21.1 mV |
-| die common mode against the board, peak to peak (no limit) | 0.59 mV | 0.63 mV | 0.45 mV |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | 17.2 mV | 11.5 mV | 21.9 mV |
+| the same in the first and in the last 64-bit window | 15.0, 16.7 mV | 10.0, 10.9 mV | 21.6, 21.1 mV |
+| die common mode against the board, peak to peak (no limit) | 0.56 mV | 0.63 mV | 0.43 mV |
 | energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | 0.594 pJ/b | 0.514 pJ/b | 0.712 pJ/b |
 | of it driver sides, emphasis path with predriver and dummy, clocks with serialiser | 0.271, 0.314, 0.009 pJ/b | 0.246, 0.261, 0.008 pJ/b | 0.302, 0.399, 0.011 pJ/b |
-| sum of the three parts against the total | -0.05 % | -0.05 % | -0.00 % |
-| supply current, bondwires' start from the fits and measured in traffic | 14.70, 13.58 mA | 13.27, 12.37 mA | 16.52, 15.49 mA |
+| sum of the three parts against the total | -0.05 % | -0.05 % | 0.00 % |
+| supply current, bondwires' start from the fits and measured in traffic | 14.70, 13.58 mA | 13.27, 12.37 mA | 16.53, 15.49 mA |
 | model eye height on the same bits (model) | 4.61 mA | 4.28 mA | 4.80 mA |
-| model against transistors on eye height (at most 20 %) | 1.4 % | 11.5 % | 1.1 % |
+| model against transistors on eye height (at most 20 %) | 1.3 % | 11.5 % | 1.0 % |
 | trained codes rise, fall, td, pcal, ncal | 11, 15, 23, 25, 25 | 11, 15, 12, 40, 38 | 11, 15, 30, 14, 14 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
@@ -112,7 +112,7 @@ yet (`signoff/pending`).
 | idle to error-free traffic, 16 and 8 Gb/s (at most 32 word clocks, model) | 7, 7 | 7, 7 | 7, 7 |
 | codes kept over idle (model) | 1 | 1 | 1 |
 | eye width at 1e-12 (stretch 0.5 UI, model estimate) | 0.75 UI | 0.80 UI | 0.78 UI |
-| model's own supply ripple in traffic and at wake (model, no limit) | 51.1, 112.2 mV | 33.2, 84.9 mV | 77.6, 139.2 mV |
+| model's own supply ripple in traffic and at wake (model, no limit) | 50.7, 112.1 mV | 33.0, 84.8 mV | 77.3, 139.0 mV |
 
 The pads now return to the die, and the die's common mode moves by under 1 mV against the board,
 against 288 to 329 mV before. In this run the ss eye is 3.84 mA against 3.74 mA in the CI run of
@@ -120,9 +120,10 @@ against 288 to 329 mV before. In this run the ss eye is 3.84 mA against 3.74 mA 
 serialiser's data-dependent edges, which earlier reruns of the ss lane named as the other part of
 that gap (`doc/failures.md`). The ripple is steady over the compared bits: the first and the last
 64-bit windows are within 2 mV of each other at every corner. At ff it is
-21.8 mV, under the 25 mV stretch row but above the 20 mV we aimed at. The dummy at full size
-gave 16.7 mV there in the sweep below, for 0.015 pJ/b more at tt, and the lane runs it at 0.9
-because that is the least size that holds the stretch row at every corner. The energy at tt fell
+21.9 mV, under the 25 mV stretch row but above the 20 mV we aimed at. The dummy at 0.95 of its
+full size gave 18.6 mV there in the sweep below, but 0.602 pJ/b at tt, over the 0.6 pJ/b we aimed
+at, and the lane runs it at 0.9 because that is the least size that holds the stretch row at
+every corner. The energy at tt fell
 from 0.662 to 0.594 pJ/b. In the sweep the dummy at 0.9 costs about 0.13 pJ/b at tt (0.594
 against 0.461 pJ/b without it), where the 800 fF capacitors cost about 0.21 pJ/b. Each part of the
 energy comes from the lane's own sense sources, and the three add up to the total within 0.05 %.
@@ -142,30 +143,31 @@ The eye plot is the tt eye of this run, drawn by `bench/lane.py`.
 Each first runs `bench/deps.sh`, which installs the Debian packages of any missing tool and then
 the Python packages in `requirements.txt`.
 
-CPU time of each step in the same CI run. The run took 41 minutes on 8 cores, with every bench
-side by side, against 33 minutes for the CI run of 7173cc1 before these changes. The fits came
-down from 510 to 786 s a corner to 401 to 459 s, but the lane's ngspice runs went from 1156 to
-1315 s (CI run of cdb9bed) to 1440 to 1475 s. The lane's deck now carries the dummy's gates and the
-preload source, but the emph bench, whose predriver lost its dummy, also took 1496 s at ff against
-946 to 1094 s in the earlier CI runs, so the machine was busier too. The two causes were not
-measured apart. The dline and emph rows are
-ngspice's own analysis time.
+CPU time of each step in the same CI run. The run took 33 minutes on 8 cores, with every bench
+side by side, against 41 and 37 minutes for the CI runs of ba20f4e and e25f54d before the fits'
+last change and 33 minutes for the CI run of 7173cc1 before the lane's repairs. The fits came
+down from 401 to 459 s a corner in the CI run of ba20f4e to 240 to 338 s, against about 2 CPU
+minutes aimed at (open item `fit_time`); run one bench at a time under `signoff sim` at tt they
+took 194 s in the lane bench and 198 s in the model bench. The lane's ngspice runs took 1320 to
+1372 s, against 1440 to 1475 s in the CI run of ba20f4e with the same deck, and dline and emph
+took less as well, so part of every figure here is the machine's load. The dline and emph rows
+are ngspice's own analysis time.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 1440 | 1452 | 1475 |
-| lane, fits | 425 | 402 | 459 |
-| lane, build and training | 114 | 109 | 110 |
-| lane, model run | 3 | 3 | 3 |
-| model bench, fits | 430 | 401 | 448 |
-| model bench, idle and eye runs | 129 | 124 | 108 |
-| model bench, Verilator build and training | 158, 39 | 152, 34 | 132, 28 |
-| dline, ngspice | 576 | 571 | 664 |
-| emph, ngspice | 799 | 1149 | 1496 |
+| lane, ngspice | 1346 | 1320 | 1372 |
+| lane, fits | 276 | 263 | 338 |
+| lane, build and training | 107 | 106 | 103 |
+| lane, model run | 4 | 4 | 3 |
+| model bench, fits | 269 | 240 | 298 |
+| model bench, idle and eye runs | 111 | 106 | 118 |
+| model bench, Verilator build and training | 129, 34 | 143, 32 | 140, 25 |
+| dline, ngspice | 439 | 424 | 514 |
+| emph, ngspice | 640 | 859 | 1074 |
 
-Each bench's time-out (`minutes` in `signoff/gilda.toml`) is still at least twice its CPU time at
-its slowest corner here, all steps together: lane 35 of 80 minutes, model 13 of 40, dline 11 of 30
-and emph 25 of 60 (emph had 50 minutes in that run, a factor of 2.0, and was raised after it). The logic bench took 207 s of CPU against 10 minutes and the reset test 0.2 s.
+Each bench's time-out (`minutes` in `signoff/gilda.toml`) is more than twice its CPU time at its
+slowest corner here, all steps together: lane 31 of 80 minutes, model 10 of 40, dline 9 of 30 and
+emph 18 of 60. The logic bench took 194 s of CPU against 10 minutes and the reset test 0.2 s.
 The logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 14 tests with 0
 failures, the reset test in Icarus found 0 unknown outputs, and the planted fault
 `tests/faults/zcal_one_order.patch` was caught by the logic bench.
@@ -256,7 +258,7 @@ The supply starts with the die rails up and the bondwires carrying the traffic c
 fits give: the units' static current, the charge per UI of the predriver, dummy and sides, the
 load current that the pads drive into the VCSEL at the trained codes, and the serialiser's clock
 path. The divider, lm84, the delay line and the edge gates are left out, and the sum still came
-out 0.9 to 1.1 mA above the traffic current measured in the CI run of ba20f4e. Until the lane wakes, a bench sink on the die draws the difference between
+out 0.9 to 1.1 mA above the traffic current measured in the CI run of 689ad75. Until the lane wakes, a bench sink on the die draws the difference between
 that current and what the lane draws, so the bondwire current does not step at wake. The sink
 holds for 500 ps after the groups come on and then fades out over 1.5 ns, because the sides take
 about 400 ps to reach their current and a sink that stepped off with the enables rang into the

@@ -29,7 +29,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **The first balancing dummy built of gates stopped the ff lane.** The first version copied one side's switching path for each polarity of tog: level tapers, delayed taper, enable stages, last stages and 53 units of data gates, inside predrv. The charge fit stopped with a time step too small at tt under trapezoidal integration at 2 ps (gear at 1.5 ps runs through, and the charge fit now uses it at every corner), and the levels fit at ff lost an operating point whose transient fallback ran for minutes. Moved into a subcircuit of its own beside the predriver, the fits ran through, but the ff lane stopped within its first 0.5 ns with a time step too small at every point of the decap sweep, also with the dummy at size 0, while the same bench with the earlier cells ran through. The dummy is now two tapers into unit data gates with code-gated emphasis segments (Predriver, below), and the ff lane runs through.
 
 
-**The steady ripple at ff stays above the 20 mV aimed at.** With the dummy at 0.9 of its full size, the least that holds the 25 mV stretch row at every corner in the dummy sweep, the ff lane's ripple was 20.95 mV in the sweep (one PRBS7 period) and 21.8 mV in the CI run of ba20f4e, steady over the compared bits. The dummy still under-balances the data at that size: at 0.95 (`bench/lane.py --params` on commit 4c5ae9d, the sweep's parameter files and codes) the ff ripple is 18.61 mV but the tt energy 0.602 pJ/b, over the 0.6 pJ/b aimed at, against 0.594 pJ/b at 0.9. No swept size meets both aims; the decap's split and damping were swept first, and all 50 pF direct, which gave the least ripple, leaves the bondwire loop undamped. The lane keeps 0.9 and the ripple stays under the 25 mV stretch row.
+**The steady ripple at ff stays above the 20 mV aimed at.** With the dummy at 0.9 of its full size, the least that holds the 25 mV stretch row at every corner in the dummy sweep, the ff lane's ripple was 20.95 mV in the sweep (one PRBS7 period) and 21.8 and 21.9 mV in the CI runs of ba20f4e and 689ad75, steady over the compared bits. The dummy still under-balances the data at that size: at 0.95 (`bench/lane.py --params` on commit 4c5ae9d, the sweep's parameter files and codes) the ff ripple is 18.61 mV but the tt energy 0.602 pJ/b, over the 0.6 pJ/b aimed at, against 0.594 pJ/b at 0.9. No swept size meets both aims; the decap's split and damping were swept first, and all 50 pF direct, which gave the least ripple, leaves the bondwire loop undamped. The lane keeps 0.9 and the ripple stays under the 25 mV stretch row.
 ## Clocks and serialiser
 
 **The first mux41 was slow and pattern dependent.** Its branches were three-high clocked inverters. The internal node took 35 ps edges, stale charge in idle branch stacks moved an edge by 5 ps, and ser had 18 ps edges, 3.2 ps of duty-cycle distortion and 4.7 ps of skew to serb. The window decoders are now shared, so each branch is two high with its data device next to the output node, and ser and serb have two output inverters and a cross-coupled pair.
@@ -173,7 +173,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Larger steps and looser tolerances stopped the timing run (fits, third round).** On the tt timing run (delay line, edge, predriver and both sides), trapezoidal integration and gear at 2.5, 3 and 4 ps stopped with a time step too small at ser or inside the ser inverter 70 to 590 ps into the run, also with itl4 100, trtol 20, xmu 0.4, chgtol 1e-12, abstol 1e-10, vntol 1e-4, gmin 1e-9, rshunt 1e6, the default sparse solver, and a plain two-device inverter in place of the kit's. The same deck without the two sides failed the same way, and the delay line with the edge gates alone ran through. Tighter truncation (reltol 5e-4 or trtol 1) ran through the first 0.3 ns of that deck at 4 ps but lost the operating point with both sides. Backward Euler ran through at 2 and 4 ps but took more steps (385 and 361 CPU s against 205 s) and moved the pulse after a one-UI run by up to 14 ps; at 8 ps it stopped at 1.74 ns. Gear at 2 ps ran through at tt in 171 s, and gear at 1.5 ps with the charge fit's looser tolerances in 180 s, every width within 0.25 ps. With the units' data gates alone (below), trapezoidal integration stopped at 0.73 ns at ff and gear with the looser tolerances at 1.23 ns, so the timing run uses gear with the default tolerances at 1.5 ps. A step above 1.5 ps remains the one way to a much cheaper timing run, and the device behind the failure has not been found, as at the lane's ff corner.
 
-**The fits take about 3.5 CPU minutes a corner (third attempt).** Two changes took them from 308, 323 and 368 CPU s at tt, ss and ff to 216, 198 and 248 s (`bench/fits.py` outside signoff, three to five fits side by side on the machine). The levels fit runs each state and group whose code cannot move the pads (every steady state, and the group of the other edge in a pulse state) at code 0 only, with code 15 as a check, since a disabled unit holds its group's steady level: 31 analyses instead of 49, with every level the same to 1 uV at the three corners. The timing run carries each side's units as their data gates alone (`predrv_gateload` with the fins of the unit's data devices times each instance's k, read from `cells/unit.sp` and `lane/drv.sp`), which halves its devices; a second run of 0.36 ns at td code 16 with both sides and the pads gives the gate edges, the rise lag and the side skew, and its pulses must sit within 1 ps of the first run's (0.02 to 0.04 ps at the three corners). Against the fits before, every long pulse moved by at most 0.13 ps and every pulse after a one-UI run by at most 0.13 ps, except at ss codes 17 to 23, where that pulse barely reaches mid-supply and moved by up to 4.4 ps (code 20, fall); the gate edges, now from one code, are 0.16 to 0.26 ps slower than the mean over every code before, the rise lag and the skews moved by under 0.1 ps, and the levels, resistances, currents and charges are unchanged. In the gate-load run a unit's drains swing from rail to rail, so its gate edges were 1.3 to 1.5 ps slower than with the sides, which is why they come from the second run. What is left: the timing run about 110 s (8.7 ns at 1.5 ps, now mostly the predriver's devices), the charge run about 35 s, the levels 28 to 47 s, and the unit and serialiser fits about 10 to 15 s each. The aim of about 2 CPU minutes a corner stays open (`fit_time`).
+**The fits take about 3.5 CPU minutes a corner (third attempt).** Two changes took them from 308, 323 and 368 CPU s at tt, ss and ff to 216, 198 and 248 s (`bench/fits.py` outside signoff, three to five fits side by side on the machine). The levels fit runs each state and group whose code cannot move the pads (every steady state, and the group of the other edge in a pulse state) at code 0 only, with code 15 as a check, since a disabled unit holds its group's steady level: 31 analyses instead of 49, with every level the same to 1 uV at the three corners. The timing run carries each side's units as their data gates alone (`predrv_gateload` with the fins of the unit's data devices times each instance's k, read from `cells/unit.sp` and `lane/drv.sp`), which halves its devices; a second run of 0.36 ns at td code 16 with both sides and the pads gives the gate edges, the rise lag and the side skew, and its pulses must sit within 1 ps of the first run's (0.02 to 0.04 ps at the three corners). Against the fits before, every long pulse moved by at most 0.13 ps and every pulse after a one-UI run by at most 0.13 ps, except at ss codes 17 to 23, where that pulse barely reaches mid-supply and moved by up to 4.4 ps (code 20, fall); the gate edges, now from one code, are 0.16 to 0.26 ps slower than the mean over every code before, the rise lag and the skews moved by under 0.1 ps, and the levels, resistances, currents and charges are unchanged. In the gate-load run a unit's drains swing from rail to rail, so its gate edges were 1.3 to 1.5 ps slower than with the sides, which is why they come from the second run. What is left: the timing run about 110 s (8.7 ns at 1.5 ps, now mostly the predriver's devices), the charge run about 35 s, the levels 28 to 47 s, and the unit and serialiser fits about 10 to 15 s each. In the clean-clone CI run of 689ad75 the fits took 276, 263 and 338 CPU s at tt, ss and ff in the lane bench and 269, 240 and 298 s in the model bench, against 425, 402 and 459 s and 430, 401 and 448 s in the CI run of ba20f4e, and the whole run took 33 minutes against 41. The aim of about 2 CPU minutes a corner stays open (`fit_time`).
 ## Predriver, second version
 
 **The first predriver lost the narrow pulses in its tapers.** Before the change we drove dline, edge and the first predriver into both driver sides (pads into 50 ohm) at ss, every td code, and took each pulse's width at the edge outputs and at the sixteen unit gates. Codes 0 and 1 gave no usable pulse at the gates, code 2 gave runts, and the first full pulses came at code 3, where the gate widths already spread from 14.0 to 22.4 ps. The run was a one-off ngspice deck on the cells of commit ca006e0, schematic, at ss (0.665 V, 95 C).
