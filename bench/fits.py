@@ -132,18 +132,27 @@ def subckt_ports(paths):
     return ports
 
 
-def lane_instances(text):
-    """The instances in the lane subcircuit: name, subcircuit, nodes and parameters."""
-    instances, inside = [], False
+def subckt_body(text, name):
+    """The device and instance lines of one subcircuit, split into words, continuation lines joined."""
+    body, inside = [], False
     for line in joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "lane":
-            inside = True
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
         elif words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words[0][0] in "xX":
+        elif inside:
+            body.append(words)
+    return body
+
+
+def lane_instances(text):
+    """The instances in the lane subcircuit: name, subcircuit, nodes and parameters."""
+    instances = []
+    for words in subckt_body(text, "lane"):
+        if words[0][0] in "xX":
             params = [word for word in words[1:] if "=" in word]
             rest = [word.lower() for word in words[1:] if "=" not in word]
             instances.append({"name": words[0].lower(), "subckt": rest[-1], "nodes": rest[:-1], "params": params})
@@ -707,28 +716,18 @@ GATE_LOAD = {"pmos_rvt": "np", "nmos_rvt": "nn"}
 FINS = re.compile(r"\{k\*(\d+)\}|\{k\}")
 
 
-def subckt_body(path, name):
-    """The device and instance lines of one subcircuit in a file, continuation lines joined."""
-    body, inside = [], False
-    for line in joined_lines(Path(path).read_text()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside:
-            body.append(words)
+def cell_body(path, name):
+    """The lines of one subcircuit of a file; a file without it is a failure."""
+    body = subckt_body(Path(path).read_text(), name)
     if not body:
-        raise FitFailed(f"{path.name} defines no subcircuit {name}")
+        raise FitFailed(f"{Path(path).name} defines no subcircuit {name}")
     return body
 
 
 def unit_gate_fins(path=None):
     """Fins per k of the unit's data devices, the ones gated by port in, by device model."""
     fins = {model: 0 for model in GATE_LOAD}
-    for words in subckt_body(path or UNIT, "unit"):
+    for words in cell_body(path or UNIT, "unit"):
         if words[0][0] not in "nNmM" or len(words) < 6 or words[2].lower() != "in":
             continue
         model = words[5].lower()
@@ -748,7 +747,7 @@ def unit_gate_fins(path=None):
 def drv_units(path=None):
     """(gate port, k) of each unit instance in a driver side."""
     units = []
-    for words in subckt_body(path or DRV, "drv"):
+    for words in cell_body(path or DRV, "drv"):
         if words[0][0] not in "xX":
             continue
         nodes = [word.lower() for word in words[1:] if "=" not in word]
@@ -766,10 +765,10 @@ def drv_units(path=None):
 
 def gate_loads(drvs):
     """Lines that load each side's unit gates with the data gates of its units alone."""
-    fins = unit_gate_fins()
+    fins, units = unit_gate_fins(), drv_units()
     lines = []
     for side, instance in zip(SIDES, drvs):
-        for port, k in drv_units():
+        for port, k in units:
             sizes = " ".join(f"{GATE_LOAD[model]}={count * k}" for model, count in fins.items())
             lines.append(f"xload{side}_{port} {net(instance, port)} vdd vss predrv_gateload {sizes} cw={{cw}}")
     return "\n".join(lines)
@@ -782,8 +781,8 @@ def gate_run(context, name, pcal, ncal, ser_changes, td_codes, code_changes, sto
     if sides:
         load = f"* pads into the loop's 50 ohm a side\nRpadp {nets['padp']} mid 50\nRpadn {nets['padn']} mid 50"
     else:
-        load = "* the units' data gates alone\n" + gate_loads(instances[3:])
-        instances = instances[:3]
+        load = "* the units' data gates alone\n" + gate_loads([item for item in instances if item["subckt"] == "drv"])
+        instances = [item for item in instances if item["subckt"] != "drv"]
     vdd = context["corner"]["vdd"]
     sources = {"ser_points": pwl_text(1, [(when, 1 - level) for when, level in ser_changes], vdd),
                "serb_points": pwl_text(0, ser_changes, vdd)}

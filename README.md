@@ -221,7 +221,7 @@ energy is about 0.15 pJ/b at tt at full size (0.609 against 0.461 pJ/b without i
 0.21 pJ/b for the earlier 800 fF capacitors. At size 0 every device of the dummy keeps one fin, so
 that row still carries a few fC a toggle.
 
-The row at 0.95 ran afterwards on commit 4c5ae9d, whose cells give the same circuit, through
+The row at 0.95 (schematic) ran afterwards on commit 4c5ae9d, whose cells give the same circuit, through
 `bench/lane.py --params` with the same parameter files, codes and compared period as the rest of
 the table, 0 errors in 127 bits at each corner. It holds the ff ripple under the 20 mV we aimed at
 (18.61 mV) but costs 0.602 pJ/b at tt, over the 0.6 pJ/b we aimed at, and the size of 0.9 that
@@ -342,7 +342,8 @@ devices. It takes the long pulses at codes 0, 1, 2, 4, 8, 15, 16 and 31, interpo
 with code 7 as a check (the line's delay grows faster than the sum of its one-hot steps, by up to
 12.6 ps at ss), and then the delay of an edge that ends a one-UI run at every fourth code. A second,
 short run with both sides and the pads at td code 16 gives the main gates' edges, and its pulses
-must sit within 1 ps of the first run's (0.02 to 0.04 ps outside signoff at the three corners). The
+must sit within 1 ps of the first run's (0.02 to 0.04 ps at the three corners, schematic, in the CI
+run of 689ad75). The
 delayed copy of a one-UI pulse leaves the line narrowed, so the pulse after such a run is
 shorter: 40 to 47 ps against 54 to 56 ps after longer runs on the tt lane at td code 27
 (schematic, a rerun of the first PRBS7 period of the tt lane of the CI run of 091562b), and at ss

@@ -173,6 +173,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Larger steps and looser tolerances stopped the timing run (fits, third round).** On the tt timing run (delay line, edge, predriver and both sides), trapezoidal integration and gear at 2.5, 3 and 4 ps stopped with a time step too small at ser or inside the ser inverter 70 to 590 ps into the run, also with itl4 100, trtol 20, xmu 0.4, chgtol 1e-12, abstol 1e-10, vntol 1e-4, gmin 1e-9, rshunt 1e6, the default sparse solver, and a plain two-device inverter in place of the kit's. The same deck without the two sides failed the same way, and the delay line with the edge gates alone ran through. Tighter truncation (reltol 5e-4 or trtol 1) ran through the first 0.3 ns of that deck at 4 ps but lost the operating point with both sides. Backward Euler ran through at 2 and 4 ps but took more steps (385 and 361 CPU s against 205 s) and moved the pulse after a one-UI run by up to 14 ps; at 8 ps it stopped at 1.74 ns. Gear at 2 ps ran through at tt in 171 s, and gear at 1.5 ps with the charge fit's looser tolerances in 180 s, every width within 0.25 ps. With the units' data gates alone (below), trapezoidal integration stopped at 0.73 ns at ff and gear with the looser tolerances at 1.23 ns, so the timing run uses gear with the default tolerances at 1.5 ps. A step above 1.5 ps remains the one way to a much cheaper timing run, and the device behind the failure has not been found, as at the lane's ff corner.
 
+**Fewer source steps lost the levels fit's first operating point.** With 10 or 6 fixed source steps in place of 20, source stepping failed at the first operating point of the tt levels deck and ngspice fell back to the transient operating point, which is slower than the 20 steps it was meant to save. The levels fit keeps 20 steps and runs fewer points instead (below).
+
 **The fits take about 3.5 CPU minutes a corner (third attempt).** Two changes took them from 308, 323 and 368 CPU s at tt, ss and ff to 216, 198 and 248 s (`bench/fits.py` outside signoff, three to five fits side by side on the machine). The levels fit runs each state and group whose code cannot move the pads (every steady state, and the group of the other edge in a pulse state) at code 0 only, with code 15 as a check, since a disabled unit holds its group's steady level: 31 analyses instead of 49, with every level the same to 1 uV at the three corners. The timing run carries each side's units as their data gates alone (`predrv_gateload` with the fins of the unit's data devices times each instance's k, read from `cells/unit.sp` and `lane/drv.sp`), which halves its devices; a second run of 0.36 ns at td code 16 with both sides and the pads gives the gate edges, the rise lag and the side skew, and its pulses must sit within 1 ps of the first run's (0.02 to 0.04 ps at the three corners). Against the fits before, every long pulse moved by at most 0.13 ps and every pulse after a one-UI run by at most 0.13 ps, except at ss codes 17 to 23, where that pulse barely reaches mid-supply and moved by up to 4.4 ps (code 20, fall); the gate edges, now from one code, are 0.16 to 0.26 ps slower than the mean over every code before, the rise lag and the skews moved by under 0.1 ps, and the levels, resistances, currents and charges are unchanged. In the gate-load run a unit's drains swing from rail to rail, so its gate edges were 1.3 to 1.5 ps slower than with the sides, which is why they come from the second run. What is left: the timing run about 110 s (8.7 ns at 1.5 ps, now mostly the predriver's devices), the charge run about 35 s, the levels 28 to 47 s, and the unit and serialiser fits about 10 to 15 s each. In the clean-clone CI run of 689ad75 the fits took 276, 263 and 338 CPU s at tt, ss and ff in the lane bench and 269, 240 and 298 s in the model bench, against 425, 402 and 459 s and 430, 401 and 448 s in the CI run of ba20f4e, and the whole run took 33 minutes against 41. The aim of about 2 CPU minutes a corner stays open (`fit_time`).
 ## Predriver, second version
 
