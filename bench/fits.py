@@ -122,13 +122,21 @@ def joined_lines(text):
     return lines
 
 
+def subckt_headers(text):
+    """The words after the name on each .subckt line, by subcircuit name, continuation lines joined."""
+    headers = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            headers[words[1].lower()] = words[2:]
+    return headers
+
+
 def subckt_ports(paths):
     ports = {}
     for path in paths:
-        for line in joined_lines(Path(path).read_text(errors="replace")):
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt":
-                ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+        for name, words in subckt_headers(Path(path).read_text(errors="replace")).items():
+            ports[name] = [word.lower() for word in words if "=" not in word]
     return ports
 
 
@@ -172,20 +180,19 @@ def spice_number(text):
 
 def lane_defaults(text):
     """The parameter defaults on the lane's .subckt line, as written there."""
-    for line in joined_lines(text):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lane":
-            defaults = {}
-            for word in words[2:]:
-                if "=" not in word:
-                    continue
-                name, _, value = word.partition("=")
-                if not name or not value:
-                    raise FitFailed(f"the lane's subckt line has a garbled default {word!r}")
-                spice_number(value)
-                defaults[name.lower()] = value
-            return defaults
-    raise FitFailed("lane/lane.sp has no .subckt lane line")
+    words = subckt_headers(text).get("lane")
+    if words is None:
+        raise FitFailed("lane/lane.sp has no .subckt lane line")
+    defaults = {}
+    for word in words:
+        if "=" not in word:
+            continue
+        name, _, value = word.partition("=")
+        if not name or not value:
+            raise FitFailed(f"the lane's subckt line has a garbled default {word!r}")
+        spice_number(value)
+        defaults[name.lower()] = value
+    return defaults
 
 
 def stated_decap(defaults):
