@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal
 
 test: deps unit signoff
 
@@ -29,6 +29,16 @@ model: deps
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 
+# the calibration on transistors over the mismatch run at each corner, and its margin plot
+zcal: deps
+	mkdir -p build/zcal
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) zcal --corner $$corner || exit 1; \
+	  cp build/signoff/gilda.sim.zcal/spec/zcal/$$corner/samples.csv build/zcal/$$corner.csv || exit 1; \
+	done
+	$(PYTHON) bench/plot_zcal.py --table tt=build/zcal/tt.csv --table ss=build/zcal/ss.csv \
+	  --table ff=build/zcal/ff.csv --run "make zcal at $$(git rev-parse --short HEAD)" --out plots/zout_margin.png
+
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset
 
@@ -37,6 +47,13 @@ blocks:
 	$(SIGNOFF) sim signoff/blocks.toml predrv --corner tt
 	$(SIGNOFF) sim signoff/blocks.toml serializer --corner tt
 	$(SIGNOFF) sim signoff/blocks.toml zout --corner tt
+	$(SIGNOFF) sim signoff/blocks.toml cmp --corner tt
+
+# the shortest block benches, the calibration and the lane at the crossed corners, two runs at a time
+# and about three hours in all; the table goes to doc/crossed.md
+crossed:
+	$(PYTHON) bench/crossed.py run --results build/crossed --signoff $(SIGNOFF)
+	$(PYTHON) bench/crossed.py table --results build/crossed --out doc/crossed.md
 
 # typical model parameters for the logic bench, generated from the schematic at tt
 params:

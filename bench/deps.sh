@@ -18,7 +18,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # signoff and the kit come with the machine image
-for tool in ngspice signoff make python3 verilator iverilog; do
+for tool in ngspice signoff make python3 verilator iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "deps: $tool is missing from this machine"; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "deps: the ASAP7 kit is not under PDK_ROOT"; exit 1; }

@@ -41,9 +41,13 @@ EMPHASIS_SIZES = (1, 2, 4, 8)
 # it, because the charge of a transition depends on the pulse.
 CHARGE_TD_TARGET = 27e-12
 
-# The comparator is not built yet. Its offset stays 0 and its trim step is the design value.
-CMP_OFFSET = 0.0
-CMP_TRIM_LSB = 3.5e-3
+# The comparator's thresholds are bisections on v(inp) - v(inn): code 16 inside the centre window, codes 0
+# and 31 at a distance from it inside the end window. A threshold within one bisection step of its window's
+# edge was not found.
+CMP_CENTRE_WINDOW = (-10e-3, 10e-3)
+CMP_CENTRE_STEPS = 9
+CMP_END_WINDOW = (40e-3, 130e-3)
+CMP_END_STEPS = 8
 
 RUN_MINUTES = 20
 PARALLEL_RUNS = 2
@@ -318,6 +322,36 @@ def echoed(text, names, run):
             raise FitFailed(f"the {run} run printed {name} = {values[name]}")
         result[name] = number
     return result
+
+
+# comparator
+
+def fit_comparator(context):
+    text = filled("cmp.sp", {"setup": setup_lines(context, levels=False),
+                             "centre_low": CMP_CENTRE_WINDOW[0], "centre_high": CMP_CENTRE_WINDOW[1],
+                             "centre_steps": CMP_CENTRE_STEPS, "end_near": CMP_END_WINDOW[0],
+                             "end_far": CMP_END_WINDOW[1], "end_steps": CMP_END_STEPS})
+    log, cpu = simulate(context["folder"], "cmp", text)
+    return comparator_values(log), cpu
+
+
+def comparator_values(log):
+    """cmp_offset at trim 16 and cmp_trim_lsb, the mean step from code 0 to 31, from the comparator run.
+
+    The model's comparator goes high when v(inp) - v(inn) + offset - (trim - 16) * lsb > 0, so the offset
+    is the code-16 threshold with its sign turned and the step is the spread of the end thresholds over 31.
+    """
+    found = echoed(log, ["cmp_threshold_16", "cmp_threshold_0", "cmp_threshold_31"], "cmp")
+    centre, low, high = found["cmp_threshold_16"], found["cmp_threshold_0"], found["cmp_threshold_31"]
+    centre_step = (CMP_CENTRE_WINDOW[1] - CMP_CENTRE_WINDOW[0]) / 2 ** CMP_CENTRE_STEPS
+    end_step = (CMP_END_WINDOW[1] - CMP_END_WINDOW[0]) / 2 ** CMP_END_STEPS
+    if not CMP_CENTRE_WINDOW[0] + centre_step < centre < CMP_CENTRE_WINDOW[1] - centre_step:
+        raise FitFailed(f"cmp: the code-16 threshold {centre * 1e3:.3g} mV is at the edge of its window")
+    for name, distance in (("0", centre - low), ("31", high - centre)):
+        if not CMP_END_WINDOW[0] + end_step < distance < CMP_END_WINDOW[1] - end_step:
+            raise FitFailed(f"cmp: the code-{name} threshold lies {distance * 1e3:.3g} mV from code 16, "
+                            "at the edge of its window")
+    return {"cmp_offset": -centre, "cmp_trim_lsb": (high - low) / 31}
 
 
 # unit conductance
@@ -1010,6 +1044,7 @@ def run_fits(context):
     with ThreadPoolExecutor(max_workers=3) as pool:
         try:
             serial = pool.submit(fit_serialiser, context)
+            comparator = pool.submit(fit_comparator, context)
             unit, cpu["unit"] = fit_unit(context)
             pcal, ncal = unit["fit_pcal"], unit["fit_ncal"]
             levels = pool.submit(fit_levels, context, pcal, ncal)
@@ -1019,6 +1054,7 @@ def run_fits(context):
             (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
             level_values, level_error, cpu["levels"] = levels.result()
             serial_values, cpu["serialiser"] = serial.result()
+            comparator_fit, cpu["comparator"] = comparator.result()
         except BaseException:
             stop_runs()
             raise
@@ -1031,7 +1067,7 @@ def run_fits(context):
     static = level_values["idd_all"] * UNIT_INTERVAL
     values |= {"q_ui_trans": with_transition - static, "q_ui_notrans": without - static}
     values |= {"keep_level": level_values["keep_level"], "keep_res": level_values["keep_res"]}
-    values |= {"cmp_offset": CMP_OFFSET, "cmp_trim_lsb": CMP_TRIM_LSB}
+    values |= comparator_fit
     values |= stated_decap(context["defaults"])
     measured_td = sorted(set(TD_ANCHORS) | set(TD_CHECKS))
     measured_levels = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
@@ -1055,7 +1091,8 @@ def run_fits(context):
              f"{counts[0]} UIs with and {counts[1]} without a transition",
              "ser_delay runs from the lane's phase pins to ser; ser_dcd is a high bit's width less one UI",
              "idd_serialiser is the mean current of ckbuf and mux41 over whole clock periods of 1010 and 0101 data",
-             "cmp_offset and cmp_trim_lsb are stated, not fitted: the comparator is not built yet",
+             "cmp_offset is the nominal comparator's offset at trim 16, swap low; cmp_trim_lsb the mean trim "
+             "step from code 0 to 31",
              "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
               "td_load_error_ps": td_errors["load"] * 1e12,

@@ -26,6 +26,19 @@ R_PREC = 1550.0
 # Trimmed, this offset leaves 0.9 of a trim step, which parts the two input orders of every SAR
 OFFSET_STEPS = 2.9
 
+# Targets between two codes: Rprec puts pcal's balance a fraction of a code above the code below
+# the typical balance, and the offset leaves 0.9, 0.45 or 0.25 of a trim step after the trim. Every
+# case checks each order and the final code against the rule and the final code within 0.75 code
+# of balance. The last flag says whether the final code is also the nearest code. In
+# cal_between_not_nearest it is not: the orders' half codes 50 and 51 around a balance of 25.40 give
+# 26, one of the misses the rule leaves for a balance a quarter to a half code above a code.
+BETWEEN = {
+    "cal_between_low": (0.3, OFFSET_STEPS, True),
+    "cal_between_high": (0.7, OFFSET_STEPS, True),
+    "cal_between_mid_offset": (0.3, 2.45, True),
+    "cal_between_not_nearest": (0.4, 2.25, False),
+}
+
 # Each case is one simulation, since the model reads its plusargs at time 0
 CASES = {
     "main": ["apb_reset_values", "bring_up", "cal_orders", "prbs7", "prbs31", "idle_wake",
@@ -34,6 +47,7 @@ CASES = {
     "rprec_short": ["rprec_short"],
     "ckw_missing": ["ckw_missing"],
     "override": ["cal_override", "override_rail", "restart"],
+    **{name: [name] for name in BETWEEN},
 }
 
 
@@ -59,28 +73,92 @@ def param(values, name):
     return values[name]
 
 
-def expected_codes(values, offset):
-    """Codes nearest balance on each replica, and the trim the comparator should find."""
+def tables(values):
+    return ([param(values, f"g_pu_{code}") for code in range(64)],
+            [param(values, f"g_pd_{code}") for code in range(64)])
+
+
+def nearest(table, target):
+    """The code whose two units come nearest the target conductance."""
+    return min(range(64), key=lambda code: abs(2.0 * table[code] - target))
+
+
+def position(table, target):
+    """The target conductance as a fractional code, between the two codes around it."""
+    code = max([0] + [code for code in range(63) if 2.0 * table[code] <= target])
+    return code + (target - 2.0 * table[code]) / (2.0 * (table[code + 1] - table[code]))
+
+
+def half_code(table, target):
+    """The order's threshold in half codes, 2c + d, as the SAR and its half-code decision find it.
+
+    Half code h stands for the pair of units at codes h // 2 and (h + 1) // 2, the second held at 63.
+    """
+    pairs = [table[half // 2] + table[min((half + 1) // 2, 63)] for half in range(128)]
+    return max([0] + [half for half in range(128) if pairs[half] <= target])
+
+
+def order_code(half):
+    return min((half + 1) // 2, 63)
+
+
+def final_code(halves):
+    return (halves[0] + halves[1] + 3) // 4
+
+
+def expected_codes(values, offset, r_prec=R_PREC):
+    """What the calibration should find: trim, each input order's half code and code, and the codes.
+
+    The trim leaves a residual offset r in (0, one step]. It moves the threshold to vref - r in
+    order 0 and vref + r in order 1. Each order's SAR and half-code decision give the threshold in
+    half codes, and the final code is (h0 + h1 + 3) // 4.
+    """
     vdd = param(values, "vdd")
-    g_pu = [param(values, f"g_pu_{code}") for code in range(64)]
-    g_pd = [param(values, f"g_pd_{code}") for code in range(64)]
+    g_pu, g_pd = tables(values)
     step = param(values, "cmp_trim_lsb")
-
-    def rcal(code):
-        return vdd * R_PREC / (R_PREC + 1.0 / (2.0 * g_pu[code]))
-
-    pcal = min(range(64), key=lambda code: abs(rcal(code) - vdd / 2))
-
-    def rint(code):
-        up = 1.0 / (2.0 * g_pu[pcal])
-        down = 1.0 / (2.0 * g_pd[code])
-        return vdd * down / (up + down)
-
-    ncal = min(range(64), key=lambda code: abs(rint(code) - vdd / 2))
 
     # The largest trim code that still reads high with both inputs on vref
     trim = max((code for code in range(32) if offset - (code - 16) * step > 0), default=0)
-    return pcal, ncal, trim
+    residual = offset - (trim - 16) * step
+    low, high = vdd / 2 - residual, vdd / 2 + residual
+
+    # Replica A: rcal = vdd R G / (1 + R G) against threshold v gives G = v / (R (vdd - v))
+    p_targets = [low / (r_prec * high), high / (r_prec * low)]
+    p_halves = [half_code(g_pu, target) for target in p_targets]
+    pcal = final_code(p_halves)
+
+    # Replica B at the found pcal: rint = vdd Gu / (Gu + Gd) against v gives Gd = Gu (vdd - v) / v
+    up = 2.0 * g_pu[pcal]
+    n_targets = [up * high / low, up * low / high]
+    n_halves = [half_code(g_pd, target) for target in n_targets]
+    ncal = final_code(n_halves)
+
+    # Distance of every order's threshold from the nearest half-code pair, to show how firm each
+    # decision is
+    shifted = [position(g_pu, target) for target in p_targets] + [position(g_pd, target) for target in n_targets]
+    margin = min(abs(2.0 * place - round(2.0 * place)) / 2.0 for place in shifted)
+
+    return {
+        "trim": trim, "residual_steps": residual / step,
+        "p_halves": p_halves, "p_orders": [order_code(half) for half in p_halves], "pcal": pcal,
+        "pcal_balance": position(g_pu, 1.0 / r_prec), "pcal_nearest": nearest(g_pu, 1.0 / r_prec),
+        "n_halves": n_halves, "n_orders": [order_code(half) for half in n_halves], "ncal": ncal,
+        "ncal_balance": position(g_pd, up), "ncal_nearest": nearest(g_pd, up), "margin": margin,
+    }
+
+
+def between_rprec(values, fraction):
+    """Rprec that puts pcal's balance the fraction of a code above the code below the typical one."""
+    g_pu, _ = tables(values)
+    code = math.floor(position(g_pu, 1.0 / R_PREC))
+    return 1.0 / (2.0 * (g_pu[code] + fraction * (g_pu[code + 1] - g_pu[code])))
+
+
+def code_arguments(codes, trim=None):
+    trim = codes["trim"] if trim is None else trim
+    return [f"+exp_pcal={codes['pcal']}", f"+exp_ncal={codes['ncal']}", f"+exp_trim={trim}",
+            f"+exp_p0={codes['p_orders'][0]}", f"+exp_p1={codes['p_orders'][1]}",
+            f"+exp_n0={codes['n_orders'][0]}", f"+exp_n1={codes['n_orders'][1]}"]
 
 
 def read_file_list(path):
@@ -138,21 +216,41 @@ def main():
     # Reference bits and expected codes
     (folder / "prbs7.txt").write_text("\n".join(str(bit) for bit in prbs7(254)) + "\n")
     (folder / "prbs31.txt").write_text("\n".join(str(bit) for bit in prbs31(4096)) + "\n")
-    offset = OFFSET_STEPS * param(values, "cmp_trim_lsb")
-    exp_pcal, exp_ncal, exp_trim = expected_codes(values, offset)
-    print(f"expected_pcal = {exp_pcal}")
-    print(f"expected_ncal = {exp_ncal}")
-    print(f"expected_trim = {exp_trim}")
+    step = param(values, "cmp_trim_lsb")
+    offset = OFFSET_STEPS * step
+    main_codes = expected_codes(values, offset)
+    stated_codes = expected_codes(values, param(values, "cmp_offset"))
+    print(f"expected_pcal = {main_codes['pcal']}")
+    print(f"expected_ncal = {main_codes['ncal']}")
+    print(f"expected_trim = {main_codes['trim']}")
 
-    common = [f"+params={params}", "+prbs7=prbs7.txt", "+prbs31=prbs31.txt",
-              f"+exp_pcal={exp_pcal}", f"+exp_ncal={exp_ncal}", "+seed=1"]
+    common = [f"+params={params}", "+prbs7=prbs7.txt", "+prbs31=prbs31.txt", "+seed=1"]
     arguments = {
-        "main": [f"+cmp_offset={offset:.6e}", f"+exp_trim={exp_trim}", "+orders_differ=1"],
-        "rprec_open": ["+rprec=open", f"+exp_trim={expected_codes(values, param(values, 'cmp_offset'))[2]}"],
-        "rprec_short": ["+rprec=short", f"+exp_trim={expected_codes(values, param(values, 'cmp_offset'))[2]}"],
-        "ckw_missing": ["+ckw_stop=100000", "+exp_trim=16"],
-        "override": [f"+exp_trim={expected_codes(values, param(values, 'cmp_offset'))[2]}"],
+        "main": [f"+cmp_offset={offset:.6e}", "+orders_differ=1"] + code_arguments(main_codes),
+        "rprec_open": ["+rprec=open"] + code_arguments(stated_codes),
+        "rprec_short": ["+rprec=short"] + code_arguments(stated_codes),
+        "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=16),
+        "override": code_arguments(stated_codes),
     }
+
+    # Targets between two codes, each order and the final code from the conductance tables
+    for name, (fraction, steps, final_nearest) in BETWEEN.items():
+        r_prec = between_rprec(values, fraction)
+        codes = expected_codes(values, steps * step, r_prec)
+        print(f"{name}: rprec {r_prec:.2f} ohm, {codes['residual_steps']:.2f} trim step left, "
+              f"pcal balance {codes['pcal_balance']:.2f} half codes {codes['p_halves']} found {codes['pcal']}, "
+              f"ncal balance {codes['ncal_balance']:.2f} half codes {codes['n_halves']} found {codes['ncal']}, "
+              f"threshold margin {codes['margin']:.2f} code")
+        nearest_found = codes["pcal"] == codes["pcal_nearest"] and codes["ncal"] == codes["ncal_nearest"]
+        if nearest_found != final_nearest:
+            raise SystemExit(f"logic: {name} is listed as {'' if final_nearest else 'not '}finding the nearest "
+                             f"codes, but the rule gives {codes['pcal']} {codes['ncal']} against "
+                             f"{codes['pcal_nearest']} {codes['ncal_nearest']}")
+        arguments[name] = [f"+cmp_offset={steps * step:.6e}", f"+rprec_ohm={r_prec:.4f}",
+                           f"+near_pcal={codes['pcal_nearest']}", f"+near_ncal={codes['ncal_nearest']}",
+                           f"+balance_pcal={codes['pcal_balance']:.4f}",
+                           f"+balance_ncal={codes['ncal_balance']:.4f}", f"+final_nearest={int(final_nearest)}"
+                           ] + code_arguments(codes)
     chosen = [name.strip() for name in args.cases.split(",") if name.strip()]
     for name in chosen:
         if name not in CASES:

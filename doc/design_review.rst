@@ -40,21 +40,24 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - serious
      - Calibration as DDR ZQ calibration does it: pcal against Rprec, then replica B (a pull-up at the
        found pcal against pull-down legs) against vref for ncal.
-     - Not built yet. The replica, comparator, vref and zcal loop are open items in
-       ``signoff/pending``; until then pcal and ncal come from ``bench/blocks/zout.sp`` at each corner.
+     - The zcal bench (``signoff sim signoff/gilda.toml zcal``, schematic, 30 mismatch samples a
+       corner): replica B at the found pcal gives ncal in every sample, and both sides' impedance
+       in both states, pull-up and pull-down, lies within 3.48 % at tt, 2.81 % at ss and
+       0.98 % at ff of 50 ohm.
    * - R3
      - The comparator's offset (about 8 codes sigma at ss) clips one input order at a rail, so the
        swap average is 7 codes off, +12 % from this term alone.
      - serious
      - Offset trim with both inputs on vref before the SAR; 6-bit cal legs over 0.5 to 1.75 times
        the nominal conductance; the SAR returns the nearest code; a rail code fails the calibration.
-     - The unit's legs are built: ``bench/blocks/zout.sp`` finds 50 ohm at codes 25/25 (tt), 40/38
-       (ss) and 14/15 (ff), none at a rail, in steps of 1.6 to 2.5 %. gilda_zcal trims first, runs
-       both input orders and keeps their rounded mean. The logic bench's ``cal_orders`` test checks
-       it with a 2.9-step comparator offset on the model. A comparator gives only a sign and the trim
-       step is about one code, so each order ends on the last code before its threshold and the mean
-       lands within one code of balance, not always on the nearest code. The comparator circuit and
-       the 2-sigma case at ss are not built yet (``signoff/pending``).
+     - The comparator (``cells/cmp.sp``) trims 5 bits in steps of 4.6 to 4.9 mV over about
+       -74 to +69 mV at tt (``signoff sim signoff/blocks.toml cmp``). In the zcal bench every
+       sample trims, none ends an order on a rail, and the 2-sigma input-pair sample at ss (sample
+       30) calibrates like the others. The offset left after the trim is below one trim step, which
+       is up to 1.24, 1.98 and 1.02 codes of the replica's own step at tt, ss and ff,
+       over the one code the plan budgeted (``signoff/pending``, cmp_trim_residual); the two orders
+       cancel it (R15). The logic bench's ``cal_orders`` test checks the logic with a 2.9-step
+       comparator offset on the model.
    * - R4
      - wclk came after the idle gate, so in idle the sequencer lost its clock and the lane never woke.
        An asynchronous gate could also send a runt pulse into div2.
@@ -74,7 +77,12 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        calibration; it is retried once, then the lane stays out of traffic and reports it.
      - Logic bench tests ``rprec_open`` and ``rprec_short`` (the model's replica with the precision
        resistor open or shorted): the calibration fails in both orders, is retried once, sets
-       cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle.
+       cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle. The
+       planted fault ``tests/faults/baseleg_slip.patch`` (every unit's base pull-down resistor a
+       decade low) makes the calibration on the fitted model fail at every corner, so the model
+       bench's bring-up reports cal_fail and row idle_return_16g gets no figure. The bench's own
+       algorithm fails an open precision resistor after one retry as gilda_zcal does
+       (``tests/test_zcal.py``).
    * - R6
      - With the relaxation frequency taken from the input current, any undershoot slowed the fall,
        so fall emphasis would train to zero and the technique would never show.
@@ -221,8 +229,21 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        rounded mean of two whole-code orders can sit almost a code (2 % at tt, 2.6 % at ff) from
        balance, and the pull-down's worst case reaches 13 to 14 % against 12 %.
      - serious
-     - A final half-code decision in each order, with the replica's second unit one code up.
-     - Not built yet: it comes with the calibration circuits (open item ``zcal_nearest_code``).
+     - A final half-code decision in each order, with the replica's second unit one code up. Each
+       order keeps its result in half codes (h = 2c + d), and the final code is
+       (h0 + h1 + 3) >> 2, so the two orders are combined before anything is rounded.
+     - Logic bench (``signoff sim signoff/gilda.toml logic``, model with typical parameters), with
+       pcal's balance set between two codes through Rprec. cal_between_low (balance 25.30) and
+       cal_between_high (25.70) with 0.9 of a trim step left, and cal_between_mid_offset (25.30,
+       0.45 of a step left), put pcal and ncal on their nearest codes (25 and 25, 26 and 26, 25
+       and 25). cal_between_not_nearest (25.40, 0.25 of a step left) keeps a miss that the rule
+       leaves, with pcal at 26. Every case checks each order's code and the final codes against the
+       rule and within 0.75 code of balance. Computed over balances and residual offsets spread
+       evenly over a code, the found code misses the nearest code in 12.5 % of cases and lies at
+       most 0.75 code from balance (12.8 % and 0.753 code on the tt pcal tables), against 25 %
+       and a code when each order is rounded first (Design failures, Logic). On transistors the zcal
+       bench's worst of 30 samples is 3.48 % at tt, 2.81 % at ss (31 samples) and
+       0.98 % at ff against 12 % (``signoff sim`` at each corner).
    * - R16
      - A zcal bench that simulates both driver sides through every calibration costs 150 s or more
        a calibration, past any time-out for 30 samples a corner.
@@ -230,8 +251,10 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The calibration transient holds only the replicas, vref and the comparator, the sides'
        impedance is a DC run at the found codes with the same offsets, and t_d and the static
        levels are fitted cheaply (R14).
-     - Not built yet: it comes with the calibration circuits and the zcal bench (rows zout and
-       zout_samples in ``signoff/pending``).
+     - The zcal bench runs a sample's calibration as 33 comparator decisions, each a DC operating
+       point of the replicas and a 1.2 ns transient of the comparator alone, then one DC run of both
+       sides. A sample costs about 35 CPU s, a corner 1055 to 1091 CPU s (``signoff sim`` at each corner, two workers). The calibration inside ngspice through d_cosim was tried first and stopped
+       (Design failures, Calibration bench).
    * - R17
      - The dummy's ideal capacitors scale with cscale while the data charge they balance is gate
        charge that follows VDD, so the full dummy over-balanced ss and under-balanced ff, and its

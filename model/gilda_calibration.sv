@@ -1,7 +1,8 @@
 `timescale 1ps/100fs
 // Calibration replicas, vref and the comparator. Replica A is the pull-up legs of two units into
-// Rprec, replica B the pull-up at cal_pcode against two units' pull-down legs. The comparator
-// decides at each rising edge of cal_clk with its offset and trim.
+// Rprec, replica B the same two pull-ups against two units' pull-down legs. The second unit of each
+// pair takes its own code (cal_pcode_up, cal_ncode_up). The comparator decides at each rising edge
+// of cal_clk with its offset and trim.
 module gilda_calibration (
   input  logic       cal_on,
   input  logic       cal_zero,
@@ -10,13 +11,14 @@ module gilda_calibration (
   input  logic       cal_clk,
   input  logic [5:0] cal_pcode,
   input  logic [5:0] cal_ncode,
+  input  logic [5:0] cal_pcode_up,
+  input  logic [5:0] cal_ncode_up,
   input  logic [4:0] cal_trim,
   input  real        vdd_die,
   input  real        vss_die,
   output logic       cmp_out
 );
-  localparam real R_PREC = 1550.0;
-
+  real r_prec;
   real g_pu [64];
   real g_pd [64];
   real offset;
@@ -30,6 +32,9 @@ module gilda_calibration (
     end
     offset = gilda_params::plusarg_real("cmp_offset", gilda_params::get("cmp_offset"));
     trim_step = gilda_params::get("cmp_trim_lsb");
+    r_prec = gilda_params::plusarg_real("rprec_ohm", 1550.0);
+    if (!(r_prec > 1000.0 && r_prec < 2500.0))
+      $fatal(1, "gilda_calibration: +rprec_ohm=%g out of range", r_prec);
     if (!(offset > -0.1 && offset < 0.1 && trim_step > 0.0 && trim_step < 0.02))
       $fatal(1, "gilda_calibration: offset %g V or trim step %g V out of range", offset, trim_step);
     fault = "";
@@ -39,18 +44,18 @@ module gilda_calibration (
   end
 
   // Replica A into Rprec, with the two fault cases of the precision resistor
-  function automatic real replica_a(real supply, int pcode);
+  function automatic real replica_a(real supply, int pcode, int pcode_up);
     real pull_up;
-    pull_up = 1.0 / (2.0 * g_pu[pcode]);
+    pull_up = 1.0 / (g_pu[pcode] + g_pu[pcode_up]);
     if (fault == "open") return supply;
     if (fault == "short") return 0.0;
-    return supply * R_PREC / (R_PREC + pull_up);
+    return supply * r_prec / (r_prec + pull_up);
   endfunction
 
-  function automatic real replica_b(real supply, int pcode, int ncode);
+  function automatic real replica_b(real supply, int pcode, int pcode_up, int ncode, int ncode_up);
     real pull_up, pull_down;
-    pull_up = 1.0 / (2.0 * g_pu[pcode]);
-    pull_down = 1.0 / (2.0 * g_pd[ncode]);
+    pull_up = 1.0 / (g_pu[pcode] + g_pu[pcode_up]);
+    pull_down = 1.0 / (g_pd[ncode] + g_pd[ncode_up]);
     return supply * pull_down / (pull_up + pull_down);
   endfunction
 
@@ -58,8 +63,10 @@ module gilda_calibration (
     real supply, vref, node, difference;
     supply = vdd_die - vss_die;
     vref = 0.5 * supply;
-    node = cal_zero ? vref : (cal_sel ? replica_b(supply, int'(cal_pcode), int'(cal_ncode))
-                                   : replica_a(supply, int'(cal_pcode)));
+    node = cal_zero ? vref
+                    : (cal_sel ? replica_b(supply, int'(cal_pcode), int'(cal_pcode_up), int'(cal_ncode),
+                                           int'(cal_ncode_up))
+                               : replica_a(supply, int'(cal_pcode), int'(cal_pcode_up)));
     difference = (cal_swap ? vref - node : node - vref) + offset - (real'(cal_trim) - 16.0) * trim_step;
 
     // an unpowered comparator answers low

@@ -11,7 +11,7 @@ module gilda_model (
   input  logic [3:0]  rise, fall,
   input  logic [5:0]  pcal, ncal,
   input  logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk,
-  input  logic [5:0]  cal_pcode, cal_ncode,
+  input  logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up,
   input  logic [4:0]  cal_trim,
   output logic        cmp_out,
   output real         opt_ma,
@@ -66,7 +66,8 @@ module gilda_model (
 
   // calibration
   gilda_calibration calibration (.cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode,
-                                 .cal_ncode, .cal_trim, .vdd_die, .vss_die, .cmp_out);
+                                 .cal_ncode, .cal_pcode_up, .cal_ncode_up, .cal_trim, .vdd_die,
+                                 .vss_die, .cmp_out);
 
   assign pad_p = vss_die + pad[0];
   assign pad_n = vss_die + pad[1];

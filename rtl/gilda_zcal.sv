@@ -1,8 +1,11 @@
 `timescale 1ps/100fs
 // Impedance calibration on pclk. We first trim the comparator with both inputs on vref, then run a
-// 6-bit SAR for pcal on replica A and for ncal on replica B, each in both input orders, and keep the
-// rounded mean of the two orders. A code on a rail or two orders too far apart fail the run, which
-// is retried once from the trim before the failure is reported.
+// 6-bit SAR for pcal on replica A and for ncal on replica B, each in both input orders. Each order
+// ends with one more decision with the replica's second unit a code up, at c + 1/2, which gives the
+// order's threshold in half codes. The final code comes from the two orders' half codes, so the
+// offset left after the trim cancels before anything is rounded to a whole code. A code on a rail or
+// two orders too far apart fail the run, which is retried once from the trim before the failure is
+// reported.
 
 module gilda_zcal #(
   parameter int POWER_CYCLES  = 16,
@@ -22,6 +25,8 @@ module gilda_zcal #(
   output logic       cal_swap,
   output logic [5:0] cal_pcode,
   output logic [5:0] cal_ncode,
+  output logic [5:0] cal_pcode_up,
+  output logic [5:0] cal_ncode_up,
   output logic [4:0] cal_trim,
   output logic       cal_clk,
 
@@ -54,23 +59,32 @@ module gilda_zcal #(
   logic [2:0] bit_index;
   logic [5:0] work;
   logic [5:0] trial;
+  logic       half;
+  logic [5:0] upper;
   logic       cmp_sync;
   logic       decision;
   logic       above;
   logic       keep;
   logic [5:0] result;
+  logic [6:0] half_code;
+  logic [6:0] half_order0;
   logic [5:0] order0;
 
   gilda_sync cmp_synchroniser (.clk(pclk), .rst_n(rst_n), .d(cmp_out), .q(cmp_sync));
 
   // Comparator and replica controls
-  assign trial     = work | (6'd1 << bit_index);
-  assign cal_on    = busy;
-  assign cal_zero  = phase == PHASE_TRIM;
-  assign cal_sel   = phase == PHASE_NCAL;
-  assign cal_trim  = phase == PHASE_TRIM ? trial[4:0] : trim;
-  assign cal_pcode = phase == PHASE_PCAL ? trial : pcal;
-  assign cal_ncode = phase == PHASE_NCAL ? trial : ncal;
+  // In the half-code decision both units start from the order's code, and the second one steps up
+  // a code unless it is already at the top.
+  assign trial        = half ? work : work | (6'd1 << bit_index);
+  assign upper        = work == 6'd63 ? work : work + 6'd1;
+  assign cal_on       = busy;
+  assign cal_zero     = phase == PHASE_TRIM;
+  assign cal_sel      = phase == PHASE_NCAL;
+  assign cal_trim     = phase == PHASE_TRIM ? trial[4:0] : trim;
+  assign cal_pcode    = phase == PHASE_PCAL ? trial : pcal;
+  assign cal_ncode    = phase == PHASE_NCAL ? trial : ncal;
+  assign cal_pcode_up = phase == PHASE_PCAL && half ? upper : cal_pcode;
+  assign cal_ncode_up = phase == PHASE_NCAL && half ? upper : cal_ncode;
 
   // SAR decision
   // The comparator reads the other way round when the inputs are swapped, so we undo it here.
@@ -82,7 +96,8 @@ module gilda_zcal #(
       PHASE_PCAL: keep = !above;
       default:    keep = above;
     endcase
-  assign result = keep ? trial : work;
+  assign result    = keep ? (half ? upper : trial) : work;
+  assign half_code = {work, keep};
 
   // Order checks, with one retry from the trim after a failed run
   function automatic logic on_rail(input logic [5:0] code);
@@ -95,8 +110,11 @@ module gilda_zcal #(
     too_far  = distance > 6'(SPREAD_MAX);
   endfunction
 
-  function automatic logic [5:0] rounded_mean(input logic [5:0] first, input logic [5:0] second);
-    rounded_mean = 6'(({1'b0, first} + {1'b0, second} + 7'd1) >> 1);
+  // Each half code is floor(2x) of its order's threshold x, so the + 3 takes out the floor's bias
+  // of half a half code in each order and rounds. The result can only pass 63 when an order sits at
+  // code 63, and that run fails the rail check.
+  function automatic logic [5:0] final_code(input logic [6:0] first, input logic [6:0] second);
+    final_code = 6'(({2'b0, first} + {2'b0, second} + 9'd3) >> 2);
   endfunction
 
   logic orders_bad;
@@ -110,6 +128,8 @@ module gilda_zcal #(
       count       <= '0;
       bit_index   <= '0;
       work        <= '0;
+      half        <= 1'b0;
+      half_order0 <= '0;
       cal_swap    <= 1'b0;
       cal_clk     <= 1'b0;
       busy        <= 1'b0;
@@ -126,6 +146,7 @@ module gilda_zcal #(
     end else if (abort) begin
       state    <= ST_IDLE;
       phase    <= PHASE_NONE;
+      half     <= 1'b0;
       cal_swap <= 1'b0;
       cal_clk  <= 1'b0;
       busy     <= 1'b0;
@@ -154,6 +175,7 @@ module gilda_zcal #(
             count     <= '0;
             bit_index <= 3'd4;
             work      <= '0;
+            half      <= 1'b0;
           end
         end
 
@@ -177,9 +199,13 @@ module gilda_zcal #(
             if (bit_index != 3'd0) begin
               work      <= result;
               bit_index <= bit_index - 3'd1;
+            end else if (phase != PHASE_TRIM && !half) begin
+              work <= result;
+              half <= 1'b1;
             end else begin
               work      <= '0;
               bit_index <= 3'd5;
+              half      <= 1'b0;
 
               case (phase)
                 PHASE_TRIM: begin
@@ -190,6 +216,7 @@ module gilda_zcal #(
                 PHASE_PCAL:
                   if (!cal_swap) begin
                     pcal_order0 <= result;
+                    half_order0 <= half_code;
                     cal_swap    <= 1'b1;
                   end else begin
                     pcal_order1 <= result;
@@ -201,7 +228,7 @@ module gilda_zcal #(
                       busy    <= !retried;
                       fail    <= retried;
                     end else begin
-                      pcal  <= rounded_mean(pcal_order0, result);
+                      pcal  <= final_code(half_order0, half_code);
                       phase <= PHASE_NCAL;
                     end
                   end
@@ -209,6 +236,7 @@ module gilda_zcal #(
                 default:
                   if (!cal_swap) begin
                     ncal_order0 <= result;
+                    half_order0 <= half_code;
                     cal_swap    <= 1'b1;
                   end else begin
                     ncal_order1 <= result;
@@ -220,7 +248,7 @@ module gilda_zcal #(
                       busy    <= !retried;
                       fail    <= retried;
                     end else begin
-                      ncal  <= rounded_mean(ncal_order0, result);
+                      ncal  <= final_code(half_order0, half_code);
                       state <= ST_IDLE;
                       busy  <= 1'b0;
                       done  <= 1'b1;

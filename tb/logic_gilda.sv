@@ -279,6 +279,7 @@ module logic_gilda;
   // Expected figures
 
   int exp_pcal, exp_ncal, exp_trim;
+  int exp_orders [4];
   int orders_differ;
   int limit_ns;
 
@@ -287,10 +288,20 @@ module logic_gilda;
     if (!$value$plusargs("exp_ncal=%d", exp_ncal)) $fatal(1, "bench: +exp_ncal missing");
     if (!$value$plusargs("exp_trim=%d", exp_trim)) $fatal(1, "bench: +exp_trim missing");
     if (!$value$plusargs("orders_differ=%d", orders_differ)) orders_differ = 0;
+
+    // Codes of pcal orders 0 and 1, then ncal orders 0 and 1, where the case gives them
+    if (!$value$plusargs("exp_p0=%d", exp_orders[0])) exp_orders[0] = -1;
+    if (!$value$plusargs("exp_p1=%d", exp_orders[1])) exp_orders[1] = -1;
+    if (!$value$plusargs("exp_n0=%d", exp_orders[2])) exp_orders[2] = -1;
+    if (!$value$plusargs("exp_n1=%d", exp_orders[3])) exp_orders[3] = -1;
   endtask
 
-  function automatic int distance(input int a, input int b);
-    return a > b ? a - b : b - a;
+  function automatic bit between(input int code, input int first, input int second);
+    return first <= second ? code >= first && code <= second : code >= second && code <= first;
+  endfunction
+
+  function automatic bit close_to(input int code, input real balance, input real limit);
+    return real'(code) - balance <= limit && balance - real'(code) <= limit;
   endfunction
 
   // Tests
@@ -358,13 +369,42 @@ module logic_gilda;
     read(CAL, value);
     check(pcal == value[5:0] && ncal == value[13:8],
           $sformatf("pins carry CAL (pins %0d %0d, CAL %0d %0d)", pcal, ncal, value[5:0], value[13:8]));
-    check(distance(int'(pcal), exp_pcal) <= 1, $sformatf("pcal %0d, nearest %0d", pcal, exp_pcal));
-    check(distance(int'(ncal), exp_ncal) <= 1, $sformatf("ncal %0d, nearest %0d", ncal, exp_ncal));
+    check(pcal == 6'(exp_pcal), $sformatf("pcal %0d, expected %0d", pcal, exp_pcal));
+    check(ncal == 6'(exp_ncal), $sformatf("ncal %0d, expected %0d", ncal, exp_ncal));
     check(en && on_dummy && on_main && on_rise && on_fall, "every group on");
     check({td, fall, rise} == CODES16[12:0], "BANK16 codes on the pins");
     check(!rail_seen, "no rail code reached the pins");
     check(enable_order_misses == 0, "no group on while en was low");
     end_test();
+  endtask
+
+  // Strobes and order codes of one finished calibration: five trim decisions, then six SAR
+  // decisions and the half-code decision in each order, each order on the code the case expects,
+  // and the final codes from the orders' half codes
+  task automatic check_order_codes(input logic [31:0] debug);
+    int codes [4];
+    string names [4] = '{"pcal order 0", "pcal order 1", "ncal order 0", "ncal order 1"};
+    logic [31:0] cal;
+
+    codes = '{int'(debug[5:0]), int'(debug[13:8]), int'(debug[21:16]), int'(debug[29:24])};
+    check(strobes[0] == 5, $sformatf("%0d trim strobes, expected 5", strobes[0]));
+    check(strobes[1] == 7 && strobes[2] == 7,
+          $sformatf("pcal strobes %0d in order 0, %0d in order 1", strobes[1], strobes[2]));
+    check(strobes[3] == 7 && strobes[4] == 7,
+          $sformatf("ncal strobes %0d in order 0, %0d in order 1", strobes[3], strobes[4]));
+    check(!strobe_unpowered, "comparator powered at every strobe");
+    for (int k = 0; k < 4; k++)
+      if (exp_orders[k] >= 0)
+        check(codes[k] == exp_orders[k], $sformatf("%s %0d, nearest %0d", names[k], codes[k], exp_orders[k]));
+
+    // The order codes round the half codes, so the final code always lies between them
+    read(CAL, cal);
+    check(cal[5:0] == 6'(exp_pcal), $sformatf("pcal %0d, expected %0d", cal[5:0], exp_pcal));
+    check(cal[13:8] == 6'(exp_ncal), $sformatf("ncal %0d, expected %0d", cal[13:8], exp_ncal));
+    check(between(int'(cal[5:0]), codes[0], codes[1]),
+          $sformatf("pcal %0d between its orders %0d and %0d", cal[5:0], codes[0], codes[1]));
+    check(between(int'(cal[13:8]), codes[2], codes[3]),
+          $sformatf("ncal %0d between its orders %0d and %0d", cal[13:8], codes[2], codes[3]));
   endtask
 
   task automatic test_cal_orders();
@@ -382,14 +422,7 @@ module logic_gilda;
              cal[20:16], p0, p1, n0, n1, cal[5:0], cal[13:8]);
 
     check(cal[20:16] == 5'(exp_trim), $sformatf("trim %0d, expected %0d", cal[20:16], exp_trim));
-    check(strobes[0] == 5, $sformatf("%0d trim strobes, expected 5", strobes[0]));
-    check(strobes[1] == 6 && strobes[2] == 6,
-          $sformatf("pcal strobes %0d in order 0, %0d in order 1", strobes[1], strobes[2]));
-    check(strobes[3] == 6 && strobes[4] == 6,
-          $sformatf("ncal strobes %0d in order 0, %0d in order 1", strobes[3], strobes[4]));
-    check(!strobe_unpowered, "comparator powered at every strobe");
-    check(cal[5:0] == 6'((p0 + p1 + 1) / 2), "pcal is the rounded mean of its orders");
-    check(cal[13:8] == 6'((n0 + n1 + 1) / 2), "ncal is the rounded mean of its orders");
+    check_order_codes(debug);
     if (orders_differ != 0) begin
       check(p1 > p0, "the residual offset parts the pcal orders");
       check(n1 < n0, "the residual offset parts the ncal orders");
@@ -616,7 +649,7 @@ module logic_gilda;
     check(status[2] && status[5] && !status[1] && !status[0],
           $sformatf("cal_fail, retried, not cal_done, not ready: STATUS 0x%08h", status));
     check(status[11:8] == SEQ_FAIL, $sformatf("sequencer state %0d", status[11:8]));
-    check(strobes[1] == 12 && strobes[2] == 12,
+    check(strobes[1] == 14 && strobes[2] == 14,
           $sformatf("pcal tried twice in both orders (%0d, %0d strobes)", strobes[1], strobes[2]));
     check(strobes[3] == 0 && strobes[4] == 0, "no ncal search after a failed pcal");
     read(CALDBG, debug);
@@ -706,11 +739,51 @@ module logic_gilda;
     wait_status(32'h1, 32'h1, limit_ns, status, reached);
     check(reached, $sformatf("ready after the restart, STATUS 0x%08h", status));
     check(status[1] && !status[2] && !status[5], $sformatf("calibrated at once, STATUS 0x%08h", status));
-    check(strobes[1] == 6 && strobes[2] == 6, "one whole pcal search in each order");
+    check(strobes[1] == 7 && strobes[2] == 7, "one whole pcal search in each order");
     read(CAL, cal);
     check(pcal == cal[5:0] && ncal == cal[13:8], "pins carry the new CAL");
-    check(distance(int'(pcal), exp_pcal) <= 1 && distance(int'(ncal), exp_ncal) <= 1,
-          $sformatf("codes %0d %0d near %0d %0d", pcal, ncal, exp_pcal, exp_ncal));
+    check(pcal == 6'(exp_pcal) && ncal == 6'(exp_ncal),
+          $sformatf("codes %0d %0d, expected %0d %0d", pcal, ncal, exp_pcal, exp_ncal));
+    end_test();
+  endtask
+
+  // A target between two codes, with an offset left after the trim
+  task automatic test_cal_between(input string name);
+    logic [31:0] status, cal, debug;
+    bit reached;
+    int near_pcal, near_ncal, final_nearest;
+    real balance_pcal, balance_ncal;
+
+    if (!$value$plusargs("near_pcal=%d", near_pcal)) $fatal(1, "bench: +near_pcal missing");
+    if (!$value$plusargs("near_ncal=%d", near_ncal)) $fatal(1, "bench: +near_ncal missing");
+    if (!$value$plusargs("balance_pcal=%f", balance_pcal)) $fatal(1, "bench: +balance_pcal missing");
+    if (!$value$plusargs("balance_ncal=%f", balance_ncal)) $fatal(1, "bench: +balance_ncal missing");
+    if (!$value$plusargs("final_nearest=%d", final_nearest)) $fatal(1, "bench: +final_nearest missing");
+
+    begin_test(name);
+    clear_strobes();
+    txidle = 1'b0;
+    write(CTRL, START);
+    wait_status(32'h1, 32'h1, limit_ns, status, reached);
+    check(reached, $sformatf("ready within %0d ns, STATUS 0x%08h", limit_ns, status));
+    check(status[1] && !status[2] && !status[5], $sformatf("calibrated at once, STATUS 0x%08h", status));
+
+    read(CAL, cal);
+    read(CALDBG, debug);
+    $display("  %s: trim %0d, pcal orders %0d %0d, ncal orders %0d %0d, found %0d %0d, balance %.2f %.2f",
+             name, cal[20:16], debug[5:0], debug[13:8], debug[21:16], debug[29:24], cal[5:0], cal[13:8],
+             balance_pcal, balance_ncal);
+    check(cal[20:16] == 5'(exp_trim), $sformatf("trim %0d, expected %0d", cal[20:16], exp_trim));
+    check_order_codes(debug);
+    check(pcal == cal[5:0] && ncal == cal[13:8], "pins carry CAL");
+    check(close_to(int'(cal[5:0]), balance_pcal, 0.75),
+          $sformatf("pcal %0d within 0.75 code of %.2f", cal[5:0], balance_pcal));
+    check(close_to(int'(cal[13:8]), balance_ncal, 0.75),
+          $sformatf("ncal %0d within 0.75 code of %.2f", cal[13:8], balance_ncal));
+    if (final_nearest != 0) begin
+      check(cal[5:0] == 6'(near_pcal), $sformatf("pcal %0d, nearest %0d", cal[5:0], near_pcal));
+      check(cal[13:8] == 6'(near_ncal), $sformatf("ncal %0d, nearest %0d", cal[13:8], near_ncal));
+    end
     end_test();
   endtask
 
@@ -752,6 +825,8 @@ module logic_gilda;
         test_override_rail();
         test_restart();
       end
+      "cal_between_low", "cal_between_high", "cal_between_mid_offset", "cal_between_not_nearest":
+        test_cal_between(run_case);
       default: $fatal(1, "bench: unknown case %s", run_case);
     endcase
 

@@ -9,7 +9,7 @@ module model_unit_checks;
   logic [3:0] rise, fall;
   logic [5:0] pcal, ncal;
   logic       cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
-  logic [5:0] cal_pcode, cal_ncode;
+  logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   logic [4:0] cal_trim;
   logic       cmp_out;
   real        opt_ma, vdd_die, vss_die, pad_p, pad_n;
@@ -52,32 +52,43 @@ module model_unit_checks;
     ser_values.push_back(model.ser);
   end
 
-  // one comparator decision
-  task automatic decide(bit zero, bit select, bit swap, int pcode, int ncode, int trim, output bit decision);
+  // one comparator decision, the second unit of each replica on its own code
+  task automatic decide_pair(bit zero, bit select, bit swap, int pcode, int pcode_up, int ncode,
+                             int ncode_up, int trim, output bit decision);
     cal_zero = zero;
     cal_sel = select;
     cal_swap = swap;
     cal_pcode = 6'(pcode);
     cal_ncode = 6'(ncode);
+    cal_pcode_up = 6'(pcode_up);
+    cal_ncode_up = 6'(ncode_up);
     cal_trim = 5'(trim);
     #200 cal_clk = 1'b1;
     #200 cal_clk = 1'b0;
     decision = cmp_out;
   endtask
 
+  task automatic decide(bit zero, bit select, bit swap, int pcode, int ncode, int trim, output bit decision);
+    decide_pair(zero, select, swap, pcode, pcode, ncode, ncode, trim, decision);
+  endtask
+
   // the comparator's sense at trim 16, from the conductance tables
-  function automatic bit above_a(int pcode, real offset);
+  function automatic real pair(string stem, int code, int code_up);
+    return gilda_params::indexed(stem, code) + gilda_params::indexed(stem, code_up);
+  endfunction
+
+  function automatic bit above_a(int pcode, int pcode_up, real offset);
     real supply, pull_up;
     supply = vdd_die - vss_die;
-    pull_up = 1.0 / (2.0 * gilda_params::indexed("g_pu", pcode));
+    pull_up = 1.0 / pair("g_pu", pcode, pcode_up);
     return supply * 1550.0 / (1550.0 + pull_up) - 0.5 * supply + offset > 0.0;
   endfunction
 
-  function automatic bit above_b(int pcode, int ncode, real offset);
+  function automatic bit above_b(int pcode, int pcode_up, int ncode, int ncode_up, real offset);
     real supply, pull_up, pull_down;
     supply = vdd_die - vss_die;
-    pull_up = 1.0 / (2.0 * gilda_params::indexed("g_pu", pcode));
-    pull_down = 1.0 / (2.0 * gilda_params::indexed("g_pd", ncode));
+    pull_up = 1.0 / pair("g_pu", pcode, pcode_up);
+    pull_down = 1.0 / pair("g_pd", ncode, ncode_up);
     return supply * pull_down / (pull_up + pull_down) - 0.5 * supply + offset > 0.0;
   endfunction
 
@@ -90,6 +101,7 @@ module model_unit_checks;
     int flips;
     int flip_code;
     int expected_code;
+    int misses;
     real offset;
     real lsb;
 
@@ -104,6 +116,8 @@ module model_unit_checks;
     {cal_on, cal_zero, cal_sel, cal_swap, cal_clk} = '0;
     cal_pcode = '0;
     cal_ncode = '0;
+    cal_pcode_up = '0;
+    cal_ncode_up = '0;
     cal_trim = 5'd16;
     por_n = 1'b0;
 
@@ -196,7 +210,7 @@ module model_unit_checks;
 
     // replica A: rcal rises with pcal and crosses vref where the pull-up pair meets Rprec
     expected_code = 0;
-    while (expected_code < 64 && !above_a(expected_code, offset)) expected_code++;
+    while (expected_code < 64 && !above_a(expected_code, expected_code, offset)) expected_code++;
     flips = 0;
     flip_code = -1;
     for (int code = 0; code < 64; code++) begin
@@ -217,7 +231,9 @@ module model_unit_checks;
 
     // replica B: rint falls with ncal, crossing where the pull-down matches the pull-up at pcal
     expected_code = 0;
-    while (expected_code < 64 && above_b(int'(gilda_params::get("fit_pcal")), expected_code, offset)) expected_code++;
+    while (expected_code < 64 && above_b(int'(gilda_params::get("fit_pcal")), int'(gilda_params::get("fit_pcal")),
+                                         expected_code, expected_code, offset))
+      expected_code++;
     flips = 0;
     flip_code = -1;
     for (int code = 0; code < 64; code++) begin
@@ -230,6 +246,26 @@ module model_unit_checks;
     end
     check("replica_b_order0", flips == 1 && flip_code == expected_code && !previous,
           $sformatf("%0d flips, at code %0d, expected %0d", flips, flip_code, expected_code));
+
+    // half-code pairs: with the second unit a code up, each decision follows the pair's conductance
+    misses = 0;
+    for (int code = 0; code < 63; code++) begin
+      decide_pair(0, 0, 0, code, code + 1, 0, 0, 16, decision);
+      if (decision != above_a(code, code + 1, offset)) misses++;
+    end
+    if (!$test$plusargs("rprec="))
+      check("replica_a_half_code", misses == 0, $sformatf("%0d of 63 pairs decided against the table", misses));
+    // replica B with its pull-ups a code apart too, swept at whole codes and at pairs
+    misses = 0;
+    for (int code = 0; code < 63; code++)
+      for (int up = 0; up < 2; up++) begin
+        decide_pair(0, 1, 0, int'(gilda_params::get("fit_pcal")), int'(gilda_params::get("fit_pcal")) + 1, code,
+                    code + up, 16, decision);
+        if (decision != above_b(int'(gilda_params::get("fit_pcal")), int'(gilda_params::get("fit_pcal")) + 1, code,
+                                code + up, offset))
+          misses++;
+      end
+    check("replica_b_half_code", misses == 0, $sformatf("%0d of 126 decisions against the table", misses));
 
     // precision resistor faults push every decision to one rail
     begin

@@ -27,7 +27,7 @@ module reset_gilda;
   logic [3:0]  rise, fall;
   logic [5:0]  pcal, ncal;
   logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
-  logic [5:0]  cal_pcode, cal_ncode;
+  logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   logic [4:0]  cal_trim;
 
   gilda_logic dut (.*);
@@ -35,7 +35,7 @@ module reset_gilda;
   always #250 ckw = !ckw;
   always #5000 pclk = !pclk;
 
-  logic [23:0] unknown;
+  logic [25:0] unknown;
   integer      index;
 
   // One flag a port, so a port unknown at both checks counts once
@@ -71,6 +71,8 @@ module reset_gilda;
     check("cal_swap", cal_swap, 1);
     check("cal_pcode", cal_pcode, 6);
     check("cal_ncode", cal_ncode, 6);
+    check("cal_pcode_up", cal_pcode_up, 6);
+    check("cal_ncode_up", cal_ncode_up, 6);
     check("cal_trim", cal_trim, 5);
     check("cal_clk", cal_clk, 1);
   endtask

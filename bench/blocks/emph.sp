@@ -77,13 +77,18 @@ Rjunction padp padn 50
 let hi = vddc
 set fails = 0
 
-* At ss (the only supply below 0.68 V) a 250 ps hold left up to 2.5e-4 of the step, so the holds
-* are longer there.
+* The loop levels settle with a slow tail that the supply alone cannot place. At 0.665 V a 400 ps
+* hold left up to 2.4e-4 of the step (ss, passives at 0.8) and at 0.735 V a 250 ps hold 2.6e-4 (ff,
+* passives at 1.2), against the 1e-4 allowed. The loop states hold 800 ps below 0.68 V and 400 ps
+* above 0.72 V.
 let loophold = hold
 let openhold = holdopen
 if hi < 0.68
-  let loophold = 400p
+  let loophold = 800p
   let openhold = 1n
+end
+if hi > 0.72
+  let loophold = 400p
 end
 
 * Loop states: for each code three holds (steady high, steady low, pulse), rise codes 0 to 15 at

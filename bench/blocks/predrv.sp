@@ -6,10 +6,12 @@
 .param rise=1 fall=1 togon=1
 
 * supplies
-Vpre vddpre 0 {vdd}
-Vdrv vdddrv 0 {vdd}
-Vsrc vddsrc 0 {vdd}
-Vmid mid 0 {vdd/2}
+* The DC operating point does not converge at ff or with slow devices cold (every node NaN after
+* gmin and source stepping), so the supplies ramp up from zero and the transient starts there (uic).
+Vpre vddpre 0 pwl(0 0 100p {vdd})
+Vdrv vdddrv 0 pwl(0 0 100p {vdd})
+Vsrc vddsrc 0 pwl(0 0 100p {vdd})
+Vmid mid 0 pwl(0 0 100p {vdd/2})
 
 * PRBS7 (x^7 + x^6 + 1) clocked at the bit rate
 Vcntl cntl 0 0.5
@@ -120,7 +122,7 @@ Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 Rpadp padp mid 50
 Rpadn padn mid 50
 
-.tran 1p 8.6n 0 2p
+.tran 1p 8.6n 0 2p uic
 
 .control
 * UI windows start just before the data edges reach predrv
@@ -144,7 +146,8 @@ while pass < 3
   end
   run
 
-  let vsup = v(vddpre)[0]
+* the supply starts at zero, so its level is its largest value
+  let vsup = vecmax(v(vddpre))
   let vh = vsup/2
   let v10 = 0.1*vsup
   let v90 = 0.9*vsup

@@ -1,0 +1,164 @@
+"""Output impedance of a driver side from a DC sweep of its load current."""
+
+import math
+import os
+
+from meas.wave import checked_number
+
+NOMINAL_OHM = 50.0
+
+
+def output_impedance(first, second):
+    """Return the DC output impedance in ohms between two (current, voltage) points.
+
+    The current is the one the load draws out of the pad, so a pad that sags
+    as it is loaded gives a positive impedance. The points may come in either
+    order. A zero or negative result means the current's sign or the wiring
+    of the deck is wrong, and it raises instead of passing.
+    """
+    points = []
+    for label, point in (("first", first), ("second", second)):
+        try:
+            current, voltage = point
+        except (TypeError, ValueError):
+            raise ValueError(f"output_impedance: {label} point must be (current, voltage), "
+                             f"got {point!r}") from None
+        points.append((checked_number("output_impedance", f"{label} current", current),
+                       checked_number("output_impedance", f"{label} voltage", voltage)))
+    (current_1, voltage_1), (current_2, voltage_2) = points
+
+    if current_1 == current_2:
+        raise ValueError(f"output_impedance: both points are at the same current {current_1!r}")
+    impedance = -(voltage_2 - voltage_1) / (current_2 - current_1)
+    if not math.isfinite(impedance):
+        raise ValueError(f"output_impedance: impedance is not finite ({impedance!r})")
+    if impedance <= 0:
+        raise ValueError(f"output_impedance: impedance is {impedance!r} ohm, not positive; "
+                         f"the load current's sign or the deck's wiring is reversed")
+    return impedance
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_sweep(path, names):
+    """Read named columns of an ngspice wrdata file from a DC sweep.
+
+    The file must be written with wr_singlescale and wr_vecnames set, so it
+    holds one header line of names (the sweep's scale, such as i-sweep, first)
+    and one row a point. Every row must be complete, numeric and finite.
+    Returns a dict of lists keyed by the names.
+    """
+    if isinstance(names, str):
+        raise ValueError("read_sweep: names must be a list of column names, not one string")
+    names = list(names)
+    if not names:
+        raise ValueError("read_sweep: no column names given")
+    for name in names:
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"read_sweep: bad column name {name!r}")
+    if not os.path.isfile(path):
+        raise ValueError(f"read_sweep: no such file: {path}")
+
+    with open(path, encoding="ascii", errors="replace") as stream:
+        lines = stream.read().splitlines()
+
+    # header
+    header_number = next((number for number, line in enumerate(lines) if line.strip()), None)
+    if header_number is None:
+        raise ValueError(f"read_sweep: {path} is empty")
+    header = lines[header_number].split()
+    if all(is_number(field) for field in header):
+        raise ValueError(f"read_sweep: {path} has no header of names "
+                         f"(write it with wr_vecnames set)")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise ValueError(f"read_sweep: {path} repeats columns {repeated} "
+                         f"(write it with wr_singlescale set)")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"read_sweep: {path} has no column {missing}; it holds {header}")
+
+    # rows
+    columns = {name: [] for name in names}
+    for number in range(header_number + 1, len(lines)):
+        fields = lines[number].split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ValueError(f"read_sweep: {path} line {number + 1} has {len(fields)} "
+                             f"fields, expected {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"read_sweep: {path} line {number + 1} is not numeric: "
+                             f"{lines[number].strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"read_sweep: {path} line {number + 1} holds NaN or infinity")
+        for name in names:
+            columns[name].append(row[header.index(name)])
+    if not columns[names[0]]:
+        raise ValueError(f"read_sweep: {path} has no data rows")
+    return columns
+
+
+def sweep_impedance(path, current, voltage, at=(-2e-3, 2e-3), tolerance=1e-9):
+    """Return the output impedance in ohms from a wrdata file of a DC load sweep.
+
+    current and voltage name the file's columns for the load current (drawn
+    out of the pad, in amps) and the pad voltage, for example i-sweep and
+    v(pad). The two points are the rows whose current lies within tolerance
+    (amps) of each value in at. Each value must match exactly one row.
+    """
+    if isinstance(at, str):
+        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}")
+    try:
+        wanted = [checked_number("sweep_impedance", "current point", value) for value in at]
+    except TypeError:
+        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}") from None
+    if len(wanted) != 2:
+        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}")
+    tolerance = checked_number("sweep_impedance", "tolerance", tolerance)
+    if tolerance < 0:
+        raise ValueError(f"sweep_impedance: tolerance must not be negative, got {tolerance!r}")
+    if abs(wanted[1] - wanted[0]) <= 2 * tolerance:
+        raise ValueError(f"sweep_impedance: currents {wanted} are not apart by more than "
+                         f"twice the tolerance {tolerance!r}")
+
+    if current == voltage:
+        raise ValueError(f"sweep_impedance: current and voltage are both the column {current!r}")
+    columns = read_sweep(path, [current, voltage])
+
+    # one row for each wanted current
+    points = []
+    for target in wanted:
+        rows = [index for index, value in enumerate(columns[current])
+                if abs(value - target) <= tolerance]
+        if not rows:
+            raise ValueError(f"sweep_impedance: {path} has no point at {current} = {target!r} "
+                             f"(within {tolerance!r})")
+        if len(rows) > 1:
+            raise ValueError(f"sweep_impedance: {path} has {len(rows)} points at "
+                             f"{current} = {target!r} (within {tolerance!r})")
+        points.append((columns[current][rows[0]], columns[voltage][rows[0]]))
+
+    try:
+        return output_impedance(*points)
+    except ValueError as error:
+        raise ValueError(f"sweep_impedance: {path}: {error}") from None
+
+
+def error_pct(impedance, nominal=NOMINAL_OHM):
+    """Return the impedance's error against nominal, in percent."""
+    impedance = checked_number("error_pct", "impedance", impedance)
+    nominal = checked_number("error_pct", "nominal", nominal)
+    if impedance <= 0:
+        raise ValueError(f"error_pct: impedance must be positive, got {impedance!r}")
+    if nominal <= 0:
+        raise ValueError(f"error_pct: nominal must be positive, got {nominal!r}")
+    return 100.0 * (impedance / nominal - 1.0)

@@ -1,0 +1,260 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.zout import error_pct, output_impedance, read_sweep, sweep_impedance
+
+CASES = Path(__file__).parent / "cases"
+
+
+def line_points(impedance, currents, open_voltage=0.35):
+    return [(current, open_voltage - impedance * current) for current in currents]
+
+
+# known answers
+
+def test_50_ohm_line():
+    first, second = line_points(50.0, [-2e-3, 2e-3])
+    assert output_impedance(first, second) == pytest.approx(50.0, rel=1e-12)
+
+
+def test_47p3_ohm_from_typed_numbers():
+    assert output_impedance((-2e-3, 0.1946), (2e-3, 0.0054)) == pytest.approx(47.3, rel=1e-12)
+
+
+def test_50_ohm_sweep_from_ngspice():
+    assert sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)") == \
+        pytest.approx(50.0, rel=1e-9)
+
+
+def test_47p3_ohm_sweep_picks_the_points_about_the_operating_point():
+    path = CASES / "zout_low_47p3ohm.txt"
+    assert sweep_impedance(path, "i-sweep", "v(pad)") == pytest.approx(47.3, rel=1e-9)
+    assert sweep_impedance(path, "i-sweep", "v(pad)", at=(-4e-3, 4e-3)) == \
+        pytest.approx(47.5, rel=1e-9)
+
+
+def test_operating_point_from_sweep_noise():
+    # the row at zero holds -2.85e-18 A, as a fine ngspice sweep leaves it
+    path = CASES / "zout_low_47p3ohm.txt"
+    assert sweep_impedance(path, "i-sweep", "v(pad)", at=(0.0, 2e-3)) == \
+        pytest.approx(47.3, rel=1e-9)
+
+
+# factor of 2
+
+@pytest.mark.parametrize("impedance", [25.0, 47.3, 50.0, 61.7])
+def test_double_voltage_step_doubles_impedance(impedance):
+    first, second = line_points(impedance, [-2e-3, 2e-3])
+    doubled = (second[0], first[1] + 2 * (second[1] - first[1]))
+    assert output_impedance(first, doubled) == pytest.approx(2 * output_impedance(first, second),
+                                                             rel=1e-12)
+
+
+def test_double_voltage_step_in_file_doubles_impedance(tmp_path):
+    lines = (CASES / "zout_high_50ohm.txt").read_text().splitlines()
+    rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    operating = rows[np.argmin(np.abs(rows[:, 0])), 1]
+    rows[:, 1] = operating + 2 * (rows[:, 1] - operating)
+    path = tmp_path / "doubled.txt"
+    path.write_text(lines[0] + "\n" + "".join(
+        "".join(f"{value: .8e} " for value in row) + "\n" for row in rows))
+    assert sweep_impedance(path, "i-sweep", "v(pad)") == pytest.approx(100.0, rel=1e-9)
+
+
+# swapped sign
+
+def test_reversed_current_raises():
+    (current_1, voltage_1), (current_2, voltage_2) = line_points(50.0, [-2e-3, 2e-3])
+    with pytest.raises(ValueError, match="not positive"):
+        output_impedance((current_2, voltage_1), (current_1, voltage_2))
+
+
+def test_rising_pad_raises():
+    with pytest.raises(ValueError, match="not positive"):
+        output_impedance((-2e-3, 0.6), (2e-3, 0.8))
+
+
+def test_flat_pad_raises():
+    with pytest.raises(ValueError, match="not positive"):
+        output_impedance((-2e-3, 0.7), (2e-3, 0.7))
+
+
+def test_backwards_load_source_raises():
+    with pytest.raises(ValueError, match="not positive"):
+        sweep_impedance(CASES / "zout_reversed_source.txt", "i-sweep", "v(pad)")
+
+
+def test_supply_branch_as_load_current_raises():
+    # the supply's branch current runs opposite to the load's
+    with pytest.raises(ValueError, match="not positive"):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", "i(vdd)", "v(pad)")
+
+
+# order and distinct values
+
+@pytest.mark.parametrize("impedance", [40.0, 47.3, 50.0, 60.0])
+def test_either_order_gives_same_impedance(impedance):
+    first, second = line_points(impedance, [-2e-3, 2e-3])
+    forward = output_impedance(first, second)
+    backward = output_impedance(second, first)
+    assert forward == backward
+    assert forward == pytest.approx(impedance, rel=1e-12)
+
+
+def test_two_impedances_kept_apart():
+    low = line_points(40.0, [-2e-3, 2e-3])
+    high = line_points(60.0, [-2e-3, 2e-3], open_voltage=0.5)
+    assert output_impedance(*low) == pytest.approx(40.0, rel=1e-12)
+    assert output_impedance(*high) == pytest.approx(60.0, rel=1e-12)
+    assert output_impedance(high[1], high[0]) == pytest.approx(60.0, rel=1e-12)
+    assert output_impedance(low[1], low[0]) == pytest.approx(40.0, rel=1e-12)
+
+
+def test_sweep_down_gives_same_impedance():
+    up = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)")
+    down = sweep_impedance(CASES / "zout_low_47p3ohm_down.txt", "i-sweep", "v(pad)")
+    reordered = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)",
+                                at=(2e-3, -2e-3))
+    assert up == down == reordered
+
+
+def test_two_sides_kept_apart():
+    high = sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)")
+    low = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)")
+    assert high == pytest.approx(50.0, rel=1e-9)
+    assert low == pytest.approx(47.3, rel=1e-9)
+
+
+# bad points
+
+@pytest.mark.parametrize("first, second, message", [
+    ((2e-3, 0.6), (2e-3, 0.5), "same current"),
+    ((-2e-3, math.nan), (2e-3, 0.6), "finite"),
+    ((-2e-3, 0.8), (math.inf, 0.6), "finite"),
+    ((-2e-3, 0.8), ("2m", 0.6), "number"),
+    ((-2e-3, 0.8), (2e-3,), r"\(current, voltage\)"),
+    ((-2e-3, 0.8), None, r"\(current, voltage\)"),
+    ((-1e-320, 0.8), (1e-320, 0.6), "not finite"),
+])
+def test_bad_points_raise(first, second, message):
+    with pytest.raises(ValueError, match=message):
+        output_impedance(first, second)
+
+
+# bad files
+
+def test_missing_file():
+    with pytest.raises(ValueError, match="no such file"):
+        sweep_impedance(CASES / "zout_absent.txt", "i-sweep", "v(pad)")
+
+
+@pytest.mark.parametrize("current, voltage", [
+    ("i-sweep", "v(pad_n)"),
+    ("i-sweep", "pad"),
+    ("v-sweep", "v(pad)"),
+])
+def test_missing_column(current, voltage):
+    with pytest.raises(ValueError, match="no column"):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", current, voltage)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("zout_garbled_row.txt", "not numeric"),
+    ("zout_short_row.txt", "fields"),
+    ("zout_nan.txt", "NaN"),
+    ("zout_no_names.txt", "no header"),
+    ("zout_no_singlescale.txt", "repeats"),
+    ("zout_appended.txt", "not numeric"),
+    ("zout_nested_sweep.txt", "3 points"),
+    ("zout_no_point.txt", "no point"),
+])
+def test_bad_file_raises(name, message):
+    with pytest.raises(ValueError, match=message):
+        sweep_impedance(CASES / name, "i-sweep", "v(pad)")
+
+
+def test_wanted_current_not_in_file():
+    with pytest.raises(ValueError, match="no point"):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", at=(-2e-3, 2.5e-3))
+
+
+def test_tolerance_does_not_widen_silently():
+    with pytest.raises(ValueError, match="no point"):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", at=(-2e-3, 2.001e-3))
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(ValueError, match="empty"):
+        sweep_impedance(path, "i-sweep", "v(pad)")
+
+
+def test_header_only(tmp_path):
+    path = tmp_path / "header.txt"
+    path.write_text(" i-sweep         v(pad)         \n")
+    with pytest.raises(ValueError, match="no data rows"):
+        sweep_impedance(path, "i-sweep", "v(pad)")
+
+
+@pytest.mark.parametrize("keywords, message", [
+    ({"at": (2e-3, 2e-3)}, "twice the tolerance"),
+    ({"at": (2e-3,)}, "two currents"),
+    ({"at": "2m"}, "two currents"),
+    ({"at": (-2e-3, math.nan)}, "finite"),
+    ({"tolerance": -1e-9}, "negative"),
+    ({"tolerance": 3e-3}, "twice the tolerance"),
+])
+def test_bad_arguments_raise(keywords, message):
+    with pytest.raises(ValueError, match=message):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", **keywords)
+
+
+def test_same_column_twice_raises():
+    with pytest.raises(ValueError, match="both the column"):
+        sweep_impedance(CASES / "zout_high_50ohm.txt", "v(pad)", "v(pad)")
+
+
+def test_read_sweep_columns():
+    columns = read_sweep(CASES / "zout_high_50ohm.txt", ["v(pad)", "i-sweep"])
+    assert set(columns) == {"v(pad)", "i-sweep"}
+    assert columns["i-sweep"][2] == -2e-3
+    assert columns["v(pad)"][2] == 0.8
+
+
+def test_read_sweep_rejects_one_string():
+    with pytest.raises(ValueError, match="not one string"):
+        read_sweep(CASES / "zout_high_50ohm.txt", "v(pad)")
+
+
+# error in percent
+
+@pytest.mark.parametrize("impedance, expected", [
+    (50.0, 0.0),
+    (56.0, 12.0),
+    (44.0, -12.0),
+    (47.3, -5.4),
+    (64.7, 29.4),
+])
+def test_error_pct(impedance, expected):
+    assert error_pct(impedance) == pytest.approx(expected, abs=1e-9)
+
+
+def test_error_pct_other_nominal():
+    assert error_pct(55.0, nominal=55.0) == 0.0
+    assert error_pct(50.0, nominal=40.0) == pytest.approx(25.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("impedance, nominal, message", [
+    (0.0, 50.0, "impedance must be positive"),
+    (-50.0, 50.0, "impedance must be positive"),
+    (math.nan, 50.0, "finite"),
+    (50.0, 0.0, "nominal must be positive"),
+    (50.0, math.inf, "finite"),
+])
+def test_error_pct_bad_input_raises(impedance, nominal, message):
+    with pytest.raises(ValueError, match=message):
+        error_pct(impedance, nominal)

@@ -13,9 +13,10 @@ The lane trains itself. Its SystemVerilog logic (`rtl/`) brings the lane up, cal
 impedance codes and searches the emphasis codes on a real-number model of the lane (`model/`),
 whose parameters are fitted from the corner's transistors each time the bench runs. The
 transistor lane then runs with the codes read back from the logic's registers, and the model runs
-on the same bits so that the two eyes can be compared. The calibration circuits themselves
-(replica, comparator, vref) are not built yet, so pcal and ncal come from the logic's calibration
-against the model's replicas and an ideal comparator. `signoff/pending` lists every open item.
+on the same bits so that the two eyes can be compared. The lane's pcal and ncal come from the
+logic's calibration against the model's replicas and a comparator with the offset and trim step
+fitted from its transistors. The calibration itself runs on transistors in its own bench, over 30
+mismatch samples at each corner. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -324,15 +325,16 @@ block, on a fixed 0.5 ps step (`model/README.md` describes it). The serialiser a
 times with the fitted delay and duty error, the pulse block gives the unit-gate waveforms with
 t_d from the corner's table, each driver side is a Thevenin source with fitted levels and output
 resistance, and the channel, the optics and the supply are the same networks and rate equations
-as the ngspice bench. The calibration replicas, vref and an ideal comparator with an offset give
-the logic its decisions.
+as the ngspice bench. The calibration replicas and vref are computed from the unit conductance
+tables, and the comparator decides with its fitted offset and trim step.
 
-`bench/fits.py` makes the parameters at the bench's corner from six short ngspice runs on the
+`bench/fits.py` makes the parameters at the bench's corner from seven short ngspice runs on the
 corner's schematic netlist, each stepping its codes inside one run on ideal supplies: unit
 conductance against pcal and ncal, the static levels of both sides for every state and wake stage,
 t_d and gate edges against td at the unit gates, the serialiser's delay, duty error and current,
-and the charge per UI with and without a data transition (predriver, dummy and both sides, pads
-open). A group's code moves the pads only just after its own edge, since a disabled unit holds
+the charge per UI with and without a data transition (predriver, dummy and both sides, pads
+open), and the comparator's offset at trim 16 and its mean trim step, by bisection at trim codes
+16, 0 and 31. A group's code moves the pads only just after its own edge, since a disabled unit holds
 its group's steady level, so those levels are measured at emphasis codes 0, 5, 10 and 15 and taken
 as linear between them, with code 8 as a check, and every other state and group is run at code 0
 with code 15 as a check. The output resistance comes from one `ac` run a state. The timing run
@@ -387,6 +389,68 @@ Each bit's chance of a wrong decision at a sampling offset is Q(margin / 20 uA),
 the bits is the bathtub, and the bathtub is convolved with a 0.3 ps rms Gaussian, the jitter that
 each data edge carries from its phase edge.
 
+## Impedance calibration on transistors
+
+Each unit's pull-up and pull-down is a base leg and six binary legs, and pcal and ncal are common to
+every unit of both sides. The calibration circuits sit beside the sides and are powered only while
+the logic calibrates (cal_on).
+
+| cell | what it is |
+|---|---|
+| `replica` | replica A, the pull-ups of two units into the rcal pad, where the precision resistor Rprec returns to ground; replica B, two pull-ups against two pull-downs at an internal node rint; the input select of the comparator (rcal, rint, or vref for the trim) |
+| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 5-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
+| `vref` | half the supply from two equal 20 kohm resistors with 1 pF |
+
+Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at
+their nominal 3100 ohm against it put rcal at VDD/2. The second unit of each replica takes its own
+code (cal_pcode_up, cal_ncode_up), one up from the first during the half-code decision that ends
+each input order (see Calibration, below). The comparator's trim step is 4.6 mV at tt, 4.7 mV at ss
+and 4.9 mV at ff, and it reaches -74 to +69 mV at tt (`signoff sim signoff/blocks.toml cmp`,
+schematic, nominal devices). A code moves the replica node by VDD/4 of its relative conductance
+step, 3.4 to 3.5 mV at tt and 2.5 to 2.7 mV at ss.
+
+The zcal bench (`bench/zcal.py`) runs the calibration on transistors over 30 mismatch samples at
+each corner, seeds 0 to 29, and at ss one more sample (30) whose comparator input pair carries a
+2-sigma offset, +21.2 and -21.2 mV. Every transistor of the replicas, the comparator and both
+driver sides gets a threshold offset through BSIM-CMG's delvtrand, drawn normal with sigma 15 mV
+from the sample's seed and the device's instance path, so a device has the same offset in every
+deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
+- the calibration. The bench runs gilda_zcal's algorithm decision by decision. One ngspice holds
+  the replicas and vref at DC and gives the comparator's input levels; a second holds the
+  comparator, which decides in a 1.2 ns transient from those levels through the replica's 775 ohm
+  and vref's 10 kohm and 1 pF. The recorded decisions are then played into gilda_zcal itself in
+  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 33
+  strobes and end with the same codes, or the sample fails.
+- the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load
+  current of VDD/4 over 50 ohm (3.5 mA at tt) +-2 mA out of each pad with every unit driving high, and into it with every
+  unit driving low; `meas/zout.py` takes the slope between the two ends.
+- the offset left after the trim, by bisection on the comparator at the found trim, in volts and
+  in codes of the replica's own step at the found codes.
+
+We first ran gilda_zcal inside ngspice through d_cosim, but the co-simulator cannot step back when
+the analog solver rejects a time step, and the runs stopped (`doc/failures.md`, Calibration bench).
+The unit tests `tests/test_zcal.py` check the bench's algorithm against gilda_zcal in Icarus on
+decisions made from numbers, and that a changed decision or a changed final code is caught.
+
+Results of the zcal bench, schematic, `signoff sim signoff/gilda.toml zcal` at each corner on the
+tree of the commit that added the bench (ss with its 2-sigma sample, 31 samples). Impedance is both
+sides in both states; the offset is the worst left after the trim.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst impedance error over the samples (at most 12 %) | 3.48 % | 2.81 % | 0.98 % |
+| samples (at least 30) | 30 | 31 | 30 |
+| calibrations failed | 0 | 0 | 0 |
+| pcal, ncal found | 25 to 26, 25 to 27 | 40 to 41, 38 to 40 | 14, 15 |
+| worst offset left after the trim | 4.3 mV, 1.24 codes | 4.9 mV, 1.98 codes | 4.5 mV, 1.02 codes |
+| CPU time, two workers | 1055 s | 1084 s | 1091 s |
+
+Every sample lands within 3.5 % of 50 ohm, against the plan's worst-case budget of 11 %. The
+offset left after the trim is below one trim step, and at ss that step is almost two of the
+replica's codes, over the one code the plan budgeted (`signoff/pending`, cmp_trim_residual); the two
+input orders cancel it, so it does not show in the impedance. At ff some comparator decisions stop
+with a time step too small at a 5 ps step and are run again at 2 ps (145 of about 1000).
+
 ## The logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, listed in compile order in `rtl/files.f`, with
@@ -435,15 +499,16 @@ The comparator is trimmed first with both inputs on vref (cal_zero). A 5-bit SAR
 keeps the largest trim code that still reads high, so the offset left is positive and below one
 trim step. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
 then with cal_swap set, where the logic inverts each decision. Replica B, with the found pcal on
-its pull-up, gives ncal the same way. Each decision gets 8 pclk cycles of settling and a strobe of
-4 cycles on cal_clk, and cmp_out is read through two flops at the end of the strobe. A whole run is
-29 decisions, 364 pclk cycles (1.8 us at 200 MHz).
-
-In each order the SAR ends on the last code before its threshold. The offset left after the trim
-puts the thresholds of the two orders on either side of vref, and we keep the mean of the two codes
-rounded up. Note that this lands within one code of balance, and on the nearest code only when the
-remaining offset is about half a code. The comparator gives only a sign and the trim step is about
-one code, so nothing finer is observable with these replicas.
+its pull-ups, gives ncal the same way. Each order ends with one more decision, with the replica's
+second unit one code up, so the comparison sits half a code above the order's code c; that
+decision d gives the order's threshold in half codes, h = 2c + d. The final code is
+(h0 + h1 + 3) >> 2: the offset left after the trim moves the two orders' thresholds apart by the
+same amount, and combining them before rounding cancels it. The found code lies within 0.75 code
+of balance, and it misses the nearest code in about 12.5 % of evenly spread balances and offsets
+(computed), where the offset left is about a quarter or three quarters of a code. Each order's
+own code, c or c + 1, is kept in CAL for the checks. Each decision gets 8 pclk cycles of settling
+and a strobe of 4 cycles on cal_clk, and cmp_out is read through two flops at the end of the
+strobe. A whole run is 33 decisions, 412 pclk cycles (2.1 us at 200 MHz).
 
 A code of 0 or 63 in either order, or two orders more than 4 codes apart, fails the run. The
 calibration then starts again from the trim, once. A second failure sets STATUS.cal_fail, the
@@ -489,7 +554,8 @@ from its all-ones seed at every wake.
 | td, rise, fall | out | 5, 4, 4 | wclk | codes of the bank in use |
 | pcal, ncal | out | 6, 6 | pclk | lane calibration codes |
 | cal_on, cal_zero, cal_sel, cal_swap | out | 1 each | pclk | replicas and comparator on, trim phase, replica B, input order swapped |
-| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 5 | pclk | replica codes and offset trim (16 is no correction) |
+| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 5 | pclk | replica codes of the first units and offset trim (16 is no correction) |
+| cal_pcode_up, cal_ncode_up | out | 6, 6 | pclk | codes of the replicas' second units, one up during the half-code decision |
 | cal_clk | out | 1 | pclk | comparator strobe |
 | cmp_out | in | 1 | async | comparator decision |
 
@@ -513,18 +579,19 @@ cal_fail is also set when the sequencer refuses to load a rail code.
 ### Logic bench and reset test
 
 `bench/logic.py` builds `tb/logic_gilda.sv` with the logic and the model in Verilator once, then
-runs it in five cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
-200 MHz. The expected codes come from the parameter file: pcal is the code whose replica A node is
-nearest vref, ncal the code whose replica B node is nearest vref at that pcal, and the trim is the
-largest code that still reads high. The PRBS references are written into the run folder by
-`meas/prbs.py`. The script prints each test as pass or fail, then `failures` and `tests`, and exits
-non-zero only when the build or a case cannot run or a test does not report.
+runs it in nine cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
+200 MHz. The expected codes come from the parameter file by the logic's own rule: the trim is the
+largest code that still reads high, each order's SAR code and half-code decision follow from the
+replica's conductance tables, Rprec and the offset left, and the final code is
+(h0 + h1 + 3) >> 2. The PRBS references are written into the run folder by `meas/prbs.py`. The
+script prints each test as pass or fail, then `failures` and `tests`, and exits non-zero only when
+the build or a case cannot run or a test does not report.
 
 | case | plusargs | test | checks |
 |---|---|---|---|
 | main | +cmp_offset (2.9 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
-| | | bring_up | ready with cal_done and no failure flag, pcal and ncal within one code of the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
-| | | cal_orders | trim as expected, 5 trim strobes and 6 in each order of both SARs, each code the rounded mean of its orders, the orders parted by the offset left after the trim |
+| | | bring_up | ready with cal_done and no failure flag, pcal and ncal equal to the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
+| | | cal_orders | trim as expected, 5 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
 | | | prbs7 | 1280 bits on d against PRBS7 |
 | | | prbs31 | PRBS31 on d from its seed, at least 2000 bits |
 | | | idle_wake | en and every group off in idle, the wake steps at their word clocks, the first host word taken at most 26 word clocks after txidle falls, PRBS7 filler from the seed while the host word is zero, codes kept |
@@ -536,14 +603,17 @@ non-zero only when the build or a case cannot run or a test does not report.
 | override | | cal_override | CALOVR loaded without a comparator strobe |
 | | | override_rail | a rail code in CALOVR refused with cal_fail, the pins keep their codes |
 | | | restart | start cleared during the pcal search stops the calibration, and the next start calibrates at once |
+| cal_between_low, cal_between_high | +cmp_offset (2.9 trim steps), +rprec_ohm | the same | pcal's balance at 25.30 and 25.70 with 0.9 of a trim step left: each order and the final codes by the rule, the final codes on the nearest code and within 0.75 code of balance |
+| cal_between_mid_offset | +cmp_offset (2.45 steps), +rprec_ohm | the same | balance 25.30 with 0.45 of a step left, the nearest code, which rounding each order first misses |
+| cal_between_not_nearest | +cmp_offset (2.25 steps), +rprec_ohm | the same | balance 25.40 with 0.25 of a step left: the rule gives 26, a miss it leaves, within 0.75 code |
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
-running, releases them, and checks every one of the 24 outputs for x or z in reset and 50 ns
+running, releases them, and checks every one of the 26 outputs for x or z in reset and 50 ns
 later. It prints `unknown_outputs`, the count of outputs unknown at either check.
 
 The planted fault `tests/faults/zcal_one_order.patch` makes gilda_zcal keep the code of input order
-0. The logic bench catches it in cal_orders, where pcal is no longer the rounded mean of its two
-orders.
+0. The logic bench catches it in bring_up, cal_orders, restart and the between-code cases, where the
+found codes no longer follow from both orders.
 
 ## The far end and the optics
 
@@ -597,7 +667,9 @@ everything that failed is on the open list. It also needs ngspice 45, the ASAP7 
 | `make behavioural` | the behavioural lane at tt |
 | `make fallscan` | the fall-code scan of the behavioural lane at ss, writing `plots/fallscan_ss.png` |
 | `make optics` | the optics and channel-loss plots |
-| `make blocks` | the predriver, serialiser and impedance block benches at tt, outside CI |
+| `make blocks` | the predriver, serialiser, impedance and comparator block benches at tt, outside CI |
+| `make zcal` | the calibration bench at tt, ss and ff through `signoff sim`, and `plots/zout_margin.png` |
+| `make crossed` | the shortest bench of each block at the four crossed corners, outside CI, and `doc/crossed.md` |
 
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
 `signoff/pending`.
@@ -611,9 +683,9 @@ CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make
 | `rtl/` | the logic, synthesisable SystemVerilog, top gilda_logic |
 | `model/` | the real-number model, top gilda_model, and its typical parameters |
 | `tb/` | SystemVerilog testbenches: logic bench, reset test, training and idle return on the model |
-| `bench/` | lane, model, logic and reset benches, fits, channel and supply models, behavioural stand-ins, block benches |
-| `meas/` | eye, statistical eye, ripple, energy and PRBS code |
+| `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner |
+| `meas/` | eye, statistical eye, ripple, energy, output impedance and PRBS code |
 | `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and the crossed-corner table |
 | `plots/` | PNG plots, each made by the script named in its section |

@@ -130,7 +130,18 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The PRBS31 test ran short of bits at the slowest pclk.** With pclk at 25 MHz the APB write that selects PRBS31 finished late in a fixed recording window, and only 1512 bits were left against the 2000 that the test asks for. The recording now starts with the write and lasts 600 ckw cycles.
 
-**The calibration cannot return the nearest code within one input order.** A comparator decision gives only a sign, the trim step (3.5 mV) is about one code at balance, and a replica puts one code on both of its units, so no half-code reference exists. Each order's SAR therefore ends on the last code before its threshold, and the rounded mean of the two orders lands within one code of balance. It is the nearest code only when the offset left after the trim is about half a code. In `signoff sim signoff/gilda.toml logic` (model, typical parameters, comparator offset of 2.9 trim steps) the pcal orders read 24 and 26 and the mean 25 was the nearest code. A half-code step would need one replica unit at the next code, which the replica ports do not carry.
+**The calibration cannot return the nearest code within one input order.** A comparator decision gives only a sign, the trim step (3.5 mV) is about one code at balance, and a replica puts one code on both of its units, so no half-code reference exists. Each order's SAR therefore ends on the last code before its threshold, and the rounded mean of the two orders lands within one code of balance. It is the nearest code only when the offset left after the trim is about half a code. In `signoff sim signoff/gilda.toml logic` (model, typical parameters, comparator offset of 2.9 trim steps) the pcal orders read 24 and 26 and the mean 25 was the nearest code. A half-code step would need one replica unit at the next code, which the replica ports do not carry. The replica's second unit now has its own code (cal_pcode_up, cal_ncode_up), and each order ends with a decision at c + 1/2 that returns its nearest code.
+
+**Rounding each input order first put the found code up to a code from balance.** The offset left after the trim (up to one trim step, about one code at tt) moves order 0's threshold down and order 1's up. When each order was rounded to its nearest code before the mean, that fraction was lost. In the logic bench's cal_between_mid_offset case (`signoff sim signoff/gilda.toml logic`, model, typical parameters, pcal balance 25.30, 0.45 of a trim step left) the pcal orders read 25 and 26 and the found code was 26. Each order now keeps its result in half codes, h = 2c + d with d the half-code decision, and the final code is (h0 + h1 + 3) >> 2. The 3 takes out the floor's bias of half a half code in each order and rounds. The same case now finds 25 from half codes 49 and 51. A Python sweep (computed, not simulated) over balances and residual offsets spread evenly over one code each gives these figures, on a linear code scale and, in parentheses, on the tt pcal conductance tables:
+
+| rule | misses of the nearest code | worst distance from balance |
+|---|---|---|
+| rounded mean of the order codes | 25.0 % (25.3 %) | 1.00 code (1.00) |
+| (h0 + h1 + 3) >> 2 | 12.5 % (12.8 %) | 0.75 code (0.753) |
+
+On the tables a trim step moves the two thresholds by slightly different fractions of a code, which takes one point of the 200 by 200 grid 0.003 code past 0.75. In every remaining miss the balance lies a quarter to a half code above a code and the found code is one high, and most of them have a residual offset near a quarter or three quarters of a code. The bench keeps one as cal_between_not_nearest (balance 25.40, 0.25 of a trim step left, half codes 50 and 51, found 26).
+
+**The first half-code check of replica B passed a model that ignored its second unit.** tb/model_unit_checks.sv first swept replica B's pull-down pairs with both pull-ups at fit_pcal. There the pull-down's balance (24.99 at tt) lies in the lower half of its code, so a pair and its lower code decide alike, and a copy of the model that used twice the lower code's conductance passed. The sweep now puts the pull-ups a code apart too and takes both whole codes and pairs, and copies of the model that ignore cal_pcode_up or cal_ncode_up in replica B fail it.
 
 ## Fits
 
@@ -254,3 +265,42 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 **The predriver and serializer benches could only run the typical models.** Both loaded the tt model file by its path on the machine, fixed the temperature at 25 C and read the kit cells from `build/kitcells.spice`, which only `make kitcells` writes. They now include nothing but `lane/drv.sp` and `lane/lm84.sp`, and `signoff sim signoff/blocks.toml BENCH --corner X` gives them the corner's models, temperature, vdd, rscale and cscale and the netlists of the cells they use, kit INVx2 and BUFx4 included. At ss the predriver bench still gives the figures of the earlier runs: 4.87 ps of P/N skew at the unit gates beyond that of the inputs (8.11 ps with it) and a main/pulse skew of -0.61 to -0.45 ps.
 
 **The zout bench no longer matched the driver side.** It instantiated drv with one set of leg enables, from before the main, rise and fall groups got their own, and ngspice stopped at once with too few parameters for drv. The bench now gives the three groups the same enables from the cal code, as in traffic. At code 25 a side measures 50.2 ohm in both states at tt and 65.3 ohm (high) and 63.3 ohm (low) at ss, where calibration picks a higher code.
+
+## Calibration bench
+
+**The logic inside ngspice stopped the calibration transient.** The first zcal bench ran gilda_zcal in Icarus through ngspice's d_cosim, with the replicas, vref and the comparator in one transient. Every output event of the logic arrives 1 ns after its Verilog edge, at a time ngspice has not been told of, and the analog solver stops there with a time step too small unless its largest step stays at 10 ps or a pulse source puts a breakpoint on every event. At 10 ps one calibration at tt took 11 minutes of CPU. With breakpoints on the events it ran with an ideal comparator, but a transistor comparator's decisions feed events back into the logic while the solver may still reject the time step, and the co-simulator cannot step back: the run stopped with "time step too small, cause unrecorded" 450 ns in. The bench now runs gilda_zcal's algorithm itself, one decision at a time: the replicas and vref sit in one ngspice at DC, the comparator in a second ngspice decides from their levels through their source impedance, and the decisions are then played into gilda_zcal in Icarus, which must ask for the same controls at every strobe and end with the same codes.
+
+**The comparator's decision stopped at tt with a large time step.** With the comparator alone and a 20 ps or 100 ps largest step, ngspice stopped 90 ps into the evaluation at the input node, where the input pair's kickback moves it. Gear integration with a 5 ps largest step runs through, so each decision is a 1.2 ns transient at 5 ps.
+
+## Comparator
+
+**The first trim had an offset of its own and uneven steps.** The first capacitive trim switched its binary capacitors through switches of 1, 1, 1, 2 and 4 fins, so the switches' capacitance did not follow the weights, and at tt the code-16 threshold sat 1.7 mV off zero. With binary switches it came to 0.8 mV, but it moved to -1.0 mV with a 1 ps instead of a 5 ps step, and single steps ran from 2.7 to 7.6 mV. An element that was off floated, and the set-reset latch's NAND gates hung straight on the StrongARM's outputs, so each decision's operating point could settle the floating elements and the bistable latch differently. A park device now holds an off element at VDD, and the latch sits behind two inverters that the precharge resets. The code-16 threshold then came out the same to 0.01 mV at 5, 2 and 0.5 ps and with reltol 1e-5. The one-fin park devices still shortened the 15 to 16 step to 2.9 mV against 4.2 mV around it, so every part of an element now scales with its weight (switch and park fins, capacitor and wire load). In the cell as built the steps at tt run from 4.4 to 5.2 mV (0.15 mV resolution) and the code-16 threshold lies within 0.05 mV of zero.
+
+**Decisions stopped with a time step too small, and some operating points ended in NaN.** At a 5 ps largest step under gear, 31 of 100 decisions at tt and 12 of 100 at ff stopped with a time step too small (four mismatch seeds, 25 decisions each, on an earlier version with 2 fF integrating capacitors and no wire load on the trim elements). Each failure names swapb or an input gate, when the x nodes meet the tail at the end of regeneration, and the failures stay with ideal resistors in place of the input-order gates. A 2 ps step ran all of them through. On the built cell the operating point of some mismatch samples, which starts from the last decision's regenerated state, ended in NaN at tt. `rshunt=1e10` removed it. With the shunt a 5 ps step still stops 10 of 100 decisions at ff on the built cell (none at tt), and with gear, 2 ps, reltol 1e-4 and the shunt every decision of the seed study ran through (31 samples at each of three corners).
+
+**A trim of MOS capacitors lost its operating points.** PMOS devices with drain and source on the x node and the trim bit on the gate would have needed no extra node, but most operating points between decisions failed in gmin and source stepping. The trim uses switched ideal capacitors instead.
+
+**A short precharge carried each decision into the next.** In the block bench's first version the clock was low for 0.5 ns. At ss the x nodes then started the next evaluation 7 mV apart (0.613 against 0.620 V), because they precharge through one fin each, and the decisions alternated over the whole 4 mV input ramp. With 2 ns low the ramp gives one clean step. The bench now precharges for 2 ns, and the lane's low phase is 40 ns.
+
+**The 5-bit trim cannot hold the trimmed offset within one code.** The trim search keeps the last code at which out is high, so the offset left after it lies between zero and one local trim step. To reach the input pair's 2-sigma case (+30 and -30 mV on the two input devices, 60 mV) and the worst of 30 seeds (50 mV) at every corner with 31 steps, a step must be about 4.5 mV, while a calibration code is 2.6 mV at ss and 3.5 mV at tt. In the seed study (seeds 0 to 29 and the 2-sigma case, built cell) the worst trimmed offset was 4.31 mV (1.23 codes) at tt, 4.95 mV (1.90 codes) at ss and 4.60 mV (1.28 codes) at ff, with every sample inside the trim's reach. A step of 2.6 mV at ss would reach only about 40 mV. A sixth trim bit at the same reach would halve the step; it changes the cell's ports and the logic's trim search, and is not built.
+
+## Crossed corners
+
+**The predriver bench loses its operating point at -5 C.** `signoff sim signoff/crossed.toml predrv` (schematic, commit b06eeaf) stopped at ss_cold and ff_rc_high before its transient began. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and every node came out NaN. The locked ff corner, run through the same configuration, stopped the same way, so the bench has given no ff figures either, while ff_hot and ss_rc_low (both at 95 C) ran through. An operating point of the ss_cold deck at 25 C also failed. With `rshunt=1e10`, which the zout bench sets for its disabled legs' mid nodes, the first pass converged through source stepping, but the second (emphasis off) failed again. The predriver bench is the only transistor block bench that starts from an operating point. We propose that it start as the dline and emph benches do: the four supplies ramp up from zero over 100 ps, the transient runs with `uic`, and the supply level is read as the largest value of vddpre instead of its first point. A copy of the deck with these three changes, run in ngspice with signoff's header for each corner, went through all three passes at every corner tried. At ff_hot it gave the unchanged bench's figures within 0.012 ps and 0.05 fC, in 511 CPU s against 806 s. The copy gave these figures where the bench itself gives none:
+
+| corner | own P/N skew (ps) | with the inputs' (ps) | main/pulse skew (ps) | imbalance, emphasis on (fC) | imbalance, emphasis off (fC) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss_cold | 3.84 | 6.67 | -0.55 to -0.37 | 111.4 | 72.5 | 467 |
+| ff_rc_high | 2.47 | 4.37 | -0.47 to -0.36 | 75.1 | -57.0 | 593 |
+| ff | 2.46 | 4.35 | -0.48 to -0.38 | 72.8 | -60.7 | 600 |
+
+**The emph bench's levels had not settled at ss_rc_low and ff_rc_high.** The bench prints no figures when a level moved by more than 1e-4 of its step over the last quarter of its hold. The largest drift was 2.36e-4 at ss_rc_low, where the deck holds each loop state for 400 ps because the supply is below 0.68 V, and 2.61e-4 at ff_rc_high, which gets the fast corner's 250 ps because its supply is 0.735 V. At ss_cold and ff_hot (400 ps) it was 7.5e-5 and 8.3e-5, against 9.8e-5 at the locked ss corner (Emphasis bench, above), so the margin is thin at every corner of the low supply. At ss_rc_low every steady-low state drifted by 2.1e-4 to 2.4e-4 of its step and about half of the others by more than 1e-4, and the pads settled with a tail of about 100 ps: 3.8e-4 of the step was left 300 ps into a hold, 1.5e-4 at 400 ps and 1.9e-5 at 600 ps. Why the tail is slower with the passives at 0.8 was not found. The deck picks its holds from the supply alone, and the supply cannot tell these corners apart (ss_rc_low and ff_hot share 0.665 V and 95 C). We propose loop holds of 800 ps below 0.68 V and 400 ps above 0.72 V, with tt kept at 250 ps. Copies of the deck with those holds met the settling check and every row:
+
+| corner | loop hold (ps) | largest drift | rise max (%) | fall max (%) | rise zero (%) | fall zero (%) | rise step (%) | fall step (%) | steps backwards | static spread (mV) | analysis (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_rc_low | 800 | 4.6e-5 | 46.07 | 46.07 | 0.0014 | 0.0012 | 3.10 | 3.10 | 0 | 0.0078 | 718 |
+| ff_rc_high | 400 | 6.2e-5 | 46.81 | 46.82 | 0.0046 | 0.0028 | 3.13 | 3.12 | 0 | 0.027 | 756 |
+
+The unchanged bench took 531 and 665 s of analysis there, so the longer holds stay well inside the bench's 60 minutes.
+
+**Block aims were missed at the crossed corners, as at ss.** No row of the block benches was missed where a bench gave figures. The predriver's own P/N skew was 3.42 ps at ff_hot and 4.82 ps at ss_rc_low against its 2 ps budget, from the level tapers' ratio of 2 (Predriver, second version). The serialiser's ser/serb skew was 2.22 ps at ss_cold against the 2 ps aim (2.18 ps at ss). At ss_rc_low the four phases' falling edges lay 2.9 to 3.3 ps from their ideal times and the rising edges 0.2 ps at most. That matches the duty error of the bench's kit BUFx4 sources, which ckbuf leaves at about 3 ps at ss (Clocks and serialiser).

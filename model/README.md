@@ -23,7 +23,7 @@ one step earlier.
 | `gilda_channel` | pads, bondwires, coupling, VCSEL | the lumped network of `bench/channel.sp`, integrated by Runge-Kutta on the step |
 | `gilda_optics` | rate equations | the optics subcircuit of `bench/channel.sp` with the stated optical noise added |
 | `gilda_supply` | supply bondwires, decap | the supply loop and the split decap, fed by the lane's current |
-| `gilda_calibration` | replicas, vref, comparator | decisions on cal_clk from the conductance tables, Rprec and the comparator's offset and trim |
+| `gilda_calibration` | replicas, vref, comparator | decisions on cal_clk from the conductance tables, Rprec and the comparator's offset and trim, with each replica's second unit on its own code |
 
 `gilda_params` reads the parameter file once and stops with `$fatal` on a missing key, and
 `gilda_random` gives the seeded Gaussian deviates, the same on every simulator.
@@ -70,6 +70,16 @@ with vdd_die - vss_die. The coupling capacitors
 start at the PRBS7 mean of the side levels at the first step, and the bias flows from t = 0.
 The supply starts at the DC point of the first die current.
 
+### Calibration
+
+Each replica holds two units. Replica A is their pull-ups into Rprec, and replica B the same
+two pull-ups against their pull-downs. The first unit of a pair takes cal_pcode (cal_ncode) and
+the second cal_pcode_up (cal_ncode_up), so the pair's conductance is `g_pu[cal_pcode] +
+g_pu[cal_pcode_up]`. The logic sets the two codes equal except in the half-code decision that
+ends each SAR order, where the second unit is one code up and the pair sits halfway between the
+two codes. For example, at tt the pair 25 and 26 gives 0.6486 mS against Rprec's 0.6452 mS, so with
+no offset rcal lies above vref and the order keeps code 25.
+
 ## Parameter file
 
 The file named by `+params` holds one `name value` pair a line in SI units. The model reads
@@ -84,7 +94,8 @@ these keys and stops on any that is missing:
 | `td_rise_c`, `td_fall_c`, `td_rise_short_c`, `td_fall_short_c`, `gate_tr`, `gate_tf`, `pulse_skew`, `gate_rise_lag`, `side_skew` | pulse |
 | `ser_delay`, `ser_dcd` | serialiser |
 | `q_ui_trans`, `q_ui_notrans` | predriver charge |
-| `cmp_offset`, `cmp_trim_lsb` | comparator |
+| `cmp_offset` | comparator: offset at trim 16 in V, fitted on the nominal comparator with swap low; out goes high when v(inp) - v(inn) + offset - (trim - 16) * lsb > 0 |
+| `cmp_trim_lsb` | comparator: trim step in V a code, the mean over codes 0 to 31 of the nominal comparator |
 | `decap_cdirect`, `decap_cdamped`, `decap_rdamp` | supply: the lane's decap split, stated from its defaults in `lane/lane.sp`, before cscale and rscale |
 
 An optional `q_ui_notrans_nodummy` gives the charge of a quiet UI with the dummy off. Without it
@@ -101,6 +112,7 @@ The ports are those of `gilda_model` in `model/gilda_model.sv`. The plusargs are
 | `+noise=0` | no jitter and no optical noise |
 | `+cmp_offset=V` | comparator offset in place of the file's |
 | `+rprec=open`, `+rprec=short` | precision-resistor fault cases |
+| `+rprec_ohm=R` | Rprec in ohms in place of 1550, to put a replica's balance between two codes |
 | `+ckw_stop=T` | the bench phases stop at T ps |
 | `+wave=FILE`, `+wave_from=T`, `+wave_to=T` | rows of `time_s opt_ma vdd_die vss_die` every 0.5 ps between the two times (ps) |
 
@@ -127,7 +139,7 @@ verilator --binary --timing -j 2 --top-module model_unit_prbs -f model/files.f t
 | script | does |
 |---|---|
 | `python3 model/unit_eye.py --params FILE [--td 9 --pcal 25 ...]` | PRBS7 straight into the model, prints the eye (meas/eye.py), the eye width at 1e-12 (meas/stateye.py) and the ripple |
-| `python3 model/unit_checks.py --params FILE` | builds `tb/model_unit_checks.sv` and runs its checks (divider start, ckw period, jitter, serial order, idle, trim, both replicas, Rprec faults, missing clock) over the plusarg cases |
+| `python3 model/unit_checks.py --params FILE` | builds `tb/model_unit_checks.sv` and runs its checks (divider start, ckw period, jitter, serial order, idle, trim, both replicas at whole codes and at half-code pairs, Rprec faults, missing clock) over the plusarg cases |
 | `python3 model/far_end_check.py --params FILE` | the model's channel and optics against ngspice on `bench/channel.sp` with the same PRBS7 drive from two 50 ohm sources, and its supply against the elements of `bench/supply.sp` and `cells/decap.sp` on the same current steps |
 
 ## Results
