@@ -44,7 +44,7 @@ RESET_CODES = {"pcal": 32, "ncal": 32, "trim": 16}
 # one decision: the clock rises once the inputs have settled, and the output is read 1 ns later
 DECISION_DELAY = 0.1e-9
 DECISION_READ = 1.1e-9
-# A decision that stops with a time step too small is run again at the next smaller largest step.
+# A decision whose transient stops is run again at the next smaller largest step.
 DECISION_STEPS = ("5p", "2p", "1p")
 NODE_OHM = 775.0
 VREF_OHM = 10e3
@@ -208,8 +208,8 @@ class Circuits:
             try:
                 self.comparator.command(f"tran {step} {DECISION_READ + DECISION_DELAY:.6g} 0 {step}")
                 break
-            except BenchFailed as failure:
-                if "too small" not in str(failure).lower() or step == DECISION_STEPS[-1]:
+            except BenchFailed:
+                if step == DECISION_STEPS[-1]:
                     raise
                 self.rerun += 1
         out = self.comparator.value("v(out)[length(v(out)) - 1]")

@@ -62,6 +62,10 @@ Vncal5 ncal5 0 {vdd*(floor(ncal/32)-2*floor(ncal/64))}
 set wr_singlescale
 set wr_vecnames
 save @probes@
+* Source stepping alone, as set above, finds the operating point at tt, ss and ff. At -5 C with rscale
+* 1.2 it diverges to NaN near a tenth of the supply, and ngspice's transient fallback at its default
+* 100 ns steps fails as well, so the fallback ramps the supplies over 200 ps and runs 1 ns at 2 ps.
+optran 0 0 1 2p 1n 200p
 run
 wrdata @wave@ @probes@
 .endc

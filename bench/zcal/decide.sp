@@ -26,8 +26,4 @@ Rref vref_level vref @vref_ohm@
 Cref vref 0 {1p*cscale}
 
 Xcmp node vref clk swap t0 t1 t2 t3 t4 out vdd vss @cmp@
-
-* The output latch holds either state through precharge, and at ss and -5 C some samples' operating
-* points failed between the two. Starting it in one state lets them converge; the strobe decides.
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .end

@@ -270,7 +270,9 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **The logic inside ngspice stopped the calibration transient.** The first zcal bench ran gilda_zcal in Icarus through ngspice's d_cosim, with the replicas, vref and the comparator in one transient. Every output event of the logic arrives 1 ns after its Verilog edge, at a time ngspice has not been told of, and the analog solver stops there with a time step too small unless its largest step stays at 10 ps or a pulse source puts a breakpoint on every event. At 10 ps one calibration at tt took 11 minutes of CPU. With breakpoints on the events it ran with an ideal comparator, but a transistor comparator's decisions feed events back into the logic while the solver may still reject the time step, and the co-simulator cannot step back: the run stopped with "time step too small, cause unrecorded" 450 ns in. The bench now runs gilda_zcal's algorithm itself, one decision at a time: the replicas and vref sit in one ngspice at DC, the comparator in a second ngspice decides from their levels through their source impedance, and the decisions are then played into gilda_zcal in Icarus, which must ask for the same controls at every strobe and end with the same codes.
 
-**The comparator's decision stopped at tt with a large time step.** With the comparator alone and a 20 ps or 100 ps largest step, ngspice stopped 90 ps into the evaluation at the input node, where the input pair's kickback moves it. Gear integration with a 5 ps largest step runs through, so each decision is a 1.2 ns transient at 5 ps.
+**The comparator's decision stopped at tt with a large time step.** With the comparator alone and a 20 ps or 100 ps largest step, ngspice stopped 90 ps into the evaluation at the input node, where the input pair's kickback moves it. Gear integration with a 5 ps largest step runs through at tt and ss, so each decision is a 1.2 ns transient at 5 ps. At ff some samples still stopped at 5 ps, and in the first CI run of the bench (be3327e) sample 4 at ff ended the whole corner. A decision whose transient stops is now run again at 2 ps and then 1 ps, and the bench prints how many were.
+
+**A start state for the comparator's output latch broke decisions.** To help an operating point at ss and -5 C, the decide deck once set the output latch's state with a .nodeset. In the same CI run sample 19 at tt then lost its operating point at that latch, and with ngspice's optran fallback in its place every decision of several samples read high whatever the input. Both were taken out. Sample 7 at ss and -5 C still loses the comparator's operating point (Crossed corners).
 
 ## Comparator
 
@@ -286,21 +288,37 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 ## Crossed corners
 
-**The predriver bench loses its operating point at -5 C.** `signoff sim signoff/crossed.toml predrv` (schematic, commit b06eeaf) stopped at ss_cold and ff_rc_high before its transient began. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and every node came out NaN. The locked ff corner, run through the same configuration, stopped the same way, so the bench has given no ff figures either, while ff_hot and ss_rc_low (both at 95 C) ran through. An operating point of the ss_cold deck at 25 C also failed. With `rshunt=1e10`, which the zout bench sets for its disabled legs' mid nodes, the first pass converged through source stepping, but the second (emphasis off) failed again. The predriver bench is the only transistor block bench that starts from an operating point. We propose that it start as the dline and emph benches do: the four supplies ramp up from zero over 100 ps, the transient runs with `uic`, and the supply level is read as the largest value of vddpre instead of its first point. A copy of the deck with these three changes, run in ngspice with signoff's header for each corner, went through all three passes at every corner tried. At ff_hot it gave the unchanged bench's figures within 0.012 ps and 0.05 fC, in 511 CPU s against 806 s. The copy gave these figures where the bench itself gives none:
+**The predriver bench lost its operating point at -5 C.** `signoff sim signoff/crossed.toml predrv` (schematic, commit b06eeaf) stopped at ss_cold and ff_rc_high before its transient began. Gmin stepping, source stepping and the transient operating point all failed with every node at NaN. The locked ff corner stopped the same way, so the bench had never given ff figures. An operating point of the ss_cold deck at 25 C failed as well, and `rshunt=1e10` carried only the first of the three passes. The bench now starts as the dline and emph benches do: the four supplies ramp up from zero over 100 ps, the transient runs with `uic`, and the supply level is read as the largest value of vddpre, whose first point is now zero. The first UI window opens 570 ps in, long after the ramp. At tt (`signoff sim signoff/blocks.toml predrv --corner tt`) every figure is the earlier one within 0.004 ps, 0.04 fC and 0.001 mW, except tog's input load, which moved from 3.015 to 3.003 fF. At ff_hot and ss_rc_low the crossed runs repeat the earlier ones within 0.012 ps and 0.15 fC. The bench now gives figures at ff and at every crossed corner:
 
-| corner | own P/N skew (ps) | with the inputs' (ps) | main/pulse skew (ps) | imbalance, emphasis on (fC) | imbalance, emphasis off (fC) | CPU (s) |
-|---|---|---|---|---|---|---|
-| ss_cold | 3.84 | 6.67 | -0.55 to -0.37 | 111.4 | 72.5 | 467 |
-| ff_rc_high | 2.47 | 4.37 | -0.47 to -0.36 | 75.1 | -57.0 | 593 |
-| ff | 2.46 | 4.35 | -0.48 to -0.38 | 72.8 | -60.7 | 600 |
+| corner | own P/N skew (ps) | with the inputs' (ps) | main/pulse skew (ps) | imbalance, emphasis on (fC) | imbalance, emphasis off (fC) |
+|---|---|---|---|---|---|
+| tt | 3.26 | 5.63 | -0.53 to -0.39 | 135.7 | 26.1 |
+| ff | 2.46 | 4.35 | -0.48 to -0.38 | 72.8 | -60.7 |
+| ss_cold | 3.84 | 6.67 | -0.55 to -0.37 | 111.4 | 72.5 |
+| ff_hot | 3.42 | 5.77 | -0.56 to -0.45 | 131.8 | 16.2 |
+| ss_rc_low | 4.82 | 8.03 | -0.64 to -0.50 | 105.5 | 79.0 |
+| ff_rc_high | 2.47 | 4.37 | -0.47 to -0.36 | 75.1 | -57.0 |
 
-**The emph bench's levels had not settled at ss_rc_low and ff_rc_high.** The bench prints no figures when a level moved by more than 1e-4 of its step over the last quarter of its hold. The largest drift was 2.36e-4 at ss_rc_low, where the deck holds each loop state for 400 ps because the supply is below 0.68 V, and 2.61e-4 at ff_rc_high, which gets the fast corner's 250 ps because its supply is 0.735 V. At ss_cold and ff_hot (400 ps) it was 7.5e-5 and 8.3e-5, against 9.8e-5 at the locked ss corner (Emphasis bench, above), so the margin is thin at every corner of the low supply. At ss_rc_low every steady-low state drifted by 2.1e-4 to 2.4e-4 of its step and about half of the others by more than 1e-4, and the pads settled with a tail of about 100 ps: 3.8e-4 of the step was left 300 ps into a hold, 1.5e-4 at 400 ps and 1.9e-5 at 600 ps. Why the tail is slower with the passives at 0.8 was not found. The deck picks its holds from the supply alone, and the supply cannot tell these corners apart (ss_rc_low and ff_hot share 0.665 V and 95 C). We propose loop holds of 800 ps below 0.68 V and 400 ps above 0.72 V, with tt kept at 250 ps. Copies of the deck with those holds met the settling check and every row:
+**The emph bench's levels had not settled at ss_rc_low and ff_rc_high.** The bench prints no figures when a level moves by more than 1e-4 of its step over the last quarter of its hold. The deck picks its holds from the supply alone, and each loop state held 400 ps below 0.68 V and 250 ps elsewhere. That left 2.36e-4 at ss_rc_low and 2.61e-4 at ff_rc_high, and the margin was thin at every corner of the low supply (7.5e-5 at ss_cold, 8.3e-5 at ff_hot, 9.8e-5 at ss). At ss_rc_low the pads settled with a tail of about 100 ps, and why the tail is slower with the passives at 0.8 was not found. The supply cannot tell these corners apart (ss_rc_low and ff_hot share 0.665 V and 95 C), so the loop states now hold 800 ps below 0.68 V and 400 ps above 0.72 V, and tt keeps 250 ps. The open-pad holds are unchanged. Every crossed corner now meets the settling check and every row, with a largest drift of 1.8e-5 at ss_cold, 2.0e-5 at ff_hot, 4.6e-5 at ss_rc_low and 6.2e-5 at ff_rc_high.
 
-| corner | loop hold (ps) | largest drift | rise max (%) | fall max (%) | rise zero (%) | fall zero (%) | rise step (%) | fall step (%) | steps backwards | static spread (mV) | analysis (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_rc_low | 800 | 4.6e-5 | 46.07 | 46.07 | 0.0014 | 0.0012 | 3.10 | 3.10 | 0 | 0.0078 | 718 |
-| ff_rc_high | 400 | 6.2e-5 | 46.81 | 46.82 | 0.0046 | 0.0028 | 3.13 | 3.12 | 0 | 0.027 | 756 |
+At the locked corners we ran `signoff sim signoff/gilda.toml emph` with the old and the new deck in the same hour on the same machine:
 
-The unchanged bench took 531 and 665 s of analysis there, so the longer holds stay well inside the bench's 60 minutes.
+| corner, deck | largest drift | rise max (%) | fall max (%) | rise zero (%) | fall zero (%) | rise step (%) | fall step (%) | static spread (mV) | analysis (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, old and new | 8.5e-5 | 46.641 | 46.624 | 0.0140 | 0.0097 | 3.1177 | 3.1182 | 0.0066 | 285, 283 |
+| ss, old | 9.8e-5 | 46.617 | 46.610 | 0.0180 | 0.0032 | 3.1172 | 3.1174 | 0.0115 | 451 |
+| ss, new | 3.8e-5 | 46.608 | 46.612 | 0.0004 | 0.0023 | 3.1170 | 3.1178 | 0.0115 | 669 |
+| ff, old | 3.8e-5 | 46.652 | 46.641 | 0.0055 | 0.0046 | 3.1190 | 3.1182 | 0.0119 | 602 |
+| ff, new | 2.5e-5 | 46.651 | 46.648 | 0.0001 | 0.0008 | 3.1205 | 3.1190 | 0.0119 | 734 |
 
-**Block aims were missed at the crossed corners, as at ss.** No row of the block benches was missed where a bench gave figures. The predriver's own P/N skew was 3.42 ps at ff_hot and 4.82 ps at ss_rc_low against its 2 ps budget, from the level tapers' ratio of 2 (Predriver, second version). The serialiser's ser/serb skew was 2.22 ps at ss_cold against the 2 ps aim (2.18 ps at ss). At ss_rc_low the four phases' falling edges lay 2.9 to 3.3 ps from their ideal times and the rising edges 0.2 ps at most. That matches the duty error of the bench's kit BUFx4 sources, which ckbuf leaves at about 3 ps at ss (Clocks and serialiser).
+At tt nothing changed, because its hold did not. At ss and ff the shares moved in the third decimal place. The code-0 shares are the difference of two levels that should be equal, so most of what they showed was the settling tail left at the end of the shorter hold, and they fell most (0.018 % to 0.0004 % at ss). Every other share moved by less than 0.01 points, against margins of at least 1.8 points to the rows, and no step went backwards. The longer holds cost a factor of 1.48 in analysis time at ss and 1.22 at ff. The slowest CI run seen, 1496 s at ff (ba20f4e), scales to about 1820 s, about half of the bench's 60 minutes.
+
+**The calibration bench loses a comparator decision's operating point at -5 C.** `signoff sim signoff/crossed.toml zcal` ran all 30 samples at ff_hot and ss_rc_low (zout error 2.47 % and 3.80 % against 12 %), but stopped at ss_cold in sample 7 and at ff_rc_high in sample 3, at its 29th decision. In both the transient operating point of a decision failed at the net named node, which carries the replica's level to the comparator's input. The bench runs a failed decision again at 2 ps and then 1 ps when the failure is a time step too small, but the text it tests is the matched word "Error" alone, so the second attempt never starts. We replayed the failing ff_rc_high decision by hand from its log. Issued again at 2 ps straight after the failure it ran through, and so did a run at 5 ps with `uic`, but a third run at 1 ps after the good 2 ps one failed again. The failure therefore follows the state that the previous run left, not the step. A copy of the bench whose retry starts after any failed decision ran every sample at ss_cold (one decision run again, zout error 2.35 %, pcal 36 to 37, ncal 35 to 37) and at ff_rc_high (four decisions run again, zout error 0.32 %, pcal 29, ncal 30). Those two runs are from the patched copy and stand outside the crossed table, where zcal at ss_cold and ff_rc_high stays failed until the bench retries on this failure.
+
+**The lane's fits lose the serialiser's operating point at -5 C.** The lane at ss_cold and ff_rc_high stopped in the fits' timing run, where the transient operating point failed at xser.n_m0_d, before training, so those corners give no lane figures. At ff_hot and ss_rc_low the lane met every row that judges those corners: no errors in 381 bits, a ripple of 16.4 and 9.9 mV against 40 mV, and a model error of 2.8 % and 6.7 % against 20 %. The eye there was 4.25 mA by 0.83 UI and 4.18 mA by 0.82 UI. These four lane runs were made in a copy of the tree in which the fits still stated the comparator's offset and trim step instead of fitting them.
+
+**Block aims were missed at the crossed corners, as at ss.** No row of the block benches was missed at any crossed corner. The predriver's own P/N skew lay between 2.47 ps (ff_rc_high) and 4.82 ps (ss_rc_low) against its 2 ps budget, and 2.46 ps at ff, from the level tapers' ratio of 2 (Predriver, second version). The serialiser's ser/serb skew was 2.22 ps at ss_cold against the 2 ps aim (2.18 ps at ss). At ss_rc_low the four phases' falling edges lay 2.9 to 3.3 ps from their ideal times and the rising edges 0.2 ps at most. That matches the duty error of the bench's kit BUFx4 sources, which ckbuf leaves at about 3 ps at ss (Clocks and serialiser).
+
+**The timing fit lost its operating point at -5 C with rscale at 1.2.** At ss_cold and ff_rc_high the timing deck of the fits stopped before its transient with every node at NaN. The node that ngspice names, xser.n_m0_d, is only the first in its order. The deck goes straight to source stepping, and while the supplies are near a tenth of their value every device is deep in subthreshold at -5 C. There the Newton iteration of the step from 7.6 to 11.4 % diverges, because the OSDI BSIM-CMG model has no voltage limiting. A trace of the model's evaluations at ss_cold showed the inner nodes of the delay line's first chain going to 4 V, -840 V and then 1e18 V, where the model returned NaN. The same step fails at tt and ff too, but there ngspice's retry from the last good step recovers, and at ss (95 C) it does not fail at all. At the crossed corners the retry diverged as well, and the transient fallback at its default 100 ns step started from that state and failed. In this deck rscale reaches the operating point only through the delay line's 10 Mohm bleeds, so whether the retry recovers is chance: ss_cold runs through with rscale 0.8 and fails with 1.0. Gmin stepping, the sparse solver, 20, 50 or 100 fixed source steps, rshunt down to 1e8, gmin up to 1e-9, node damping and nodesets on the deck's own nets each failed at one crossed corner or both.
+
+The deck now keeps source stepping first and gives the fallback a supply ramp of 200 ps and 1 ns of transient at 2 ps steps (`optran 0 0 1 2p 1n 200p`). At tt, ss and ff the stepping still succeeds, and `bench/fits.py --corner` gave the same parameter files and byte-identical timing and edges waveforms, and the timing run took the same iterations and time points. At ss_cold and ff_rc_high the fallback runs, and in ngspice runs of the decks (schematic) the unit-gate edges lie within 0.0014 ps (ss_cold) and 0.0045 ps (ff_rc_high) in the timing run, and within 0.013 ps in the edges run, of runs started from the exact operating point, which a Newton start from a nodeset on every net gives. The fallback costs 1500 to 2400 Newton iterations, about 4 to 7 s of CPU. At ff_rc_high the whole fit then ran through. At ss_cold the levels fit passed its 20 minutes, because 7 of its first 11 operating points failed source stepping and 6 of their transient fallbacks failed as well.
