@@ -316,8 +316,8 @@ def table(results, out):
     for (head, changed), benches in trees.items():
         who = listed([bench if len(corners) == len(CORNERS) else f"{bench} at {listed(corners)}"
                       for bench, corners in benches.items()])
-        state = (f"{len(changed)} files changed or not yet committed: {', '.join(changed)}" if changed
-                 else "no files changed")
+        files = "1 file" if len(changed) == 1 else f"{len(changed)} files"
+        state = f"{files} changed or not yet committed: {', '.join(changed)}" if changed else "no files changed"
         lines += [f"The runs of {who} were made on commit {head} with {state}.", ""]
     notes = {}
     for run in collected:

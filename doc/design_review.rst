@@ -40,9 +40,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - serious
      - Calibration as DDR ZQ calibration does it: pcal against Rprec, then replica B (a pull-up at the
        found pcal against pull-down legs) against vref for ncal.
-     - The zcal bench (``signoff sim signoff/gilda.toml zcal``, schematic, 30 mismatch samples a
-       corner): replica B at the found pcal gives ncal in every sample, and both sides' impedance
-       in both states, pull-up and pull-down, lies within 3.48 % at tt, 2.81 % at ss and
+     - The zcal bench (schematic, 30 mismatch samples a corner, CI run of f20ecf5): replica B at
+       the found pcal gives ncal in every sample, and both sides' impedance in both states, pull-up
+       and pull-down, lies within 3.48 % at tt, 2.81 % at ss and
        0.98 % at ff of 50 ohm.
    * - R3
      - The comparator's offset (about 8 codes sigma at ss) clips one input order at a rail, so the
@@ -80,7 +80,8 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle. The
        planted fault ``tests/faults/baseleg_slip.patch`` (every unit's base pull-down resistor a
        decade low) makes the calibration on the fitted model fail at every corner, so the model
-       bench's bring-up reports cal_fail and row idle_return_16g gets no figure. The bench's own
+       bench's bring-up reports cal_fail and row idle_return_16g gets no figure. The fault check needs a
+       measured fail, so the fault waits in ``signoff/pending`` (fault_circuit_model). The bench's own
        algorithm fails an open precision resistor after one retry as gilda_zcal does
        (``tests/test_zcal.py``).
    * - R6
@@ -243,7 +244,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        most 0.75 code from balance (12.8 % and 0.753 code on the tt pcal tables), against 25 %
        and a code when each order is rounded first (Design failures, Logic). On transistors the zcal
        bench's worst of 30 samples is 3.48 % at tt, 2.81 % at ss (31 samples) and
-       0.98 % at ff against 12 % (``signoff sim`` at each corner).
+       0.98 % at ff against 12 %, in the CI run of f20ecf5.
    * - R16
      - A zcal bench that simulates both driver sides through every calibration costs 150 s or more
        a calibration, past any time-out for 30 samples a corner.
@@ -253,7 +254,8 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        levels are fitted cheaply (R14).
      - The zcal bench runs a sample's calibration as 33 comparator decisions, each a DC operating
        point of the replicas and a 1.2 ns transient of the comparator alone, then one DC run of both
-       sides. A sample costs about 35 CPU s, a corner 1055 to 1091 CPU s (``signoff sim`` at each corner, two workers). The calibration inside ngspice through d_cosim was tried first and stopped
+       sides. A sample costs about 35 CPU s, a corner 832 to 1017 CPU s with three workers in the
+       CI run of f20ecf5. The calibration inside ngspice through d_cosim was tried first and stopped
        (Design failures, Calibration bench).
    * - R17
      - The dummy's ideal capacitors scale with cscale while the data charge they balance is gate

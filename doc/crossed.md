@@ -11,11 +11,13 @@ The locked corners pair slow devices with 95 C and the passives at +20 %, and fa
 | ss_rc_low | ss | 0.665 | 95 | 0.8 |
 | ff_rc_high | ff | 0.735 | -5 | 1.2 |
 
-Every figure is from the schematic (cells/ netlists, no extraction), run with `signoff sim signoff/crossed.toml BENCH --corner NAME` on commit b06eeaf. A locked row is a row of the specification's limits, a project row one of the sign-off's own, and an aim a block budget that no row judges. A miss is marked in bold.
+Every figure is from the schematic (cells/ netlists, no extraction), run with `signoff sim signoff/crossed.toml BENCH --corner NAME`. A locked row is a row of the specification's limits, a project row one of the sign-off's own, and an aim a block budget that no row judges. A miss is marked in bold.
 
-The runs of zout, dline and serializer were made with 2 files changed or not yet committed: bench/crossed.py, signoff/crossed.toml.
+The runs of zout, dline and serializer were made on commit b06eeaf with 2 files changed or not yet committed: bench/crossed.py, signoff/crossed.toml.
 
-The runs of predrv, emph and zcal were made with 53 files changed or not yet committed: Makefile, bench/blocks/cmp.sp, bench/blocks/emph.sp, bench/blocks/predrv.sp, bench/crossed.py, bench/deps.sh, bench/fits.py, bench/fits/cmp.sp, bench/logic.py, bench/mismatch.py, bench/plot_zcal.py, bench/reset.py, bench/zcal.py, bench/zcal/, cells/cmp.sp, cells/replica.sp, cells/vref.sp, doc/crossed.md, doc/design_review.rst, doc/failures.md, meas/zout.py, model/README.md, model/gilda_calibration.sv, model/gilda_model.sv, rtl/gilda_logic.sv, rtl/gilda_zcal.sv, signoff/blocks.toml, signoff/crossed.toml, signoff/gilda.toml, tb/logic_gilda.sv, tb/model_harness.sv, tb/model_unit_checks.sv, tb/model_unit_prbs.sv, tb/reset_gilda.sv, tests/cases/zout_appended.txt, tests/cases/zout_garbled_row.txt, tests/cases/zout_high_50ohm.txt, tests/cases/zout_low_47p3ohm.txt, tests/cases/zout_low_47p3ohm_down.txt, tests/cases/zout_nan.txt, tests/cases/zout_nested_sweep.txt, tests/cases/zout_no_names.txt, tests/cases/zout_no_point.txt, tests/cases/zout_no_singlescale.txt, tests/cases/zout_reversed_source.txt, tests/cases/zout_short_row.txt, tests/faults/baseleg_slip.patch, tests/faults/emph_weight_swap.patch, tests/faults/zcal_one_order.patch, tests/test_fits.py, tests/test_mismatch.py, tests/test_zcal.py, tests/test_zout.py.
+The runs of predrv and emph were made on commit b06eeaf with 53 files changed or not yet committed: Makefile, bench/blocks/cmp.sp, bench/blocks/emph.sp, bench/blocks/predrv.sp, bench/crossed.py, bench/deps.sh, bench/fits.py, bench/fits/cmp.sp, bench/logic.py, bench/mismatch.py, bench/plot_zcal.py, bench/reset.py, bench/zcal.py, bench/zcal/, cells/cmp.sp, cells/replica.sp, cells/vref.sp, doc/crossed.md, doc/design_review.rst, doc/failures.md, meas/zout.py, model/README.md, model/gilda_calibration.sv, model/gilda_model.sv, rtl/gilda_logic.sv, rtl/gilda_zcal.sv, signoff/blocks.toml, signoff/crossed.toml, signoff/gilda.toml, tb/logic_gilda.sv, tb/model_harness.sv, tb/model_unit_checks.sv, tb/model_unit_prbs.sv, tb/reset_gilda.sv, tests/cases/zout_appended.txt, tests/cases/zout_garbled_row.txt, tests/cases/zout_high_50ohm.txt, tests/cases/zout_low_47p3ohm.txt, tests/cases/zout_low_47p3ohm_down.txt, tests/cases/zout_nan.txt, tests/cases/zout_nested_sweep.txt, tests/cases/zout_no_names.txt, tests/cases/zout_no_point.txt, tests/cases/zout_no_singlescale.txt, tests/cases/zout_reversed_source.txt, tests/cases/zout_short_row.txt, tests/faults/baseleg_slip.patch, tests/faults/emph_weight_swap.patch, tests/faults/zcal_one_order.patch, tests/test_fits.py, tests/test_mismatch.py, tests/test_zcal.py, tests/test_zout.py.
+
+The runs of zcal were made on commit f20ecf5 with 1 file changed or not yet committed: doc/failures.md.
 
 The lane runs at ss_cold, ff_hot, ss_rc_low and ff_rc_high were taken in with `bench/crossed.py collect`. They were made by signoff sim with a configuration of these four corners and the lane bench alone, in a copy of the tree at commit b06eeaf with uncommitted changes. In that copy bench/fits.py still stated the comparator's offset (0) and trim step (3.5 mV) instead of fitting them, and the lane's cell list had no cmp.
 
@@ -133,17 +135,17 @@ The calibration on transistors over 30 mismatch samples (seeds 0 to 29), replaye
 
 | figure | unit | judged by | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| zout_error_pct | % | locked zout: max 12% | **failed** | 2.466 | 3.803 | **failed** |
-| zout_worst_sample |  | - | **failed** | 11 | 25 | **failed** |
-| samples | samples | locked zout_samples: min 30 samples | **failed** | 30 | 30 | **failed** |
-| calibration_failures |  | - | **failed** | 0 | 0 | **failed** |
-| trimmed_offset_codes | codes | - | **failed** | 1.267 | 1.616 | **failed** |
-| trimmed_offset_mv | mV | - | **failed** | 4.922 | 4.266 | **failed** |
-| decisions_rerun |  | - | **failed** | 0 | 0 | **failed** |
-| pcal_min |  | - | **failed** | 17 | 26 | **failed** |
-| pcal_max |  | - | **failed** | 18 | 27 | **failed** |
-| ncal_min |  | - | **failed** | 17 | 23 | **failed** |
-| ncal_max |  | - | **failed** | 18 | 25 | **failed** |
+| zout_error_pct | % | locked zout: max 12% | 2.351 | 2.466 | 3.803 | 0.319 |
+| zout_worst_sample |  | - | 16 | 11 | 25 | 29 |
+| samples | samples | locked zout_samples: min 30 samples | 30 | 30 | 30 | 30 |
+| calibration_failures |  | - | 0 | 0 | 0 | 0 |
+| trimmed_offset_codes | codes | - | 1.37 | 1.267 | 1.616 | 1.642 |
+| trimmed_offset_mv | mV | - | 3.797 | 4.922 | 4.266 | 5.109 |
+| decisions_rerun |  | - | 1 | 0 | 0 | 4 |
+| pcal_min |  | - | 36 | 17 | 26 | 29 |
+| pcal_max |  | - | 37 | 18 | 27 | 29 |
+| ncal_min |  | - | 35 | 17 | 23 | 30 |
+| ncal_max |  | - | 37 | 18 | 25 | 30 |
 
 ## lane
 
@@ -208,10 +210,10 @@ CPU time is that of the whole `signoff sim` run, with ngspice and the bench's ow
 | emph | ff_hot | 2026-12-21 20:16 | 0 | 694.3 | 698.242 | - |
 | emph | ss_rc_low | 2026-12-21 19:40 | 0 | 712.7 | 706.919 | - |
 | emph | ff_rc_high | 2026-12-21 19:52 | 0 | 721 | 720.275 | - |
-| zcal | ss_cold | 2026-12-21 20:26 | 1 | 283.2 | - | zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error); signoff sim exit 1; operating point failed at node "node" (sample_07/decide.log); 10 of 10 figures not printed |
-| zcal | ff_hot | 2026-12-21 19:34 | 0 | 846.5 | 836 | - |
-| zcal | ss_rc_low | 2026-12-21 19:48 | 0 | 871.7 | 861.9 | - |
-| zcal | ff_rc_high | 2026-12-21 19:50 | 1 | 112.2 | - | zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error); signoff sim exit 1; operating point failed at node "node" (sample_03/decide.log); 10 of 10 figures not printed |
+| zcal | ss_cold | 2026-12-21 21:06 | 0 | 854.7 | 847.3 | - |
+| zcal | ff_hot | 2026-12-21 21:01 | 0 | 601.3 | 594.2 | - |
+| zcal | ss_rc_low | 2026-12-21 21:17 | 0 | 692.4 | 685 | - |
+| zcal | ff_rc_high | 2026-12-21 21:04 | 0 | 746.3 | 739.1 | - |
 | lane | ss_cold | 2026-12-21 17:49 | - | - | - | lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed |
 | lane | ff_hot | 2026-12-21 18:09 | - | - | 972.417 | - |
 | lane | ss_rc_low | 2026-12-21 18:08 | - | - | 932.817 | - |
@@ -219,8 +221,6 @@ CPU time is that of the whole `signoff sim` run, with ngspice and the bench's ow
 
 ## Failed
 
-- zcal at ss_cold: the run failed, so it gives no figures (zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error); signoff sim exit 1; operating point failed at node "node" (sample_07/decide.log); 10 of 10 figures not printed).
-- zcal at ff_rc_high: the run failed, so it gives no figures (zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error); signoff sim exit 1; operating point failed at node "node" (sample_03/decide.log); 10 of 10 figures not printed).
 - lane at ss_cold: the run failed, so it gives no figures (lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed).
 - lane at ff_rc_high: the run failed, so it gives no figures (lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed).
 
