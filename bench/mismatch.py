@@ -5,23 +5,14 @@ import zlib
 
 import numpy as np
 
+from bench.fits import joined_lines
+
 SIGMA = 0.015
 DEVICE = re.compile(r"^[nN]\w*$")
 
 
 class MismatchError(Exception):
     pass
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def library(texts):

@@ -58,7 +58,6 @@ SWEEP_HALF = 2e-3
 
 RUN_MINUTES = 10
 PLACEHOLDER = re.compile(r"@(\w+)@")
-ECHOED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 class BenchFailed(Exception):
@@ -99,22 +98,6 @@ def simulate(folder, name, text, minutes=RUN_MINUTES):
         reason = found[0].strip() if found else f"exit {process.returncode}"
         raise BenchFailed(f"the {name} run failed ({reason}); see {log_path}")
     return text, usage.ru_utime + usage.ru_stime
-
-
-def echoed(text, names, run):
-    values = dict(ECHOED.findall(text))
-    result = {}
-    for name in names:
-        if name not in values:
-            raise BenchFailed(f"the {run} run printed no {name}")
-        try:
-            number = float(values[name])
-        except ValueError:
-            raise BenchFailed(f"the {run} run printed {name} = {values[name]}") from None
-        if not math.isfinite(number):
-            raise BenchFailed(f"the {run} run printed {name} = {values[name]}")
-        result[name] = number
-    return result
 
 
 class Session:
@@ -354,7 +337,7 @@ def calibrate(context, index, seed):
     side_copies, side_names, _ = mismatch.flattened(
         context["cells"], {"xsidep": "drv", "xsiden": "drv"}, seed)
     current = vdd / 4 / NOMINAL_OHM
-    text, _ = simulate(folder, "impedance", filled("impedance.sp", {
+    simulate(folder, "impedance", filled("impedance.sp", {
         "setup": setup + "\n" + side_copies, "pcal": pcal, "ncal": ncal, "sidep": side_names["xsidep"],
         "siden": side_names["xsiden"], "vdd": vdd, "folder": folder,
         "high_from": current - SWEEP_HALF, "high_to": current + SWEEP_HALF,

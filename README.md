@@ -184,7 +184,8 @@ specification's ranges allow: ss at -5 C (ss_cold), ff at 95 C and 0.665 V (ff_h
 passives at -20 % (ss_rc_low) and ff with them at +20 % (ff_rc_high), through
 `signoff/crossed.toml` and `make crossed`. `doc/crossed.md` holds every figure (schematic).
 
-Where the benches gave figures, no locked row was missed: t_d stays between 8.6 and 93 ps with
+Where the benches gave figures (schematic, the runs that `doc/crossed.md` names), no locked row was
+missed: t_d stays between 8.6 and 93 ps with
 td_high met at both ff crossings (50.4 and 52.8 ps), the emphasis rows hold, the calibration lands
 within 3.8 % of 50 ohm over 30 samples at every crossing, and the whole lane at ff_hot and ss_rc_low runs error-free with
 4.25 and 4.18 mA of eye, 16.4 and 9.9 mV of ripple and 0.574 and 0.503 pJ/b. What failed there:
