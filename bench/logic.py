@@ -39,6 +39,15 @@ BETWEEN = {
     "cal_between_not_nearest": (0.4, 2.25, False),
 }
 
+# A lane whose logic holds host words back past the row's 32 word clocks, for the idle bench on the
+# model: the idle return must count the first host bit, so this case must fail the row's figure.
+# The codes only need an open eye in traffic.
+HELD_SETTLE_WORDS = 40
+IDLE_LIMIT_WORDS = 32
+IDLE_BENCH = "tb/model_idle.sv"
+IDLE_COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
+IDLE_CODES = ["+rise=15", "+fall=15", "+td=9"]
+
 # Each case is one simulation, since the model reads its plusargs at time 0
 CASES = {
     "main": ["apb_reset_values", "bring_up", "cal_orders", "prbs7", "prbs31", "idle_wake",
@@ -48,6 +57,7 @@ CASES = {
     "ckw_missing": ["ckw_missing"],
     "override": ["cal_override", "override_rail", "restart"],
     **{name: [name] for name in BETWEEN},
+    "settle_held": ["settle_held"],
 }
 
 
@@ -184,9 +194,54 @@ def build(folder):
     return time.time() - began
 
 
-def run_case(folder, name, arguments):
+def held_settle(folder, params):
+    """Idle bench on a copy of the logic with SETTLE_WORDS raised, returning its test lines.
+
+    The test passes when idle_words_16g is over the row's limit. The figure that counts only the
+    last wrong bit (clean_words_16g) is printed beside it.
+    """
+    started = time.time()
+    text = held_settle_test(folder, params)
+    return "settle_held", 0, text, time.time() - started
+
+
+def held_settle_test(folder, params):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = []
+    for source in read_file_list(ROOT / "rtl" / "files.f"):
+        text = pathlib.Path(source).read_text()
+        if pathlib.Path(source).name == "gilda_ctrl.sv":
+            setting = "parameter int SETTLE_WORDS = "
+            if text.count(setting) != 1:
+                return "test settle_held fail: gilda_ctrl.sv has no single SETTLE_WORDS default\n"
+            text = re.sub(r"parameter int SETTLE_WORDS = \d+", setting + str(HELD_SETTLE_WORDS), text)
+        copy = folder / pathlib.Path(source).name
+        copy.write_text(text)
+        sources.append(str(copy))
+    sources = (read_file_list(ROOT / "model" / "files.f") + sources
+               + [str(ROOT / name) for name in IDLE_COMMON] + [str(ROOT / IDLE_BENCH)])
+    top = pathlib.Path(IDLE_BENCH).stem
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", top,
+               "-Mdir", str(folder / "obj"), "-o", top] + sources
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "build.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        return f"test settle_held fail: the Verilator build failed, see {folder / 'build.log'}\n"
+
+    name, returncode, output, _ = run_case(folder, "settle_held", [f"+params={params}"] + IDLE_CODES,
+                                             binary=folder / "obj" / top)
+    found = dict(re.findall(r"^(\w+) = (-?\d+)\s*$", output, re.M))
+    if returncode != 0 or "idle_words_16g" not in found or "clean_words_16g" not in found:
+        return f"test settle_held fail: the idle bench gave no idle figures, see {folder / 'settle_held.log'}\n"
+    words, clean = int(found["idle_words_16g"]), int(found["clean_words_16g"])
+    verdict = "pass" if words > IDLE_LIMIT_WORDS else "fail"
+    return (f"test settle_held {verdict}: with SETTLE_WORDS = {HELD_SETTLE_WORDS} idle_words_16g = {words} "
+            f"against {IDLE_LIMIT_WORDS}, clean_words_16g = {clean}\n")
+
+
+def run_case(folder, name, arguments, binary=None):
     log = folder / f"{name}.log"
-    command = [str(folder / "obj" / TOP), f"+case={name}"] + arguments
+    command = [str(binary or folder / "obj" / TOP), f"+case={name}"] + arguments
     started = time.time()
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1500)
@@ -260,7 +315,11 @@ def main():
     print(f"build_wall_s = {build_seconds:.1f}")
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = list(pool.map(lambda name: run_case(folder, name, common + arguments[name]), chosen))
+        held = pool.submit(held_settle, folder / "settle_held", params) if "settle_held" in chosen else None
+        runs = list(pool.map(lambda name: run_case(folder, name, common + arguments[name]),
+                             [name for name in chosen if name != "settle_held"]))
+        if held:
+            runs.append(held.result())
 
     # Every expected test must report, or the bench could not run
     failures = 0

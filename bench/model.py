@@ -22,8 +22,12 @@ NOISE_MA = 0.020
 JITTER_S = 0.3e-12
 
 BENCHES = {"train": "tb/model_train.sv", "idle": "tb/model_idle.sv"}
-IDLE_COUNTS = ["idle_words_16g", "idle_words_8g", "codes_kept"]
+IDLE_RETURN = ["idle_words_16g", "idle_words_8g", "bring_up"]
+IDLE_COUNTS = IDLE_RETURN + ["codes_kept", "host_words_16g", "host_words_8g", "clean_words_16g", "clean_words_8g"]
 IDLE_RIPPLES = ["traffic_ripple_mv", "wake_ripple_mv"]
+
+# The bank that gilda_ctrl holds out of reset, for an idle run after a training that never got traffic
+RESET_BANK = {"rise": 15, "fall": 15, "td": 9}
 COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 FAILURE = re.compile(r"%(Fatal|Error)\b.*$", re.M)
@@ -32,6 +36,10 @@ RUN_TIMEOUT_S = 1800
 
 class BenchFailed(Exception):
     pass
+
+
+class NoTraffic(BenchFailed):
+    """The lane's bring-up failed or timed out on the model, so it never carried traffic."""
 
 
 def file_list(path):
@@ -106,7 +114,16 @@ def figures(text, names, what):
 
 
 def idle_figures(text):
-    """The idle bench's counts and its die supply ripples (mV peak to peak), each of them required."""
+    """The idle bench's counts and its die supply ripples (mV peak to peak), each of them required.
+
+    A lane that never got into traffic (bring_up = 0) prints only the idle return, at the window's
+    length, and that is all that is returned then.
+    """
+    values = figures(text, IDLE_RETURN, "model_idle")
+    if values["bring_up"] not in (0.0, 1.0):
+        raise BenchFailed(f"model_idle printed bring_up = {values['bring_up']}")
+    if values["bring_up"] == 0.0:
+        return {name: int(values[name]) for name in IDLE_RETURN}
     values = figures(text, IDLE_COUNTS + IDLE_RIPPLES, "model_idle")
     for name in IDLE_RIPPLES:
         if not 0.0 <= values[name] < 1.0e3:
@@ -148,6 +165,8 @@ def train(folder, params, binary=None, seed=1):
     trace = folder / "training.txt"
     command = [binary, f"+params={params}", "+noise=0", f"+seed={seed}", f"+trace={trace}"]
     (cpu, text), = run_together([(command, folder, folder / "train.log", "model_train")])
+    if dict(FIGURE.findall(text)).get("bring_up") == "0":
+        raise NoTraffic(f"model_train: the lane got no traffic after bring-up; see {folder / 'train.log'}")
     names = ["rise", "fall", "td", "pcal", "ncal", "trim", "eye_height_ma", "latency_ui", "phase_ps", "evaluations"]
     values = figures(text, names, "model_train")
     result = {name: int(values[name]) for name in ("rise", "fall", "td", "pcal", "ncal", "trim", "evaluations")}
@@ -211,6 +230,21 @@ def idle_command(folder, params, binary, codes, seed):
             f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}"]
 
 
+def no_traffic(folder, params, binary, seed, report, failure):
+    """Idle return of a lane whose training found no traffic, on the bank it holds out of reset.
+
+    The idle bench brings the lane up once more and prints the window's length when it fails
+    again, so the idle rows fail with a figure. The rows that need trained codes print nothing.
+    """
+    print(f"model: {failure}; the idle bench runs on the reset bank", file=sys.stderr)
+    (cpu, text), = run_together([(idle_command(folder, params, binary, RESET_BANK, seed), folder,
+                                  folder / "idle.log", "model_idle")])
+    report["model_cpu_s"] = cpu
+    printed = idle_figures(text) | report
+    for name, value in printed.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -234,7 +268,13 @@ def main():
 
         # training
         binaries, report["build_cpu_s"] = build(folder, ("train",) if args.train_only else tuple(BENCHES))
-        trained = train(folder, params, binaries["train"])
+        try:
+            trained = train(folder, params, binaries["train"])
+        except NoTraffic as failure:
+            if args.train_only:
+                raise
+            no_traffic(folder, params, binaries["idle"], args.seed, report, failure)
+            return
         report["train_cpu_s"] = trained["cpu_s"]
         codes = {key: trained[key] for key in ("rise", "fall", "td", "pcal", "ncal")}
         try:

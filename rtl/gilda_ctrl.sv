@@ -49,8 +49,13 @@ module gilda_ctrl #(
   localparam logic [2:0] ST_DRAIN   = 3'd5;
   localparam logic [2:0] ST_UNSTAGE = 3'd6;
 
+  // The step counter is wide enough for the longest step, so a longer settle is never cut short
+  localparam int LONGEST = FILL_WORDS > SETTLE_WORDS ? (FILL_WORDS > DRAIN_WORDS ? FILL_WORDS : DRAIN_WORDS)
+                                                      : (SETTLE_WORDS > DRAIN_WORDS ? SETTLE_WORDS : DRAIN_WORDS);
+  localparam int COUNT_BITS = $clog2(LONGEST + 1) > 5 ? $clog2(LONGEST + 1) : 5;
+
   logic [2:0]  state;
-  logic [4:0]  count;
+  logic [COUNT_BITS-1:0] count;
   logic        txidle_q;
   logic [12:0] bank;
   logic [12:0] bank_last;
@@ -142,7 +147,7 @@ module gilda_ctrl #(
       word_taken <= 1'b0;
     end else begin
       word_taken <= 1'b0;
-      count      <= count + 5'd1;
+      count      <= count + 1'b1;
 
       case (state)
         ST_IDLE: begin
@@ -155,7 +160,7 @@ module gilda_ctrl #(
         end
 
         ST_FILL:
-          if (count == 5'(FILL_WORDS - 1)) begin
+          if (count == COUNT_BITS'(FILL_WORDS - 1)) begin
             state    <= ST_STAGE;
             count    <= '0;
             on_dummy <= 1'b1;
@@ -174,7 +179,7 @@ module gilda_ctrl #(
 
         // word_taken is high in the cycle whose closing edge takes the first host word
         ST_SETTLE:
-          if (count >= 5'(SETTLE_WORDS - 1) && !upper) begin
+          if (count >= COUNT_BITS'(SETTLE_WORDS - 1) && !upper) begin
             if (leave) begin
               state <= ST_DRAIN;
               count <= '0;
@@ -191,7 +196,7 @@ module gilda_ctrl #(
           end
 
         ST_DRAIN:
-          if (count == 5'(DRAIN_WORDS - 1)) begin
+          if (count == COUNT_BITS'(DRAIN_WORDS - 1)) begin
             state   <= ST_UNSTAGE;
             count   <= '0;
             on_fall <= 1'b0;

@@ -1,5 +1,5 @@
 `timescale 1ps/100fs
-// Idle return on the model: idle, wake and the word clock after which every bit is right
+// Idle return on the model: idle, wake, the first host bit at the output and the last wrong bit
 
 module model_idle;
   localparam logic [7:0] CTRL = 8'h00;
@@ -15,6 +15,7 @@ module model_idle;
   localparam int MAX_LATENCY = 64;
   localparam int MAX_CYCLES = 512;
   localparam real WORD_PERIOD = 2000.0;
+  localparam real CKW_PERIOD = 500.0;
 
   // resets, APB and lane side
   logic        por_n = 0;
@@ -49,9 +50,14 @@ module model_idle;
 
   logic [31:0] control = START;
 
-  // results
+  // results: the idle return is the later of the first host bit and the last wrong bit, and the
+  // clean figure counts only the last wrong bit, filler and host words alike
   int  worst_16g = 0;
   int  worst_8g = 0;
+  int  host_16g = 0;
+  int  host_8g = 0;
+  int  clean_16g = 0;
+  int  clean_8g = 0;
   logic kept = 1;
   real traffic_ripple = -1.0;
   real wake_ripple = -1.0;
@@ -113,19 +119,47 @@ module model_idle;
     return {19'b0, 5'(td_code), 4'(fall_code), 4'(rise_code)};
   endfunction
 
-  // Poll STATUS until the masked bits equal value. A failure flag ends the run.
-  task automatic wait_status(input logic [31:0] mask, input logic [31:0] value, input string what);
+  // Poll STATUS until the masked bits equal value. A failure flag or the time-out clears reached.
+  task automatic wait_status(input logic [31:0] mask, input logic [31:0] value, input string what,
+                             output logic reached);
     logic [31:0] status;
     realtime began = $realtime;
+    reached = 0;
     forever begin
       host.read(STATUS, status);
-      if ((status & mask) == value) break;
-      if (status[2] || status[3] || status[4])
-        $fatal(1, "idle: failure while waiting for %s, STATUS = 0x%08h", what, status);
-      if ($realtime - began > ready_timeout_us * 1.0e6)
-        $fatal(1, "idle: no %s after %0d us, STATUS = 0x%08h", what, ready_timeout_us, status);
+      if ((status & mask) == value) begin
+        reached = 1;
+        break;
+      end
+      if (status[2] || status[3] || status[4]) begin
+        $display("idle: failure while waiting for %s, STATUS = 0x%08h", what, status);
+        break;
+      end
+      if ($realtime - began > ready_timeout_us * 1.0e6) begin
+        $display("idle: no %s after %0d us, STATUS = 0x%08h", what, ready_timeout_us, status);
+        break;
+      end
       #200000;
     end
+  endtask
+
+  // A lane that does not come back is given the window's length at both rates, so the rows fail
+  // with a figure and the bench ends normally.
+  task automatic never_returned(input string what);
+    $display("idle: %s, so the lane never carries traffic", what);
+    $display("idle_words_16g = %0d", window_words);
+    $display("idle_words_8g = %0d", window_words);
+    $display("bring_up = 0");
+    $finish;
+
+    // the caller must not go on to print anything after the end
+    forever #1000;
+  endtask
+
+  task automatic expect_status(input logic [31:0] mask, input logic [31:0] value, input string what);
+    logic reached;
+    wait_status(mask, value, what, reached);
+    if (!reached) never_returned($sformatf("no %s", what));
   endtask
 
   task automatic read_codes(output logic [31:0] codes [3]);
@@ -135,12 +169,15 @@ module model_idle;
   endtask
 
   // Sampling point from traffic, then idle and wake at the rate in use
-  task automatic idle_and_wake(input string label, input int stride, output int words);
+  task automatic idle_and_wake(input string label, input int stride, output int words, output int host_words,
+                               output int clean_words);
     logic [31:0] codes_before [3];
     logic [31:0] codes_after [3];
-    realtime fall_time, last_error;
-    int compared, errors;
+    realtime fall_time, last_error, load_time, host_time;
+    int compared, errors, host_bit;
     int window_cycles = 4 * window_words + 4;
+    int waited;
+    logic taken;
     real traffic_mv, wake_mv;
 
     // sampling point, with the die supply over the same ckw cycles
@@ -163,11 +200,12 @@ module model_idle;
     // idle
     @(posedge wclk);
     #1 txidle = 1;
-    wait_status(32'h41, 32'h40, "idle");
+    expect_status(32'h41, 32'h40, "idle");
     repeat (idle_length) @(posedge wclk);
 
     // wake, recording from just before txidle falls
     hold_zero = 1;
+    taken = 0;
     fork
       probe.record(window_cycles);
       begin
@@ -178,20 +216,45 @@ module model_idle;
         open_supply_window();
 
         // word_taken is high in the cycle whose closing edge takes the first (zero) word
-        do @(negedge wclk); while (!word_taken);
+        waited = 0;
+        do begin
+          @(negedge wclk);
+          waited++;
+        end while (!word_taken && waited < window_words);
+        taken = word_taken;
         hold_zero = 0;
         @(posedge wclk);
         wake_mv = close_supply_window("wake");
+
+        // The serialiser loads that word on the first ckw edge after the word clock that took it
+        if (taken) begin
+          do @(negedge ckw); while (!harness.logic_top.serialiser.load);
+          @(posedge ckw);
+          load_time = $realtime;
+        end
       end
     join
     if (wake_mv > wake_ripple) wake_ripple = wake_mv;
     probe.slice(stride, fall_time, compared, errors, last_error);
-    words = probe.words_until_clean(fall_time, last_error, errors, WORD_PERIOD);
+    clean_words = probe.words_until_clean(fall_time, last_error, errors, WORD_PERIOD);
 
     // A late error leaves too few clean words behind it to count as recovered
-    if ((last_error - fall_time) / WORD_PERIOD > window_words - 16) words = window_words;
+    if ((last_error - fall_time) / WORD_PERIOD > window_words - 16) clean_words = window_words;
 
-    wait_status(32'h1, 32'h1, "traffic after wake");
+    // First host bit at the eye's sampling point. The probe takes d once a ckw cycle from its start
+    // edge, so the load edge names the first host bit's index.
+    host_words = window_words;
+    if (taken) begin
+      host_bit = 8 * int'((load_time - probe.start) / CKW_PERIOD);
+      if (host_bit + MAX_LATENCY < probe.bits) begin
+        host_time = probe.sample_time(host_bit, probe.latency, probe.phase);
+        host_words = int'($ceil((host_time - fall_time) / WORD_PERIOD));
+      end
+    end
+    words = host_words > clean_words ? host_words : clean_words;
+    if (words > window_words) words = window_words;
+
+    expect_status(32'h1, 32'h1, "traffic after wake");
     read_codes(codes_after);
     for (int k = 0; k < 3; k++)
       if (codes_before[k] != codes_after[k]) begin
@@ -203,7 +266,13 @@ module model_idle;
     $display("idle: %s, traffic eye %.4f mA at latency %0d UI and phase %.1f ps", label, probe.height,
              probe.latency, probe.phase * 62.5 / PHASES);
     $display("idle: %s, after wake %0d errors in %0d bits, the last %.2f word clocks after txidle fell: %0d",
-             label, errors, compared, (last_error - fall_time) / WORD_PERIOD, words);
+             label, errors, compared, (last_error - fall_time) / WORD_PERIOD, clean_words);
+    if (taken)
+      $display("idle: %s, first host word loaded %.2f word clocks after txidle fell, first host bit sampled in word clock %0d",
+               label, (load_time - fall_time) / WORD_PERIOD, host_words);
+    else
+      $display("idle: %s, no host word taken within %0d word clocks", label, window_words);
+    $display("idle: %s, back in traffic after %0d word clocks", label, words);
     $display("idle: %s, die supply %.2f mV peak to peak in traffic and %.2f mV from txidle falling (%.3f us) to word_taken",
              label, traffic_mv, wake_mv, fall_time * 1.0e-6);
   endtask
@@ -211,13 +280,13 @@ module model_idle;
   task automatic switch_rate(input logic to_half);
     host.write(CTRL, to_half ? control | RATE8 : control);
     half_rate = to_half;
-    wait_status(32'h81, to_half ? 32'h81 : 32'h01, to_half ? "traffic at 8 Gb/s" : "traffic at 16 Gb/s");
+    expect_status(32'h81, to_half ? 32'h81 : 32'h01, to_half ? "traffic at 8 Gb/s" : "traffic at 16 Gb/s");
   endtask
 
   initial begin
     int rise_code, fall_code, td_code, rise8, fall8, td8;
     int far_rise, far_fall, pcal_code, ncal_code;
-    int words;
+    int words, host_words, clean_words;
 
     word = 0;
     txidle = 0;
@@ -251,26 +320,39 @@ module model_idle;
       control = START | OVERRIDE;
     end
     host.write(CTRL, control);
-    wait_status(32'h1, 32'h1, "traffic after bring-up");
+    expect_status(32'h1, 32'h1, "traffic after bring-up");
 
     // trained codes at both rates
-    idle_and_wake("16 Gb/s trained", 1, words);
+    idle_and_wake("16 Gb/s trained", 1, words, host_words, clean_words);
     worst_16g = words;
+    host_16g = host_words;
+    clean_16g = clean_words;
     switch_rate(1);
-    idle_and_wake("8 Gb/s trained", 2, words);
+    idle_and_wake("8 Gb/s trained", 2, words, host_words, clean_words);
     worst_8g = words;
+    host_8g = host_words;
+    clean_8g = clean_words;
 
     // rise and fall codes far apart at both rates
     host.write(BANK8, bank_word(far_rise, far_fall, td8));
     host.write(BANK16, bank_word(far_rise, far_fall, td_code));
-    idle_and_wake("8 Gb/s far apart", 2, words);
+    idle_and_wake("8 Gb/s far apart", 2, words, host_words, clean_words);
     if (words > worst_8g) worst_8g = words;
+    if (host_words > host_8g) host_8g = host_words;
+    if (clean_words > clean_8g) clean_8g = clean_words;
     switch_rate(0);
-    idle_and_wake("16 Gb/s far apart", 1, words);
+    idle_and_wake("16 Gb/s far apart", 1, words, host_words, clean_words);
     if (words > worst_16g) worst_16g = words;
+    if (host_words > host_16g) host_16g = host_words;
+    if (clean_words > clean_16g) clean_16g = clean_words;
 
     $display("idle_words_16g = %0d", worst_16g);
     $display("idle_words_8g = %0d", worst_8g);
+    $display("bring_up = 1");
+    $display("host_words_16g = %0d", host_16g);
+    $display("host_words_8g = %0d", host_8g);
+    $display("clean_words_16g = %0d", clean_16g);
+    $display("clean_words_8g = %0d", clean_8g);
     $display("codes_kept = %0d", kept);
     $display("traffic_ripple_mv = %.2f", traffic_ripple);
     $display("wake_ripple_mv = %.2f", wake_ripple);

@@ -89,18 +89,41 @@ def test_figures():
 
 
 IDLE_TEXT = ("idle: 16 Gb/s trained, die supply 40.13 mV peak to peak in traffic\n"
-             "idle_words_16g = 7\nidle_words_8g = 7\ncodes_kept = 1\n"
-             "traffic_ripple_mv = 40.13\nwake_ripple_mv = 88.19\n")
+             "idle_words_16g = 23\nidle_words_8g = 24\nbring_up = 1\n"
+             "host_words_16g = 23\nhost_words_8g = 24\nclean_words_16g = 7\nclean_words_8g = 6\n"
+             "codes_kept = 1\ntraffic_ripple_mv = 40.13\nwake_ripple_mv = 88.19\n")
+
+NO_TRAFFIC_TEXT = ("idle: failure while waiting for traffic after bring-up, STATUS = 0x00000964\n"
+                   "idle_words_16g = 96\nidle_words_8g = 96\nbring_up = 0\n")
 
 
 def test_idle_figures():
     values = idle_figures(IDLE_TEXT)
-    assert values == {"idle_words_16g": 7, "idle_words_8g": 7, "codes_kept": 1,
+    assert values == {"idle_words_16g": 23, "idle_words_8g": 24, "bring_up": 1, "host_words_16g": 23,
+                      "host_words_8g": 24, "clean_words_16g": 7, "clean_words_8g": 6, "codes_kept": 1,
                       "traffic_ripple_mv": pytest.approx(40.13), "wake_ripple_mv": pytest.approx(88.19)}
     assert isinstance(values["idle_words_16g"], int)
 
 
-@pytest.mark.parametrize("name", ["traffic_ripple_mv", "wake_ripple_mv", "idle_words_16g"])
+def test_idle_figures_no_traffic():
+    assert idle_figures(NO_TRAFFIC_TEXT) == {"idle_words_16g": 96, "idle_words_8g": 96, "bring_up": 0}
+
+
+@pytest.mark.parametrize("value", ["2", "x", "-1"])
+def test_idle_bring_up_garbled(value):
+    with pytest.raises(BenchFailed, match="bring_up"):
+        idle_figures(NO_TRAFFIC_TEXT.replace("bring_up = 0", f"bring_up = {value}"))
+
+
+@pytest.mark.parametrize("name", ["idle_words_16g", "idle_words_8g", "bring_up"])
+def test_idle_no_traffic_missing(name):
+    text = "".join(line + "\n" for line in NO_TRAFFIC_TEXT.splitlines() if not line.startswith(name))
+    with pytest.raises(BenchFailed, match=name):
+        idle_figures(text)
+
+
+@pytest.mark.parametrize("name", ["traffic_ripple_mv", "wake_ripple_mv", "idle_words_16g", "host_words_8g",
+                                  "clean_words_16g", "codes_kept"])
 def test_idle_figure_missing(name):
     text = "".join(line + "\n" for line in IDLE_TEXT.splitlines() if not line.startswith(name))
     with pytest.raises(BenchFailed, match=name):
