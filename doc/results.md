@@ -1,0 +1,88 @@
+# Results in detail
+
+These notes go with the results table of the README, from the CI run of commit f20ecf5. Each row
+of that table says which bench made it and whether it comes from the schematic or the model.
+
+## Notes on the results
+
+The lane's pcal and ncal now come from the calibration on the model with the comparator's fitted
+offset and trim step. At ff that moved ncal from 14 to 15, and the ff eye, ripple and energy by
+under 1.2 %. The calibration on transistors is described in
+[Impedance calibration](calibration.md).
+
+The pads return to the die, and the die's common mode moves by under 1 mV against the board. The
+model's error at ss is 11.5 %. The model still leaves out the serialiser's data-dependent edges,
+which earlier reruns of the ss lane named as the other part of that gap
+([design failures](failures.md)). The ripple is steady over the compared bits: the first and the
+last 64-bit windows are within 2 mV of each other at every corner. At ff it is 22.0 mV, under the
+25 mV stretch row but above the 20 mV we aimed at. The dummy at 0.95 of its full size gave 18.6 mV
+there in the dummy size sweep
+([Design](design.md#supply-decoupling-and-the-dummys-size)), but 0.602 pJ/b at tt, over the
+0.6 pJ/b we aimed at, and the lane runs it at 0.9 because that is the least size that holds the
+stretch row at every corner. In the sweep the dummy at 0.9 costs about 0.13 pJ/b at tt (0.594
+against 0.461 pJ/b without it), where the 800 fF capacitors cost about 0.21 pJ/b. Each part of the
+energy comes from the lane's own sense sources, and the three add up to the total within 0.05 %.
+
+The model's own supply ripple in traffic is about twice the transistors', on the host's PRBS31
+words rather than PRBS7. Model experiments point to its charge feed, which draws each UI's
+charge as one 15 ps triangle, and its wake ring counts every group's charge from the first
+serialiser edge after en. Both are open items (`signoff/pending`) and bear on no row.
+
+## CPU time
+
+CPU time of each step in the CI run of f20ecf5. The run took 44 minutes on 8 cores, with every
+bench side by side and two other simulation jobs running on the machine for part of it. The dline
+and emph rows are ngspice's own analysis time; the zcal rows are the bench's own processes.
+
+| CPU time (s) | tt | ss | ff |
+|---|---|---|---|
+| lane, ngspice | 664 | 642 | 682 |
+| lane, fits | 164 | 151 | 188 |
+| lane, training | 50 | 48 | 49 |
+| model bench, fits | 109 | 100 | 123 |
+| model bench, idle and eye runs | 53 | 53 | 55 |
+| model bench, Verilator build and training | 53, 16 | 51, 14 | 53, 15 |
+| zcal, 30 samples (31 at ss) | 832 | 910 | 1017 |
+| dline, ngspice | 263 | 258 | 315 |
+| emph, ngspice | 725 | 1243 | 783 |
+
+The fits take 100 to 188 CPU s a corner against about 2 CPU minutes aimed at (open item
+`fit_time`). Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU
+time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes.
+
+## Planted faults
+
+In the same run the logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 18 tests
+with 0 failures, the reset test in Icarus found 0 unknown outputs, and two of the three planted
+faults were caught: `tests/faults/zcal_one_order.patch` by the logic bench and
+`tests/faults/emph_weight_swap.patch` by row emph_monotonic. The third,
+`tests/faults/baseleg_slip.patch`, puts every unit's base pull-down resistor a decade low. The
+calibration on the model then fails at every corner and the lane never leaves idle, but the model
+bench stops at the failed bring-up without printing an idle-return figure, and the fault check
+needs the row to fail with a value. That fault is taken out of `signoff/gilda.toml` until the bench
+reports a lane that stays in idle (`signoff/pending`, fault_circuit_model).
+
+## Crossed corners
+
+The locked corners pair slow devices with 95 C and the passives at +20 %, and fast devices with
+-5 C and -20 %. The shortest bench of each block also ran once, outside CI, at the crossings the
+specification's ranges allow: ss at -5 C (ss_cold), ff at 95 C and 0.665 V (ff_hot), ss with the
+passives at -20 % (ss_rc_low) and ff with them at +20 % (ff_rc_high), through `make crossed`,
+which reads `bench/studies/crossed.toml`. The [crossed-corner table](crossed.md) holds every figure
+(schematic) and names the commit and tree of each run.
+
+Where the benches gave figures (schematic, the runs that the crossed-corner table names), no
+locked row was missed: t_d stays between 8.6 and 93 ps with td_high met at both ff crossings (50.4
+and 52.8 ps), the emphasis rows hold, the calibration lands within 3.8 % of 50 ohm over 30 samples
+at every crossing, and the whole lane at ff_hot and ss_rc_low runs error-free with 4.25 and
+4.18 mA of eye, 16.4 and 9.9 mV of ripple and 0.574 and 0.503 pJ/b. What failed there:
+- the predriver bench lost its operating point at ss_cold, ff_rc_high and the locked ff, and the
+  emph bench's settling check failed at ss_rc_low and ff_rc_high. Both decks were mended (the
+  predriver's supplies ramp from zero, the emph loop states hold longer) and ran through.
+- the lane's fits lost the timing run's operating point at ss_cold and ff_rc_high, because source
+  stepping diverges in deep subthreshold; the timing deck now falls back to a supply ramp, but at
+  ss_cold the levels fit then runs out of time, so the lane has not run at those two corners.
+- the predriver's and the serialiser's skew aims are missed at some crossings as at ss.
+
+These are open items in `signoff/pending`. The causes and fixes are in the
+[design failures](failures.md), under Crossed corners.
