@@ -44,10 +44,10 @@ reset:
 
 # block benches of bench/blocks at tt, outside the sign-off
 blocks:
-	$(SIGNOFF) sim signoff/blocks.toml predrv --corner tt
-	$(SIGNOFF) sim signoff/blocks.toml serializer --corner tt
-	$(SIGNOFF) sim signoff/blocks.toml zout --corner tt
-	$(SIGNOFF) sim signoff/blocks.toml cmp --corner tt
+	$(SIGNOFF) sim bench/studies/blocks.toml predrv --corner tt
+	$(SIGNOFF) sim bench/studies/blocks.toml serializer --corner tt
+	$(SIGNOFF) sim bench/studies/blocks.toml zout --corner tt
+	$(SIGNOFF) sim bench/studies/blocks.toml cmp --corner tt
 
 # the shortest block benches, the calibration and the lane at the crossed corners, two runs at a time
 # and about three hours in all; the table goes to doc/crossed.md

@@ -51,7 +51,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Offset trim with both inputs on vref before the SAR; 6-bit cal legs over 0.5 to 1.75 times
        the nominal conductance; the SAR returns the nearest code; a rail code fails the calibration.
      - The comparator (``cells/cmp.sp``) trims 5 bits in steps of 4.6 to 4.9 mV over about
-       -74 to +69 mV at tt (``signoff sim signoff/blocks.toml cmp``). In the zcal bench every
+       -74 to +69 mV at tt (``signoff sim bench/studies/blocks.toml cmp``). In the zcal bench every
        sample trims, none ends an order on a rail, and the 2-sigma input-pair sample at ss (sample
        30) calibrates like the others. The offset left after the trim is below one trim step, which
        is up to 1.24, 1.98 and 1.02 codes of the replica's own step at tt, ss and ff,

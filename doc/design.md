@@ -183,9 +183,9 @@ in `tests/`.
 
 The block benches predrv, serializer and zout in `bench/blocks` judge no row of the specification,
 so they are kept out of CI, where the lane takes most of the time. They are listed in
-`signoff/blocks.toml`, which CI never reads and which includes the locked limits file only for the
+`bench/studies/blocks.toml`, which CI never reads and which includes the locked limits file only for the
 kit and the corners. Each runs on its own through `signoff sim`, for example `signoff sim
-signoff/blocks.toml predrv --corner ss`, and `make blocks` runs the three at tt. The predriver
+bench/studies/blocks.toml predrv --corner ss`, and `make blocks` runs the three at tt. The predriver
 bench sends PRBS7 at 16 Gb/s into predrv with both driver sides as its load, the serializer bench
 runs ckbuf, div2, lm84 and mux41 on PRBS7, and the zout bench takes one driver side's output
 impedance at cal code 25.
