@@ -79,9 +79,8 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        resistor open or shorted): the calibration fails in both orders, is retried once, sets
        cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle. The
        planted fault ``tests/faults/baseleg_slip.patch`` (every unit's base pull-down resistor a
-       decade low) makes the calibration on the fitted model fail at every corner, so the model
-       bench's bring-up reports cal_fail and row idle_return_16g gets no figure. The fault check needs a
-       measured fail, so the fault waits in ``signoff/pending`` (fault_circuit_model). The bench's own
+       decade low) makes the calibration on the fitted model fail, the lane stays in idle and row
+       idle_return_16g fails with the idle window's length, 96 word clocks (R19). The bench's own
        algorithm fails an open precision resistor after one retry as gilda_zcal does
        (``tests/test_zcal.py``).
    * - R6

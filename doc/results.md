@@ -57,10 +57,13 @@ with 0 failures, the reset test in Icarus found 0 unknown outputs, and two of th
 faults were caught: `tests/faults/zcal_one_order.patch` by the logic bench and
 `tests/faults/emph_weight_swap.patch` by row emph_monotonic. The third,
 `tests/faults/baseleg_slip.patch`, puts every unit's base pull-down resistor a decade low. The
-calibration on the model then fails at every corner and the lane never leaves idle, but the model
-bench stops at the failed bring-up without printing an idle-return figure, and the fault check
-needs the row to fail with a value. That fault is taken out of `signoff/gilda.toml` until the bench
-reports a lane that stays in idle (`signoff/pending`, fault_circuit_model).
+calibration on the model then fails and the lane never leaves idle. In that run the model bench
+stopped at the failed bring-up without an idle-return figure, so the fault was left out of the
+sign-off. The idle bench now gives the window's length (96 word clocks) for a lane that never
+carries traffic, and the fault is back in `signoff/gilda.toml` against row idle_return_16g. With the
+patch applied to a copy of 519a03e, `signoff sim signoff/gilda.toml model --corner tt` printed
+idle_words_16g = 96 and idle_words_8g = 96 with bring_up = 0 (model, fitted from the patched
+schematic).
 
 ## Crossed corners
 
