@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reviewers who had no part in it and worked concrete
 cases through it. A second reading of the plan and the specification added cases S1 to S4, and a
 reading of the first lane's netlists and CI logs added R7 to R11, and a reading of the trained lane
-with reruns of its ss lane added R12 to R18. Each row
+with reruns of its ss lane added R12 to R18, and a reading of the calibration on transistors
+added R19 to R25. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures name their run; "lane" means ``signoff sim signoff/gilda.toml lane`` on the schematic
 netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
@@ -282,3 +283,25 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        16.7 mV at tt, 10.0 and 10.9 mV at ss and 21.6 and 21.1 mV at ff. The model's wake ring
        (84.8 to 139.0 mV) is overstated by the model's charge feed (open item
        ``model_wake_charge``).
+   * - R19
+     - The idle-return figure counted the word clock after which every compared bit was right,
+       filler and host words alike. The first host word is taken at wclk edge 22, so the lane
+       carried no traffic before about word clock 23, while the rows read 7. Holding host words
+       back past 32 word clocks would not have moved the figure, and with the base-leg slip the
+       bench stopped at the failed bring-up with no figure.
+     - serious
+     - idle_words is the later of the word clock in which the first host bit is sampled at the
+       eye's sampling point and the one after which every bit is right. The old figure stays as
+       clean_words. A failed calibration or a bring-up time-out gives the idle window's length
+       (96 word clocks), and the bench ends normally.
+     - Model bench at tt on ``model/params_tt.txt`` (commit 519a03e): idle_words 23 at both
+       rates, clean_words 7. Logic bench case ``settle_held``: gilda_ctrl with SETTLE_WORDS at 40
+       gives idle_words_16g = 51 against the row's 32, and clean_words_16g stays at 7. The base-leg
+       slip fails row idle_return_16g with 96 word clocks (model bench at tt on a patched copy).
+   * - R24
+     - signoff/ held the block benches and the crossed corners, design studies that CI never ran
+       whole, and the crossed-corner configuration would have failed (no lane at ss_cold).
+     - major
+     - The studies live in bench/studies/ with their make targets (``make blocks``,
+       ``make crossed``). The crossed-corner table names its commit and make target.
+     - signoff/ holds only gilda.toml, its locked limits and the pending list.
