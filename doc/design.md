@@ -248,8 +248,14 @@ slowest APB clock. After bring-up at 16 Gb/s with host words, the sampling point
 on 384 bits of traffic. The host then raises txidle, waits 64 word clocks after STATUS shows idle,
 drops txidle and holds the word at zero until word_taken. From txidle falling, 96 word clocks of
 opt_ma are sliced at that point and every bit, filler and host words alike, is compared with what
-the logic put on d. idle_words is the word clock, counted from txidle falling, after which every
-bit is right. The same runs at 8 Gb/s after a rate switch (one bit of each doubled pair is
+the logic put on d. Filler alone is not traffic, so idle_words is the later of two word clocks,
+counted from txidle falling: the one in which the first host bit is sampled at the eye's sampling
+point, and the one after which every bit is right. The bench finds the first host bit from the
+serialiser's load after the word clock that took the first host word. The second figure alone is
+printed as clean_words and the first as host_words. On the typical parameters (commit 519a03e)
+the first host word is loaded 22.5 word clocks after txidle falls, so idle_words is 23 at both
+rates while clean_words is 7. A lane whose bring-up fails or times out never carries traffic, and
+the bench then prints the window's length, 96 word clocks, with bring_up = 0. The same runs at 8 Gb/s after a rate switch (one bit of each doubled pair is
 compared), and then with rise 15 and fall 0 in both banks at 8 and 16 Gb/s. The worst of each rate
 is printed. BANK8 holds the codes trained at 16 Gb/s. codes_kept is 1 when BANK16, BANK8 and CAL
 read the same before and after every idle.
