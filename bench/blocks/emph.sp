@@ -6,45 +6,22 @@
 .param vdd=0.7 rscale=1 cscale=1
 .csparam vddc={vdd}
 
-* Operating points of these states do not all converge at ff, so one transient steps through the
-* loop states and a second one through the open-pad states, as the dline bench steps through its
-* codes. The control section writes the input waveforms, so the sources below only set the start.
-* The open pads settle more slowly (about 110 ps at tt), so their states hold longer.
-.param hold=250p holdopen=600p first=1n ramp=30p
-.csparam hold={hold}
-.csparam holdopen={holdopen}
-.csparam first={first}
-.csparam ramp={ramp}
-
-* supply ramps up from zero
-vdd vdd 0 pwl(0 0 100p {vdd})
+vdd vdd 0 {vdd}
 vlow low 0 0
 
-* data levels and code bits, each from a piecewise-constant source through a kit inverter
-vm_in m_in 0 pwl(0 0 1n 0)
-vmb_in mb_in 0 pwl(0 0 1n 0)
-vmd_in md_in 0 pwl(0 0 1n 0)
-vmdb_in mdb_in 0 pwl(0 0 1n 0)
-vrise0_in rise0_in 0 pwl(0 0 1n 0)
-vrise1_in rise1_in 0 pwl(0 0 1n 0)
-vrise2_in rise2_in 0 pwl(0 0 1n 0)
-vrise3_in rise3_in 0 pwl(0 0 1n 0)
-vfall0_in fall0_in 0 pwl(0 0 1n 0)
-vfall1_in fall1_in 0 pwl(0 0 1n 0)
-vfall2_in fall2_in 0 pwl(0 0 1n 0)
-vfall3_in fall3_in 0 pwl(0 0 1n 0)
-Xsrc_m 0 vdd m_in m INVx2_ASAP7_75t_R
-Xsrc_mb 0 vdd mb_in mb INVx2_ASAP7_75t_R
-Xsrc_md 0 vdd md_in md INVx2_ASAP7_75t_R
-Xsrc_mdb 0 vdd mdb_in mdb INVx2_ASAP7_75t_R
-Xsrc_rise0 0 vdd rise0_in rise0 INVx2_ASAP7_75t_R
-Xsrc_rise1 0 vdd rise1_in rise1 INVx2_ASAP7_75t_R
-Xsrc_rise2 0 vdd rise2_in rise2 INVx2_ASAP7_75t_R
-Xsrc_rise3 0 vdd rise3_in rise3 INVx2_ASAP7_75t_R
-Xsrc_fall0 0 vdd fall0_in fall0 INVx2_ASAP7_75t_R
-Xsrc_fall1 0 vdd fall1_in fall1 INVx2_ASAP7_75t_R
-Xsrc_fall2 0 vdd fall2_in fall2 INVx2_ASAP7_75t_R
-Xsrc_fall3 0 vdd fall3_in fall3 INVx2_ASAP7_75t_R
+* data levels and code bits, set for each state by the control section
+vm m 0 0
+vmb mb 0 0
+vmd md 0 0
+vmdb mdb 0 0
+vrise0 rise0 0 0
+vrise1 rise1 0 0
+vrise2 rise2 0 0
+vrise3 rise3 0 0
+vfall0 fall0 0 0
+vfall1 fall1 0 0
+vfall2 fall2 0 0
+vfall3 fall3 0 0
 
 * every enable on, tog held, cal code 25 on both sides at every corner
 Xpredrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
@@ -70,28 +47,22 @@ Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 * the loop's junction, opened for the static differential
 Rjunction padp padn 50
 
-* Gear integration. Each run starts from zero (uic) and skips the DC operating point.
+* Gear integration, for the transient operating point
 .option method=gear
 
 .control
 let hi = vddc
-set fails = 0
 
-* The loop levels settle with a slow tail that the supply alone cannot place. At 0.665 V a 400 ps
-* hold left up to 2.4e-4 of the step (ss, passives at 0.8) and at 0.735 V a 250 ps hold 2.6e-4 (ff,
-* passives at 1.2), against the 1e-4 allowed. The loop states hold 800 ps below 0.68 V and 400 ps
-* above 0.72 V.
-let loophold = hold
-let openhold = holdopen
-if hi < 0.68
-  let loophold = 800p
-  let openhold = 1n
-end
-if hi > 0.72
-  let loophold = 400p
-end
+* Each state is its own operating point, and the control section sets the sources for it. The
+* direct Newton start fails and gmin stepping takes about 2000 iterations, so ngspice goes
+* straight to source stepping. At ff source stepping failed from the first state until rshunt put
+* 100 pS on every node, probably for the nodes between two off devices, which float at -5 C. Where
+* an operating point still fails, ngspice's transient operating point takes over: 2 ns at 1 ps from
+* zero, with the sources ramped over the first 100 ps.
+option rshunt=1e10
+optran 0 0 1 1p 2n 100p
 
-* Loop states: for each code three holds (steady high, steady low, pulse), rise codes 0 to 15 at
+* Loop states: for each code three states (steady high, steady low, pulse), rise codes 0 to 15 at
 * fall code 0 (group 0), then fall codes 0 to 15 at rise code 0 (group 1). Open-pad states: steady
 * high and steady low at (rise, fall) = (0,0), (15,0), (0,15), (15,15). Inputs in source order:
 * m mb md mdb rise0..3 fall0..3.
@@ -134,83 +105,40 @@ while s < nloop + nopen
   let s = s + 1
 end
 
-* Each level is read at the end of its hold. Its drift over the last quarter of the hold must stay
-* under 1e-4 of the step between steady high and steady low at the same code, or no figures are
-* printed. A failed read keeps its 1e30 and fails the run the same way.
-let reading = vector(nloop + nopen)
-let drift = vector(nloop + nopen)
-foreach part 0 1
-  if $part = 0
-    let s0 = 0
-    let s1 = nloop
-    let dwell = loophold
-  else
-    let s0 = nloop
-    let s1 = nloop + nopen
-    let dwell = openhold
+* one operating point a state
+* A failed operating point leaves no plot to read, so its reading keeps 1e30 and no figures are
+* printed.
+let reading = vector(nloop + nopen)*0 + 1e30
+let s = 0
+while s < nloop + nopen
+  if s = nloop
     alter Rjunction = 1e12
   end
-
-* input waveforms
   let n = 0
   foreach name m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
-    let wave = vector(4*(s1 - s0))
-    let s = s0
-    let last = hi*(1 - level[12*s0 + n])
-    while s < s1
-      let j = s - s0
-      let v = hi*(1 - level[12*s + n])
-      let wave[4*j] = first + j*dwell
-      let wave[4*j+1] = last
-      let wave[4*j+2] = first + j*dwell + ramp
-      let wave[4*j+3] = v
-      let last = v
-      let s = s + 1
-    end
-    let wave[0] = 0
-    alter @v{$name}_in[pwl] = [ $&wave ]
+    let lvl = hi*level[12*s + n]
+    alter v{$name} = $&lvl
     let n = n + 1
   end
-
-  let stop = first + (s1 - s0)*dwell
-
-* A larger step than 2 ps (1 ps at ff) ends in a time step too small inside the kit inverters or
-* the predriver at the first code change.
-  if hi > 0.72
-    tran 1p $&stop 0 1p uic
-  else
-    tran 1p $&stop 0 2p uic
+  op
+  let reading[s] = v(padp) - v(padn)
+  destroy all
+  let s = s + 1
+end
+set fails = 0
+let s = 0
+while s < nloop + nopen
+  if reading[s] ge 1e29
+    let nf = $fails + 1
+    set fails = $&nf
   end
-  let dv = v(padp) - v(padn)
-
-* level at the end of each hold, and its drift over the last quarter
-  let s = s0
-  while s < s1
-    let tend = first + (s - s0 + 1)*dwell - 1p
-    let tearly = tend - dwell/4
-    let x = 1e30
-    let y = 1e30
-    meas tran x find dv at=$&tend
-    meas tran y find dv at=$&tearly
-    if x ge 1e29
-      let nf = $fails + 1
-      set fails = $&nf
-    end
-    if y ge 1e29
-      let nf = $fails + 1
-      set fails = $&nf
-    end
-    let reading[s] = x
-    let drift[s] = abs(x - y)
-    let s = s + 1
-  end
+  let s = s + 1
 end
 
 * rise share (I_rpulse - I_high)/(I_high - I_low) at fall code 0 (group 0), then fall share
 * (I_low - I_fpulse)/(I_high - I_low) at rise code 0 (group 1), of the loop current
 let current = reading/50
 let share = vector(32)
-let worst = 0
 let i = 0
 while i < 32
   let ihigh = current[3*i]
@@ -220,10 +148,6 @@ while i < 32
     let share[i] = 100*(ipulse - ihigh)/(ihigh - ilow)
   else
     let share[i] = 100*(ilow - ipulse)/(ihigh - ilow)
-  end
-  let d = vecmax(drift[3*i,3*i+2])/abs(reading[3*i] - reading[3*i+1])
-  if d gt worst
-    let worst = d
   end
   let i = i + 1
 end
@@ -257,20 +181,9 @@ let k = 0
 while k < 4
   let s = nloop + 2*k
   let static[k] = 0.5*(reading[s] + reading[s+1])
-  let d = vecmax(drift[s,s+1])/abs(reading[s] - reading[s+1])
-  if d gt worst
-    let worst = d
-  end
   let k = k + 1
 end
 echo static differentials $&static
-echo largest drift in the last quarter of a hold $&worst of the step
-
-if worst ge 1e-4
-  let nf = $fails + 1
-  set fails = $&nf
-  echo emph: a level had not settled to 1e-4 of its step
-end
 
 if $fails = 0
   let spread = 1000*(vecmax(static) - vecmin(static))
@@ -287,7 +200,7 @@ if $fails = 0
   echo nonmonotonic = $&back
   echo static_spread_mv = $&spread
 else
-  echo emph: $fails failed readings or unsettled levels, no figures
+  echo emph: $fails failed operating points, no figures
 end
 * ngspice's CPU time over every analysis of this run, for the bench's time-out
 rusage time

@@ -257,6 +257,27 @@ The ff rows come from a copy of the same deck that ramps the supplies over 100 p
 
 **The emph bench's time-out was never set from its CPU time.** The bench had no `minutes` key, so signoff's default of 30 minutes applied, and the deck printed no CPU time. With `rusage time` at the end of the dline and emph decks, the CI run of 6cbe53b printed 946 s of ngspice analysis time for emph at ff, beside the other benches (702 s run alone), which leaves a factor of 1.9 against 30 minutes, under the factor of two that machines of this kind can differ by. emph now has 40 minutes, a factor of 2.5. The next clean-clone CI run, of cdb9bed, was slower throughout (35 minutes against 28): emph took 1034 s at ff, a factor of 2.3, and dline 451 s against its 30 minutes. The run after it, of 97454c6, gave emph 1094 s at ff, so emph now has 50 minutes, a factor of 2.7 over the slowest run seen.
 
+**The emph bench's transient cost a third of CI's CPU.** Stepping the static states through a transient at 2 ps (1 ps at ff) took 791, 1364 and 1217 s of ngspice at tt, ss and ff in the clean-clone CI run of 5263b6a, and the planted weight swap ran it again at every corner. The bench now takes one DC operating point a state, with the data levels and code bits on ideal sources. On the way there:
+- Each operating point in ngspice's default order converged at tt, but the direct Newton start failed every time and dynamic gmin stepping took about 2200 iterations and 7.4 s a state, about 13 minutes for the bench.
+- Source stepping alone took under half a second a state at tt. At ff it failed from the first state, and the transient operating point behind it, at its default 100 ns step, stopped with a time step too small after about 100 s. With `rshunt=1e10` every state at tt, ss and ff converges in source stepping.
+- reltol at 1e-4 or 1e-5 (also with rshunt at 1e8) lost source stepping at tt, so the bench keeps ngspice's default of 1e-3.
+- The transient operating point alone, from zero with the sources ramped over 100 ps, took 4 s a state at tt and left 3e-5 V (2.6e-4 of the level) after 1 ns at 2 ps, and at ff it stopped on one of six states at 2 ps. The bench keeps it only as the fallback, 2 ns at 1 ps. In a trial at ff with 20 fixed source steps one state went through it, and every share stayed within 0.0001 points of the run without it.
+
+`signoff sim signoff/gilda.toml emph` (schematic) with the transient deck of 5263b6a and with the new one, two runs at a time beside other jobs on the same machine:
+
+| corner, deck | rise max (%) | fall max (%) | rise zero (%) | fall zero (%) | rise step (%) | fall step (%) | static spread (mV) | analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, transient | 46.6408 | 46.6240 | 0.0140 | 0.0097 | 3.1177 | 3.1182 | 0.0066 | 183 |
+| tt, operating points | 46.6381 | 46.6381 | 2.5e-7 | 1.9e-9 | 3.1190 | 3.1189 | 0.0211 | 53 |
+| ss, transient | 46.6078 | 46.6118 | 0.0004 | 0.0023 | 3.1170 | 3.1178 | 0.0115 | 449 |
+| ss, operating points | 46.6094 | 46.6092 | 1.2e-7 | 2.3e-7 | 3.1182 | 3.1182 | 0.0003 | 43 |
+| ff, transient | 46.6515 | 46.6480 | 0.0001 | 0.0008 | 3.1205 | 3.1190 | 0.0119 | 523 |
+| ff, operating points | 46.6508 | 46.6508 | 2.0e-6 | 2.9e-5 | 3.1193 | 3.1193 | 0.0013 | 111 |
+
+The largest shares and the steps moved by at most 0.04 % of their value, and no step goes backwards. The code-0 shares and the static spread are differences of levels that should be equal. In the transient they held what the hold left of the settling tail, and the code-0 shares now fall to 1e-5 % or less. The open-pad levels converge to about 2e-5 V only (at tt the four steady-high states read 0.368126 or 0.368147 V), so the static spread now shows that residue, 0.0003 to 0.021 mV against the row's 5 mV. With the weight swap planted, the tt run gives 2 backward steps and a largest rise step of 9.35 %.
+
+At the crossed corners the new deck ran through ff_rc_high (`signoff sim signoff/crossed.toml emph --corner ff_rc_high`, 297 s, rise and fall max 46.814 %, steps 3.1235 %, no backward step, static spread 0.014 mV), but at ss_cold source stepping failed on 3 of the first 12 states, and each transient fallback took about a minute, so that run was stopped and gives no figures yet. There rshunt at 1e9, itl2 at 200 and 20 fixed source steps failed as well. rshunt at 1e8, and gmin stepping ahead of source stepping, converged all 12 states at ss_cold, at 2.9 and 3.6 s a state. The first took three times as long at tt and moved the code-1 rise share by 0.008 points (largest rise step 3.1264 against 3.1190 %), and gmin stepping took 7.4 s a state at tt in the first attempt above, so neither was taken. ss_cold, ff_hot and ss_rc_low have not been run with the new deck.
+
 ## Lane bench and training
 
 **The ff lane ran past its time-out in CI.** On a slower machine of the same kind the ff lane took longer than the bench's 45 minutes: it ran with a 1 ps step, 127 settling bits and a supply that ramped from zero, and CPU time on machines of this kind varies by a factor of two. The ff lane now runs with a 1.5 ps step, the supply starts up with the bondwires carrying current, and 48 settling bits replace 127, because with the ramp it was the supply's ringing for some 7 ns that set the count (from 93 bits on the tt figures equalled those after 127). With the rebuilt predriver a 1.5 ps step still stopped at 0.86 ns when the supply ramped from zero, and ran through from a supply that starts up. The bench prints the CPU time of each step.
