@@ -62,6 +62,14 @@ let hi = vddc
 option rshunt=1e10
 optran 0 0 1 1p 2n 100p
 
+* At -5 C and 0.665 V (the crossed corner ss_cold) source stepping failed on most states, and each
+* transient fallback took about 20 s. There gmin stepping goes first, about 6 s a state.
+if $temp < 10
+  if hi < 0.7
+    optran 0 1 1 1p 2n 100p
+  end
+end
+
 * Loop states: for each code three states (steady high, steady low, pulse), rise codes 0 to 15 at
 * fall code 0 (group 0), then fall codes 0 to 15 at rise code 0 (group 1). Open-pad states: steady
 * high and steady low at (rise, fall) = (0,0), (15,0), (0,15), (15,15). Inputs in source order:

@@ -165,7 +165,9 @@ emph rows are ngspice's own analysis time; the zcal rows are the bench's own pro
 
 The fits take 100 to 188 CPU s a corner against about 2 CPU minutes aimed at (open item
 `fit_time`). Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU
-time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes. The
+time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes. Since
+then the emph bench takes one operating point a state instead of a transient, and its time-out is
+20 minutes. The
 logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 18 tests with 0 failures, the
 reset test in Icarus found 0 unknown outputs, and two of the three planted faults were caught:
 `tests/faults/zcal_one_order.patch` by the logic bench and `tests/faults/emph_weight_swap.patch` by
