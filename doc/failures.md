@@ -274,7 +274,7 @@ The ff rows come from a copy of the same deck that ramps the supplies over 100 p
 | ff, transient | 46.6515 | 46.6480 | 0.0001 | 0.0008 | 3.1205 | 3.1190 | 0.0119 | 523 |
 | ff, operating points | 46.6508 | 46.6508 | 2.0e-6 | 2.9e-5 | 3.1193 | 3.1193 | 0.0013 | 111 |
 
-The largest shares and the steps moved by at most 0.04 % of their value, and no step goes backwards. The code-0 shares and the static spread are differences of levels that should be equal. In the transient they held what the hold left of the settling tail, and the code-0 shares now fall to 1e-5 % or less. The open-pad levels converge to about 2e-5 V only (at tt the four steady-high states read 0.368126 or 0.368147 V), so the static spread now shows that residue, 0.0003 to 0.021 mV against the row's 5 mV. With the weight swap planted, the tt run gives 2 backward steps and a largest rise step of 9.35 %.
+The largest shares and the steps moved by at most 0.04 % of their value, and no step goes backwards. The code-0 shares and the static spread are differences of levels that should be equal. In the transient they held what the hold left of the settling tail, and the code-0 shares now fall to 1e-5 % or less. The open-pad levels converge to about 2e-5 V only (at tt the four steady-high states read 0.368126 or 0.368147 V), so the static spread now shows that residue, 0.0003 to 0.021 mV against the row's 5 mV. With the weight swap planted, the tt and ff runs give 2 backward steps and a largest rise step of 9.35 %.
 
 At the crossed corners ff_rc_high ran through with source stepping (`signoff sim signoff/crossed.toml emph --corner ff_rc_high`, 297 s, rise and fall max 46.814 %, steps 3.1235 %, no backward step, static spread 0.014 mV). At ss_cold source stepping failed on 11 of the first 13 states, and each transient fallback took about 20 s, so that run was stopped. There rshunt at 1e9, itl2 at 200 and 20 fixed source steps failed as well. rshunt at 1e8 converged the first 12 states at 2.9 s a state, but at tt it took three times as long as with 1e10 and moved the code-1 rise share by 0.008 points (largest rise step 3.1264 against 3.1190 %). Dynamic gmin stepping ahead of source stepping converged them too, but it took 7.4 s a state at tt in the first attempt above, so the deck puts it first only below 10 C with a supply under 0.7 V, which is ss_cold alone. ss_cold then ran through in 589 s: 101 states converged in gmin stepping, two in source stepping and one in the transient fallback, with rise and fall max 46.632 %, steps 3.1188 %, no backward step and a static spread of 0.0068 mV. ff_hot and ss_rc_low ran through in source stepping alone in 47 and 46 s, with largest shares of 46.501 and 46.072 % and largest steps of 3.1155 and 3.1044 %, within 0.08 % of the transient deck's crossed runs.
 
