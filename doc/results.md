@@ -48,7 +48,9 @@ and emph rows are ngspice's own analysis time; the zcal rows are the bench's own
 
 The fits take 100 to 188 CPU s a corner against about 2 CPU minutes aimed at (open item
 `fit_time`). Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU
-time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes.
+time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes. Since
+then the emph bench takes one operating point a state instead of a transient, and its time-out is
+20 minutes.
 
 ## Planted faults
 
