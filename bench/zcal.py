@@ -23,12 +23,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import fits, mismatch  # noqa: E402
-from meas.zout import NOMINAL_OHM, error_pct, sweep_impedance  # noqa: E402
+from meas.zout import NOMINAL_OHM, best_codes, error_pct, sweep_impedance, worst_error_pct  # noqa: E402
 
 TEMPLATES = ROOT / "bench/zcal"
 LOGIC = ["bench/zcal/replay.sv", "rtl/gilda_zcal.sv", "rtl/gilda_sync.sv"]
 LEVELS = ["lane/drv.sp"]
-CELLS = ["replica", "unit", "cmp", "vref", "keeper"]
+CELLS = ["replica", "unit", "cmp", "vref", "keeper", "predrv"]
 
 SAMPLES = 30
 RPREC = 1550.0
@@ -55,6 +55,19 @@ OFFSET_STEPS = 8
 
 # load sweep about the operating point, where the side carries vdd/4 across its 50 ohm
 SWEEP_HALF = 2e-3
+
+# The lane's emphasis codes (rise, fall) as the lane bench trained them on the model at each corner in
+# the CI run of f20ecf5, read back from its registers. Benches share no results, so they are stated
+# here, and a crossed corner takes its process corner's. The steady states do not depend on them: a
+# rise unit holds side P low and side N high whether or not its bit is set, and a fall unit the
+# opposite, so 47 units drive the state and 15 the other way.
+TRAINED_EMPHASIS = {"tt": (11, 15), "ss": (11, 15), "ff": (11, 15)}
+JUNCTION_OHM = 50.0
+LOOP_OPEN_OHM = 1e12
+
+# Behind the predriver, KLU takes a sixth of the time that sparse with gmin stepping takes. Source
+# stepping alone failed on some points at ss. A point that fails runs again on the second deck.
+TRAFFIC_OPTIONS = (".options rshunt=1e10 klu", ".options rshunt=1e10 noopiter")
 
 RUN_MINUTES = 10
 PLACEHOLDER = re.compile(r"@(\w+)@")
@@ -333,35 +346,203 @@ def calibrate(context, index, seed):
     pcal, ncal, trim = codes["pcal"], codes["ncal"], codes["trim"]
     order_text = " ".join(str(code) for pair in orders.values() for code in pair)
 
-    # sides and replica step at the found codes
-    side_copies, side_names, _ = mismatch.flattened(
-        context["cells"], {"xsidep": "drv", "xsiden": "drv"}, seed)
-    current = vdd / 4 / NOMINAL_OHM
-    simulate(folder, "impedance", filled("impedance.sp", {
-        "setup": setup + "\n" + side_copies, "pcal": pcal, "ncal": ncal, "sidep": side_names["xsidep"],
-        "siden": side_names["xsiden"], "vdd": vdd, "folder": folder,
-        "high_from": current - SWEEP_HALF, "high_to": current + SWEEP_HALF,
-        "low_from": -current - SWEEP_HALF, "low_to": -current + SWEEP_HALF}))
-    impedance = {}
-    for side in ("p", "n"):
-        for state, middle in (("high", current), ("low", -current)):
-            try:
-                impedance[f"{side}_{state}"] = sweep_impedance(
-                    folder / f"zout_{side}_{state}.txt", "i-sweep", f"v(pad{side})",
-                    at=(middle - SWEEP_HALF, middle + SWEEP_HALF), tolerance=1e-9)
-            except ValueError as problem:
-                raise BenchFailed(f"sample {index}: {problem}") from None
-
     if code_volts <= 0:
         raise BenchFailed(f"sample {index}: the replica moved {code_volts} V for one code")
 
-    errors = {key: error_pct(value) for key, value in impedance.items()}
+    # sides at the found codes and one code either side
+    sides = Sides(context, folder, seed)
+    try:
+        found = sides.measured(pcal, ncal)
+        neighbours = {}
+        for name, code in (("pcal", pcal), ("ncal", ncal)):
+            for step in (-1, 1):
+                if 0 <= code + step <= 63:
+                    codes_here = {"pcal": pcal, "ncal": ncal, name: code + step}
+                    state = "high" if name == "pcal" else "low"
+                    neighbours[name, code + step] = sides.measured(
+                        codes_here["pcal"], codes_here["ncal"], (state,), found["current"])
+        traffic_reruns = sides.reruns
+    except ValueError as problem:
+        raise BenchFailed(f"sample {index}: {problem}") from None
+    finally:
+        sides.close()
+
+    bench_error = worst_error_pct(found["bench"])
+    traffic_error = worst_error_pct(found["traffic"])
+    best = {}
+    for name, code, state in (("pcal", pcal, "high"), ("ncal", ncal, "low")):
+        for figures, label in ((("bench", "traffic"), "both"), (("bench",), "bench")):
+            errors = {code: state_error(found, figures, state)}
+            errors |= {other: state_error(result, figures, state)
+                       for (which, other), result in neighbours.items() if which == name}
+            best[name, label] = best_codes(errors)
+    signed = {}
+    for name, code, state in (("pcal", pcal, "high"), ("ncal", ncal, "low")):
+        for figure in ("bench", "traffic"):
+            row = []
+            for other in (code - 1, code, code + 1):
+                result = found if other == code else neighbours.get((name, other))
+                values = [value for key, value in result[figure].items() if key.endswith(state)] if result else []
+                row.append(f"{worst_error_pct(values):+.3f}" if values else "nan")
+            signed[f"{figure}_{name}_errors_pct"] = " ".join(row)
+
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
             "ncal": ncal, "trim": trim, "orders": order_text, "decisions": len(record), "reruns": reruns,
-            **{f"zout_{key}_ohm": value for key, value in impedance.items()},
-            "worst_error_pct": max(errors.values(), key=abs),
-            "trimmed_offset_mv": residual * 1e3, "code_mv": code_volts * 1e3,
+            "traffic_reruns": traffic_reruns,
+            **{f"zout_{key}_ohm": value for key, value in found["bench"].items()},
+            **{f"traffic_{key}_ohm": value for key, value in found["traffic"].items()},
+            "traffic_ma": found["current"] * 1e3, "bench_error_pct": bench_error, "traffic_error_pct": traffic_error,
+            "worst_error_pct": max(bench_error, traffic_error, key=abs),
+            "best_pcal": " ".join(map(str, best["pcal", "both"])),
+            "best_ncal": " ".join(map(str, best["ncal", "both"])),
+            "on_best": int(pcal in best["pcal", "both"] and ncal in best["ncal", "both"]),
+            "bench_best_pcal": " ".join(map(str, best["pcal", "bench"])),
+            "bench_best_ncal": " ".join(map(str, best["ncal", "bench"])),
+            "on_bench_best": int(pcal in best["pcal", "bench"] and ncal in best["ncal", "bench"]),
+            **signed, "trimmed_offset_mv": residual * 1e3, "code_mv": code_volts * 1e3,
             "trimmed_offset_codes": residual / code_volts}
+
+
+def state_error(result, figures, state):
+    """The error furthest from zero over both sides in one state, in the given figures."""
+    return abs(worst_error_pct([value for figure in figures for key, value in result[figure].items()
+                                if key.endswith(state)]))
+
+
+def set_bits(session, prefix, code, width, vdd, invert=False):
+    for bit in range(width):
+        level = ((code >> bit) & 1) ^ int(invert)
+        session.command(f"alter v{prefix}{bit} {vdd * level:.6g}")
+
+
+def emphasis_codes(corner_name):
+    process = corner_name.split("_")[0]
+    if process not in TRAINED_EMPHASIS:
+        raise BenchFailed(f"no trained emphasis codes for corner {corner_name}")
+    return TRAINED_EMPHASIS[process]
+
+
+class Sides:
+    """Both driver sides of a sample at DC, in the bench's state and in the lane's own.
+
+    The bench's state has every unit of a side driving the same way with vdd/4 across the side. The
+    lane's has the predriver at the trained emphasis codes in front of the sides, and the pad current
+    that the junction's loop carries in traffic.
+    """
+
+    def __init__(self, context, folder, seed):
+        self.vdd = context["corner"]["vdd"]
+        self.folder = folder
+        self.emphasis = emphasis_codes(context["corner"]["name"])
+        copies, names, _ = mismatch.flattened(
+            context["cells"], {"xsidep": "drv", "xsiden": "drv", "xpredrv": "predrv"}, seed)
+        setup = f".include {context['header']}\n" + copies
+        self.sessions = []
+        self.reruns = 0
+        try:
+            self.bench = self.opened("impedance", filled("impedance.sp", {
+                "setup": setup, "sidep": names["xsidep"], "siden": names["xsiden"]}))
+            self.lanes = []
+            for number, options in enumerate(TRAFFIC_OPTIONS):
+                session = self.opened(f"traffic_{number}", filled("traffic.sp", {
+                    "setup": setup, "options": options, "sidep": names["xsidep"], "siden": names["xsiden"],
+                    "predrv": names["xpredrv"]}))
+                set_bits(session, "rise", self.emphasis[0], 4, self.vdd)
+                set_bits(session, "fall", self.emphasis[1], 4, self.vdd)
+                self.lanes.append(session)
+        except BenchFailed:
+            self.close()
+            raise
+
+    def opened(self, name, text):
+        session = Session(self.folder, name, text)
+        self.sessions.append(session)
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        return session
+
+    def slope(self, session, pad, middle, name):
+        """A side's impedance from the two ends of one load sweep about middle (amperes out of the pad)."""
+        low = round(middle - SWEEP_HALF, 9)
+        high = low + 2 * SWEEP_HALF
+        path = self.folder / f"{name}.txt"
+
+        # A sweep can drop its last point to rounding, so it runs half a step past it.
+        session.command(f"dc iload{pad} {low:.9g} {high + SWEEP_HALF / 2:.9g} {SWEEP_HALF:.9g}")
+        session.command(f"wrdata {path} v(pad{pad})")
+        return sweep_impedance(path, "i-sweep", f"v(pad{pad})", at=(low, high), tolerance=1e-9)
+
+    def measured(self, pcal, ncal, states=("high", "low"), current=None):
+        """Each side's impedance in each state, in the bench's state and in the lane's own.
+
+        The lane's pad current is found at these codes unless it is given.
+        """
+        tag = f"{pcal}_{ncal}"
+        result = {"bench": {}, "traffic": {}}
+
+        # every unit driving the same way, vdd/4 across the side
+        set_bits(self.bench, "pu", pcal, 6, self.vdd, invert=True)
+        set_bits(self.bench, "pd", ncal, 6, self.vdd)
+        current = self.vdd / 4 / NOMINAL_OHM
+        for state in states:
+            self.bench.command(f"alter vgate {0 if state == 'high' else self.vdd:.6g}")
+            sign = 1 if state == "high" else -1
+            for side in ("p", "n"):
+                result["bench"][f"{side}_{state}"] = self.slope(
+                    self.bench, side, sign * current, f"zout_{side}_{state}_{tag}")
+
+        for session in self.lanes:
+            try:
+                result["current"], result["traffic"] = self.lane_impedance(session, pcal, ncal, states, tag,
+                                                                           current)
+                break
+            except BenchFailed:
+                if session is self.lanes[-1]:
+                    raise
+                self.reruns += 1
+        return result
+
+    def lane_impedance(self, session, pcal, ncal, states, tag, traffic=None):
+        """Each side's impedance in the lane's steady states, and the pad current in them."""
+        result = {}
+
+        # The lane's states: side P follows m and side N its complement.
+        set_bits(session, "pcal", pcal, 6, self.vdd)
+        set_bits(session, "ncal", ncal, 6, self.vdd)
+        if traffic is None:
+            session.command(f"alter rjunction {JUNCTION_OHM:.6g}")
+            loop = {}
+            for level in (1, 0):
+                self.lane_state(session, level)
+                session.command("op")
+                loop[level] = (session.value("v(padp)") - session.value("v(padn)")) / JUNCTION_OHM
+            if not loop[1] > 0 > loop[0]:
+                raise BenchFailed(f"the lane's loop current is {loop[1]:.4g} A in steady high and "
+                                  f"{loop[0]:.4g} A in steady low")
+
+            # The module capacitors hold the pattern's mean, which lies midway between the two steady
+            # states for a balanced pattern, so each state carries half the difference of the two.
+            traffic = (loop[1] - loop[0]) / 2
+        session.command(f"alter rjunction {LOOP_OPEN_OHM:.6g}")
+        for level in (1, 0):
+            wanted = {"p": "high" if level else "low", "n": "low" if level else "high"}
+            if not any(state in states for state in wanted.values()):
+                continue
+            self.lane_state(session, level)
+            for side, state in wanted.items():
+                if state in states:
+                    sign = 1 if state == "high" else -1
+                    result[f"{side}_{state}"] = self.slope(
+                        session, side, sign * traffic, f"traffic_{side}_{state}_{tag}")
+        return traffic, result
+
+    def lane_state(self, session, level):
+        for name, value in (("m", level), ("mb", 1 - level), ("md", level), ("mdb", 1 - level)):
+            session.command(f"alter v{name} {self.vdd * value:.6g}")
+
+    def close(self):
+        for session in self.sessions:
+            session.close()
 
 
 def setup(args):
@@ -435,20 +616,37 @@ def main():
         writer.writeheader()
         writer.writerows(results)
 
-    print("sample pcal ncal trim orders zout_p_high zout_p_low zout_n_high zout_n_low offset_codes")
+    print("sample pcal ncal trim orders zout_p_high zout_p_low zout_n_high zout_n_low "
+          "traffic_p_high traffic_p_low traffic_n_high traffic_n_low best_pcal best_ncal offset_codes")
     for row in results:
         print(f"{row['sample']:6d} {row['pcal']:4d} {row['ncal']:4d} {row['trim']:4d} {row['orders']:>11} "
               f"{row['zout_p_high_ohm']:.2f} {row['zout_p_low_ohm']:.2f} {row['zout_n_high_ohm']:.2f} "
-              f"{row['zout_n_low_ohm']:.2f} {row['trimmed_offset_codes']:+.2f}")
+              f"{row['zout_n_low_ohm']:.2f} {row['traffic_p_high_ohm']:.2f} {row['traffic_p_low_ohm']:.2f} "
+              f"{row['traffic_n_high_ohm']:.2f} {row['traffic_n_low_ohm']:.2f} {row['best_pcal']:>5} "
+              f"{row['best_ncal']:>5} {row['trimmed_offset_codes']:+.2f}")
     worst = max(results, key=lambda row: abs(row["worst_error_pct"]))
+    worst_bench = max(results, key=lambda row: abs(row["bench_error_pct"]))
+    worst_traffic = max(results, key=lambda row: abs(row["traffic_error_pct"]))
     worst_offset = max(results, key=lambda row: abs(row["trimmed_offset_codes"]))
     print(f"zout_error_pct = {abs(worst['worst_error_pct']):.3f}")
+    print(f"zout_bench_error_pct = {abs(worst_bench['bench_error_pct']):.3f}")
+    print(f"zout_traffic_error_pct = {abs(worst_traffic['traffic_error_pct']):.3f}")
+    print(f"traffic_current_ma = {sum(row['traffic_ma'] for row in results) / len(results):.3f}")
+    print(f"best_code_samples = {sum(row['on_best'] for row in results)}")
+    print(f"bench_best_code_samples = {sum(row['on_bench_best'] for row in results)}")
+    for name in ("pcal", "ncal"):
+        for label, prefix in (("", "best_"), ("bench_", "bench_best_")):
+            offsets = [row[name] - int(row[f"{prefix}{name}"].split()[0]) for row in results
+                       if str(row[name]) not in row[f"{prefix}{name}"].split()]
+            print(f"{label}{name}_above_best = {sum(offset > 0 for offset in offsets)}")
+            print(f"{label}{name}_below_best = {sum(offset < 0 for offset in offsets)}")
     print(f"zout_worst_sample = {worst['sample']}")
     print(f"samples = {sum(row['done'] for row in results)}")
     print(f"calibration_failures = {sum(1 - row['done'] for row in results)}")
     print(f"trimmed_offset_codes = {abs(worst_offset['trimmed_offset_codes']):.3f}")
     print(f"trimmed_offset_mv = {abs(worst_offset['trimmed_offset_mv']):.3f}")
     print(f"decisions_rerun = {sum(row['reruns'] for row in results)}")
+    print(f"traffic_points_rerun = {sum(row['traffic_reruns'] for row in results)}")
     print(f"pcal_min = {min(row['pcal'] for row in results)}")
     print(f"pcal_max = {max(row['pcal'] for row in results)}")
     print(f"ncal_min = {min(row['ncal'] for row in results)}")

@@ -162,3 +162,34 @@ def error_pct(impedance, nominal=NOMINAL_OHM):
     if nominal <= 0:
         raise ValueError(f"error_pct: nominal must be positive, got {nominal!r}")
     return 100.0 * (impedance / nominal - 1.0)
+
+
+def worst_error_pct(impedances, nominal=NOMINAL_OHM):
+    """Return the signed error in percent of the impedance furthest from nominal.
+
+    impedances is a dict of impedances in ohms (its values are used) or a list of them.
+    """
+    if isinstance(impedances, dict):
+        impedances = list(impedances.values())
+    if isinstance(impedances, (str, bytes)) or not hasattr(impedances, "__iter__"):
+        raise ValueError(f"worst_error_pct: expected impedances, got {impedances!r}")
+    errors = [error_pct(value, nominal) for value in impedances]
+    if not errors:
+        raise ValueError("worst_error_pct: no impedances given")
+    return max(errors, key=abs)
+
+
+def best_codes(errors):
+    """Return the codes whose error lies nearest zero, sorted, from a dict of code to error in percent.
+
+    More than one code comes back only on an exact tie.
+    """
+    if not isinstance(errors, dict) or not errors:
+        raise ValueError(f"best_codes: expected a dict of code to error, got {errors!r}")
+    checked = {}
+    for code, error in errors.items():
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise ValueError(f"best_codes: code {code!r} is not an integer")
+        checked[code] = abs(checked_number("best_codes", f"error at code {code}", error))
+    smallest = min(checked.values())
+    return sorted(code for code, error in checked.items() if error == smallest)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.zout import error_pct, output_impedance, read_sweep, sweep_impedance
+from meas.zout import best_codes, error_pct, output_impedance, read_sweep, sweep_impedance, worst_error_pct
 
 CASES = Path(__file__).parent / "cases"
 
@@ -258,3 +258,81 @@ def test_error_pct_other_nominal():
 def test_error_pct_bad_input_raises(impedance, nominal, message):
     with pytest.raises(ValueError, match=message):
         error_pct(impedance, nominal)
+
+
+# worst error of a set
+
+def test_worst_error_known_answer():
+    assert worst_error_pct({"p_high": 51.0, "p_low": 49.0, "n_high": 50.5, "n_low": 48.2}) == \
+        pytest.approx(-3.6, rel=1e-12)
+
+
+def test_worst_error_doubled_deviation():
+    assert worst_error_pct([50.0, 51.0]) == pytest.approx(2.0, rel=1e-12)
+    assert worst_error_pct([50.0, 52.0]) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_worst_error_keeps_sign():
+    assert worst_error_pct([48.0, 50.5]) == pytest.approx(-4.0, rel=1e-12)
+    assert worst_error_pct([52.0, 49.5]) == pytest.approx(4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [[47.0, 51.0], [51.0, 47.0]])
+def test_worst_error_either_order(values):
+    assert worst_error_pct(values) == pytest.approx(-6.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([], "no impedances"),
+    ({}, "no impedances"),
+    ("50", "expected impedances"),
+    (50.0, "expected impedances"),
+    ([50.0, None], "must be a number"),
+    ([50.0, "fifty"], "must be a number"),
+    ([50.0, float("nan")], "must be finite"),
+    ([50.0, -50.0], "must be positive"),
+])
+def test_worst_error_bad_input_raises(values, message):
+    with pytest.raises(ValueError, match=message):
+        worst_error_pct(values)
+
+
+# best code of a set
+
+def test_best_code_known_answer():
+    assert best_codes({39: 1.9, 40: -0.4, 41: -2.1}) == [40]
+
+
+def test_best_code_follows_doubled_error():
+    assert best_codes({40: 0.6, 41: -1.0}) == [40]
+    assert best_codes({40: 1.2, 41: -1.0}) == [41]
+
+
+def test_best_code_judges_magnitude_not_sign():
+    assert best_codes({25: -0.5, 26: 0.9}) == [25]
+    assert best_codes({25: 0.5, 26: -0.9}) == [25]
+
+
+@pytest.mark.parametrize("errors", [{14: 0.3, 15: 1.7}, {15: 1.7, 14: 0.3}])
+def test_best_code_either_order(errors):
+    assert best_codes(errors) == [14]
+
+
+def test_best_code_tie_gives_both():
+    assert best_codes({26: 1.0, 25: -1.0, 27: 3.0}) == [25, 26]
+
+
+@pytest.mark.parametrize("errors, message", [
+    ({}, "expected a dict"),
+    ([(25, 1.0)], "expected a dict"),
+    (None, "expected a dict"),
+    ({25.0: 1.0}, "not an integer"),
+    ({"25": 1.0}, "not an integer"),
+    ({True: 1.0}, "not an integer"),
+    ({25: None}, "must be a number"),
+    ({25: "low"}, "must be a number"),
+    ({25: float("inf")}, "must be finite"),
+])
+def test_best_code_bad_input_raises(errors, message):
+    with pytest.raises(ValueError, match=message):
+        best_codes(errors)
