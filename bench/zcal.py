@@ -65,9 +65,11 @@ TRAINED_EMPHASIS = {"tt": (11, 15), "ss": (11, 15), "ff": (11, 15)}
 JUNCTION_OHM = 50.0
 LOOP_OPEN_OHM = 1e12
 
-# Behind the predriver, KLU takes a sixth of the time that sparse with gmin stepping takes. Source
-# stepping alone failed on some points at ss. A point that fails runs again on the second deck.
+# Behind the predriver, KLU takes a sixth of the time that sparse with gmin stepping takes, and source
+# stepping alone failed on some points at ss. A point that fails runs again on the second deck. The
+# predriver deck costs about as much as the rest of a sample, so it runs on the first sample only.
 TRAFFIC_OPTIONS = (".options rshunt=1e10 klu", ".options rshunt=1e10 noopiter")
+PREDRIVER_TOLERANCE_PCT = 0.1
 
 RUN_MINUTES = 10
 PLACEHOLDER = re.compile(r"@(\w+)@")
@@ -350,9 +352,13 @@ def calibrate(context, index, seed):
         raise BenchFailed(f"sample {index}: the replica moved {code_volts} V for one code")
 
     # sides at the found codes and one code either side
-    sides = Sides(context, folder, seed)
+    sides = Sides(context, folder, seed, predriver=index == 0)
     try:
         found = sides.measured(pcal, ncal)
+        predriver_pct = sides.predriver_check(pcal, ncal, found) if index == 0 else math.nan
+        if abs(predriver_pct) > PREDRIVER_TOLERANCE_PCT:
+            raise BenchFailed(f"sample {index}: behind the predriver the lane's states differ by "
+                              f"{predriver_pct:+.3f} % from the gate levels")
         neighbours = {}
         for name, code in (("pcal", pcal), ("ncal", ncal)):
             for step in (-1, 1):
@@ -388,7 +394,7 @@ def calibrate(context, index, seed):
 
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
             "ncal": ncal, "trim": trim, "orders": order_text, "decisions": len(record), "reruns": reruns,
-            "traffic_reruns": traffic_reruns,
+            "traffic_reruns": traffic_reruns, "predriver_check_pct": predriver_pct,
             **{f"zout_{key}_ohm": value for key, value in found["bench"].items()},
             **{f"traffic_{key}_ohm": value for key, value in found["traffic"].items()},
             "traffic_ma": found["current"] * 1e3, "bench_error_pct": bench_error, "traffic_error_pct": traffic_error,
@@ -426,30 +432,31 @@ class Sides:
     """Both driver sides of a sample at DC, in the bench's state and in the lane's own.
 
     The bench's state has every unit of a side driving the same way with vdd/4 across the side. The
-    lane's has the predriver at the trained emphasis codes in front of the sides, and the pad current
-    that the junction's loop carries in traffic.
+    lane's has each group's unit gates at the predriver's steady levels, and the pad current that the
+    junction's loop carries in traffic. The predriver deck checks those levels at the trained codes.
     """
 
-    def __init__(self, context, folder, seed):
+    def __init__(self, context, folder, seed, predriver=False):
         self.vdd = context["corner"]["vdd"]
         self.folder = folder
-        self.emphasis = emphasis_codes(context["corner"]["name"])
         copies, names, _ = mismatch.flattened(
             context["cells"], {"xsidep": "drv", "xsiden": "drv", "xpredrv": "predrv"}, seed)
         setup = f".include {context['header']}\n" + copies
+        sides = {"setup": setup, "sidep": names["xsidep"], "siden": names["xsiden"]}
         self.sessions = []
         self.reruns = 0
+        self.predrivers = []
         try:
-            self.bench = self.opened("impedance", filled("impedance.sp", {
-                "setup": setup, "sidep": names["xsidep"], "siden": names["xsiden"]}))
-            self.lanes = []
-            for number, options in enumerate(TRAFFIC_OPTIONS):
-                session = self.opened(f"traffic_{number}", filled("traffic.sp", {
-                    "setup": setup, "options": options, "sidep": names["xsidep"], "siden": names["xsiden"],
-                    "predrv": names["xpredrv"]}))
-                set_bits(session, "rise", self.emphasis[0], 4, self.vdd)
-                set_bits(session, "fall", self.emphasis[1], 4, self.vdd)
-                self.lanes.append(session)
+            self.bench = self.opened("impedance", filled("impedance.sp", sides))
+            self.lane = self.opened("lane_state", filled("lane_state.sp", sides))
+            if predriver:
+                emphasis = emphasis_codes(context["corner"]["name"])
+                for number, options in enumerate(TRAFFIC_OPTIONS):
+                    session = self.opened(f"traffic_{number}", filled("traffic.sp", {
+                        **sides, "options": options, "predrv": names["xpredrv"]}))
+                    set_bits(session, "rise", emphasis[0], 4, self.vdd)
+                    set_bits(session, "fall", emphasis[1], 4, self.vdd)
+                    self.predrivers.append(session)
         except BenchFailed:
             self.close()
             raise
@@ -478,42 +485,52 @@ class Sides:
         The lane's pad current is found at these codes unless it is given.
         """
         tag = f"{pcal}_{ncal}"
-        result = {"bench": {}, "traffic": {}}
+        result = {"bench": {}}
 
         # every unit driving the same way, vdd/4 across the side
         set_bits(self.bench, "pu", pcal, 6, self.vdd, invert=True)
         set_bits(self.bench, "pd", ncal, 6, self.vdd)
-        current = self.vdd / 4 / NOMINAL_OHM
+        quarter = self.vdd / 4 / NOMINAL_OHM
         for state in states:
             self.bench.command(f"alter vgate {0 if state == 'high' else self.vdd:.6g}")
             sign = 1 if state == "high" else -1
             for side in ("p", "n"):
                 result["bench"][f"{side}_{state}"] = self.slope(
-                    self.bench, side, sign * current, f"zout_{side}_{state}_{tag}")
+                    self.bench, side, sign * quarter, f"zout_{side}_{state}_{tag}")
 
-        for session in self.lanes:
-            try:
-                result["current"], result["traffic"] = self.lane_impedance(session, pcal, ncal, states, tag,
-                                                                           current)
-                break
-            except BenchFailed:
-                if session is self.lanes[-1]:
-                    raise
-                self.reruns += 1
+        result["current"], result["traffic"] = self.lane_impedance(
+            self.lane, False, pcal, ncal, states, f"traffic_{tag}", current)
         return result
 
-    def lane_impedance(self, session, pcal, ncal, states, tag, traffic=None):
+    def predriver_check(self, pcal, ncal, found):
+        """The largest difference in percent between the lane's states behind the predriver and found's."""
+        for session in self.predrivers:
+            try:
+                current, impedance = self.lane_impedance(session, True, pcal, ncal, ("high", "low"),
+                                                         f"predriver_{pcal}_{ncal}")
+                break
+            except BenchFailed:
+                if session is self.predrivers[-1]:
+                    raise
+                self.reruns += 1
+        differences = [100 * (current / found["current"] - 1)]
+        differences += [100 * (impedance[key] / value - 1) for key, value in found["traffic"].items()]
+        return max(differences, key=abs)
+
+    def lane_impedance(self, session, predriver, pcal, ncal, states, tag, traffic=None):
         """Each side's impedance in the lane's steady states, and the pad current in them."""
         result = {}
-
-        # The lane's states: side P follows m and side N its complement.
-        set_bits(session, "pcal", pcal, 6, self.vdd)
-        set_bits(session, "ncal", ncal, 6, self.vdd)
+        if predriver:
+            set_bits(session, "pcal", pcal, 6, self.vdd)
+            set_bits(session, "ncal", ncal, 6, self.vdd)
+        else:
+            set_bits(session, "pu", pcal, 6, self.vdd, invert=True)
+            set_bits(session, "pd", ncal, 6, self.vdd)
         if traffic is None:
             session.command(f"alter rjunction {JUNCTION_OHM:.6g}")
             loop = {}
             for level in (1, 0):
-                self.lane_state(session, level)
+                self.lane_state(session, predriver, level)
                 session.command("op")
                 loop[level] = (session.value("v(padp)") - session.value("v(padn)")) / JUNCTION_OHM
             if not loop[1] > 0 > loop[0]:
@@ -528,16 +545,20 @@ class Sides:
             wanted = {"p": "high" if level else "low", "n": "low" if level else "high"}
             if not any(state in states for state in wanted.values()):
                 continue
-            self.lane_state(session, level)
+            self.lane_state(session, predriver, level)
             for side, state in wanted.items():
                 if state in states:
                     sign = 1 if state == "high" else -1
-                    result[f"{side}_{state}"] = self.slope(
-                        session, side, sign * traffic, f"traffic_{side}_{state}_{tag}")
+                    result[f"{side}_{state}"] = self.slope(session, side, sign * traffic, f"{tag}_{side}_{state}")
         return traffic, result
 
-    def lane_state(self, session, level):
-        for name, value in (("m", level), ("mb", 1 - level), ("md", level), ("mdb", 1 - level)):
+    def lane_state(self, session, predriver, level):
+        """Side P follows m and side N its complement."""
+        if predriver:
+            controls = {"m": level, "mb": 1 - level, "md": level, "mdb": 1 - level}
+        else:
+            controls = {"gpm": 1 - level, "gnm": level}
+        for name, value in controls.items():
             session.command(f"alter v{name} {self.vdd * value:.6g}")
 
     def close(self):
@@ -647,6 +668,7 @@ def main():
     print(f"trimmed_offset_mv = {abs(worst_offset['trimmed_offset_mv']):.3f}")
     print(f"decisions_rerun = {sum(row['reruns'] for row in results)}")
     print(f"traffic_points_rerun = {sum(row['traffic_reruns'] for row in results)}")
+    print(f"predriver_check_pct = {results[0]['predriver_check_pct']:+.4f}")
     print(f"pcal_min = {min(row['pcal'] for row in results)}")
     print(f"pcal_max = {max(row['pcal'] for row in results)}")
     print(f"ncal_min = {min(row['ncal'] for row in results)}")
