@@ -298,6 +298,10 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **A start state for the comparator's output latch broke decisions.** To help an operating point at ss and -5 C, the decide deck once set the output latch's state with a .nodeset. In the same CI run sample 19 at tt then lost its operating point at that latch, and with ngspice's optran fallback in its place every decision of several samples read high whatever the input. Both were taken out. Sample 7 at ss and -5 C, where one decision had lost its operating point at 5 ps, calibrates with that decision run again at 2 ps.
 
+**The lane's states behind the predriver were slow and did not always converge.** The first deck of the lane's steady states put the sides behind the predriver at the trained codes. Each operating point then took about 4 s under gmin stepping (27 s for the four states of one code at ss), and with KLU and source stepping alone sample 0 at ss lost its operating point at pcal 40. KLU with its default stepping ran every point in about 18 s a code, which is still as much as the rest of a sample for the five codes measured. Since every gate of the predriver sits at a rail in a steady state, the deck now drives each group's unit gates at the predriver's levels, and the predriver deck runs on the first sample only as a check (0.005 % apart at ss).
+
+**The first lane-state run at ss took the bench's current.** In the first full run the lane's states were swept about VDD/4 over 50 ohm (3.3 mA at ss) and not about the lane's own pad current (2.3 mA), because the bench's current reused the name of the lane's. It showed as the same current in every sample, and gave 6.5 % in place of 5.3 %. Only the corrected run's figures are kept.
+
 ## Comparator
 
 **The first trim had an offset of its own and uneven steps.** The first capacitive trim switched its binary capacitors through switches of 1, 1, 1, 2 and 4 fins, so the switches' capacitance did not follow the weights, and at tt the code-16 threshold sat 1.7 mV off zero. With binary switches it came to 0.8 mV, but it moved to -1.0 mV with a 1 ps instead of a 5 ps step, and single steps ran from 2.7 to 7.6 mV. An element that was off floated, and the set-reset latch's NAND gates hung straight on the StrongARM's outputs, so each decision's operating point could settle the floating elements and the bistable latch differently. A park device now holds an off element at VDD, and the latch sits behind two inverters that the precharge resets. The code-16 threshold then came out the same to 0.01 mV at 5, 2 and 0.5 ps and with reltol 1e-5. The one-fin park devices still shortened the 15 to 16 step to 2.9 mV against 4.2 mV around it, so every part of an element now scales with its weight (switch and park fins, capacitor and wire load). In the cell as built the steps at tt run from 4.4 to 5.2 mV (0.15 mV resolution) and the code-16 threshold lies within 0.05 mV of zero.
