@@ -4,7 +4,8 @@
 Each sample draws every transistor's threshold offset from its seed and runs gilda_zcal's algorithm on
 the transistor replicas, vref and comparator, one ngspice decision at a time. The recorded decisions are
 then played into gilda_zcal itself in Icarus, which must reach the same codes. Both driver sides are
-measured at the found codes, and the comparator's offset left after the trim.
+measured at the found codes and one code either side, with every unit driving the same way and in the
+lane's steady states, and the comparator's offset left after the trim.
 """
 
 import argparse
@@ -23,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import fits, mismatch  # noqa: E402
-from meas.zout import NOMINAL_OHM, best_codes, error_pct, sweep_impedance, worst_error_pct  # noqa: E402
+from meas.zout import NOMINAL_OHM, best_codes, sweep_impedance, worst_error_pct  # noqa: E402
 
 TEMPLATES = ROOT / "bench/zcal"
 LOGIC = ["bench/zcal/replay.sv", "rtl/gilda_zcal.sv", "rtl/gilda_sync.sv"]
@@ -71,7 +72,6 @@ LOOP_OPEN_OHM = 1e12
 TRAFFIC_OPTIONS = (".options rshunt=1e10 klu", ".options rshunt=1e10 noopiter")
 PREDRIVER_TOLERANCE_PCT = 0.1
 
-RUN_MINUTES = 10
 PLACEHOLDER = re.compile(r"@(\w+)@")
 
 
@@ -85,34 +85,6 @@ def filled(template, values):
     if missing:
         raise BenchFailed(f"bench/zcal/{template}: no value for {', '.join(missing)}")
     return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
-
-
-def simulate(folder, name, text, minutes=RUN_MINUTES):
-    """Runs one deck with one ngspice thread and returns its log and CPU time."""
-    deck = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck.write_text(text)
-    environment = dict(os.environ)
-    environment["SPICE_USERINIT_DIR"] = str(folder.parent)
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        timed_out = threading.Event()
-        timer = threading.Timer(minutes * 60, lambda: (timed_out.set(), process.kill()))
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if timed_out.is_set():
-        raise BenchFailed(f"the {name} run passed its {minutes} minutes; see {log_path}")
-    text = log_path.read_text(errors="replace").replace("\r", "\n")
-    found = fits.ERROR_LINE.search(text)
-    if process.returncode or found:
-        reason = found[0].strip() if found else f"exit {process.returncode}"
-        raise BenchFailed(f"the {name} run failed ({reason}); see {log_path}")
-    return text, usage.ru_utime + usage.ru_stime
 
 
 class Session:
@@ -327,7 +299,6 @@ def calibrate(context, index, seed):
     overrides = {}
     if index >= SAMPLES:
         overrides = {INPUT_PAIR[0]: PAIR_SIGMA, INPUT_PAIR[1]: -PAIR_SIGMA}
-    setup = f".include {context['header']}"
 
     # calibration, a decision at a time
     copies, names, _ = mismatch.flattened(
