@@ -336,22 +336,22 @@ def fit_comparator(context):
 
 
 def comparator_values(log):
-    """cmp_offset at trim 16 and cmp_trim_lsb, the mean step from code 0 to 31, from the comparator run.
+    """cmp_offset at trim 32 and cmp_trim_lsb, the mean step from code 0 to 63, from the comparator run.
 
-    The model's comparator goes high when v(inp) - v(inn) + offset - (trim - 16) * lsb > 0, so the offset
-    is the code-16 threshold with its sign turned and the step is the spread of the end thresholds over 31.
+    The model's comparator goes high when v(inp) - v(inn) + offset - (trim - 32) * lsb > 0, so the offset
+    is the code-32 threshold with its sign turned and the step is the spread of the end thresholds over 63.
     """
-    found = echoed(log, ["cmp_threshold_16", "cmp_threshold_0", "cmp_threshold_31"], "cmp")
-    centre, low, high = found["cmp_threshold_16"], found["cmp_threshold_0"], found["cmp_threshold_31"]
+    found = echoed(log, ["cmp_threshold_32", "cmp_threshold_0", "cmp_threshold_63"], "cmp")
+    centre, low, high = found["cmp_threshold_32"], found["cmp_threshold_0"], found["cmp_threshold_63"]
     centre_step = (CMP_CENTRE_WINDOW[1] - CMP_CENTRE_WINDOW[0]) / 2 ** CMP_CENTRE_STEPS
     end_step = (CMP_END_WINDOW[1] - CMP_END_WINDOW[0]) / 2 ** CMP_END_STEPS
     if not CMP_CENTRE_WINDOW[0] + centre_step < centre < CMP_CENTRE_WINDOW[1] - centre_step:
-        raise FitFailed(f"cmp: the code-16 threshold {centre * 1e3:.3g} mV is at the edge of its window")
-    for name, distance in (("0", centre - low), ("31", high - centre)):
+        raise FitFailed(f"cmp: the code-32 threshold {centre * 1e3:.3g} mV is at the edge of its window")
+    for name, distance in (("0", centre - low), ("63", high - centre)):
         if not CMP_END_WINDOW[0] + end_step < distance < CMP_END_WINDOW[1] - end_step:
-            raise FitFailed(f"cmp: the code-{name} threshold lies {distance * 1e3:.3g} mV from code 16, "
+            raise FitFailed(f"cmp: the code-{name} threshold lies {distance * 1e3:.3g} mV from code 32, "
                             "at the edge of its window")
-    return {"cmp_offset": -centre, "cmp_trim_lsb": (high - low) / 31}
+    return {"cmp_offset": -centre, "cmp_trim_lsb": (high - low) / 63}
 
 
 # unit conductance
@@ -1091,8 +1091,8 @@ def run_fits(context):
              f"{counts[0]} UIs with and {counts[1]} without a transition",
              "ser_delay runs from the lane's phase pins to ser; ser_dcd is a high bit's width less one UI",
              "idd_serialiser is the mean current of ckbuf and mux41 over whole clock periods of 1010 and 0101 data",
-             "cmp_offset is the nominal comparator's offset at trim 16, swap low; cmp_trim_lsb the mean trim "
-             "step from code 0 to 31",
+             "cmp_offset is the nominal comparator's offset at trim 32, swap low; cmp_trim_lsb the mean trim "
+             "step from code 0 to 63",
              "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
               "td_load_error_ps": td_errors["load"] * 1e12,

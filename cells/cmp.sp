@@ -1,5 +1,5 @@
-* cmp: StrongARM comparator of the impedance calibration, with input-order swap and 5-bit offset trim
-.subckt cmp inp inn clk swap t0 t1 t2 t3 t4 out vdd vss cw=0.15f
+* cmp: StrongARM comparator of the impedance calibration, with input-order swap and 6-bit offset trim
+.subckt cmp inp inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss cw=0.15f
 
 * Every device draws its own threshold offset whatever its size, so the input pair alone gives
 * about 21 mV of offset sigma. We do not fight that with area. The trim cancels it, and the
@@ -19,8 +19,8 @@ Npass_pb_p inp swapb inb vdd pmos_rvt l=20n nfin=2 $ equal to the other gates
 
 * StrongARM
 Ntail tail clk vss vss nmos_rvt l=20n nfin=4 $ as wide as one input device, the pair sets the current
-Nina xa ina tail vss nmos_slvt l=20n nfin=4 $ slvt for overdrive at VDD/2, keeps the trim steps even, 4 fins for 0.4 ns at ss
-Ninb xb inb tail vss nmos_slvt l=20n nfin=4 $ slvt for overdrive at VDD/2, keeps the trim steps even, 4 fins for 0.4 ns at ss
+Nina xa ina tail vss nmos_slvt l=20n nfin=4 $ slvt for overdrive at VDD/2, keeps the trim steps even, 4 fins for 0.75 ns at ss
+Ninb xb inb tail vss nmos_slvt l=20n nfin=4 $ slvt for overdrive at VDD/2, keeps the trim steps even, 4 fins for 0.75 ns at ss
 Nlatn_a oa ob xa vss nmos_rvt l=20n nfin=2 $ regeneration, its offset divided by the integration gain
 Nlatn_b ob oa xb vss nmos_rvt l=20n nfin=2 $ regeneration, its offset divided by the integration gain
 Nlatp_a oa ob vdd vdd pmos_rvt l=20n nfin=2 $ regeneration, matches the NMOS pair
@@ -31,16 +31,17 @@ Npre_xa xa clk vdd vdd pmos_rvt l=20n nfin=1 $ precharge has tens of ns, minimum
 Npre_xb xb clk vdd vdd pmos_rvt l=20n nfin=1 $ precharge has tens of ns, minimum size
 
 * integrating capacitors
-* They dilute the trim capacitors to about 4.5 mV a code. The x nodes then fall slowly,
-* which also raises the gain ahead of the latch and shrinks the latch's share of the offset.
-Cint_a xa vss {4.5f*cscale}
-Cint_b xb vss {4.5f*cscale}
+* They dilute the trim units to about 2.2 mV a code at ss, under the replica's 2.5 mV, so the
+* offset left after the trim stays under one replica code. The x nodes then fall slowly, which
+* also raises the gain ahead of the latch and shrinks the latch's share of the offset.
+Cint_a xa vss {11f*cscale}
+Cint_b xb vss {11f*cscale}
 
 * offset trim
 * Bit k switches 2^k units onto xa when set and onto xb when clear; a fixed unit on xb puts the
-* balance at code 16. A unit is 0.1 fF, one fin of switch, one fin of park device and one wire
+* balance at code 32. A unit is 0.1 fF, one fin of switch, one fin of park device and one wire
 * load, so every parasitic of an element scales with its weight and the steps stay even across
-* the 15 to 16 carry. An element that is off is parked at VDD, so its node has a defined state.
+* the 31 to 32 carry. An element that is off is parked at VDD, so its node has a defined state.
 Ntrim_inv0_n tb0 t0 vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_inv0_p tb0 t0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_inv1_n tb1 t1 vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
@@ -51,6 +52,8 @@ Ntrim_inv3_n tb3 t3 vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_inv3_p tb3 t3 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_inv4_n tb4 t4 vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_inv4_p tb4 t4 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
+Ntrim_inv5_n tb5 t5 vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
+Ntrim_inv5_p tb5 t5 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
 Ntrim_sw_a0 ca0 tb0 xa vdd pmos_rvt l=20n nfin=1 $ one unit
 Ntrim_sw_b0 cb0 t0 xb vdd pmos_rvt l=20n nfin=1 $ one unit
 Ntrim_sw_a1 ca1 tb1 xa vdd pmos_rvt l=20n nfin=2 $ two units
@@ -61,6 +64,8 @@ Ntrim_sw_a3 ca3 tb3 xa vdd pmos_rvt l=20n nfin=8 $ eight units
 Ntrim_sw_b3 cb3 t3 xb vdd pmos_rvt l=20n nfin=8 $ eight units
 Ntrim_sw_a4 ca4 tb4 xa vdd pmos_rvt l=20n nfin=16 $ sixteen units
 Ntrim_sw_b4 cb4 t4 xb vdd pmos_rvt l=20n nfin=16 $ sixteen units
+Ntrim_sw_a5 ca5 tb5 xa vdd pmos_rvt l=20n nfin=32 $ thirty-two units
+Ntrim_sw_b5 cb5 t5 xb vdd pmos_rvt l=20n nfin=32 $ thirty-two units
 Ntrim_sw_af caf vdd xa vdd pmos_rvt l=20n nfin=1 $ fixed unit, always off on xa
 Ntrim_sw_bf cbf vss xb vdd pmos_rvt l=20n nfin=1 $ fixed unit, always on on xb
 Ntrim_park_a0 ca0 t0 vdd vdd pmos_rvt l=20n nfin=1 $ one unit
@@ -73,6 +78,8 @@ Ntrim_park_a3 ca3 t3 vdd vdd pmos_rvt l=20n nfin=8 $ eight units
 Ntrim_park_b3 cb3 tb3 vdd vdd pmos_rvt l=20n nfin=8 $ eight units
 Ntrim_park_a4 ca4 t4 vdd vdd pmos_rvt l=20n nfin=16 $ sixteen units
 Ntrim_park_b4 cb4 tb4 vdd vdd pmos_rvt l=20n nfin=16 $ sixteen units
+Ntrim_park_a5 ca5 t5 vdd vdd pmos_rvt l=20n nfin=32 $ thirty-two units
+Ntrim_park_b5 cb5 tb5 vdd vdd pmos_rvt l=20n nfin=32 $ thirty-two units
 Ntrim_park_af caf vss vdd vdd pmos_rvt l=20n nfin=1 $ fixed unit, always parked
 Ntrim_park_bf cbf vdd vdd vdd pmos_rvt l=20n nfin=1 $ fixed unit, never parked
 Ctrim_a0 ca0 vss {0.1f*cscale}
@@ -85,6 +92,8 @@ Ctrim_a3 ca3 vss {0.8f*cscale}
 Ctrim_b3 cb3 vss {0.8f*cscale}
 Ctrim_a4 ca4 vss {1.6f*cscale}
 Ctrim_b4 cb4 vss {1.6f*cscale}
+Ctrim_a5 ca5 vss {3.2f*cscale}
+Ctrim_b5 cb5 vss {3.2f*cscale}
 Ctrim_af caf vss {0.1f*cscale}
 Ctrim_bf cbf vss {0.1f*cscale}
 
@@ -121,6 +130,7 @@ Cw_tb1 tb1 vss {cw*cscale}
 Cw_tb2 tb2 vss {cw*cscale}
 Cw_tb3 tb3 vss {cw*cscale}
 Cw_tb4 tb4 vss {cw*cscale}
+Cw_tb5 tb5 vss {cw*cscale}
 Cw_ca0 ca0 vss {cw*cscale}
 Cw_cb0 cb0 vss {cw*cscale}
 Cw_ca1 ca1 vss {2*cw*cscale}
@@ -131,6 +141,8 @@ Cw_ca3 ca3 vss {8*cw*cscale}
 Cw_cb3 cb3 vss {8*cw*cscale}
 Cw_ca4 ca4 vss {16*cw*cscale}
 Cw_cb4 cb4 vss {16*cw*cscale}
+Cw_ca5 ca5 vss {32*cw*cscale}
+Cw_cb5 cb5 vss {32*cw*cscale}
 Cw_caf caf vss {cw*cscale}
 Cw_cbf cbf vss {cw*cscale}
 Cw_sa sa vss {cw*cscale}

@@ -305,29 +305,29 @@ def test_gate_loads_scale_with_k_on_each_sides_nets(tmp_path, monkeypatch):
 
 
 CMP_LOG = """Note: Simulation executed from .control section
-cmp_threshold_16 = -2.5e-04
-cmp_threshold_0 = -7.4515e-02
-cmp_threshold_31 = 6.9015e-02
+cmp_threshold_32 = -2.5e-04
+cmp_threshold_0 = -7.0273e-02
+cmp_threshold_63 = 6.7758e-02
 """
 
 
 def test_comparator_offset_and_trim_step():
     values = fits.comparator_values(CMP_LOG)
     assert values["cmp_offset"] == pytest.approx(2.5e-4)
-    assert values["cmp_trim_lsb"] == pytest.approx((6.9015e-2 + 7.4515e-2) / 31)
+    assert values["cmp_trim_lsb"] == pytest.approx((6.7758e-2 + 7.0273e-2) / 63)
 
 
-@pytest.mark.parametrize("name", ["cmp_threshold_16", "cmp_threshold_0", "cmp_threshold_31"])
+@pytest.mark.parametrize("name", ["cmp_threshold_32", "cmp_threshold_0", "cmp_threshold_63"])
 def test_comparator_missing_figure_fails(name):
     log = "\n".join(line for line in CMP_LOG.split("\n") if not line.startswith(name + " "))
     with pytest.raises(fits.FitFailed, match=name):
         fits.comparator_values(log)
 
 
-@pytest.mark.parametrize("old, new", [("cmp_threshold_16 = -2.5e-04", "cmp_threshold_16 = 9.99e-03"),
-                                      ("cmp_threshold_0 = -7.4515e-02", "cmp_threshold_0 = -1.3025e-01"),
-                                      ("cmp_threshold_31 = 6.9015e-02", "cmp_threshold_31 = 3.99e-02"),
-                                      ("cmp_threshold_31 = 6.9015e-02", "cmp_threshold_31 = nan")])
+@pytest.mark.parametrize("old, new", [("cmp_threshold_32 = -2.5e-04", "cmp_threshold_32 = 9.99e-03"),
+                                      ("cmp_threshold_0 = -7.0273e-02", "cmp_threshold_0 = -1.3025e-01"),
+                                      ("cmp_threshold_63 = 6.7758e-02", "cmp_threshold_63 = 3.99e-02"),
+                                      ("cmp_threshold_63 = 6.7758e-02", "cmp_threshold_63 = nan")])
 def test_comparator_threshold_outside_its_window_fails(old, new):
     with pytest.raises(fits.FitFailed):
         fits.comparator_values(CMP_LOG.replace(old, new))

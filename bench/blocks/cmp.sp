@@ -18,7 +18,8 @@ Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
-Vt4 t4 0 {vdd}
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}
 
 * Every cycle is 3 ns: 1 ns of evaluation from 0.2 ns on, then 2 ns of precharge. At ss the x nodes
 * need more than 0.5 ns to precharge through their one-fin devices, and a shorter low phase carries
@@ -31,7 +32,7 @@ Vshift shift 0 0
 Binp inp 0 v = {vdd/2} + 0.5*(v(ramp) + v(shift))
 Binn inn 0 v = {vdd/2} - 0.5*(v(ramp) + v(shift))
 
-Xcmp inp inn clk swap t0 t1 t2 t3 t4 out vdd vss cmp
+Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss cmp
 
 .control
 op
@@ -100,12 +101,12 @@ echo "offset_swapped_ramp_changes = $changes1"
 
 * threshold at every trim code
 * Each code is a bisection on single decisions, code 0 over a wide window and every later code
-* from 2.4 mV below to 7.2 mV above the one before it, which shows any step outside that window.
+* from 1.2 mV below to 3.6 mV above the one before it, which shows any step outside that window.
 alterparam ramp_from = 0
 alterparam ramp_to = 0
 reset
 alter vswap 0
-foreach bit 0 1 2 3 4
+foreach bit 0 1 2 3 4 5
   alter vt$bit 0
 end
 set below = "-0.15"
@@ -127,16 +128,16 @@ set reach_low = "$&threshold"
 set previous = "$&threshold"
 set low_step = "1"
 set high_step = "-1"
-foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let rest = $code
-  foreach bit 0 1 2 3 4
+  foreach bit 0 1 2 3 4 5
     let level = (rest - 2*floor(rest/2))*$supply
     alter vt$bit $&level
     let rest = floor(rest/2)
   end
-  let edge = $previous - 2.4m
+  let edge = $previous - 1.2m
   set below = "$&edge"
-  let edge = $previous + 7.2m
+  let edge = $previous + 3.6m
   set above = "$&edge"
   repeat 6
     let middle = 0.5*($below + $above)
@@ -159,7 +160,7 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   set previous = "$&threshold"
 end
 let reach = 1e3*($previous - $reach_low)
-let lsb = reach/31
+let lsb = reach/63
 let low = 1e3*$low_step
 let high = 1e3*$high_step
 let reach_low = 1e3*$reach_low
@@ -174,7 +175,7 @@ echo "trim_reach_high_mv = $&reach_high"
 * decision time at 1 mV beyond the threshold, from a 20 mV decision the other way
 * The difference steps in the precharge after the first decision, and the second one is timed
 * from the clock's mid-supply crossing at 3.21 ns.
-* The reset puts every source back to code 16 and swap low.
+* The reset puts every source back to code 32 and swap low.
 set slowest = "0"
 foreach way 1 -1
   let from = $threshold0 - ($way)*20m
