@@ -118,8 +118,8 @@ def expected_codes(values, offset, r_prec=R_PREC):
     step = param(values, "cmp_trim_lsb")
 
     # The largest trim code that still reads high with both inputs on vref
-    trim = max((code for code in range(32) if offset - (code - 16) * step > 0), default=0)
-    residual = offset - (trim - 16) * step
+    trim = max((code for code in range(64) if offset - (code - 32) * step > 0), default=0)
+    residual = offset - (trim - 32) * step
     low, high = vdd / 2 - residual, vdd / 2 + residual
 
     # Replica A: rcal = vdd R G / (1 + R G) against threshold v gives G = v / (R (vdd - v))
@@ -229,7 +229,7 @@ def main():
         "main": [f"+cmp_offset={offset:.6e}", "+orders_differ=1"] + code_arguments(main_codes),
         "rprec_open": ["+rprec=open"] + code_arguments(stated_codes),
         "rprec_short": ["+rprec=short"] + code_arguments(stated_codes),
-        "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=16),
+        "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=32),
         "override": code_arguments(stated_codes),
     }
 

@@ -13,7 +13,7 @@ module gilda_calibration (
   input  logic [5:0] cal_ncode,
   input  logic [5:0] cal_pcode_up,
   input  logic [5:0] cal_ncode_up,
-  input  logic [4:0] cal_trim,
+  input  logic [5:0] cal_trim,
   input  real        vdd_die,
   input  real        vss_die,
   output logic       cmp_out
@@ -67,7 +67,7 @@ module gilda_calibration (
                     : (cal_sel ? replica_b(supply, int'(cal_pcode), int'(cal_pcode_up), int'(cal_ncode),
                                            int'(cal_ncode_up))
                                : replica_a(supply, int'(cal_pcode), int'(cal_pcode_up)));
-    difference = (cal_swap ? vref - node : node - vref) + offset - (real'(cal_trim) - 16.0) * trim_step;
+    difference = (cal_swap ? vref - node : node - vref) + offset - (real'(cal_trim) - 32.0) * trim_step;
 
     // an unpowered comparator answers low
     cmp_out <= cal_on && difference > 0.0;

@@ -12,7 +12,7 @@ module gilda_model (
   input  logic [5:0]  pcal, ncal,
   input  logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk,
   input  logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up,
-  input  logic [4:0]  cal_trim,
+  input  logic [5:0]  cal_trim,
   output logic        cmp_out,
   output real         opt_ma,
   output real         vdd_die, vss_die, pad_p, pad_n

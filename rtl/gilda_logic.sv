@@ -39,7 +39,7 @@ module gilda_logic (
   output logic [5:0]  cal_ncode,
   output logic [5:0]  cal_pcode_up,
   output logic [5:0]  cal_ncode_up,
-  output logic [4:0]  cal_trim,
+  output logic [5:0]  cal_trim,
   output logic        cal_clk,
   input  logic        cmp_out
 );
@@ -79,7 +79,7 @@ module gilda_logic (
   logic        cal_retried;
   logic [5:0]  found_pcal;
   logic [5:0]  found_ncal;
-  logic [4:0]  found_trim;
+  logic [5:0]  found_trim;
   logic [5:0]  pcal_order0;
   logic [5:0]  pcal_order1;
   logic [5:0]  ncal_order0;

@@ -25,7 +25,7 @@ module gilda_regs (
 
   input  logic [5:0]  found_pcal,
   input  logic [5:0]  found_ncal,
-  input  logic [4:0]  found_trim,
+  input  logic [5:0]  found_trim,
   input  logic [5:0]  pcal_order0,
   input  logic [5:0]  pcal_order1,
   input  logic [5:0]  ncal_order0,
@@ -97,7 +97,7 @@ module gilda_regs (
         ADDR_CTRL:   prdata = {27'd0, cal_override, prbs31, prbs_en, rate, start};
         ADDR_BANK16: prdata = {19'd0, bank16};
         ADDR_BANK8:  prdata = {19'd0, bank8};
-        ADDR_CAL:    prdata = {11'd0, found_trim, 2'd0, found_ncal, 2'd0, found_pcal};
+        ADDR_CAL:    prdata = {10'd0, found_trim, 2'd0, found_ncal, 2'd0, found_pcal};
         ADDR_CALOVR: prdata = {18'd0, override_ncal, 2'd0, override_pcal};
         ADDR_STATUS: prdata = {20'd0, status};
         ADDR_CALDBG: prdata = {2'd0, ncal_order1, 2'd0, ncal_order0, 2'd0, pcal_order1,

@@ -27,7 +27,7 @@ module gilda_zcal #(
   output logic [5:0] cal_ncode,
   output logic [5:0] cal_pcode_up,
   output logic [5:0] cal_ncode_up,
-  output logic [4:0] cal_trim,
+  output logic [5:0] cal_trim,
   output logic       cal_clk,
 
   output logic [1:0] phase,
@@ -37,7 +37,7 @@ module gilda_zcal #(
   output logic       retried,
   output logic [5:0] pcal,
   output logic [5:0] ncal,
-  output logic [4:0] trim,
+  output logic [5:0] trim,
   output logic [5:0] pcal_order0,
   output logic [5:0] pcal_order1,
   output logic [5:0] ncal_order0,
@@ -80,7 +80,7 @@ module gilda_zcal #(
   assign cal_on       = busy;
   assign cal_zero     = phase == PHASE_TRIM;
   assign cal_sel      = phase == PHASE_NCAL;
-  assign cal_trim     = phase == PHASE_TRIM ? trial[4:0] : trim;
+  assign cal_trim     = phase == PHASE_TRIM ? trial : trim;
   assign cal_pcode    = phase == PHASE_PCAL ? trial : pcal;
   assign cal_ncode    = phase == PHASE_NCAL ? trial : ncal;
   assign cal_pcode_up = phase == PHASE_PCAL && half ? upper : cal_pcode;
@@ -138,7 +138,7 @@ module gilda_zcal #(
       retried     <= 1'b0;
       pcal        <= 6'd32;
       ncal        <= 6'd32;
-      trim        <= 5'd16;
+      trim        <= 6'd32;
       pcal_order0 <= '0;
       pcal_order1 <= '0;
       ncal_order0 <= '0;
@@ -173,7 +173,7 @@ module gilda_zcal #(
             phase     <= PHASE_TRIM;
             cal_swap  <= 1'b0;
             count     <= '0;
-            bit_index <= 3'd4;
+            bit_index <= 3'd5;
             work      <= '0;
             half      <= 1'b0;
           end
@@ -209,7 +209,7 @@ module gilda_zcal #(
 
               case (phase)
                 PHASE_TRIM: begin
-                  trim  <= result[4:0];
+                  trim  <= result;
                   phase <= PHASE_PCAL;
                 end
 

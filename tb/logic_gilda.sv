@@ -315,7 +315,7 @@ module logic_gilda;
     read(CTRL, value);    check(value == 32'h0, $sformatf("CTRL reset 0x%08h", value));
     read(BANK16, value);  check(value == 32'h09FF, $sformatf("BANK16 reset 0x%08h", value));
     read(BANK8, value);   check(value == 32'h09FF, $sformatf("BANK8 reset 0x%08h", value));
-    read(CAL, value);     check(value == 32'h0010_2020, $sformatf("CAL reset 0x%08h", value));
+    read(CAL, value);     check(value == 32'h0020_2020, $sformatf("CAL reset 0x%08h", value));
     read(CALOVR, value);  check(value == 32'h2020, $sformatf("CALOVR reset 0x%08h", value));
     read(STATUS, value);  check(value == 32'h40, $sformatf("STATUS reset 0x%08h", value));
     read(CALDBG, value);  check(value == 32'h0, $sformatf("CALDBG reset 0x%08h", value));
@@ -341,7 +341,7 @@ module logic_gilda;
     check(error, "write to STATUS gives pslverr");
     transfer(1'b1, CAL, 32'hFFFF_FFFF, unused, error);
     check(error, "write to CAL gives pslverr");
-    read(CAL, value);     check(value == 32'h0010_2020, "CAL unchanged by the refused write");
+    read(CAL, value);     check(value == 32'h0020_2020, "CAL unchanged by the refused write");
 
     write(BANK8, 32'h09FF);
     write(CALOVR, 32'h2020);
@@ -378,7 +378,7 @@ module logic_gilda;
     end_test();
   endtask
 
-  // Strobes and order codes of one finished calibration: five trim decisions, then six SAR
+  // Strobes and order codes of one finished calibration: six trim decisions, then six SAR
   // decisions and the half-code decision in each order, each order on the code the case expects,
   // and the final codes from the orders' half codes
   task automatic check_order_codes(input logic [31:0] debug);
@@ -387,7 +387,7 @@ module logic_gilda;
     logic [31:0] cal;
 
     codes = '{int'(debug[5:0]), int'(debug[13:8]), int'(debug[21:16]), int'(debug[29:24])};
-    check(strobes[0] == 5, $sformatf("%0d trim strobes, expected 5", strobes[0]));
+    check(strobes[0] == 6, $sformatf("%0d trim strobes, expected 6", strobes[0]));
     check(strobes[1] == 7 && strobes[2] == 7,
           $sformatf("pcal strobes %0d in order 0, %0d in order 1", strobes[1], strobes[2]));
     check(strobes[3] == 7 && strobes[4] == 7,
@@ -419,9 +419,9 @@ module logic_gilda;
     n0 = int'(debug[21:16]);
     n1 = int'(debug[29:24]);
     $display("  cal_orders: trim %0d, pcal orders %0d %0d, ncal orders %0d %0d, found %0d %0d",
-             cal[20:16], p0, p1, n0, n1, cal[5:0], cal[13:8]);
+             cal[21:16], p0, p1, n0, n1, cal[5:0], cal[13:8]);
 
-    check(cal[20:16] == 5'(exp_trim), $sformatf("trim %0d, expected %0d", cal[20:16], exp_trim));
+    check(cal[21:16] == 6'(exp_trim), $sformatf("trim %0d, expected %0d", cal[21:16], exp_trim));
     check_order_codes(debug);
     if (orders_differ != 0) begin
       check(p1 > p0, "the residual offset parts the pcal orders");
@@ -771,9 +771,9 @@ module logic_gilda;
     read(CAL, cal);
     read(CALDBG, debug);
     $display("  %s: trim %0d, pcal orders %0d %0d, ncal orders %0d %0d, found %0d %0d, balance %.2f %.2f",
-             name, cal[20:16], debug[5:0], debug[13:8], debug[21:16], debug[29:24], cal[5:0], cal[13:8],
+             name, cal[21:16], debug[5:0], debug[13:8], debug[21:16], debug[29:24], cal[5:0], cal[13:8],
              balance_pcal, balance_ncal);
-    check(cal[20:16] == 5'(exp_trim), $sformatf("trim %0d, expected %0d", cal[20:16], exp_trim));
+    check(cal[21:16] == 6'(exp_trim), $sformatf("trim %0d, expected %0d", cal[21:16], exp_trim));
     check_order_codes(debug);
     check(pcal == cal[5:0] && ncal == cal[13:8], "pins carry CAL");
     check(close_to(int'(cal[5:0]), balance_pcal, 0.75),

@@ -39,7 +39,7 @@ module model_harness #(
 
   // calibration and far-end nets
   logic       cmp_out;
-  logic [4:0] cal_trim;
+  logic [5:0] cal_trim;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   real        vdd_die, vss_die, pad_p, pad_n;
 

@@ -208,7 +208,7 @@ module model_train;
     $display("td = %0d", bank[12:8]);
     $display("pcal = %0d", overridden ? pcal : cal[5:0]);
     $display("ncal = %0d", overridden ? ncal : cal[13:8]);
-    if (!overridden) $display("trim = %0d", cal[20:16]);
+    if (!overridden) $display("trim = %0d", cal[21:16]);
   endtask
 
   initial begin

@@ -10,7 +10,7 @@ module model_unit_checks;
   logic [5:0] pcal, ncal;
   logic       cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
-  logic [4:0] cal_trim;
+  logic [5:0] cal_trim;
   logic       cmp_out;
   real        opt_ma, vdd_die, vss_die, pad_p, pad_n;
 
@@ -62,7 +62,7 @@ module model_unit_checks;
     cal_ncode = 6'(ncode);
     cal_pcode_up = 6'(pcode_up);
     cal_ncode_up = 6'(ncode_up);
-    cal_trim = 5'(trim);
+    cal_trim = 6'(trim);
     #200 cal_clk = 1'b1;
     #200 cal_clk = 1'b0;
     decision = cmp_out;
@@ -72,7 +72,7 @@ module model_unit_checks;
     decide_pair(zero, select, swap, pcode, pcode, ncode, ncode, trim, decision);
   endtask
 
-  // the comparator's sense at trim 16, from the conductance tables
+  // the comparator's sense at trim 32, from the conductance tables
   function automatic real pair(string stem, int code, int code_up);
     return gilda_params::indexed(stem, code) + gilda_params::indexed(stem, code_up);
   endfunction
@@ -118,7 +118,7 @@ module model_unit_checks;
     cal_ncode = '0;
     cal_pcode_up = '0;
     cal_ncode_up = '0;
-    cal_trim = 5'd16;
+    cal_trim = 6'd32;
     por_n = 1'b0;
 
     // divider reset
@@ -200,12 +200,12 @@ module model_unit_checks;
     offset = gilda_params::plusarg_real("cmp_offset", gilda_params::get("cmp_offset"));
     lsb = gilda_params::get("cmp_trim_lsb");
     flip_code = -1;
-    for (int trim = 0; trim < 32; trim++) begin
+    for (int trim = 0; trim < 64; trim++) begin
       decide(1, 0, 0, 0, 0, trim, decision);
       if (!decision && flip_code < 0) flip_code = trim;
     end
     expected_code = 0;
-    while (expected_code < 32 && offset - (expected_code - 16) * lsb > 0.0) expected_code++;
+    while (expected_code < 64 && offset - (expected_code - 32) * lsb > 0.0) expected_code++;
     check("trim_flip", flip_code == expected_code, $sformatf("decision fell at trim %0d, expected %0d", flip_code, expected_code));
 
     // replica A: rcal rises with pcal and crosses vref where the pull-up pair meets Rprec
@@ -214,7 +214,7 @@ module model_unit_checks;
     flips = 0;
     flip_code = -1;
     for (int code = 0; code < 64; code++) begin
-      decide(0, 0, 0, code, 0, 16, decision);
+      decide(0, 0, 0, code, 0, 32, decision);
       if (code > 0 && decision != previous) begin
         flips++;
         flip_code = code;
@@ -223,9 +223,9 @@ module model_unit_checks;
     end
     if (!$test$plusargs("rprec=")) check("replica_a_order0", flips == 1 && flip_code == expected_code && previous,
           $sformatf("%0d flips, at code %0d, expected %0d", flips, flip_code, expected_code));
-    decide(0, 0, 1, expected_code - 1, 0, 16, decision);
+    decide(0, 0, 1, expected_code - 1, 0, 32, decision);
     previous = decision;
-    decide(0, 0, 1, expected_code, 0, 16, decision);
+    decide(0, 0, 1, expected_code, 0, 32, decision);
     if (!$test$plusargs("rprec=") && offset == 0.0)
       check("replica_a_order1_inverted", previous && !decision, "swap gives the opposite sense");
 
@@ -237,7 +237,7 @@ module model_unit_checks;
     flips = 0;
     flip_code = -1;
     for (int code = 0; code < 64; code++) begin
-      decide(0, 1, 0, int'(gilda_params::get("fit_pcal")), code, 16, decision);
+      decide(0, 1, 0, int'(gilda_params::get("fit_pcal")), code, 32, decision);
       if (code > 0 && decision != previous) begin
         flips++;
         flip_code = code;
@@ -250,7 +250,7 @@ module model_unit_checks;
     // half-code pairs: with the second unit a code up, each decision follows the pair's conductance
     misses = 0;
     for (int code = 0; code < 63; code++) begin
-      decide_pair(0, 0, 0, code, code + 1, 0, 0, 16, decision);
+      decide_pair(0, 0, 0, code, code + 1, 0, 0, 32, decision);
       if (decision != above_a(code, code + 1, offset)) misses++;
     end
     if (!$test$plusargs("rprec="))
@@ -260,7 +260,7 @@ module model_unit_checks;
     for (int code = 0; code < 63; code++)
       for (int up = 0; up < 2; up++) begin
         decide_pair(0, 1, 0, int'(gilda_params::get("fit_pcal")), int'(gilda_params::get("fit_pcal")) + 1, code,
-                    code + up, 16, decision);
+                    code + up, 32, decision);
         if (decision != above_b(int'(gilda_params::get("fit_pcal")), int'(gilda_params::get("fit_pcal")) + 1, code,
                                 code + up, offset))
           misses++;
@@ -273,7 +273,7 @@ module model_unit_checks;
       if ($value$plusargs("rprec=%s", fault)) begin
         flips = 0;
         for (int code = 0; code < 64; code++) begin
-          decide(0, 0, 0, code, 0, 16, decision);
+          decide(0, 0, 0, code, 0, 32, decision);
           if (decision != (fault == "open")) flips++;
         end
         check("rprec_fault", flips == 0, $sformatf("+rprec=%s, %0d decisions off the rail", fault, flips));

@@ -28,7 +28,7 @@ module reset_gilda;
   logic [5:0]  pcal, ncal;
   logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
-  logic [4:0]  cal_trim;
+  logic [5:0]  cal_trim;
 
   gilda_logic dut (.*);
 
@@ -73,7 +73,7 @@ module reset_gilda;
     check("cal_ncode", cal_ncode, 6);
     check("cal_pcode_up", cal_pcode_up, 6);
     check("cal_ncode_up", cal_ncode_up, 6);
-    check("cal_trim", cal_trim, 5);
+    check("cal_trim", cal_trim, 6);
     check("cal_clk", cal_clk, 1);
   endtask
 

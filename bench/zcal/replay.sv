@@ -8,11 +8,11 @@ module zcal_replay;
   logic       cmp_out = 1'b0;
   logic       cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
-  logic [4:0] cal_trim;
+  logic [5:0] cal_trim;
   logic [1:0] phase;
   logic       busy, done, fail, retried;
   logic [5:0] pcal, ncal, pcal_order0, pcal_order1, ncal_order0, ncal_order1;
-  logic [4:0] trim;
+  logic [5:0] trim;
 
   int record [0:511][0:8];
   int count, expected_pcal, expected_ncal, expected_trim, expected_fail;
