@@ -41,8 +41,8 @@ EMPHASIS_SIZES = (1, 2, 4, 8)
 # it, because the charge of a transition depends on the pulse.
 CHARGE_TD_TARGET = 27e-12
 
-# The comparator's thresholds are bisections on v(inp) - v(inn): code 16 inside the centre window, codes 0
-# and 31 at a distance from it inside the end window. A threshold within one bisection step of its window's
+# The comparator's thresholds are bisections on v(inp) - v(inn): code 32 inside the centre window, codes 0
+# and 63 at a distance from it inside the end window. A threshold within one bisection step of its window's
 # edge was not found.
 CMP_CENTRE_WINDOW = (-10e-3, 10e-3)
 CMP_CENTRE_STEPS = 9

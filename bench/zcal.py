@@ -39,17 +39,15 @@ EXTRA_SAMPLE_CORNERS = ("ss",)
 
 # gilda_zcal's own constants
 SPREAD_MAX = 4
-RESET_CODES = {"pcal": 32, "ncal": 32, "trim": 16}
+RESET_CODES = {"pcal": 32, "ncal": 32, "trim": 32}
 
 # one decision: the clock rises once the inputs have settled, and the output is read 1 ns later
 DECISION_DELAY = 0.1e-9
 DECISION_READ = 1.1e-9
 # A decision whose transient stops is run again at the next smaller largest step.
 DECISION_STEPS = ("5p", "2p", "1p")
-NODE_OHM = 775.0
-VREF_OHM = 10e3
 
-# the search for the offset left after the trim
+# the search for the offset left after the trim, about the inputs' own difference
 OFFSET_RANGE = 12e-3
 OFFSET_STEPS = 8
 
@@ -163,30 +161,29 @@ class Circuits:
             "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
             "rprec": RPREC}))
         self.comparator = Session(folder, "decide", filled("decide.sp", {
-            "setup": setup + "\n" + copies, "cmp": names["xcmp"], "clock_delay": DECISION_DELAY,
-            "node_ohm": NODE_OHM, "vref_ohm": VREF_OHM}))
+            "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
+            "cmp": names["xcmp"], "rprec": RPREC, "clock_delay": DECISION_DELAY}))
 
     def bits(self, session, prefix, code, width):
         for bit in range(width):
             session.command(f"alter v{prefix}{bit} {self.vdd * ((code >> bit) & 1):.6g}")
 
+    def select(self, session, zero, sel, pcode, pcode_up, ncode, ncode_up):
+        self.bits(session, "pa", pcode, 6)
+        self.bits(session, "pb", pcode_up, 6)
+        self.bits(session, "na", ncode, 6)
+        self.bits(session, "nb", ncode_up, 6)
+        session.command(f"alter vzero {self.vdd * zero:.6g}")
+        session.command(f"alter vsel {self.vdd * sel:.6g}")
+
     def decide(self, zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim):
-        self.bits(self.replica, "pa", pcode, 6)
-        self.bits(self.replica, "pb", pcode_up, 6)
-        self.bits(self.replica, "na", ncode, 6)
-        self.bits(self.replica, "nb", ncode_up, 6)
-        self.replica.command(f"alter vzero {self.vdd * zero:.6g}")
-        self.replica.command(f"alter vsel {self.vdd * sel:.6g}")
-        self.replica.command("op")
-        node, vref = self.replica.value("v(node)"), self.replica.value("v(vref)")
+        self.select(self.comparator, zero, sel, pcode, pcode_up, ncode, ncode_up)
+        return self.compare(swap, trim)
 
-        return self.compare(swap, trim, node, vref), node, vref
-
-    def compare(self, swap, trim, node, vref):
-        self.bits(self.comparator, "t", trim, 5)
+    def compare(self, swap, trim, shift=0.0):
+        self.bits(self.comparator, "t", trim, 6)
         self.comparator.command(f"alter vswap {self.vdd * swap:.6g}")
-        self.comparator.command(f"alter vnode {node:.9g}")
-        self.comparator.command(f"alter vref {vref:.9g}")
+        self.comparator.command(f"alter vshift {shift:.9g}")
         for step in DECISION_STEPS:
             try:
                 self.comparator.command(f"tran {step} {DECISION_READ + DECISION_DELAY:.6g} 0 {step}")
@@ -213,19 +210,27 @@ class Circuits:
             levels.append(self.replica.value("v(node)"))
         return abs(levels[1] - levels[0])
 
-    def trimmed_offset(self, trim):
-        """The comparator's input offset at the found trim, by bisection between the search's ends."""
-        middle = self.vdd / 2
-        low, high = -OFFSET_RANGE, OFFSET_RANGE
-        if self.compare(0, trim, middle + low, middle) or not self.compare(0, trim, middle + high, middle):
+    def offset_left(self, trim, zero, sel, pcode, ncode):
+        """The comparator's input offset at the found trim, as one of the calibration's phases selects
+        its input, by bisection on inn about the inputs' own difference.
+
+        Out goes high where v(node) - v(inn) + offset > 0, so the offset is the shift of inn that
+        balances it less the node's own distance from vref.
+        """
+        self.select(self.comparator, zero, sel, pcode, pcode, ncode, ncode)
+        self.comparator.command("alter vshift 0")
+        self.comparator.command("op")
+        apart = self.comparator.value("v(node)") - self.comparator.value("v(vref)")
+        low, high = apart - OFFSET_RANGE, apart + OFFSET_RANGE
+        if not self.compare(0, trim, low) or self.compare(0, trim, high):
             raise BenchFailed(f"the offset left after the trim is outside +-{OFFSET_RANGE * 1e3:.0f} mV")
         for _ in range(OFFSET_STEPS):
             between = (low + high) / 2
-            if self.compare(0, trim, middle + between, middle):
-                high = between
-            else:
+            if self.compare(0, trim, between):
                 low = between
-        return -(low + high) / 2
+            else:
+                high = between
+        return (low + high) / 2 - apart
 
     def close(self):
         self.replica.close()
@@ -269,7 +274,7 @@ def gilda_zcal(decide):
     orders = {}
     for attempt in range(2):
         work = 0
-        for bit in range(4, -1, -1):
+        for bit in range(5, -1, -1):
             trial = work | (1 << bit)
             if ask(1, 0, 0, codes["pcal"], codes["pcal"], codes["ncal"], codes["ncal"], trial):
                 work = trial
@@ -319,10 +324,13 @@ def calibrate(context, index, seed):
         context["cells"], {"xvref": "vref", "xreplica": "replica", "xcmp": "cmp"}, seed, overrides)
     circuits = Circuits(context, folder, copies, names, vdd)
     try:
-        codes, failed, retried, orders, record = gilda_zcal(lambda *controls: circuits.decide(*controls)[0])
+        codes, failed, retried, orders, record = gilda_zcal(circuits.decide)
         code_volts = min(circuits.code_step(0, codes["pcal"], codes["ncal"]),
                          circuits.code_step(1, codes["pcal"], codes["ncal"]))
-        residual = circuits.trimmed_offset(codes["trim"])
+        # offset left in the trim's own phase and in both replicas' phases at the found codes
+        residuals = [circuits.offset_left(codes["trim"], zero, sel, codes["pcal"], codes["ncal"])
+                     for zero, sel in ((1, 0), (0, 0), (0, 1))]
+        residual = max(residuals, key=abs)
         reruns = circuits.rerun
     finally:
         circuits.close()
@@ -332,6 +340,7 @@ def calibrate(context, index, seed):
                           f"at {mismatches} points; see {folder / 'replay.log'}")
     pcal, ncal, trim = codes["pcal"], codes["ncal"], codes["trim"]
     order_text = " ".join(str(code) for pair in orders.values() for code in pair)
+    spread = max(abs(first - second) for first, second in orders.values())
 
     # sides and replica step at the found codes
     side_copies, side_names, _ = mismatch.flattened(
@@ -357,11 +366,12 @@ def calibrate(context, index, seed):
 
     errors = {key: error_pct(value) for key, value in impedance.items()}
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
-            "ncal": ncal, "trim": trim, "orders": order_text, "decisions": len(record), "reruns": reruns,
+            "ncal": ncal, "trim": trim, "orders": order_text, "order_spread_codes": spread,
+            "decisions": len(record), "reruns": reruns,
             **{f"zout_{key}_ohm": value for key, value in impedance.items()},
             "worst_error_pct": max(errors.values(), key=abs),
-            "trimmed_offset_mv": residual * 1e3, "code_mv": code_volts * 1e3,
-            "trimmed_offset_codes": residual / code_volts}
+            "offset_left_mv": residual * 1e3, "code_mv": code_volts * 1e3,
+            "offset_left_codes": residual / code_volts}
 
 
 def setup(args):
@@ -439,15 +449,16 @@ def main():
     for row in results:
         print(f"{row['sample']:6d} {row['pcal']:4d} {row['ncal']:4d} {row['trim']:4d} {row['orders']:>11} "
               f"{row['zout_p_high_ohm']:.2f} {row['zout_p_low_ohm']:.2f} {row['zout_n_high_ohm']:.2f} "
-              f"{row['zout_n_low_ohm']:.2f} {row['trimmed_offset_codes']:+.2f}")
+              f"{row['zout_n_low_ohm']:.2f} {row['offset_left_codes']:+.2f}")
     worst = max(results, key=lambda row: abs(row["worst_error_pct"]))
-    worst_offset = max(results, key=lambda row: abs(row["trimmed_offset_codes"]))
+    worst_offset = max(results, key=lambda row: abs(row["offset_left_codes"]))
     print(f"zout_error_pct = {abs(worst['worst_error_pct']):.3f}")
     print(f"zout_worst_sample = {worst['sample']}")
     print(f"samples = {sum(row['done'] for row in results)}")
     print(f"calibration_failures = {sum(1 - row['done'] for row in results)}")
-    print(f"trimmed_offset_codes = {abs(worst_offset['trimmed_offset_codes']):.3f}")
-    print(f"trimmed_offset_mv = {abs(worst_offset['trimmed_offset_mv']):.3f}")
+    print(f"order_spread_codes = {max(row['order_spread_codes'] for row in results)}")
+    print(f"offset_left_codes = {abs(worst_offset['offset_left_codes']):.3f}")
+    print(f"offset_left_mv = {abs(worst_offset['offset_left_mv']):.3f}")
     print(f"decisions_rerun = {sum(row['reruns'] for row in results)}")
     print(f"pcal_min = {min(row['pcal'] for row in results)}")
     print(f"pcal_max = {max(row['pcal'] for row in results)}")
