@@ -42,8 +42,8 @@ AIMS = {
 
 # Command benches have no deck to read their figures from, so the rows' figures and these are expected.
 FIGURES = {
-    "zcal": ["zout_error_pct", "zout_worst_sample", "samples", "calibration_failures", "trimmed_offset_codes",
-             "pcal_min", "pcal_max", "ncal_min", "ncal_max", "cpu_s"],
+    "zcal": ["zout_error_pct", "zout_worst_sample", "samples", "calibration_failures", "order_spread_codes",
+             "offset_left_codes", "pcal_min", "pcal_max", "ncal_min", "ncal_max", "cpu_s"],
     "lane": ["cpu_s"],
 }
 
@@ -55,8 +55,9 @@ NOTES = {
     "predrv": "PRBS7 at 16 Gb/s, cal code 25 and every group on. Figures without a prefix have every emphasis "
               "bit set, noemph_ figures none, and notog_ figures none with tog held as well.",
     "zcal": "The calibration on transistors over 30 mismatch samples (seeds 0 to 29), replayed into gilda_zcal "
-            "in Icarus. zout_error_pct is the worst side, state and sample, trimmed_offset_codes the largest "
-            "comparator offset left after the trim, in codes of the replica's step.",
+            "in Icarus. zout_error_pct is the worst side, state and sample, order_spread_codes the largest "
+            "distance between two input orders' codes, and offset_left_codes the largest comparator offset "
+            "left after the trim, in codes of the replica's step.",
     "lane": "PRBS7 at 16 Gb/s through the whole lane on transistors, with the codes trained on the model fitted "
             "at the same corner. The rows at tt or ss alone judge none of these corners.",
 }

@@ -328,9 +328,9 @@ def calibrate(context, index, seed):
         code_volts = min(circuits.code_step(0, codes["pcal"], codes["ncal"]),
                          circuits.code_step(1, codes["pcal"], codes["ncal"]))
         # offset left in the trim's own phase and in both replicas' phases at the found codes
-        residuals = [circuits.offset_left(codes["trim"], zero, sel, codes["pcal"], codes["ncal"])
-                     for zero, sel in ((1, 0), (0, 0), (0, 1))]
-        residual = max(residuals, key=abs)
+        residuals = {phase: circuits.offset_left(codes["trim"], zero, sel, codes["pcal"], codes["ncal"])
+                     for phase, zero, sel in (("trim", 1, 0), ("pcal", 0, 0), ("ncal", 0, 1))}
+        residual = max(residuals.values(), key=abs)
         reruns = circuits.rerun
     finally:
         circuits.close()
@@ -370,6 +370,7 @@ def calibrate(context, index, seed):
             "decisions": len(record), "reruns": reruns,
             **{f"zout_{key}_ohm": value for key, value in impedance.items()},
             "worst_error_pct": max(errors.values(), key=abs),
+            **{f"offset_left_{phase}_mv": value * 1e3 for phase, value in residuals.items()},
             "offset_left_mv": residual * 1e3, "code_mv": code_volts * 1e3,
             "offset_left_codes": residual / code_volts}
 
