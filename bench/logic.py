@@ -27,7 +27,7 @@ R_PREC = 1550.0
 OFFSET_STEPS = 2.9
 
 # Targets between two codes: Rprec puts pcal's balance a fraction of a code above the code below
-# the typical balance, and the offset leaves 0.9, 0.45 or 0.25 of a trim step after the trim. Every
+# the typical balance, and the offset leaves 0.9, 0.6 or 0.25 of a trim step after the trim. Every
 # case checks each order and the final code against the rule and the final code within 0.75 code
 # of balance. The last flag says whether the final code is also the nearest code. In
 # cal_between_not_nearest it is not: the orders' half codes 50 and 51 around a balance of 25.40 give
@@ -35,7 +35,7 @@ OFFSET_STEPS = 2.9
 BETWEEN = {
     "cal_between_low": (0.3, OFFSET_STEPS, True),
     "cal_between_high": (0.7, OFFSET_STEPS, True),
-    "cal_between_mid_offset": (0.3, 2.45, True),
+    "cal_between_mid_offset": (0.3, 2.6, True),
     "cal_between_not_nearest": (0.4, 2.25, False),
 }
 

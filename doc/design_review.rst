@@ -236,7 +236,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Logic bench (``signoff sim signoff/gilda.toml logic``, model with typical parameters), with
        pcal's balance set between two codes through Rprec. cal_between_low (balance 25.30) and
        cal_between_high (25.70) with 0.9 of a trim step left, and cal_between_mid_offset (25.30,
-       0.45 of a step left), put pcal and ncal on their nearest codes (25 and 25, 26 and 26, 25
+       0.6 of a step left), put pcal and ncal on their nearest codes (25 and 25, 26 and 26, 25
        and 25). cal_between_not_nearest (25.40, 0.25 of a step left) keeps a miss that the rule
        leaves, with pcal at 26. Every case checks each order's code and the final codes against the
        rule and within 0.75 code of balance. Computed over balances and residual offsets spread

@@ -358,8 +358,8 @@ corner's schematic netlist, each stepping its codes inside one run on ideal supp
 conductance against pcal and ncal, the static levels of both sides for every state and wake stage,
 t_d and gate edges against td at the unit gates, the serialiser's delay, duty error and current,
 the charge per UI with and without a data transition (predriver, dummy and both sides, pads
-open), and the comparator's offset at trim 16 and its mean trim step, by bisection at trim codes
-16, 0 and 31. A group's code moves the pads only just after its own edge, since a disabled unit holds
+open), and the comparator's offset at trim 32 and its mean trim step, by bisection at trim codes
+32, 0 and 63. A group's code moves the pads only just after its own edge, since a disabled unit holds
 its group's steady level, so those levels are measured at emphasis codes 0, 5, 10 and 15 and taken
 as linear between them, with code 8 as a check, and every other state and group is run at code 0
 with code 15 as a check. The output resistance comes from one `ac` run a state. The timing run
@@ -423,7 +423,7 @@ the logic calibrates (cal_on).
 | cell | what it is |
 |---|---|
 | `replica` | replica A, the pull-ups of two units into the rcal pad, where the precision resistor Rprec returns to ground; replica B, two pull-ups against two pull-downs at an internal node rint; the input select of the comparator (rcal, rint, or vref for the trim) |
-| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 5-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
+| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
 | `vref` | half the supply from two equal 20 kohm resistors with 1 pF |
 
 Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at
@@ -444,7 +444,7 @@ deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
   the replicas and vref at DC and gives the comparator's input levels; a second holds the
   comparator, which decides in a 1.2 ns transient from those levels through the replica's 775 ohm
   and vref's 10 kohm and 1 pF. The recorded decisions are then played into gilda_zcal itself in
-  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 33
+  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 34
   strobes and end with the same codes, or the sample fails.
 - the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load
   current of VDD/4 over 50 ohm (3.5 mA at tt) +-2 mA out of each pad with every unit driving high, and into it with every
@@ -522,7 +522,7 @@ A time-out sets STATUS.timeout and ends in fail.
 
 ### Calibration
 
-The comparator is trimmed first with both inputs on vref (cal_zero). A 5-bit SAR on cal_trim
+The comparator is trimmed first with both inputs on vref (cal_zero). A 6-bit SAR on cal_trim
 keeps the largest trim code that still reads high, so the offset left is positive and below one
 trim step. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
 then with cal_swap set, where the logic inverts each decision. Replica B, with the found pcal on
@@ -535,7 +535,7 @@ of balance, and it misses the nearest code in about 12.5 % of evenly spread bala
 (computed), where the offset left is about a quarter or three quarters of a code. Each order's
 own code, c or c + 1, is kept in CAL for the checks. Each decision gets 8 pclk cycles of settling
 and a strobe of 4 cycles on cal_clk, and cmp_out is read through two flops at the end of the
-strobe. A whole run is 33 decisions, 412 pclk cycles (2.1 us at 200 MHz).
+strobe. A whole run is 34 decisions, 424 pclk cycles (2.1 us at 200 MHz).
 
 A code of 0 or 63 in either order, or two orders more than 4 codes apart, fails the run. The
 calibration then starts again from the trim, once. A second failure sets STATUS.cal_fail, the
@@ -581,7 +581,7 @@ from its all-ones seed at every wake.
 | td, rise, fall | out | 5, 4, 4 | wclk | codes of the bank in use |
 | pcal, ncal | out | 6, 6 | pclk | lane calibration codes |
 | cal_on, cal_zero, cal_sel, cal_swap | out | 1 each | pclk | replicas and comparator on, trim phase, replica B, input order swapped |
-| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 5 | pclk | replica codes of the first units and offset trim (16 is no correction) |
+| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 6 | pclk | replica codes of the first units and offset trim (32 is no correction) |
 | cal_pcode_up, cal_ncode_up | out | 6, 6 | pclk | codes of the replicas' second units, one up during the half-code decision |
 | cal_clk | out | 1 | pclk | comparator strobe |
 | cmp_out | in | 1 | async | comparator decision |
@@ -595,7 +595,7 @@ APB3, byte addresses, 32 bits. Bits not listed read 0 and ignore writes.
 | 0x00 | CTRL | rw | [0] start, [1] rate (1: 8 Gb/s), [2] prbs_en, [3] prbs31, [4] cal_override | 0x00000000 |
 | 0x04 | BANK16 | rw | [3:0] rise, [7:4] fall, [12:8] td, used at 16 Gb/s | 0x000009FF (rise 15, fall 15, td 9) |
 | 0x08 | BANK8 | rw | same fields, used at 8 Gb/s | 0x000009FF |
-| 0x0C | CAL | ro | [5:0] pcal found, [13:8] ncal found, [20:16] trim found | 0x00102020 |
+| 0x0C | CAL | ro | [5:0] pcal found, [13:8] ncal found, [21:16] trim found | 0x00202020 |
 | 0x10 | CALOVR | rw | [5:0] pcal, [13:8] ncal | 0x00002020 |
 | 0x14 | STATUS | ro | [0] ready, [1] cal_done, [2] cal_fail, [3] ckw_missing, [4] timeout, [5] retried, [6] idle, [7] rate in use, [11:8] sequencer state | 0x00000040 |
 | 0x18 | CALDBG | ro | [5:0] pcal order 0, [13:8] pcal order 1, [21:16] ncal order 0, [29:24] ncal order 1 | 0x00000000 |
@@ -618,7 +618,7 @@ the build or a case cannot run or a test does not report.
 |---|---|---|---|
 | main | +cmp_offset (2.9 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
 | | | bring_up | ready with cal_done and no failure flag, pcal and ncal equal to the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
-| | | cal_orders | trim as expected, 5 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
+| | | cal_orders | trim as expected, 6 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
 | | | prbs7 | 1280 bits on d against PRBS7 |
 | | | prbs31 | PRBS31 on d from its seed, at least 2000 bits |
 | | | idle_wake | en and every group off in idle, the wake steps at their word clocks, the first host word taken at most 26 word clocks after txidle falls, PRBS7 filler from the seed while the host word is zero, codes kept |
@@ -631,7 +631,7 @@ the build or a case cannot run or a test does not report.
 | | | override_rail | a rail code in CALOVR refused with cal_fail, the pins keep their codes |
 | | | restart | start cleared during the pcal search stops the calibration, and the next start calibrates at once |
 | cal_between_low, cal_between_high | +cmp_offset (2.9 trim steps), +rprec_ohm | the same | pcal's balance at 25.30 and 25.70 with 0.9 of a trim step left: each order and the final codes by the rule, the final codes on the nearest code and within 0.75 code of balance |
-| cal_between_mid_offset | +cmp_offset (2.45 steps), +rprec_ohm | the same | balance 25.30 with 0.45 of a step left, the nearest code, which rounding each order first misses |
+| cal_between_mid_offset | +cmp_offset (2.6 steps), +rprec_ohm | the same | balance 25.30 with 0.6 of a step left, the nearest code, which rounding each order first misses |
 | cal_between_not_nearest | +cmp_offset (2.25 steps), +rprec_ohm | the same | balance 25.40 with 0.25 of a step left: the rule gives 26, a miss it leaves, within 0.75 code |
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks

@@ -94,8 +94,8 @@ these keys and stops on any that is missing:
 | `td_rise_c`, `td_fall_c`, `td_rise_short_c`, `td_fall_short_c`, `gate_tr`, `gate_tf`, `pulse_skew`, `gate_rise_lag`, `side_skew` | pulse |
 | `ser_delay`, `ser_dcd` | serialiser |
 | `q_ui_trans`, `q_ui_notrans` | predriver charge |
-| `cmp_offset` | comparator: offset at trim 16 in V, fitted on the nominal comparator with swap low; out goes high when v(inp) - v(inn) + offset - (trim - 16) * lsb > 0 |
-| `cmp_trim_lsb` | comparator: trim step in V a code, the mean over codes 0 to 31 of the nominal comparator |
+| `cmp_offset` | comparator: offset at trim 32 in V, fitted on the nominal comparator with swap low; out goes high when v(inp) - v(inn) + offset - (trim - 32) * lsb > 0 |
+| `cmp_trim_lsb` | comparator: trim step in V a code, the mean over codes 0 to 63 of the nominal comparator |
 | `decap_cdirect`, `decap_cdamped`, `decap_rdamp` | supply: the lane's decap split, stated from its defaults in `lane/lane.sp`, before cscale and rscale |
 
 An optional `q_ui_notrans_nodummy` gives the charge of a quiet UI with the dummy off. Without it
