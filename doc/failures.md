@@ -310,6 +310,10 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **The 5-bit trim cannot hold the trimmed offset within one code.** The trim search keeps the last code at which out is high, so the offset left after it lies between zero and one local trim step. To reach the input pair's 2-sigma case (+30 and -30 mV on the two input devices, 60 mV) and the worst of 30 seeds (50 mV) at every corner with 31 steps, a step must be about 4.5 mV, while a calibration code is 2.6 mV at ss and 3.5 mV at tt. In the seed study (seeds 0 to 29 and the 2-sigma case, built cell) the worst trimmed offset was 4.31 mV (1.23 codes) at tt, 4.95 mV (1.90 codes) at ss and 4.60 mV (1.28 codes) at ff, with every sample inside the trim's reach. A step of 2.6 mV at ss would reach only about 40 mV. A sixth trim bit at the same reach would halve the step; it changes the cell's ports and the logic's trim search, and is not built.
 
+**The integrating capacitors took four sizes before a 6-bit step sat under one replica code.** Bit 5 adds 32 units of the same switch, capacitor and wire. On the 4.5 fF integrating capacitors it gave a mean step of 3.3 mV at ss (nominal cell, bisection at codes 0, 31, 32 and 63), since the added units load both x nodes. With 8 fF the mean step at ss was 2.6 mV, and with 10 fF 2.31 mV, but the end steps (0 to 1, 62 to 63) were 2.56 and 2.53 mV, over the replica's 2.5 mV at ss. Halving the unit capacitor barely helps, because a unit's wire load (0.15 fF) and its switch and park drains weigh more than its 0.1 fF: 0.05 fF with 7 fF gave 2.50 mV against 2.60 mV for 0.1 fF with 8 fF. The cell keeps 0.1 fF units and takes 11 fF, which gives 2.06 to 2.44 mV a step at ss over -70 to +68 mV (`signoff sim signoff/blocks.toml cmp --corner ss`, schematic, nominal devices) and 2.17 mV at tt (`make params`). A decision 1 mV past the threshold now takes 754 ps at ss, against 1.1 ns to the bench's read. A smaller step would not reach far enough: the ss mismatch run trimmed at codes 5 to 52, about -59 to +44 mV.
+
+**A 2.2 mV trim step keeps the offset left under a code, but not the orders under 2 codes.** With the 6-bit trim the offset left after the trim is at most 0.64 codes at tt and 0.96 codes at ss (zcal bench, schematic, 2 workers). It lies between zero and one step, and the two orders' thresholds sit twice that apart, up to 1.3 codes at tt and 1.9 codes at ss. Nearest codes of two thresholds more than a code apart can differ by 2, and the replica's uneven steps under mismatch (a code moved the node by 2.32 to 2.72 mV over the ss samples) can add one more. The orders' codes were up to 2 apart at tt (6 of 30 samples) and 3 at ss (4 of 31). The offset measured in the trim's own phase and in both replicas' phases agreed within 0.4 mV, so the replicas' real input select and rint's load add little kickback. Orders always within one code would need an offset left under about half a code (1.2 mV at ss), which 6 bits cannot give over the reach the samples need.
+
 ## Crossed corners
 
 **The predriver bench lost its operating point at -5 C.** `signoff sim signoff/crossed.toml predrv` (schematic, commit b06eeaf) stopped at ss_cold and ff_rc_high before its transient began. Gmin stepping, source stepping and the transient operating point all failed with every node at NaN. The locked ff corner stopped the same way, so the bench had never given ff figures. An operating point of the ss_cold deck at 25 C failed as well, and `rshunt=1e10` carried only the first of the three passes. The bench now starts as the dline and emph benches do: the four supplies ramp up from zero over 100 ps, the transient runs with `uic`, and the supply level is read as the largest value of vddpre, whose first point is now zero. The first UI window opens 570 ps in, long after the ramp. At tt (`signoff sim signoff/blocks.toml predrv --corner tt`) every figure is the earlier one within 0.004 ps, 0.04 fC and 0.001 mW, except tog's input load, which moved from 3.015 to 3.003 fF. At ff_hot and ss_rc_low the crossed runs repeat the earlier ones within 0.012 ps and 0.15 fC. The bench now gives figures at ff and at every crossed corner:
