@@ -50,13 +50,13 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - serious
      - Offset trim with both inputs on vref before the SAR; 6-bit cal legs over 0.5 to 1.75 times
        the nominal conductance; the SAR returns the nearest code; a rail code fails the calibration.
-     - The comparator (``cells/cmp.sp``) trims 5 bits in steps of 4.6 to 4.9 mV over about
-       -74 to +69 mV at tt (``signoff sim signoff/blocks.toml cmp``). In the zcal bench every
+     - The comparator (``cells/cmp.sp``) trims 6 bits in steps of 2.06 to 2.44 mV over
+       -70 to +68 mV at ss (``signoff sim signoff/blocks.toml cmp --corner ss``). In the zcal bench every
        sample trims, none ends an order on a rail, and the 2-sigma input-pair sample at ss (sample
        30) calibrates like the others. The offset left after the trim is below one trim step, which
-       is up to 1.24, 1.98 and 1.02 codes of the replica's own step at tt, ss and ff,
-       over the one code the plan budgeted (``signoff/pending``, cmp_trim_residual); the two orders
-       cancel it (R15). The logic bench's ``cal_orders`` test checks the logic with a 2.9-step
+       is up to 0.64, 0.96 and 0.60 codes of the replica's own step at tt, ss and ff, under the
+       one code the plan budgeted; the two orders cancel it (R15), and their codes still sit up to
+       3 apart at ss (``signoff/pending``, cmp_trim_residual). The logic bench's ``cal_orders`` test checks the logic with a 2.9-step
        comparator offset on the model.
    * - R4
      - wclk came after the idle gate, so in idle the sequencer lost its clock and the lane never woke.

@@ -312,7 +312,7 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **The integrating capacitors took four sizes before a 6-bit step sat under one replica code.** Bit 5 adds 32 units of the same switch, capacitor and wire. On the 4.5 fF integrating capacitors it gave a mean step of 3.3 mV at ss (nominal cell, bisection at codes 0, 31, 32 and 63), since the added units load both x nodes. With 8 fF the mean step at ss was 2.6 mV, and with 10 fF 2.31 mV, but the end steps (0 to 1, 62 to 63) were 2.56 and 2.53 mV, over the replica's 2.5 mV at ss. Halving the unit capacitor barely helps, because a unit's wire load (0.15 fF) and its switch and park drains weigh more than its 0.1 fF: 0.05 fF with 7 fF gave 2.50 mV against 2.60 mV for 0.1 fF with 8 fF. The cell keeps 0.1 fF units and takes 11 fF, which gives 2.06 to 2.44 mV a step at ss over -70 to +68 mV (`signoff sim signoff/blocks.toml cmp --corner ss`, schematic, nominal devices) and 2.17 mV at tt (`make params`). A decision 1 mV past the threshold now takes 754 ps at ss, against 1.1 ns to the bench's read. A smaller step would not reach far enough: the ss mismatch run trimmed at codes 5 to 52, about -59 to +44 mV.
 
-**A 2.2 mV trim step keeps the offset left under a code, but not the orders under 2 codes.** With the 6-bit trim the offset left after the trim is at most 0.64 codes at tt and 0.96 codes at ss (zcal bench, schematic, 2 workers). It lies between zero and one step, and the two orders' thresholds sit twice that apart, up to 1.3 codes at tt and 1.9 codes at ss. Nearest codes of two thresholds more than a code apart can differ by 2, and the replica's uneven steps under mismatch (a code moved the node by 2.32 to 2.72 mV over the ss samples) can add one more. The orders' codes were up to 2 apart at tt (6 of 30 samples) and 3 at ss (4 of 31). The offset measured in the trim's own phase and in both replicas' phases agreed within 0.4 mV, so the replicas' real input select and rint's load add little kickback. Orders always within one code would need an offset left under about half a code (1.2 mV at ss), which 6 bits cannot give over the reach the samples need.
+**A 2.2 mV trim step keeps the offset left under a code, but not the orders under 2 codes.** With the 6-bit trim the offset left after the trim is at most 0.64 codes at tt, 0.96 at ss and 0.60 at ff (`signoff sim signoff/gilda.toml zcal` at each corner, commit 8417efd, schematic). It lies between zero and one step, and the two orders' thresholds sit twice that apart, up to 1.3 codes at tt and 1.9 codes at ss. Nearest codes of two thresholds more than a code apart can differ by 2, and the replica's uneven steps under mismatch (a code moved the node by 2.32 to 2.72 mV over the ss samples) can add one more. The orders' codes were up to 2 apart at tt (6 of 30 samples), 3 at ss (4 of 31) and 1 at ff. The offset measured in the trim's own phase and in both replicas' phases agreed within 0.4 mV, so the replicas' real input select and rint's load add little kickback. Orders always within one code would need an offset left under about half a code (1.2 mV at ss), which 6 bits cannot give over the reach the samples need.
 
 ## Crossed corners
 
