@@ -429,9 +429,9 @@ the logic calibrates (cal_on).
 Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at
 their nominal 3100 ohm against it put rcal at VDD/2. The second unit of each replica takes its own
 code (cal_pcode_up, cal_ncode_up), one up from the first during the half-code decision that ends
-each input order (see Calibration, below). The comparator's trim step is 2.06 to 2.44 mV at ss, and
-it reaches -70 to +68 mV there (`signoff sim signoff/blocks.toml cmp --corner ss`, schematic,
-nominal devices); the fit's mean step at tt is 2.17 mV. A code moves the replica node by VDD/4 of its relative conductance
+each input order (see Calibration, below). The comparator's trim step is 2.06 to 2.36 mV at tt,
+2.06 to 2.44 mV at ss and 1.99 to 2.59 mV at ff, and it reaches -69 to +67 mV at tt
+(`signoff sim signoff/blocks.toml cmp`, schematic, nominal devices, commit 3f95ac1). A code moves the replica node by VDD/4 of its relative conductance
 step, 3.4 to 3.5 mV at tt and 2.5 to 2.7 mV at ss.
 
 The zcal bench (`bench/zcal.py`) runs the calibration on transistors over 30 mismatch samples at
