@@ -27,7 +27,7 @@ R_PREC = 1550.0
 OFFSET_STEPS = 2.9
 
 # Targets between two codes: Rprec puts pcal's balance a fraction of a code above the code below
-# the typical balance, and the offset leaves 0.9, 0.45 or 0.25 of a trim step after the trim. Every
+# the typical balance, and the offset leaves 0.9, 0.6 or 0.25 of a trim step after the trim. Every
 # case checks each order and the final code against the rule and the final code within 0.75 code
 # of balance. The last flag says whether the final code is also the nearest code. In
 # cal_between_not_nearest it is not: the orders' half codes 50 and 51 around a balance of 25.40 give
@@ -35,7 +35,7 @@ OFFSET_STEPS = 2.9
 BETWEEN = {
     "cal_between_low": (0.3, OFFSET_STEPS, True),
     "cal_between_high": (0.7, OFFSET_STEPS, True),
-    "cal_between_mid_offset": (0.3, 2.45, True),
+    "cal_between_mid_offset": (0.3, 2.6, True),
     "cal_between_not_nearest": (0.4, 2.25, False),
 }
 
@@ -128,8 +128,8 @@ def expected_codes(values, offset, r_prec=R_PREC):
     step = param(values, "cmp_trim_lsb")
 
     # The largest trim code that still reads high with both inputs on vref
-    trim = max((code for code in range(32) if offset - (code - 16) * step > 0), default=0)
-    residual = offset - (trim - 16) * step
+    trim = max((code for code in range(64) if offset - (code - 32) * step > 0), default=0)
+    residual = offset - (trim - 32) * step
     low, high = vdd / 2 - residual, vdd / 2 + residual
 
     # Replica A: rcal = vdd R G / (1 + R G) against threshold v gives G = v / (R (vdd - v))
@@ -284,7 +284,7 @@ def main():
         "main": [f"+cmp_offset={offset:.6e}", "+orders_differ=1"] + code_arguments(main_codes),
         "rprec_open": ["+rprec=open"] + code_arguments(stated_codes),
         "rprec_short": ["+rprec=short"] + code_arguments(stated_codes),
-        "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=16),
+        "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=32),
         "override": code_arguments(stated_codes),
     }
 

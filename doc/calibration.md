@@ -7,20 +7,20 @@ the logic calibrates (cal_on).
 | cell | what it is |
 |---|---|
 | `replica` | replica A, the pull-ups of two units into the rcal pad, where the precision resistor Rprec returns to ground; replica B, two pull-ups against two pull-downs at an internal node rint; the input select of the comparator (rcal, rint, or vref for the trim) |
-| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 5-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
+| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
 | `vref` | half the supply from two equal 20 kohm resistors with 1 pF |
 
 Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at their
 nominal 3100 ohm against it put rcal at VDD/2. The second unit of each replica takes its own code
 (cal_pcode_up, cal_ncode_up), one up from the first during the half-code decision that ends each
-input order (see Calibration in the logic, below). The comparator's trim step is 4.6 mV at tt, 4.7
-mV at ss and 4.9 mV at ff, and it reaches -74 to +69 mV at tt (`signoff sim bench/studies/blocks.toml
-cmp`, schematic, nominal devices). A code moves the replica node by VDD/4 of its relative
+input order (see Calibration in the logic, below). The comparator's trim step is 2.06 to 2.36 mV at
+tt, 2.06 to 2.44 mV at ss and 1.99 to 2.59 mV at ff, and it reaches -69 to +67 mV at tt (`signoff sim
+bench/studies/blocks.toml cmp`, schematic, nominal devices, commit 3f95ac1). A code moves the replica node by VDD/4 of its relative
 conductance step, 3.4 to 3.5 mV at tt and 2.5 to 2.7 mV at ss.
 
 ## Calibration in the logic
 
-The comparator is trimmed first with both inputs on vref (cal_zero). A 5-bit SAR on cal_trim
+The comparator is trimmed first with both inputs on vref (cal_zero). A 6-bit SAR on cal_trim
 keeps the largest trim code that still reads high, so the offset left is positive and below one
 trim step. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
 then with cal_swap set, where the logic inverts each decision. Replica B, with the found pcal on
@@ -33,7 +33,7 @@ of balance, and it misses the nearest code in about 12.5 % of evenly spread bala
 (computed), where the offset left is about a quarter or three quarters of a code. Each order's
 own code, c or c + 1, is kept in CAL for the checks. Each decision gets 8 pclk cycles of settling
 and a strobe of 4 cycles on cal_clk, and cmp_out is read through two flops at the end of the
-strobe. A whole run is 33 decisions, 412 pclk cycles (2.1 us at 200 MHz).
+strobe. A whole run is 34 decisions, 424 pclk cycles (2.1 us at 200 MHz).
 
 A code of 0 or 63 in either order, or two orders more than 4 codes apart, fails the run. The
 calibration then starts again from the trim, once. A second failure sets STATUS.cal_fail, the
@@ -51,7 +51,7 @@ deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
   the replicas and vref at DC and gives the comparator's input levels; a second holds the
   comparator, which decides in a 1.2 ns transient from those levels through the replica's 775 ohm
   and vref's 10 kohm and 1 pF. The recorded decisions are then played into gilda_zcal itself in
-  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 33
+  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 34
   strobes and end with the same codes, or the sample fails.
 - the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load
   current of VDD/4 over 50 ohm (3.5 mA at tt) +-2 mA out of each pad with every unit driving high, and into it with every

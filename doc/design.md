@@ -205,7 +205,7 @@ corner's schematic netlist, each stepping its codes inside one run on ideal supp
 conductance against pcal and ncal, the static levels of both sides for every state and wake stage,
 t_d and gate edges against td at the unit gates, the serialiser's delay, duty error and current, the
 charge per UI with and without a data transition (predriver, dummy and both sides, pads open), and
-the comparator's offset at trim 16 and its mean trim step, by bisection at trim codes 16, 0 and 31.
+the comparator's offset at trim 32 and its mean trim step, by bisection at trim codes 32, 0 and 63.
 A group's code moves the pads only just after its own edge, since a disabled unit holds its group's
 steady level, so those levels are measured at emphasis codes 0, 5, 10 and 15 and taken as linear
 between them, with code 8 as a check, and every other state and group is run at code 0 with code 15

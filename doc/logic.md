@@ -86,7 +86,7 @@ from its all-ones seed at every wake.
 | td, rise, fall | out | 5, 4, 4 | wclk | codes of the bank in use |
 | pcal, ncal | out | 6, 6 | pclk | lane calibration codes |
 | cal_on, cal_zero, cal_sel, cal_swap | out | 1 each | pclk | replicas and comparator on, trim phase, replica B, input order swapped |
-| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 5 | pclk | replica codes of the first units and offset trim (16 is no correction) |
+| cal_pcode, cal_ncode, cal_trim | out | 6, 6, 6 | pclk | replica codes of the first units and offset trim (32 is no correction) |
 | cal_pcode_up, cal_ncode_up | out | 6, 6 | pclk | codes of the replicas' second units, one up during the half-code decision |
 | cal_clk | out | 1 | pclk | comparator strobe |
 | cmp_out | in | 1 | async | comparator decision |
@@ -100,7 +100,7 @@ APB3, byte addresses, 32 bits. Bits not listed read 0 and ignore writes.
 | 0x00 | CTRL | rw | [0] start, [1] rate (1: 8 Gb/s), [2] prbs_en, [3] prbs31, [4] cal_override | 0x00000000 |
 | 0x04 | BANK16 | rw | [3:0] rise, [7:4] fall, [12:8] td, used at 16 Gb/s | 0x000009FF (rise 15, fall 15, td 9) |
 | 0x08 | BANK8 | rw | same fields, used at 8 Gb/s | 0x000009FF |
-| 0x0C | CAL | ro | [5:0] pcal found, [13:8] ncal found, [20:16] trim found | 0x00102020 |
+| 0x0C | CAL | ro | [5:0] pcal found, [13:8] ncal found, [21:16] trim found | 0x00202020 |
 | 0x10 | CALOVR | rw | [5:0] pcal, [13:8] ncal | 0x00002020 |
 | 0x14 | STATUS | ro | [0] ready, [1] cal_done, [2] cal_fail, [3] ckw_missing, [4] timeout, [5] retried, [6] idle, [7] rate in use, [11:8] sequencer state | 0x00000040 |
 | 0x18 | CALDBG | ro | [5:0] pcal order 0, [13:8] pcal order 1, [21:16] ncal order 0, [29:24] ncal order 1 | 0x00000000 |
@@ -123,7 +123,7 @@ the build or a case cannot run or a test does not report.
 |---|---|---|---|
 | main | +cmp_offset (2.9 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
 | | | bring_up | ready with cal_done and no failure flag, pcal and ncal equal to the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
-| | | cal_orders | trim as expected, 5 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
+| | | cal_orders | trim as expected, 6 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
 | | | prbs7 | 1280 bits on d against PRBS7 |
 | | | prbs31 | PRBS31 on d from its seed, at least 2000 bits |
 | | | idle_wake | en and every group off in idle, the wake steps at their word clocks, the first host word taken at most 26 word clocks after txidle falls, PRBS7 filler from the seed while the host word is zero, codes kept |
@@ -136,7 +136,7 @@ the build or a case cannot run or a test does not report.
 | | | override_rail | a rail code in CALOVR refused with cal_fail, the pins keep their codes |
 | | | restart | start cleared during the pcal search stops the calibration, and the next start calibrates at once |
 | cal_between_low, cal_between_high | +cmp_offset (2.9 trim steps), +rprec_ohm | the same | pcal's balance at 25.30 and 25.70 with 0.9 of a trim step left: each order and the final codes by the rule, the final codes on the nearest code and within 0.75 code of balance |
-| cal_between_mid_offset | +cmp_offset (2.45 steps), +rprec_ohm | the same | balance 25.30 with 0.45 of a step left, the nearest code, which rounding each order first misses |
+| cal_between_mid_offset | +cmp_offset (2.6 steps), +rprec_ohm | the same | balance 25.30 with 0.6 of a step left, the nearest code, which rounding each order first misses |
 | cal_between_not_nearest | +cmp_offset (2.25 steps), +rprec_ohm | the same | balance 25.40 with 0.25 of a step left: the rule gives 26, a miss it leaves, within 0.75 code |
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
