@@ -587,7 +587,7 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, or build/zcal/CORNER)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="samples, from seed 0 up")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("ZCAL_WORKERS", "3")),
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("ZCAL_WORKERS", "4")),
                         help="ngspice runs at once, one thread each")
     args = parser.parse_args()
 
