@@ -305,3 +305,33 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The studies live in bench/studies/ with their make targets (``make blocks``,
        ``make crossed``). The crossed-corner table names its commit and make target.
      - signoff/ holds only gilda.toml, its locked limits and the pending list.
+   * - R21
+     - The zcal bench measured each side with all 62 units driving the same way at VDD/4 of drop,
+       a state the lane never holds. Reruns of its impedance decks one code either side found the
+       found codes the best in 15 of 30 samples at tt, 9 of 31 at ss and 30 of 30 at ff.
+     - major
+     - Each side is also measured in the lane's own steady high and steady low (47 units drive the
+       state, 15 the other way, the pad current of the junction's loop), and zout_error_pct is the
+       worst of both. The bench measures one code either side of the found codes and prints
+       best_code_samples. The replica's operating point is not the cause: a pull-up's chord at VDD/2
+       and its slope at VDD/4 reach 50 ohm 0.18 code apart at ss, and a balance point at the lane's
+       own drop would move the found code half a code further from the lane's best. The lane's
+       states sit 1.5 to 4.1 % above the all-units figure because a leg's slope resistance rises
+       with the voltage across it, so the replica, vref and Rprec are unchanged
+       (doc/calibration.md).
+     - zcal bench at tt, ss and ff (schematic, commit bbf5eb0): worst of both 3.48, 5.32 and
+       1.84 % against 12 %; samples on the best codes 14 of 30, 3 of 31 and 30 of 30. The gap over
+       the plan's 3 % for voltage non-linearity at ss is open item ``zout_lane_states``.
+   * - R25
+     - The clean-clone CI of 5263b6a took 49 minutes; the emph bench stepped its static states
+       through a 1 ps transient (791, 1364 and 1217 s of ngspice) and its planted fault reran it at
+       every corner.
+     - major
+     - The emph bench takes one DC operating point a state (source stepping first, gmin stepping
+       only at the cold crossing, a short transient only where both fail), with every figure within
+       0.04 % of the transient's. Every planted fault is aimed at the shortest bench that shows it:
+       the logic bench, the emph bench and the model bench.
+     - emph bench (schematic): 53, 43 and 111 s of ngspice at tt, ss and ff beside other runs,
+       against 183, 449 and 523 s for the transient deck on the same machine; the weight swap still
+       fails emph_monotonic with 2 steps backwards. The CPU of every bench in the final clean-clone
+       CI is in doc/results.md.
