@@ -48,9 +48,12 @@ DECISION_READ = 1.1e-9
 # A decision whose transient stops is run again at the next smaller largest step.
 DECISION_STEPS = ("5p", "2p", "1p")
 
-# the search for the offset left after the trim, about the inputs' own difference
-OFFSET_RANGE = 12e-3
-OFFSET_STEPS = 8
+# The search for the offset left after the trim, about the inputs' own difference. It is taken in
+# the trim's own phase only: with the replicas' phases as well (commit 8417efd) the three agreed
+# within 0.38 mV at ss and 0.66 mV at ff, and they cost 20 of a sample's 64 decisions. The offset
+# left lies within one trim step (under 2.7 mV), so +-4 mV brackets it.
+OFFSET_RANGE = 4e-3
+OFFSET_STEPS = 6
 
 # load sweep about the operating point, where the side carries vdd/4 across its 50 ohm
 SWEEP_HALF = 2e-3
@@ -313,9 +316,8 @@ def calibrate(context, index, seed):
         codes, failed, retried, orders, record = gilda_zcal(circuits.decide)
         code_volts = min(circuits.code_step(0, codes["pcal"], codes["ncal"]),
                          circuits.code_step(1, codes["pcal"], codes["ncal"]))
-        # offset left in the trim's own phase and in both replicas' phases at the found codes
-        residuals = {phase: circuits.offset_left(codes["trim"], zero, sel, codes["pcal"], codes["ncal"])
-                     for phase, zero, sel in (("trim", 1, 0), ("pcal", 0, 0), ("ncal", 0, 1))}
+        # offset left in the trim's own phase
+        residuals = {"trim": circuits.offset_left(codes["trim"], 1, 0, codes["pcal"], codes["ncal"])}
         residual = max(residuals.values(), key=abs)
         reruns = circuits.rerun
     finally:
