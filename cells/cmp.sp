@@ -1,5 +1,5 @@
 * cmp: StrongARM comparator of the impedance calibration, with input-order swap and 6-bit offset trim
-.subckt cmp inp inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss cw=0.15f
+.subckt cmp inp inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss cw=0.15f
 
 * Every device draws its own threshold offset whatever its size, so the input pair alone gives
 * about 21 mV of offset sigma. We do not fight that with area. The trim cancels it, and the
@@ -97,6 +97,20 @@ Ctrim_b5 cb5 vss {3.2f*cscale}
 Ctrim_af caf vss {0.1f*cscale}
 Ctrim_bf cbf vss {0.1f*cscale}
 
+* half-step trim element
+* th is high only for the trim's last decision, which then sits half a code above the SAR's code,
+* and is low in every other decision and after the trim. It switches like bit 0 at half its weight.
+* One fin is the smallest switch, so its junctions weigh more than half a unit's, and the capacitor
+* is cut to 0.025 fF to bring the step back to half a code (0.51 at ss, 0.58 with 0.05 fF).
+Ntrim_inv_h_n thb th vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
+Ntrim_inv_h_p thb th vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
+Ntrim_sw_ah cah thb xa vdd pmos_rvt l=20n nfin=1 $ minimum size, one fin more than half a unit's
+Ntrim_sw_bh cbh th xb vdd pmos_rvt l=20n nfin=1 $ minimum size, one fin more than half a unit's
+Ntrim_park_ah cah th vdd vdd pmos_rvt l=20n nfin=1 $ minimum size, equal on both sides
+Ntrim_park_bh cbh thb vdd vdd pmos_rvt l=20n nfin=1 $ minimum size, equal on both sides
+Ctrim_ah cah vss {0.025f*cscale} $ a quarter unit, as the switch and park fins add about a quarter
+Ctrim_bh cbh vss {0.025f*cscale} $ a quarter unit, as the switch and park fins add about a quarter
+
 * set-reset latch
 * The inverters load oa and ob alike in every state and are reset by the precharge, so the
 * last decision does not pull on the next one. The NOR pair holds out through the precharge.
@@ -143,6 +157,9 @@ Cw_ca4 ca4 vss {16*cw*cscale}
 Cw_cb4 cb4 vss {16*cw*cscale}
 Cw_ca5 ca5 vss {32*cw*cscale}
 Cw_cb5 cb5 vss {32*cw*cscale}
+Cw_thb thb vss {cw*cscale}
+Cw_cah cah vss {0.5*cw*cscale}
+Cw_cbh cbh vss {0.5*cw*cscale}
 Cw_caf caf vss {cw*cscale}
 Cw_cbf cbf vss {cw*cscale}
 Cw_sa sa vss {cw*cscale}

@@ -20,6 +20,7 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 {vdd}
+Vth th 0 0
 
 * Every cycle is 3 ns: 1 ns of evaluation from 0.2 ns on, then 2 ns of precharge. At ss the x nodes
 * need more than 0.5 ns to precharge through their one-fin devices, and a shorter low phase carries
@@ -32,7 +33,7 @@ Vshift shift 0 0
 Binp inp 0 v = {vdd/2} + 0.5*(v(ramp) + v(shift))
 Binn inn 0 v = {vdd/2} - 0.5*(v(ramp) + v(shift))
 
-Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss cmp
+Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss cmp
 
 .control
 op

@@ -16,6 +16,7 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 {vdd}
+Vth th 0 0
 
 * one decision: 0.2 ns of precharge, then 0.7 ns of evaluation read at its end
 Vclk clk 0 pulse(0 {vdd} 0.2n 20p 20p 0.98n 1.5n)
@@ -25,7 +26,7 @@ Vshift shift 0 0
 Binp inp 0 v = {vdd/2} + 0.5*v(shift)
 Binn inn 0 v = {vdd/2} - 0.5*v(shift)
 
-Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss cmp cw={cw}
+Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss cmp cw={cw}
 
 .control
 op

@@ -40,6 +40,7 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
+Vth th 0 0
 Vswap swap 0 0
 Vclk clk 0 pulse(0 {vdd} @clock_delay@ 20p 20p 2n 4n)
 
@@ -58,5 +59,5 @@ Rprec rcal 0 @rprec@
 * every decision of the calibration.
 Vshift inn vref 0
 
-Xcmp node inn clk swap t0 t1 t2 t3 t4 t5 out vdd vss @cmp@
+Xcmp node inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss @cmp@
 .end
