@@ -163,12 +163,13 @@ class Circuits:
         session.command(f"alter vzero {self.vdd * zero:.6g}")
         session.command(f"alter vsel {self.vdd * sel:.6g}")
 
-    def decide(self, zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim):
+    def decide(self, zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half):
         self.select(self.comparator, zero, sel, pcode, pcode_up, ncode, ncode_up)
-        return self.compare(swap, trim)
+        return self.compare(swap, trim, trim_half=trim_half)
 
-    def compare(self, swap, trim, shift=0.0):
+    def compare(self, swap, trim, shift=0.0, trim_half=0):
         self.bits(self.comparator, "t", trim, 6)
+        self.comparator.command(f"alter vth {self.vdd * trim_half:.6g}")
         self.comparator.command(f"alter vswap {self.vdd * swap:.6g}")
         self.comparator.command(f"alter vshift {shift:.9g}")
         for step in DECISION_STEPS:
@@ -227,15 +228,16 @@ class Circuits:
 def gilda_zcal(decide):
     """gilda_zcal's algorithm, decision for decision: trim, then pcal and ncal in both input orders.
 
-    decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim) returns the comparator's output.
+    decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half) returns the comparator's
+    output.
     Returns the codes, the failure flag and the decisions with their controls.
     """
     record = []
     codes = dict(RESET_CODES)
 
-    def ask(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim):
-        out = decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim)
-        record.append((zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, out))
+    def ask(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half=0):
+        out = decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half)
+        record.append((zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half, out))
         return out
 
     def order(sel, swap, trim):
@@ -265,6 +267,10 @@ def gilda_zcal(decide):
             trial = work | (1 << bit)
             if ask(1, 0, 0, codes["pcal"], codes["pcal"], codes["ncal"], codes["ncal"], trial):
                 work = trial
+
+        # nearest code: one more decision with the half element on, at work + 1/2
+        if ask(1, 0, 0, codes["pcal"], codes["pcal"], codes["ncal"], codes["ncal"], work, 1):
+            work = min(work + 1, 63)
         codes["trim"] = work
 
         (p0, h0), (p1, h1) = order(0, 0, work), order(0, 1, work)

@@ -40,6 +40,7 @@ module gilda_logic (
   output logic [5:0]  cal_pcode_up,
   output logic [5:0]  cal_ncode_up,
   output logic [5:0]  cal_trim,
+  output logic        cal_trim_half,
   output logic        cal_clk,
   input  logic        cmp_out
 );
@@ -164,7 +165,8 @@ module gilda_logic (
     .pclk(pclk), .rst_n(presetn), .go(cal_go), .abort(cal_abort), .cmp_out(cmp_out),
     .cal_on(cal_on), .cal_zero(cal_zero), .cal_sel(cal_sel), .cal_swap(cal_swap),
     .cal_pcode(cal_pcode), .cal_ncode(cal_ncode), .cal_pcode_up(cal_pcode_up),
-    .cal_ncode_up(cal_ncode_up), .cal_trim(cal_trim), .cal_clk(cal_clk),
+    .cal_ncode_up(cal_ncode_up), .cal_trim(cal_trim),
+    .cal_trim_half(cal_trim_half), .cal_clk(cal_clk),
     .phase(cal_phase), .busy(cal_busy), .done(cal_done), .fail(cal_fail),
     .retried(cal_retried), .pcal(found_pcal), .ncal(found_ncal), .trim(found_trim),
     .pcal_order0(pcal_order0), .pcal_order1(pcal_order1),

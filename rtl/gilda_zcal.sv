@@ -1,8 +1,9 @@
 `timescale 1ps/100fs
 // Impedance calibration on pclk. We first trim the comparator with both inputs on vref, then run a
-// 6-bit SAR for pcal on replica A and for ncal on replica B, each in both input orders. Each order
-// ends with one more decision with the replica's second unit a code up, at c + 1/2, which gives the
-// order's threshold in half codes. The final code comes from the two orders' half codes, so the
+// 6-bit SAR for pcal on replica A and for ncal on replica B, each in both input orders. The trim and
+// every order end with one more decision half a code up, at c + 1/2: the trim's half element for the
+// trim, which then keeps the nearest code, and the replica's second unit a code up for an order,
+// which gives the order's threshold in half codes. The final code comes from the two orders' half codes, so the
 // offset left after the trim cancels before anything is rounded to a whole code. A code on a rail or
 // two orders too far apart fail the run, which is retried once from the trim before the failure is
 // reported.
@@ -28,6 +29,7 @@ module gilda_zcal #(
   output logic [5:0] cal_pcode_up,
   output logic [5:0] cal_ncode_up,
   output logic [5:0] cal_trim,
+  output logic       cal_trim_half,
   output logic       cal_clk,
 
   output logic [1:0] phase,
@@ -74,13 +76,14 @@ module gilda_zcal #(
 
   // Comparator and replica controls
   // In the half-code decision both units start from the order's code, and the second one steps up
-  // a code unless it is already at the top.
+  // a code unless it is already at the top. The trim's half element is on only in the trim's own.
   assign trial        = half ? work : work | (6'd1 << bit_index);
   assign upper        = work == 6'd63 ? work : work + 6'd1;
   assign cal_on       = busy;
   assign cal_zero     = phase == PHASE_TRIM;
   assign cal_sel      = phase == PHASE_NCAL;
   assign cal_trim     = phase == PHASE_TRIM ? trial : trim;
+  assign cal_trim_half = phase == PHASE_TRIM && half;
   assign cal_pcode    = phase == PHASE_PCAL ? trial : pcal;
   assign cal_ncode    = phase == PHASE_NCAL ? trial : ncal;
   assign cal_pcode_up = phase == PHASE_PCAL && half ? upper : cal_pcode;
@@ -199,7 +202,7 @@ module gilda_zcal #(
             if (bit_index != 3'd0) begin
               work      <= result;
               bit_index <= bit_index - 3'd1;
-            end else if (phase != PHASE_TRIM && !half) begin
+            end else if (!half) begin
               work <= result;
               half <= 1'b1;
             end else begin

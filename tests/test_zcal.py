@@ -13,7 +13,7 @@ TRIM_VOLTS = 2.3e-3
 def comparator(pcal_balance, ncal_balance, offset, rprec="fitted"):
     """Decisions of an ideal replica and comparator: the node moves one code step a code."""
 
-    def decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim):
+    def decide(zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half):
         if zero:
             node = 0.0
         elif sel:
@@ -22,7 +22,7 @@ def comparator(pcal_balance, ncal_balance, offset, rprec="fitted"):
             node = 0.3
         else:
             node = CODE_VOLTS * ((pcode + pcode_up) / 2 - pcal_balance)
-        difference = (-node if swap else node) + offset - (trim - 32) * TRIM_VOLTS
+        difference = (-node if swap else node) + offset - (trim + trim_half / 2 - 32) * TRIM_VOLTS
         return int(difference > 0)
 
     return decide
@@ -42,7 +42,7 @@ CASES = [(25.3, 24.8, 0.004), (25.7, 26.2, -0.011), (13.1, 40.4, 0.0016), (31.5,
 def test_codes_lie_within_three_quarters_of_a_code(pcal_balance, ncal_balance, offset):
     codes, failed, _, _, record = zcal.gilda_zcal(comparator(pcal_balance, ncal_balance, offset))
     assert not failed
-    assert len(record) == 34
+    assert len(record) == 35
     assert abs(codes["pcal"] - pcal_balance) <= 0.75
     assert abs(codes["ncal"] - ncal_balance) <= 0.75
 
@@ -56,7 +56,15 @@ def test_gilda_zcal_agrees_on_the_recorded_decisions(image, tmp_path, pcal_balan
 def test_an_open_precision_resistor_fails_after_one_retry(image, tmp_path):
     codes, failed, retried, _, record = zcal.gilda_zcal(comparator(25, 25, 0.0, rprec="open"))
     assert failed and retried == 1
-    assert len(record) == 2 * (6 + 14)
+    assert len(record) == 2 * (7 + 14)
+    assert zcal.replayed({"image": image}, tmp_path, record, codes, failed) == 0
+
+
+@pytest.mark.parametrize("offset", [0.4 * TRIM_VOLTS, 0.6 * TRIM_VOLTS, -0.4 * TRIM_VOLTS, -0.6 * TRIM_VOLTS])
+def test_the_trim_ends_on_the_nearest_code(image, tmp_path, offset):
+    codes, failed, _, _, record = zcal.gilda_zcal(comparator(25.3, 24.8, offset))
+    assert codes["trim"] == 32 + round(offset / TRIM_VOLTS)
+    assert [step[8] for step in record[:7]] == [0] * 6 + [1]
     assert zcal.replayed({"image": image}, tmp_path, record, codes, failed) == 0
 
 

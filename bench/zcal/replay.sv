@@ -9,12 +9,13 @@ module zcal_replay;
   logic       cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   logic [5:0] cal_trim;
+  logic       cal_trim_half;
   logic [1:0] phase;
   logic       busy, done, fail, retried;
   logic [5:0] pcal, ncal, pcal_order0, pcal_order1, ncal_order0, ncal_order1;
   logic [5:0] trim;
 
-  int record [0:511][0:8];
+  int record [0:511][0:9];
   int count, expected_pcal, expected_ncal, expected_trim, expected_fail;
   int asked = 0;
   int mismatches = 0;
@@ -22,7 +23,7 @@ module zcal_replay;
 
   gilda_zcal #(.POWER_CYCLES(2), .SETTLE_CYCLES(1), .STROBE_CYCLES(3)) zcal (
     .pclk, .rst_n, .go, .abort(1'b0), .cmp_out, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_pcode,
-    .cal_ncode, .cal_pcode_up, .cal_ncode_up, .cal_trim, .cal_clk, .phase, .busy, .done, .fail, .retried,
+    .cal_ncode, .cal_pcode_up, .cal_ncode_up, .cal_trim, .cal_trim_half, .cal_clk, .phase, .busy, .done, .fail, .retried,
     .pcal, .ncal, .trim, .pcal_order0, .pcal_order1, .ncal_order0, .ncal_order1);
 
   always #2500 pclk = !pclk;
@@ -42,12 +43,12 @@ module zcal_replay;
     if (file == 0)
       $fatal(1, "replay: cannot open %s", path);
     for (int line = 0; line < count; line++) begin
-      int values [0:8];
-      fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d", values[0], values[1], values[2], values[3], values[4],
-                       values[5], values[6], values[7], values[8]);
-      if (fields != 9)
-        $fatal(1, "replay: line %0d of %s is not nine numbers", line + 1, path);
-      for (int field = 0; field < 9; field++)
+      int values [0:9];
+      fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d", values[0], values[1], values[2], values[3],
+                       values[4], values[5], values[6], values[7], values[8], values[9]);
+      if (fields != 10)
+        $fatal(1, "replay: line %0d of %s is not ten numbers", line + 1, path);
+      for (int field = 0; field < 10; field++)
         record[line][field] = values[field];
     end
     $fclose(file);
@@ -68,13 +69,14 @@ module zcal_replay;
     end else begin
       if (cal_zero != record[asked][0] || cal_sel != record[asked][1] || cal_swap != record[asked][2] ||
           cal_pcode != record[asked][3] || cal_pcode_up != record[asked][4] || cal_ncode != record[asked][5] ||
-          cal_ncode_up != record[asked][6] || cal_trim != record[asked][7]) begin
+          cal_ncode_up != record[asked][6] || cal_trim != record[asked][7] ||
+          cal_trim_half != record[asked][8]) begin
         mismatches++;
-        $display("replay: decision %0d asked zero %0d sel %0d swap %0d codes %0d %0d %0d %0d trim %0d",
+        $display("replay: decision %0d asked zero %0d sel %0d swap %0d codes %0d %0d %0d %0d trim %0d %0d",
                  asked + 1, cal_zero, cal_sel, cal_swap, cal_pcode, cal_pcode_up, cal_ncode, cal_ncode_up,
-                 cal_trim);
+                 cal_trim, cal_trim_half);
       end
-      cmp_out <= record[asked][8] != 0;
+      cmp_out <= record[asked][9] != 0;
     end
     asked++;
   end
