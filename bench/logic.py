@@ -23,19 +23,20 @@ HARNESS = "tb/model_harness.sv"
 TOP = "logic_gilda"
 R_PREC = 1550.0
 
-# Trimmed, this offset leaves 0.9 of a trim step, which parts the two input orders of every SAR
-OFFSET_STEPS = 2.9
+# Trimmed to the nearest code, this offset leaves 0.45 of a trim step, close to the most the trim
+# leaves. At tt that parts pcal's two input orders, and ncal's stay on one code.
+OFFSET_STEPS = 2.45
 
 # Targets between two codes: Rprec puts pcal's balance a fraction of a code above the code below
-# the typical balance, and the offset leaves 0.9, 0.6 or 0.25 of a trim step after the trim. Every
+# the typical balance, and the offset leaves 0.45, -0.4 or 0.25 of a trim step after the trim. Every
 # case checks each order and the final code against the rule and the final code within 0.75 code
-# of balance. The last flag says whether the final code is also the nearest code. In
-# cal_between_not_nearest it is not: the orders' half codes 50 and 51 around a balance of 25.40 give
-# 26, one of the misses the rule leaves for a balance a quarter to a half code above a code.
+# of balance. The last flag says whether the final code is also the nearest code. In the three
+# cases where it is not, the orders' half codes 50 and 51 (or 51 and 50) around a balance of 25.30
+# or 25.40 give 26, the misses the rule leaves for a balance a quarter to a half code above a code.
 BETWEEN = {
-    "cal_between_low": (0.3, OFFSET_STEPS, True),
+    "cal_between_low": (0.3, OFFSET_STEPS, False),
     "cal_between_high": (0.7, OFFSET_STEPS, True),
-    "cal_between_mid_offset": (0.3, 2.6, True),
+    "cal_between_mid_offset": (0.3, 2.6, False),
     "cal_between_not_nearest": (0.4, 2.25, False),
 }
 
@@ -119,16 +120,19 @@ def final_code(halves):
 def expected_codes(values, offset, r_prec=R_PREC):
     """What the calibration should find: trim, each input order's half code and code, and the codes.
 
-    The trim leaves a residual offset r in (0, one step]. It moves the threshold to vref - r in
-    order 0 and vref + r in order 1. Each order's SAR and half-code decision give the threshold in
+    The trim ends on the nearest code and leaves a residual offset r within half a step either side
+    of zero. It moves the threshold to vref - r in order 0 and vref + r in order 1. Each order's SAR and half-code decision give the threshold in
     half codes, and the final code is (h0 + h1 + 3) // 4.
     """
     vdd = param(values, "vdd")
     g_pu, g_pd = tables(values)
     step = param(values, "cmp_trim_lsb")
 
-    # The largest trim code that still reads high with both inputs on vref
+    # The largest trim code that still reads high with both inputs on vref, then one code up when
+    # the half element still reads high there
     trim = max((code for code in range(64) if offset - (code - 32) * step > 0), default=0)
+    if offset - (trim + 0.5 - 32) * step > 0:
+        trim = min(trim + 1, 63)
     residual = offset - (trim - 32) * step
     low, high = vdd / 2 - residual, vdd / 2 + residual
 
@@ -279,9 +283,16 @@ def main():
     print(f"expected_ncal = {main_codes['ncal']}")
     print(f"expected_trim = {main_codes['trim']}")
 
+    # the sides whose orders the main case's offset parts: bit 0 pcal, bit 1 ncal
+    parted = (int(main_codes["p_orders"][1] > main_codes["p_orders"][0])
+              | int(main_codes["n_orders"][1] < main_codes["n_orders"][0]) << 1)
+    if not parted:
+        raise SystemExit(f"logic: the main case's offset leaves pcal orders {main_codes['p_orders']} and ncal "
+                         f"orders {main_codes['n_orders']}, so it parts neither")
+
     common = [f"+params={params}", "+prbs7=prbs7.txt", "+prbs31=prbs31.txt", "+seed=1"]
     arguments = {
-        "main": [f"+cmp_offset={offset:.6e}", "+orders_differ=1"] + code_arguments(main_codes),
+        "main": [f"+cmp_offset={offset:.6e}", f"+orders_differ={parted}"] + code_arguments(main_codes),
         "rprec_open": ["+rprec=open"] + code_arguments(stated_codes),
         "rprec_short": ["+rprec=short"] + code_arguments(stated_codes),
         "ckw_missing": ["+ckw_stop=100000"] + code_arguments(stated_codes, trim=32),

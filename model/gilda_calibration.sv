@@ -2,7 +2,7 @@
 // Calibration replicas, vref and the comparator. Replica A is the pull-up legs of two units into
 // Rprec, replica B the same two pull-ups against two units' pull-down legs. The second unit of each
 // pair takes its own code (cal_pcode_up, cal_ncode_up). The comparator decides at each rising edge
-// of cal_clk with its offset and trim.
+// of cal_clk with its offset and trim, the trim's half element adding half a step.
 module gilda_calibration (
   input  logic       cal_on,
   input  logic       cal_zero,
@@ -14,6 +14,7 @@ module gilda_calibration (
   input  logic [5:0] cal_pcode_up,
   input  logic [5:0] cal_ncode_up,
   input  logic [5:0] cal_trim,
+  input  logic       cal_trim_half,
   input  real        vdd_die,
   input  real        vss_die,
   output logic       cmp_out
@@ -60,14 +61,15 @@ module gilda_calibration (
   endfunction
 
   always @(posedge cal_clk) begin
-    real supply, vref, node, difference;
+    real supply, vref, node, trim, difference;
     supply = vdd_die - vss_die;
     vref = 0.5 * supply;
     node = cal_zero ? vref
                     : (cal_sel ? replica_b(supply, int'(cal_pcode), int'(cal_pcode_up), int'(cal_ncode),
                                            int'(cal_ncode_up))
                                : replica_a(supply, int'(cal_pcode), int'(cal_pcode_up)));
-    difference = (cal_swap ? vref - node : node - vref) + offset - (real'(cal_trim) - 32.0) * trim_step;
+    trim = real'(cal_trim) + (cal_trim_half ? 0.5 : 0.0);
+    difference = (cal_swap ? vref - node : node - vref) + offset - (trim - 32.0) * trim_step;
 
     // an unpowered comparator answers low
     cmp_out <= cal_on && difference > 0.0;

@@ -13,6 +13,7 @@ module gilda_model (
   input  logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk,
   input  logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up,
   input  logic [5:0]  cal_trim,
+  input  logic        cal_trim_half,
   output logic        cmp_out,
   output real         opt_ma,
   output real         vdd_die, vss_die, pad_p, pad_n
@@ -66,8 +67,8 @@ module gilda_model (
 
   // calibration
   gilda_calibration calibration (.cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode,
-                                 .cal_ncode, .cal_pcode_up, .cal_ncode_up, .cal_trim, .vdd_die,
-                                 .vss_die, .cmp_out);
+                                 .cal_ncode, .cal_pcode_up, .cal_ncode_up, .cal_trim, .cal_trim_half,
+                                 .vdd_die, .vss_die, .cmp_out);
 
   assign pad_p = vss_die + pad[0];
   assign pad_n = vss_die + pad[1];

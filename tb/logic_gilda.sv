@@ -171,12 +171,19 @@ module logic_gilda;
   always @(negedge pclk)
     if (pcal == 6'd0 || pcal == 6'd63 || ncal == 6'd0 || ncal == 6'd63) rail_seen = 1'b1;
 
-  // Comparator strobes by phase and input order: trim, pcal order 0 and 1, ncal order 0 and 1
+  // Comparator strobes by phase and input order: trim, pcal order 0 and 1, ncal order 0 and 1,
+  // and the trim's strobes with its half element on
   int strobes [5];
+  int half_strobes;
+  bit half_misplaced = 1'b0;
   bit strobe_unpowered = 1'b0;
 
   always @(posedge cal_clk) begin
     if (!cal_on) strobe_unpowered = 1'b1;
+    if (harness.cal_trim_half) begin
+      half_strobes++;
+      if (!cal_zero || strobes[0] % 7 != 6) half_misplaced = 1'b1;
+    end
     if (cal_zero) strobes[0]++;
     else if (!cal_sel) strobes[cal_swap ? 2 : 1]++;
     else strobes[cal_swap ? 4 : 3]++;
@@ -184,6 +191,8 @@ module logic_gilda;
 
   task automatic clear_strobes();
     for (int k = 0; k < 5; k++) strobes[k] = 0;
+    half_strobes = 0;
+    half_misplaced = 1'b0;
   endtask
 
   // Serial bits as the lane takes them, d[0] first in every ckw cycle
@@ -378,8 +387,8 @@ module logic_gilda;
     end_test();
   endtask
 
-  // Strobes and order codes of one finished calibration: six trim decisions, then six SAR
-  // decisions and the half-code decision in each order, each order on the code the case expects,
+  // Strobes and order codes of one finished calibration: six trim decisions and the trim's
+  // half-step decision, then six SAR decisions and the half-code decision in each order, each order on the code the case expects,
   // and the final codes from the orders' half codes
   task automatic check_order_codes(input logic [31:0] debug);
     int codes [4];
@@ -387,7 +396,9 @@ module logic_gilda;
     logic [31:0] cal;
 
     codes = '{int'(debug[5:0]), int'(debug[13:8]), int'(debug[21:16]), int'(debug[29:24])};
-    check(strobes[0] == 6, $sformatf("%0d trim strobes, expected 6", strobes[0]));
+    check(strobes[0] == 7, $sformatf("%0d trim strobes, expected 7", strobes[0]));
+    check(half_strobes == 1 && !half_misplaced,
+          $sformatf("%0d strobes with the trim's half element on, expected the last trim strobe", half_strobes));
     check(strobes[1] == 7 && strobes[2] == 7,
           $sformatf("pcal strobes %0d in order 0, %0d in order 1", strobes[1], strobes[2]));
     check(strobes[3] == 7 && strobes[4] == 7,
@@ -423,10 +434,8 @@ module logic_gilda;
 
     check(cal[21:16] == 6'(exp_trim), $sformatf("trim %0d, expected %0d", cal[21:16], exp_trim));
     check_order_codes(debug);
-    if (orders_differ != 0) begin
-      check(p1 > p0, "the residual offset parts the pcal orders");
-      check(n1 < n0, "the residual offset parts the ncal orders");
-    end
+    if (orders_differ[0]) check(p1 > p0, "the residual offset parts the pcal orders");
+    if (orders_differ[1]) check(n1 < n0, "the residual offset parts the ncal orders");
     end_test();
   endtask
 

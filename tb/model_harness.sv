@@ -40,6 +40,7 @@ module model_harness #(
   // calibration and far-end nets
   logic       cmp_out;
   logic [5:0] cal_trim;
+  logic       cal_trim_half;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   real        vdd_die, vss_die, pad_p, pad_n;
 
@@ -47,12 +48,12 @@ module model_harness #(
     .por_n, .ckw, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .wclk, .word, .txidle, .word_taken, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise,
     .fall, .pcal, .ncal, .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_pcode, .cal_ncode,
-    .cal_pcode_up, .cal_ncode_up, .cal_trim, .cal_clk, .cmp_out
+    .cal_pcode_up, .cal_ncode_up, .cal_trim, .cal_trim_half, .cal_clk, .cmp_out
   );
 
   gilda_model model_top (
     .por_n, .ckw, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise, .fall, .pcal, .ncal,
     .cal_on, .cal_zero, .cal_sel, .cal_swap, .cal_clk, .cal_pcode, .cal_ncode, .cal_pcode_up,
-    .cal_ncode_up, .cal_trim, .cmp_out, .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
+    .cal_ncode_up, .cal_trim, .cal_trim_half, .cmp_out, .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
   );
 endmodule

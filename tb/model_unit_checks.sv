@@ -11,6 +11,7 @@ module model_unit_checks;
   logic       cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0] cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   logic [5:0] cal_trim;
+  logic       cal_trim_half;
   logic       cmp_out;
   real        opt_ma, vdd_die, vss_die, pad_p, pad_n;
 
@@ -63,6 +64,7 @@ module model_unit_checks;
     cal_pcode_up = 6'(pcode_up);
     cal_ncode_up = 6'(ncode_up);
     cal_trim = 6'(trim);
+    cal_trim_half = 1'b0;
     #200 cal_clk = 1'b1;
     #200 cal_clk = 1'b0;
     decision = cmp_out;
@@ -119,6 +121,7 @@ module model_unit_checks;
     cal_pcode_up = '0;
     cal_ncode_up = '0;
     cal_trim = 6'd32;
+    cal_trim_half = 1'b0;
     por_n = 1'b0;
 
     // divider reset
@@ -207,6 +210,20 @@ module model_unit_checks;
     expected_code = 0;
     while (expected_code < 64 && offset - (expected_code - 32) * lsb > 0.0) expected_code++;
     check("trim_flip", flip_code == expected_code, $sformatf("decision fell at trim %0d, expected %0d", flip_code, expected_code));
+
+    // the half element puts the trim half a step up
+    misses = 0;
+    for (int trim = 0; trim < 64; trim++) begin
+      cal_zero = 1'b1;
+      cal_swap = 1'b0;
+      cal_trim = 6'(trim);
+      cal_trim_half = 1'b1;
+      #200 cal_clk = 1'b1;
+      #200 cal_clk = 1'b0;
+      if (cmp_out != (offset - (trim + 0.5 - 32) * lsb > 0.0)) misses++;
+    end
+    cal_trim_half = 1'b0;
+    check("trim_half_step", misses == 0, $sformatf("%0d codes decided otherwise with the half element", misses));
 
     // replica A: rcal rises with pcal and crosses vref where the pull-up pair meets Rprec
     expected_code = 0;

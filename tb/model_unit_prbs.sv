@@ -15,7 +15,7 @@ module model_unit_prbs;
     .por_n, .ckw, .d, .en, .on_main, .on_rise, .on_fall, .on_dummy, .td, .rise, .fall, .pcal, .ncal,
     .cal_on(1'b0), .cal_zero(1'b0), .cal_sel(1'b0), .cal_swap(1'b0), .cal_clk(1'b0),
     .cal_pcode(6'd0), .cal_ncode(6'd0), .cal_pcode_up(6'd0), .cal_ncode_up(6'd0), .cal_trim(6'd32),
-    .cmp_out,
+    .cal_trim_half(1'b0), .cmp_out,
     .opt_ma, .vdd_die, .vss_die, .pad_p, .pad_n
   );
 
