@@ -56,8 +56,8 @@ def main():
     unknown = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
     if not checked or not unknown:
         sys.exit("reset: the test printed no result")
-    if int(checked.group(1)) != 26:
-        sys.exit(f"reset: {checked.group(1)} outputs checked, expected 26")
+    if int(checked.group(1)) != 27:
+        sys.exit(f"reset: {checked.group(1)} outputs checked, expected 27")
     # CPU time of the Icarus build and run, for the bench's time-out
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")

@@ -29,6 +29,7 @@ module reset_gilda;
   logic        cal_on, cal_zero, cal_sel, cal_swap, cal_clk;
   logic [5:0]  cal_pcode, cal_ncode, cal_pcode_up, cal_ncode_up;
   logic [5:0]  cal_trim;
+  logic        cal_trim_half;
 
   gilda_logic dut (.*);
 
@@ -74,6 +75,7 @@ module reset_gilda;
     check("cal_pcode_up", cal_pcode_up, 6);
     check("cal_ncode_up", cal_ncode_up, 6);
     check("cal_trim", cal_trim, 6);
+    check("cal_trim_half", cal_trim_half, 1);
     check("cal_clk", cal_clk, 1);
   endtask
 

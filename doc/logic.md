@@ -140,7 +140,7 @@ the build or a case cannot run or a test does not report.
 | cal_between_not_nearest | +cmp_offset (2.25 steps), +rprec_ohm | the same | balance 25.40 with 0.25 of a step left: the rule gives 26, a miss it leaves, within 0.75 code |
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
-running, releases them, and checks every one of the 26 outputs for x or z in reset and 50 ns
+running, releases them, and checks every one of the 27 outputs for x or z in reset and 50 ns
 later. It prints `unknown_outputs`, the count of outputs unknown at either check.
 
 The planted fault `tests/faults/zcal_one_order.patch` makes gilda_zcal keep the code of input
