@@ -7,7 +7,7 @@ the logic calibrates (cal_on).
 | cell | what it is |
 |---|---|
 | `replica` | replica A, the pull-ups of two units into the rcal pad, where the precision resistor Rprec returns to ground; replica B, two pull-ups against two pull-downs at an internal node rint; the input select of the comparator (rcal, rint, or vref for the trim) |
-| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim on its integrating nodes and a latch that holds the decision through precharge |
+| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim and a half-step trim element on its integrating nodes, and a latch that holds the decision through precharge |
 | `vref` | half the supply from two equal 20 kohm resistors with 1 pF |
 
 Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at their
@@ -18,22 +18,33 @@ tt, 2.06 to 2.44 mV at ss and 1.99 to 2.59 mV at ff, and it reaches -69 to +67 m
 bench/studies/blocks.toml cmp`, schematic, nominal devices, commit 3f95ac1). A code moves the replica node by VDD/4 of its relative
 conductance step, 3.4 to 3.5 mV at tt and 2.5 to 2.7 mV at ss.
 
+The half-step element (port th, cal_trim_half in the logic) switches between the two integrating
+nodes like trim bit 0, with a 0.025 fF capacitor behind a one-fin switch and park device. The fins
+alone weigh about a quarter of a unit, so a 0.05 fF capacitor would have given 0.58 of a step. With
+th high the threshold moves by 0.50 and 0.51 of the local step at codes 32 and 31 at ss, 0.54 and
+0.56 at tt and 0.59 and 0.66 at ff (nominal cell, bisection on single decisions, schematic). The
+element sits on xb while th is low, which moves every code's threshold alike, and the trim takes
+that out with the rest of the offset.
+
 ## Calibration in the logic
 
 The comparator is trimmed first with both inputs on vref (cal_zero). A 6-bit SAR on cal_trim
-keeps the largest trim code that still reads high, so the offset left is positive and below one
-trim step. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
+finds the largest trim code c that still reads high. One more decision at c with the half-step
+element on (cal_trim_half) sits at c + 1/2, and the trim becomes c + 1 when it still reads high
+and stays c otherwise. The trim so ends on the nearest code, and the offset left lies within half
+a step either side of zero. Then replica A drives Rprec and a 6-bit SAR finds pcal, first in input order 0 and
 then with cal_swap set, where the logic inverts each decision. Replica B, with the found pcal on
 its pull-ups, gives ncal the same way. Each order ends with one more decision, with the replica's
 second unit one code up, so the comparison sits half a code above the order's code c; that
 decision d gives the order's threshold in half codes, h = 2c + d. The final code is
 (h0 + h1 + 3) >> 2: the offset left after the trim moves the two orders' thresholds apart by the
 same amount, and combining them before rounding cancels it. The found code lies within 0.75 code
-of balance, and it misses the nearest code in about 12.5 % of evenly spread balances and offsets
-(computed), where the offset left is about a quarter or three quarters of a code. Each order's
+of balance, and it misses the nearest code in about 12.5 % of balances and offsets spread evenly
+over a code each, and in 12 to 15 % with offsets spread over half a trim step either side for trim
+steps of 0.5 to 1 code (computed), with the balance a quarter to a half code above a code. Each order's
 own code, c or c + 1, is kept in CAL for the checks. Each decision gets 8 pclk cycles of settling
 and a strobe of 4 cycles on cal_clk, and cmp_out is read through two flops at the end of the
-strobe. A whole run is 34 decisions, 424 pclk cycles (2.1 us at 200 MHz).
+strobe. A whole run is 35 decisions, 436 pclk cycles (2.2 us at 200 MHz).
 
 A code of 0 or 63 in either order, or two orders more than 4 codes apart, fails the run. The
 calibration then starts again from the trim, once. A second failure sets STATUS.cal_fail, the
@@ -51,7 +62,7 @@ deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
   the replicas and vref at DC and gives the comparator's input levels; a second holds the
   comparator, which decides in a 1.2 ns transient from those levels through the replica's 775 ohm
   and vref's 10 kohm and 1 pF. The recorded decisions are then played into gilda_zcal itself in
-  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 34
+  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 35
   strobes and end with the same codes, or the sample fails.
 - the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load
   current of VDD/4 over 50 ohm (3.5 mA at tt) +-2 mA out of each pad with every unit driving high, and into it with every
@@ -143,6 +154,24 @@ The all-units figures and codes are the same as before the lane's states were ad
 calibration did not change. The worst of both is the all-units figure at tt (sample 5, whose
 pull-downs are 3.48 % low at pcal 26 and ncal 27) and the lane's states at ss and ff (5.32 % high
 at ss, sample 16). Every figure is well inside the specification's 12 %.
+
+With the trim's half-step decision the same bench gives the figures below
+(`ZCAL_WORKERS=4 signoff sim signoff/gilda.toml zcal --corner CORNER`, schematic, ss and tt at commit
+65d9a8d; ff was not run). CPU time is four workers beside other runs.
+
+| figure | tt | ss |
+|---|---|---|
+| offset left after the trim, offset_left_codes | 0.34 codes (1.17 mV) | 0.54 codes (1.36 mV) |
+| input orders' codes apart, order_spread_codes (aim under 2) | 2 | 2 |
+| zout_error_pct, worst of both (at most 12 %) | 2.80 % | 5.75 % |
+| samples on the best codes, best_code_samples | 28 of 30 | 2 of 31 |
+| calibrations failed | 0 | 0 |
+| CPU time, cpu_s | 3820 s | 3162 s |
+
+The offset left is now within about half a step either side of zero, but the orders still reach
+2 codes apart. At tt pcal's order 0 reads below order 1 in 23 of 30 samples and never above it, and
+ncal's order 0 above order 1 in 17 and never below, whatever the sign of the offset left. That points to a part of the offset that changes with the
+input order, which the trim, taken with swap low, cannot see (`signoff/pending`, cmp_trim_residual).
 
 ### Best codes
 

@@ -87,6 +87,7 @@ from its all-ones seed at every wake.
 | pcal, ncal | out | 6, 6 | pclk | lane calibration codes |
 | cal_on, cal_zero, cal_sel, cal_swap | out | 1 each | pclk | replicas and comparator on, trim phase, replica B, input order swapped |
 | cal_pcode, cal_ncode, cal_trim | out | 6, 6, 6 | pclk | replica codes of the first units and offset trim (32 is no correction) |
+| cal_trim_half | out | 1 | pclk | the comparator's half-step trim element, high only in the trim's last decision |
 | cal_pcode_up, cal_ncode_up | out | 6, 6 | pclk | codes of the replicas' second units, one up during the half-code decision |
 | cal_clk | out | 1 | pclk | comparator strobe |
 | cmp_out | in | 1 | async | comparator decision |
@@ -113,7 +114,7 @@ cal_fail is also set when the sequencer refuses to load a rail code.
 `bench/logic.py` builds `tb/logic_gilda.sv` with the logic and the model in Verilator once, then
 runs it in nine cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
 200 MHz. The expected codes come from the parameter file by the logic's own rule: the trim is the
-largest code that still reads high, each order's SAR code and half-code decision follow from the
+largest code that still reads high, one code up when half a step above it still reads high, each order's SAR code and half-code decision follow from the
 replica's conductance tables, Rprec and the offset left, and the final code is
 (h0 + h1 + 3) >> 2. The PRBS references are written into the run folder by `meas/prbs.py`. The
 script prints each test as pass or fail, then `failures` and `tests`, and exits non-zero only when
@@ -121,9 +122,9 @@ the build or a case cannot run or a test does not report.
 
 | case | plusargs | test | checks |
 |---|---|---|---|
-| main | +cmp_offset (2.9 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
+| main | +cmp_offset (2.45 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
 | | | bring_up | ready with cal_done and no failure flag, pcal and ncal equal to the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
-| | | cal_orders | trim as expected, 6 trim strobes and 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim |
+| | | cal_orders | trim as expected, 7 trim strobes with the half-step element on in the last one only, 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim wherever the rule parts them (pcal's at tt) |
 | | | prbs7 | 1280 bits on d against PRBS7 |
 | | | prbs31 | PRBS31 on d from its seed, at least 2000 bits |
 | | | idle_wake | en and every group off in idle, the wake steps at their word clocks, the first host word taken at most 26 word clocks after txidle falls, PRBS7 filler from the seed while the host word is zero, codes kept |
@@ -135,8 +136,8 @@ the build or a case cannot run or a test does not report.
 | override | | cal_override | CALOVR loaded without a comparator strobe |
 | | | override_rail | a rail code in CALOVR refused with cal_fail, the pins keep their codes |
 | | | restart | start cleared during the pcal search stops the calibration, and the next start calibrates at once |
-| cal_between_low, cal_between_high | +cmp_offset (2.9 trim steps), +rprec_ohm | the same | pcal's balance at 25.30 and 25.70 with 0.9 of a trim step left: each order and the final codes by the rule, the final codes on the nearest code and within 0.75 code of balance |
-| cal_between_mid_offset | +cmp_offset (2.6 steps), +rprec_ohm | the same | balance 25.30 with 0.6 of a step left, the nearest code, which rounding each order first misses |
+| cal_between_low, cal_between_high | +cmp_offset (2.45 trim steps), +rprec_ohm | the same | pcal's balance at 25.30 and 25.70 with 0.45 of a trim step left: each order and the final codes by the rule and within 0.75 code of balance; at 25.70 the nearest code, at 25.30 the rule gives 26, a miss it leaves |
+| cal_between_mid_offset | +cmp_offset (2.6 steps), +rprec_ohm | the same | balance 25.30 with -0.4 of a step left: half codes 51 and 50, the rule gives 26, a miss it leaves |
 | cal_between_not_nearest | +cmp_offset (2.25 steps), +rprec_ohm | the same | balance 25.40 with 0.25 of a step left: the rule gives 26, a miss it leaves, within 0.75 code |
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
