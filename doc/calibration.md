@@ -84,7 +84,7 @@ both sides in both states; the offset is the worst left after the trim.
 |---|---|---|---|
 | worst impedance error over the samples (at most 12 %) | 3.48 % | 2.81 % | 0.98 % |
 | samples (at least 30) | 30 | 31 | 30 |
-| calibrations failed | 0 | 0 | 0 |
+| calibrations failed | 0 | 0 | 0 | 0 |
 | pcal, ncal found | 25 to 26, 25 to 27 | 40 to 41, 38 to 40 | 14, 15 |
 | worst offset left after the trim | 4.3 mV, 1.24 codes | 4.9 mV, 1.98 codes | 4.5 mV, 1.02 codes |
 | CPU time, three workers beside the other benches | 832 s | 910 s | 1017 s |
@@ -157,21 +157,24 @@ at ss, sample 16). Every figure is well inside the specification's 12 %.
 
 With the trim's half-step decision the same bench gives the figures below
 (`ZCAL_WORKERS=4 signoff sim signoff/gilda.toml zcal --corner CORNER`, schematic, ss and tt at commit
-65d9a8d; ff was not run). CPU time is four workers beside other runs.
+65d9a8d, ff at 0d6a2ff). CPU time is four workers beside other runs.
 
-| figure | tt | ss |
-|---|---|---|
-| offset left after the trim, offset_left_codes | 0.34 codes (1.17 mV) | 0.54 codes (1.36 mV) |
-| input orders' codes apart, order_spread_codes (aim under 2) | 2 | 2 |
-| zout_error_pct, worst of both (at most 12 %) | 2.80 % | 5.75 % |
-| samples on the best codes, best_code_samples | 28 of 30 | 2 of 31 |
-| calibrations failed | 0 | 0 |
-| CPU time, cpu_s | 3820 s | 3162 s |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset left after the trim, offset_left_codes | 0.34 codes (1.17 mV) | 0.54 codes (1.36 mV) | 0.28 codes (1.27 mV) |
+| input orders' codes apart, order_spread_codes (aim under 2) | 2 | 2 | 1 |
+| zout_error_pct, worst of both (at most 12 %) | 2.80 % | 5.75 % | 3.45 % |
+| samples on the best codes, best_code_samples | 28 of 30 | 2 of 31 | 12 of 30 |
+| calibrations failed | 0 | 0 | 0 |
+| CPU time, cpu_s | 3820 s | 3162 s | 5772 s |
 
 The offset left is now within about half a step either side of zero, but the orders still reach
 2 codes apart. At tt pcal's order 0 reads below order 1 in 23 of 30 samples and never above it, and
 ncal's order 0 above order 1 in 17 and never below, whatever the sign of the offset left. That points to a part of the offset that changes with the
 input order, which the trim, taken with swap low, cannot see (`signoff/pending`, cmp_trim_residual).
+At ff the found codes land on the best codes in 12 of 30 samples, against 30 of 30 in the run
+above, and zout_error_pct rose from 1.84 to 3.45 %. At tt it is the other way round (28 of 30
+against 14). We have not yet looked into why.
 
 ### Best codes
 

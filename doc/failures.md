@@ -339,7 +339,7 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **A 2.2 mV trim step keeps the offset left under a code, but not the orders under 2 codes.** With the 6-bit trim the offset left after the trim is at most 0.64 codes at tt, 0.96 at ss and 0.60 at ff (`signoff sim signoff/gilda.toml zcal` at each corner, commit 8417efd, schematic). It lies between zero and one step, and the two orders' thresholds sit twice that apart, up to 1.3 codes at tt and 1.9 codes at ss. Nearest codes of two thresholds more than a code apart can differ by 2, and the replica's uneven steps under mismatch (a code moved the node by 2.32 to 2.72 mV over the ss samples) can add one more. The orders' codes were up to 2 apart at tt (6 of 30 samples), 3 at ss (4 of 31) and 1 at ff. The offset measured in the trim's own phase and in both replicas' phases agreed within 0.4 mV, so the replicas' real input select and rint's load add little kickback. Orders always within one code would need an offset left under about half a code (1.2 mV at ss), which 6 bits cannot give over the reach the samples need.
 
-**The largest-high trim left up to one trim step of offset.** The trim's SAR keeps the largest code that still reads high, so the offset left lies between zero and one trim step, whatever the step. The trim now ends like each replica order, with one more decision half a step up: after the SAR has found c, a half-weight element (th, cal_trim_half) moves the comparison to c + 1/2, and the trim becomes c + 1 when that still reads high. The offset left then lies within half a step either side of zero, over the same reach. The element switches between the integrating nodes like bit 0. We first gave it 0.05 fF, half a unit, but its one-fin switch and park device weigh as much as a unit's, and the step came out at 0.58 of a trim step at ss. With 0.025 fF it is 0.50 to 0.51 at ss, 0.54 to 0.56 at tt and 0.59 to 0.66 at ff (nominal cell, codes 31 and 32, schematic). At ss (`ZCAL_WORKERS=4 signoff sim signoff/gilda.toml zcal --corner ss`, commit 65d9a8d, schematic, 31 samples) the offset left is at most 1.36 mV, 0.54 codes, against 0.96 before, and the orders' codes are still up to 2 apart. The offset left is the worst of the trim's own phase and both replicas' phases, so it can pass half a step by the phases' kickback difference (0.4 mV before). At tt (the same command and commit, 30 samples) the offset left is at most 0.34 codes, against 0.64 before, and the orders' codes are up to 2 apart in 1 of 30 samples, against 6 before. At tt the orders also part one way whatever the sign of the offset left (Impedance calibration, Results), so the spread that is left is not the trim's residual. The ff run was not made.
+**The largest-high trim left up to one trim step of offset.** The trim's SAR keeps the largest code that still reads high, so the offset left lies between zero and one trim step, whatever the step. The trim now ends like each replica order, with one more decision half a step up: after the SAR has found c, a half-weight element (th, cal_trim_half) moves the comparison to c + 1/2, and the trim becomes c + 1 when that still reads high. The offset left then lies within half a step either side of zero, over the same reach. The element switches between the integrating nodes like bit 0. We first gave it 0.05 fF, half a unit, but its one-fin switch and park device weigh as much as a unit's, and the step came out at 0.58 of a trim step at ss. With 0.025 fF it is 0.50 to 0.51 at ss, 0.54 to 0.56 at tt and 0.59 to 0.66 at ff (nominal cell, codes 31 and 32, schematic). At ss (`ZCAL_WORKERS=4 signoff sim signoff/gilda.toml zcal --corner ss`, commit 65d9a8d, schematic, 31 samples) the offset left is at most 1.36 mV, 0.54 codes, against 0.96 before, and the orders' codes are still up to 2 apart. The offset left is the worst of the trim's own phase and both replicas' phases, so it can pass half a step by the phases' kickback difference (0.4 mV before). At tt (the same command and commit, 30 samples) the offset left is at most 0.34 codes, against 0.64 before, and the orders' codes are up to 2 apart in 1 of 30 samples, against 6 before. At tt the orders also part one way whatever the sign of the offset left (Impedance calibration, Results), so the spread that is left is not the trim's residual. At ff (0d6a2ff) the offset left is at most 0.28 codes, against 0.60 before, and the orders' codes are up to 1 apart (0 of 30 samples at 2 or more).
 
 ## Crossed corners
 
