@@ -26,71 +26,44 @@ Cw_tdb4 tdb4 vss {cw*cscale}
 
 .subckt dline_chain in out td0 td1 td2 td3 td4 tdb0 tdb1 tdb2 tdb3 tdb4 vdd vss cw=0.15f
 * three inverters, loads on the two inner nodes
-Nan n1 in vss vss nmos_rvt l=20n nfin=6 $ kept small, it loads ser
-Nap n1 in vdd vdd pmos_rvt l=20n nfin=9 $ 1.5x the pull-down, equal rise and fall with the loads
-Nbn n2 n1 vss vss nmos_rvt l=20n nfin=11 $ sets the step with the n2 loads
+Nan n1 in vss vss nmos_rvt l=20n nfin=9 $ drives n1 with every switch off in about 2 ps less at ss than 6 fins did, at 7 more fins on ser
+Nap n1 in vdd vdd pmos_rvt l=20n nfin=13 $ about 1.5x the pull-down, equal rise and fall with the loads
+Nbn n2 n1 vss vss nmos_rvt l=20n nfin=11 $ sets the step with the n2 loads, a larger stage loads n1 and lengthens code 0
 Nbp n2 n1 vdd vdd pmos_rvt l=20n nfin=17 $ same 1.5 ratio as the first stage, so rising and falling outputs grow alike with the code
 Ncn out n2 vss vss nmos_rvt l=20n nfin=3 $ drives one level gate in edge
 Ncp out n2 vdd vdd pmos_rvt l=20n nfin=4 $ 1.3x the pull-down, equal edges
 
 * switched loads
-* Each load hangs on a transmission gate so that it delays rising and falling edges alike, since
-* rp and rpb end on opposite edges of the two chains. Each bit net carries its own wire load, so
-* the drawn capacitor is the binary weight less 0.15 fF, and a bleed resistor keeps an unused
-* load at ground, which gives the floating net a DC path.
-Nsn10 n1 td0 c10 vss nmos_rvt l=20n nfin=1 $ 1 x one fin, equal switch time constant in every bit
-Nsp10 n1 tdb0 c10 vdd pmos_rvt l=20n nfin=1 $ same as the nmos side
-C10 c10 vss {0.21f*cscale} $ 1 x 0.36 fF a unit on n1, less the wire load
-R10 c10 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn11 n1 td1 c11 vss nmos_rvt l=20n nfin=2 $ 2 x one fin, equal switch time constant in every bit
-Nsp11 n1 tdb1 c11 vdd pmos_rvt l=20n nfin=2 $ same as the nmos side
-C11 c11 vss {0.58f*cscale} $ 2 x 0.36 fF a unit on n1, less the wire load
-R11 c11 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn12 n1 td2 c12 vss nmos_rvt l=20n nfin=4 $ 4 x one fin, equal switch time constant in every bit
-Nsp12 n1 tdb2 c12 vdd pmos_rvt l=20n nfin=4 $ same as the nmos side
-C12 c12 vss {1.31f*cscale} $ 4 x 0.36 fF a unit on n1, less the wire load
-R12 c12 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn13 n1 td3 c13 vss nmos_rvt l=20n nfin=8 $ 8 x one fin, equal switch time constant in every bit
-Nsp13 n1 tdb3 c13 vdd pmos_rvt l=20n nfin=8 $ same as the nmos side
-C13 c13 vss {2.77f*cscale} $ 8 x 0.36 fF a unit on n1, less the wire load
-R13 c13 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn14 n1 td4 c14 vss nmos_rvt l=20n nfin=16 $ 16 x one fin, equal switch time constant in every bit
-Nsp14 n1 tdb4 c14 vdd pmos_rvt l=20n nfin=16 $ same as the nmos side
-C14 c14 vss {5.60f*cscale} $ 16 x 0.36 fF a unit on n1, less the wire load and 0.1 fF, so the 15 to 16 step matches the others at ss
-R14 c14 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-
-Nsn20 n2 td0 c20 vss nmos_rvt l=20n nfin=1 $ 1 x one fin, equal switch time constant in every bit
-Nsp20 n2 tdb0 c20 vdd pmos_rvt l=20n nfin=1 $ same as the nmos side
-C20 c20 vss {0.47f*cscale} $ 1 x 0.625 fF a unit on n2, less the wire load
-R20 c20 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn21 n2 td1 c21 vss nmos_rvt l=20n nfin=2 $ 2 x one fin, equal switch time constant in every bit
-Nsp21 n2 tdb1 c21 vdd pmos_rvt l=20n nfin=2 $ same as the nmos side
-C21 c21 vss {1.10f*cscale} $ 2 x 0.625 fF a unit on n2, less the wire load
-R21 c21 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn22 n2 td2 c22 vss nmos_rvt l=20n nfin=4 $ 4 x one fin, equal switch time constant in every bit
-Nsp22 n2 tdb2 c22 vdd pmos_rvt l=20n nfin=4 $ same as the nmos side
-C22 c22 vss {2.35f*cscale} $ 4 x 0.625 fF a unit on n2, less the wire load
-R22 c22 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn23 n2 td3 c23 vss nmos_rvt l=20n nfin=8 $ 8 x one fin, equal switch time constant in every bit
-Nsp23 n2 tdb3 c23 vdd pmos_rvt l=20n nfin=8 $ same as the nmos side
-C23 c23 vss {4.85f*cscale} $ 8 x 0.625 fF a unit on n2, less the wire load
-R23 c23 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
-Nsn24 n2 td4 c24 vss nmos_rvt l=20n nfin=16 $ 16 x one fin, equal switch time constant in every bit
-Nsp24 n2 tdb4 c24 vdd pmos_rvt l=20n nfin=16 $ same as the nmos side
-C24 c24 vss {9.70f*cscale} $ 16 x 0.625 fF a unit on n2, less the wire load and 0.15 fF, as on n1
-R24 c24 vss {10meg*rscale} $ bleed, far above the load impedance at 8 GHz
+* Bit k is one load cell scaled by 2^k, which is 2^k unit loads in parallel, so its switch, gate
+* capacitor, bleed and wire all follow the weight and the steps stay even at any wire load.
+Xload10 n1 td0 tdb0 vdd vss dline_load k=1 fins=3 cw={cw} $ 3 fins of gate a unit on n1
+Xload11 n1 td1 tdb1 vdd vss dline_load k=2 fins=3 cw={cw}
+Xload12 n1 td2 tdb2 vdd vss dline_load k=4 fins=3 cw={cw}
+Xload13 n1 td3 tdb3 vdd vss dline_load k=8 fins=3 cw={cw}
+Xload14 n1 td4 tdb4 vdd vss dline_load k=16 fins=3 cw={cw}
+Xload20 n2 td0 tdb0 vdd vss dline_load k=1 fins=5 cw={cw} $ 5 fins of gate a unit on n2, sets 44 ps at code 31 at ff
+Xload21 n2 td1 tdb1 vdd vss dline_load k=2 fins=5 cw={cw}
+Xload22 n2 td2 tdb2 vdd vss dline_load k=4 fins=5 cw={cw}
+Xload23 n2 td3 tdb3 vdd vss dline_load k=8 fins=5 cw={cw}
+Xload24 n2 td4 tdb4 vdd vss dline_load k=16 fins=5 cw={cw}
 
 Cw_n1 n1 vss {cw*cscale}
 Cw_n2 n2 vss {cw*cscale}
 Cw_out out vss {cw*cscale}
-Cw_c10 c10 vss {cw*cscale}
-Cw_c11 c11 vss {cw*cscale}
-Cw_c12 c12 vss {cw*cscale}
-Cw_c13 c13 vss {cw*cscale}
-Cw_c14 c14 vss {cw*cscale}
-Cw_c20 c20 vss {cw*cscale}
-Cw_c21 c21 vss {cw*cscale}
-Cw_c22 c22 vss {cw*cscale}
-Cw_c23 c23 vss {cw*cscale}
-Cw_c24 c24 vss {cw*cscale}
+.ends
+
+* One unit load scaled by k: k times the fins, the capacitance and the wire, the bleed divided by k.
+* The switch is a transmission gate, so that the load delays rising and falling edges alike, since
+* rp and rpb end on opposite edges of the two chains. It sits on the signal side, and the bleed
+* keeps an unused load at ground, which gives the floating net a DC path.
+* The capacitor is the gates of an nmos and a pmos on their own rails, as the units' data gates
+* are. With ideal capacitors, which follow cscale, the range spread 2.7 to 1 between ss and ff
+* and left under 1 ps at both ends; gate capacitance tracks the chain's own devices, 1.8 to 1.
+.subckt dline_load node on onb vdd vss k=1 fins=3 cw=0.15f
+Nsn node on c vss nmos_slvt l=20n nfin={k} $ one fin a unit, slvt so a unit charges within a fast edge and the small codes keep their weight
+Nsp node onb c vdd pmos_slvt l=20n nfin={k} $ same as the nmos side
+Ncn vss c vss vss nmos_rvt l=20n nfin={k*fins} $ gate capacitor, set per node
+Ncp vdd c vdd vdd pmos_rvt l=20n nfin={k*fins} $ same as the nmos side, evens rising and falling edges
+Rbleed c vss {10meg*rscale/k} $ far above the load impedance at 8 GHz
+Cw_c c vss {k*cw*cscale}
 .ends

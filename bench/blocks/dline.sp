@@ -71,7 +71,8 @@ Rjunction padp padn 50
 .control
 * At ff (the only supply above 0.72 V) a 2 ps largest step ends in a time step too small a few
 * hundred picoseconds in, so ff runs at 1 ps. Its longest pulse is under 50 ps and its loads settle
-* faster, so its windows are shortened to 350 ps with the bits changing 100 ps ahead.
+* faster, so its windows are shortened to 350 ps with the bits changing 100 ps ahead. tt and ss run
+* at 1.5 ps: at 2 ps the tt run stopped 14.7 ns in, at the same kit inverter that drives ser.
 if vddc > 0.72
   alterparam window = 350p
   alterparam lead = 100p
@@ -82,7 +83,7 @@ if vddc > 0.72
 else
   let win = window
   let stop = first + 32*win
-  tran 1p $&stop 0 2p uic
+  tran 1p $&stop 0 1.5p uic
 end
 
 * Every pulse must cover the range on its own, so td_min_ps is the longest code-0 pulse of the

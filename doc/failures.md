@@ -91,6 +91,28 @@ The first and last rows come from `signoff sim signoff/blocks.toml serializer` (
 
 **Main and pulse edges were skewed.** Gate sizing gave up to 4.4 ps of skew and unequal rp and rpb widths. The pulse-ending input of each NAND and NOR is sized on its own.
 
+## Delay line of unit loads
+
+The line was rebuilt so that each bit is 2^k unit loads, each with its own switch, capacitor and wire. Unless a run is named, the attempts below ran on a copy of the dline bench in which each driver side is replaced by the data gates of its units (one nmos and one pmos gate a group with the units' data fins), with ngspice on the corner's models outside signoff. On the earlier line that copy gave the bench's figures within 0.05 ps. Some attempts ran codes 0, 1, 2, 4, 8, 15, 16 and 31 only.
+
+**Unit loads with ideal capacitors kept the old range.** With units of a one-fin rvt transmission gate, an ideal capacitor of the old unit less one wire (0.21 and 0.475 fF), their own wire and a bleed, the line gave 15.3 to 100.1 ps at ss and 8.3 to 40.5 ps at ff. The weights were even, but both ends kept under 1 ps of margin.
+
+**A larger second or third stage did not shorten code 0 enough.** The second stage at 16 and 25 fins, with the n2 units grown to match, lengthened code 0 at ss to 16.2 ps, because its gate loads n1. The third stage at 4 and 6 fins gave 14.6 ps, but the side difference at ss rose to 3.6 ps. A first stage of 9 and 13 fins (from 6 and 9) took 2.3 ps off code 0 at ss and was kept.
+
+**With ideal capacitors the range spread too far between corners.** The switched capacitors follow cscale (1.2 at ss, 0.8 at ff) on top of the devices' own spread, so the line's range at ss was 2.7 times that at ff. With the larger first stage, 42 ps at ff would have needed steps of about 4.3 ps at ss, scaled from its figures. lvt devices in the chain kept the ratio at 2.5 and left runts at code 0 (2.1 ps at ss).
+
+**One-fin rvt switches hid part of the small codes' loads.** At ss the step to code 1 was 1.4 to 1.8 ps against 2.7 to 3.0 ps from code 8 up, since a unit's switch and capacitor are slow against the line's fast edges at low codes. Two rvt fins a unit added 3.7 ps to code 0 at ss. One slvt fin a side brought the first step to 2.0 ps against 3.2 ps at the top, with code 0 unchanged.
+
+**Loads on one inner node alone did not straighten the steps.** With rvt switches and every load on n2, the steps at ss ran from 1.1 ps at code 1 to 3.1 ps, and the 15 to 16 step went backwards on one pulse. With slvt switches they still ran from 1.6 to 3.4 ps on n2 alone and from 1.8 to 3.7 ps on n1 alone.
+
+**slvt switches with ideal capacitors met the range at 0.15 fF only.** Units of 0.41 fF on n1 and 0.50 fF on n2 plus their wire gave 12.97 to 110.4 ps at ss (largest step 3.54 ps), 8.72 to 67.95 ps at tt and 6.86 to 42.5 ps at ff, every code. With cw at 0.30 fF every unit grows by about a quarter, and the ss steps reached 4.0 to 4.3 ps.
+
+**A line scaled up by 1.5 spread the sides apart.** Every stage and unit 1.5 times larger, to dilute the wire, gave code 0 at ss from 6.6 ps (P rise) to 12.1 ps (N rise), and ff reached only 39.8 ps.
+
+The units' capacitors are now the gates of an nmos and a pmos, which track the chain's devices rather than cscale, and the range at ss is 1.8 times that at ff (the design description has the figures).
+
+**The dline bench stopped at tt with a time step too small.** With the new line and a 2 ps largest step the tt run stopped 14.7 ns in, at the kit inverter that drives ser (`signoff sim signoff/gilda.toml dline --corner tt,ss,ff`, schematic), while ss and ff ran through. At 1.5 ps it runs through (183 s), so tt and ss now run at 1.5 ps.
+
 ## Driver
 
 **The operating point failed at ff.** The middle node of a disabled cal leg sits between two off devices and floats. The impedance bench uses `rshunt=1e10`, which moves the impedance by less than 0.001 ohm.
