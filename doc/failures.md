@@ -111,7 +111,11 @@ The line was rebuilt so that each bit is 2^k unit loads, each with its own switc
 
 The units' capacitors are now the gates of an nmos and a pmos, which track the chain's devices rather than cscale, and the range at ss is 1.8 times that at ff (the design description has the figures).
 
-**The dline bench stopped at tt with a time step too small.** With the new line and a 2 ps largest step the tt run stopped 14.7 ns in, at the kit inverter that drives ser (`signoff sim signoff/gilda.toml dline --corner tt,ss,ff`, schematic), while ss and ff ran through. At 1.5 ps it runs through (183 s), so tt and ss now run at 1.5 ps.
+**The dline bench stopped at tt with a time step too small.** With gate capacitors behind slvt switches and a 2 ps largest step, the tt run stopped 14.7 ns in at the kit inverter that drives ser (`signoff sim signoff/gilda.toml dline --corner tt,ss,ff`, schematic), while ss and ff ran through. At 1.5 ps it ran through in 183 s, so tt and ss now run at 1.5 ps.
+
+**slvt and lvt switches lost the fits' operating point.** With that line (tt 8.74 to 57.80 ps, ss 12.99 to 80.89 ps, ff 6.93 to 44.09 ps, steps up to 2.50 ps, on the dline bench) the charge run of `make params` failed: source stepping failed and the transient operating point stopped with a time step too small. Copies of that run's deck with ideal capacitors behind the slvt switches, and with gate capacitors behind lvt switches, failed the same way, and gate capacitors behind rvt switches converged. The switches are rvt, and the gate capacitors grew to 4 and 6 fins a unit to keep 44 ps at ff.
+
+**The one-fin code complements left the 15 to 16 step high.** With rvt switches the 15 to 16 step at ss was 2.50 to 3.05 ps against 2.3 to 2.4 ps around it (3.91 ps at 0.30 fF of wire), and it was the largest step at tt and ff as well (2.28 and 1.85 ps). The complements drive 4 x 2^k fins of pmos gate from one fin each. Sized 1, 1, 2, 4 and 8 fins, the step came to 2.31 to 2.44 ps on the bench copy.
 
 ## Driver
 
