@@ -644,7 +644,7 @@ def transition_time(time, signal, at, vdd, rising):
 # t_d is close to linear in the code, with small steps where the binary weights meet, so it is run at code
 # 0, the one-hot codes, 15 and 31 and interpolated between them in the code. The other codes run are
 # checks and must sit on the interpolation. The one-hot sum over code 0 misses the line's growth with
-# the load by up to 6 ps at code 31 (tt), so it is only printed.
+# the load by about 7 ps at code 31 (tt), so it is only printed.
 TD_ANCHORS = (0, 1, 2, 4, 8, 15, 16, 31)
 TD_CHECK_LIMIT = 2e-12
 
@@ -658,8 +658,8 @@ TD_CHECKS = (7,)
 # Each edge that is measured is followed by a quiet spell that grows with the code and outlasts the
 # widest pulse seen at ss by more than 40 ps. Before each code change the line is idle, and the next edge
 # waits for the change. The long pulses run first, each code a rise and a fall after long runs, because
-# at ss a long fall 170 ps after a one-UI low came out 2.5 ps wider (code 31). The line's code complements come from one-fin inverters, and the 16-weight switch
-# still cost code 16 a 0.45 ps shorter pulse after 80 ps at tt, so the wait grows with the weight.
+# at ss a long fall 170 ps after a one-UI low came out 2.5 ps wider (code 31). With one-fin code complements in the line, the 16-weight
+# switch cost code 16 a 0.45 ps shorter pulse after 80 ps at tt, so the wait grows with the weight.
 TIMING_FIRST_EDGE = 20e-12
 TIMING_MARGIN = 10e-12
 
