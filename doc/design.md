@@ -74,6 +74,21 @@ step sits with its neighbours (2.97 to 3.20 ps at ss against 3.06 to 3.21 ps int
 no step goes backwards. Code 0 grows by 0.4 to 1.3 ps, since every node of the line, the edge
 cell and the predriver carries twice the wire.
 
+With this line and the fits above, the model bench at tt (`signoff sim signoff/gilda.toml model
+--corner tt`, commit 18f44fb) trained rise 11, fall 15 and td 24 (46.2 ps in the fits), and returned from
+idle in 23 word clocks at both rates with an eye width of 0.77 UI at 1e-12 (model estimate). The
+lane bench at tt (`signoff sim signoff/gilda.toml lane --corner tt`, same commit, schematic) trained
+the same codes with pcal and ncal at 25 and gave:
+
+| figure | lane at tt |
+|---|---|
+| PRBS7 bit errors at the eye centre | 0 of 381 |
+| eye height, eye width | 4.45 mA, 0.83 UI |
+| supply ripple, first and last 64-bit window | 17.6 mV, 14.7 and 17.2 mV |
+| energy per bit, of it driver sides, emphasis path, clocks | 0.596, 0.273, 0.314, 0.009 pJ/b |
+| model eye height on the same bits, error against the transistors | 4.59 mA, 3.2 % |
+| CPU time: ngspice, fits, training | 597 s, 101 s, 35 s |
+
 ## Balancing dummy
 
 The balancing dummy (`cells/balance.sp`) keeps the supply's charge the same in every UI. tog, from a
