@@ -23,28 +23,27 @@ parks both pads at VDD/2.
 ## Delay line
 
 The delay line (`cells/dline.sp`) sets t_d. It has two matched chains of three inverters, ser to
-serdb and serb to serd, and the td code switches loads onto the two inner nodes of both chains.
-Bit k switches 2^k unit loads onto each node. A unit load is a one-fin rvt transmission gate, a
-capacitor made of the gates of an nmos and a pmos on their own rails (4 fins each on the first
-node, 6 on the second), a 10 Mohm bleed that holds an unused load at ground, and its own wire
-load. A bit is one load cell scaled by 2^k (2^k times the fins, the capacitance and the wire, the
-bleed divided by 2^k), as the comparator's trim is built, so every parasitic of a bit follows its
-weight and a changed wire load moves every step by the same fraction.
+serdb and serb to serd, and the td code switches loads onto the two inner nodes of both chains. Bit
+k switches 2^k unit loads onto each node. A unit load is a one-fin rvt transmission gate, a
+capacitor made of the gates of an nmos and a pmos on their own rails (4 fins each on the first node,
+6 on the second), a 10 Mohm bleed that holds an unused load at ground, and its own wire load. A bit
+is one load cell scaled by 2^k (2^k times the fins, the capacitance and the wire, the bleed divided
+by 2^k), as the comparator's trim is built, so every parasitic of a bit follows its weight and a
+changed wire load moves every step by the same fraction.
 
-Three choices set the range. The loads are gate capacitance rather than ideal capacitors, because
-an ideal capacitor follows cscale on top of the devices' own spread: with ideal capacitors the
-range at ss was 2.7 times that at ff, and reaching 42 ps at ff would have cost steps of about
-4.3 ps at ss. Gate capacitance tracks the chain's devices, and the ratio is now 1.8. The first
-stage has 9 and 13 fins (from 6 and 9), which takes about 2 ps off code 0 at ss for 7 more fins
-on ser. The code complements grow with the weight (1 to 8 fins), so a bit's pmos switches settle
-in the 150 ps the bench gives a code change. The sizes that failed are in
-[design failures](failures.md).
+Three choices set the range and the steps. The loads are gate capacitance rather than ideal capacitors, because an
+ideal capacitor follows cscale on top of the devices' own spread: with ideal capacitors the range at
+ss was 2.7 times that at ff, and reaching 42 ps at ff would have cost steps of about 4.3 ps at ss.
+Gate capacitance tracks the chain's devices, and the ratio is now 1.8. The first stage has 9 and 13
+fins (from 6 and 9), which takes about 2 ps off code 0 at ss for 7 more fins on ser. The code
+complements grow with the weight (1 to 8 fins), so a bit's pmos switches settle in the 150 ps the
+bench gives a code change. The sizes that failed are in [design failures](failures.md).
 
 The dline bench (`signoff sim signoff/gilda.toml dline --corner tt,ss,ff`, schematic, commit
-752a188) takes every pulse at the unit gates of both sides. td_min is the longest code-0 pulse
-of the sixteen, td_max the shortest code-31 pulse, and the step is the largest change of any one
-pulse between adjacent codes. The 0.15 fF corners ran three at a time and the 0.30 fF ones two at
-a time, beside other jobs on a shared machine.
+752a188) takes every pulse at the unit gates of both sides. td_min is the longest code-0 pulse of
+the sixteen, td_max the shortest code-31 pulse, and the step is the largest change of any one pulse
+between adjacent codes. The 0.15 fF corners ran three at a time and the 0.30 fF ones two at a time,
+beside other jobs on a shared machine.
 
 | wire load | corner | td_min (ps) | td_max (ps) | largest step (ps) | steps backwards | ngspice analysis time (s) |
 |---|---|---|---|---|---|---|
@@ -55,30 +54,30 @@ a time, beside other jobs on a shared machine.
 | 0.30 fF | ss | 14.30 | 101.04 | 3.31 | 0 | 217 |
 | 0.30 fF | ff | 7.30 | 51.53 | 1.67 | 0 | 170 |
 
-At 0.15 fF the line keeps 2.99 ps under the specification's 16 ps at ss and 4.59 ps over its
-40 ps at ff. The fits (`make params`, tt, same commit) take t_d as the mean over both sides'
-groups weighted by their units, with the sides' units as their data gates alone: 8.28 to 58.27 ps
-for rising pulses and 7.53 to 58.43 ps for falling ones. The bench's sixteen pulses at tt run from
-6.79 to 8.75 ps at code 0 and from 57.62 to 59.20 ps at code 31 (means 8.18 and 58.35 ps).
+At 0.15 fF the line keeps 2.99 ps under the specification's 16 ps at ss and 4.59 ps over its 40 ps
+at ff. The fits (`make params`, tt, same commit) take t_d as the mean over both sides' groups
+weighted by their units, with the sides' units as their data gates alone: 8.28 to 58.27 ps for
+rising pulses and 7.53 to 58.43 ps for falling ones. The bench's sixteen pulses at tt run from 6.79
+to 8.75 ps at code 0 and from 57.62 to 59.20 ps at code 31 (means 8.18 and 58.35 ps).
 
 The steps grow smoothly with the code, at ss from 1.35 to 1.62 ps at code 1 to 2.3 to 2.5 ps from
 code 12 up, because the line's edges are fast against a unit's switch and capacitor at the low
 codes.
 
-The 0.30 fF rows are the doubled-wire study of the line, recorded here and not run in CI: a
-copy of the bench with `cw=0.30f` on its five instances (line, edge, predriver and both sides),
-run with `signoff sim` through a configuration that holds only the dline bench with that deck,
-on the same commit. Every unit grows by its own wire, so the range stretches and the
-steps stay even: the mean step grows 1.23, 1.29 and 1.17 times at tt, ss and ff, the 15 to 16
-step sits with its neighbours (2.97 to 3.20 ps at ss against 3.06 to 3.21 ps into code 15), and
-no step goes backwards. Code 0 grows by 0.4 to 1.3 ps, since every node of the line, the edge
-cell and the predriver carries twice the wire.
+The 0.30 fF rows are the doubled-wire study of the line, recorded here and not run in CI: a copy of
+the bench with `cw=0.30f` on its five instances (line, edge, predriver and both sides), run with
+`signoff sim` through a configuration that holds only the dline bench with that deck, on the same
+commit. Every unit grows by its own wire, so the range stretches and the steps stay even: the mean
+step grows 1.23, 1.29 and 1.17 times at tt, ss and ff, the 15 to 16 step sits with its neighbours
+(2.97 to 3.20 ps at ss against 3.06 to 3.21 ps into code 15), and no step goes backwards. Code 0
+grows by 0.4 to 1.3 ps, since every node of the line, the edge cell and the predriver carries twice
+the wire.
 
 With this line and the fits above, the model bench at tt (`signoff sim signoff/gilda.toml model
---corner tt`, commit 18f44fb) trained rise 11, fall 15 and td 24 (46.2 ps in the fits), and returned from
-idle in 23 word clocks at both rates with an eye width of 0.77 UI at 1e-12 (model estimate). The
-lane bench at tt (`signoff sim signoff/gilda.toml lane --corner tt`, same commit, schematic) trained
-the same codes with pcal and ncal at 25 and gave:
+--corner tt`, commit 18f44fb) trained rise 11, fall 15 and td 24 (46.2 ps in the fits), and returned
+from idle in 23 word clocks at both rates with an eye width of 0.77 UI at 1e-12 (model estimate).
+The lane bench at tt (`signoff sim signoff/gilda.toml lane --corner tt`, same commit, schematic)
+trained the same codes with pcal and ncal at 25 and gave:
 
 | figure | lane at tt |
 |---|---|
