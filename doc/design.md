@@ -31,13 +31,14 @@ is one load cell scaled by 2^k (2^k times the fins, the capacitance and the wire
 by 2^k), as the comparator's trim is built, so every parasitic of a bit follows its weight and a
 changed wire load moves every step by the same fraction.
 
-Three choices set the range and the steps. The loads are gate capacitance rather than ideal capacitors, because an
-ideal capacitor follows cscale on top of the devices' own spread: with ideal capacitors the range at
-ss was 2.7 times that at ff, and reaching 42 ps at ff would have cost steps of about 4.3 ps at ss.
-Gate capacitance tracks the chain's devices, and the ratio is now 1.8. The first stage has 9 and 13
-fins (from 6 and 9), which takes about 2 ps off code 0 at ss for 7 more fins on ser. The code
-complements grow with the weight (1 to 8 fins), so a bit's pmos switches settle in the 150 ps the
-bench gives a code change. The sizes that failed are in [design failures](failures.md).
+Three choices set the range and the steps. The loads are gate capacitance rather than ideal
+capacitors, because an ideal capacitor follows cscale on top of the devices' own spread: with ideal
+capacitors the range at ss was 2.7 times that at ff, and reaching 42 ps at ff would have cost steps
+of about 4.3 ps at ss. Gate capacitance tracks the chain's devices, and the ratio is now 1.8. The
+first stage has 9 and 13 fins (from 6 and 9), which takes about 2 ps off code 0 at ss for 7 more
+fins on ser. The code complements grow with the weight (1 to 8 fins), so a bit's pmos switches
+settle in the 150 ps the bench gives a code change. The sizes that failed are in [design
+failures](failures.md).
 
 The dline bench (`signoff sim signoff/gilda.toml dline --corner tt,ss,ff`, schematic, commit
 752a188) takes every pulse at the unit gates of both sides. td_min is the longest code-0 pulse of
@@ -55,10 +56,12 @@ beside other jobs on a shared machine.
 | 0.30 fF | ff | 7.30 | 51.53 | 1.67 | 0 | 170 |
 
 At 0.15 fF the line keeps 2.99 ps under the specification's 16 ps at ss and 4.59 ps over its 40 ps
-at ff. The fits (`make params`, tt, same commit) take t_d as the mean over both sides' groups
-weighted by their units, with the sides' units as their data gates alone: 8.28 to 58.27 ps for
-rising pulses and 7.53 to 58.43 ps for falling ones. The bench's sixteen pulses at tt run from 6.79
-to 8.75 ps at code 0 and from 57.62 to 59.20 ps at code 31 (means 8.18 and 58.35 ps).
+at ff. Five bits cover the range with steps of at most 2.49 ps (3.31 ps at 0.30 fF), so td keeps its
+width in the logic, the registers, the model and the fits. The fits (`make params`, tt, same commit)
+take t_d as the mean over both sides' groups weighted by their units, with the sides' units as their
+data gates alone: 8.28 to 58.27 ps for rising pulses and 7.53 to 58.43 ps for falling ones. The
+bench's sixteen pulses at tt run from 6.79 to 8.75 ps at code 0 and from 57.62 to 59.20 ps at code
+31 (means 8.18 and 58.35 ps).
 
 The steps grow smoothly with the code, at ss from 1.35 to 1.62 ps at code 1 to 2.3 to 2.5 ps from
 code 12 up, because the line's edges are fast against a unit's switch and capacitor at the low
