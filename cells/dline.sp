@@ -60,10 +60,10 @@ Cw_out out vss {cw*cscale}
 * rp and rpb end on opposite edges of the two chains. It sits on the signal side, and the bleed
 * keeps an unused load at ground, which gives the floating net a DC path.
 * The capacitor is the gates of an nmos and a pmos on their own rails, as the units' data gates
-* are. With ideal capacitors, which follow cscale, the range spread 2.7 to 1 between ss and ff
-* and left under 1 ps at both ends; gate capacitance tracks the chain's own devices, 1.8 to 1.
+* are. Ideal capacitors follow cscale, so the range spread 2.7 to 1 between ss and ff and left
+* under 1 ps at both ends. Gate capacitance tracks the chain's own devices, 1.8 to 1.
 .subckt dline_load node on onb vdd vss k=1 fins=1 cw=0.15f
-Nsn node on c vss nmos_rvt l=20n nfin={k} $ one fin a unit, two lengthen code 0 by 3.7 ps at ss; lvt and slvt lost the fits' operating point
+Nsn node on c vss nmos_rvt l=20n nfin={k} $ one fin a unit, as two lengthened code 0 by 3.7 ps at ss and lvt or slvt lost the fits' operating point
 Nsp node onb c vdd pmos_rvt l=20n nfin={k} $ same as the nmos side
 Ncn vss c vss vss nmos_rvt l=20n nfin={k*fins} $ gate capacitor, set per node
 Ncp vdd c vdd vdd pmos_rvt l=20n nfin={k*fins} $ same as the nmos side, evens rising and falling edges
