@@ -54,11 +54,10 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - The comparator (``cells/cmp.sp``) trims 6 bits in steps of 2.06 to 2.44 mV over
        -70 to +68 mV at ss (``signoff sim bench/studies/blocks.toml cmp --corner ss``). In the zcal bench every
        sample trims, none ends an order on a rail, and the 2-sigma input-pair sample at ss (sample
-       30) calibrates like the others. The offset left after the trim is below one trim step, which
-       is up to 0.64, 0.96 and 0.60 codes of the replica's own step at tt, ss and ff, under the
-       one code the plan budgeted; the two orders cancel it (R15), and their codes still sit up to
-       3 apart at ss (``signoff/pending``, cmp_trim_residual). The logic bench's ``cal_orders`` test checks the logic with a 2.9-step
-       comparator offset on the model.
+       30) calibrates like the others. The trim ends with a half-step decision (R20), so the offset
+       left is within half a step of zero, up to 0.34, 0.54 and 0.28 codes of the replica's own step
+       at tt, ss and ff; the two orders cancel it (R15). The logic bench's ``cal_orders`` test checks
+       the logic with a 2.45-step comparator offset on the model.
    * - R4
      - wclk came after the idle gate, so in idle the sequencer lost its clock and the lane never woke.
        An asynchronous gate could also send a runt pulse into div2.
@@ -298,13 +297,20 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        rates, clean_words 7. Logic bench case ``settle_held``: gilda_ctrl with SETTLE_WORDS at 40
        gives idle_words_16g = 51 against the row's 32, and clean_words_16g stays at 7. The base-leg
        slip fails row idle_return_16g with 96 word clocks (model bench at tt on a patched copy).
-   * - R24
-     - signoff/ held the block benches and the crossed corners, design studies that CI never ran
-       whole, and the crossed-corner configuration would have failed (no lane at ss_cold).
-     - major
-     - The studies live in bench/studies/ with their make targets (``make blocks``,
-       ``make crossed``). The crossed-corner table names its commit and make target.
-     - signoff/ holds only gilda.toml, its locked limits and the pending list.
+   * - R20
+     - The 5-bit trim kept the largest code that still read high, so the offset left lay between 0
+       and one step (4.9 mV at ss, 1.98 replica codes) and the two orders sat up to 4 codes apart
+       against SPREAD_MAX = 4. The decide deck had a fixed 150 fF on both inputs.
+     - serious
+     - A 6-bit trim of 64 unit elements (2.06 to 2.44 mV a step at ss) and a final half-step
+       decision on a half element of its own, so the trim keeps the nearest code. The decide deck
+       holds the sample's own replicas, vref and Rprec, so each input reaches the comparator through
+       the replica's select and rint's real load. SPREAD_MAX stays 4.
+     - zcal bench (schematic, commits 65d9a8d and 0d6a2ff): offset left at most 0.34, 0.54 and 0.28
+       codes at tt, ss and ff, order spread 2, 2 and 1 codes, no calibration failure. The orders still
+       reach 2 codes apart at tt and ss: pcal's order 0 reads below order 1 in 23 of 30 samples at
+       tt and never above, which points to an offset that changes with the input order and that a
+       trim with both inputs on vref cannot see (open item ``cmp_trim_residual``).
    * - R21
      - The zcal bench measured each side with all 62 units driving the same way at VDD/4 of drop,
        a state the lane never holds. Reruns of its impedance decks one code either side found the
@@ -322,6 +328,28 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - zcal bench at tt, ss and ff (schematic, commit bbf5eb0): worst of both 3.48, 5.32 and
        1.84 % against 12 %; samples on the best codes 14 of 30, 3 of 31 and 30 of 30. The gap over
        the plan's 3 % for voltage non-linearity at ss is open item ``zout_lane_states``.
+   * - R22
+     - Each load bit of the delay line was a capacitor of its weight less one 0.15 fF wire, with one
+       wire on every bit net whatever its weight, so at 0.30 fF the weights broke (the 15 to 16 step
+       went flat and the ss step passed 4 ps). The range had under 1 ps of margin at both ends
+       (15.3 ps at ss against 16, 40.8 ps at ff against 40).
+     - serious
+     - Each bit is 2^k unit loads, each a one-fin transmission gate, a gate-capacitance load, a
+       bleed and its own wire, so every parasitic follows the weight. The loads are transistor
+       gates, which track the supply and process rather than cscale, so the range at ss is 1.8 times
+       that at ff instead of 2.7 and 5 bits reach both ends. The first stage is larger for a shorter
+       fixed path, and the code complements grow with the weight.
+     - dline bench (schematic, commit 752a188): t_d 8.75 to 57.62 ps at tt, 13.01 to 80.06 ps at ss
+       and 6.94 to 44.59 ps at ff, largest step 1.79, 2.49 and 1.42 ps, none backwards. A run at
+       0.30 fF outside CI (doc/design.md, Delay line): 14.30 to 101.04 ps at ss with steps up to
+       3.31 ps, none backwards. The lane at ss and ff with the new line: 0 errors in 381 bits each.
+   * - R24
+     - signoff/ held the block benches and the crossed corners, design studies that CI never ran
+       whole, and the crossed-corner configuration would have failed (no lane at ss_cold).
+     - major
+     - The studies live in bench/studies/ with their make targets (``make blocks``,
+       ``make crossed``). The crossed-corner table names its commit and make target.
+     - signoff/ holds only gilda.toml, its locked limits and the pending list.
    * - R25
      - The clean-clone CI of 5263b6a took 49 minutes; the emph bench stepped its static states
        through a 1 ps transient (791, 1364 and 1217 s of ngspice) and its planted fault reran it at
