@@ -40,49 +40,55 @@ mismatch samples at each corner. `signoff/pending` lists every open item.
 
 ## Results
 
-Every figure below comes from one CI run of commit f20ecf5 (`.ci/run` on a clean clone, empty
-HOME, nothing beside it), which runs `signoff run signoff/gilda.toml`. The bench column names the
-bench of that run. Transistor figures come from the schematic netlist, because nothing on ASAP7 is
-drawn, with 381 compared bits a corner, and a transistor run proves no low error rate. Model
-figures come from the model fitted at the same corner in the same run, and a rate from the model
-is an estimate under the stated noise (20 uA rms at the optical output and 0.3 ps rms on each
-phase edge). Limits are the specification's, and a row marked "ss" or "tt" is judged at that
-corner only. The codes are the ones the logic trained on the model at each corner and read back
-from its registers.
+Every figure below comes from one CI run of commit 2fa0195 (`.ci/run` on a clean clone, empty
+HOME, with the locked limits beside it for the lock check), which runs `signoff run
+signoff/gilda.toml`.
+The bench column names the bench of that run. Transistor figures come from the schematic netlist,
+because nothing on ASAP7 is drawn, with 381 compared bits a corner, and a transistor run proves no
+low error rate. Model figures come from the model fitted at the same corner in the same run, and a
+rate from the model is an estimate under the stated noise (20 uA rms at the optical output and
+0.3 ps rms on each phase edge). Limits are the specification's, and a row marked "ss" or "tt" is
+judged at that corner only. The codes are the ones the logic trained on the model at each corner
+and read back from its registers.
 
 | row (limit) | bench | from | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | lane | schematic | 0 of 381 | 0 of 381 | 0 of 381 |
-| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | lane | schematic | 4.55 mA | 3.84 mA | 4.78 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | lane | schematic | 0.81 UI | 0.82 UI | 0.85 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | lane | schematic | 17.2 mV | 11.5 mV | 22.0 mV |
-| the same in the first and in the last 64-bit window | lane | schematic | 15.0, 16.7 mV | 10.0, 10.9 mV | 21.7, 21.2 mV |
-| die common mode against the board, peak to peak (no limit) | lane | schematic | 0.56 mV | 0.63 mV | 0.45 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | lane | schematic | 0.594 pJ/b | 0.514 pJ/b | 0.715 pJ/b |
-| of it driver sides, emphasis path with predriver and dummy, clocks with serialiser | lane | schematic | 0.271, 0.314, 0.009 pJ/b | 0.246, 0.261, 0.008 pJ/b | 0.305, 0.399, 0.011 pJ/b |
+| eye height, equivalent VCSEL current (at least 2.0 mA, ss) | lane | schematic | 4.45 mA | 3.82 mA | 4.76 mA |
+| eye width at the threshold (at least 0.6 UI, ss) | lane | schematic | 0.83 UI | 0.82 UI | 0.84 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | lane | schematic | 17.6 mV | 11.7 mV | 21.8 mV |
+| the same in the first and in the last 64-bit window | lane | schematic | 14.7, 17.2 mV | 10.2, 11.2 mV | 21.3, 21.0 mV |
+| die common mode against the board, peak to peak (no limit) | lane | schematic | 0.58 mV | 0.61 mV | 0.41 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | lane | schematic | 0.596 pJ/b | 0.515 pJ/b | 0.710 pJ/b |
+| of it driver sides, emphasis path with predriver and dummy, clocks with serialiser | lane | schematic | 0.273, 0.314, 0.009 pJ/b | 0.246, 0.261, 0.008 pJ/b | 0.304, 0.395, 0.011 pJ/b |
 | sum of the three parts against the total | lane | schematic | -0.05 % | -0.05 % | 0.00 % |
-| supply current, bondwires' start from the fits and measured in traffic | lane | schematic | 14.70, 13.58 mA | 13.27, 12.37 mA | 16.53, 15.56 mA |
-| model eye height on the same bits | lane | model | 4.61 mA | 4.28 mA | 4.84 mA |
-| model against transistors on eye height (at most 20 %) | lane | model and schematic | 1.3 % | 11.5 % | 1.3 % |
-| trained codes rise, fall, td, pcal, ncal | lane | trained on the model | 11, 15, 23, 25, 25 | 11, 15, 12, 40, 38 | 11, 15, 30, 14, 15 |
-| output impedance after calibration, worst of the mismatch run (at most 12 %) | zcal | schematic | 3.48 % | 2.81 % | 0.98 % |
-| mismatch samples (at least 30) | zcal | schematic | 30 | 31 | 30 |
-| t_d at the unit gates (at most 16 ps, at least 40 ps) | dline | schematic | 10.7 to 63.1 ps | 15.3 to 100.4 ps | 8.3 to 40.8 ps |
-| largest t_d step (at most 4 ps), steps backwards (0) | dline | schematic | 2.09 ps, 0 | 3.29 ps, 0 | 1.33 ps, 0 |
-| largest rise and fall emphasis (at least 40 %) | emph | schematic | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.6 % |
-| emphasis at code 0 (at most 2.5 %), largest step (at most 5 %) | emph | schematic | 0.01, 0.01 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % |
+| supply current, bondwires' start from the fits and measured in traffic | lane | schematic | 14.65, 13.63 mA | 13.32, 12.39 mA | 16.55, 15.45 mA |
+| model eye height on the same bits | lane | model | 4.59 mA | 4.28 mA | 4.83 mA |
+| model against transistors on eye height (at most 20 %) | lane | model and schematic | 3.2 % | 12.0 % | 1.6 % |
+| trained codes rise, fall, td, pcal, ncal | lane | trained on the model | 11, 15, 24, 25, 25 | 11, 15, 16, 40, 38 | 10, 15, 30, 14, 15 |
+| output impedance after calibration, worst of the mismatch run and of both states (at most 12 %) | zcal | schematic | 2.80 % | 5.75 % | 3.45 % |
+| of it all units alike, and the lane's own steady states | zcal | schematic | 1.79, 2.80 % | 2.81, 5.75 % | 3.45, 3.17 % |
+| mismatch samples (at least 30), calibration failures | zcal | schematic | 30, 0 | 31, 0 | 30, 0 |
+| two input orders apart, offset left after the trim (aims under 2 and under 1 code) | zcal | schematic | 2, 0.31 codes | 2, 0.43 codes | 1, 0.23 codes |
+| samples on the codes with the smallest error | zcal | schematic | 28 of 30 | 2 of 31 | 12 of 30 |
+| t_d at the unit gates (at most 16 ps, at least 40 ps) | dline | schematic | 8.75 to 57.6 ps | 13.0 to 80.1 ps | 6.94 to 44.6 ps |
+| largest t_d step (at most 4 ps), steps backwards (0) | dline | schematic | 1.79 ps, 0 | 2.49 ps, 0 | 1.42 ps, 0 |
+| largest rise and fall emphasis (at least 40 %) | emph | schematic | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.7 % |
+| emphasis at code 0 (at most 2.5 %), largest step (at most 5 %) | emph | schematic | 0.00, 0.00 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % |
 | emphasis steps backwards (0) | emph | schematic | 0 | 0 | 0 |
-| static differential spread over codes (at most 5 mV, own row) | emph | schematic | 0.007 mV | 0.011 mV | 0.012 mV |
-| idle to error-free traffic, 16 and 8 Gb/s (at most 32 word clocks) | model | model | 7, 7 | 7, 7 | 7, 7 |
+| static differential spread over codes (at most 5 mV, own row) | emph | schematic | 0.021 mV | 0.0003 mV | 0.0013 mV |
 | codes kept over idle | model | model | 1 | 1 | 1 |
-| eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.75 UI | 0.80 UI | 0.78 UI |
+| idle to the first host bit and error-free traffic, 16 and 8 Gb/s (at most 32 word clocks) | model | model | 23, 23 | 23, 23 | 23, 23 |
+| of it the last wrong bit alone (filler and host words), 16 and 8 Gb/s | model | model | 7, 7 | 7, 7 | 7, 7 |
+| eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.77 UI | 0.80 UI | 0.76 UI |
 
-The spec check met 28 of 32 items, the four open ones being the logic's flow, not built yet, but the
-run ended SIGNOFF FAIL: of its three planted faults, the base-leg slip left row idle_return_16g with
-no figure rather than a failing one ([planted faults](doc/results.md#planted-faults),
-`signoff/pending`). The logic bench ran 18 tests with 0 failures, and the reset test in Icarus found
-0 unknown outputs. The notes on these figures, the CPU times and the crossed corners are in [Results
-in detail](doc/results.md).
+The spec check met 28 of 32 items, the four open ones being the logic's flow, not built yet
+(`signoff/pending`). The planted faults are described in [planted faults](doc/results.md#planted-faults). The logic bench ran 19 tests with 0 failures, and the reset test in
+Icarus found 0 unknown outputs. The samples on the best codes are low at ss because each side's
+impedance in the lane's steady states sits about 4 % above the all-units figure that the
+calibration centres ([impedance after calibration](doc/calibration.md#impedance-after-calibration)).
+The notes on these figures, the CPU times and the crossed corners are in [Results in
+detail](doc/results.md).
 
 ## Running it on a fresh machine
 
@@ -142,7 +148,7 @@ The eye plot is the tt eye of the CI run of f20ecf5, drawn by `bench/lane.py`.
 | `rtl/` | the logic, synthesisable SystemVerilog, top gilda_logic |
 | `model/` | the real-number model, top gilda_model, and its typical parameters |
 | `tb/` | SystemVerilog testbenches: logic bench, reset test, training and idle return on the model |
-| `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner |
+| `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner, and in `bench/studies/` the configurations of the design studies that CI does not run |
 | `meas/` | eye, statistical eye, ripple, energy, output impedance and PRBS code |
 | `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |

@@ -30,42 +30,46 @@ serialiser edge after en. Both are open items (`signoff/pending`) and bear on no
 
 ## CPU time
 
-CPU time of each step in the CI run of f20ecf5. The run took 44 minutes on 8 cores, with every
-bench side by side and two other simulation jobs running on the machine for part of it. The dline
-and emph rows are ngspice's own analysis time; the zcal rows are the bench's own processes.
+CPU time of each step in the clean-clone CI run of 2fa0195, with every bench and corner side by
+side on 8 cores (the load stood near 17 for most of the run, so every figure is higher than the
+same run alone). The dline and emph rows are ngspice's own analysis time; the zcal rows are the
+bench's own processes over its four workers. The spec check took 2487 s of wall time, and the
+whole of `.ci/run` over an hour with the planted faults.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 664 | 642 | 682 |
-| lane, fits | 164 | 151 | 188 |
-| lane, training | 50 | 48 | 49 |
-| model bench, fits | 109 | 100 | 123 |
-| model bench, idle and eye runs | 53 | 53 | 55 |
-| model bench, Verilator build and training | 53, 16 | 51, 14 | 53, 15 |
-| zcal, 30 samples (31 at ss) | 832 | 910 | 1017 |
-| dline, ngspice | 263 | 258 | 315 |
-| emph, ngspice | 725 | 1243 | 783 |
+| lane, ngspice | 910 | 912 | 927 |
+| lane, fits | 174 | 161 | 203 |
+| lane, training | 62 | 60 | 60 |
+| model bench, fits | 182 | 170 | 221 |
+| model bench, idle and eye runs | 65 | 61 | 65 |
+| model bench, Verilator build and training | 100, 19 | 99, 17 | 83, 18 |
+| zcal, 30 samples (31 at ss) | 4184 | 4081 | 4732 |
+| dline, ngspice | 619 | 646 | 668 |
+| emph, ngspice | 130 | 130 | 228 |
 
-The fits take 100 to 188 CPU s a corner against about 2 CPU minutes aimed at (open item
-`fit_time`). Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU
-time at its slowest corner here: lane 80, model 40, zcal 40, dline 30 and emph 60 minutes. Since
-then the emph bench takes one operating point a state instead of a transient, and its time-out is
-20 minutes.
+The zcal bench is now the largest part of CI. Every decision holds the sample's replicas, vref and
+Rprec (R20), and each side is measured one code either side of the found codes (R21), so a sample
+costs 80 to 160 CPU s against 30 s before. CI is not back to 30 minutes. The fits take 161 to 221
+CPU s a corner under this load against about 2 CPU minutes aimed at (open item `fit_time`). Each
+bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its slowest
+corner here: lane 80, model 40, dline 30, emph 20 and zcal 160 minutes. The zcal time-out is over
+CI's own limit, because the bench spreads its CPU over four workers and its wall time is about a
+quarter of it.
 
 ## Planted faults
 
-In the same run the logic bench (`bench/logic.py`, model with `model/params_tt.txt`) ran 18 tests
-with 0 failures, the reset test in Icarus found 0 unknown outputs, and two of the three planted
-faults were caught: `tests/faults/zcal_one_order.patch` by the logic bench and
-`tests/faults/emph_weight_swap.patch` by row emph_monotonic. The third,
-`tests/faults/baseleg_slip.patch`, puts every unit's base pull-down resistor a decade low. The
-calibration on the model then fails and the lane never leaves idle. In that run the model bench
-stopped at the failed bring-up without an idle-return figure, so the fault was left out of the
-sign-off. The idle bench now gives the window's length (96 word clocks) for a lane that never
-carries traffic, and the fault is back in `signoff/gilda.toml` against row idle_return_16g. With the
-patch applied to a copy of 519a03e, `signoff sim signoff/gilda.toml model --corner tt` printed
-idle_words_16g = 96 and idle_words_8g = 96 with bring_up = 0 (model, fitted from the patched
-schematic).
+Three faults are planted, each a patch that the sign-off applies to a copy of the project:
+`tests/faults/zcal_one_order.patch` (gilda_zcal keeps one input order) against the logic bench,
+`tests/faults/emph_weight_swap.patch` (two rise weights swapped) against row emph_monotonic, and
+`tests/faults/baseleg_slip.patch` (every unit's base pull-down resistor a decade low) against row
+idle_return_16g. With the slipped leg the calibration on the model fails, the lane never leaves
+idle, and the idle bench gives the window's length, 96 word clocks. In the clean-clone CI run of
+2fa0195 the weight swap failed emph_monotonic and the one-order calibration failed the logic
+bench. With the slipped leg the model's calibration failed at tt (idle_words_16g = 96), while at ss
+it still balanced at ncal 7 and the lane came back in 23 word clocks, so the fault shows at tt. At
+ff the fits' levels run of the patched copy ran past 14 CPU minutes, and the outcome there is in
+the CI log of that run.
 
 ## Crossed corners
 
