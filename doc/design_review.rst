@@ -79,8 +79,10 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        resistor open or shorted): the calibration fails in both orders, is retried once, sets
        cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle. The
        planted fault ``tests/faults/baseleg_slip.patch`` (every unit's base pull-down resistor a
-       decade low) makes the calibration on the fitted model fail, the lane stays in idle and row
-       idle_return_16g fails with the idle window's length, 96 word clocks (R19). The bench's own
+       decade low) makes the calibration on the fitted model fail at tt, the lane stays in idle and
+       row idle_return_16g fails with the idle window's length, 96 word clocks (R19); at ff the
+       patched copy's fits pass their time-out, so the fault is not yet in the sign-off
+       (``signoff/pending``, fault_circuit_model). The bench's own
        algorithm fails an open precision resistor after one retry as gilda_zcal does
        (``tests/test_zcal.py``).
    * - R6
@@ -296,7 +298,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Model bench at tt on ``model/params_tt.txt`` (commit 519a03e): idle_words 23 at both
        rates, clean_words 7. Logic bench case ``settle_held``: gilda_ctrl with SETTLE_WORDS at 40
        gives idle_words_16g = 51 against the row's 32, and clean_words_16g stays at 7. The base-leg
-       slip fails row idle_return_16g with 96 word clocks (model bench at tt on a patched copy).
+       slip fails row idle_return_16g with 96 word clocks at tt (model bench on a patched copy, and
+       the fault check of the clean-clone CI of 2fa0195); at ss the calibration still balances at
+       ncal 7, and at ff the patched fits pass their time-out, so the fault is listed as open.
    * - R20
      - The 5-bit trim kept the largest code that still read high, so the offset left lay between 0
        and one step (4.9 mV at ss, 1.98 replica codes) and the two orders sat up to 4 codes apart

@@ -83,7 +83,10 @@ and read back from its registers.
 | eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.77 UI | 0.80 UI | 0.76 UI |
 
 The spec check met 28 of 32 items, the four open ones being the logic's flow, not built yet
-(`signoff/pending`). The planted faults are described in [planted faults](doc/results.md#planted-faults). The logic bench ran 19 tests with 0 failures, and the reset test in
+(`signoff/pending`), but the run ended SIGNOFF FAIL on one planted fault: the base-leg slip failed
+row idle_return_16g with 96 word clocks at tt, but the patched copy's fits passed their time-out
+at ff, so the fault was not counted as caught. That fault is out of the sign-off again and listed
+in `signoff/pending` ([planted faults](doc/results.md#planted-faults)); the other two were caught. The logic bench ran 19 tests with 0 failures, and the reset test in
 Icarus found 0 unknown outputs. The samples on the best codes are low at ss because each side's
 impedance in the lane's steady states sits about 4 % above the all-units figure that the
 calibration centres ([impedance after calibration](doc/calibration.md#impedance-after-calibration)).
