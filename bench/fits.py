@@ -418,6 +418,11 @@ def dummy(context):
 # Emphasis levels move smoothly with the code, so each state and group is run at a few codes and
 # interpolated between them; the checks are run too and must sit on the interpolation.
 LEVEL_ANCHORS = (0, 5, 10, 15)
+# Solver options of the driven states and of the wake points. With groups off the wake points leave
+# many legs' mid nodes between two off devices. Fixed source steps fail there (stage 2 at ff, more
+# with ncal 0), and the transient fallback ends with microamps of charging current, of either sign,
+# in idd. Dynamic gmin steps converge there, at about three times the cost.
+LEVEL_OPTIONS = ("klu noopiter gminsteps=0 srcsteps=20", "klu noopiter gminsteps=1 srcsteps=20")
 LEVEL_CHECKS = (8,)
 LEVEL_CHECK_LIMIT = 2e-3
 
@@ -448,8 +453,13 @@ def level_codes(state, group, codes):
 
 
 def level_control(codes, pads):
-    """The levels deck's control lines: an op at every state and code, then the rout and wake points."""
-    lines = []
+    """The control lines of the two level decks: an op at every state and code and the rout points,
+    then the wake points on their own."""
+    # Where source stepping fails on a driven state, ngspice's transient fallback at its default
+    # 100 ns steps can run for many minutes (ff, ncal 0, steady low), so the driven states fall back
+    # to a 200 ps supply ramp and 1 ns at 2 ps. That leaves the supply current far from its DC
+    # value, so the rout points go back to the default.
+    lines = ["optran 0 0 1 2p 1n 200p"]
 
     def point(state, stage, rise, fall):
         lines.extend([f"alterparam state = {state}", f"alterparam stage = {stage}", f"alterparam rise = {rise}",
@@ -476,25 +486,33 @@ def level_control(codes, pads):
                     point(state, 4, *((code, 0) if group == "rise" else (0, code)))
                     levels(f"s{state}_{group}_{code}")
 
-    # rout at full emphasis and the wake stages in a steady high
+    # rout at full emphasis
+    lines.append("optran 0 0 1 100n 10u 0")
     for state in (1, 2, 3):
         point(state, 4, 15, 15)
         resistance(f"s{state}")
+    driven = "\n".join(lines)
+
+    # the wake stages in a steady high
+    lines = []
     for stage in range(5):
         point(0, stage, 15, 15)
         levels(f"e{stage}", current=True)
         resistance(f"e{stage}")
-    return "\n".join(lines)
+    return driven, "\n".join(lines)
 
 
 def fit_levels(context, pcal, ncal):
     instances, nets, _ = driver(context)
     codes = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
     pads = {"p": nets["padp"], "n": nets["padn"]}
-    text = filled("levels.sp", {"setup": setup_lines(context),
-                                "instances": "\n".join(rendered(instance) for instance in instances),
-                                "pcal": pcal, "ncal": ncal, "points": level_control(codes, pads), **nets})
-    log, cpu = simulate(context["folder"], "levels", text)
+    log, cpu = "", 0.0
+    for name, points, options in zip(("levels", "wake"), level_control(codes, pads), LEVEL_OPTIONS):
+        text = filled("levels.sp", {"setup": setup_lines(context),
+                                    "instances": "\n".join(rendered(instance) for instance in instances),
+                                    "pcal": pcal, "ncal": ncal, "options": options, "points": points, **nets})
+        part, seconds = simulate(context["folder"], name, text)
+        log, cpu = log + part, cpu + seconds
     names = [f"lev_{side}_s{state}_0" for side in SIDES for state in range(4)]
     names += [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
               for group in ("rise", "fall") for code in level_codes(state, group, codes) if code]

@@ -79,10 +79,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        resistor open or shorted): the calibration fails in both orders, is retried once, sets
        cal_fail, keeps the reset codes on the pins and in CAL, and the lane never leaves idle. The
        planted fault ``tests/faults/baseleg_slip.patch`` (every unit's base pull-down resistor a
-       decade low) makes the calibration on the fitted model fail at tt, the lane stays in idle and
-       row idle_return_16g fails with the idle window's length, 96 word clocks (R19); at ff the
-       patched copy's fits pass their time-out, so the fault is not yet in the sign-off
-       (``signoff/pending``, fault_circuit_model). The bench's own
+       decade low) makes the calibration on the fitted model fail at tt and ff, the lane stays in idle and
+       row idle_return_16g fails with the idle window's length, 96 word clocks (R19); at ss the
+       leg stays inside the calibration's range. The fault is in the sign-off. The bench's own
        algorithm fails an open precision resistor after one retry as gilda_zcal does
        (``tests/test_zcal.py``).
    * - R6

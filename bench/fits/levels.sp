@@ -61,7 +61,7 @@ Ipadn 0 @padn@ dc 0 ac 1 90
 * failed at a few codes, and the transient operating point behind them failed after 300 s, so the
 * steps are fixed at 20. The unit fit keeps dynamic steps, which fixed steps broke at ff. A dc
 * sweep fails its first point here even where op converges, so each point is its own op.
-.options klu noopiter gminsteps=0 srcsteps=20
+.options @options@
 
 .control
 @points@

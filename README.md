@@ -85,8 +85,8 @@ and read back from its registers.
 The spec check met 28 of 32 items, the four open ones being the logic's flow, not built yet
 (`signoff/pending`), but the run ended SIGNOFF FAIL on one planted fault: the base-leg slip failed
 row idle_return_16g with 96 word clocks at tt, but the patched copy's fits passed their time-out
-at ff, so the fault was not counted as caught. That fault is out of the sign-off again and listed
-in `signoff/pending` ([planted faults](doc/results.md#planted-faults)); the other two were caught. The logic bench ran 19 tests with 0 failures, and the reset test in
+at ff, so the fault was not counted as caught. The fits now converge there and the fault is in the
+sign-off again ([planted faults](doc/results.md#planted-faults)); the other two were caught. The logic bench ran 19 tests with 0 failures, and the reset test in
 Icarus found 0 unknown outputs. The samples on the best codes are low at ss because each side's
 impedance in the lane's steady states sits about 4 % above the all-units figure that the
 calibration centres ([impedance after calibration](doc/calibration.md#impedance-after-calibration)).

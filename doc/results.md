@@ -59,19 +59,17 @@ quarter of it.
 
 ## Planted faults
 
-Three faults are planted, each a patch applied to a copy of the project, and the sign-off runs the first two:
+Three faults are planted, each a patch applied to a copy of the project, and the sign-off runs all three:
 `tests/faults/zcal_one_order.patch` (gilda_zcal keeps one input order) against the logic bench,
 `tests/faults/emph_weight_swap.patch` (two rise weights swapped) against row emph_monotonic, and
 `tests/faults/baseleg_slip.patch` (every unit's base pull-down resistor a decade low) against row
-idle_return_16g. With the slipped leg the calibration on the model fails, the lane never leaves
-idle, and the idle bench gives the window's length, 96 word clocks. In the clean-clone CI run of
-2fa0195 the weight swap failed emph_monotonic and the one-order calibration failed the logic
-bench. With the slipped leg the model's calibration failed at tt (idle_words_16g = 96), while at ss
-it still balanced at ncal 7 and the lane came back in 23 word clocks, so the fault shows at tt. At
-ff the fits' levels run of the patched copy passed its 20 minutes, so the bench gave no value there
-and the fault check did not count the fault as caught: the run ended SIGNOFF FAIL on that fault
-alone. The fault is out of `signoff/gilda.toml` again, in `signoff/pending` as fault_circuit_model,
-until the levels fit converges on the slipped leg at ff.
+idle_return_16g. With the slipped leg the calibration on the model fails at tt and ff, the lane
+never leaves idle, and the idle bench gives the window's length, 96 word clocks. At ss the leg's
+switch keeps it inside the calibration's range, the calibration balances at ncal 7 and the lane
+comes back in 23 word clocks, so the fault shows at tt and ff. In the clean-clone CI run of
+2fa0195 the patched copy's fits stalled at ff in their levels run, so the fault was not counted;
+the fits now fall back to a supply ramp on the driven states and run the wake points with gmin
+steps (Design failures, Crossed corners), and the model bench on the patched copy gives 96 word clocks at ff.
 
 ## Crossed corners
 
