@@ -420,9 +420,12 @@ def dummy(context):
 LEVEL_ANCHORS = (0, 5, 10, 15)
 # Solver options of the driven states and of the wake points. With groups off the wake points leave
 # many legs' mid nodes between two off devices. Fixed source steps fail there (stage 2 at ff, more
-# with ncal 0), and the transient fallback ends with microamps of charging current, of either sign,
-# in idd. Dynamic gmin steps converge there, at about three times the cost.
-LEVEL_OPTIONS = ("klu noopiter gminsteps=0 srcsteps=20", "klu noopiter gminsteps=1 srcsteps=20")
+# with the base-leg fault), and the transient fallback ends with microamps of charging current, of
+# either sign, in idd. Dynamic gmin steps on the default sparse solver converged at every wake point
+# tried, where KLU with them still failed at ss on the faulted leg, at about three times the cost.
+LEVEL_OPTIONS = ("klu noopiter gminsteps=0 srcsteps=20", "noopiter gminsteps=1 srcsteps=20")
+# Stage 1 only adds the dummy, which is not in the level decks, so it takes stage 0's figures.
+WAKE_RUNS = (0, 2, 3, 4)
 LEVEL_CHECKS = (8,)
 LEVEL_CHECK_LIMIT = 2e-3
 
@@ -495,7 +498,7 @@ def level_control(codes, pads):
 
     # the wake stages in a steady high
     lines = []
-    for stage in range(5):
+    for stage in WAKE_RUNS:
         point(0, stage, 15, 15)
         levels(f"e{stage}", current=True)
         resistance(f"e{stage}")
@@ -517,9 +520,11 @@ def fit_levels(context, pcal, ncal):
     names += [f"lev_{side}_s{state}_{group}_{code}" for side in SIDES for state in range(4)
               for group in ("rise", "fall") for code in level_codes(state, group, codes) if code]
     names += [f"rout_{side}_s{state}" for side in SIDES for state in (1, 2, 3)]
-    names += [f"{kind}_{side}_e{stage}" for kind in ("lev", "rout") for side in SIDES for stage in range(5)]
-    names += [f"idd_e{stage}" for stage in range(5)]
+    names += [f"{kind}_{side}_e{stage}" for kind in ("lev", "rout") for side in SIDES for stage in WAKE_RUNS]
+    names += [f"idd_e{stage}" for stage in WAKE_RUNS]
     printed = echoed(log, names, "levels")
+    for name in [name for name in printed if name.endswith("_e0")]:
+        printed[name[:-1] + "1"] = printed[name]
 
     values, worst = {}, 0.0
     for side in SIDES:

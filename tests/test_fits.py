@@ -220,8 +220,9 @@ def test_level_control_covers_every_name():
     # codes 5 and 15 for the rise group in state 2 and the fall group in state 3, code 15 as a
     # check for the six steady state and group pairs, and code 0 once a state
     assert "lev_p_s2_rise_5" in echoed and "lev_p_s0_rise_15" in echoed and "lev_p_s0_rise_5" not in echoed
-    assert text.count("\nop\n") + text.startswith("op\n") == 4 + 2 * 2 + 6 + 5
-    assert text.count("ac lin 1 1 1") == 3 + 5
+    assert text.count("\nop\n") + text.startswith("op\n") == 4 + 2 * 2 + 6 + 4
+    assert text.count("ac lin 1 1 1") == 3 + 4
+    assert "idd_e1" not in echoed
 
 
 def test_nearest_code_is_nearest_50_ohm():
