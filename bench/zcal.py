@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import fits, mismatch  # noqa: E402
-from meas.zout import NOMINAL_OHM, best_codes, sweep_impedance, worst_error_pct  # noqa: E402
+from meas.zout import NOMINAL_OHM, best_codes, paired_sweep_impedances, worst_error_pct  # noqa: E402
 
 TEMPLATES = ROOT / "bench/zcal"
 LOGIC = ["bench/zcal/replay.sv", "rtl/gilda_zcal.sv", "rtl/gilda_sync.sv"]
@@ -45,6 +45,11 @@ RESET_CODES = {"pcal": 32, "ncal": 32, "trim": 32}
 # one decision: the clock rises once the inputs have settled, and the output is read 1 ns later
 DECISION_DELAY = 0.1e-9
 DECISION_READ = 1.1e-9
+# The transient stops as soon as both comparator outputs and the latch's output sit within a tenth of
+# vdd of their rails, because nothing moves from there until the clock falls. Every step up to that
+# point is the one a run to the read time takes, so the decision is the same, and the transient takes
+# about two thirds of the Newton iterations.
+SETTLED = 0.1
 # A decision whose transient stops is run again at the next smaller largest step.
 DECISION_STEPS = ("5p", "2p", "1p")
 
@@ -66,6 +71,8 @@ SWEEP_HALF = 2e-3
 TRAINED_EMPHASIS = {"tt": (11, 15), "ss": (11, 15), "ff": (11, 15)}
 JUNCTION_OHM = 50.0
 LOOP_OPEN_OHM = 1e12
+# the sides' states (P, N) in the lane's steady high (1) and steady low (0)
+LEVEL_STATES = {1: ("high", "low"), 0: ("low", "high")}
 
 # Behind the predriver, KLU takes a sixth of the time that sparse with gmin stepping takes, and source
 # stepping alone failed on some points at ss. A point that fails runs again on the second deck. The
@@ -95,6 +102,7 @@ class Session:
 
     def __init__(self, folder, name, text):
         self.name = name
+        self.values = {}
         self.log = open(folder / f"{name}.log", "w")
         (folder / f"{name}.sp").write_text(text)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent))
@@ -102,6 +110,12 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         bufsize=1, env=environment)
         self.command(f"source {name}.sp")
+
+    def alter(self, name, text):
+        """Sets a source to the value text, skipping the command when it already holds it."""
+        if self.values.get(name) != text:
+            self.command(f"alter {name} {text}")
+            self.values[name] = text
 
     def command(self, line):
         self.process.stdin.write(f"{line}\necho {self.MARK}\n")
@@ -153,18 +167,23 @@ class Circuits:
         self.comparator = Session(folder, "decide", filled("decide.sp", {
             "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
             "cmp": names["xcmp"], "rprec": RPREC, "clock_delay": DECISION_DELAY}))
+        low, high = SETTLED * vdd, (1 - SETTLED) * vdd
+        self.comparator.command(f"stop when v(xcmp.oa) < {low:.6g} when v(xcmp.ob) > {high:.6g} "
+                                f"when v(out) > {high:.6g}")
+        self.comparator.command(f"stop when v(xcmp.ob) < {low:.6g} when v(xcmp.oa) > {high:.6g} "
+                                f"when v(out) < {low:.6g}")
 
     def bits(self, session, prefix, code, width):
         for bit in range(width):
-            session.command(f"alter v{prefix}{bit} {self.vdd * ((code >> bit) & 1):.6g}")
+            session.alter(f"v{prefix}{bit}", f"{self.vdd * ((code >> bit) & 1):.6g}")
 
     def select(self, session, zero, sel, pcode, pcode_up, ncode, ncode_up):
         self.bits(session, "pa", pcode, 6)
         self.bits(session, "pb", pcode_up, 6)
         self.bits(session, "na", ncode, 6)
         self.bits(session, "nb", ncode_up, 6)
-        session.command(f"alter vzero {self.vdd * zero:.6g}")
-        session.command(f"alter vsel {self.vdd * sel:.6g}")
+        session.alter("vzero", f"{self.vdd * zero:.6g}")
+        session.alter("vsel", f"{self.vdd * sel:.6g}")
 
     def decide(self, zero, sel, swap, pcode, pcode_up, ncode, ncode_up, trim, trim_half):
         self.select(self.comparator, zero, sel, pcode, pcode_up, ncode, ncode_up)
@@ -172,19 +191,31 @@ class Circuits:
 
     def compare(self, swap, trim, shift=0.0, trim_half=0):
         self.bits(self.comparator, "t", trim, 6)
-        self.comparator.command(f"alter vth {self.vdd * trim_half:.6g}")
-        self.comparator.command(f"alter vswap {self.vdd * swap:.6g}")
-        self.comparator.command(f"alter vshift {shift:.9g}")
+        self.comparator.alter("vth", f"{self.vdd * trim_half:.6g}")
+        self.comparator.alter("vswap", f"{self.vdd * swap:.6g}")
+        self.comparator.alter("vshift", f"{shift:.9g}")
+        end = DECISION_READ + DECISION_DELAY
         for step in DECISION_STEPS:
             try:
-                self.comparator.command(f"tran {step} {DECISION_READ + DECISION_DELAY:.6g} 0 {step}")
+                self.comparator.command(f"tran {step} {end:.6g} 0 {step}")
                 break
             except BenchFailed:
                 if step == DECISION_STEPS[-1]:
                     raise
                 self.rerun += 1
         out = self.comparator.value("v(out)[length(v(out)) - 1]")
+        if self.comparator.value("time[length(time) - 1]") < end * (1 - 1e-6):
+            self.settled(out)
         return int(out > self.vdd / 2)
+
+    def settled(self, out):
+        """A transient that ended before the read time must have stopped on a settled decision."""
+        low, high = SETTLED * self.vdd, (1 - SETTLED) * self.vdd
+        outputs = [self.comparator.value(f"v(xcmp.{name})[length(v(xcmp.{name})) - 1]") for name in ("oa", "ob")]
+        if not (max(outputs) > high and min(outputs) < low and (out > high or out < low)
+                and (out > high) == (outputs[0] < low)):
+            raise BenchFailed(f"a decision's transient ended early and unsettled (oa {outputs[0]:.4g} V, "
+                              f"ob {outputs[1]:.4g} V, out {out:.4g} V)")
 
     def code_step(self, sel, pcal, ncal):
         """The replica node's move for one code up on both units, at the found codes."""
@@ -195,8 +226,8 @@ class Circuits:
             self.bits(self.replica, "pb", pcode, 6)
             self.bits(self.replica, "na", ncode, 6)
             self.bits(self.replica, "nb", ncode, 6)
-            self.replica.command("alter vzero 0")
-            self.replica.command(f"alter vsel {self.vdd * sel:.6g}")
+            self.replica.alter("vzero", "0")
+            self.replica.alter("vsel", f"{self.vdd * sel:.6g}")
             self.replica.command("op")
             levels.append(self.replica.value("v(node)"))
         return abs(levels[1] - levels[0])
@@ -209,18 +240,24 @@ class Circuits:
         balances it less the node's own distance from vref.
         """
         self.select(self.comparator, zero, sel, pcode, pcode, ncode, ncode)
-        self.comparator.command("alter vshift 0")
+        self.comparator.alter("vshift", "0")
         self.comparator.command("op")
         apart = self.comparator.value("v(node)") - self.comparator.value("v(vref)")
-        low, high = apart - OFFSET_RANGE, apart + OFFSET_RANGE
-        if not self.compare(0, trim, low) or self.compare(0, trim, high):
-            raise BenchFailed(f"the offset left after the trim is outside +-{OFFSET_RANGE * 1e3:.0f} mV")
+        bounds = (apart - OFFSET_RANGE, apart + OFFSET_RANGE)
+        low, high = bounds
         for _ in range(OFFSET_STEPS):
             between = (low + high) / 2
             if self.compare(0, trim, between):
                 low = between
             else:
                 high = between
+
+        # Decisions on both sides of the offset bracket it, so a bound's own decision is taken only
+        # when every decision fell on one side.
+        below = low == bounds[0] and not self.compare(0, trim, low)
+        above = high == bounds[1] and self.compare(0, trim, high)
+        if below or above:
+            raise BenchFailed(f"the offset left after the trim is outside +-{OFFSET_RANGE * 1e3:.0f} mV")
         return (low + high) / 2 - apart
 
     def close(self):
@@ -459,16 +496,27 @@ class Sides:
         session.command("set wr_vecnames")
         return session
 
-    def slope(self, session, pad, middle, name):
-        """A side's impedance from the two ends of one load sweep about middle (amperes out of the pad)."""
-        low = round(middle - SWEEP_HALF, 9)
-        high = low + 2 * SWEEP_HALF
+    def slopes(self, session, middles, name):
+        """Both sides' impedances from one nested sweep of their loads about middles (amperes out of
+        each pad, side P's load stepped inside side N's).
+
+        Every DC analysis starts from a fresh operating point, which costs far more than the points that
+        follow, so both sides share one.
+        """
+        at = {}
+        for side, middle in middles.items():
+            low = round(middle - SWEEP_HALF, 9)
+            at[side] = (low, low + 2 * SWEEP_HALF)
         path = self.folder / f"{name}.txt"
 
-        # A sweep can drop its last point to rounding, so it runs half a step past it.
-        session.command(f"dc iload{pad} {low:.9g} {high + SWEEP_HALF / 2:.9g} {SWEEP_HALF:.9g}")
-        session.command(f"wrdata {path} v(pad{pad})")
-        return sweep_impedance(path, "i-sweep", f"v(pad{pad})", at=(low, high), tolerance=1e-9)
+        # A sweep can drop its last point to rounding, so each runs half a step past it.
+        step = 2 * SWEEP_HALF
+        session.command(" ".join(["dc"] + [f"iload{side} {at[side][0]:.9g} {at[side][1] + SWEEP_HALF:.9g} {step:.9g}"
+                                           for side in ("p", "n")]))
+        session.command(f"wrdata {path} v(padp) v(padn)")
+        impedances = paired_sweep_impedances(path, "i-sweep", ("v(padp)", "v(padn)"), at["p"], at["n"],
+                                             tolerance=1e-9)
+        return dict(zip(("p", "n"), impedances))
 
     def measured(self, pcal, ncal, states=("high", "low"), current=None):
         """Each side's impedance in each state, in the bench's state and in the lane's own.
@@ -485,9 +533,9 @@ class Sides:
         for state in states:
             self.bench.command(f"alter vgate {0 if state == 'high' else self.vdd:.6g}")
             sign = 1 if state == "high" else -1
-            for side in ("p", "n"):
-                result["bench"][f"{side}_{state}"] = self.slope(
-                    self.bench, side, sign * quarter, f"zout_{side}_{state}_{tag}")
+            found = self.slopes(self.bench, {"p": sign * quarter, "n": sign * quarter}, f"zout_{state}_{tag}")
+            for side, impedance in found.items():
+                result["bench"][f"{side}_{state}"] = impedance
 
         result["current"], result["traffic"] = self.lane_impedance(
             self.lane, False, pcal, ncal, states, f"traffic_{tag}", current)
@@ -521,7 +569,7 @@ class Sides:
             session.command(f"alter rjunction {JUNCTION_OHM:.6g}")
             loop = {}
             for level in (1, 0):
-                self.lane_state(session, predriver, level)
+                self.hold(session, predriver, *LEVEL_STATES[level])
                 session.command("op")
                 loop[level] = (session.value("v(padp)") - session.value("v(padn)")) / JUNCTION_OHM
             if not loop[1] > 0 > loop[0]:
@@ -532,23 +580,36 @@ class Sides:
             # states for a balanced pattern, so each state carries half the difference of the two.
             traffic = (loop[1] - loop[0]) / 2
         session.command(f"alter rjunction {LOOP_OPEN_OHM:.6g}")
-        for level in (1, 0):
-            wanted = {"p": "high" if level else "low", "n": "low" if level else "high"}
-            if not any(state in states for state in wanted.values()):
-                continue
-            self.lane_state(session, predriver, level)
-            for side, state in wanted.items():
+
+        # With the loop open the sides share only the supplies, so on the unit gates both sides are held
+        # in the same state and swept together. Behind the predriver side N follows side P's complement.
+        if predriver:
+            holds = [LEVEL_STATES[level] for level in (1, 0)
+                     if any(state in states for state in LEVEL_STATES[level])]
+        else:
+            holds = [(state, state) for state in states]
+        for held in holds:
+            self.hold(session, predriver, *held)
+            middles = {side: (1 if state == "high" else -1) * traffic for side, state in zip("pn", held)}
+            found = self.slopes(session, middles, f"{tag}_p_{held[0]}_n_{held[1]}")
+            for side, state in zip("pn", held):
                 if state in states:
-                    sign = 1 if state == "high" else -1
-                    result[f"{side}_{state}"] = self.slope(session, side, sign * traffic, f"{tag}_{side}_{state}")
+                    result[f"{side}_{state}"] = found[side]
         return traffic, result
 
-    def lane_state(self, session, predriver, level):
-        """Side P follows m and side N its complement."""
+    def hold(self, session, predriver, p_state, n_state):
+        """Holds side P and side N in the given steady states.
+
+        Behind the predriver side P follows m and side N its complement, so the states must differ.
+        On the unit gates each side's main group has its own gate.
+        """
         if predriver:
+            if p_state == n_state:
+                raise BenchFailed("behind the predriver both sides cannot hold the same state")
+            level = int(p_state == "high")
             controls = {"m": level, "mb": 1 - level, "md": level, "mdb": 1 - level}
         else:
-            controls = {"gpm": 1 - level, "gnm": level}
+            controls = {"gpm": int(p_state != "high"), "gnm": int(n_state != "high")}
         for name, value in controls.items():
             session.command(f"alter v{name} {self.vdd * value:.6g}")
 

@@ -1,6 +1,7 @@
 """The calibration bench's own algorithm against gilda_zcal, on a comparator made of numbers."""
 
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -80,3 +81,149 @@ def test_a_changed_decision_is_caught(image, tmp_path):
 def test_wrong_final_codes_are_caught(image, tmp_path):
     codes, failed, _, _, record = zcal.gilda_zcal(comparator(25.3, 24.8, 0.004))
     assert zcal.replayed({"image": image}, tmp_path, record, dict(codes, pcal=codes["pcal"] + 1), failed) > 0
+
+
+# offset search
+
+class StubSession:
+    """Records commands, answers the node and vref levels, and writes a sweep file on wrdata."""
+
+    def __init__(self, apart=0.0, pads=None, last=None):
+        self.apart = apart
+        self.pads = pads or {}
+        self.last = last or {}
+        self.values = {}
+        self.lines = []
+
+    def alter(self, name, text):
+        self.values[name] = text
+
+    def command(self, line):
+        self.lines.append(line)
+        words = line.split()
+        if words[0] == "dc":
+            self.sweep = [float(word) for word in words[2:5]], [float(word) for word in words[6:9]]
+        if words[0] == "wrdata":
+            (p_start, _, p_step), (n_start, _, n_step) = self.sweep
+            rows = [" i-sweep v(padp) v(padn)"]
+            for n_current in (n_start, n_start + n_step):
+                for p_current in (p_start, p_start + p_step):
+                    rows.append(f"{p_current:.9e} {0.35 - self.pads['p'] * p_current:.9e} "
+                                f"{0.35 - self.pads['n'] * n_current:.9e}")
+            Path(words[1]).write_text("\n".join(rows) + "\n")
+        return []
+
+    def value(self, expression):
+        if expression in ("v(node)", "v(vref)"):
+            return 0.35 + (self.apart if expression == "v(node)" else 0.0)
+        return self.last[expression.split("[")[0]]
+
+
+RESOLUTION = zcal.OFFSET_RANGE / 2 ** zcal.OFFSET_STEPS
+
+
+def searcher(threshold, apart=0.0):
+    circuits = zcal.Circuits.__new__(zcal.Circuits)
+    circuits.vdd = 0.7
+    circuits.comparator = StubSession(apart)
+    circuits.select = lambda *args: None
+    asked = []
+
+    def compare(swap, trim, shift=0.0, trim_half=0):
+        asked.append(shift)
+        return int(shift < threshold)
+
+    circuits.compare = compare
+    return circuits, asked
+
+
+@pytest.mark.parametrize("apart, offset", [(0.0, 1.1e-3), (2e-3, -1.45e-3), (-3e-3, 2.7e-3), (1e-3, -0.2e-3)])
+def test_offset_search_takes_six_decisions_inside_its_range(apart, offset):
+    circuits, asked = searcher(apart + offset, apart)
+    assert circuits.offset_left(40, 1, 0, 30, 30) == pytest.approx(offset, abs=RESOLUTION)
+    assert len(asked) == zcal.OFFSET_STEPS
+
+
+@pytest.mark.parametrize("offset", [3.99e-3, -3.99e-3])
+def test_offset_search_checks_the_bound_it_ends_on(offset):
+    circuits, asked = searcher(1e-3 + offset, 1e-3)
+    assert circuits.offset_left(40, 1, 0, 30, 30) == pytest.approx(offset, abs=RESOLUTION)
+    assert len(asked) == zcal.OFFSET_STEPS + 1
+    assert asked[-1] == pytest.approx(1e-3 + (zcal.OFFSET_RANGE if offset > 0 else -zcal.OFFSET_RANGE))
+
+
+@pytest.mark.parametrize("offset", [4.5e-3, -4.5e-3, 0.05])
+def test_offset_outside_the_range_fails(offset):
+    circuits, _ = searcher(offset)
+    with pytest.raises(zcal.BenchFailed, match="outside"):
+        circuits.offset_left(40, 1, 0, 30, 30)
+
+
+# a decision's early stop
+
+@pytest.mark.parametrize("oa, ob, out", [(0.01, 0.69, 0.69), (0.69, 0.01, 0.0)])
+def test_a_settled_decision_passes(oa, ob, out):
+    circuits = zcal.Circuits.__new__(zcal.Circuits)
+    circuits.vdd = 0.7
+    circuits.comparator = StubSession(last={"v(xcmp.oa)": oa, "v(xcmp.ob)": ob})
+    circuits.settled(out)
+
+
+@pytest.mark.parametrize("oa, ob, out", [(0.01, 0.69, 0.01), (0.69, 0.01, 0.69), (0.2, 0.69, 0.69),
+                                         (0.01, 0.5, 0.69), (0.01, 0.69, 0.35), (0.69, 0.69, 0.69)])
+def test_an_unsettled_early_end_fails(oa, ob, out):
+    circuits = zcal.Circuits.__new__(zcal.Circuits)
+    circuits.vdd = 0.7
+    circuits.comparator = StubSession(last={"v(xcmp.oa)": oa, "v(xcmp.ob)": ob})
+    with pytest.raises(zcal.BenchFailed, match="unsettled"):
+        circuits.settled(out)
+
+
+def test_an_unchanged_source_is_not_altered_again():
+    session = zcal.Session.__new__(zcal.Session)
+    session.values = {}
+    sent = []
+    session.command = sent.append
+    for text in ("0.7", "0.7", "0", "0.7"):
+        session.alter("vsel", text)
+    assert sent == ["alter vsel 0.7", "alter vsel 0", "alter vsel 0.7"]
+
+
+# both sides from one sweep
+
+def sides(tmp_path):
+    found = zcal.Sides.__new__(zcal.Sides)
+    found.vdd = 0.7
+    found.folder = tmp_path
+    return found
+
+
+@pytest.mark.parametrize("middles", [{"p": 3.5e-3, "n": 3.5e-3}, {"p": 2.4e-3, "n": -2.4e-3},
+                                     {"p": -3.5e-3, "n": 2.4e-3}])
+def test_both_sides_from_one_sweep(tmp_path, middles):
+    session = StubSession(pads={"p": 50.0, "n": 42.0})
+    found = sides(tmp_path).slopes(session, middles, "pair")
+    assert found["p"] == pytest.approx(50.0, rel=1e-6)
+    assert found["n"] == pytest.approx(42.0, rel=1e-6)
+    (p_start, p_stop, _), (n_start, n_stop, _) = session.sweep
+    assert p_start == pytest.approx(middles["p"] - zcal.SWEEP_HALF)
+    assert n_start == pytest.approx(middles["n"] - zcal.SWEEP_HALF)
+    assert [line.split()[0] for line in session.lines] == ["dc", "wrdata"]
+
+
+@pytest.mark.parametrize("states, expected", [
+    (("high", "high"), {"vgpm": 0.0, "vgnm": 0.0}), (("low", "low"), {"vgpm": 0.7, "vgnm": 0.7}),
+    (("high", "low"), {"vgpm": 0.0, "vgnm": 0.7}), (("low", "high"), {"vgpm": 0.7, "vgnm": 0.0})])
+def test_each_side_holds_its_own_state_on_the_unit_gates(tmp_path, states, expected):
+    session = StubSession()
+    sides(tmp_path).hold(session, False, *states)
+    assert {line.split()[1]: float(line.split()[2]) for line in session.lines} == expected
+
+
+def test_behind_the_predriver_side_n_follows_the_complement(tmp_path):
+    session = StubSession()
+    sides(tmp_path).hold(session, True, "low", "high")
+    assert {line.split()[1]: float(line.split()[2]) for line in session.lines} == \
+        {"vm": 0.0, "vmb": 0.7, "vmd": 0.0, "vmdb": 0.7}
+    with pytest.raises(zcal.BenchFailed, match="same state"):
+        sides(tmp_path).hold(session, True, "high", "high")

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.zout import best_codes, error_pct, output_impedance, read_sweep, sweep_impedance, worst_error_pct
+from meas.zout import (best_codes, error_pct, output_impedance, paired_sweep_impedances, read_sweep, sweep_impedance,
+                       worst_error_pct)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -336,3 +337,63 @@ def test_best_code_tie_gives_both():
 def test_best_code_bad_input_raises(errors, message):
     with pytest.raises(ValueError, match=message):
         best_codes(errors)
+
+
+# both sides from one nested sweep
+
+PAIR = ("v(padp)", "v(padn)")
+
+
+def test_pair_of_50_and_40_ohm():
+    inner, outer = paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", PAIR,
+                                           (-3e-3, 1e-3), (1e-3, 5e-3))
+    assert inner == pytest.approx(50.0, rel=1e-9)
+    assert outer == pytest.approx(40.0, rel=1e-9)
+
+
+def test_pair_swept_down_gives_same_impedances():
+    up = paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", PAIR, (-3e-3, 1e-3), (1e-3, 5e-3))
+    down = paired_sweep_impedances(CASES / "zout_pair_50_40ohm_down.txt", "i-sweep", PAIR,
+                                   (1e-3, -3e-3), (5e-3, 1e-3))
+    assert up == pytest.approx(down, rel=1e-12)
+
+
+def test_pair_columns_swapped_raises():
+    # padn stays put while the inner load moves, so it reads as flat
+    with pytest.raises(ValueError, match="not positive"):
+        paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", PAIR[::-1], (-3e-3, 1e-3), (1e-3, 5e-3))
+
+
+def test_pair_outer_currents_reversed_raises():
+    with pytest.raises(ValueError, match="not positive"):
+        paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", PAIR, (-3e-3, 1e-3), (5e-3, 1e-3))
+
+
+def test_pair_doubled_outer_step_doubles_impedance():
+    _, outer = paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", PAIR,
+                                       (-3e-3, 1e-3), (1e-3, 3e-3))
+    assert outer == pytest.approx(80.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("zout_pair_3by3.txt", "9 rows"),
+    ("zout_pair_outer_fastest.txt", "row 1 has"),
+    ("zout_high_50ohm.txt", "no column"),
+    ("zout_garbled_row.txt", "no column|not numeric"),
+])
+def test_bad_pair_file_raises(name, message):
+    with pytest.raises(ValueError, match=message):
+        paired_sweep_impedances(CASES / name, "i-sweep", PAIR, (-3e-3, 1e-3), (1e-3, 5e-3))
+
+
+@pytest.mark.parametrize("inner_at, outer_at, voltages, message", [
+    ((-3e-3,), (1e-3, 5e-3), PAIR, "two"),
+    ((-3e-3, 1e-3), "1m 5m", PAIR, "two"),
+    ((-3e-3, -3e-3), (1e-3, 5e-3), PAIR, "not apart"),
+    ((-3e-3, 1e-3), (1e-3, 5e-3), "v(padp)", "two columns"),
+    ((-3e-3, 1e-3), (1e-3, 5e-3), ("v(padp)", "v(padp)"), "must differ"),
+    ((-3e-3, 1e-3), (1e-3, 1e-3), PAIR, "same current"),
+])
+def test_bad_pair_arguments_raise(inner_at, outer_at, voltages, message):
+    with pytest.raises(ValueError, match=message):
+        paired_sweep_impedances(CASES / "zout_pair_50_40ohm.txt", "i-sweep", voltages, inner_at, outer_at)

@@ -1,6 +1,6 @@
 * zcal: both driver sides with every unit driving the same way, at the codes the bench sets
 @setup@
-.options rshunt=1e10 noopiter
+.options rshunt=1e10 noopiter klu
 
 * supply
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * zcal: both driver sides held in the lane's steady high or steady low, unit gates at the predriver's levels
 @setup@
-.options rshunt=1e10 noopiter
+.options rshunt=1e10 noopiter klu
 
 * supply
 Vdd vdd 0 {vdd}
