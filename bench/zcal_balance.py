@@ -77,8 +77,8 @@ def sides_balance(context, folder, seed, pcal, ncal, nominal):
             zcal.set_bits(session, "pd", ncode, 6, vdd)
             session.command(f"alter vgate {0 if state == 'high' else vdd:.6g}")
             sign = 1 if state == "high" else -1
-            return statistics.fmean(zcal.Sides.slope(sides, session, side, sign * current, f"balance_{side}")
-                                    for side in ("p", "n"))
+            found = zcal.Sides.slopes(sides, session, {"p": sign * current, "n": sign * current}, "balance")
+            return statistics.fmean(found.values())
 
         codes = range(max(pcal - SIDES_SPAN, 0), min(pcal + SIDES_SPAN, 63) + 1)
         pull_up = crossing([(code, mean_impedance("high", code, ncal)) for code in codes], NOMINAL_OHM)
