@@ -501,7 +501,8 @@ class Sides:
         each pad, side P's load stepped inside side N's).
 
         Every DC analysis starts from a fresh operating point, which costs far more than the points that
-        follow, so both sides share one.
+        follow, so both sides share one. Each load still passes its middle point: a 4 mA jump straight to
+        the far end converged 0.006 ohm away from the value that both paths reach with reltol 1e-4.
         """
         at = {}
         for side, middle in middles.items():
@@ -510,12 +511,11 @@ class Sides:
         path = self.folder / f"{name}.txt"
 
         # A sweep can drop its last point to rounding, so each runs half a step past it.
-        step = 2 * SWEEP_HALF
-        session.command(" ".join(["dc"] + [f"iload{side} {at[side][0]:.9g} {at[side][1] + SWEEP_HALF:.9g} {step:.9g}"
-                                           for side in ("p", "n")]))
+        session.command(" ".join(["dc"] + [f"iload{side} {at[side][0]:.9g} {at[side][1] + SWEEP_HALF / 2:.9g} "
+                                           f"{SWEEP_HALF:.9g}" for side in ("p", "n")]))
         session.command(f"wrdata {path} v(padp) v(padn)")
         impedances = paired_sweep_impedances(path, "i-sweep", ("v(padp)", "v(padn)"), at["p"], at["n"],
-                                             tolerance=1e-9)
+                                             points=3, tolerance=1e-9)
         return dict(zip(("p", "n"), impedances))
 
     def measured(self, pcal, ncal, states=("high", "low"), current=None):

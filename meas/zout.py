@@ -153,28 +153,32 @@ def sweep_impedance(path, current, voltage, at=(-2e-3, 2e-3), tolerance=1e-9):
         raise ValueError(f"sweep_impedance: {path}: {error}") from None
 
 
-def paired_sweep_impedances(path, current, voltages, inner_at, outer_at, tolerance=1e-9):
+def paired_sweep_impedances(path, current, voltages, inner_at, outer_at, points=2, tolerance=1e-9):
     """Return two sides' output impedances in ohms from one nested DC sweep of both loads.
 
-    ngspice steps the inner side's load over the two currents of inner_at at each of the two in
-    outer_at, so the file must hold exactly four rows in that order, with current naming the inner
-    load's column. voltages names the inner and the outer side's pad voltage. The inner side is read
-    from the first two rows, and the outer side from the first and third, where the inner load
-    stays at its first current. Returns the impedances, inner side first.
+    ngspice steps the inner side's load over points even steps from the first to the second current
+    of inner_at, at each of as many steps of the outer side's over outer_at, so the file must hold
+    points * points rows, the inner load's current (the column named current) changing fastest.
+    voltages names the inner and the outer side's pad voltage. The inner side is read from the first
+    and last row of the first block, and the outer side from the first row of the first and of the
+    last block, where the inner load stays at its first current. Returns the impedances, inner
+    side first.
     """
     if isinstance(voltages, str) or len(voltages) != 2:
         raise ValueError(f"paired_sweep_impedances: voltages must name two columns, got {voltages!r}")
     wanted = {}
-    for label, points in (("inner", inner_at), ("outer", outer_at)):
-        if isinstance(points, str):
-            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {points!r}")
+    for label, given in (("inner", inner_at), ("outer", outer_at)):
+        if isinstance(given, str):
+            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {given!r}")
         try:
-            values = [checked_number("paired_sweep_impedances", f"{label} current", value) for value in points]
+            values = [checked_number("paired_sweep_impedances", f"{label} current", value) for value in given]
         except TypeError:
-            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {points!r}") from None
+            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {given!r}") from None
         if len(values) != 2:
-            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {points!r}")
+            raise ValueError(f"paired_sweep_impedances: {label} currents must be two, got {given!r}")
         wanted[label] = values
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise ValueError(f"paired_sweep_impedances: points must be an integer of at least 2, got {points!r}")
     tolerance = checked_number("paired_sweep_impedances", "tolerance", tolerance)
     if tolerance < 0:
         raise ValueError(f"paired_sweep_impedances: tolerance must not be negative, got {tolerance!r}")
@@ -189,19 +193,21 @@ def paired_sweep_impedances(path, current, voltages, inner_at, outer_at, toleran
 
     # inner load fastest
     rows = len(columns[current])
-    if rows != 4:
-        raise ValueError(f"paired_sweep_impedances: {path} has {rows} rows, not the 4 of a 2 by 2 sweep")
-    expected = wanted["inner"] * 2
-    for row, (value, target) in enumerate(zip(columns[current], expected)):
+    if rows != points * points:
+        raise ValueError(f"paired_sweep_impedances: {path} has {rows} rows, not the {points * points} of a "
+                         f"{points} by {points} sweep")
+    first, last = wanted["inner"]
+    block = [first + (last - first) * step / (points - 1) for step in range(points)]
+    for row, (value, target) in enumerate(zip(columns[current], block * points)):
         if abs(value - target) > tolerance:
             raise ValueError(f"paired_sweep_impedances: {path} row {row + 1} has {current} = {value!r}, "
                              f"not {target!r} (within {tolerance!r})")
 
     try:
         inner_ohm = output_impedance((columns[current][0], columns[inner][0]),
-                                     (columns[current][1], columns[inner][1]))
+                                     (columns[current][points - 1], columns[inner][points - 1]))
         outer_ohm = output_impedance((wanted["outer"][0], columns[outer][0]),
-                                     (wanted["outer"][1], columns[outer][2]))
+                                     (wanted["outer"][1], columns[outer][points * (points - 1)]))
     except ValueError as error:
         raise ValueError(f"paired_sweep_impedances: {path}: {error}") from None
     return inner_ohm, outer_ohm

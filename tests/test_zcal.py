@@ -106,8 +106,8 @@ class StubSession:
         if words[0] == "wrdata":
             (p_start, _, p_step), (n_start, _, n_step) = self.sweep
             rows = [" i-sweep v(padp) v(padn)"]
-            for n_current in (n_start, n_start + n_step):
-                for p_current in (p_start, p_start + p_step):
+            for n_current in (n_start, n_start + n_step, n_start + 2 * n_step):
+                for p_current in (p_start, p_start + p_step, p_start + 2 * p_step):
                     rows.append(f"{p_current:.9e} {0.35 - self.pads['p'] * p_current:.9e} "
                                 f"{0.35 - self.pads['n'] * n_current:.9e}")
             Path(words[1]).write_text("\n".join(rows) + "\n")
@@ -205,9 +205,10 @@ def test_both_sides_from_one_sweep(tmp_path, middles):
     found = sides(tmp_path).slopes(session, middles, "pair")
     assert found["p"] == pytest.approx(50.0, rel=1e-6)
     assert found["n"] == pytest.approx(42.0, rel=1e-6)
-    (p_start, p_stop, _), (n_start, n_stop, _) = session.sweep
+    (p_start, _, p_step), (n_start, _, n_step) = session.sweep
     assert p_start == pytest.approx(middles["p"] - zcal.SWEEP_HALF)
     assert n_start == pytest.approx(middles["n"] - zcal.SWEEP_HALF)
+    assert p_step == n_step == pytest.approx(zcal.SWEEP_HALF)
     assert [line.split()[0] for line in session.lines] == ["dc", "wrdata"]
 
 

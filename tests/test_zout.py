@@ -375,8 +375,30 @@ def test_pair_doubled_outer_step_doubles_impedance():
     assert outer == pytest.approx(80.0, rel=1e-9)
 
 
+def test_pair_from_a_3_by_3_sweep():
+    inner, outer = paired_sweep_impedances(CASES / "zout_pair_3by3.txt", "i-sweep", PAIR,
+                                           (-3e-3, 1e-3), (1e-3, 5e-3), points=3)
+    assert inner == pytest.approx(50.0, rel=1e-9)
+    assert outer == pytest.approx(40.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, points, message", [
+    ("zout_pair_3by3.txt", 2, "9 rows, not the 4"),
+    ("zout_pair_50_40ohm.txt", 3, "4 rows, not the 9"),
+])
+def test_wrong_grid_raises(name, points, message):
+    with pytest.raises(ValueError, match=message):
+        paired_sweep_impedances(CASES / name, "i-sweep", PAIR, (-3e-3, 1e-3), (1e-3, 5e-3), points=points)
+
+
+def test_pair_grid_needs_two_points():
+    for points in (1, 2.0, True):
+        with pytest.raises(ValueError, match="points"):
+            paired_sweep_impedances(CASES / "zout_pair_3by3.txt", "i-sweep", PAIR, (-3e-3, 1e-3), (1e-3, 5e-3),
+                                    points=points)
+
+
 @pytest.mark.parametrize("name, message", [
-    ("zout_pair_3by3.txt", "9 rows"),
     ("zout_pair_outer_fastest.txt", "row 1 has"),
     ("zout_high_50ohm.txt", "no column"),
     ("zout_garbled_row.txt", "no column|not numeric"),
