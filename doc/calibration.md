@@ -60,15 +60,19 @@ from the sample's seed and the device's instance path, so a device has the same 
 deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
 - the calibration. The bench runs gilda_zcal's algorithm decision by decision. One ngspice holds
   the replicas and vref at DC and gives the comparator's input levels; a second holds the
-  comparator, which decides in a 1.2 ns transient from those levels through the replica's 775 ohm
-  and vref's 10 kohm and 1 pF. The recorded decisions are then played into gilda_zcal itself in
-  Icarus (`bench/zcal/replay.sv`), which must drive the same controls at every one of the 35
-  strobes and end with the same codes, or the sample fails.
+  comparator, which decides in a transient of up to 1.2 ns from those levels through the replica's
+  775 ohm and vref's 10 kohm and 1 pF. The transient stops once both comparator outputs and the
+  latch's output sit within a tenth of VDD of their rails (0.54 to 0.84 ns in at tt, about 1 ns at
+  ss), because nothing moves from there until the clock falls. The recorded decisions are then
+  played into gilda_zcal itself in Icarus (`bench/zcal/replay.sv`), which must drive the same
+  controls at every one of the 35 strobes and end with the same codes, or the sample fails.
 - the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load
   current of VDD/4 over 50 ohm (3.5 mA at tt) +-2 mA out of each pad with every unit driving high, and into it with every
-  unit driving low; `meas/zout.py` takes the slope between the two ends.
+  unit driving low; `meas/zout.py` takes the slope between the two ends. Both sides are swept in
+  one nested DC run, because a run's first operating point costs far more than the points after it.
 - the offset left after the trim, by bisection on the comparator at the found trim, in volts and
-  in codes of the replica's own step at the found codes.
+  in codes of the replica's own step at the found codes. Six decisions halve the 8 mV about the
+  inputs' own difference, and a bound's own decision is taken only when all six fell on one side.
 
 We first ran gilda_zcal inside ngspice through d_cosim, but the co-simulator cannot step back when
 the analog solver rejects a time step, and the runs stopped ([design failures](failures.md),
@@ -97,6 +101,32 @@ with a time step too small at a 5 ps step and are run again at 2 ps (145 of abou
 
 ![impedance margin](../plots/zout_margin.png)
 
+### CPU time
+
+Most of the bench's CPU time goes to the comparator's decisions, 41 a sample (35 for the calibration
+and 6 for the offset left). A decision is an operating point under gmin stepping (280 to 390 Newton
+iterations at tt) and a transient at 5 ps steps (about 690 iterations to 1.2 ns). Its outcome moves
+with any change to that path ([design failures](failures.md), Calibration bench), so the bench keeps
+the path and only stops the transient once the decision has settled, which leaves about 440
+iterations of it at tt. The offset search takes a bound's decision only when it ends against that
+bound, and the impedance decks run KLU and sweep both sides at once, 14 DC analyses a sample in
+place of 26.
+
+We ran the bench before (ecb560b) and after (57de271) on the same six samples at tt, side by side
+with one worker each (`python3 bench/zcal.py --corner tt --samples 6 --workers 1`, schematic). It
+took 620 CPU s before and 393 s after. Every decision, and so every code and the offset left, came
+out the same, and no impedance moved by more than 0.006 percentage points. The same check at ss,
+through a wrapper that timed each ngspice command, also gave the same decisions, codes and offset
+left in all six samples, with impedances within 0.002 points.
+
+The whole bench at tt (`ZCAL_WORKERS=2 signoff sim signoff/gilda.toml zcal --corner tt`, 57de271,
+schematic, 30 samples) took 2082 CPU s beside other runs, against 4184 s in the clean-clone CI of
+2fa0195 with four workers beside every other bench. Its figures are those of that CI run
+(zout_error_pct 2.80 %, 28 of 30 samples on the best codes, orders 2 codes apart, 0.31 codes of
+offset left). The CPU time of a run depends on the machine's load: an earlier run at 58c2200, which
+differs only in the sweeps' middle points, took 2932 s. A corner still takes more than the 1500 CPU
+s aimed at (`signoff/pending`, zcal_time).
+
 ## Impedance after calibration
 
 The calibration sets pcal so that replica A, the pull-ups of two units into Rprec (1550 ohm), brings
@@ -122,9 +152,11 @@ In a steady state the predriver holds every rise unit of side P low and of side 
 fall unit the opposite, whether or not its code bit is set. The pulses come from m and its delayed
 copy, and both are steady. So the trained emphasis codes (rise 11 and fall 15 at every corner, from
 the lane bench in the CI run of f20ecf5) do not move the figure. The lane-state deck
-(`bench/zcal/lane_state.sp`) drives each group's unit gates at those levels. On the first sample
-of every run the same states are measured again behind the predriver at the trained codes
-(`bench/zcal/traffic.sp`), and the bench fails if the two differ by more than 0.1 %
+(`bench/zcal/lane_state.sp`) drives each group's unit gates at those levels. With the junction's
+loop open the two sides share only the supplies, so the deck holds both in the same state and sweeps
+them together, and the loop currents are found with the sides in the lane's opposite states. On the
+first sample of every run the same states are measured again behind the predriver at the trained
+codes (`bench/zcal/traffic.sp`), and the bench fails if the two differ by more than 0.1 %
 (predriver_check_pct).
 
 The pad current comes from the lane's own far end. Over a few bits the bias inductors hold their

@@ -53,9 +53,10 @@ Rprec (R20), and each side is measured one code either side of the found codes (
 costs 80 to 160 CPU s against 30 s before. CI is not back to 30 minutes. The fits take 161 to 221
 CPU s a corner under this load against about 2 CPU minutes aimed at (open item `fit_time`). Each
 bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its slowest
-corner here: lane 80, model 40, dline 30, emph 20 and zcal 160 minutes. The zcal time-out is over
-CI's own limit, because the bench spreads its CPU over four workers and its wall time is about a
-quarter of it.
+corner here: lane 80, model 40, dline 30 and emph 20 minutes. Since that run the zcal bench stops
+each decision once it has settled and sweeps both sides at once, with the same decisions and codes
+(Impedance calibration, CPU time), and its time-out is 60 minutes, twice one worker's share of a
+two-worker run at tt with room for ff.
 
 ## Planted faults
 
