@@ -349,7 +349,7 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **The first lane-state run at ss took the bench's current.** In the first full run the lane's states were swept about VDD/4 over 50 ohm (3.3 mA at ss) and not about the lane's own pad current (2.3 mA), because the bench's current reused the name of the lane's. It showed as the same current in every sample, and gave 6.5 % in place of 5.3 %. Only the corrected run's figures are kept.
 
-**A decision's threshold moved with its solver path, so its work could not be cut much.** To bring the bench's CPU time down we tried a larger step and other operating-point methods on the decide deck at tt (sample 0), and found the threshold by a 20-step bisection on inn in the trim's phase (trim code 44) and in replica A's phase. At a 10 or 20 ps largest step the first decisions stopped with a time step too small, and one that ran through at 10 ps with inn 4.3 mV above vref read high where the 5 ps run reads low. Source stepping found the operating point in 82 Newton iterations against 389 for gmin stepping, but left the output latch in its other state and moved the bisection's threshold by 43 uV in replica A's phase, 1.2 % of a code. A direct Newton start fell back to gmin stepping after 100 iterations and still moved it by 7 uV, because the nodes between off devices converge to other values. The decision is not even monotonic there: in the trim's phase 4.219 and 4.3359375 mV read high, while 4.3, 4.3359 and 4.33599 mV read low, whatever decisions the session ran before. A sample with a decision that close to its threshold would change its codes with any change to the solver's path, so each decision keeps its operating point and steps, and only its transient now stops once the decision has settled. Every decision of 6 samples at tt and at ss came out the same, and on those 6 samples at tt the bench took 37 % less CPU time, which leaves a corner above the 1500 s aimed at (Impedance calibration, CPU time).
+**A decision's threshold moved with its solver path, so its work could not be cut much.** To bring the bench's CPU time down we tried a larger step and other operating-point methods on the decide deck at tt (sample 0), and found the threshold by a 20-step bisection on inn in the trim's phase (trim code 44) and in replica A's phase. At a 10 or 20 ps largest step the first decisions stopped with a time step too small, and one that ran through at 10 ps with inn 4.3 mV above vref read high where the 5 ps run reads low. Source stepping found the operating point in 82 Newton iterations against 389 for gmin stepping, but left the output latch in its other state and moved the bisection's threshold by 43 uV in replica A's phase, 1.2 % of a code. A direct Newton start fell back to gmin stepping after 100 iterations and still moved it by 7 uV, because the nodes between off devices converge to other values. The decision is not even monotonic there: in the trim's phase 4.219 and 4.3359375 mV read high, while 4.3, 4.3359 and 4.33599 mV read low, whatever decisions the same ngspice ran before. A sample with a decision that close to its threshold would change its codes with any change to the solver's path, so each decision keeps its operating point and steps, and only its transient now stops once the decision has settled. Every decision of 6 samples at tt and at ss came out the same, and on those 6 samples at tt the bench took 37 % less CPU time, which leaves a corner above the 1500 s aimed at (Impedance calibration, CPU time).
 
 ## Comparator
 
