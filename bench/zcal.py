@@ -48,7 +48,7 @@ DECISION_READ = 1.1e-9
 # The transient stops as soon as both comparator outputs and the latch's output sit within a tenth of
 # vdd of their rails, because nothing moves from there until the clock falls. Every step up to that
 # point is the one a run to the read time takes, so the decision is the same. At tt the transient then
-# takes about two thirds of the Newton iterations, at ss, where decisions settle near 1 ns, less saved.
+# takes about two thirds of the Newton iterations. At ss, where decisions settle near 1 ns, it saves less.
 SETTLED = 0.1
 # A decision whose transient stops is run again at the next smaller largest step.
 DECISION_STEPS = ("5p", "2p", "1p")
