@@ -418,11 +418,12 @@ def dummy(context):
 # Emphasis levels move smoothly with the code, so each state and group is run at a few codes and
 # interpolated between them; the checks are run too and must sit on the interpolation.
 LEVEL_ANCHORS = (0, 5, 10, 15)
-# Solver options of the driven states and of the wake points. With groups off the wake points leave
-# many legs' mid nodes between two off devices. Fixed source steps fail there (stage 2 at ff, more
-# with the base-leg fault), and the transient fallback ends with microamps of charging current, of
-# either sign, in idd. Dynamic gmin steps on the default sparse solver converged at every wake point
-# tried, where KLU with them still failed at ss on the faulted leg, at about three times the cost.
+# Solver options of the driven states, and of the rout and wake points. With groups off the wake
+# points leave many legs' mid nodes between two off devices. Fixed source steps fail there (stage 2
+# at ff, more with the base-leg fault), and the transient fallback ends with microamps of charging
+# current, of either sign, in idd. At ss_cold the rout points' fallback stopped with a time step too
+# small. Dynamic gmin steps on the default sparse solver converged at every such point tried, where
+# KLU with them still failed at ss on the faulted leg, at about three times the cost.
 LEVEL_OPTIONS = ("klu noopiter gminsteps=0 srcsteps=20", "noopiter gminsteps=1 srcsteps=20")
 # Stage 1 only adds the dummy, which is not in the level decks, so it takes stage 0's figures.
 WAKE_RUNS = (0, 2, 3, 4)
@@ -456,12 +457,12 @@ def level_codes(state, group, codes):
 
 
 def level_control(codes, pads):
-    """The control lines of the two level decks: an op at every state and code and the rout points,
-    then the wake points on their own."""
+    """The control lines of the two level decks: an op at every state and code, then the rout and
+    wake points."""
     # Where source stepping fails on a driven state, ngspice's transient fallback at its default
     # 100 ns steps can run for many minutes (ff, ncal 0, steady low), so the driven states fall back
     # to a 200 ps supply ramp and 1 ns at 2 ps. That leaves the supply current far from its DC
-    # value, so the rout points go back to the default.
+    # value, which only the second deck reads.
     lines = ["optran 0 0 1 2p 1n 200p"]
 
     def point(state, stage, rise, fall):
@@ -489,15 +490,13 @@ def level_control(codes, pads):
                     point(state, 4, *((code, 0) if group == "rise" else (0, code)))
                     levels(f"s{state}_{group}_{code}")
 
-    # rout at full emphasis
-    lines.append("optran 0 0 1 100n 10u 0")
+    driven = "\n".join(lines)
+
+    # rout at full emphasis, and the wake stages in a steady high
+    lines = []
     for state in (1, 2, 3):
         point(state, 4, 15, 15)
         resistance(f"s{state}")
-    driven = "\n".join(lines)
-
-    # the wake stages in a steady high
-    lines = []
     for stage in WAKE_RUNS:
         point(0, stage, 15, 15)
         levels(f"e{stage}", current=True)
@@ -510,7 +509,7 @@ def fit_levels(context, pcal, ncal):
     codes = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
     pads = {"p": nets["padp"], "n": nets["padn"]}
     log, cpu = "", 0.0
-    for name, points, options in zip(("levels", "wake"), level_control(codes, pads), LEVEL_OPTIONS):
+    for name, points, options in zip(("levels", "rout"), level_control(codes, pads), LEVEL_OPTIONS):
         text = filled("levels.sp", {"setup": setup_lines(context),
                                     "instances": "\n".join(rendered(instance) for instance in instances),
                                     "pcal": pcal, "ncal": ncal, "options": options, "points": points, **nets})

@@ -214,7 +214,7 @@ def test_level_control_covers_every_name():
     driven, wake = fits.level_control([0, 5, 15], {"p": "padp", "n": "padn"})
     text = driven + "\n" + wake
     echoed = set(re.findall(r'echo "(\w+) = ', text))
-    assert "idd_e2" in wake and "lev_p_s0_0" not in wake and "rout_p_s1" in driven
+    assert "idd_e2" in wake and "lev_p_s0_0" not in wake and "rout_p_s1" in wake and "rout_p_s1" not in driven
     assert "lev_p_s3_fall_15" in echoed and "lev_n_s0_0" in echoed and "rout_n_s2" in echoed
     assert "idd_e0" in echoed and "rout_p_e4" in echoed and "lev_p_s1_rise_0" not in echoed
     # codes 5 and 15 for the rise group in state 2 and the fall group in state 3, code 15 as a
