@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import kitcells  # noqa: E402
+from bench import kitcells, wire_load  # noqa: E402
 from meas import prbs7, read_wrdata  # noqa: E402
 
 TEMPLATES = ROOT / "bench/fits"
@@ -80,20 +80,26 @@ def corner_from_limits(name):
     raise SystemExit(f"fits: no corner {name} in signoff/gilda.limits.toml")
 
 
-def own_setup(corner, folder):
+def own_setup(corner, folder, wire=None):
     """Header and cell netlist outside signoff, written as bench/lane.py writes its own.
 
     The cells are copied into one file at the start, as signoff does, so that every run of the fits
-    sees the same circuit while the cells are being edited.
+    sees the same circuit while the cells are being edited. The header includes the wire setting
+    of bench/wire/ as signoff's does, the configuration's default unless one is named.
     """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("fits: PDK_ROOT is not set")
+    try:
+        setting = wire_load.setting_file(wire)
+    except wire_load.WireError as failure:
+        raise SystemExit(f"fits: {failure}") from None
     header = folder / "header.spice"
     header.write_text(f"* {corner['name']}\n"
                       f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm\n"
                       f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
-                      f".param rscale={corner['rscale']} cscale={corner['cscale']}\n")
+                      f".param rscale={corner['rscale']} cscale={corner['cscale']}\n"
+                      f'.include "{setting}"\n')
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     cells = folder / "cells.spice"
@@ -257,8 +263,12 @@ def setup_lines(context, levels=True):
     lines = [f".include {context['header']}", *(f".include {path}" for path in context["netlist"])]
     if levels:
         lines.append(f".include {context['levels']}")
-    defaults = " ".join(f"{name}={value}" for name, value in context["defaults"].items())
-    return "\n".join(lines + [f".param {defaults}"])
+
+    # The lane's own default for cw would override the header's wire setting, so it is left out.
+    defaults = " ".join(f"{name}={value}" for name, value in context["defaults"].items() if name != "cw")
+    if defaults:
+        lines.append(f".param {defaults}")
+    return "\n".join(lines)
 
 
 RUNS = threading.BoundedSemaphore(PARALLEL_RUNS)
@@ -1061,6 +1071,7 @@ def run_fits(context):
 
     corner = context["corner"]
     values = {name: corner[name] for name in ("vdd", "temp", "rscale", "cscale")}
+    values["wire_load"] = context["wire"]
     values |= unit
     values |= {name: value for name, value in level_values.items() if not name.startswith("keep")}
     values |= timing_values | serial_values
@@ -1093,7 +1104,8 @@ def run_fits(context):
              "idd_serialiser is the mean current of ckbuf and mux41 over whole clock periods of 1010 and 0101 data",
              "cmp_offset is the nominal comparator's offset at trim 32, swap low; cmp_trim_lsb the mean trim "
              "step from code 0 to 63",
-             "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled"]
+             "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled",
+             "wire_load is the wire setting's cw (farads, before cscale) that every run of the fits included"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
               "td_load_error_ps": td_errors["load"] * 1e12,
               "level_check_error_mv": level_error * 1e3}
@@ -1105,21 +1117,24 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/fits, or build/fits/CORNER)")
     parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--wire", help="wire setting of bench/wire/ outside signoff (default: signoff/gilda.toml's)")
     args = parser.parse_args()
 
     if os.environ.get("SIGNOFF_HEADER"):
         corner, header, netlist = signoff_setup()
         if args.corner and args.corner != corner["name"]:
             raise SystemExit(f"fits: --corner {args.corner} under signoff at {corner['name']}")
+        if args.wire:
+            raise SystemExit("fits: under signoff the wire setting is the configuration's (-D wire=...)")
         folder = Path(args.folder or Path(os.environ["SIGNOFF_DIR"]) / "fits").resolve()
         folder.mkdir(parents=True, exist_ok=True)
     else:
         corner = corner_from_limits(args.corner or "tt")
         folder = Path(args.folder or ROOT / "build/fits" / corner["name"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = own_setup(corner, folder)
+        header, netlist = own_setup(corner, folder, args.wire)
     context = {"folder": folder, "header": header, "netlist": netlist, "corner": corner,
-               "step": LARGEST_STEP.get(corner["name"], "2p")}
+               "wire": wire_load.required(header, "fits"), "step": LARGEST_STEP.get(corner["name"], "2p")}
 
     # The levels above the cells are copied at the start too, so every run sees the same driver.
     context["levels"] = folder / "lane_levels.spice"

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import common_mode_bounce, energy_split, eye, prbs7, read_wrdata, ripple, ripple_windows  # noqa: E402
-from bench import kitcells  # noqa: E402
+from bench import kitcells, wire_load  # noqa: E402
 
 UNIT_INTERVAL = 62.5e-12
 WORD_PERIOD = 8 * UNIT_INTERVAL
@@ -80,12 +80,17 @@ def corner_from_limits(name):
     raise SystemExit(f"lane: no corner {name} in signoff/gilda.limits.toml")
 
 
-def own_header(corner, folder):
+def own_header(corner, folder, wire=None):
+    try:
+        setting = wire_load.setting_file(wire)
+    except wire_load.WireError as failure:
+        raise SystemExit(f"lane: {failure}") from None
     path = folder / "header.spice"
     path.write_text(f"* {corner['name']}\n"
                     f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm\n"
                     f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
-                    f".param rscale={corner['rscale']} cscale={corner['cscale']}\n")
+                    f".param rscale={corner['rscale']} cscale={corner['cscale']}\n"
+                    f'.include "{setting}"\n')
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
     return path
@@ -215,6 +220,27 @@ def fitted_values(params):
     return values, fitted
 
 
+def check_fitted_wire(params, wire):
+    """The fits behind the codes and the start current must have run at the lane's wire load."""
+    _, fitted = fitted_values(params)
+    if not math.isclose(fitted("wire_load"), wire, rel_tol=1e-6):
+        raise SystemExit(f"lane: {params} was fitted at a wire load of {fitted('wire_load') * 1e15:.4g} fF, "
+                         f"the lane runs at {wire * 1e15:.4g} fF")
+
+
+def echoed_wire(log_path, wire):
+    """The wire load that the lane deck echoed, in fF, which must be the header's."""
+    found = re.findall(r"(?m)^wire_load_ff = (\S+)\s*$", log_path.read_text(errors="replace"))
+    try:
+        value = float(found[0]) if len(found) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isclose(value, wire * 1e15, rel_tol=1e-4):
+        raise SystemExit(f"lane: the deck echoed the wire load {found}, the header sets {wire * 1e15:.4g} fF; "
+                         f"see {log_path}")
+    return value
+
+
 def state_levels(fitted, codes):
     """Open-circuit level of each side in each state at the codes, and the pulses' shares of time."""
     def level(side, state):
@@ -290,7 +316,7 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     lines = [f"* Gilda lane at {corner['name']}", f".include {header}"]
     lines += [f".include {path}" for path in netlist]
     lines += [f".include {ROOT / path}" for path in LEVELS + FAR_END]
-    lines += [f".param cw={args.wire}"]
+    lines += [".csparam wire_load_ff={cw*1e15}"]
 
     # The logic that drives d, por and the register outputs, and the phase buffers, sit on the die,
     # so their levels ride on vss_die. Board-referenced sources turned the die's common-mode bounce
@@ -356,7 +382,8 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     # lanes of 091562b these took a quarter of the iterations off and moved the eye by under 0.1 %.
     lines += ["", ".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9",
               f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {wave_file} {' '.join(WAVES)}", ".endc", ".end"]
+              "set wr_vecnames", "echo wire_load_ff = $&wire_load_ff", "run",
+              f"wrdata {wave_file} {' '.join(WAVES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
 
 
@@ -426,7 +453,7 @@ def main():
     parser.add_argument("--ncal", type=int)
     parser.add_argument("--dummy", type=float, help="size of the balancing dummy (default: the lane's own)")
     parser.add_argument("--decap", help="decap split CDIRECT,CDAMPED,RDAMP, for example 30p,20p,14")
-    parser.add_argument("--wire", default="0.15f", help="wire load on every local net")
+    parser.add_argument("--wire", help="wire setting of bench/wire/ outside signoff (default: signoff/gilda.toml's)")
     parser.add_argument("--step", help="largest time step (default 1.5p)")
     parser.add_argument("--plot", help="write the eye as a PNG here")
     parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling bits")
@@ -445,8 +472,10 @@ def main():
         from bench.fits import own_setup
 
         corner = corner_from_limits(args.corner)
-        header, netlist = own_setup(corner, folder)
+        header, netlist = own_setup(corner, folder, args.wire)
     elif os.environ.get("SIGNOFF_HEADER") and not args.behavioural:
+        if args.wire:
+            raise SystemExit("lane: under signoff the wire setting is the configuration's (-D wire=...)")
         corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
                   "temp": float(os.environ["SIGNOFF_TEMP"])}
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -454,11 +483,12 @@ def main():
         corner = corner_from_limits(args.corner)
         kit = folder / "kitcells.spice"
         kit.write_text(kitcells.cells(KIT_CELLS))
-        header, netlist = own_header(corner, folder), [ROOT / path for path in BEHAVIOURAL] + [kit]
+        header, netlist = own_header(corner, folder, args.wire), [ROOT / path for path in BEHAVIOURAL] + [kit]
     else:
         raise SystemExit("lane: the transistor lane runs under signoff (signoff sim signoff/gilda.toml lane), "
                          "or outside it with --params and every code")
 
+    wire = wire_load.required(header, "lane")
     args.step = args.step or LARGEST_STEP
     report = {}
     trained = None
@@ -479,6 +509,7 @@ def main():
     stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
     wave_file = folder / "lane.wave"
     if params is not None:
+        check_fitted_wire(params, wire)
         pad_means = fitted_pad_means(params, chosen)
         start_current, start_parts = traffic_current(params, chosen, corner["vdd"])
     else:
@@ -490,6 +521,7 @@ def main():
     deck_path.write_text(text)
     wave_file.unlink(missing_ok=True)
     cpu = simulate(deck_path, folder, folder / "lane.log")
+    wire_ff = echoed_wire(folder / "lane.log", wire)
 
     waves = read_wrdata(wave_file, WAVES)
     time = waves["time"]
@@ -531,6 +563,7 @@ def main():
         "latency_bits": result["latency_bits"],
         "threshold_ma": result["threshold"],
         "cpu_s": cpu,
+        "wire_load_ff": wire_ff,
     }
     figures |= chosen
     if trained is not None:

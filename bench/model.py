@@ -2,6 +2,7 @@
 """Model bench: fits, emphasis training with the real logic, idle return and the 1e-12 eye on the model."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -155,6 +156,19 @@ def fits(folder, corner):
     return params, cpu
 
 
+def fitted_wire_ff(params):
+    """The wire load (fF) at which the parameter file was fitted."""
+    text = Path(params).read_text(errors="replace")
+    found = re.findall(r"(?m)^wire_load\s+(\S+)\s*$", text)
+    try:
+        farads = float(found[0]) if len(found) == 1 else math.nan
+    except ValueError:
+        farads = math.nan
+    if not (math.isfinite(farads) and farads > 0):
+        raise BenchFailed(f"{params} gives no single wire_load in farads")
+    return farads * 1e15
+
+
 def train(folder, params, binary=None, seed=1):
     """Calibrate and train the emphasis codes on the noise-free model with the real logic.
 
@@ -265,6 +279,7 @@ def main():
                 raise BenchFailed(f"no parameter file {params}")
         else:
             params, report["fit_cpu_s"] = fits(folder, args.corner)
+        report["wire_load_ff"] = fitted_wire_ff(params)
 
         # training
         binaries, report["build_cpu_s"] = build(folder, ("train",) if args.train_only else tuple(BENCHES))

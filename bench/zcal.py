@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import fits, mismatch  # noqa: E402
+from bench import fits, mismatch, wire_load  # noqa: E402
 from meas.zout import NOMINAL_OHM, best_codes, sweep_impedance, worst_error_pct  # noqa: E402
 
 TEMPLATES = ROOT / "bench/zcal"
@@ -600,6 +600,7 @@ def main():
     args = parser.parse_args()
 
     context = setup(args)
+    wire = wire_load.required(context["header"], "zcal")
     context["image"] = compiled(context["folder"])
     indices = list(range(args.samples))
     if context["corner"]["name"] in EXTRA_SAMPLE_CORNERS and args.samples == SAMPLES:
@@ -665,6 +666,7 @@ def main():
     print(f"pcal_max = {max(row['pcal'] for row in results)}")
     print(f"ncal_min = {min(row['ncal'] for row in results)}")
     print(f"ncal_max = {max(row['ncal'] for row in results)}")
+    print(wire_load.figure(wire))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 

@@ -86,10 +86,10 @@ def test_stated_decap_in_farad_and_ohm():
         fits.stated_decap(defaults)
 
 
-def test_setup_defines_the_lane_defaults(tmp_path):
+def test_setup_defines_the_lane_defaults_but_cw(tmp_path):
     context = {"header": tmp_path / "header.spice", "netlist": [tmp_path / "cells.spice"],
                "levels": tmp_path / "levels.spice", "defaults": {"cw": "0.15f", "dummy": "1"}}
-    assert fits.setup_lines(context).splitlines()[-1] == ".param cw=0.15f dummy=1"
+    assert fits.setup_lines(context).splitlines()[-1] == ".param dummy=1"
 
 
 @pytest.mark.parametrize("text, value", [("30p", 30e-12), ("0.15f", 0.15e-15), ("14", 14.0), ("2meg", 2e6),

@@ -33,7 +33,7 @@ Vshift shift 0 0
 Binp inp 0 v = {vdd/2} + 0.5*(v(ramp) + v(shift))
 Binn inn 0 v = {vdd/2} - 0.5*(v(ramp) + v(shift))
 
-Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss cmp
+Xcmp inp inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss cmp cw={cw}
 
 .control
 op

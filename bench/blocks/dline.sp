@@ -17,6 +17,8 @@
 .csparam first={first}
 .csparam half={vdd/2}
 .csparam vddc={vdd}
+* cw, the wire load on every local net, comes from the configuration's setting in bench/wire/
+.csparam wire_load_ff={cw*1e15}
 
 * supply ramps up from zero, as the lane's does
 vdd vdd 0 pwl(0 0 100p {vdd})
@@ -35,8 +37,8 @@ vtd2 td2 0 pulse(0 {vdd} {first+4*window-lead} 30p 30p {4*window-30p} {8*window}
 vtd3 td3 0 pulse(0 {vdd} {first+8*window-lead} 30p 30p {8*window-30p} {16*window})
 vtd4 td4 0 pulse(0 {vdd} {first+16*window-lead} 30p 30p {16*window-30p} {32*window})
 
-Xdline ser serb td0 td1 td2 td3 td4 serd serdb vdd 0 dline cw=0.15f
-Xedge ser serb serd serdb m mb md mdb vdd 0 edge cw=0.15f
+Xdline ser serb td0 td1 td2 td3 td4 serd serdb vdd 0 dline cw={cw}
+Xedge ser serb serd serdb m mb md mdb vdd 0 edge cw={cw}
 
 * Every emphasis unit on, tog held, cal code 25 on both sides at every corner. The cal code
 * moves the pads only, and the unit gates carry the same data devices at any code.
@@ -47,7 +49,7 @@ Xpredrv m mb md mdb vdd vdd vdd vdd vdd vdd vdd vdd
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep vdd 0 predrv cw=0.15f
++ keep vdd 0 predrv cw={cw}
 
 * both driver sides, pads into the loop's 50 ohm junction
 * The bias network and the coupling capacitors are left out: over 20 ns they hold their charge, and
@@ -56,12 +58,12 @@ Xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padp vdd 0 drv cw=0.15f
++ keep padp vdd 0 drv cw={cw}
 Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padn vdd 0 drv cw=0.15f
++ keep padn vdd 0 drv cw={cw}
 Rjunction padp padn 50
 
 * Gear integration. The run starts from zero (uic) and skips the DC operating point, which needs
@@ -206,6 +208,7 @@ while c < 32
   let c = c + 1
 end
 
+echo wire_load_ff = $&wire_load_ff
 if $fails = 0
   let tdmin = vecmax(lowest)
   let tdmax = vecmin(width)

@@ -5,6 +5,8 @@
 .include ../../lane/drv.sp
 .param vdd=0.7 rscale=1 cscale=1
 .csparam vddc={vdd}
+* cw, the wire load on every local net, comes from the configuration's setting in bench/wire/
+.csparam wire_load_ff={cw*1e15}
 
 vdd vdd 0 {vdd}
 vlow low 0 0
@@ -31,18 +33,18 @@ Xpredrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep vdd 0 predrv cw=0.15f
++ keep vdd 0 predrv cw={cw}
 
 Xdrvp gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padp vdd 0 drv cw=0.15f
++ keep padp vdd 0 drv cw={cw}
 Xdrvn gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padn vdd 0 drv cw=0.15f
++ keep padn vdd 0 drv cw={cw}
 
 * the loop's junction, opened for the static differential
 Rjunction padp padn 50
@@ -193,6 +195,7 @@ while k < 4
 end
 echo static differentials $&static
 
+echo wire_load_ff = $&wire_load_ff
 if $fails = 0
   let spread = 1000*(vecmax(static) - vecmin(static))
   let rise_max = share[15]

@@ -2,7 +2,7 @@
 * PRBS7 at 16 Gb/s through kit inverters into predrv, both driver sides as its load
 .include ../../lane/drv.sp
 .param vdd=0.7 rscale=1 cscale=1
-.param tpulse=25p cw=0.15f
+.param tpulse=25p
 .param rise=1 fall=1 togon=1
 
 * supplies

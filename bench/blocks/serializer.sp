@@ -1,7 +1,7 @@
 * serializer: ckbuf, div2, lm84 and mux41 at 16 Gb/s on PRBS7, ser/serb edges and skew
 * data sources are PRBS7 from meas/prbs.py, seed 0x7f, written out as PWL
 .include ../../lane/lm84.sp
-.param vdd=0.7 rscale=1 cscale=1 cw=0.15f
+.param vdd=0.7 rscale=1 cscale=1
 * looser vntol and abstol keep Newton from stalling on the extracted kit cells
 .options method=gear vntol=1e-5 abstol=1e-10
 

@@ -38,7 +38,7 @@ Xdrv gmain gemph gemph gemph gemph gemph gemph gemph gemph
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
-+ keep pad vdd vss drv
++ keep pad vdd vss drv cw={cw}
 
 * A disabled leg leaves its mid node between two off devices, and the
 * operating point fails at ff without a shunt. 1e10 ohm draws under 0.1 nA,

@@ -48,9 +48,9 @@ Vclk clk 0 pulse(0 {vdd} @clock_delay@ 20p 20p 2n 4n)
 * The comparator's kickback reaches rcal, rint and vref through the replica's own input select and
 * their own loads. It settles between decisions in the logic's settle time, so every decision
 * starts from the DC levels.
-Xvref vref vdd vss @vref@
+Xvref vref vdd vss @vref@ cw={cw}
 Xreplica pa0 pa1 pa2 pa3 pa4 pa5 pb0 pb1 pb2 pb3 pb4 pb5 na0 na1 na2 na3 na4 na5 nb0 nb1 nb2 nb3 nb4 nb5
-+ on sel zero vref rcal node vdd vss @replica@
++ on sel zero vref rcal node vdd vss @replica@ cw={cw}
 
 * board
 Rprec rcal 0 @rprec@
@@ -59,5 +59,5 @@ Rprec rcal 0 @rprec@
 * every decision of the calibration.
 Vshift inn vref 0
 
-Xcmp node inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss @cmp@
+Xcmp node inn clk swap t0 t1 t2 t3 t4 t5 th out vdd vss @cmp@ cw={cw}
 .end

@@ -29,12 +29,12 @@ Xsidep gate gate gate gate gate gate gate gate gate
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
-+ keep padp vdd vss @sidep@
++ keep padp vdd vss @sidep@ cw={cw}
 Xsiden gate gate gate gate gate gate gate gate gate
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
-+ keep padn vdd vss @siden@
++ keep padn vdd vss @siden@ cw={cw}
 
 * loads, a current source each, swept by the bench about the operating point
 Iloadp padp 0 0

@@ -38,12 +38,12 @@ Xsidep gpm gpr gpr gpr gpr gpf gpf gpf gpf
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
-+ keep padp vdd vss @sidep@
++ keep padp vdd vss @sidep@ cw={cw}
 Xsiden gnm gnr gnr gnr gnr gnf gnf gnf gnf
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6
-+ keep padn vdd vss @siden@
++ keep padn vdd vss @siden@ cw={cw}
 
 * far end at DC
 * Over a few bits the bias inductors hold their current and the module capacitors their charge, so

@@ -36,9 +36,9 @@ Vsel sel 0 0
 Vzero zero 0 0
 
 * calibration circuits
-Xvref vref vdd vss @vref@
+Xvref vref vdd vss @vref@ cw={cw}
 Xreplica pa0 pa1 pa2 pa3 pa4 pa5 pb0 pb1 pb2 pb3 pb4 pb5 na0 na1 na2 na3 na4 na5 nb0 nb1 nb2 nb3 nb4 nb5
-+ on sel zero vref rcal node vdd vss @replica@
++ on sel zero vref rcal node vdd vss @replica@ cw={cw}
 
 * board
 Rprec rcal 0 @rprec@

@@ -42,17 +42,17 @@ Xpredrv m mb md mdb rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 on on on
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep vdd vss @predrv@
++ keep vdd vss @predrv@ cw={cw}
 Xsidep gpm gpr0 gpr1 gpr2 gpr3 gpf0 gpf1 gpf2 gpf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padp vdd vss @sidep@
++ keep padp vdd vss @sidep@ cw={cw}
 Xsiden gnm gnr0 gnr1 gnr2 gnr3 gnf0 gnf1 gnf2 gnf3
 + pum0 pum1 pum2 pum3 pum4 pum5 pum6 pdm0 pdm1 pdm2 pdm3 pdm4 pdm5 pdm6
 + pur0 pur1 pur2 pur3 pur4 pur5 pur6 pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6
 + puf0 puf1 puf2 puf3 puf4 puf5 puf6 pdf0 pdf1 pdf2 pdf3 pdf4 pdf5 pdf6
-+ keep padn vdd vss @siden@
++ keep padn vdd vss @siden@ cw={cw}
 
 * far end at DC
 * Over a few bits the bias inductors hold their current and the module capacitors their charge, so
