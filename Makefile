@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire
 
 test: deps unit signoff
 
@@ -41,6 +41,10 @@ zcal: deps
 
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset
+
+# the doubled-wire study: the analog benches at tt, ss and ff with 0.30 fF on every local net, outside CI
+doubled-wire: deps
+	$(SIGNOFF) sim $(CONFIG) dline emph zcal model lane -D wire=doubled --out build/signoff/doubled_wire
 
 # block benches of bench/blocks at tt, outside the sign-off
 blocks:

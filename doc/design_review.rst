@@ -347,6 +347,29 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        and 6.94 to 44.59 ps at ff, largest step 1.79, 2.49 and 1.42 ps, none backwards. A run at
        0.30 fF outside CI (doc/design.md, Delay line): 14.30 to 101.04 ps at ss with steps up to
        3.31 ps, none backwards. The lane at ss and ff with the new line: 0 errors in 381 bits each.
+   * - R23
+     - The wire load cw reached only the lane deck. The fits wrote 0.15 fF from the lane's
+       defaults, the dline and emph decks set it on each instance and the zcal decks took the
+       subcircuit default, so a doubled-wire study would have shown t_d, emphasis, impedance and
+       model figures that never moved.
+     - serious
+     - One setting file in ``bench/wire/`` (standard 0.15 fF, doubled 0.30 fF), named in
+       ``[vars]`` and included through ``[spice]`` by ``signoff/gilda.toml`` and the study
+       configurations, so ``-D wire=doubled`` changes every deck of a run. Every instance in the
+       lane, fit, zcal, dline, emph and block decks passes cw={cw}, no deck sets cw, and the fits
+       record the load in the parameter file. Every analog bench prints wire_load_ff.
+     - ``tests/test_wire_load.py``: with the doubled setting, every deck that the lane, fits and
+       zcal benches write and every deck that signoff runs passes it on every cell instance; the
+       default is 0.15 fF; a missing, garbled or repeated setting stops the bench. Runs at tt on the
+       schematic (``signoff sim signoff/gilda.toml BENCH --corner tt``, commit 088e38c): with the
+       standard setting dline, emph, zcal, the model and the lane print wire_load_ff = 0.15 and the
+       figures from before the change, those of runs of ecb560b for dline, emph and the model (t_d
+       8.75 to 57.62 ps, 46.6 % of emphasis, idle return in 23 word clocks) and those of the
+       clean-clone CI run of 2fa0195 for zcal and the lane (2.80 % over 30 samples, 0 errors and a
+       4.45 mA eye), and ``bench/fits.py --corner tt`` rewrites ``model/params_tt.txt`` with the
+       wire_load line added and every fitted value unchanged. With ``-D wire=doubled`` the dline
+       bench prints 0.3 and t_d 9.50 to 69.84 ps, the 0.30 fF row of its earlier study, and the emph
+       bench prints 0.3 and equal figures, since it takes operating points only.
    * - R24
      - signoff/ held the block benches and the crossed corners, design studies that CI never ran
        whole, and the crossed-corner configuration would have failed (no lane at ss_cold).

@@ -133,6 +133,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | `make optics` | the optics and channel-loss plots |
 | `make blocks` | the predriver, serialiser, impedance and comparator block benches at tt, outside CI |
 | `make zcal` | the calibration bench at tt, ss and ff through `signoff sim`, and `plots/zout_margin.png` |
+| `make doubled-wire` | the doubled-wire study: the dline, emph, zcal, model and lane benches at tt, ss and ff with 0.30 fF on every local net (`-D wire=doubled`), outside CI |
 | `make crossed` | the shortest bench of each block at the four crossed corners, outside CI, and `doc/crossed.md` |
 
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
@@ -151,7 +152,7 @@ The eye plot is the tt eye of the CI run of f20ecf5, drawn by `bench/lane.py`.
 | `rtl/` | the logic, synthesisable SystemVerilog, top gilda_logic |
 | `model/` | the real-number model, top gilda_model, and its typical parameters |
 | `tb/` | SystemVerilog testbenches: logic bench, reset test, training and idle return on the model |
-| `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner, and in `bench/studies/` the configurations of the design studies that CI does not run |
+| `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner, the wire-load settings in `bench/wire/`, and in `bench/studies/` the configurations of the design studies that CI does not run |
 | `meas/` | eye, statistical eye, ripple, energy, output impedance and PRBS code |
 | `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |

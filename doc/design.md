@@ -76,6 +76,12 @@ step grows 1.23, 1.29 and 1.17 times at tt, ss and ff, the 15 to 16 step sits wi
 grows by 0.4 to 1.3 ps, since every node of the line, the edge cell and the predriver carries twice
 the wire.
 
+The bench now takes the wire load from the configuration's setting (Wire load, below), so no copy
+is needed: `signoff sim signoff/gilda.toml dline --corner tt -D wire=doubled` (commit 088e38c,
+schematic, 373 s of ngspice analysis time) printed wire_load_ff = 0.3 and gave the 0.30 fF tt row
+above exactly (9.50 to 69.84 ps, largest step 2.25 ps, none backwards), and the same command
+with the standard setting gave the 0.15 fF row (249 s).
+
 With this line and the fits above, the model bench at tt (`signoff sim signoff/gilda.toml model
 --corner tt`, commit 18f44fb) trained rise 11, fall 15 and td 24 (46.2 ps in the fits), and returned
 from idle in 23 word clocks at both rates with an eye width of 0.77 UI at 1e-12 (model estimate).
@@ -172,6 +178,39 @@ bias, 30.4 ps rise and 42.5 ps fall (20 to 80 %), and 24.6 ps to the 50 % point 
 
 ![optics](../plots/optics.png) ![channel loss](../plots/channel_loss.png)
 
+## Wire load
+
+Nothing analog is drawn on ASAP7, so every local net carries an estimated wire capacitance of
+cw times cscale, with cw at 0.15 fF. Every cell takes cw as a parameter and passes it to its own
+instances, and every instance in our decks passes cw={cw}, so the value is set in exactly one place.
+That place is a setting file in `bench/wire/`: `standard.sp` holds `.param cw=0.15f` and
+`doubled.sp` holds 0.30 fF for the doubled-wire study. `signoff/gilda.toml` names the setting in
+`[vars]` (wire = "standard") and includes `bench/wire/$wire.sp` in `[spice]`, so signoff puts it in
+the header of every deck bench (dline, emph) and in `$SIGNOFF_HEADER`, which the lane, model and
+zcal benches include in every deck they write, the fits' decks among them. The study
+configurations in `bench/studies/` carry the same two entries.
+
+A study changes the wire load of a whole run with one switch, for example `signoff sim
+signoff/gilda.toml dline --corner tt -D wire=doubled`, or `make doubled-wire` for every analog bench
+at the three corners. Outside signoff, `bench/fits.py` and `bench/lane.py` write their own header
+with the setting that `signoff/gilda.toml` names, or with the one given as `--wire doubled`, and
+`bench/zcal.py --corner` takes the configuration's setting. signoff places a deck's own lines after
+the header, so a `.param cw` in a deck would quietly override the setting. No deck may define cw,
+and the fits leave the lane's own default for cw out of the parameters they state.
+
+Every analog bench prints the load it ran with as wire_load_ff. The dline, emph and lane decks echo
+it from their own cw, the zcal bench reads it from its header, and the fits write it into the
+parameter file as wire_load (farads, before cscale), where the model bench reads it. The lane bench
+stops when the fits behind its codes ran at a load other than its own, and a missing, garbled or
+repeated setting stops every bench. `tests/test_wire_load.py` writes each bench's decks with the
+doubled setting in place (the lane deck, the seven fit decks, the six zcal decks, and the dline,
+emph and block decks as signoff reads them) and checks that every instance of a cell passes cw={cw}
+and that no deck sets cw.
+
+Not every figure moves with the load. The emph bench takes one operating point a state, where no
+capacitor plays a part, so at 0.30 fF it printed wire_load_ff = 0.3 and every other figure equal
+to the last digit (tt, commit 088e38c). The dline bench at the same load is in Delay line, above.
+
 ## Lane bench
 
 `bench/lane.py` is the lane bench. At each corner it first fits the model (`bench/fits.py`, below),
@@ -242,6 +281,7 @@ same codes on the same PRBS7 bits, sent by the logic, and its eye is measured by
 | model_eye_error_pct | abs(model - transistors) / transistors on eye height |
 | model_train_eye_ma | the best eye the training found on the model |
 | cpu_s, fit_cpu_s, train_cpu_s, model_cpu_s | CPU time of the lane's ngspice run, the fits, the Verilator build and training, and the model run |
+| wire_load_ff | the wire load cw that the lane deck ran with, which the fits must share |
 
 For design sweeps the same script runs the transistor lane outside signoff, with its own header
 and cell netlist, given codes and a given parameter file (`--params`), so no fits and no training

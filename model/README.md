@@ -98,6 +98,9 @@ these keys and stops on any that is missing:
 | `cmp_trim_lsb` | comparator: trim step in V a code, the mean over codes 0 to 63 of the nominal comparator |
 | `decap_cdirect`, `decap_cdamped`, `decap_rdamp` | supply: the lane's decap split, stated from its defaults in `lane/lane.sp`, before cscale and rscale |
 
+The fits also write `temp` and `wire_load`, the wire setting's cw in farads before cscale, which the
+model does not read. The model and lane benches print the latter as wire_load_ff.
+
 An optional `q_ui_notrans_nodummy` gives the charge of a quiet UI with the dummy off. Without it
 such a UI draws nothing, which overstates the ripple of the wake stages before the dummy.
 
