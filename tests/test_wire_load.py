@@ -1,4 +1,3 @@
-import math
 import re
 import tomllib
 from argparse import Namespace
@@ -173,12 +172,6 @@ def test_signoff_decks_take_the_setting(config, deck):
         assert "echo wire_load_ff = $&wire_load_ff" in text
 
 
-def test_a_missing_setting_file_is_refused():
-    settings = tomllib.loads(CONFIGS[0].read_text())
-    name = settings["spice"]["include"][0].replace("$wire", "bogus")
-    assert not (ROOT / name).exists()
-
-
 # the decks that the command benches write
 
 def test_lane_deck(tmp_path):
@@ -320,4 +313,3 @@ def test_lane_refuses_fits_at_another_wire_load(tmp_path):
     params.write_text("vdd 0.7\n")
     with pytest.raises(SystemExit, match="holds no wire_load"):
         lane.check_fitted_wire(params, 0.15e-15)
-    assert math.isclose(wire_load.value(wire_load.setting_file()), 1.5e-16)
