@@ -368,8 +368,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        clean-clone CI run of 2fa0195 for zcal and the lane (2.80 % over 30 samples, 0 errors and a
        4.45 mA eye), and ``bench/fits.py --corner tt`` rewrites ``model/params_tt.txt`` with the
        wire_load line added and every fitted value unchanged. With ``-D wire=doubled`` the dline
-       bench prints 0.3 and t_d 9.50 to 69.84 ps, the 0.30 fF row of its earlier study, and the emph
-       bench prints 0.3 and equal figures, since it takes operating points only.
+       bench prints 0.3 and t_d 9.50 to 69.84 ps, the 0.30 fF row of its earlier study, the emph
+       bench prints 0.3 and equal figures, since it takes operating points only, and the zcal bench
+       prints 0.3 and a worst impedance error of 3.16 % against 2.80 % (commit 088e38c).
    * - R24
      - signoff/ held the block benches and the crossed corners, design studies that CI never ran
        whole, and the crossed-corner configuration would have failed (no lane at ss_cold).
