@@ -208,13 +208,13 @@ emph and block decks as signoff reads them) and checks that every instance of a 
 and that no deck sets cw.
 
 Not every figure moves with the load. The emph bench takes one operating point a state, where no
-capacitor plays a part, so at 0.30 fF it printed wire_load_ff = 0.3 and every other figure equal
-to the last digit (tt, commit 088e38c). The dline bench at the same load is in Delay line, above.
-The zcal bench moves through its comparator's decisions and the lane's states: at tt and 0.30 fF
-(`signoff sim signoff/gilda.toml zcal --corner tt -D wire=doubled`, commit 088e38c, schematic,
-3082 CPU s) the worst impedance error is 3.16 % against 2.80 % at 0.15 fF, the two input orders
-sit at most 1 code apart against 2, the offset left is 0.35 codes against 0.31, and 27 of 30
-samples land on the best codes against 28. It printed wire_load_ff = 0.3.
+capacitor plays a part, so at 0.30 fF it printed wire_load_ff = 0.3 and every other figure equal to
+the last digit (tt, commit 088e38c). The dline bench at the same load is in Delay line, above. The
+zcal bench does move, because its comparator decides in a transient. At tt and 0.30 fF (`signoff sim
+signoff/gilda.toml zcal --corner tt -D wire=doubled`, commit 088e38c, schematic, 3082 CPU s) the
+worst impedance error is 3.16 % against 2.80 % at 0.15 fF, the two input orders sit at most 1 code
+apart against 2, the offset left is 0.35 codes against 0.31, and 27 of 30 samples land on the best
+codes against 28. It printed wire_load_ff = 0.3.
 
 ## Lane bench
 
