@@ -154,6 +154,13 @@ class Session:
         self.log.close()
 
 
+def not_converged(lines):
+    """ngspice ends a transient that lost convergence and one that met a stop condition alike, with
+    "simulation interrupted"; only the second names the condition it met."""
+    text = "\n".join(lines)
+    return "simulation interrupted" in text and "condition met" not in text
+
+
 class Circuits:
     """The sample's replicas and comparator, with the controls that gilda_zcal drives."""
 
@@ -197,7 +204,9 @@ class Circuits:
         end = DECISION_READ + DECISION_DELAY
         for step in DECISION_STEPS:
             try:
-                self.comparator.command(f"tran {step} {end:.6g} 0 {step}")
+                lines = self.comparator.command(f"tran {step} {end:.6g} 0 {step}")
+                if not_converged(lines):
+                    raise BenchFailed(f"a decision's transient did not converge at a {step} step")
                 break
             except BenchFailed:
                 if step == DECISION_STEPS[-1]:

@@ -228,3 +228,14 @@ def test_behind_the_predriver_side_n_follows_the_complement(tmp_path):
         {"vm": 0.0, "vmb": 0.7, "vmd": 0.0, "vmdb": 0.7}
     with pytest.raises(zcal.BenchFailed, match="same state"):
         sides(tmp_path).hold(session, True, "high", "high")
+
+
+def test_not_converged_tells_a_stop_from_a_failure():
+    stopped = [" Reference value :  6.72500e-10",
+               "1 : condition met: stop  when v(xcmp.oa) < 0.0665 when v(xcmp.ob) > 0.5985 when v(out) > 0.5985",
+               "doAnalyses: Too many iterations without convergence", "", "tran simulation interrupted"]
+    failed = [" Reference value :  0.00000e+00", "doAnalyses: Too many iterations without convergence", "",
+              "tran simulation interrupted"]
+    assert not zcal.not_converged(stopped)
+    assert zcal.not_converged(failed)
+    assert not zcal.not_converged([" Reference value :  1.10000e-09"])

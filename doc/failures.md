@@ -351,6 +351,8 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **A decision's threshold moved with its solver path, so its work could not be cut much.** To bring the bench's CPU time down we tried a larger step and other operating-point methods on the decide deck at tt (sample 0), and found the threshold by a 20-step bisection on inn in the trim's phase (trim code 44) and in replica A's phase. At a 10 or 20 ps largest step the first decisions stopped with a time step too small, and one that ran through at 10 ps with inn 4.3 mV above vref read high where the 5 ps run reads low. Source stepping found the operating point in 82 Newton iterations against 389 for gmin stepping, but left the output latch in its other state and moved the bisection's threshold by 43 uV in replica A's phase, 1.2 % of a code. A direct Newton start fell back to gmin stepping after 100 iterations and still moved it by 7 uV, because the nodes between off devices converge to other values. The decision is not even monotonic there: in the trim's phase 4.219 and 4.3359375 mV read high, while 4.3, 4.3359 and 4.33599 mV read low, whatever decisions the same ngspice ran before. A sample with a decision that close to its threshold would change its codes with any change to the solver's path, so each decision keeps its operating point and steps, and only its transient now stops once the decision has settled. Every decision of 6 samples at tt and at ss came out the same, and on those 6 samples at tt the bench took 37 % less CPU time, which leaves a corner above the 1500 s aimed at (Impedance calibration, CPU time).
 
+**A decision that lost convergence was read as a stop.** With the early stop, ngspice ends a transient that meets its stop condition with "tran simulation interrupted", the words it also prints when a transient's operating point fails. At ss_cold (`signoff sim bench/studies/crossed.toml zcal --corner ss_cold`, commit cf91e19) a decision of sample 4 lost its operating point, the bench saw no error, and it stopped at the read of v(out), which was then a scalar. A decision now counts as failed when its transient was interrupted without a met condition, and it runs again at the next smaller step as before.
+
 ## Comparator
 
 **The first trim had an offset of its own and uneven steps.** The first capacitive trim switched its binary capacitors through switches of 1, 1, 1, 2 and 4 fins, so the switches' capacitance did not follow the weights, and at tt the code-16 threshold sat 1.7 mV off zero. With binary switches it came to 0.8 mV, but it moved to -1.0 mV with a 1 ps instead of a 5 ps step, and single steps ran from 2.7 to 7.6 mV. An element that was off floated, and the set-reset latch's NAND gates hung straight on the StrongARM's outputs, so each decision's operating point could settle the floating elements and the bistable latch differently. A park device now holds an off element at VDD, and the latch sits behind two inverters that the precharge resets. The code-16 threshold then came out the same to 0.01 mV at 5, 2 and 0.5 ps and with reltol 1e-5. The one-fin park devices still shortened the 15 to 16 step to 2.9 mV against 4.2 mV around it, so every part of an element now scales with its weight (switch and park fins, capacitor and wire load). In the cell as built the steps at tt run from 4.4 to 5.2 mV (0.15 mV resolution) and the code-16 threshold lies within 0.05 mV of zero.
