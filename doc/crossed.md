@@ -13,15 +13,13 @@ The locked corners pair slow devices with 95 C and the passives at +20 %, and fa
 
 Every figure is from the schematic (cells/ netlists, no extraction), run with `signoff sim bench/studies/crossed.toml BENCH --corner NAME`. A locked row is a row of the specification's limits, a project row one of the sign-off's own, and an aim a block budget that no row judges. A miss is marked in bold.
 
-The runs of zout, dline, serializer, predrv, emph and zcal read the configuration at its earlier path, signoff/crossed.toml.
+The runs of zout and serializer at ss_cold were made on commit 8b29213, with no uncommitted changes.
 
-The runs of zout, dline and serializer were made beside commit b06eeaf, in a tree with uncommitted changes (2 files changed or not yet committed: bench/crossed.py, signoff/crossed.toml).
+The runs of dline, emph, zcal at ss_cold and ff_hot and lane at ff_hot, ss_rc_low and ff_rc_high were made on commit bf78592, with no uncommitted changes.
 
-The runs of predrv and emph were made beside commit b06eeaf, in a tree with uncommitted changes (53 files changed or not yet committed: Makefile, bench/blocks/cmp.sp, bench/blocks/emph.sp, bench/blocks/predrv.sp, bench/crossed.py, bench/deps.sh, bench/fits.py, bench/fits/cmp.sp, bench/logic.py, bench/mismatch.py, bench/plot_zcal.py, bench/reset.py, bench/zcal.py, bench/zcal/, cells/cmp.sp, cells/replica.sp, cells/vref.sp, doc/crossed.md, doc/design_review.rst, doc/failures.md, meas/zout.py, model/README.md, model/gilda_calibration.sv, model/gilda_model.sv, rtl/gilda_logic.sv, rtl/gilda_zcal.sv, signoff/blocks.toml, signoff/crossed.toml, signoff/gilda.toml, tb/logic_gilda.sv, tb/model_harness.sv, tb/model_unit_checks.sv, tb/model_unit_prbs.sv, tb/reset_gilda.sv, tests/cases/zout_appended.txt, tests/cases/zout_garbled_row.txt, tests/cases/zout_high_50ohm.txt, tests/cases/zout_low_47p3ohm.txt, tests/cases/zout_low_47p3ohm_down.txt, tests/cases/zout_nan.txt, tests/cases/zout_nested_sweep.txt, tests/cases/zout_no_names.txt, tests/cases/zout_no_point.txt, tests/cases/zout_no_singlescale.txt, tests/cases/zout_reversed_source.txt, tests/cases/zout_short_row.txt, tests/faults/baseleg_slip.patch, tests/faults/emph_weight_swap.patch, tests/faults/zcal_one_order.patch, tests/test_fits.py, tests/test_mismatch.py, tests/test_zcal.py, tests/test_zout.py).
+The runs of serializer at ff_hot, ss_rc_low and ff_rc_high and predrv were made on commit 86fdbe2, with no uncommitted changes.
 
-The runs of zcal were made beside commit f20ecf5, in a tree with uncommitted changes (1 file changed or not yet committed: doc/failures.md).
-
-The lane runs at ss_cold, ff_hot, ss_rc_low and ff_rc_high were taken in with `bench/crossed.py collect` and recorded against commit b06eeaf. They were made by signoff sim with a configuration of these four corners and the lane bench alone, in a copy of the tree at commit b06eeaf with uncommitted changes. In that copy bench/fits.py still stated the comparator's offset (0) and trim step (3.5 mV) instead of fitting them, and the lane's cell list had no cmp.
+The runs of zcal at ss_rc_low and ff_rc_high and lane at ss_cold were made on commit cf91e19, with no uncommitted changes.
 
 ## zout
 
@@ -38,14 +36,15 @@ The bench holds cal code 25 on both sides, so its impedance is not the calibrate
 
 | figure | unit | judged by | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| td_min_ps | ps | locked td_low: max 16 ps | 14.14 | 10.26 | 14.87 | 8.57 |
-| td_max_ps | ps | locked td_high: min 40 ps | 93.38 | 50.41 | 76.09 | 52.77 |
-| td_step_ps | ps | locked td_step: max 4 ps | 3.096 | 1.57 | 2.327 | 1.792 |
+| wire_load_ff | fF | - | 0.15 | 0.15 | 0.15 | 0.15 |
+| td_min_ps | ps | locked td_low: max 16 ps | 11.76 | 8.338 | 12.58 | 7.135 |
+| td_max_ps | ps | locked td_high: min 40 ps | 73.37 | 54.6 | 72.89 | 48.15 |
+| td_step_ps | ps | locked td_step: max 4 ps | 2.282 | 1.683 | 2.236 | 1.539 |
 | nonmonotonic | steps | locked td_monotonic: max 0 steps | 0 | 0 | 0 | 0 |
-| td_side_diff_ps | ps | - | 1.892 | 1.846 | 1.678 | 1.763 |
-| td_spread_ps | ps | - | 2.053 | 1.9 | 2.093 | 1.789 |
-| main_pulse_skew_ps | ps | aim edge main/pulse skew: max 2 ps | 0.65 | 0.6668 | 0.7817 | 0.5603 |
-| main_pn_skew_ps | ps | - | 3.58 | 3.4 | 3.602 | 2.908 |
+| td_side_diff_ps | ps | - | 1.769 | 2.006 | 2.531 | 2.36 |
+| td_spread_ps | ps | - | 2.206 | 2.071 | 2.547 | 2.41 |
+| main_pulse_skew_ps | ps | aim edge main/pulse skew: max 2 ps | 0.6695 | 0.7832 | 0.7404 | 0.6235 |
+| main_pn_skew_ps | ps | - | 3.22 | 3.093 | 3.15 | 2.801 |
 
 ## serializer
 
@@ -122,32 +121,50 @@ PRBS7 at 16 Gb/s, cal code 25 and every group on. Figures without a prefix have 
 
 | figure | unit | judged by | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
+| wire_load_ff | fF | - | 0.15 | 0.15 | 0.15 | 0.15 |
 | rise_max_pct | % | locked rise_range: min 40% | 46.63 | 46.5 | 46.07 | 46.81 |
-| fall_max_pct | % | locked fall_range: min 40% | 46.63 | 46.5 | 46.07 | 46.82 |
-| rise_min_pct | % | locked rise_zero: max 2.5% | 0.0007953 | 0.001705 | 0.001405 | 0.004551 |
-| fall_min_pct | % | locked fall_zero: max 2.5% | 0.0002485 | 0.001976 | 0.001235 | 0.002839 |
-| rise_step_pct | % | locked rise_step: max 5% | 3.12 | 3.116 | 3.102 | 3.125 |
-| fall_step_pct | % | locked fall_step: max 5% | 3.119 | 3.115 | 3.104 | 3.124 |
+| fall_max_pct | % | locked fall_range: min 40% | 46.63 | 46.5 | 46.07 | 46.81 |
+| rise_min_pct | % | locked rise_zero: max 2.5% | 8.518e-09 | 1.176e-07 | 1.331e-08 | 8.082e-05 |
+| fall_min_pct | % | locked fall_zero: max 2.5% | 1.132e-12 | 3.509e-07 | 3.037e-07 | 7.141e-09 |
+| rise_step_pct | % | locked rise_step: max 5% | 3.119 | 3.115 | 3.104 | 3.124 |
+| fall_step_pct | % | locked fall_step: max 5% | 3.119 | 3.115 | 3.104 | 3.123 |
 | nonmonotonic | steps | locked emph_monotonic: max 0 steps | 0 | 0 | 0 | 0 |
-| static_spread_mv | mV | project static_spread: max 5 mV | 0.015 | 0.00895 | 0.0078 | 0.02685 |
+| static_spread_mv | mV | project static_spread: max 5 mV | 0.006786 | 0.0003671 | 0.0004528 | 0.01406 |
 
 ## zcal
 
-The calibration on transistors over 30 mismatch samples (seeds 0 to 29), replayed into gilda_zcal in Icarus. zout_error_pct is the worst side, state and sample, trimmed_offset_codes the largest comparator offset left after the trim, in codes of the replica's step.
+The calibration on transistors over 30 mismatch samples (seeds 0 to 29), replayed into gilda_zcal in Icarus. zout_error_pct is the worst side, state and sample, order_spread_codes the largest distance between two input orders' codes, and offset_left_codes the largest comparator offset left after the trim, in codes of the replica's step.
 
 | figure | unit | judged by | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| zout_error_pct | % | locked zout: max 12% | 2.351 | 2.466 | 3.803 | 0.319 |
-| zout_worst_sample |  | - | 16 | 11 | 25 | 29 |
+| zout_error_pct | % | locked zout: max 12% | 3.603 | 5.125 | 9.401 | 0.753 |
+| zout_bench_error_pct | % | - | 2.405 | 2.829 | 3.899 | 0.319 |
+| zout_traffic_error_pct | % | - | 3.603 | 5.125 | 9.401 | 0.753 |
+| traffic_current_ma | mA | - | 2.325 | 2.331 | 2.361 | 2.537 |
+| best_code_samples |  | - | 7 | 22 | 1 | 30 |
+| bench_best_code_samples |  | - | 5 | 5 | 6 | 30 |
+| pcal_above_best |  | - | 0 | 0 | 0 | 0 |
+| pcal_below_best |  | - | 14 | 6 | 29 | 0 |
+| bench_pcal_above_best |  | - | 25 | 24 | 19 | 0 |
+| bench_pcal_below_best |  | - | 0 | 0 | 0 | 0 |
+| ncal_above_best |  | - | 0 | 0 | 0 | 0 |
+| ncal_below_best |  | - | 23 | 8 | 20 | 0 |
+| bench_ncal_above_best |  | - | 7 | 22 | 20 | 0 |
+| bench_ncal_below_best |  | - | 0 | 1 | 1 | 0 |
+| zout_worst_sample |  | - | 9 | 22 | 3 | 9 |
 | samples | samples | locked zout_samples: min 30 samples | 30 | 30 | 30 | 30 |
 | calibration_failures |  | - | 0 | 0 | 0 | 0 |
-| trimmed_offset_codes | codes | - | 1.37 | 1.267 | 1.616 | 1.642 |
-| trimmed_offset_mv | mV | - | 3.797 | 4.922 | 4.266 | 5.109 |
-| decisions_rerun |  | - | 1 | 0 | 0 | 4 |
-| pcal_min |  | - | 36 | 17 | 26 | 29 |
+| order_spread_codes | codes | - | 2 | 2 | 2 | 1 |
+| offset_left_codes | codes | - | 0.353 | 0.266 | 0.412 | 0.341 |
+| offset_left_mv | mV | - | 0.938 | 1.062 | 0.938 | 1.062 |
+| decisions_rerun |  | - | 3 | 0 | 0 | 1 |
+| traffic_points_rerun |  | - | 0 | 0 | 0 | 0 |
+| predriver_check_pct | % | - | 0.0001 | 0.0049 | 0.0072 | -0 |
+| pcal_min |  | - | 37 | 17 | 26 | 29 |
 | pcal_max |  | - | 37 | 18 | 27 | 29 |
-| ncal_min |  | - | 35 | 17 | 23 | 30 |
+| ncal_min |  | - | 36 | 16 | 23 | 30 |
 | ncal_max |  | - | 37 | 18 | 25 | 30 |
+| wire_load_ff | fF | - | 0.15 | 0.15 | 0.15 | 0.15 |
 
 ## lane
 
@@ -155,36 +172,37 @@ PRBS7 at 16 Gb/s through the whole lane on transistors, with the codes trained o
 
 | figure | unit | judged by | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| prbs7_errors | errors | locked prbs7_errors: max 0 errors<br>locked prbs7_errors_tt: max 0 errors (at tt only) | **failed** | 0 | 0 | **failed** |
-| prbs7_bits | bits | locked prbs7_bits: min 381 bits | **failed** | 381 | 381 | **failed** |
-| eye_height_ma | mA | locked eye_height: min 2 mA (at ss only) | **failed** | 4.246 | 4.176 | **failed** |
-| eye_width_ui | UI | locked eye_width: min 0.6 UI (at ss only) | **failed** | 0.832 | 0.824 | **failed** |
-| ripple_mv | mV | locked ripple: max 40 mV<br>locked ripple_stretch: max 25 mV (stretch) | **failed** | 16.43 | 9.939 | **failed** |
-| ripple_first_mv | mV | - | **failed** | 16.09 | 9.203 | **failed** |
-| ripple_last_mv | mV | - | **failed** | 15.29 | 9.405 | **failed** |
-| cm_bounce_mv | mV | - | **failed** | 0.4093 | 0.4041 | **failed** |
-| energy_pj_per_bit | pJ/b | locked energy: max 0.9 pJ/b (at tt only) | **failed** | 0.5736 | 0.5027 | **failed** |
-| energy_units_pj_per_bit | pJ/b | - | **failed** | 0.2459 | 0.2434 | **failed** |
-| energy_predrv_pj_per_bit | pJ/b | - | **failed** | 0.319 | 0.2523 | **failed** |
-| energy_clocks_pj_per_bit | pJ/b | - | **failed** | 0.008642 | 0.007018 | **failed** |
-| energy_parts_error_pct | % | - | **failed** | -0.01823 | -0.002056 | **failed** |
-| supply_start_ma | mA | - | **failed** | 15.14 | 12.91 | **failed** |
-| supply_start_static_ma | mA | - | **failed** | 4.82 | 4.685 | **failed** |
-| supply_start_charge_ma | mA | - | **failed** | 8.076 | 5.957 | **failed** |
-| supply_start_load_ma | mA | - | **failed** | 2.067 | 2.128 | **failed** |
-| supply_start_serialiser_ma | mA | - | **failed** | 0.1759 | 0.1426 | **failed** |
-| supply_traffic_ma | mA | - | **failed** | 13.8 | 12.09 | **failed** |
-| latency_bits | bits | - | **failed** | 11 | 11 | **failed** |
-| threshold_ma | mA | - | **failed** | 5.086 | 5.083 | **failed** |
-| rise |  | - | **failed** | 9 | 9 | **failed** |
-| fall |  | - | **failed** | 13 | 15 | **failed** |
-| td |  | - | **failed** | 30 | 15 | **failed** |
-| pcal |  | - | **failed** | 17 | 26 | **failed** |
-| ncal |  | - | **failed** | 17 | 24 | **failed** |
-| model_eye_height_ma | mA | - | **failed** | 4.365 | 4.455 | **failed** |
-| model_eye_width_ui | UI | - | **failed** | 0.84 | 0.864 | **failed** |
-| model_eye_error_pct | % | locked model_error: max 20% | **failed** | 2.811 | 6.658 | **failed** |
-| model_train_eye_ma | mA | - | **failed** | 4.387 | 4.469 | **failed** |
+| prbs7_errors | errors | locked prbs7_errors: max 0 errors<br>locked prbs7_errors_tt: max 0 errors (at tt only) | 0 | 0 | 0 | 0 |
+| prbs7_bits | bits | locked prbs7_bits: min 381 bits | 381 | 381 | 381 | 381 |
+| eye_height_ma | mA | locked eye_height: min 2 mA (at ss only) | 3.965 | 4.188 | 3.97 | 4.681 |
+| eye_width_ui | UI | locked eye_width: min 0.6 UI (at ss only) | 0.824 | 0.84 | 0.816 | 0.832 |
+| ripple_mv | mV | locked ripple: max 40 mV<br>locked ripple_stretch: max 25 mV (stretch) | 13.99 | 16.56 | 10.39 | **25.39 over stretch** |
+| ripple_first_mv | mV | - | 11.78 | 15.9 | 9.609 | 19.58 |
+| ripple_last_mv | mV | - | 13.25 | 15.84 | 9.866 | 24.75 |
+| cm_bounce_mv | mV | - | 0.6445 | 0.4116 | 0.4096 | 0.5615 |
+| energy_pj_per_bit | pJ/b | locked energy: max 0.9 pJ/b (at tt only) | 0.4939 | 0.5837 | 0.504 | 0.7296 |
+| energy_units_pj_per_bit | pJ/b | - | 0.2449 | 0.2452 | 0.2432 | 0.3127 |
+| energy_predrv_pj_per_bit | pJ/b | - | 0.2414 | 0.3296 | 0.2537 | 0.4049 |
+| energy_clocks_pj_per_bit | pJ/b | - | 0.007304 | 0.008741 | 0.007096 | 0.01137 |
+| energy_parts_error_pct | % | - | -0.0639 | -0.0187 | -0.00264 | -0.07591 |
+| supply_start_ma | mA | - | 12.76 | 15.23 | 12.99 | 16.94 |
+| supply_start_static_ma | mA | - | 4.796 | 4.82 | 4.685 | 5.387 |
+| supply_start_charge_ma | mA | - | 5.644 | 8.096 | 6.018 | 9.009 |
+| supply_start_load_ma | mA | - | 2.176 | 2.135 | 2.137 | 2.336 |
+| supply_start_serialiser_ma | mA | - | 0.1475 | 0.1808 | 0.1464 | 0.2104 |
+| supply_traffic_ma | mA | - | 11.88 | 14.04 | 12.13 | 15.88 |
+| latency_bits | bits | - | 11 | 11 | 11 | 10 |
+| threshold_ma | mA | - | 5.118 | 5.073 | 5.091 | 5.12 |
+| wire_load_ff | fF | - | 0.15 | 0.15 | 0.15 | 0.15 |
+| rise |  | - | 11 | 10 | 9 | 11 |
+| fall |  | - | 15 | 15 | 15 | 15 |
+| td |  | - | 19 | 26 | 18 | 28 |
+| pcal |  | - | 36 | 17 | 26 | 29 |
+| ncal |  | - | 36 | 17 | 24 | 30 |
+| model_eye_height_ma | mA | - | 4.341 | 4.366 | 4.384 | 4.81 |
+| model_eye_width_ui | UI | - | 0.832 | 0.832 | 0.856 | 0.824 |
+| model_eye_error_pct | % | locked model_error: max 20% | 9.473 | 4.263 | 10.41 | 2.756 |
+| model_train_eye_ma | mA | - | 4.359 | 4.392 | 4.408 | 4.835 |
 
 ## Runs
 
@@ -192,38 +210,37 @@ CPU time is that of the whole `signoff sim` run, with ngspice and the bench's ow
 
 | bench | corner | finished | exit | CPU (s) | bench's own (s) | trouble |
 |---|---|---|---|---|---|---|
-| zout | ss_cold | 2026-12-21 16:57 | 0 | 2.9 | - | - |
-| zout | ff_hot | 2026-12-21 16:57 | 0 | 2 | - | - |
-| zout | ss_rc_low | 2026-12-21 16:57 | 0 | 1.8 | - | - |
-| zout | ff_rc_high | 2026-12-21 16:57 | 0 | 3.5 | - | - |
-| dline | ss_cold | 2026-12-21 17:01 | 0 | 226.3 | 219.949 | - |
-| dline | ff_hot | 2026-12-21 17:04 | 0 | 206.1 | 199.952 | - |
-| dline | ss_rc_low | 2026-12-21 17:08 | 0 | 237.7 | 230.802 | - |
-| dline | ff_rc_high | 2026-12-21 17:14 | 0 | 363.2 | 354.88 | - |
-| serializer | ss_cold | 2026-12-21 17:03 | 0 | 379.9 | - | - |
-| serializer | ff_hot | 2026-12-21 17:11 | 0 | 488.5 | - | - |
-| serializer | ss_rc_low | 2026-12-21 17:21 | 0 | 554.7 | - | - |
-| serializer | ff_rc_high | 2026-12-21 17:29 | 0 | 513.6 | - | - |
-| predrv | ss_cold | 2026-12-21 19:14 | 0 | 455.1 | - | - |
-| predrv | ff_hot | 2026-12-21 19:40 | 0 | 506.3 | - | - |
-| predrv | ss_rc_low | 2026-12-21 19:47 | 0 | 401.7 | - | - |
-| predrv | ff_rc_high | 2026-12-21 19:28 | 0 | 583.8 | - | - |
-| emph | ss_cold | 2026-12-21 20:04 | 0 | 728.7 | 731.868 | - |
-| emph | ff_hot | 2026-12-21 20:16 | 0 | 694.3 | 698.242 | - |
-| emph | ss_rc_low | 2026-12-21 19:40 | 0 | 712.7 | 706.919 | - |
-| emph | ff_rc_high | 2026-12-21 19:52 | 0 | 721 | 720.275 | - |
-| zcal | ss_cold | 2026-12-21 21:06 | 0 | 854.7 | 847.3 | - |
-| zcal | ff_hot | 2026-12-21 21:01 | 0 | 601.3 | 594.2 | - |
-| zcal | ss_rc_low | 2026-12-21 21:17 | 0 | 692.4 | 685 | - |
-| zcal | ff_rc_high | 2026-12-21 21:04 | 0 | 746.3 | 739.1 | - |
-| lane | ss_cold | 2026-12-21 17:49 | - | - | - | lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed |
-| lane | ff_hot | 2026-12-21 18:09 | - | - | 972.417 | - |
-| lane | ss_rc_low | 2026-12-21 18:08 | - | - | 932.817 | - |
-| lane | ff_rc_high | 2026-12-21 18:08 | - | - | - | lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed |
+| zout | ss_cold | 2026-12-22 05:36 | 0 | 2.8 | - | - |
+| zout | ff_hot | 2026-12-22 05:36 | 0 | 1.6 | - | - |
+| zout | ss_rc_low | 2026-12-22 05:36 | 0 | 1.5 | - | - |
+| zout | ff_rc_high | 2026-12-22 05:36 | 0 | 3.2 | - | - |
+| dline | ss_cold | 2026-12-22 07:19 | 0 | 263.8 | 333.453 | - |
+| dline | ff_hot | 2026-12-22 07:23 | 0 | 260.7 | 256.065 | - |
+| dline | ss_rc_low | 2026-12-22 07:27 | 0 | 217.4 | 212.682 | - |
+| dline | ff_rc_high | 2026-12-22 07:31 | 0 | 213.4 | 207.88 | - |
+| serializer | ss_cold | 2026-12-22 05:45 | 0 | 509.5 | - | - |
+| serializer | ff_hot | 2026-12-22 06:00 | 0 | 603.4 | - | - |
+| serializer | ss_rc_low | 2026-12-22 06:07 | 0 | 373.8 | - | - |
+| serializer | ff_rc_high | 2026-12-22 06:12 | 0 | 329.7 | - | - |
+| predrv | ss_cold | 2026-12-22 06:11 | 0 | 422.1 | - | - |
+| predrv | ff_hot | 2026-12-22 06:20 | 0 | 494 | - | - |
+| predrv | ss_rc_low | 2026-12-22 06:27 | 0 | 436.8 | - | - |
+| predrv | ff_rc_high | 2026-12-22 06:42 | 0 | 513.3 | - | - |
+| emph | ss_cold | 2026-12-22 07:25 | 0 | 615.5 | 682.458 | - |
+| emph | ff_hot | 2026-12-22 07:25 | 0 | 34.9 | 33.752 | - |
+| emph | ss_rc_low | 2026-12-22 07:26 | 0 | 35.6 | 34.3541 | - |
+| emph | ff_rc_high | 2026-12-22 07:28 | 0 | 117.8 | 116.625 | - |
+| zcal | ss_cold | 2026-12-22 07:20 | 0 | 2385.5 | 2374.7 | - |
+| zcal | ff_hot | 2026-12-22 07:27 | 0 | 1355.2 | 1345.8 | - |
+| zcal | ss_rc_low | 2026-12-22 07:05 | 0 | 1572.1 | 1563.2 | - |
+| zcal | ff_rc_high | 2026-12-22 07:16 | 0 | 1834.4 | 1824.1 | - |
+| lane | ss_cold | 2026-12-22 07:11 | 0 | 1023.2 | 710.55 | - |
+| lane | ff_hot | 2026-12-22 07:30 | 0 | 967.8 | 720.254 | - |
+| lane | ss_rc_low | 2026-12-22 07:29 | 0 | 958.7 | 725.656 | - |
+| lane | ff_rc_high | 2026-12-22 07:31 | 0 | 1120 | 795.163 | - |
 
 ## Failed
 
-- lane at ss_cold: the run failed, so it gives no figures (lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed).
-- lane at ff_rc_high: the run failed, so it gives no figures (lane: training on the model failed: bench/fits.py failed (exit 1); operating point failed at node "xser.n_m0_d" (fits/timing.log); 8 of 8 figures not printed).
+No run failed and no row was missed.
 
 Aims missed are marked in the tables above. Causes and proposed fixes are in the design failures, under Crossed corners.

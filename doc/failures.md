@@ -402,6 +402,8 @@ At tt nothing changed, because its hold did not. At ss and ff the shares moved b
 
 **The lane's fits lose the serialiser's operating point at -5 C.** The lane at ss_cold and ff_rc_high stopped in the fits' timing run, where the transient operating point failed at xser.n_m0_d, before training, so those corners give no lane figures. At ff_hot and ss_rc_low the lane met every row that judges those corners: no errors in 381 bits, a ripple of 16.4 and 9.9 mV against 40 mV, and a model error of 2.8 % and 6.7 % against 20 %. The eye there was 4.25 mA by 0.83 UI and 4.18 mA by 0.82 UI. These four lane runs were made in a copy of the tree in which the fits still stated the comparator's offset and trim step instead of fitting them. Since f20ecf5 the fits' timing deck falls back to a supply ramp (below), and the lane has not been run at the crossed corners since.
 
+**The levels fit still stopped at ss_cold.** With the timing deck's ramp fallback the lane at ss_cold (`signoff sim bench/studies/crossed.toml lane --corner ss_cold`, commit 86fdbe2, schematic) got past the timing run, and the driven levels now came through on the supply-ramp fallback, but the rout point of the steady low lost its operating point: source stepping failed, ngspice's default transient fallback stopped with a time step too small at xdrvp.xrise0.upleg6, the ac analysis had no operating point and the fits stopped on the error. The three rout points at full emphasis now run in the second level deck with the wake points, on the sparse solver with dynamic gmin steps, where they converged in 8.6 s on the same deck. With that (commit cf91e19) the lane ran at ss_cold with 0 errors in 381 bits, a 3.97 mA eye and 14.0 mV of ripple, and the other three crossings ran again at bf78592 (doc/crossed.md).
+
 **Block aims were missed at the crossed corners, as at ss.** No row of the block benches was missed at any crossed corner. The predriver's own P/N skew lay between 2.47 ps (ff_rc_high) and 4.82 ps (ss_rc_low) against its 2 ps budget, and 2.46 ps at ff, from the level tapers' ratio of 2 (Predriver, second version). The serialiser's ser/serb skew was 2.22 ps at ss_cold against the 2 ps aim (2.18 ps at ss). At ss_rc_low the four phases' falling edges lay 2.9 to 3.3 ps from their ideal times and the rising edges 0.2 ps at most. That matches the duty error of the bench's kit BUFx4 sources, which ckbuf leaves at about 3 ps at ss (Clocks and serialiser).
 
 **The timing fit lost its operating point at -5 C with rscale at 1.2.** At ss_cold and ff_rc_high the timing deck of the fits stopped before its transient with every node at NaN. The node that ngspice names, xser.n_m0_d, is only the first in its order. The deck goes straight to source stepping, and while the supplies are near a tenth of their value every device is deep in subthreshold at -5 C. There the Newton iteration of the step from 7.6 to 11.4 % diverges, because the OSDI BSIM-CMG model has no voltage limiting. A trace of the model's evaluations at ss_cold showed the inner nodes of the delay line's first chain going to 4 V, -840 V and then 1e18 V, where the model returned NaN. The same step fails at tt and ff too, but there ngspice's retry from the last good step recovers, and at ss (95 C) it does not fail at all. At the crossed corners the retry diverged as well, and the transient fallback at its default 100 ns step started from that state and failed. In this deck rscale reaches the operating point only through the delay line's 10 Mohm bleeds, so whether the retry recovers is chance: ss_cold runs through with rscale 0.8 and fails with 1.0. Gmin stepping, the sparse solver, 20, 50 or 100 fixed source steps, rshunt down to 1e8, gmin up to 1e-9, node damping and nodesets on the deck's own nets each failed at one crossed corner or both.

@@ -75,24 +75,32 @@ steps (Design failures, Crossed corners), and the model bench on the patched cop
 ## Crossed corners
 
 The locked corners pair slow devices with 95 C and the passives at +20 %, and fast devices with
--5 C and -20 %. The shortest bench of each block also ran once, outside CI, at the crossings the
-specification's ranges allow: ss at -5 C (ss_cold), ff at 95 C and 0.665 V (ff_hot), ss with the
-passives at -20 % (ss_rc_low) and ff with them at +20 % (ff_rc_high), through `make crossed`,
-which reads `bench/studies/crossed.toml`. The [crossed-corner table](crossed.md) holds every figure
-(schematic) and names the commit and tree of each run.
+-5 C and -20 %. The shortest bench of each block, the calibration and the whole lane also ran
+once, outside CI, at the crossings the specification's ranges allow: ss at -5 C (ss_cold), ff at
+95 C and 0.665 V (ff_hot), ss with the passives at -20 % (ss_rc_low) and ff with them at +20 %
+(ff_rc_high). The corners are in `bench/studies/crossed.toml`. The runs were made with
+`bench/crossed.py run` (the runner behind `make crossed`), a few benches and corners at a time in
+separate checkouts, and the [crossed-corner table](crossed.md) names the commit of every run
+(schematic).
 
-Where the benches gave figures (schematic, the runs that the crossed-corner table names), no
-locked row was missed: t_d stays between 8.6 and 93 ps with td_high met at both ff crossings (50.4
-and 52.8 ps), the emphasis rows hold, the calibration lands within 3.8 % of 50 ohm over 30 samples
-at every crossing, and the whole lane at ff_hot and ss_rc_low runs error-free with 4.25 and
-4.18 mA of eye, 16.4 and 9.9 mV of ripple and 0.574 and 0.503 pJ/b. What failed there:
+No locked row was missed at any crossing. t_d spans 7.1 to 73.4 ps with steps up to 2.28 ps and
+none backwards, the emphasis reaches 46 % of the main current, the calibration lands within 3.6,
+5.1, 9.4 and 0.8 % of 50 ohm over 30 samples (the worst of both sides in both of the lane's
+states, with the orders at most 2 codes apart), and the lane runs error-free in 381 bits at every
+crossing with an eye of 3.97 to 4.68 mA and 0.49 to 0.73 pJ/b. What failed there on the way:
 - the predriver bench lost its operating point at ss_cold, ff_rc_high and the locked ff, and the
   emph bench's settling check failed at ss_rc_low and ff_rc_high. Both decks were mended (the
-  predriver's supplies ramp from zero, the emph loop states hold longer) and ran through.
-- the lane's fits lost the timing run's operating point at ss_cold and ff_rc_high, because source
-  stepping diverges in deep subthreshold; the timing deck now falls back to a supply ramp, but at
-  ss_cold the levels fit then runs out of time, so the lane has not run at those two corners.
-- the predriver's and the serialiser's skew aims are missed at some crossings as at ss.
+  predriver's supplies ramp from zero, the emph loop states hold longer).
+- the lane's fits lost the timing run's operating point at ss_cold and ff_rc_high, then the
+  levels fit ran out of time at ss_cold, and then its rout points' transient fallback stopped with
+  a time step too small there. The timing deck falls back to a supply ramp, the driven levels do
+  the same, and the rout and wake points run on the sparse solver with gmin steps, so the lane now
+  runs at all four crossings.
+- a comparator decision of the calibration lost its operating point at ss_cold and the bench
+  took it for a met stop condition; such a decision now runs again at a smaller step.
 
-These are open items in `signoff/pending`. The causes and fixes are in the
-[design failures](failures.md), under Crossed corners.
+Still missed, and listed in `signoff/pending`: the lane's ripple at ff_rc_high, 25.4 mV, over the
+25 mV stretch row (under the 40 mV row), and, as at ss, the predriver's and the serialiser's skew
+aims. At ss_rc_low the four clock phases' falling edges lie 2.9 to 3.3 ps from their ideal times
+against the 2 ps aim, which matches the duty error of the bench's kit BUFx4 sources. The causes
+and fixes are in the [design failures](failures.md), under Crossed corners.
