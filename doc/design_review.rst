@@ -297,9 +297,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Model bench at tt on ``model/params_tt.txt`` (commit 519a03e): idle_words 23 at both
        rates, clean_words 7. Logic bench case ``settle_held``: gilda_ctrl with SETTLE_WORDS at 40
        gives idle_words_16g = 51 against the row's 32, and clean_words_16g stays at 7. The base-leg
-       slip fails row idle_return_16g with 96 word clocks at tt (model bench on a patched copy, and
-       the fault check of the clean-clone CI of 2fa0195); at ss the calibration still balances at
-       ncal 7, and at ff the patched fits pass their time-out, so the fault is listed as open.
+       slip fails row idle_return_16g with 96 word clocks at tt and ff, while at ss the
+       calibration still balances at ncal 7 (model bench on a patched copy at each corner, commit
+       86fdbe2), and the fault check of the clean-clone CI of 382ce28 counts it as caught.
    * - R20
      - The 5-bit trim kept the largest code that still read high, so the offset left lay between 0
        and one step (4.9 mV at ss, 1.98 replica codes) and the two orders sat up to 4 codes apart
@@ -386,7 +386,12 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        only at the cold crossing, a short transient only where both fail), with every figure within
        0.04 % of the transient's. Every planted fault is aimed at the shortest bench that shows it:
        the logic bench, the emph bench and the model bench.
+       The zcal bench stops each decision once its outputs have settled and sweeps both sides in
+       one nested DC run, with the same decisions, codes and offsets.
      - emph bench (schematic): 53, 43 and 111 s of ngspice at tt, ss and ff beside other runs,
        against 183, 449 and 523 s for the transient deck on the same machine; the weight swap still
-       fails emph_monotonic with 2 steps backwards. The CPU of every bench in the final clean-clone
-       CI is in doc/results.md.
+       fails emph_monotonic with 2 steps backwards. zcal at tt on 6 samples: 620 CPU s before and
+       393 s after, every decision the same. The clean-clone CI of 382ce28 took 30 minutes on 8
+       cores, zcal 1810, 2076 and 1984 CPU s at tt, ss and ff against 4184, 4081 and 4732 s in the
+       CI of 2fa0195 (doc/results.md, CPU time); zcal is still over the 1500 s a corner aimed at
+       (open item ``zcal_time``).

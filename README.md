@@ -40,7 +40,7 @@ mismatch samples at each corner. `signoff/pending` lists every open item.
 
 ## Results
 
-Every figure below comes from one CI run of commit 2fa0195 (`.ci/run` on a clean clone, empty
+Every figure below comes from one CI run of commit 382ce28 (`.ci/run` on a clean clone, empty
 HOME, with the locked limits beside it for the lock check), which runs `signoff run
 signoff/gilda.toml`.
 The bench column names the bench of that run. Transistor figures come from the schematic netlist,
@@ -82,11 +82,9 @@ and read back from its registers.
 | of it the last wrong bit alone (filler and host words), 16 and 8 Gb/s | model | model | 7, 7 | 7, 7 | 7, 7 |
 | eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.77 UI | 0.80 UI | 0.76 UI |
 
-The spec check met 28 of 32 items, the four open ones being the logic's flow, not built yet
-(`signoff/pending`), but the run ended SIGNOFF FAIL on one planted fault: the base-leg slip failed
-row idle_return_16g with 96 word clocks at tt, but the patched copy's fits passed their time-out
-at ff, so the fault was not counted as caught. The fits now converge there and the fault is in the
-sign-off again ([planted faults](doc/results.md#planted-faults)); the other two were caught. The logic bench ran 19 tests with 0 failures, and the reset test in
+The run took 30 minutes on 8 cores and ended SIGNOFF OPEN. The spec check met 28 of 32 items, the
+four open ones being the logic's flow, not built yet (`signoff/pending`), and all three planted
+faults were caught ([planted faults](doc/results.md#planted-faults)). The logic bench ran 19 tests with 0 failures, and the reset test in
 Icarus found 0 unknown outputs. The samples on the best codes are low at ss because each side's
 impedance in the lane's steady states sits about 4 % above the all-units figure that the
 calibration centres ([impedance after calibration](doc/calibration.md#impedance-after-calibration)).
@@ -122,7 +120,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | command | what it does |
 |---|---|
 | `make deps` | installs what a fresh machine lacks (`bench/deps.sh`): the Debian packages of a missing tool, then the packages in `requirements.txt` |
-| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted fault) |
+| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted faults) |
 | `make lane` | `make deps`, then the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
 | `make model`, `make logic`, `make reset` | the model bench at tt (after `make deps`), the logic bench and the reset test through `signoff sim` |
 | `make sweep SWEEP=decap` or `SWEEP=dummy` | the lane sweeps of the decap split at ff and of the dummy size at every corner, outside signoff, written to `build/sweep/` |

@@ -124,8 +124,9 @@ schematic, 30 samples) took 2082 CPU s beside other runs, against 4184 s in the 
 2fa0195 with four workers beside every other bench. Its figures are those of that CI run
 (zout_error_pct 2.80 %, 28 of 30 samples on the best codes, orders 2 codes apart, 0.31 codes of
 offset left). The CPU time of a run depends on the machine's load: an earlier run at 58c2200, which
-differs only in the sweeps' middle points, took 2932 s. A corner still takes more than the 1500 CPU
-s aimed at (`signoff/pending`, zcal_time).
+differs only in the sweeps' middle points, took 2932 s. In the clean-clone CI of 382ce28, with four workers
+beside every other bench, it took 1810, 2076 and 1984 CPU s at tt, ss and ff with the same figures.
+A corner still takes more than the 1500 CPU s aimed at (`signoff/pending`, zcal_time).
 
 ## Impedance after calibration
 

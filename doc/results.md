@@ -30,33 +30,31 @@ serialiser edge after en. Both are open items (`signoff/pending`) and bear on no
 
 ## CPU time
 
-CPU time of each step in the clean-clone CI run of 2fa0195, with every bench and corner side by
-side on 8 cores (the load stood near 17 for most of the run, so every figure is higher than the
-same run alone). The dline and emph rows are ngspice's own analysis time; the zcal rows are the
-bench's own processes over its four workers. The spec check took 2487 s of wall time, and the
-whole of `.ci/run` over an hour with the planted faults.
+CPU time of each step in the clean-clone CI run of 382ce28, with every bench and corner side by
+side on 8 cores. The dline and emph rows are ngspice's own analysis time; the zcal rows are the
+bench's own processes over its four workers. The spec check took 1426 s of wall time, the planted
+faults 367 s, and the whole of `.ci/run` 30 minutes (190 CPU minutes).
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 910 | 912 | 927 |
-| lane, fits | 174 | 161 | 203 |
-| lane, training | 62 | 60 | 60 |
-| model bench, fits | 182 | 170 | 221 |
-| model bench, idle and eye runs | 65 | 61 | 65 |
-| model bench, Verilator build and training | 100, 19 | 99, 17 | 83, 18 |
-| zcal, 30 samples (31 at ss) | 4184 | 4081 | 4732 |
-| dline, ngspice | 619 | 646 | 668 |
-| emph, ngspice | 130 | 130 | 228 |
+| lane, ngspice | 646 | 645 | 660 |
+| lane, fits | 173 | 153 | 206 |
+| lane, training | 38 | 38 | 39 |
+| model bench, fits | 182 | 137 | 188 |
+| model bench, idle and eye runs | 45 | 43 | 43 |
+| model bench, Verilator build and training | 63, 11 | 52, 11 | 54, 11 |
+| zcal, 30 samples (31 at ss) | 1810 | 2076 | 1984 |
+| dline, ngspice | 451 | 469 | 460 |
+| emph, ngspice | 100 | 107 | 183 |
 
-The zcal bench is now the largest part of CI. Every decision holds the sample's replicas, vref and
-Rprec (R20), and each side is measured one code either side of the found codes (R21), so a sample
-costs 80 to 160 CPU s against 30 s before. CI is not back to 30 minutes. The fits take 161 to 221
-CPU s a corner under this load against about 2 CPU minutes aimed at (open item `fit_time`). Each
-bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its slowest
-corner here: lane 80, model 40, dline 30 and emph 20 minutes. Since that run the zcal bench stops
-each decision once it has settled and sweeps both sides at once, with the same decisions and codes
-(Impedance calibration, CPU time), and its time-out is 60 minutes, twice one worker's share of a
-two-worker run at tt with room for ff.
+The logic bench took 165 CPU s. The zcal bench is still the largest part. Each decision holds the
+sample's replicas, vref and Rprec (R20) and each side is measured one code either side of the found
+codes (R21); since the run of 2fa0195 (4184, 4081 and 4732 s) each decision stops once it has
+settled and both sides are swept at once, with the same decisions and codes (Impedance
+calibration, CPU time). It stays over the 1500 s a corner aimed at (open item `zcal_time`), and
+the fits over about 2 CPU minutes (open item `fit_time`). Each bench's time-out (`minutes` in
+`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner here: lane 80, model 40,
+dline 30, emph 20 and zcal 70 minutes.
 
 ## Planted faults
 
@@ -69,8 +67,9 @@ never leaves idle, and the idle bench gives the window's length, 96 word clocks.
 switch keeps it inside the calibration's range, the calibration balances at ncal 7 and the lane
 comes back in 23 word clocks, so the fault shows at tt and ff. In the clean-clone CI run of
 2fa0195 the patched copy's fits stalled at ff in their levels run, so the fault was not counted;
-the fits now fall back to a supply ramp on the driven states and run the wake points with gmin
-steps (Design failures, Crossed corners), and the model bench on the patched copy gives 96 word clocks at ff.
+the fits now fall back to a supply ramp on the driven states and run the rout and wake points with
+gmin steps (Design failures, Crossed corners). In the clean-clone CI run of 382ce28 all three
+faults were caught.
 
 ## Crossed corners
 
