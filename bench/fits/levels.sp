@@ -56,11 +56,12 @@ Ipadn 0 @padn@ dc 0 ac 1 90
 * Open legs leave their mid nodes between two off devices. 1e10 ohm draws under 0.1 nA.
 .options rshunt=1e10
 
-* The tapers defeat a direct Newton start, and gmin stepping then takes about 1400 iterations
-* an operating point against about 80 for source stepping alone. At ff the dynamic source steps
-* failed at a few codes, and the transient operating point behind them failed after 300 s, so the
-* steps are fixed at 20. The unit fit keeps dynamic steps, which fixed steps broke at ff. A dc
-* sweep fails its first point here even where op converges, so each point is its own op.
+* The tapers defeat a direct Newton start. On the driven states gmin stepping takes about 1400
+* iterations an operating point against about 80 for source stepping alone, and at ff dynamic
+* source steps failed at a few codes, so that deck takes 20 fixed source steps (the unit fit keeps
+* dynamic steps, which fixed steps broke at ff). The rout and wake deck steps gmin first
+* (bench/fits.py, LEVEL_OPTIONS has the reason). A dc sweep fails its first point here even where
+* op converges, so each point is its own op.
 .options @options@
 
 .control
