@@ -107,52 +107,6 @@ def read_sweep(path, names):
     return columns
 
 
-def sweep_impedance(path, current, voltage, at=(-2e-3, 2e-3), tolerance=1e-9):
-    """Return the output impedance in ohms from a wrdata file of a DC load sweep.
-
-    current and voltage name the file's columns for the load current (drawn
-    out of the pad, in amps) and the pad voltage, for example i-sweep and
-    v(pad). The two points are the rows whose current lies within tolerance
-    (amps) of each value in at. Each value must match exactly one row.
-    """
-    if isinstance(at, str):
-        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}")
-    try:
-        wanted = [checked_number("sweep_impedance", "current point", value) for value in at]
-    except TypeError:
-        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}") from None
-    if len(wanted) != 2:
-        raise ValueError(f"sweep_impedance: at must be two currents, got {at!r}")
-    tolerance = checked_number("sweep_impedance", "tolerance", tolerance)
-    if tolerance < 0:
-        raise ValueError(f"sweep_impedance: tolerance must not be negative, got {tolerance!r}")
-    if abs(wanted[1] - wanted[0]) <= 2 * tolerance:
-        raise ValueError(f"sweep_impedance: currents {wanted} are not apart by more than "
-                         f"twice the tolerance {tolerance!r}")
-
-    if current == voltage:
-        raise ValueError(f"sweep_impedance: current and voltage are both the column {current!r}")
-    columns = read_sweep(path, [current, voltage])
-
-    # one row for each wanted current
-    points = []
-    for target in wanted:
-        rows = [index for index, value in enumerate(columns[current])
-                if abs(value - target) <= tolerance]
-        if not rows:
-            raise ValueError(f"sweep_impedance: {path} has no point at {current} = {target!r} "
-                             f"(within {tolerance!r})")
-        if len(rows) > 1:
-            raise ValueError(f"sweep_impedance: {path} has {len(rows)} points at "
-                             f"{current} = {target!r} (within {tolerance!r})")
-        points.append((columns[current][rows[0]], columns[voltage][rows[0]]))
-
-    try:
-        return output_impedance(*points)
-    except ValueError as error:
-        raise ValueError(f"sweep_impedance: {path}: {error}") from None
-
-
 def paired_sweep_impedances(path, current, voltages, inner_at, outer_at, points=2, tolerance=1e-9):
     """Return two sides' output impedances in ohms from one nested DC sweep of both loads.
 

@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.zout import (best_codes, error_pct, output_impedance, paired_sweep_impedances, read_sweep, sweep_impedance,
-                       worst_error_pct)
+from meas.zout import best_codes, error_pct, output_impedance, paired_sweep_impedances, read_sweep, worst_error_pct
 
 CASES = Path(__file__).parent / "cases"
 
@@ -25,25 +24,6 @@ def test_47p3_ohm_from_typed_numbers():
     assert output_impedance((-2e-3, 0.1946), (2e-3, 0.0054)) == pytest.approx(47.3, rel=1e-12)
 
 
-def test_50_ohm_sweep_from_ngspice():
-    assert sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)") == \
-        pytest.approx(50.0, rel=1e-9)
-
-
-def test_47p3_ohm_sweep_picks_the_points_about_the_operating_point():
-    path = CASES / "zout_low_47p3ohm.txt"
-    assert sweep_impedance(path, "i-sweep", "v(pad)") == pytest.approx(47.3, rel=1e-9)
-    assert sweep_impedance(path, "i-sweep", "v(pad)", at=(-4e-3, 4e-3)) == \
-        pytest.approx(47.5, rel=1e-9)
-
-
-def test_operating_point_from_sweep_noise():
-    # the row at zero holds -2.85e-18 A, as a fine ngspice sweep leaves it
-    path = CASES / "zout_low_47p3ohm.txt"
-    assert sweep_impedance(path, "i-sweep", "v(pad)", at=(0.0, 2e-3)) == \
-        pytest.approx(47.3, rel=1e-9)
-
-
 # factor of 2
 
 @pytest.mark.parametrize("impedance", [25.0, 47.3, 50.0, 61.7])
@@ -52,17 +32,6 @@ def test_double_voltage_step_doubles_impedance(impedance):
     doubled = (second[0], first[1] + 2 * (second[1] - first[1]))
     assert output_impedance(first, doubled) == pytest.approx(2 * output_impedance(first, second),
                                                              rel=1e-12)
-
-
-def test_double_voltage_step_in_file_doubles_impedance(tmp_path):
-    lines = (CASES / "zout_high_50ohm.txt").read_text().splitlines()
-    rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    operating = rows[np.argmin(np.abs(rows[:, 0])), 1]
-    rows[:, 1] = operating + 2 * (rows[:, 1] - operating)
-    path = tmp_path / "doubled.txt"
-    path.write_text(lines[0] + "\n" + "".join(
-        "".join(f"{value: .8e} " for value in row) + "\n" for row in rows))
-    assert sweep_impedance(path, "i-sweep", "v(pad)") == pytest.approx(100.0, rel=1e-9)
 
 
 # swapped sign
@@ -81,17 +50,6 @@ def test_rising_pad_raises():
 def test_flat_pad_raises():
     with pytest.raises(ValueError, match="not positive"):
         output_impedance((-2e-3, 0.7), (2e-3, 0.7))
-
-
-def test_backwards_load_source_raises():
-    with pytest.raises(ValueError, match="not positive"):
-        sweep_impedance(CASES / "zout_reversed_source.txt", "i-sweep", "v(pad)")
-
-
-def test_supply_branch_as_load_current_raises():
-    # the supply's branch current runs opposite to the load's
-    with pytest.raises(ValueError, match="not positive"):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", "i(vdd)", "v(pad)")
 
 
 # order and distinct values
@@ -114,21 +72,6 @@ def test_two_impedances_kept_apart():
     assert output_impedance(low[1], low[0]) == pytest.approx(40.0, rel=1e-12)
 
 
-def test_sweep_down_gives_same_impedance():
-    up = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)")
-    down = sweep_impedance(CASES / "zout_low_47p3ohm_down.txt", "i-sweep", "v(pad)")
-    reordered = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)",
-                                at=(2e-3, -2e-3))
-    assert up == down == reordered
-
-
-def test_two_sides_kept_apart():
-    high = sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)")
-    low = sweep_impedance(CASES / "zout_low_47p3ohm.txt", "i-sweep", "v(pad)")
-    assert high == pytest.approx(50.0, rel=1e-9)
-    assert low == pytest.approx(47.3, rel=1e-9)
-
-
 # bad points
 
 @pytest.mark.parametrize("first, second, message", [
@@ -149,7 +92,7 @@ def test_bad_points_raise(first, second, message):
 
 def test_missing_file():
     with pytest.raises(ValueError, match="no such file"):
-        sweep_impedance(CASES / "zout_absent.txt", "i-sweep", "v(pad)")
+        read_sweep(CASES / "zout_absent.txt", ["i-sweep", "v(pad)"])
 
 
 @pytest.mark.parametrize("current, voltage", [
@@ -159,7 +102,7 @@ def test_missing_file():
 ])
 def test_missing_column(current, voltage):
     with pytest.raises(ValueError, match="no column"):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", current, voltage)
+        read_sweep(CASES / "zout_high_50ohm.txt", [current, voltage])
 
 
 @pytest.mark.parametrize("name, message", [
@@ -169,54 +112,24 @@ def test_missing_column(current, voltage):
     ("zout_no_names.txt", "no header"),
     ("zout_no_singlescale.txt", "repeats"),
     ("zout_appended.txt", "not numeric"),
-    ("zout_nested_sweep.txt", "3 points"),
-    ("zout_no_point.txt", "no point"),
 ])
 def test_bad_file_raises(name, message):
     with pytest.raises(ValueError, match=message):
-        sweep_impedance(CASES / name, "i-sweep", "v(pad)")
-
-
-def test_wanted_current_not_in_file():
-    with pytest.raises(ValueError, match="no point"):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", at=(-2e-3, 2.5e-3))
-
-
-def test_tolerance_does_not_widen_silently():
-    with pytest.raises(ValueError, match="no point"):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", at=(-2e-3, 2.001e-3))
+        read_sweep(CASES / name, ["i-sweep", "v(pad)"])
 
 
 def test_empty_file(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("")
     with pytest.raises(ValueError, match="empty"):
-        sweep_impedance(path, "i-sweep", "v(pad)")
+        read_sweep(path, ["i-sweep", "v(pad)"])
 
 
 def test_header_only(tmp_path):
     path = tmp_path / "header.txt"
     path.write_text(" i-sweep         v(pad)         \n")
     with pytest.raises(ValueError, match="no data rows"):
-        sweep_impedance(path, "i-sweep", "v(pad)")
-
-
-@pytest.mark.parametrize("keywords, message", [
-    ({"at": (2e-3, 2e-3)}, "twice the tolerance"),
-    ({"at": (2e-3,)}, "two currents"),
-    ({"at": "2m"}, "two currents"),
-    ({"at": (-2e-3, math.nan)}, "finite"),
-    ({"tolerance": -1e-9}, "negative"),
-    ({"tolerance": 3e-3}, "twice the tolerance"),
-])
-def test_bad_arguments_raise(keywords, message):
-    with pytest.raises(ValueError, match=message):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", "i-sweep", "v(pad)", **keywords)
-
-
-def test_same_column_twice_raises():
-    with pytest.raises(ValueError, match="both the column"):
-        sweep_impedance(CASES / "zout_high_50ohm.txt", "v(pad)", "v(pad)")
+        read_sweep(path, ["i-sweep", "v(pad)"])
 
 
 def test_read_sweep_columns():
