@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window
 
 test: deps unit signoff
 
@@ -85,3 +85,14 @@ SWEEP ?= decap
 SWEEP_OPTIONS ?=
 sweep: deps
 	$(PYTHON) bench/sweep.py --set $(SWEEP) --folder build/sweep/$(SWEEP) --out build/sweep/$(SWEEP).md $(SWEEP_OPTIONS)
+
+# the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d at each end of its window at tt;
+# the results are recorded by hand in doc/half_rate.md
+half-rate: deps
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim bench/studies/half_rate.toml half_rate --corner $$corner --out build/signoff/half_rate_$$corner || exit 1; \
+	done
+
+window: deps
+	$(SIGNOFF) sim bench/studies/window.toml window_early --corner tt --out build/signoff/window_early
+	$(SIGNOFF) sim bench/studies/window.toml window_late --corner tt --out build/signoff/window_late

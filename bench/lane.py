@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import common_mode_bounce, energy_split, eye, prbs7, read_wrdata, ripple, ripple_windows  # noqa: E402
+from meas.prbs import lane_bits  # noqa: E402
+from meas.timing import crossings, edges_against_clock  # noqa: E402
 from bench import kitcells, wire_load  # noqa: E402
 
 UNIT_INTERVAL = 62.5e-12
@@ -69,6 +71,14 @@ JUNCTION_OHM = 50.0
 BEHAVIOURAL_START = 6e-3
 
 WAVES = ["v(opt)", "v(vdd_die)", "v(vss_die)", SUPPLY, *PARTS.values()]
+
+# ck2 at lm84 and the d pins, written only when the d edges are placed against ck2
+CK2 = "v(xlane.ck2)"
+D_PINS = [f"v(d{index})" for index in range(8)]
+
+# Run that finds ck2's rises before the lane run places d against them: the reset, the wake and
+# four words of traffic.
+CLOCK_RUN_WORDS = 4
 
 
 def corner_from_limits(name):
@@ -182,16 +192,18 @@ def mean_pad_levels(vdd):
     return vdd * (32 * 64 / 127 + 15) / 62, vdd * (32 * 63 / 127 + 15) / 62
 
 
-def pulse_shares(delays, step=0.1e-12):
+def pulse_shares(delays, step=0.1e-12, rate=16):
     """Shares of time that the rise and the fall pulse are on over a PRBS7 period.
 
     delays maps rise, rise_short, fall and fall_short to the line's delay of an edge, the short one
     for an edge that ends a one-UI run. Both pulses come from ser and its delayed copies, as in the
-    model: rise = ser and not delayed, fall = not ser and delayed.
+    model: rise = ser and not delayed, fall = not ser and delayed. At 8 Gb/s ser carries every bit
+    twice, so no run is one UI long.
     """
-    bits = prbs7(3 * 127)
+    period = 127 * 16 // rate
+    bits = lane_bits(prbs7(3 * 127), rate)
     edges = [(index * UNIT_INTERVAL, bit) for index, bit in enumerate(bits) if index and bit != bits[index - 1]]
-    time = np.arange(127 * UNIT_INTERVAL, 254 * UNIT_INTERVAL, step)
+    time = np.arange(period * UNIT_INTERVAL, 2 * period * UNIT_INTERVAL, step)
     ser = np.array(bits)[np.floor(time / UNIT_INTERVAL + 1e-9).astype(int)]
     shares = {}
     for group, level in (("rise", 1), ("fall", 0)):
@@ -241,7 +253,7 @@ def echoed_wire(log_path, wire):
     return value
 
 
-def state_levels(fitted, codes):
+def state_levels(fitted, codes, rate=16):
     """Open-circuit level of each side in each state at the codes, and the pulses' shares of time."""
     def level(side, state):
         return (fitted(f"lev_{side}_{state}_rise_{codes['rise']}") + fitted(f"lev_{side}_{state}_fall_{codes['fall']}")
@@ -249,7 +261,7 @@ def state_levels(fitted, codes):
 
     levels = {(side, state): level(side, state) for side in ("p", "n") for state in ("high", "low", "rpulse", "fpulse")}
     shares = pulse_shares({f"{group}{kind}": fitted(f"td_{group}{kind}_{codes['td']}")
-                           for group in ("rise", "fall") for kind in ("", "_short")})
+                           for group in ("rise", "fall") for kind in ("", "_short")}, rate=rate)
     return levels, shares
 
 
@@ -263,7 +275,7 @@ def mean_levels(levels, weights):
     return {side: sum(weight * levels[side, state] for state, weight in weights.items()) for side in ("p", "n")}
 
 
-def fitted_pad_means(params, codes):
+def fitted_pad_means(params, codes, rate=16):
     """Mean open-circuit levels of the two pads in PRBS7 traffic, from this corner's fitted levels.
 
     The same sum as the model's: 64 highs and 63 lows in 127 bits, and each pulse level for its share
@@ -271,12 +283,12 @@ def fitted_pad_means(params, codes):
     off that charge drifts for some 15 ns.
     """
     _, fitted = fitted_values(params)
-    levels, shares = state_levels(fitted, codes)
+    levels, shares = state_levels(fitted, codes, rate)
     means = mean_levels(levels, state_weights(shares))
     return means["p"], means["n"]
 
 
-def traffic_current(params, codes, vdd):
+def traffic_current(params, codes, vdd, rate=16):
     """The lane's mean supply current in PRBS7 traffic, as far as the fits give it, in amperes.
 
     Returns the total and its parts: the units' static current (pads open), the charge of the
@@ -286,7 +298,7 @@ def traffic_current(params, codes, vdd):
     divider and lm84.
     """
     values, fitted = fitted_values(params)
-    levels, shares = state_levels(fitted, codes)
+    levels, shares = state_levels(fitted, codes, rate)
     weights = state_weights(shares)
     means = mean_levels(levels, weights)
 
@@ -299,19 +311,23 @@ def traffic_current(params, codes, vdd):
         current = (swing - (means["p"] - means["n"])) / loop
         load += weight * current * swing / vdd
 
+    # 64 transitions in every PRBS7 period, which spans 254 UI at 8 Gb/s
+    period = 127 * 16 // rate
     parts = {"static": fitted("idd_all"),
-             "charge": (64 * fitted("q_ui_trans") + 63 * fitted("q_ui_notrans")) / 127 / UNIT_INTERVAL,
+             "charge": (64 * fitted("q_ui_trans") + (period - 64) * fitted("q_ui_notrans")) / period / UNIT_INTERVAL,
              "load": load}
     if "idd_serialiser" in values:
         parts["serialiser"] = fitted("idd_serialiser")
     return sum(parts.values()), parts
 
 
-def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad_means, start_current):
+def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad_means, start_current,
+         d_shift=0.0, stop=None, waves=WAVES):
     vdd = corner["vdd"]
     first_fall = FIRST_CK2_RISE + WORD_PERIOD / 2
     words = math.ceil(len(stream) / 8)
-    stop = first_fall + (SETTLE_BITS + compared + MAX_LATENCY_BITS + 2) * UNIT_INTERVAL
+    if stop is None:
+        stop = first_fall + (SETTLE_BITS + compared + MAX_LATENCY_BITS + 2) * UNIT_INTERVAL
 
     lines = [f"* Gilda lane at {corner['name']}", f".include {header}"]
     lines += [f".include {path}" for path in netlist]
@@ -336,7 +352,7 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     for lane_bit in range(8):
         levels = [1] + [1 - stream[8 * word + lane_bit] if 8 * word + lane_bit < len(stream) else 1
                         for word in range(words)]
-        times = [0.0] + [first_fall + word * WORD_PERIOD for word in range(words)]
+        times = [0.0] + [first_fall + d_shift + word * WORD_PERIOD for word in range(words)]
         lines.append(smooth_source(f"d{lane_bit}", f"d{lane_bit}_ideal", edge_points(times, levels), vdd))
         lines.append(f"xd{lane_bit} vss_die logic d{lane_bit}_ideal d{lane_bit} INVx2_ASAP7_75t_R")
     lines.append(smooth_source("por", "por_ideal", edge_points([0.0, RESET_RELEASE], [0, 1]), vdd))
@@ -383,7 +399,7 @@ def deck(args, corner, header, netlist, chosen, stream, wave_file, compared, pad
     lines += ["", ".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9",
               f".tran 0.5p {stop:.6e} 0 {args.step} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "echo wire_load_ff = $&wire_load_ff", "run",
-              f"wrdata {wave_file} {' '.join(WAVES)}", ".endc", ".end"]
+              f"wrdata {wave_file} {' '.join(waves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
 
 
@@ -415,28 +431,56 @@ def simulate(deck_path, folder, log_path):
     return usage.ru_utime + usage.ru_stime
 
 
-def plot_eye(path, time, signal, start, latency, phase, threshold, corner, compared):
+def plot_eye(path, time, signal, start, latency, phase, threshold, corner, compared, rate=16):
+    unit_interval = UNIT_INTERVAL * 16 / rate
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
 
-    first = start + latency * UNIT_INTERVAL + phase - UNIT_INTERVAL
-    last = first + compared * UNIT_INTERVAL
+    first = start + latency * unit_interval + phase - unit_interval
+    last = first + compared * unit_interval
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for index in range(compared):
-        window = np.linspace(first + index * UNIT_INTERVAL, first + (index + 2) * UNIT_INTERVAL, 161)
-        if window[-1] > last + UNIT_INTERVAL:
+        window = np.linspace(first + index * unit_interval, first + (index + 2) * unit_interval, 161)
+        if window[-1] > last + unit_interval:
             break
         axes.plot((window - window[0]) * 1e12, np.interp(window, time, signal), color="tab:blue", lw=0.4, alpha=0.5)
     axes.axhline(threshold, color="tab:red", lw=0.8)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("equivalent VCSEL current (mA)")
-    axes.set_title(f"Optical eye, 16 Gb/s PRBS7, corner {corner}")
+    axes.set_title(f"Optical eye, {rate} Gb/s PRBS7, corner {corner}")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def pin_edges(waves, vdd):
+    """ck2's rises and every d pin's edges at the lane's pins, at half the supply above the die's vss."""
+    ground = waves["v(vss_die)"]
+    rises = crossings(waves["time"], waves[CK2] - ground, vdd / 2, 1)
+    edges = np.sort(np.concatenate([crossings(waves["time"], waves[pin] - ground, vdd / 2) for pin in D_PINS]))
+    return rises, edges
+
+
+def placement(args):
+    if args.d_after_rise is not None and args.d_before_rise is not None:
+        raise SystemExit("lane: give --d-after-rise or --d-before-rise, not both")
+    for value in (args.d_after_rise, args.d_before_rise):
+        if value is not None and not 0 <= value < WORD_PERIOD * 1e12:
+            raise SystemExit(f"lane: a d edge offset must lie within one ck2 period, got {value} ps")
+    return args.d_after_rise is not None or args.d_before_rise is not None
+
+
+def d_shift_for(args, waves, vdd, first_fall):
+    """How far to move every d edge so that the earliest sits --d-after-rise after ck2's rise, or the
+    latest --d-before-rise before the next rise, from a run with the edges at ck2's falls."""
+    rises, edges = pin_edges(waves, vdd)
+    timing = edges_against_clock(edges, rises, first_fall, waves["time"][-1] - WORD_PERIOD / 2)
+    if args.d_after_rise is not None:
+        return args.d_after_rise * 1e-12 - timing["after"].min(), rises
+    return timing["before"].min() - args.d_before_rise * 1e-12, rises
 
 
 def main():
@@ -457,7 +501,14 @@ def main():
     parser.add_argument("--step", help="largest time step (default 1.5p)")
     parser.add_argument("--plot", help="write the eye as a PNG here")
     parser.add_argument("--periods", type=int, default=3, help="PRBS7 periods compared after the settling bits")
+    parser.add_argument("--rate", type=int, choices=(16, 8), default=16,
+                        help="line rate in Gb/s; at 8 every bit goes twice, as the logic's half-rate mode sends it")
+    parser.add_argument("--d-after-rise", type=float,
+                        help="put the earliest d edge at the lane's pins this many ps after ck2's rise")
+    parser.add_argument("--d-before-rise", type=float,
+                        help="put the latest d edge at the lane's pins this many ps before ck2's next rise")
     args = parser.parse_args()
+    placed = placement(args)
     if args.periods < 1:
         raise SystemExit("lane: --periods must be at least 1")
 
@@ -505,45 +556,83 @@ def main():
         chosen = {key: trained[key] for key in CODE_NAMES} | given_codes(args)
         report = {"model_train_eye_ma": trained["eye_height_ma"], "fit_cpu_s": trained["fit_cpu_s"],
                   "train_cpu_s": trained["build_cpu_s"] + trained["cpu_s"]}
+    # Bits at the line rate. Settling, latency and ripple windows keep their length in time.
+    share = 16 // args.rate
+    unit_interval = UNIT_INTERVAL * share
+    settle, latency = SETTLE_BITS // share, MAX_LATENCY_BITS // share
     compared = args.periods * 127
-    stream = prbs7(SETTLE_BITS + compared + MAX_LATENCY_BITS + 8)
+    sent = prbs7(settle + compared + latency + 8 // share)
+    stream = lane_bits(sent, args.rate)
     wave_file = folder / "lane.wave"
     if params is not None:
         check_fitted_wire(params, wire)
-        pad_means = fitted_pad_means(params, chosen)
-        start_current, start_parts = traffic_current(params, chosen, corner["vdd"])
+        pad_means = fitted_pad_means(params, chosen, args.rate)
+        start_current, start_parts = traffic_current(params, chosen, corner["vdd"], args.rate)
     else:
         pad_means = mean_pad_levels(corner["vdd"])
         start_current, start_parts = BEHAVIOURAL_START, {}
-    text, first_fall = deck(args, corner, header, netlist, chosen, stream, wave_file.name, compared, pad_means,
-                            start_current)
+    setup = (args, corner, header, netlist, chosen, stream)
+
+    # ck2's rises from a short run with d at ck2's falls, then every d edge moved against them
+    d_shift, waves_written, placed_figures = 0.0, WAVES, {}
+    if placed:
+        clock_file = folder / "clock.wave"
+        first_fall = FIRST_CK2_RISE + WORD_PERIOD / 2
+        text, _ = deck(*setup, clock_file.name, compared * share, pad_means, start_current,
+                       stop=first_fall + CLOCK_RUN_WORDS * WORD_PERIOD, waves=WAVES + [CK2] + D_PINS)
+        (folder / "clock.sp").write_text(text)
+        clock_file.unlink(missing_ok=True)
+        placed_figures["clock_cpu_s"] = simulate(folder / "clock.sp", folder, folder / "clock.log")
+        clock_waves = read_wrdata(clock_file, WAVES + [CK2] + D_PINS)
+        try:
+            d_shift, rises = d_shift_for(args, clock_waves, corner["vdd"], first_fall)
+        except ValueError as failure:
+            raise SystemExit(f"lane: ck2 or d edges not found in the clock run: {failure}") from None
+        phase = (rises - FIRST_CK2_RISE) % WORD_PERIOD
+        phase = np.where(phase > WORD_PERIOD / 2, phase - WORD_PERIOD, phase)
+        placed_figures |= {"ck2_rise_delay_ps": float(np.median(phase)) * 1e12, "d_shift_ps": d_shift * 1e12}
+        waves_written = WAVES + [CK2] + D_PINS
+
+    text, first_fall = deck(*setup, wave_file.name, compared * share, pad_means, start_current,
+                            d_shift=d_shift, waves=waves_written)
     deck_path = folder / "lane.sp"
     deck_path.write_text(text)
     wave_file.unlink(missing_ok=True)
     cpu = simulate(deck_path, folder, folder / "lane.log")
     wire_ff = echoed_wire(folder / "lane.log", wire)
 
-    waves = read_wrdata(wave_file, WAVES)
+    waves = read_wrdata(wave_file, waves_written)
     time = waves["time"]
     start = first_fall + SETTLE_BITS * UNIT_INTERVAL
-    result = eye(time, waves["v(opt)"], stream[SETTLE_BITS:SETTLE_BITS + compared], UNIT_INTERVAL, start,
-                 max_latency_bits=MAX_LATENCY_BITS)
-    window = start + result["latency_bits"] * UNIT_INTERVAL
-    stop = window + compared * UNIT_INTERVAL
+    result = eye(time, waves["v(opt)"], sent[settle:settle + compared], unit_interval, start,
+                 max_latency_bits=latency)
+    window = start + result["latency_bits"] * unit_interval
+    stop = window + compared * unit_interval
     vdd_die, vss_die = waves["v(vdd_die)"], waves["v(vss_die)"]
     supply_ripple = ripple(time, vdd_die, vss_die, window, stop)
-    windows = ripple_windows(time, vdd_die, vss_die, window, compared, UNIT_INTERVAL, RIPPLE_WINDOW_BITS)
+    windows = ripple_windows(time, vdd_die, vss_die, window, compared, unit_interval, RIPPLE_WINDOW_BITS // share)
     bounce = common_mode_bounce(time, vdd_die, vss_die, window, stop)
 
     # Every part at the corner's vdd, as the total is taken
     voltage = np.full(time.shape, corner["vdd"])
     split = energy_split(time, voltage, -waves[SUPPLY], {name: waves[vector] for name, vector in PARTS.items()},
-                         window, compared, UNIT_INTERVAL)
-    traffic = split["total"] / (corner["vdd"] * UNIT_INTERVAL)
+                         window, compared, unit_interval)
+    traffic = split["total"] / (corner["vdd"] * unit_interval)
+
+    # Where the d edges of the compared bits sat against ck2 in the lane run itself
+    if placed:
+        rises, edges = pin_edges(waves, corner["vdd"])
+        try:
+            timing = edges_against_clock(edges, rises, start, start + compared * unit_interval)
+        except ValueError as failure:
+            raise SystemExit(f"lane: d edges against ck2: {failure}") from None
+        placed_figures |= {"d_after_rise_min_ps": timing["after"].min() * 1e12,
+                           "d_before_rise_min_ps": timing["before"].min() * 1e12,
+                           "d_edges": timing["count"]}
 
     plot = args.plot or (folder / "eye.png")
     plot_eye(plot, time, waves["v(opt)"], start, result["latency_bits"], result["phase"], result["threshold"],
-             corner["name"], compared)
+             corner["name"], compared, args.rate)
 
     figures = {
         "prbs7_errors": result["errors"],
@@ -566,11 +655,17 @@ def main():
         "wire_load_ff": wire_ff,
     }
     figures |= chosen
-    if trained is not None:
+    if args.rate != 16:
+        figures["rate_gbps"] = args.rate
+    figures |= placed_figures
+    # The model's waveform run sends at 16 Gb/s only, so the 8 Gb/s lane has no model eye beside it
+    if trained is not None and args.rate == 16:
         modelled, model_cpu = model_eye(trained, chosen, stream, compared)
         figures |= {"model_eye_height_ma": modelled["height"], "model_eye_width_ui": modelled["width_ui"],
                     "model_eye_error_pct": abs(modelled["height"] - result["height"]) / result["height"] * 100}
         figures |= report | {"model_cpu_s": model_cpu}
+    elif trained is not None:
+        figures |= report
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -43,3 +43,18 @@ def prbs31(count, seed=0x7FFFFFFF):
     bit n + 31 = bit n XOR bit n + 3.
     """
     return _fibonacci("prbs31", count, seed, 31, 28)
+
+
+def lane_bits(bits, rate):
+    """The 16 Gb/s bits that carry `bits` at `rate` Gb/s (16 or 8).
+
+    At 8 Gb/s the serialiser doubles every bit, so bit n fills lane bits 2n and 2n + 1.
+    """
+    if isinstance(rate, bool) or rate not in (16, 8):
+        raise ValueError(f"lane_bits: rate must be 16 or 8 Gb/s, got {rate!r}")
+    checked = list(bits)
+    if any(bit not in (0, 1) or isinstance(bit, bool) for bit in checked):
+        raise ValueError("lane_bits: bits must be 0 or 1")
+    if rate == 16:
+        return checked
+    return [bit for bit in checked for _ in range(2)]
