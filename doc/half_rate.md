@@ -29,20 +29,36 @@ and the d pins too, and the bench prints where the compared bits' edges actually
 
 ## Results
 
-The short run of the early-end bench at tt (schematic, standard wire, commit 37aae6d) puts ck2's
-rise at lm84 89.4 ps after its ideal time in steady running (89.0 to 89.5 ps over the rises after
-the reset). With the edges at ck2's falls the earliest d pin edge sat 164 ps after a rise, so the
-early end moves every d edge by -144 ps and the late end by +305 ps.
+Every run is of the schematic with the standard wire load, on the design of commit c8238ed with the
+bench of commit 37aae6d, made with `make half-rate` and `make window` (the signoff sim commands
+below, each with its own --out folder), two runs at a time.
 
+### 8 Gb/s
 
-No result is recorded yet. The five runs below were started on the design of commit c8238ed with
-the bench of this page's commit (standard wire, schematic), two at a time, and none had finished
-when this page was written. `half_rate_lane` stays in the pending list until they have run.
+`signoff sim bench/studies/half_rate.toml half_rate --corner CORNER`, two PRBS7 periods of 8 Gb/s bits.
 
-| run | command | corner |
-|---|---|---|
-| 8 Gb/s | `signoff sim bench/studies/half_rate.toml half_rate --corner tt` | tt |
-| 8 Gb/s | `signoff sim bench/studies/half_rate.toml half_rate --corner ss` | ss |
-| 8 Gb/s | `signoff sim bench/studies/half_rate.toml half_rate --corner ff` | ff |
-| early end | `signoff sim bench/studies/window.toml window_early --corner tt` | tt |
-| late end | `signoff sim bench/studies/window.toml window_late --corner tt` | tt |
+| corner | errors | bits | eye height (mA) | eye width (UI) | energy (pJ/b) | supply (mA) | ripple (mV) | rise | fall | td | pcal | ncal | lane CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 254 | 4.476 | 0.940 | 1.157 | 13.23 | 13.3 | 11 | 15 | 24 | 25 | 25 | 868 |
+| ss | 0 | 254 | 4.291 | 0.944 | 1.007 | 12.11 | 8.6 | 11 | 15 | 16 | 40 | 38 | 1026 |
+| ff | 0 | 254 | 4.710 | 0.940 | 1.375 | 14.97 | 18.2 | 10 | 15 | 30 | 14 | 15 | 969 |
+
+The energy is per 8 Gb/s bit. The supply current is within 3 % of the 16 Gb/s lane's (13.63 mA at
+tt in the clean-clone CI of 382ce28), because the predriver and the units draw about the same
+charge whatever the rate, so the energy per bit about doubles. The codes are the 16 Gb/s bank
+trained at the corner, as said above. The whole bench took 1069, 1261 and 1187 CPU s at tt, ss
+and ff (fits 164 to 190 s of it).
+
+### Ends of the d window at tt
+
+| run | command | errors | bits | eye height (mA) | eye width (UI) | d_shift_ps | d_after_rise_min_ps | d_before_rise_min_ps | d edges |
+|---|---|---|---|---|---|---|---|---|---|
+| early end | `signoff sim bench/studies/window.toml window_early --corner tt` | 0 | 381 | 4.452 | 0.832 | -144.1 | 19.3 | 478.8 | 189 |
+| late end | `signoff sim bench/studies/window.toml window_late --corner tt` | 0 | 381 | 4.452 | 0.832 | +305.0 | 468.3 | 29.7 | 193 |
+
+ck2's rise at lm84 sits 89.4 ps after its ideal time at tt (median over the short run's rises,
+89.0 to 89.5 ps). The edges are placed from the short run, and in the lane run they sat 0.7 ps
+(early end) and 0.3 ps (late end) beyond the window's ends, so both runs test slightly outside the
+window. The eye and the errors equal those of the lane with d at ck2's falls (4.452 mA, 0.832 UI,
+0 errors in the clean-clone CI of 382ce28). The whole bench took 1006 and 1165 CPU s, of which
+the short run took 108 and 92 s.
