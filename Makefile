@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire budget
 
 test: deps unit signoff
 
@@ -85,3 +85,9 @@ SWEEP ?= decap
 SWEEP_OPTIONS ?=
 sweep: deps
 	$(PYTHON) bench/sweep.py --set $(SWEEP) --folder build/sweep/$(SWEEP) --out build/sweep/$(SWEEP).md $(SWEEP_OPTIONS)
+
+# link and power budget from a sign-off report, for example REPORT=build/signoff/gilda/report.json
+REPORT ?= build/signoff/gilda/report.json
+RUN ?= run of $(REPORT)
+budget:
+	$(PYTHON) budget/budget.py --report $(REPORT) --run "$(RUN)" --out doc/budget.md
