@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window
+.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window budget
 
 test: deps unit signoff
 
@@ -96,3 +96,9 @@ half-rate: deps
 window: deps
 	$(SIGNOFF) sim bench/studies/window.toml window_early --corner tt --out build/signoff/window_early
 	$(SIGNOFF) sim bench/studies/window.toml window_late --corner tt --out build/signoff/window_late
+
+# link and power budget from a sign-off report, for example REPORT=build/signoff/gilda/report.json
+REPORT ?= build/signoff/gilda/report.json
+RUN ?= run of $(REPORT)
+budget:
+	$(PYTHON) budget/budget.py --report $(REPORT) --run "$(RUN)" --out doc/budget.md
