@@ -1073,7 +1073,9 @@ def nearest_td(timing, target):
 
 def run_fits(context):
     cpu = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # FITS_WORKERS keeps the side runs within a core budget, and the unit and charge fits run beside them
+    workers = int(os.environ.get("FITS_WORKERS", "3"))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         try:
             serial = pool.submit(fit_serialiser, context)
             comparator = pool.submit(fit_comparator, context)
