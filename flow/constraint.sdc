@@ -8,9 +8,8 @@ create_clock -name ckw -period 500 [get_ports ckw]
 create_clock -name pclk -period 5000 [get_ports pclk]
 
 # wclk is ckw divided by four inside the logic, so its paths to ckw are timed as synchronous ones
-set wclk_flop [get_cells -hierarchical {*ckw_phase*1*}]
-set wclk_pin [get_pins -of_objects $wclk_flop -filter "direction==output"]
-create_generated_clock -name wclk -source [get_ports ckw] -divide_by 4 $wclk_pin
+create_generated_clock -name wclk -source [get_ports ckw] -divide_by 4 -invert \
+  [get_pins {ckw_phase*1*DFF*/QN}]
 
 set_clock_groups -asynchronous -group {ckw wclk} -group {pclk}
 

@@ -413,3 +413,9 @@ The deck now keeps source stepping first and gives the fallback a supply ramp of
 **The base-leg fault gave no figure to fail.** The planted fault that puts every unit's base pull-down resistor a decade low makes the calibration on the fitted model fail at every corner, as it should. In the CI run of f20ecf5 the model bench then stopped at the training bench's failed bring-up (STATUS 0x964, cal_fail) without printing idle_words_16g, and the fault check counts only a row that goes from pass to a measured fail, so the run ended SIGNOFF FAIL. The fault is out of the sign-off configuration until the model bench reports a lane that never leaves idle as a figure. Fix: the training and idle benches print bring_up = 0 for a failed bring-up or a time-out, the model bench then runs the idle bench on the reset bank, and the idle bench gives the window's length, 96 word clocks, so row idle_return_16g fails with a figure (model bench at tt on a patched copy of 519a03e) and the fault is back in the sign-off. Second failure: in the clean-clone CI of 2fa0195 the fault failed the row at tt (96 word clocks), but at ss the calibration still balanced at ncal 7 (23 word clocks), and at ff the fits' levels run on the patched copy passed its 20 minutes, so the bench gave no value there and the fault check did not count the fault as caught. The fault is out of the sign-off again until the levels fit converges on the slipped leg at ff.
 
 **The levels fit stalled on the slipped leg at ff.** At ncal 0 with the slipped leg, fixed source steps failed at the steady-low state, and ngspice's transient fallback at its default 100 ns steps ran on for many minutes. Source steps of 40 and 100, dynamic source steps and a fallback of 10 ns at 1 ps all stalled there as well, and rshunt at 1e9 converged where 1e8 and 1e10 did not, which is chance. A fallback that ramps the supplies over 200 ps and runs 1 ns at 2 ps (as the timing deck's) gave the same levels as dynamic gmin steps to 1e-7 V, and the normal ff deck's figures did not move, since its driven states never reach the fallback. The ramp leaves the supply current far from its DC value (up to -0.17 A on a wake point), so it only serves the driven states. The wake points then failed next: the fits refused idd_main = -0.105 uA at ff. With the main group alone the pads sit at the rails and only leakage flows, fixed source steps fail at that point at ff even on the normal leg, and the transient fallback's 10 us left a charging residue of either sign (6.1 uA on the normal ff deck, 51 uA with a 100 ns fallback). The wake points now run in a deck of their own with dynamic gmin steps (0.46 uA on the normal ff deck). With KLU these still failed on the slipped leg at ss, at stage 0 or 1 depending on what ran before, and fell into the transient fallback for more than 14 minutes. On the default sparse solver they converged at every wake point tried (ff with the normal and the slipped leg, ss with the slipped leg), within 1e-4 of KLU's figures where both converged, and rshunt at 1e9 would have moved the keeper's level by 0.8 mV. Stage 1 equals stage 0 in these decks, since the dummy is not in them, so it is no longer run. On the normal tt fits every figure stayed within 1e-6 of the committed parameters. With both changes the model bench on the patched copy at ff (`signoff sim signoff/gilda.toml model --corner ff`, schematic) failed the calibration and gave idle_words_16g = 96, and at ss (the same command with the ramp fallback only) the calibration balanced at ncal 7 with 23 word clocks. The slip is now in the sign-off again. At ss the leg's switch alone (1.55 kohm at tt, more at ss) keeps the base leg inside the calibration range: with the resistor two decades low, code 0 still gave 303 uS at ss against the 322 uS of a unit in a 50 ohm side, so no slip of that resistor alone can leave the range at ss.
+
+## Layout flow of the logic
+
+**report_power crashed the stock flow.** The first run of `flow/run.sh` (ORFS on asap7, slow and fast corners) stopped with a segmentation fault inside `report_power` in the metrics report after global route, and again in the final report. The configuration sets SKIP_REPORT_METRICS, so global route and detailed route run through. The final report stage still stops on the same crash, so the figures are taken from our own timing script on 6_final.odb, one corner at a time (flow/corner_sta.tcl). `sta::max_fanout_violation_count` crashes that script too and is left out for now.
+
+**The routed logic misses setup at the slow corner.** The first run (commit 3a1b2fe with the wclk clock put on the wrong pins, so the flow repaired against a broken word clock) routed with 0 DRC violations and 0 slew and capacitance violations. Read back one corner at a time with the corrected constraints, the worst setup slack is -183 ps at slow (serialiser.rest D pins on ckw, and -110 ps of recovery on their reset from ckw_rst_n) and +173 ps at fast, and the worst hold slack is +36 ps at slow and +13 ps at fast. The reset net to the serialiser carries a chain of hold buffers (hold980 onwards, over 400 ps) that the flow inserted while the word clock was wrong. A rerun with the corrected word clock was started but had not finished when this note was written.
