@@ -38,3 +38,7 @@ set_output_delay -clock pclk 1000 [get_ports {prdata[*] pready pslverr pcal[*] n
 
 # Power-on reset is retimed on ckw before use
 set_false_path -from [get_ports por_n]
+
+# The serialiser loads the word two ckw cycles after the edge that raises wclk
+set_multicycle_path -setup 2 -end -from [get_clocks wclk] -to [get_clocks ckw]
+set_multicycle_path -hold 1 -end -from [get_clocks wclk] -to [get_clocks ckw]

@@ -11,4 +11,4 @@ export GILDA_ROOT=$(dirname "$here")
 
 make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" \
   DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
-  NUM_CORES=3 finish
+  NUM_CORES=${FLOW_CORES:-3} finish
