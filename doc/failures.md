@@ -417,3 +417,9 @@ The deck now keeps source stepping first and gives the fallback a supply ramp of
 ## Doubled wire
 
 **The fits stop at ss with 0.30 fF on every local net.** `signoff sim signoff/gilda.toml lane --corner ss -D wire=doubled` (schematic, commit c8238ed with the fits' side runs limited by FITS_WORKERS=1) ended in the model's fits with "cmp: the code-63 threshold lies 130 mV from code 32, at the edge of its window", so the lane gave no eye, ripple or energy figure at ss. The comparator fit's end window is sized for the standard 0.15 fF load. The cause in the comparator's trim range has not been looked at yet and no fix has been tried.
+
+## Layout flow of the logic
+
+**report_power crashed the stock flow.** The first run of `flow/run.sh` (ORFS on asap7, slow and fast corners) stopped with a segmentation fault inside `report_power` in the metrics report after global route, and again in the final report. The configuration sets SKIP_REPORT_METRICS, so global route and detailed route run through. The final report stage still stops on the same crash, so the figures are taken from our own timing script on 6_final.odb, one corner at a time (flow/corner_sta.tcl). `sta::max_fanout_violation_count` crashes that script too and is left out for now.
+
+**The routed logic misses setup at the slow corner.** The first run (commit 3a1b2fe with the wclk clock put on the wrong pins, so the flow repaired against a broken word clock) routed with 0 DRC violations and 0 slew and capacitance violations. Read back one corner at a time with the corrected constraints, the worst setup slack is -183 ps at slow (serialiser.rest D pins on ckw, and -110 ps of recovery on their reset from ckw_rst_n) and +173 ps at fast, and the worst hold slack is +36 ps at slow and +13 ps at fast. The reset net to the serialiser carries a chain of hold buffers (hold980 onwards, over 400 ps) that the flow inserted while the word clock was wrong. A rerun with the corrected word clock was started but had not finished when this note was written.
