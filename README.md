@@ -137,7 +137,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
 `signoff/pending`.
 
-The eye plot is the tt eye of the CI run of f20ecf5, drawn by `bench/lane.py`.
+The eye plot is the tt eye of the clean-clone CI run of 382ce28, drawn by `bench/lane.py` and copied by `bench/copy_eyes.py`.
 
 ![tt eye](plots/eye_tt.png)
 
