@@ -425,3 +425,5 @@ The deck now keeps source stepping first and gives the fallback a supply ramp of
 **The routed logic misses setup at the slow corner.** The first run (commit 3a1b2fe with the wclk clock put on the wrong pins, so the flow repaired against a broken word clock) routed with 0 DRC violations and 0 slew and capacitance violations. Read back one corner at a time with the corrected constraints, the worst setup slack is -183 ps at slow (serialiser.rest D pins on ckw, and -110 ps of recovery on their reset from ckw_rst_n) and +173 ps at fast, and the worst hold slack is +36 ps at slow and +13 ps at fast. The reset net to the serialiser carries a chain of hold buffers (hold980 onwards, over 400 ps) that the flow inserted while the word clock was wrong. A rerun with the corrected word clock was started but had not finished when this note was written.
 
 **The ripple at ff_rc_high is over the 25 mV stretch row (three attempts).** The lane at ff with the passives at +20 % gave 25.4 mV in the crossed run of bf78592. Each attempt ran `signoff sim bench/studies/crossed.toml lane --corner ff_rc_high` on a copy of ee08d36 with one change to the lane's defaults (schematic, 0 errors in each). A dummy at 0.95 gave 22.7 mV at 0.739 pJ/b, and one at 1.0 gave 20.0 mV at 0.748 pJ/b. Both meet the row here, but at tt a dummy at 0.95 already costs 0.602 pJ/b, over the 0.6 pJ/b aimed at, so the design keeps 0.9. A decap of 48 pF direct and 2 pF damped gave 27.2 mV, worse than the 40 and 10 pF split, because the damped branch is what holds down the bondwire resonance.
+
+**The wclk-domain flops' reset removal fails hold (third run).** With the serialiser's two-cycle load given as a multicycle path from wclk to ckw (commit 239bd02, `bash flow/run.sh` with 4 cores, about 9 minutes), the routed logic met setup at both corners (+10.8 ps at slow, +272.4 ps at fast, read back one corner at a time by flow/corner_sta.tcl on 6_final.odb with its SPEF), with 0 routing violations after detailed route, 0 slew and 0 capacitance violations and 7,334 instances. Hold missed by 108.9 ps at slow and 51.3 ps at fast. The worst endpoint is the reset pin of control.tx_word[10], a wclk flop reset by ckw_rst_n from the ckw domain, so it is a removal check between ckw and the divided wclk. The next attempt is to release the wclk domain's reset through its own synchroniser on wclk, so that the removal check stays within one clock.
