@@ -95,6 +95,8 @@ def corner_budget(figures, params):
         result["traffic_ma"] = traffic
         result["power_mw"] = traffic * vdd
 
+        # Efficiency as "A Differential Push-Pull Voltage Mode Driver for Vertical-Cavity Surface
+        # Emitting Laser" defines it (Section 5.4), with the optical power given as equivalent current.
         # Bias power is taken in the modelled junction alone. The module's bias source and its
         # headroom are outside the specification, so they are not counted.
         total = result["power_mw"] + BIAS_MA ** 2 * JUNCTION_OHM * 1e-3
