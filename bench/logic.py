@@ -51,7 +51,7 @@ IDLE_CODES = ["+rise=15", "+fall=15", "+td=9"]
 
 # Each case is one simulation, since the model reads its plusargs at time 0
 CASES = {
-    "main": ["apb_reset_values", "bring_up", "cal_orders", "prbs7", "prbs31", "idle_wake",
+    "main": ["reset_release", "apb_reset_values", "bring_up", "cal_orders", "prbs7", "prbs31", "idle_wake",
              "word_taken", "rate_switch"],
     "rprec_open": ["rprec_open"],
     "rprec_short": ["rprec_short"],
@@ -187,7 +187,7 @@ def read_file_list(path):
 def build(folder):
     sources = (read_file_list(ROOT / "model" / "files.f") + read_file_list(ROOT / "rtl" / "files.f")
                + [str(ROOT / HARNESS), str(ROOT / BENCH)])
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", TOP,
+    command = ["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal", "--top-module", TOP,
                "-Mdir", str(folder / "obj"), "-o", TOP] + sources
     began = time.time()
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -1,7 +1,8 @@
 `timescale 1ps/100fs
 // Logic top of the lane. The word clock is ckw divided by four and never stops, so lane control,
 // PRBS and the serialiser keep running in idle, while registers, calibration and bring-up run on
-// pclk. Every signal between the two sides passes a two-flop synchroniser.
+// pclk. Every signal between the two sides passes a two-flop synchroniser. Each clock domain
+// releases its reset through a synchroniser of its own, so no reset crosses between ckw and wclk.
 
 module gilda_logic (
   input  logic        por_n,
@@ -48,6 +49,8 @@ module gilda_logic (
   logic        ckw_rst_meta;
   logic        ckw_rst_n;
   logic [1:0]  ckw_phase;
+  logic        wclk_rst_meta;
+  logic        wclk_rst_n;
 
   logic        start;
   logic        rate;
@@ -111,6 +114,19 @@ module gilda_logic (
 
   assign wclk = ckw_phase[1];
 
+  // Power-on reset into the wclk domain
+  // Cleared from por_n, not from ckw_rst_n. ckw_rst_n releases on a ckw edge while wclk is held low,
+  // so a clear taken from it would leave a removal check from ckw to wclk that STA times against
+  // a wclk edge that never comes.
+  always_ff @(posedge wclk or negedge por_n)
+    if (!por_n) begin
+      wclk_rst_meta <= 1'b0;
+      wclk_rst_n    <= 1'b0;
+    end else begin
+      wclk_rst_meta <= 1'b1;
+      wclk_rst_n    <= wclk_rst_meta;
+    end
+
   // Serialiser
   // The word changes on the ckw edge that raises wclk, and the serialiser takes it two ckw cycles
   // later, so the path between the two clocks has half a word clock of margin both ways.
@@ -121,15 +137,15 @@ module gilda_logic (
 
   // Crossings from pclk to wclk
   gilda_sync #(.WIDTH(4)) flags_to_wclk (
-    .clk(wclk), .rst_n(ckw_rst_n), .d({run, rate, prbs_en, prbs31}), .q(wclk_flags)
+    .clk(wclk), .rst_n(wclk_rst_n), .d({run, rate, prbs_en, prbs31}), .q(wclk_flags)
   );
 
   gilda_sync #(.WIDTH(26), .RESET_VALUE({13'h09FF, 13'h09FF})) banks_to_wclk (
-    .clk(wclk), .rst_n(ckw_rst_n), .d({bank16, bank8}), .q(wclk_banks)
+    .clk(wclk), .rst_n(wclk_rst_n), .d({bank16, bank8}), .q(wclk_banks)
   );
 
   gilda_ctrl control (
-    .wclk(wclk), .rst_n(ckw_rst_n),
+    .wclk(wclk), .rst_n(wclk_rst_n),
     .run(wclk_flags[3]), .rate_request(wclk_flags[2]), .prbs_en(wclk_flags[1]),
     .prbs31(wclk_flags[0]), .bank16(wclk_banks[25:13]), .bank8(wclk_banks[12:0]),
     .word(word), .txidle(txidle), .word_taken(word_taken),

@@ -161,6 +161,29 @@ module logic_gilda;
   always @(posedge on_rise)  begin rise_rose = wclk_count;  any_group_seen = 1'b1; end
   always @(posedge on_fall)  begin fall_rose = wclk_count;  any_group_seen = 1'b1; end
 
+  // Reset release. ckw_rst_n clears ckw_phase, so wclk must stay low for two ckw cycles after the
+  // release, and the wclk domain leaves reset two wclk rises after that.
+  int  ckw_since_release = -1;
+  int  early_wclk_rises = 0;
+  int  wclk_rises_in_reset = 0;
+  int  wclk_rises = 0;
+
+  always @(posedge harness.logic_top.ckw_rst_n) ckw_since_release = 0;
+
+  always @(posedge ckw)
+    if (ckw_since_release >= 0 && ckw_since_release < 2) ckw_since_release++;
+
+  always @(posedge wclk) begin
+    wclk_rises++;
+    if (!harness.logic_top.wclk_rst_n) wclk_rises_in_reset++;
+    wclk_after_release: assert (ckw_since_release >= 2)
+      else begin
+        early_wclk_rises++;
+        $display("  wclk rose %0d ckw cycles after ckw_rst_n's release (at %.3f ns)",
+                 ckw_since_release, $realtime / 1000.0);
+      end
+  end
+
   // A unit group on while the clocks are gated would drive stale data
   always @(posedge wclk) begin
     #2;
@@ -314,6 +337,16 @@ module logic_gilda;
   endfunction
 
   // Tests
+
+  task automatic test_reset_release();
+    begin_test("reset_release");
+    check(wclk_rises > 2, $sformatf("wclk running, %0d rises", wclk_rises));
+    check(early_wclk_rises == 0,
+          $sformatf("wclk low for two ckw cycles after ckw_rst_n's release, %0d early rises", early_wclk_rises));
+    check(wclk_rises_in_reset == 2,
+          $sformatf("wclk domain released on the second wclk rise, %0d rises in reset", wclk_rises_in_reset));
+    end_test();
+  endtask
 
   task automatic test_apb_reset_values();
     logic [31:0] value;
@@ -817,6 +850,7 @@ module logic_gilda;
 
     case (run_case)
       "main": begin
+        test_reset_release();
         test_apb_reset_values();
         test_bring_up();
         test_cal_orders();

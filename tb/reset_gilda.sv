@@ -3,7 +3,7 @@
 
 module reset_gilda;
 
-  logic        por_n = 1'b0;
+  logic        por_n;
   logic        ckw = 1'b0;
   logic        pclk = 1'b0;
   logic        presetn = 1'b0;
@@ -82,8 +82,12 @@ module reset_gilda;
   initial begin
     unknown = '0;
 
+    // por_n asserts once the supply is up. Its step from x to 0 is the edge on which the simulator
+    // clears the flops that por_n clears directly, which its level does in silicon.
+    #1 por_n = 1'b0;
+
     // In reset
-    #20000;
+    #19999;
     check_all();
 
     // Released, then a few word and APB clocks
