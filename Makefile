@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gilda.toml
 
-.PHONY: deps test unit signoff lane model logic reset params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window budget
+.PHONY: deps test unit signoff lane model logic reset flow params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window budget
 
 test: deps unit signoff
 
@@ -41,6 +41,11 @@ zcal: deps
 
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset
+
+# the logic through the stock flow and its timing at the slow and fast corners, and the picture
+flow: deps
+	$(SIGNOFF) sim $(CONFIG) flow
+	cp build/signoff/gilda.sim.flow/spec/flow/tt/routed_logic.png doc/routed_logic.png
 
 # the doubled-wire study: the analog benches at tt, ss and ff with 0.30 fF on every local net, outside CI
 doubled-wire: deps

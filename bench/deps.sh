@@ -23,5 +23,13 @@ for tool in ngspice signoff make python3 verilator iverilog vvp; do
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "deps: the ASAP7 kit is not under PDK_ROOT"; exit 1; }
 
+# the logic's flow: OpenROAD, Yosys and KLayout with the stock flow, and KLayout's Python module
+for tool in openroad yosys klayout; do
+  command -v "$tool" >/dev/null || { echo "deps: $tool is missing from this machine"; exit 1; }
+done
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "deps: the stock flow is not under FLOW_HOME"; exit 1; }
+"${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.lay" 2>/dev/null \
+  || { echo "deps: the flow's Python has no klayout module"; exit 1; }
+
 # Python packages
 python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -23,6 +23,11 @@ set_timing_derate -late 1.05
 set_load 2 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 
+# The kit's Liberty sets no fanout limit, so we set one. The sign-off timing script counts against
+# this variable.
+set gilda_max_fanout 32
+set_max_fanout $gilda_max_fanout [current_design]
+
 # Window of d at the lane: stable from 30 ps before to 20 ps after each ck2 rise
 set_output_delay -clock ckw -max 30 [get_ports {d[*]}]
 set_output_delay -clock ckw -min -20 [get_ports {d[*]}]
