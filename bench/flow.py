@@ -24,6 +24,7 @@ DRC_REPORT = pathlib.Path("reports/asap7/gilda_logic/base/5_route_drc.rpt")
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 
 SETUP_SIDE = ("setup", "recovery")
+WINDOW = ("d_window_setup_ps", "d_window_hold_ps")
 HOLD_SIDE = ("hold", "removal")
 
 
@@ -73,7 +74,7 @@ def parse_corner(corner, text):
         try:
             if fields[0] == "slack_ps" and len(fields) == 3:
                 figures["slacks"][fields[1]] = float(fields[2])
-            elif fields[0] in ("worst_setup_ps", "worst_hold_ps") and len(fields) == 2:
+            elif fields[0] in WINDOW + ("worst_setup_ps", "worst_hold_ps") and len(fields) == 2:
                 figures[fields[0]] = float(fields[1])
             elif fields[0] in integers and len(fields) == 2:
                 figures[fields[0]] = int(fields[1])
@@ -82,7 +83,7 @@ def parse_corner(corner, text):
         except ValueError:
             raise SystemExit(f"flow: {corner}: cannot read '{line}'") from None
 
-    missing = [name for name in integers + ("worst_setup_ps", "worst_hold_ps", "done") if name not in figures]
+    missing = [name for name in integers + WINDOW + ("worst_setup_ps", "worst_hold_ps", "done") if name not in figures]
     if missing:
         raise SystemExit(f"flow: {corner}: the timing script printed no {', '.join(missing)}")
 
@@ -155,6 +156,8 @@ def main():
     for corner, figures in corners.items():
         for role, value in sorted(figures["slacks"].items()):
             print(f"{role}_slack_ps_{corner} = {value:.1f}")
+        for name in WINDOW:
+            print(f"{name.removesuffix('_ps')}_slack_ps_{corner} = {figures[name]:.1f}")
         print(f"slew_violations_{corner} = {figures['slew_violations']}")
         print(f"cap_violations_{corner} = {figures['cap_violations']}")
         print(f"endpoints_{corner} = {figures['endpoints']}")

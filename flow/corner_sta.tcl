@@ -25,6 +25,15 @@ foreach role [lsort [array names worst]] {
 puts "worst_setup_ps [sta::format_time [sta::worst_slack_cmd max] 3]"
 puts "worst_hold_ps [sta::format_time [sta::worst_slack_cmd min] 3]"
 
+# The window of d at the lane
+foreach {name delay} {d_window_setup_ps max d_window_hold_ps min} {
+  set paths [find_timing_paths -to [get_ports {d[*]}] -path_delay $delay -group_path_count 1]
+  if { [llength $paths] != 1 } {
+    error "no $delay path ends at d"
+  }
+  puts "$name [sta::format_time [[lindex $paths 0] slack] 3]"
+}
+
 # Electrical limits
 # sta::max_fanout_violation_count crashes in this OpenROAD, so fanout is counted here against the
 # limit that the constraints set: input pins on each signal net, and output ports.

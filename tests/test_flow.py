@@ -30,6 +30,7 @@ def test_good_corner():
     ("corner_garbled_count.txt", "cannot read"),
     ("corner_no_cap.txt", "cap_violations"),
     ("corner_unfinished.txt", "done"),
+    ("corner_no_window.txt", "d_window_hold_ps"),
     ("corner_timer_differs.txt", "from the timer"),
 ])
 def test_bad_corner_fails(name, message):
