@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by reviewers who had no part in it
 cases through it. A second reading of the plan and the specification added cases S1 to S4, and a
 reading of the first lane's netlists and CI logs added R7 to R11, and a reading of the trained lane
 with reruns of its ss lane added R12 to R18, and a reading of the calibration on transistors
-added R19 to R25. Each row
+added R19 to R25, and a reading of the flow, budget and half-rate runs added R26 to R30, whose rows
+follow here as their fixes are built. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures name their run; "lane" means ``signoff sim signoff/gilda.toml lane`` on the schematic
 netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
@@ -395,3 +396,20 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        cores, zcal 1810, 2076 and 1984 CPU s at tt, ss and ff against 4184, 4081 and 4732 s in the
        CI of 2fa0195 (doc/results.md, CPU time); zcal is still over the 1500 s a corner aimed at
        (open item ``zcal_time``).
+   * - R27
+     - The routed logic missed hold by 108.9 ps at slow on the reset pins of wclk flops released by
+       ckw_rst_n. ckw_phase, whose bit 1 is wclk, is cleared by the same ckw_rst_n, so wclk first
+       rises two ckw cycles after the release, while STA checked removal against a wclk edge at the
+       release. A wclk synchroniser cleared from ckw_rst_n would keep that check on its own clear pins.
+     - serious
+     - The wclk domain takes its reset from a synchroniser of its own on wclk, cleared from por_n,
+       which is already a false path, so only wclk-to-wclk recovery and removal remain and no
+       exception is added.
+     - Logic bench test reset_release: an assertion on every wclk rise that it comes at least two ckw
+       cycles after ckw_rst_n's release, and the wclk domain released on the second wclk rise (20
+       tests, 0 failures, commit 31fcc90). Reset test: 0 unknown outputs. Flow bench
+       (``signoff sim signoff/gilda.toml flow``, commit 05b819a, routed layout): hold 42.6 ps at slow
+       and 16.4 ps at fast with removal at 71.0 and 30.7 ps and recovery at 242.1 and 385.0 ps timed,
+       rows flow_setup, flow_hold, flow_drc and flow_electrical met. The planted fault
+       ``tests/faults/wclk_reset_from_ckw.patch`` misses removal by 118.8 ps and fails flow_hold.
+

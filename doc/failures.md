@@ -420,10 +420,16 @@ The deck now keeps source stepping first and gives the fallback a supply ramp of
 
 ## Layout flow of the logic
 
-**report_power crashed the stock flow.** The first run of `flow/run.sh` (ORFS on asap7, slow and fast corners) stopped with a segmentation fault inside `report_power` in the metrics report after global route, and again in the final report. The configuration sets SKIP_REPORT_METRICS, so global route and detailed route run through. The final report stage still stops on the same crash, so the figures are taken from our own timing script on 6_final.odb, one corner at a time (flow/corner_sta.tcl). `sta::max_fanout_violation_count` crashes that script too and is left out for now.
+**report_power crashed the stock flow.** The first run of `flow/run.sh` (ORFS on asap7, slow and fast corners) stopped with a segmentation fault inside `report_power` in the metrics report after global route, and again in the final report. The configuration sets SKIP_REPORT_METRICS, so global route and detailed route run through. The final report stage still stops on the same crash, so the figures are taken from our own timing script on 6_final.odb, one corner at a time (flow/corner_sta.tcl). `sta::max_fanout_violation_count` crashes that script too and is left out for now. Since then the final report stage runs through as well with SKIP_REPORT_METRICS, and the flow writes its final GDS, but it reports no power figures.
 
 **The routed logic misses setup at the slow corner.** The first run (commit 3a1b2fe with the wclk clock put on the wrong pins, so the flow repaired against a broken word clock) routed with 0 DRC violations and 0 slew and capacitance violations. Read back one corner at a time with the corrected constraints, the worst setup slack is -183 ps at slow (serialiser.rest D pins on ckw, and -110 ps of recovery on their reset from ckw_rst_n) and +173 ps at fast, and the worst hold slack is +36 ps at slow and +13 ps at fast. The reset net to the serialiser carries a chain of hold buffers (hold980 onwards, over 400 ps) that the flow inserted while the word clock was wrong. A rerun with the corrected word clock was started but had not finished when this note was written.
 
 **The ripple at ff_rc_high is over the 25 mV stretch row (three attempts).** The lane at ff with the passives at +20 % gave 25.4 mV in the crossed run of bf78592. Each attempt ran `signoff sim bench/studies/crossed.toml lane --corner ff_rc_high` on a copy of ee08d36 with one change to the lane's defaults (schematic, 0 errors in each). A dummy at 0.95 gave 22.7 mV at 0.739 pJ/b, and one at 1.0 gave 20.0 mV at 0.748 pJ/b. Both meet the row here, but at tt a dummy at 0.95 already costs 0.602 pJ/b, over the 0.6 pJ/b aimed at, so the design keeps 0.9. A decap of 48 pF direct and 2 pF damped gave 27.2 mV, worse than the 40 and 10 pF split, because the damped branch is what holds down the bondwire resonance.
 
-**The wclk-domain flops' reset removal fails hold (third run).** With the serialiser's two-cycle load given as a multicycle path from wclk to ckw (commit 239bd02, `bash flow/run.sh` with 4 cores, about 9 minutes), the routed logic met setup at both corners (+10.8 ps at slow, +272.4 ps at fast, read back one corner at a time by flow/corner_sta.tcl on 6_final.odb with its SPEF), with 0 routing violations after detailed route, 0 slew and 0 capacitance violations and 7,334 instances. Hold missed by 108.9 ps at slow and 51.3 ps at fast. The worst endpoint is the reset pin of control.tx_word[10], a wclk flop reset by ckw_rst_n from the ckw domain, so it is a removal check between ckw and the divided wclk. The next attempt is to release the wclk domain's reset through its own synchroniser on wclk, so that the removal check stays within one clock.
+**The wclk-domain flops' reset removal fails hold (third run).** With the serialiser's two-cycle load given as a multicycle path from wclk to ckw (commit 239bd02, `bash flow/run.sh` with 4 cores, about 9 minutes), the routed logic met setup at both corners (+10.8 ps at slow, +272.4 ps at fast, read back one corner at a time by flow/corner_sta.tcl on 6_final.odb with its SPEF), with 0 routing violations after detailed route, 0 slew and 0 capacitance violations and 7,334 instances. Hold missed by 108.9 ps at slow and 51.3 ps at fast. The worst endpoint is the reset pin of control.tx_word[10], a wclk flop reset by ckw_rst_n from the ckw domain, so it is a removal check between ckw and the divided wclk. The next attempt is to release the wclk domain's reset through its own synchroniser on wclk, so that the removal check stays within one clock. A synchroniser on wclk cleared from ckw_rst_n would keep the same ckw-to-wclk check on its own clear pins, so the fix (commit 31fcc90) clears it from por_n, which is already a false path. The fourth run (`signoff sim signoff/gilda.toml flow`, commit 05b819a, 3 cores, 364 s) met hold by 42.6 ps at slow and 16.4 ps at fast, with removal at 71.0 and 30.7 ps and recovery at 242.1 and 385.0 ps, and met setup by 48.2 ps at slow ([Layout of the logic](flow.md)).
+
+**The reset test found the wclk domain unknown after the reset fix.** With the wclk synchroniser cleared from por_n, the Icarus reset test gave 9 unknown outputs (en, on_main, on_rise, on_fall, on_dummy, td, rise, fall, word_taken), because por_n was low from time 0 with no edge, and the simulator clears a flop with an asynchronous clear only on the clear's edge, so wclk_rst_n went from x to 1. In silicon the clear acts on its level. The test now starts por_n unknown and asserts it at 1 ps, and finds 0 unknown outputs.
+
+**The flow's hold repair has nothing to repair.** A planted loss of the hold repair (the post-tree repair on setup alone and no repair after global route) routed with a hold slack of 16.5 ps at fast against 16.4 ps with the repair, because neither repair finds a hold violation in this logic (RSZ-0033 in both logs of the run of 05b819a). The fault is not caught by row flow_hold and stays in the sign-off as an open item. A second layout fault, the wclk domain's reset from ckw_rst_n again, misses removal by 118.8 ps and is caught.
+
+**The fanout count crashes the timer.** `sta::max_fanout_violation_count` crashes this OpenROAD, so `flow/corner_sta.tcl` counts each signal net's input pins and output ports against the limit in the constraints (32, worst net 32 in the run of 05b819a). The kit's Liberty sets no fanout limit, so the limit is ours.

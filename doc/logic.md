@@ -6,7 +6,8 @@ gilda_logic, and it runs whenever ckw does, so lane control, the PRBS generator 
 serialiser keep their clock in idle. The registers, the calibration and the bring-up sequencer run
 on the APB clock pclk (25 to 200 MHz). Every signal between the two sides passes two flops, and a
 code bank is taken on the word clock only once two samples of it agree. por_n resets the ckw and
-wclk side (its release is retimed on ckw), and presetn resets the pclk side.
+wclk side, and each of the two clocks releases it through a synchroniser of its own, so no reset
+crosses from ckw to wclk ([Layout of the logic](flow.md#resets)). presetn resets the pclk side.
 
 | module | clock | does |
 |---|---|---|
@@ -112,7 +113,7 @@ cal_fail is also set when the sequencer refuses to load a rail code.
 ## Logic bench and reset test
 
 `bench/logic.py` builds `tb/logic_gilda.sv` with the logic and the model in Verilator once, then
-runs it in nine cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
+runs it in ten cases, two at a time, because the model reads its plusargs at time 0. pclk runs at
 200 MHz. The expected codes come from the parameter file by the logic's own rule: the trim is the
 largest code that still reads high, one code up when half a step above it still reads high, each order's SAR code and half-code decision follow from the
 replica's conductance tables, Rprec and the offset left, and the final code is
@@ -122,7 +123,8 @@ the build or a case cannot run or a test does not report.
 
 | case | plusargs | test | checks |
 |---|---|---|---|
-| main | +cmp_offset (2.45 trim steps) | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
+| main | +cmp_offset (2.45 trim steps) | reset_release | wclk rises at least two ckw cycles after ckw_rst_n's release (an assertion on every wclk rise), and the wclk domain leaves reset on the second wclk rise |
+| | | apb_reset_values | every register's reset value, write and read back, pslverr on 0x1C and on writes to CAL and STATUS, the lane pins at reset |
 | | | bring_up | ready with cal_done and no failure flag, pcal and ncal equal to the expected codes, BANK16 on the pins, no rail code, no group on while en is low |
 | | | cal_orders | trim as expected, 7 trim strobes with the half-step element on in the last one only, 7 in each order of both SARs, each order's code and the final codes by the rule, the orders parted by the offset left after the trim wherever the rule parts them (pcal's at tt) |
 | | | prbs7 | 1280 bits on d against PRBS7 |
@@ -142,7 +144,8 @@ the build or a case cannot run or a test does not report.
 
 `bench/reset.py` builds `tb/reset_gilda.sv` in Icarus, holds both resets for 20 ns with the clocks
 running, releases them, and checks every one of the 27 outputs for x or z in reset and 50 ns
-later. It prints `unknown_outputs`, the count of outputs unknown at either check.
+later. por_n starts unknown and is asserted at 1 ps, because the simulator clears a flop with an
+asynchronous clear on the clear's edge, where silicon clears it on the level. It prints `unknown_outputs`, the count of outputs unknown at either check.
 
 The planted fault `tests/faults/zcal_one_order.patch` makes gilda_zcal keep the code of input
 order 0. The logic bench catches it in bring_up, cal_orders, restart and the between-code cases,
