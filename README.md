@@ -100,13 +100,18 @@ the Python packages in `requirements.txt`.
 The project needs `signoff`, the sign-off command installed on these machines. It is the project's
 sign-off, and only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the open list. It also needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`,
-Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `requirements.txt`.
+Verilator 5 and Icarus Verilog 13, Python 3.11 with the packages in `requirements.txt`, and for the
+logic's layout OpenROAD, Yosys and KLayout with the stock ORFS flow under `$FLOW_HOME` and
+KLayout's Python module in `$PYTHON_EXE`. These come with the machine image, and `bench/deps.sh`
+stops with a message where one is missing.
 
 ## Documents
 
 - [Design](doc/design.md): driver and emphasis, the balancing dummy and the supply decoupling, the
   far end and the optics, the lane bench, the model and its fits, training and idle return
 - [Logic](doc/logic.md): modules, bring-up, idle and wake, ports, registers, the logic bench
+- [Layout of the logic](doc/flow.md): the flow, its constraints and resets, the flow bench, its
+  results and planted faults, and the routed logic
 - [Impedance calibration](doc/calibration.md): the replicas and comparator, the calibration in the
   logic, the calibration bench on transistors and its results
 - [Results in detail](doc/results.md): notes on the results, CPU time, planted faults, crossed
@@ -120,9 +125,10 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | command | what it does |
 |---|---|
 | `make deps` | installs what a fresh machine lacks (`bench/deps.sh`): the Debian packages of a missing tool, then the packages in `requirements.txt` |
-| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted faults) |
+| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every analog bench at tt, ss and ff, the logic benches and the flow once, the planted faults) |
 | `make lane` | `make deps`, then the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
 | `make model`, `make logic`, `make reset` | the model bench at tt (after `make deps`), the logic bench and the reset test through `signoff sim` |
+| `make flow` | the flow bench through `signoff sim`: the logic through the kit's ORFS flow on asap7, its timing at the slow and fast Liberty one at a time, and `doc/routed_logic.png` |
 | `make sweep SWEEP=decap` or `SWEEP=dummy` | the lane sweeps of the decap split at ff and of the dummy size at every corner, outside signoff, written to `build/sweep/` |
 | `make params` | regenerates `model/params_tt.txt` from the schematic at tt |
 | `make training` | the training trace at tt on the committed parameters, `plots/training_tt.png` |
@@ -135,7 +141,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | `make crossed` | the shortest bench of each block at the four crossed corners, outside CI, and `doc/crossed.md` |
 | `make half-rate`, `make window` | the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d[7:0] at each end of its window at tt, outside CI (`doc/half_rate.md`) |
 | `make budget REPORT=...` | the link and power budget from a sign-off report, `doc/budget.md` |
-| `bash flow/run.sh FOLDER` | the logic through the kit's ORFS flow on asap7, slow and fast corners, outside CI; it does not close timing yet |
+| `bash flow/run.sh FOLDER` | the logic through the kit's ORFS flow on asap7 alone, every output under FOLDER, on FLOW_CORES cores (3 unless set) |
 | `python3 bench/datasheet.py --report ...` | assembles `doc/datasheet.md` from `doc/datasheet/` and a run's report |
 
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
@@ -154,6 +160,7 @@ The eye plot is the tt eye of the clean-clone CI run of 382ce28, drawn by `bench
 | `rtl/` | the logic, synthesisable SystemVerilog, top gilda_logic |
 | `model/` | the real-number model, top gilda_model, and its typical parameters |
 | `tb/` | SystemVerilog testbenches: logic bench, reset test, training and idle return on the model |
+| `flow/` | the logic's ORFS configuration, constraints, post-tree repair, run script and sign-off timing script |
 | `bench/` | lane, model, calibration, logic and reset benches, fits, mismatch draws, channel and supply models, behavioural stand-ins, block benches, crossed-corner runner, the wire-load settings in `bench/wire/`, and in `bench/studies/` the configurations of the design studies that CI does not run |
 | `meas/` | eye, statistical eye, ripple, energy, output impedance and PRBS code |
 | `tests/` | unit tests, their cases and the planted faults |
