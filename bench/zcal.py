@@ -80,6 +80,11 @@ LEVEL_STATES = {1: ("high", "low"), 0: ("low", "high")}
 TRAFFIC_OPTIONS = (".options rshunt=1e10 klu", ".options rshunt=1e10 noopiter")
 PREDRIVER_TOLERANCE_PCT = 0.1
 
+# Judgements of the best codes: the lane's own steady states alone, every unit driving alike alone, and
+# the worse of the two at each code (a minimax, which the calibration's balance point sits nearest).
+FIGURES = ("bench", "traffic")
+JUDGEMENTS = {"lane_states": ("traffic",), "all_units": ("bench",), "worst_of_both": ("bench", "traffic")}
+
 PLACEHOLDER = re.compile(r"@(\w+)@")
 
 
@@ -409,22 +414,23 @@ def calibrate(context, index, seed):
 
     bench_error = worst_error_pct(found["bench"])
     traffic_error = worst_error_pct(found["traffic"])
-    best = {}
+    sweep = {}
     for name, code, state in (("pcal", pcal, "high"), ("ncal", ncal, "low")):
-        for figures, label in ((("bench", "traffic"), "both"), (("bench",), "bench")):
-            errors = {code: state_error(found, figures, state)}
-            errors |= {other: state_error(result, figures, state)
-                       for (which, other), result in neighbours.items() if which == name}
-            best[name, label] = best_codes(errors)
-    signed = {}
-    for name, code, state in (("pcal", pcal, "high"), ("ncal", ncal, "low")):
-        for figure in ("bench", "traffic"):
-            row = []
+        for figure in FIGURES:
+            sweep[name, figure] = {}
             for other in (code - 1, code, code + 1):
                 result = found if other == code else neighbours.get((name, other))
-                values = [value for key, value in result[figure].items() if key.endswith(state)] if result else []
-                row.append(f"{worst_error_pct(values):+.3f}" if values else "nan")
-            signed[f"{figure}_{name}_errors_pct"] = " ".join(row)
+                if result:
+                    sweep[name, figure][other] = worst_error_pct(
+                        [value for key, value in result[figure].items() if key.endswith(state)])
+    try:
+        judged = best_columns(sweep, pcal, ncal)
+    except ValueError as problem:
+        raise BenchFailed(f"sample {index}: {problem}") from None
+    signed = {f"{figure}_{name}_errors_pct": " ".join(
+                  f"{sweep[name, figure][other]:+.3f}" if other in sweep[name, figure] else "nan"
+                  for other in (code - 1, code, code + 1))
+              for name, code in (("pcal", pcal), ("ncal", ncal)) for figure in FIGURES}
 
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
             "ncal": ncal, "trim": trim, "orders": order_text, "order_spread_codes": spread,
@@ -434,22 +440,90 @@ def calibrate(context, index, seed):
             **{f"traffic_{key}_ohm": value for key, value in found["traffic"].items()},
             "traffic_ma": found["current"] * 1e3, "bench_error_pct": bench_error, "traffic_error_pct": traffic_error,
             "worst_error_pct": max(bench_error, traffic_error, key=abs),
-            "best_pcal": " ".join(map(str, best["pcal", "both"])),
-            "best_ncal": " ".join(map(str, best["ncal", "both"])),
-            "on_best": int(pcal in best["pcal", "both"] and ncal in best["ncal", "both"]),
-            "bench_best_pcal": " ".join(map(str, best["pcal", "bench"])),
-            "bench_best_ncal": " ".join(map(str, best["ncal", "bench"])),
-            "on_bench_best": int(pcal in best["pcal", "bench"] and ncal in best["ncal", "bench"]),
-            **signed,
+            **judged, **signed,
             **{f"offset_left_{phase}_mv": value * 1e3 for phase, value in residuals.items()},
             "offset_left_mv": residual * 1e3, "code_mv": code_volts * 1e3,
             "offset_left_codes": residual / code_volts}
 
 
-def state_error(result, figures, state):
-    """The error furthest from zero over both sides in one state, in the given figures."""
-    return abs(worst_error_pct([value for figure in figures for key, value in result[figure].items()
-                                if key.endswith(state)]))
+def best_columns(sweep, pcal, ncal):
+    """The best pcal and ncal under every judgement, and whether the found codes are the best.
+
+    sweep holds, for each of pcal and ncal and each figure, the signed error (the side furthest from
+    50 ohm in the code's own state) at the found code and at the neighbours that were measured.
+    """
+    columns = {}
+    for judgement, figures in JUDGEMENTS.items():
+        on_best = True
+        for name, code in (("pcal", pcal), ("ncal", ncal)):
+            measured = [sweep[name, figure] for figure in figures]
+            if any(code not in errors for errors in measured) or any(set(errors) != set(measured[0])
+                                                                     for errors in measured):
+                raise ValueError(f"{name} {code}: the figures {', '.join(figures)} were not measured "
+                                 f"at the same codes, the found code among them")
+            best = best_codes({other: max(abs(errors[other]) for errors in measured) for other in measured[0]})
+            columns[f"best_{name}_{judgement}"] = " ".join(map(str, best))
+            on_best = on_best and code in best
+        columns[f"on_best_{judgement}"] = int(on_best)
+    return columns
+
+
+def best_code_counts(rows):
+    """Samples on their best codes under each judgement, and how often a found code lies above or
+    below its best."""
+    counts = {f"best_{judgement}_samples": sum(row[f"on_best_{judgement}"] for row in rows)
+              for judgement in JUDGEMENTS}
+    for judgement in JUDGEMENTS:
+        for name in ("pcal", "ncal"):
+            best = [(row[name], [int(code) for code in row[f"best_{name}_{judgement}"].split()]) for row in rows]
+            counts[f"{name}_above_best_{judgement}"] = sum(all(code > other for other in codes)
+                                                           for code, codes in best)
+            counts[f"{name}_below_best_{judgement}"] = sum(all(code < other for other in codes)
+                                                           for code, codes in best)
+    return counts
+
+
+def sweep_from_row(row):
+    """The sweep of one sample as samples.csv keeps it (errors at the code below, the found code and the
+    code above, nan where a neighbour lies beyond the code range)."""
+    sweep = {}
+    for name in ("pcal", "ncal"):
+        code = int(row[name])
+        for figure in FIGURES:
+            text = row.get(f"{figure}_{name}_errors_pct")
+            values = (text or "").split()
+            if len(values) != 3:
+                raise ValueError(f"sample {row.get('sample')}: {figure}_{name}_errors_pct is {text!r}, "
+                                 f"not three numbers")
+            sweep[name, figure] = {}
+            for other, value in zip((code - 1, code, code + 1), values):
+                if value == "nan" and not 0 <= other <= 63:
+                    continue
+                try:
+                    number = float(value)
+                except ValueError:
+                    number = math.nan
+                if not math.isfinite(number):
+                    raise ValueError(f"sample {row.get('sample')}: {figure}_{name}_errors_pct holds "
+                                     f"{value!r} at code {other}")
+                sweep[name, figure][other] = number
+    return sweep
+
+
+def recount(table):
+    """The best-code figures of a samples.csv, recounted from its sweeps."""
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{table} holds no samples")
+    judged = []
+    for row in rows:
+        try:
+            pcal, ncal = int(row["pcal"]), int(row["ncal"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{table}: sample {row.get('sample')} has no found codes") from None
+        judged.append({"pcal": pcal, "ncal": ncal, **best_columns(sweep_from_row(row), pcal, ncal)})
+    return best_code_counts(judged), len(judged)
 
 
 def set_bits(session, prefix, code, width, vdd, invert=False):
@@ -667,7 +741,19 @@ def main():
     parser.add_argument("--samples", type=int, default=SAMPLES, help="samples, from seed 0 up")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("ZCAL_WORKERS", "4")),
                         help="ngspice runs at once, one thread each")
+    parser.add_argument("--recount", metavar="CSV",
+                        help="print the best-code figures of an earlier run's samples.csv and simulate nothing")
     args = parser.parse_args()
+
+    if args.recount:
+        try:
+            counts, samples = recount(args.recount)
+        except (OSError, ValueError) as problem:
+            raise SystemExit(f"zcal: {problem}") from None
+        for name, value in counts.items():
+            print(f"{name} = {value}")
+        print(f"samples = {samples}")
+        return
 
     context = setup(args)
     wire = wire_load.required(context["header"], "zcal")
@@ -700,13 +786,16 @@ def main():
         writer.writerows(results)
 
     print("sample pcal ncal trim orders zout_p_high zout_p_low zout_n_high zout_n_low "
-          "traffic_p_high traffic_p_low traffic_n_high traffic_n_low best_pcal best_ncal offset_codes")
+          "traffic_p_high traffic_p_low traffic_n_high traffic_n_low best_pcal best_ncal "
+          "(lane states, all units, worst of both) offset_codes")
     for row in results:
+        best = {name: "/".join(row[f"best_{name}_{judgement}"].replace(" ", ",") for judgement in JUDGEMENTS)
+                for name in ("pcal", "ncal")}
         print(f"{row['sample']:6d} {row['pcal']:4d} {row['ncal']:4d} {row['trim']:4d} {row['orders']:>11} "
               f"{row['zout_p_high_ohm']:.2f} {row['zout_p_low_ohm']:.2f} {row['zout_n_high_ohm']:.2f} "
               f"{row['zout_n_low_ohm']:.2f} {row['traffic_p_high_ohm']:.2f} {row['traffic_p_low_ohm']:.2f} "
-              f"{row['traffic_n_high_ohm']:.2f} {row['traffic_n_low_ohm']:.2f} {row['best_pcal']:>5} "
-              f"{row['best_ncal']:>5} {row['offset_left_codes']:+.2f}")
+              f"{row['traffic_n_high_ohm']:.2f} {row['traffic_n_low_ohm']:.2f} {best['pcal']:>8} "
+              f"{best['ncal']:>8} {row['offset_left_codes']:+.2f}")
     worst = max(results, key=lambda row: abs(row["worst_error_pct"]))
     worst_bench = max(results, key=lambda row: abs(row["bench_error_pct"]))
     worst_traffic = max(results, key=lambda row: abs(row["traffic_error_pct"]))
@@ -715,14 +804,8 @@ def main():
     print(f"zout_bench_error_pct = {abs(worst_bench['bench_error_pct']):.3f}")
     print(f"zout_traffic_error_pct = {abs(worst_traffic['traffic_error_pct']):.3f}")
     print(f"traffic_current_ma = {sum(row['traffic_ma'] for row in results) / len(results):.3f}")
-    print(f"best_code_samples = {sum(row['on_best'] for row in results)}")
-    print(f"bench_best_code_samples = {sum(row['on_bench_best'] for row in results)}")
-    for name in ("pcal", "ncal"):
-        for label, prefix in (("", "best_"), ("bench_", "bench_best_")):
-            offsets = [row[name] - int(row[f"{prefix}{name}"].split()[0]) for row in results
-                       if str(row[name]) not in row[f"{prefix}{name}"].split()]
-            print(f"{label}{name}_above_best = {sum(offset > 0 for offset in offsets)}")
-            print(f"{label}{name}_below_best = {sum(offset < 0 for offset in offsets)}")
+    for name, value in best_code_counts(results).items():
+        print(f"{name} = {value}")
     print(f"zout_worst_sample = {worst['sample']}")
     print(f"samples = {sum(row['done'] for row in results)}")
     print(f"calibration_failures = {sum(1 - row['done'] for row in results)}")

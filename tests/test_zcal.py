@@ -239,3 +239,79 @@ def test_not_converged_tells_a_stop_from_a_failure():
     assert not zcal.not_converged(stopped)
     assert zcal.not_converged(failed)
     assert not zcal.not_converged([" Reference value :  1.10000e-09"])
+
+
+# best codes under each judgement, recounted from a samples.csv of four typed samples
+BEST_CODES = Path(__file__).parent / "cases" / "zcal_best_codes.csv"
+EXPECTED_COUNTS = {
+    "best_lane_states_samples": 1, "best_all_units_samples": 2, "best_worst_of_both_samples": 3,
+    "pcal_above_best_lane_states": 0, "pcal_below_best_lane_states": 2,
+    "ncal_above_best_lane_states": 0, "ncal_below_best_lane_states": 3,
+    "pcal_above_best_all_units": 1, "pcal_below_best_all_units": 0,
+    "ncal_above_best_all_units": 1, "ncal_below_best_all_units": 0,
+    "pcal_above_best_worst_of_both": 0, "pcal_below_best_worst_of_both": 1,
+    "ncal_above_best_worst_of_both": 0, "ncal_below_best_worst_of_both": 1,
+}
+
+
+def rewritten(tmp_path, change):
+    lines = BEST_CODES.read_text().splitlines()
+    path = tmp_path / "samples.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_three_counts_from_the_sweeps():
+    counts, samples = zcal.recount(BEST_CODES)
+    assert samples == 4
+    assert counts == EXPECTED_COUNTS
+
+
+def test_counts_do_not_depend_on_the_sample_order(tmp_path):
+    counts, _ = zcal.recount(rewritten(tmp_path, lambda lines: lines[:1] + lines[:0:-1]))
+    assert counts == EXPECTED_COUNTS
+
+
+def test_swapped_figures_swap_the_lane_and_all_units_counts(tmp_path):
+    def swap(lines):
+        header = lines[0].split(",")
+        order = [0, 1, 2, 4, 3, 6, 5]
+        return [",".join(header)] + [",".join(line.split(",")[at] for at in order) for line in lines[1:]]
+
+    counts, _ = zcal.recount(rewritten(tmp_path, swap))
+    assert counts["best_lane_states_samples"] == 2
+    assert counts["best_all_units_samples"] == 1
+    assert counts["best_worst_of_both_samples"] == 3
+    assert counts["pcal_above_best_lane_states"] == 1 and counts["pcal_below_best_all_units"] == 2
+
+
+def test_the_bench_judges_its_own_sweep_alike():
+    sweep = {("pcal", "bench"): {24: 0.4, 25: -1.5, 26: -3.6}, ("pcal", "traffic"): {24: 4.1, 25: 2.0, 26: 0.2},
+             ("ncal", "bench"): {29: 1.2, 30: -0.8, 31: -2.9}, ("ncal", "traffic"): {29: 3.3, 30: 1.4, 31: -0.6}}
+    columns = zcal.best_columns(sweep, 25, 30)
+    assert (columns["best_pcal_lane_states"], columns["best_pcal_all_units"], columns["best_pcal_worst_of_both"]) \
+        == ("26", "24", "25")
+    assert (columns["on_best_lane_states"], columns["on_best_all_units"], columns["on_best_worst_of_both"]) \
+        == (0, 0, 1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace("-0.900", "nan"), "holds 'nan' at code 25"),
+    (lambda line: line.replace("+4.200", "nan"), "holds 'nan' at code 24"),
+    (lambda line: line.replace("+1.300", "x1.3"), "holds 'x1.3'"),
+    (lambda line: line.replace(",-3.100 -0.900 +1.300", ",-3.100 -0.900"), "not three numbers"),
+])
+def test_a_garbled_sweep_fails(tmp_path, change, message):
+    path = rewritten(tmp_path, lambda lines: lines[:1] + [change(lines[1])] + lines[2:])
+    with pytest.raises(ValueError, match=message):
+        zcal.recount(path)
+
+
+def test_a_table_without_sweeps_fails(tmp_path):
+    path = rewritten(tmp_path, lambda lines: [",".join(lines[0].split(",")[:3])]
+                     + [",".join(line.split(",")[:3]) for line in lines[1:]])
+    with pytest.raises(ValueError, match="not three numbers"):
+        zcal.recount(path)
+    (tmp_path / "empty.csv").write_text("sample,pcal,ncal\n")
+    with pytest.raises(ValueError, match="no samples"):
+        zcal.recount(tmp_path / "empty.csv")

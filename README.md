@@ -70,7 +70,8 @@ and read back from its registers.
 | of it all units alike, and the lane's own steady states | zcal | schematic | 1.79, 2.80 % | 2.81, 5.75 % | 3.45, 3.17 % |
 | mismatch samples (at least 30), calibration failures | zcal | schematic | 30, 0 | 31, 0 | 30, 0 |
 | two input orders apart, offset left after the trim (aims under 2 and under 1 code) | zcal | schematic | 2, 0.31 codes | 2, 0.43 codes | 1, 0.23 codes |
-| samples on the codes with the smallest error | zcal | schematic | 28 of 30 | 2 of 31 | 12 of 30 |
+| samples on the codes with the smallest error, judged on the worse of the all-units and lane-state figures at each code (best_worst_of_both_samples, printed as best_code_samples in this run) | zcal | schematic | 28 of 30 | 2 of 31 | 12 of 30 |
+| the same judged on the lane's own steady states alone (best_lane_states_samples) and on all units alone (best_all_units_samples), recounted from the run's samples.csv | zcal | schematic | 10, 1 of 30 | 0, 4 of 31 | 3, 12 of 30 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | dline | schematic | 8.75 to 57.6 ps | 13.0 to 80.1 ps | 6.94 to 44.6 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | dline | schematic | 1.79 ps, 0 | 2.49 ps, 0 | 1.42 ps, 0 |
 | largest rise and fall emphasis (at least 40 %) | emph | schematic | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.7 % |
@@ -85,9 +86,12 @@ and read back from its registers.
 The run took 30 minutes on 8 cores and ended SIGNOFF OPEN. The spec check met 28 of 32 items, the
 four open ones being the logic's flow, not built yet (`signoff/pending`), and all three planted
 faults were caught ([planted faults](doc/results.md#planted-faults)). The logic bench ran 19 tests with 0 failures, and the reset test in
-Icarus found 0 unknown outputs. The samples on the best codes are low at ss because each side's
-impedance in the lane's steady states sits about 4 % above the all-units figure that the
-calibration centres ([impedance after calibration](doc/calibration.md#impedance-after-calibration)).
+Icarus found 0 unknown outputs. The three counts of samples on the best codes judge the found codes
+against their neighbours one code either side. On the lane's own steady states alone the found codes
+are one code low in nearly every sample that misses, and on all units alone one code high, so they
+are the best codes only on the worse of the two figures. That count is low at ss because each side's
+impedance in the lane's steady states sits about 4 % above the all-units figure that the calibration
+centres ([best codes](doc/calibration.md#best-codes)).
 The notes on these figures, the CPU times and the crossed corners are in [Results in
 detail](doc/results.md).
 

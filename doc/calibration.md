@@ -178,8 +178,8 @@ two workers beside other runs.
 | the lane's states, zout_traffic_error_pct | 3.25 % | 5.32 % | 1.84 % |
 | the lane's states against all units, mean over samples | +2.3 % | +4.1 % | +1.5 % |
 | pad current in the lane's states | 2.43 mA | 2.32 mA | 2.55 mA |
-| samples on the best codes, best_code_samples | 14 of 30 | 3 of 31 | 30 of 30 |
-| the same judged on the all-units figure alone | 15 of 30 | 9 of 31 | 30 of 30 |
+| samples on the best codes judged on the worse of both figures, best_code_samples (now best_worst_of_both_samples) | 14 of 30 | 3 of 31 | 30 of 30 |
+| the same judged on the all-units figure alone, bench_best_code_samples (now best_all_units_samples) | 15 of 30 | 9 of 31 | 30 of 30 |
 | the lane's states behind the predriver against the gate levels, predriver_check_pct | -0.0003 % | +0.0048 % | 0.0000 % |
 | CPU time, cpu_s | 1854 s | 1618 s | 1613 s |
 
@@ -197,7 +197,7 @@ With the trim's half-step decision the same bench gives the figures below
 | offset left after the trim, offset_left_codes | 0.34 codes (1.17 mV) | 0.54 codes (1.36 mV) | 0.28 codes (1.27 mV) |
 | input orders' codes apart, order_spread_codes (aim under 2) | 2 | 2 | 1 |
 | zout_error_pct, worst of both (at most 12 %) | 2.80 % | 5.75 % | 3.45 % |
-| samples on the best codes, best_code_samples | 28 of 30 | 2 of 31 | 12 of 30 |
+| samples on the best codes judged on the worse of both figures, best_code_samples (now best_worst_of_both_samples) | 28 of 30 | 2 of 31 | 12 of 30 |
 | calibrations failed | 0 | 0 | 0 |
 | CPU time, cpu_s | 3820 s | 3162 s | 5772 s |
 
@@ -205,28 +205,61 @@ The offset left is now within about half a step either side of zero, but the ord
 2 codes apart. At tt pcal's order 0 reads below order 1 in 23 of 30 samples and never above it, and
 ncal's order 0 above order 1 in 17 and never below, whatever the sign of the offset left. That points to a part of the offset that changes with the
 input order, which the trim, taken with swap low, cannot see (`signoff/pending`, cmp_trim_residual).
-At ff the found codes land on the best codes in 12 of 30 samples, against 30 of 30 in the run
-above, and zout_error_pct rose from 1.84 to 3.45 %. At tt it is the other way round (28 of 30
+At ff the found codes land on the best codes of the worse of both figures in 12 of 30 samples,
+against 30 of 30 in the run above, and zout_error_pct rose from 1.84 to 3.45 %. At tt it is the other way round (28 of 30
 against 14). We have not yet looked into why.
 
 ### Best codes
 
 The bench measures the sides again at pcal one code either side of the found code (the high states)
-and at ncal one code either side (the low states), each with the other code held. A sample is on the
-best codes when neither neighbour brings the worst of its figures nearer 50 ohm.
+and at ncal one code either side (the low states), each with the other code held. At each code it
+takes, in each figure, the error of the side furthest from 50 ohm in that code's state, and then
+judges the found codes in three ways. A sample is on its best codes when neither neighbour brings
+the judged error nearer zero.
 
-Most misses at ss and half of those at tt come from the lane's states sitting above the all-units
-figure, by 4.1 % at ss, 2.3 % at tt and 1.5 % at ff, while the calibration centres the all-units
-figure. In a steady state the 47 units that drive the state carry 0.41 VDD and the 15 others 0.59 VDD
-(tt), against VDD/4 for all 62 on the bench, and a leg's slope resistance rises with the voltage
-across it. So the best of both figures lies above the found code: at ss pcal is one below it in 25
-of 31 samples and ncal in 24, at tt each in 15 of 30. At ff the code step (about 2.6 %) is wide
-enough that every sample stays on its best codes.
+| count printed | a code's error is judged on |
+|---|---|
+| best_lane_states_samples | the lane's own steady states alone |
+| best_all_units_samples | all units driving alike alone |
+| best_worst_of_both_samples | the worse of the two at that code (a minimax) |
 
-Judged on the all-units figure alone, 9 of 31 samples at ss and 15 of 30 at tt are on the best codes,
-the same counts as the reruns in the design review (R21). The found code is then one above the best
-in 12 samples for pcal and 19 for ncal at ss and in 15 for each at tt, and below it in one sample for
-each code at ss only.
+For each judgement the bench also prints how many samples have pcal or ncal above or below their
+best code (for example pcal_below_best_lane_states and ncal_above_best_all_units), and samples.csv
+keeps each sample's best codes and errors. Runs before these names printed the worst of both as
+best_code_samples and the all-units count as bench_best_code_samples, and did not count the lane's
+states alone. `python3 bench/zcal.py --recount samples.csv` counts all three again from the sweeps
+that a run's samples.csv keeps, and simulates nothing.
+
+In the clean-clone CI of 382ce28 (schematic) the three counts were:
+
+| count | tt | ss | ff |
+|---|---|---|---|
+| best_lane_states_samples | 10 of 30 | 0 of 31 | 3 of 30 |
+| best_all_units_samples | 1 of 30 | 4 of 31 | 12 of 30 |
+| best_worst_of_both_samples | 28 of 30 | 2 of 31 | 12 of 30 |
+
+The bench printed the last (as best_code_samples), and the first two were recounted from the same
+run's samples.csv. Judged on the lane's states alone, the found codes are one code low in nearly every
+sample that misses, and judged on all units alone they are one code high. The two figures pull
+the best code apart, and the found code sits between them, so it is the best code only on the worse
+of the two. Over the samples, the worst lane-state error was 2.80, 5.75 and 3.17 % at tt, ss and ff
+at the found codes, and 1.21, 4.39 and 1.17 % at each sample's best codes on the lane's states alone.
+A code one higher for the lane's states would move the all-units figure the other way, so
+zout_error_pct is held at the found codes and the balance point stays an open aim
+(`signoff/pending`, zout_lane_states).
+
+The lane's states sit above the all-units figure, by 4.1 % at ss, 2.3 % at tt and 1.5 % at ff, while
+the calibration centres the all-units figure. In a steady state the 47 units that drive the state
+carry 0.41 VDD and the 15 others 0.59 VDD (tt), against VDD/4 for all 62 on the bench, and a leg's
+slope resistance rises with the voltage across it. In the run of bbf5eb0 (the first results table
+above) the best code on the worse of both figures lay above the found code for pcal in 25 of 31
+samples at ss and for ncal in 24, and for each in 15 of 30 at tt. At ff the code step (about 2.6 %)
+was wide enough there that every sample stayed on its best codes.
+
+Judged on the all-units figure alone, 9 of 31 samples at ss and 15 of 30 at tt were on their best
+codes in that run, the same counts as the reruns in the design review (R21). The found code was then
+one above the best in 12 samples for pcal and 19 for ncal at ss and in 15 for each at tt, and below
+it in one sample for each code at ss only.
 
 The sides' balance at ss lies just above a whole code (pcal 40.13 and ncal 38.36 with nominal
 devices), so a push of under half a code moves the found code up by one. We took the comparator out
