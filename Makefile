@@ -107,3 +107,10 @@ REPORT ?= build/signoff/gilda/report.json
 RUN ?= run of $(REPORT)
 budget:
 	$(PYTHON) budget/budget.py --report $(REPORT) --run "$(RUN)" --out doc/budget.md
+
+# the datasheet from a sign-off report, the commit the run was made at and the checkout's documents,
+# for example REPORT=build/signoff/gilda/report.json COMMIT=382ce28 RUN="clean-clone CI"
+COMMIT ?=
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) bench/datasheet.py --report $(REPORT) --commit "$(COMMIT)" --run "$(RUN)" --out doc/datasheet.md

@@ -140,7 +140,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | `make half-rate`, `make window` | the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d[7:0] at each end of its window at tt, outside CI (`doc/half_rate.md`) |
 | `make budget REPORT=...` | the link and power budget from a sign-off report, `doc/budget.md` |
 | `bash flow/run.sh FOLDER` | the logic through the kit's ORFS flow on asap7, slow and fast corners, outside CI; it does not close timing yet |
-| `python3 bench/datasheet.py --report ...` | assembles `doc/datasheet.md` from `doc/datasheet/` and a run's report |
+| `make datasheet REPORT=... COMMIT=... RUN=...` | assembles `doc/datasheet.md` from `doc/datasheet/`, the documents it includes, the open list and the report of a sign-off run made at COMMIT, and says where that commit differs from HEAD |
 
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
 `signoff/pending`.

@@ -1,0 +1,3 @@
+## Register map
+
+<!-- include doc/logic.md#Registers -->

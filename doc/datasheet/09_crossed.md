@@ -1,0 +1,3 @@
+## Crossed corners
+
+<!-- include doc/crossed.md -->

@@ -1,0 +1,3 @@
+## Link and power budget
+
+<!-- include doc/budget.md -->

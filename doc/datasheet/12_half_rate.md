@@ -1,0 +1,3 @@
+## 8 Gb/s lane
+
+<!-- include doc/half_rate.md -->
