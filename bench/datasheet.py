@@ -237,7 +237,8 @@ def run_statement(run, verdict, found, changed, dirty, inputs, extra_rows, pendi
                     f"which differs from the report's commit {report_short}.")
         moved = [path for path in changed if path in inputs]
         if moved:
-            text.append(f"Between the two commits {len(changed)} files changed, and {len(moved)} of them are inputs "
+            inputs_text = "is an input" if len(moved) == 1 else "are inputs"
+            text.append(f"Between the two commits {len(changed)} files changed, and {len(moved)} of them {inputs_text} "
                         f"of the run, so figures of the benches that read them can differ at {head_short}: "
                         + ", ".join(f"`{path}`" for path in moved) + ".")
         else:

@@ -1,13 +1,14 @@
 ## Pins
 
 The analog part is the lane (subcircuit lane in `lane/lane.sp`) with the calibration cells beside it
-(replica, cmp and vref), and the digital part is gilda_logic. Most of the lane's pins are driven by
-gilda_logic. The integrator connects the pins below.
+(replica, cmp and vref), and the digital part is gilda_logic. The table lists the lane's pins and the
+replica's pad. A pin driven by gilda_logic connects to the logic's port of the same name, and the
+integrator connects the rest.
 
 | pin | cell | direction | connects to |
 |---|---|---|---|
 | ck0, ck90, ck180, ck270 | lane | in | the four 4 GHz clock phases, a quarter period apart |
-| por | lane | in | power-on reset of the clock divider, high in reset |
+| por | lane | in | power-on reset of the clock divider, high in reset (gilda_logic's por_n is low in reset) |
 | padp, padn | lane | out | the VCSEL's anode and cathode, through the signal bondwires and the module's coupling capacitors |
 | vdd, vss | lane | supply | the supply and ground bondwires (the decap is inside the lane) |
 | ckw | lane | out | gilda_logic's ckw, 2 GHz from the divider |
