@@ -86,14 +86,16 @@ SWEEP_OPTIONS ?=
 sweep: deps
 	$(PYTHON) bench/sweep.py --set $(SWEEP) --folder build/sweep/$(SWEEP) --out build/sweep/$(SWEEP).md $(SWEEP_OPTIONS)
 
-# the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d at each end of its window at tt;
-# the results are recorded by hand in doc/half_rate.md
+# the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d at the late end of its window at ss,
+# at the early end at ff and at both ends at tt; the results are recorded by hand in doc/half_rate.md
 half-rate: deps
 	for corner in tt ss ff; do \
 	  $(SIGNOFF) sim bench/studies/half_rate.toml half_rate --corner $$corner --out build/signoff/half_rate_$$corner || exit 1; \
 	done
 
 window: deps
+	$(SIGNOFF) sim bench/studies/window.toml window_late --corner ss --out build/signoff/window_late_ss
+	$(SIGNOFF) sim bench/studies/window.toml window_early --corner ff --out build/signoff/window_early_ff
 	$(SIGNOFF) sim bench/studies/window.toml window_early --corner tt --out build/signoff/window_early
 	$(SIGNOFF) sim bench/studies/window.toml window_late --corner tt --out build/signoff/window_late
 

@@ -133,7 +133,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | `make zcal` | the calibration bench at tt, ss and ff through `signoff sim`, and `plots/zout_margin.png` |
 | `make doubled-wire` | the doubled-wire study: the dline, emph, zcal, model and lane benches at tt, ss and ff with 0.30 fF on every local net (`-D wire=doubled`), outside CI |
 | `make crossed` | the shortest bench of each block at the four crossed corners, outside CI, and `doc/crossed.md` |
-| `make half-rate`, `make window` | the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d[7:0] at each end of its window at tt, outside CI (`doc/half_rate.md`) |
+| `make half-rate`, `make window` | the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d[7:0] at the late end of its window at ss, the early end at ff and both ends at tt, outside CI (`doc/half_rate.md`) |
 | `make budget REPORT=...` | the link and power budget from a sign-off report, `doc/budget.md` |
 | `bash flow/run.sh FOLDER` | the logic through the kit's ORFS flow on asap7, slow and fast corners, outside CI; it does not close timing yet |
 | `python3 bench/datasheet.py --report ...` | assembles `doc/datasheet.md` from `doc/datasheet/` and a run's report |
