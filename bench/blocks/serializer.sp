@@ -256,7 +256,7 @@ let k0_fall_ps = k0_fall*1e12
 let k90_rise_ps = k90_rise*1e12
 let k270_rise_ps = k270_rise*1e12
 
-* reset release and the first ck2 edge
+* reset release, the first ck2 edge, and the retimers' k270 rise against ck2's
 meas tran tpor when v(por)=$&vhalf fall=1
 meas tran tk0first when v(k0)=$&vhalf rise=1 td=$&tpor
 meas tran tck2first when v(ck2)=$&vhalf rise=1 td=$&tpor
@@ -268,6 +268,8 @@ meas tran tck2f when v(ck2)=$&vhalf fall=1 td=40n
 meas tran tck2br when v(ck2b)=$&vhalf rise=1 td=40n
 let ck2_skew_rise_ps = (tck2bf - tck2r)*1e12
 let ck2_skew_fall_ps = (tck2br - tck2f)*1e12
+meas tran tk270ck2 when v(k270)=$&vhalf rise=1 td=$&tck2r
+let k270_after_ck2_rise_ps = (tk270ck2 - tck2r)*1e12
 
 * serial output
 meas tran tsr1 when v(ser)=$&vhalf rise=1 td=40n
@@ -314,6 +316,7 @@ echo "ck2_first_rise_ns = $&ck2_first_rise_ns"
 echo "ck2_first_rise_k0_edge = $&ck2_first_rise_k0_edge"
 echo "ck2_skew_rise_ps = $&ck2_skew_rise_ps"
 echo "ck2_skew_fall_ps = $&ck2_skew_fall_ps"
+echo "k270_after_ck2_rise_ps = $&k270_after_ck2_rise_ps"
 echo "ser_skew_ps = $&ser_skew_ps"
 echo "ser_rise_ps = $&ser_rise_ps"
 echo "ser_fall_ps = $&ser_fall_ps"
