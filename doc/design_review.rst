@@ -100,11 +100,13 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        passes while the assembled lane would take changing bits at slow.
      - major
      - The window is stated for the logic: d[7:0] must be stable from 30 ps before each rising edge
-       of ck2 until 20 ps after it, at the lane's pins, which covers lm21's set-up (16 ps at tt, 26 ps
-       at ss, 12 ps at ff) and hold (at or below 0). The flow will
-       constrain the outputs to it at both corners, and the lane bench will run at both ends.
-     - Not built yet: an open item (``serialiser_timing``). Today the bench changes d on the falling
-       edges of ck2, the middle of the window.
+       of ck2 until 20 ps after it, at the lane's pins, which covers lm21's set-up (measured 11.0 ps
+       at tt, 16.3 ps at ss, 8.2 ps at ff) and hold (-6.4, -9.7 and -4.2 ps) with over 5 ps to
+       spare. The flow constrains the outputs to it at both corners.
+     - Bench lm21 measures the set-up and hold at every corner (rows lm21_setup_window and
+       lm21_hold_window), and the 16 Gb/s lane gave 0 errors in 381 bits with d at the late end at
+       ss and at the early end at ff (commit 390d291, schematic). Open item ``serialiser_timing``
+       stays until the routed logic meets the window.
    * - S2
      - The wake budget counts no pclk latency. At a 100 MHz pclk a request waits up to two pclk
        periods (10 word clocks), so 24 becomes 34 word clocks against 32.

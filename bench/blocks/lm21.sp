@@ -106,7 +106,7 @@ repeat 11
   meas tran e_fall1_b when v(d_fall1)=$&half rise=1 td=300p
 
   * q is read 115 ps into the half period that carries the bit: mux41's retimers take it on k270's
-  * rise, which in the lane's clocking sits 115, 139 and 152 ps after ck2's rise at lm84 at ss, tt
+  * rise, which the serializer bench puts 115, 139 and 152 ps after ck2's rise at lm84 at ss, tt
   * and ff, and the earliest of these leaves q the least time to settle.
   let read_d0_a = rise_a + 115p
   let read_d1_a = rise_a + 365p

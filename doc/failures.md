@@ -337,6 +337,8 @@ With these changes `signoff sim signoff/gilda.toml lane` (schematic, before the 
 
 **The zout bench no longer matched the driver side.** It instantiated drv with one set of leg enables, from before the main, rise and fall groups got their own, and ngspice stopped at once with too few parameters for drv. The bench now gives the three groups the same enables from the cal code, as in traffic. At code 25 a side measures 50.2 ohm in both states at tt and 65.3 ohm (high) and 63.3 ohm (low) at ss, where calibration picks a higher code.
 
+**The lm21 bench's first runs stopped at once.** The first version loaded each q with mux41_dff, a subcircuit of the mux41 cell, but instantiated no mux41, so signoff put only lm21 and the kit cells into the run's netlist and ngspice stopped on an unknown subcircuit. The deck now includes the mux41 schematic, which signoff copies into the run. The next run compared q with half the supply by `>` and `<` in `let`, which ngspice's control language reads as output redirection, so no comparison was made. The deck uses `gt` and `lt`, as the comparator bench does.
+
 ## Calibration bench
 
 **The logic inside ngspice stopped the calibration transient.** The first zcal bench ran gilda_zcal in Icarus through ngspice's d_cosim, with the replicas, vref and the comparator in one transient. Every output event of the logic arrives 1 ns after its Verilog edge, at a time ngspice has not been told of, and the analog solver stops there with a time step too small unless its largest step stays at 10 ps or a pulse source puts a breakpoint on every event. At 10 ps one calibration at tt took 11 minutes of CPU. With breakpoints on the events it ran with an ideal comparator, but a transistor comparator's decisions feed events back into the logic while the solver may still reject the time step, and the co-simulator cannot step back: the run stopped with "time step too small, cause unrecorded" 450 ns in. The bench now runs gilda_zcal's algorithm itself, one decision at a time: the replicas and vref sit in one ngspice at DC, the comparator in a second ngspice decides from their levels through their source impedance, and the decisions are then played into gilda_zcal in Icarus, which must ask for the same controls at every strobe and end with the same codes.

@@ -62,3 +62,73 @@ ck2's rise at lm84 sits 89.4 ps after its ideal time at tt (median over the shor
 window. The eye and the errors equal those of the lane with d at ck2's falls (4.452 mA, 0.832 UI,
 0 errors in the clean-clone CI of 382ce28). The whole bench took 1006 and 1165 CPU s, of which
 the short run took 108 and 92 s.
+
+## The window of d
+
+gilda_ser32to8 launches d[7:0] on ckw, and each lm21 of lm84 takes its two bits at the next rise
+of ck2, so the logic must hold d stable around that rise at the lane's pins. The flow constrains
+d[7:0] to be stable from 30 ps before to 20 ps after each rise (the two `set_output_delay` lines of
+flow/constraint.sdc, against ckw, whose rise stands for ck2's).
+
+### lm21's set-up and hold
+
+The lm21 bench (`bench/blocks/lm21.sp`, in the sign-off) measures the window that lm21 itself
+needs. Four lm21 share one ck2 pair from kit x4 buffers, the load that lm84 puts on div2, and each
+tests one latch with one data direction. Each d input is driven through a kit x2 inverter, and
+each q drives a mux41 retimer's input and a wire. A set-up case moves its d edge against a rise of
+ck2 and a hold case against the next rise, and all eight cases are bisected together in one
+ngspice run of 11 short transients, down to 0.49 ps. Every time is taken at half the supply at
+lm21's pins. Set-up is the least time that d may settle before the rise with the new bit still
+taken, and hold the least time that d must stay after it with the old bit still taken, so a
+negative hold means that d may already change before the rise.
+
+A bit counts as taken when q is on the right side of half the supply 115 ps into the half period
+that carries it, which is 115 ps after ck2's rise for d0 and 365 ps after it for d1. mux41's
+retimers take q at k270's rise, which the serializer bench puts 115.2, 138.6 and 151.6 ps after
+ck2's rise at lm84 at ss, tt and ff (k270_after_ck2_rise_ps, `signoff sim bench/studies/blocks.toml
+serializer`, commit 55962cc, schematic), and the earliest of these leaves q the least time to
+settle.
+
+| ps, at lm21's pins | tt | ss | ff |
+|---|---|---|---|
+| set-up, d0 rising | 9.7 | 15.4 | 6.9 |
+| set-up, d0 falling | 11.0 | 16.3 | 8.2 |
+| set-up, d1 rising | 7.7 | 12.9 | 5.4 |
+| set-up, d1 falling | 8.6 | 11.9 | 6.3 |
+| set-up, worst (lm21_setup_ps) | 11.0 | 16.3 | 8.2 |
+| hold, d0 rising | -8.5 | -13.2 | -5.7 |
+| hold, d0 falling | -8.9 | -12.2 | -6.6 |
+| hold, d1 rising | -7.1 | -11.3 | -4.2 |
+| hold, d1 falling | -6.4 | -9.7 | -5.1 |
+| hold, worst (lm21_hold_ps) | -6.4 | -9.7 | -4.2 |
+
+The figures come from the schematic, by `signoff sim signoff/gilda.toml lm21 --corner CORNER` on
+commit 390d291, about 44 CPU s a corner. The whole aperture lies before ck2's rise and is 4.0 to
+6.6 ps wide. Each latch stores its bit on a node driven by a stacked one-fin clocked inverter, and
+that node takes longer to follow d than cg and cgb take to close the latch after the rise. d0
+needs 1 to 4 ps more set-up than d1, which fits its store node driving the two-fin output stage
+where d1's drives only the one-fin second latch.
+
+The window stays at 30 ps before and 20 ps after each rise. Its set-up end lies 13.7 ps beyond the
+worst set-up (ss) and its hold end 24.2 ps beyond the worst hold (ff), more than the 5 ps that the
+rows lm21_setup_window and lm21_hold_window ask at every corner.
+
+### The lane at the window's ends at ss and ff
+
+The late end costs the most at ss, where lm21 is slowest, and the early end at ff, where its hold
+is latest. Both ran on the 16 Gb/s transistor lane from the schematic, with the standard wire load,
+on commit 390d291, side by side (`make window` runs them first).
+
+| run | command | errors | bits | eye height (mA) | eye width (UI) | ck2_rise_delay_ps | d_shift_ps | d_after_rise_min_ps | d_before_rise_min_ps | d edges |
+|---|---|---|---|---|---|---|---|---|---|---|
+| late end, ss | `signoff sim bench/studies/window.toml window_late --corner ss` | 0 | 381 | 3.824 | 0.816 | 123.7 | +338.4 | 468.3 | 29.6 | 188 |
+| early end, ff | `signoff sim bench/studies/window.toml window_early --corner ff` | 0 | 381 | 4.760 | 0.832 | 69.1 | -163.8 | 19.5 | 479.0 | 189 |
+
+In the lane run the edges sat 0.4 ps (late end, ss) and 0.5 ps (early end, ff) beyond the window's
+ends, so both runs test slightly outside it. The eye and the errors equal those of the lane bench
+with d at ck2's falls on the same commit (`signoff sim signoff/gilda.toml lane --corner ss` and
+`--corner ff`, schematic): 0 errors in 381 bits, 3.824 mA and 0.816 UI at ss, 4.760 mA and
+0.832 UI at ff, with the same trained codes (rise, fall, td, pcal, ncal 11, 15, 16, 40, 38 at ss
+and 10, 15, 31, 14, 15 at ff). The whole bench took 902 CPU s at ss and 978 s at ff, of which the
+short run took 69 and 78 s. A transistor run of 381 bits proves no
+low error rate, and the margin of the window over lm21's aperture is the stronger evidence.
