@@ -106,8 +106,9 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        spare. The flow constrains the outputs to it at both corners.
      - Bench lm21 measures the set-up and hold at every corner (rows lm21_setup_window and
        lm21_hold_window), and the 16 Gb/s lane gave 0 errors in 381 bits with d at the late end at
-       ss and at the early end at ff (commit 390d291, schematic). Open item ``serialiser_timing``
-       stays until the routed logic meets the window.
+       ss and at the early end at ff (commit 390d291, schematic). The routed logic meets the window
+       with 257.0 / 154.5 ps to spare at slow and 367.8 / 66.6 ps at fast (set-up / hold side, flow
+       bench, commit 05b819a).
    * - S2
      - The wake budget counts no pclk latency. At a 100 MHz pclk a request waits up to two pclk
        periods (10 word clocks), so 24 becomes 34 word clocks against 32.
@@ -414,4 +415,18 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        and 16.4 ps at fast with removal at 71.0 and 30.7 ps and recovery at 242.1 and 385.0 ps timed,
        rows flow_setup, flow_hold, flow_drc and flow_electrical met. The planted fault
        ``tests/faults/wclk_reset_from_ckw.patch`` misses removal by 118.8 ps and fails flow_hold.
+   * - R28
+     - The flow constrained d[7:0] to be stable from 30 ps before to 20 ps after each rise of ck2,
+       from lm21's set-up of 16 to 26 ps in the plan, which no bench measured, and the window's ends
+       ran on the lane at tt only.
+     - major
+     - Bench lm21 bisects d against ck2 at the cell's pins for both latches and both data edges, with
+       q read where mux41's retimers take it, and rows lm21_setup_window and lm21_hold_window hold
+       the measured figures 5 ps inside the window. The measured set-up is at most 16.3 ps (ss) and
+       the hold at most -4.2 ps (ff), so the window stays at 30 and 20 ps.
+     - ``signoff sim signoff/gilda.toml lm21`` at tt, ss and ff (schematic, commit 390d291): set-up
+       11.0, 16.3 and 8.2 ps, hold -6.4, -9.7 and -4.2 ps. The lane with d at the window's late end
+       at ss and its early end at ff (``make window``, commit 390d291): 0 errors in 381 bits each, eye
+       3.82 and 4.76 mA. The routed logic meets the window at slow and fast (flow bench, commit
+       05b819a).
 

@@ -24,7 +24,7 @@ Times are in ps and loads in fF, and every check carries a 5 % derate (early 0.9
 | ckw | 500 ps | the serialiser's clock, 2 GHz from div2 |
 | wclk | ckw divided by four, inverted, on the QN pin of ckw_phase bit 1 | wclk is made inside the logic, so its paths to ckw are timed as synchronous paths |
 | pclk | 5000 ps, asynchronous to ckw and wclk | only its synchronisers cross |
-| d[7:0] | stable from 30 ps before to 20 ps after each ckw rise | lm21's set-up and hold at ck2's rise, which leaves div2 level with ckw |
+| d[7:0] | stable from 30 ps before to 20 ps after each ckw rise | ck2 leaves div2 level with ckw, and lm21 needs at most 16.3 ps of set-up (ss) and -4.2 ps of hold (ff) at ck2's rise (bench lm21, [The window of d](half_rate.md#the-window-of-d)) |
 | word, txidle, word_taken, lane pins | 400 ps of the 2000 ps word clock outside the block | |
 | APB and calibration pins | 1000 ps of the pclk period outside the block | |
 | por_n | false path | retimed on ckw and on wclk before use |
