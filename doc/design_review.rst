@@ -326,7 +326,7 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
      - Each side is also measured in the lane's own steady high and steady low (47 units drive the
        state, 15 the other way, the pad current of the junction's loop), and zout_error_pct is the
        worst of both. The bench measures one code either side of the found codes and prints
-       best_code_samples. The replica's operating point is not the cause: a pull-up's chord at VDD/2
+       best_code_samples (since R30 three counts under their own names). The replica's operating point is not the cause: a pull-up's chord at VDD/2
        and its slope at VDD/4 reach 50 ohm 0.18 code apart at ss, and a balance point at the lane's
        own drop would move the found code half a code further from the lane's best. The lane's
        states sit 1.5 to 4.1 % above the all-units figure because a leg's slope resistance rises
@@ -429,4 +429,18 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        at ss and its early end at ff (``make window``, commit 390d291): 0 errors in 381 bits each, eye
        3.82 and 4.76 mA. The routed logic meets the window at slow and fast (flow bench, commit
        05b819a).
+   * - R30
+     - From the zcal bench's own sweep files of the clean-clone CI of 382ce28, the found codes are the
+       best in the lane's own steady states alone in 10 of 30 samples at tt, 0 of 31 at ss and 3 of 30
+       at ff, and in the all-units figure alone in 1, 4 and 12. The README's 28 / 2 / 12 samples on
+       the codes with the smallest error took the worst of both figures, which it did not say.
+     - major
+     - The bench prints the three counts under their own names (best_lane_states_samples,
+       best_all_units_samples, best_worst_of_both_samples), with the codes above and below each best,
+       and the README and the calibration notes say which count each figure is. The balance point
+       stays an open aim (``zout_lane_states``) while row zout is met.
+     - ``tests/test_zcal.py`` counts four typed samples (1, 2 and 3 on the three counts), and
+       ``bench/zcal.py --recount`` recounts a run's samples.csv. ``python3 bench/zcal.py --corner tt
+       --samples 2`` (schematic) printed 2, 0 and 2 and the recount gave the same. The three counts at
+       every corner come from the clean-clone CI of the sign-off.
 

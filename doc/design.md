@@ -214,7 +214,8 @@ zcal bench does move, because its comparator decides in a transient. At tt and 0
 signoff/gilda.toml zcal --corner tt -D wire=doubled`, commit 088e38c, schematic, 3082 CPU s) the
 worst impedance error is 3.16 % against 2.80 % at 0.15 fF, the two input orders sit at most 1 code
 apart against 2, the offset left is 0.35 codes against 0.31, and 27 of 30 samples land on the best
-codes against 28. It printed wire_load_ff = 0.3.
+codes against 28, judged on the worse of the all-units and the lane-state figures (the count now
+printed as best_worst_of_both_samples). It printed wire_load_ff = 0.3.
 
 ## Lane bench
 
