@@ -110,42 +110,55 @@ def own_header(corner, folder, wire=None):
 # about 27 ps in the behavioural line) and the codes nearest 50 ohm at tt.
 BEHAVIOURAL_CODES = {"rise": 15, "fall": 15, "td": 12, "pcal": 25, "ncal": 25}
 CODE_NAMES = ("rise", "fall", "td", "pcal", "ncal")
+BANK_CODES = ("rise", "fall", "td")
 
 
 def given_codes(args):
     return {key: getattr(args, key) for key in CODE_NAMES if getattr(args, key) is not None}
 
 
-def trained_codes(corner_name, folder):
-    """Fits at this corner, then zcal and the eye search of the real logic on the model."""
+def trained_codes(corner_name, folder, bank8=False):
+    """Fits at this corner, then zcal and the eye search of the real logic on the model, for BANK16
+    and with bank8 for BANK8 in the half-rate mode too."""
     from bench import model
 
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        trained = model.train_at_corner(folder, corner_name)
+        trained = model.train_at_corner(folder, corner_name, bank8=bank8)
     except model.BenchFailed as failure:
         raise SystemExit(f"lane: training on the model failed: {failure}") from None
     return trained
 
 
-def model_eye(trained, chosen, stream, compared):
-    """The model on the same bits with the same codes, measured as the transistor lane is."""
+def model_eye(trained, chosen, stream, compared, rate=16):
+    """The model on the same bits with the same codes, measured as the transistor lane is.
+
+    At 8 Gb/s the logic runs in its half-rate mode with the codes in BANK8, and the eye is taken
+    on every second bit of d at 125 ps a bit.
+    """
     from bench import model
 
+    share = 16 // rate
     try:
         run = model.model_wave(trained["params"].parent, trained["params"], chosen, bits=len(stream),
-                               binary=trained["binary"], name="compare")
+                               binary=trained["binary"], name="compare", rate=rate)
     except model.BenchFailed as failure:
         raise SystemExit(f"lane: model run failed: {failure}") from None
+    line = run["bits"]
+    if len(line) < len(stream):
+        raise SystemExit(f"lane: the model run sent {len(line)} bits, the lane {len(stream)}")
+    if share == 2 and line[0:len(line) - 1:2] != line[1::2]:
+        raise SystemExit("lane: the logic's bits on the model are not sent twice at 8 Gb/s")
+
     # The logic's generator has run since bring-up, so its bits are PRBS7 from another point of the
-    # period. Three whole periods are compared, which holds the same patterns as the transistor lane.
-    bits = run["bits"]
-    if len(bits) < len(stream) or not any(bits) or any(bits[n + 7] != bits[n] ^ bits[n + 1]
-                                                      for n in range(len(bits) - 7)):
+    # period. Whole periods are compared, which holds the same patterns as the transistor lane.
+    bits = line[::share]
+    if not any(bits) or any(bits[n + 7] != bits[n] ^ bits[n + 1] for n in range(len(bits) - 7)):
         raise SystemExit("lane: the logic's bits on the model are not PRBS7")
-    start = run["start"] + SETTLE_BITS * UNIT_INTERVAL
-    result = eye(run["time"], run["opt_ma"], bits[SETTLE_BITS:SETTLE_BITS + compared], UNIT_INTERVAL, start,
-                 max_latency_bits=model.MAX_LATENCY_BITS)
+    unit_interval, settle = UNIT_INTERVAL * share, SETTLE_BITS // share
+    start = run["start"] + settle * unit_interval
+    result = eye(run["time"], run["opt_ma"], bits[settle:settle + compared], unit_interval, start,
+                 max_latency_bits=model.MAX_LATENCY_BITS // share)
     return result, run["cpu_s"]
 
 
@@ -551,11 +564,18 @@ def main():
         chosen = given_codes(args)
     else:
         # Codes given on the command line (design sweeps) replace trained ones; signoff gives none.
-        trained = trained_codes(corner["name"], folder / "model")
+        # At 8 Gb/s both banks are trained and the lane runs on BANK8.
+        half = args.rate == 8
+        trained = trained_codes(corner["name"], folder / "model", bank8=half)
         params = trained["params"]
-        chosen = {key: trained[key] for key in CODE_NAMES} | given_codes(args)
+        suffix = "_8g" if half else ""
+        chosen = {key: trained[key + suffix] for key in BANK_CODES} | {key: trained[key] for key in ("pcal", "ncal")}
+        chosen |= given_codes(args)
         report = {"model_train_eye_ma": trained["eye_height_ma"], "fit_cpu_s": trained["fit_cpu_s"],
                   "train_cpu_s": trained["build_cpu_s"] + trained["cpu_s"]}
+        if half:
+            report |= {"model_train_eye_8g_ma": trained["eye_height_8g_ma"],
+                       **{key: trained[key] for key in BANK_CODES}}
     # Bits at the line rate. Settling, latency and ripple windows keep their length in time.
     share = 16 // args.rate
     unit_interval = UNIT_INTERVAL * share
@@ -654,18 +674,18 @@ def main():
         "cpu_s": cpu,
         "wire_load_ff": wire_ff,
     }
-    figures |= chosen
-    if args.rate != 16:
+    # At 8 Gb/s the lane's codes are BANK8's, and the trained BANK16 codes follow in the report
+    if args.rate == 16:
+        figures |= chosen
+    else:
+        figures |= {f"{key}_8g": chosen[key] for key in BANK_CODES} | {key: chosen[key] for key in ("pcal", "ncal")}
         figures["rate_gbps"] = args.rate
     figures |= placed_figures
-    # The model's waveform run sends at 16 Gb/s only, so the 8 Gb/s lane has no model eye beside it
-    if trained is not None and args.rate == 16:
-        modelled, model_cpu = model_eye(trained, chosen, stream, compared)
+    if trained is not None:
+        modelled, model_cpu = model_eye(trained, chosen, stream, compared, args.rate)
         figures |= {"model_eye_height_ma": modelled["height"], "model_eye_width_ui": modelled["width_ui"],
                     "model_eye_error_pct": abs(modelled["height"] - result["height"]) / result["height"] * 100}
         figures |= report | {"model_cpu_s": model_cpu}
-    elif trained is not None:
-        figures |= report
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -47,7 +47,7 @@ HELD_SETTLE_WORDS = 40
 IDLE_LIMIT_WORDS = 32
 IDLE_BENCH = "tb/model_idle.sv"
 IDLE_COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
-IDLE_CODES = ["+rise=15", "+fall=15", "+td=9"]
+IDLE_CODES = ["+rise=15", "+fall=15", "+td=9", "+rise8=15", "+fall8=15", "+td8=9"]
 
 # Each case is one simulation, since the model reads its plusargs at time 0
 CASES = {

@@ -27,8 +27,10 @@ IDLE_RETURN = ["idle_words_16g", "idle_words_8g", "bring_up"]
 IDLE_COUNTS = IDLE_RETURN + ["codes_kept", "host_words_16g", "host_words_8g", "clean_words_16g", "clean_words_8g"]
 IDLE_RIPPLES = ["traffic_ripple_mv", "wake_ripple_mv"]
 
-# The bank that gilda_ctrl holds out of reset, for an idle run after a training that never got traffic
-RESET_BANK = {"rise": 15, "fall": 15, "td": 9}
+# The bank that gilda_ctrl holds out of reset at both rates, for an idle run after a training that
+# never got traffic
+RESET_BANK = {"rise": 15, "fall": 15, "td": 9, "rise_8g": 15, "fall_8g": 15, "td_8g": 9}
+BANK8_CODES = ("rise_8g", "fall_8g", "td_8g")
 COMMON = ["tb/model_harness.sv", "tb/model_common.sv"]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 FAILURE = re.compile(r"%(Fatal|Error)\b.*$", re.M)
@@ -169,27 +171,34 @@ def fitted_wire_ff(params):
     return farads * 1e15
 
 
-def train(folder, params, binary=None, seed=1):
+def train(folder, params, binary=None, seed=1, bank8=False):
     """Calibrate and train the emphasis codes on the noise-free model with the real logic.
 
     Returns the codes (rise, fall, td, pcal, ncal, trim), the best eye height (mA) with its
-    latency and phase, the evaluation count, the trace file and the CPU seconds.
+    latency and phase, the evaluation count, the trace file and the CPU seconds. With bank8 the
+    logic then switches to 8 Gb/s and the same search trains BANK8, and the result also holds
+    rise_8g, fall_8g, td_8g, eye_height_8g_ma, latency_8g_ui, phase_8g_ps (in 125 ps bits),
+    evaluations_8g and trace_8g.
     """
     binary = binary or build(folder, ("train",))[0]["train"]
-    trace = folder / "training.txt"
+    trace, trace_8g = folder / "training.txt", folder / "training_8g.txt"
     command = [binary, f"+params={params}", "+noise=0", f"+seed={seed}", f"+trace={trace}"]
+    if bank8:
+        command += ["+bank8", f"+trace_8g={trace_8g}"]
     (cpu, text), = run_together([(command, folder, folder / "train.log", "model_train")])
     if dict(FIGURE.findall(text)).get("bring_up") == "0":
         raise NoTraffic(f"model_train: the lane got no traffic after bring-up; see {folder / 'train.log'}")
-    names = ["rise", "fall", "td", "pcal", "ncal", "trim", "eye_height_ma", "latency_ui", "phase_ps", "evaluations"]
-    values = figures(text, names, "model_train")
-    result = {name: int(values[name]) for name in ("rise", "fall", "td", "pcal", "ncal", "trim", "evaluations")}
-    result |= {"eye_height_ma": values["eye_height_ma"], "latency_ui": int(values["latency_ui"]),
-               "phase_ps": values["phase_ps"], "trace": trace, "cpu_s": cpu}
+    codes = ["rise", "fall", "td", "pcal", "ncal", "trim", "evaluations", "latency_ui"]
+    if bank8:
+        codes += ["rise_8g", "fall_8g", "td_8g", "evaluations_8g", "latency_8g_ui"]
+    heights = ["eye_height_ma", "phase_ps"] + (["eye_height_8g_ma", "phase_8g_ps"] if bank8 else [])
+    values = figures(text, codes + heights, "model_train")
+    result = {name: int(values[name]) for name in codes} | {name: values[name] for name in heights}
+    result |= {"trace": trace, "cpu_s": cpu} | ({"trace_8g": trace_8g} if bank8 else {})
     return result
 
 
-def train_at_corner(folder, corner, params=None):
+def train_at_corner(folder, corner, params=None, bank8=False):
     """Fits (unless a parameter file is given), builds model_train and trains, for the lane bench.
 
     Returns what train() does, plus params, binary, fit_cpu_s (0 with a given file) and build_cpu_s,
@@ -199,18 +208,22 @@ def train_at_corner(folder, corner, params=None):
     if params is None:
         params, fit_cpu = fits(folder, corner)
     binaries, build_cpu = build(folder, ("train",))
-    trained = train(folder, params, binaries["train"])
+    trained = train(folder, params, binaries["train"], bank8=bank8)
     return trained | {"params": params, "binary": binaries["train"], "fit_cpu_s": fit_cpu, "build_cpu_s": build_cpu}
 
 
-def wave_command(folder, params, binary, codes, bits, noise, seed, name):
+def wave_command(folder, params, binary, codes, bits, noise, seed, name, rate=16):
+    """The waveform run at the given rate. At 8 Gb/s the logic runs in its half-rate mode and the
+    codes go to BANK8, and bits counts the line bits on d, every bit sent twice."""
     for key in ("rise", "fall", "td", "pcal", "ncal"):
         if key not in codes:
             raise BenchFailed(f"model wave: no {key} code given")
+    if rate not in (16, 8):
+        raise BenchFailed(f"model wave: no rate of {rate} Gb/s")
     wave, sent = folder / f"{name}.wave", folder / f"{name}.sent"
     command = [binary, f"+params={params}", f"+noise={1 if noise else 0}", f"+seed={seed}",
                f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}",
-               f"+pcal={codes['pcal']}", f"+ncal={codes['ncal']}",
+               f"+pcal={codes['pcal']}", f"+ncal={codes['ncal']}", f"+rate={rate}",
                f"+wave_bits={bits}", f"+opt_wave={wave}", f"+sent={sent}"]
     return command, wave, sent
 
@@ -226,22 +239,25 @@ def read_wave(wave, sent):
             "start": float(fields[1])}
 
 
-def model_wave(folder, params, codes, bits=WAVE_BITS, noise=False, seed=1, binary=None, name="model"):
+def model_wave(folder, params, codes, bits=WAVE_BITS, noise=False, seed=1, binary=None, name="model", rate=16):
     """Run the model with given codes and the logic's PRBS7 over `bits` bits.
 
     codes holds rise, fall, td, pcal and ncal. pcal and ncal are loaded through CALOVR, and the
     calibration does not run. Returns time (s), opt_ma (mA), the bits the logic sent, start (s,
-    the ckw edge that launched the first of them) and the CPU seconds.
+    the ckw edge that launched the first of them) and the CPU seconds. At 8 Gb/s the bits are
+    those on d, each sent twice.
     """
     binary = binary or build(folder, ("train",))[0]["train"]
-    command, wave, sent = wave_command(folder, params, binary, codes, bits, noise, seed, name)
+    command, wave, sent = wave_command(folder, params, binary, codes, bits, noise, seed, name, rate)
     (cpu, _), = run_together([(command, folder, folder / f"{name}.log", "model_train (waveform)")])
     return read_wave(wave, sent) | {"cpu_s": cpu}
 
 
 def idle_command(folder, params, binary, codes, seed):
+    """Both banks go in: BANK16 from rise, fall and td and BANK8 from rise_8g, fall_8g and td_8g."""
     return [binary, f"+params={params}", f"+seed={seed}",
-            f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}"]
+            f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}",
+            f"+rise8={codes['rise_8g']}", f"+fall8={codes['fall_8g']}", f"+td8={codes['td_8g']}"]
 
 
 def no_traffic(folder, params, binary, seed, report, failure):
@@ -284,17 +300,18 @@ def main():
         # training
         binaries, report["build_cpu_s"] = build(folder, ("train",) if args.train_only else tuple(BENCHES))
         try:
-            trained = train(folder, params, binaries["train"])
+            trained = train(folder, params, binaries["train"], bank8=True)
         except NoTraffic as failure:
             if args.train_only:
                 raise
             no_traffic(folder, params, binaries["idle"], args.seed, report, failure)
             return
         report["train_cpu_s"] = trained["cpu_s"]
-        codes = {key: trained[key] for key in ("rise", "fall", "td", "pcal", "ncal")}
+        codes = {key: trained[key] for key in ("rise", "fall", "td", "pcal", "ncal") + BANK8_CODES}
         try:
             from bench.plot_training import plot_training
             plot_training(trained["trace"], folder / "training.png", args.corner)
+            plot_training(trained["trace_8g"], folder / "training_8g.png", args.corner, rate=8)
         except (ImportError, ValueError) as problem:
             raise BenchFailed(f"training plot: {problem}") from None
 
@@ -326,7 +343,8 @@ def main():
         printed["ber_centre"] = statistical["ber_centre"]
     printed |= codes
     printed |= {"trim": trained["trim"], "model_eye_height_ma": trained["eye_height_ma"],
-                "evaluations": trained["evaluations"]}
+                "evaluations": trained["evaluations"], "model_eye_height_8g_ma": trained["eye_height_8g_ma"],
+                "evaluations_8g": trained["evaluations_8g"]}
     printed |= report
     for name, value in printed.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

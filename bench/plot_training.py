@@ -28,7 +28,7 @@ def read_trace(path):
     return rows
 
 
-def plot_training(trace, png, corner):
+def plot_training(trace, png, corner, rate=16):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -46,7 +46,7 @@ def plot_training(trace, png, corner):
                ha="right", va="bottom", fontsize=8, color="tab:red",
                bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
     upper.set_ylabel("eye height (mA)")
-    upper.set_title(f"Emphasis training on the model, 16 Gb/s PRBS7, corner {corner}")
+    upper.set_title(f"Emphasis training on the model, {rate} Gb/s PRBS7, corner {corner}")
     upper.grid(alpha=0.3)
 
     lower.step(steps, [row[0] for row in rows], where="mid", label="rise", color="tab:orange")

@@ -296,10 +296,10 @@ module model_idle;
     host_state = 31'h5A5A_1234;
     if (!($value$plusargs("rise=%d", rise_code) && $value$plusargs("fall=%d", fall_code)
           && $value$plusargs("td=%d", td_code)))
-      $fatal(1, "idle: give the trained codes as +rise= +fall= +td=");
-    if (!$value$plusargs("rise8=%d", rise8)) rise8 = rise_code;
-    if (!$value$plusargs("fall8=%d", fall8)) fall8 = fall_code;
-    if (!$value$plusargs("td8=%d", td8)) td8 = td_code;
+      $fatal(1, "idle: give the trained BANK16 codes as +rise= +fall= +td=");
+    if (!($value$plusargs("rise8=%d", rise8) && $value$plusargs("fall8=%d", fall8)
+          && $value$plusargs("td8=%d", td8)))
+      $fatal(1, "idle: give the trained BANK8 codes as +rise8= +fall8= +td8=");
     if (!$value$plusargs("far_rise=%d", far_rise)) far_rise = 15;
     if (!$value$plusargs("far_fall=%d", far_fall)) far_fall = 0;
     void'($value$plusargs("idle_length=%d", idle_length));

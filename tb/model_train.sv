@@ -1,13 +1,16 @@
 `timescale 1ps/100fs
 // Emphasis training on the model: bring-up with calibration, then an eye search over td, rise and fall
+// for BANK16 and, after a switch to the half-rate mode, the same search for BANK8
 
 module model_train;
   localparam logic [7:0] CTRL = 8'h00;
   localparam logic [7:0] BANK16 = 8'h04;
+  localparam logic [7:0] BANK8 = 8'h08;
   localparam logic [7:0] CAL = 8'h0C;
   localparam logic [7:0] CALOVR = 8'h10;
   localparam logic [7:0] STATUS = 8'h14;
   localparam logic [31:0] START = 32'h1;
+  localparam logic [31:0] RATE8 = 32'h2;
   localparam logic [31:0] PRBS_ENABLE = 32'h4;
   localparam logic [31:0] OVERRIDE = 32'h10;
   localparam int PRBS7_PERIOD = 127;
@@ -42,8 +45,11 @@ module model_train;
   int    settle_cycles = 16;
   int    record_cycles;
   int    ready_timeout_us = 50;
-  string trace_name = "training.txt";
   int    trace;
+
+  // bank in use: its register and the line bits a bit takes (2 at 8 Gb/s, every bit sent twice)
+  logic [7:0] bank_address = BANK16;
+  int         stride = 1;
 
   // search state
   real eye_of [int];
@@ -51,7 +57,7 @@ module model_train;
   int  best_fall = 8;
   int  best_td = 16;
   real best_height = -1.0e9;
-  int  best_latency, best_phase;
+  int  best_latency, best_phase, best_parity;
   int  evaluations = 0;
 
   function automatic logic [31:0] bank_word(input int rise_code, input int fall_code, input int td_code);
@@ -75,15 +81,32 @@ module model_train;
     $display("train: ready after %.2f us", ($realtime - began) / 1.0e6);
   endtask
 
-  // Write a bank and wait until the codes reach the lane's pins
+  // Switch to the half-rate mode and wait for traffic at 8 Gb/s
+  task automatic enter_half_rate(input logic [31:0] control);
+    logic [31:0] status;
+    realtime began = $realtime;
+    host.write(CTRL, control | RATE8);
+    forever begin
+      host.read(STATUS, status);
+      if ((status & 32'h81) == 32'h81) break;
+      if (status[2] || status[3] || status[4] || $realtime - began > ready_timeout_us * 1.0e6)
+        $fatal(1, "train: no traffic at 8 Gb/s after the rate switch, STATUS = 0x%08h", status);
+      #200000;
+    end
+    bank_address = BANK8;
+    stride = 2;
+    $display("train: traffic at 8 Gb/s after %.2f us", ($realtime - began) / 1.0e6);
+  endtask
+
+  // Write the bank in use and wait until the codes reach the lane's pins
   task automatic apply(input int rise_code, input int fall_code, input int td_code);
-    host.write(BANK16, bank_word(rise_code, fall_code, td_code));
+    host.write(bank_address, bank_word(rise_code, fall_code, td_code));
     for (int cycle = 0; cycle < 64; cycle++) begin
       @(posedge wclk);
       if (rise == 4'(rise_code) && fall == 4'(fall_code) && td == 5'(td_code)) return;
     end
-    $fatal(1, "train: BANK16 = %0d %0d %0d did not reach the lane (rise %0d fall %0d td %0d)",
-           rise_code, fall_code, td_code, rise, fall, td);
+    $fatal(1, "train: bank 0x%02h = %0d %0d %0d did not reach the lane (rise %0d fall %0d td %0d)",
+           bank_address, rise_code, fall_code, td_code, rise, fall, td);
   endtask
 
   task automatic evaluate(input int rise_code, input int fall_code, input int td_code);
@@ -95,7 +118,7 @@ module model_train;
     apply(rise_code, fall_code, td_code);
     repeat (settle_cycles) @(posedge ckw);
     probe.record(record_cycles);
-    probe.find_eye(1, 0, probe.bits);
+    probe.find_eye(stride, 0, probe.bits);
 
     eye_of[key] = probe.height;
     evaluations++;
@@ -107,6 +130,7 @@ module model_train;
       best_td = td_code;
       best_latency = probe.latency;
       best_phase = probe.phase;
+      best_parity = probe.parity;
     end
   endtask
 
@@ -129,12 +153,18 @@ module model_train;
     for (int code = low; code <= high; code += step) evaluate(rise_code, code, td_code);
   endtask
 
-  task automatic search();
+  // Both banks start from the same point, so the 8 Gb/s search owes nothing to the 16 Gb/s codes
+  task automatic search(input string trace_name);
     int periods = 2;
     void'($value$plusargs("periods=%d", periods));
     void'($value$plusargs("settle=%d", settle_cycles));
-    record_cycles = (periods * PRBS7_PERIOD + 7) / 8;
-    if (!$value$plusargs("trace=%s", trace_name)) trace_name = "training.txt";
+    record_cycles = (stride * periods * PRBS7_PERIOD + 7) / 8;
+    eye_of.delete();
+    best_rise = 8;
+    best_fall = 8;
+    best_td = 16;
+    best_height = -1.0e9;
+    evaluations = 0;
     trace = $fopen(trace_name, "w");
     if (trace == 0) $fatal(1, "train: cannot write %s", trace_name);
     $fdisplay(trace, "# written by tb/model_train.sv: rise fall td eye_height_ma, one row per evaluation");
@@ -201,22 +231,42 @@ module model_train;
   endtask
 
   // Codes read back through APB; under CALOVR the lane's own pcal and ncal pins are shown
-  task automatic report(input logic overridden);
-    logic [31:0] bank, cal;
-    host.read(BANK16, bank);
+  task automatic report_bank(input logic [7:0] address);
+    logic [31:0] bank;
+    string suffix = address == BANK8 ? "_8g" : "";
+    host.read(address, bank);
+    $display("rise%s = %0d", suffix, bank[3:0]);
+    $display("fall%s = %0d", suffix, bank[7:4]);
+    $display("td%s = %0d", suffix, bank[12:8]);
+  endtask
+
+  task automatic report_cal(input logic overridden);
+    logic [31:0] cal;
     host.read(CAL, cal);
-    $display("rise = %0d", bank[3:0]);
-    $display("fall = %0d", bank[7:4]);
-    $display("td = %0d", bank[12:8]);
     $display("pcal = %0d", overridden ? pcal : cal[5:0]);
     $display("ncal = %0d", overridden ? ncal : cal[13:8]);
     if (!overridden) $display("trim = %0d", cal[21:16]);
   endtask
 
+  // The best eye of the bank just searched. At 8 Gb/s the sampling point is given in 125 ps bits
+  // from the start of a doubled pair.
+  task automatic report_search();
+    string suffix = stride == 2 ? "_8g" : "";
+    real offset = (best_parity + best_latency) * 62.5 + best_phase * 62.5 / PHASES;
+    real unit_interval = 62.5 * stride;
+    int latency = int'($floor(offset / unit_interval));
+    $display("evaluations%s = %0d", suffix, evaluations);
+    $display("eye_height%s_ma = %.4f", suffix, best_height);
+    $display("latency%s_ui = %0d", suffix, latency);
+    $display("phase%s_ps = %.2f", suffix, offset - latency * unit_interval);
+  endtask
+
   initial begin
     int rise_code, fall_code, td_code, pcal_code, ncal_code;
-    logic given, overridden;
+    int rate = 16;
+    logic given, overridden, both;
     logic [31:0] control;
+    string trace_name, trace_8g_name;
 
     word = 0;
     txidle = 0;
@@ -224,6 +274,11 @@ module model_train;
     void'($value$plusargs("ready_timeout_us=%d", ready_timeout_us));
     given = $value$plusargs("rise=%d", rise_code) & $value$plusargs("fall=%d", fall_code)
             & $value$plusargs("td=%d", td_code);
+    void'($value$plusargs("rate=%d", rate));
+    if (rate != 16 && rate != 8) $fatal(1, "train: +rate=%0d, give 16 or 8", rate);
+    both = $test$plusargs("bank8");
+    if (!$value$plusargs("trace=%s", trace_name)) trace_name = "training.txt";
+    if (!$value$plusargs("trace_8g=%s", trace_8g_name)) trace_8g_name = "training_8g.txt";
 
     // reset and bring-up with PRBS7
     #10000;
@@ -240,17 +295,27 @@ module model_train;
     host.write(CTRL, control);
     wait_ready();
 
+    // Given codes go to the bank of the rate asked for, and the waveform is taken at that rate
     if (given) begin
+      if (rate == 8) enter_half_rate(control);
       waveform(rise_code, fall_code, td_code);
-      report(overridden);
-    end else begin
-      search();
+      report_bank(bank_address);
+      report_cal(overridden);
+      $finish;
+    end
+
+    // BANK16, then with +bank8 BANK8 in the half-rate mode, each left at its best codes
+    search(trace_name);
+    apply(best_rise, best_fall, best_td);
+    report_bank(BANK16);
+    report_cal(0);
+    report_search();
+    if (both) begin
+      enter_half_rate(control);
+      search(trace_8g_name);
       apply(best_rise, best_fall, best_td);
-      report(0);
-      $display("evaluations = %0d", evaluations);
-      $display("eye_height_ma = %.4f", best_height);
-      $display("latency_ui = %0d", best_latency);
-      $display("phase_ps = %.2f", best_phase * 62.5 / PHASES);
+      report_bank(BANK8);
+      report_search();
     end
     $finish;
   end
