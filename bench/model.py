@@ -255,6 +255,9 @@ def model_wave(folder, params, codes, bits=WAVE_BITS, noise=False, seed=1, binar
 
 def idle_command(folder, params, binary, codes, seed):
     """Both banks go in: BANK16 from rise, fall and td and BANK8 from rise_8g, fall_8g and td_8g."""
+    missing = [key for key in ("rise", "fall", "td") + BANK8_CODES if key not in codes]
+    if missing:
+        raise BenchFailed(f"model idle: no {', '.join(missing)} code given")
     return [binary, f"+params={params}", f"+seed={seed}",
             f"+rise={codes['rise']}", f"+fall={codes['fall']}", f"+td={codes['td']}",
             f"+rise8={codes['rise_8g']}", f"+fall8={codes['fall_8g']}", f"+td8={codes['td_8g']}"]

@@ -1,9 +1,10 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bench.model import BenchFailed, figures, idle_figures, read_wave
+from bench.model import BenchFailed, figures, idle_command, idle_figures, read_wave
 from bench.plot_training import read_trace
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -188,3 +189,56 @@ def test_supply_follows_decap(supply_bench, tmp_path):
         swings.append(max(ring) - min(ring))
         assert sum(settled) / len(settled) == pytest.approx(0.7 - 0.2 * 4e-3, abs=1.5e-3)
     assert swings[1] > 2.0 * swings[0]
+
+
+def test_idle_loads_both_banks(tmp_path):
+    codes = {"rise": 11, "fall": 15, "td": 24, "rise_8g": 3, "fall_8g": 8, "td_8g": 22}
+    command = idle_command(tmp_path, "params.txt", "model_idle", codes, 1)
+    assert command[-6:] == ["+rise=11", "+fall=15", "+td=24", "+rise8=3", "+fall8=8", "+td8=22"]
+
+
+def test_idle_needs_bank8(tmp_path):
+    with pytest.raises(BenchFailed, match="td_8g"):
+        idle_command(tmp_path, "params.txt", "model_idle", {"rise": 11, "fall": 15, "td": 24, "rise_8g": 3,
+                                                              "fall_8g": 8}, 1)
+
+
+# The model's 8 Gb/s waveform, stood in for by a square wave of doubled PRBS7 bits at 62.5 ps a line bit
+def doubled_run(bits, swap=None):
+    from meas.prbs import lane_bits
+
+    line = lane_bits(bits, 8)
+    if swap is not None:
+        line[swap], line[swap + 1] = 1 - line[swap], line[swap + 1]
+    step = 0.5e-12
+    start = 1.0e-9
+    time = np.arange(0.0, start + (len(line) + 80) * 62.5e-12, step)
+    index = np.clip(((time - start) / 62.5e-12).astype(int) - 3, 0, len(line) - 1)
+    return {"time": time, "opt_ma": 2.0 + 4.0 * np.array(line)[index], "bits": line, "start": start,
+            "cpu_s": 0.0}
+
+
+def test_model_eye_at_half_rate(monkeypatch):
+    from bench import lane, model
+    from meas import prbs7
+    from meas.prbs import lane_bits
+
+    compared = 254
+    sent = prbs7(24 + compared + 12 + 4)
+    monkeypatch.setattr(model, "model_wave", lambda *args, **kwargs: doubled_run(prbs7(len(sent) + 5, seed=0x15)))
+    trained = {"params": Path("params.txt"), "binary": None}
+    result, _ = lane.model_eye(trained, {}, lane_bits(sent, 8), compared, rate=8)
+    assert result["bits"] == compared
+    assert result["errors"] == 0
+    assert result["height"] == pytest.approx(4.0)
+
+
+def test_model_eye_refuses_undoubled_bits(monkeypatch):
+    from bench import lane, model
+    from meas import prbs7
+    from meas.prbs import lane_bits
+
+    sent = prbs7(300)
+    monkeypatch.setattr(model, "model_wave", lambda *args, **kwargs: doubled_run(prbs7(310), swap=40))
+    with pytest.raises(SystemExit, match="not sent twice"):
+        lane.model_eye({"params": Path("params.txt"), "binary": None}, {}, lane_bits(sent, 8), 254, rate=8)
