@@ -68,10 +68,11 @@ crossed:
 params:
 	$(PYTHON) bench/fits.py --corner tt --folder build/fits/tt --out model/params_tt.txt
 
-# training trace at tt on the committed parameters
+# training traces of both banks at tt on the committed parameters
 training:
 	$(PYTHON) bench/model.py --corner tt --params model/params_tt.txt --train-only --folder build/training/tt
 	cp build/training/tt/training.png plots/training_tt.png
+	cp build/training/tt/training_8g.png plots/training_8g_tt.png
 
 # behavioural lane at tt
 behavioural:

@@ -359,6 +359,20 @@ four). `make training` draws the trace at tt from the committed parameters.
 
 ![training trace](../plots/training_tt.png)
 
+The 8 Gb/s bank is trained next in the same run. The bench leaves BANK16 at its best codes, sets
+the rate bit in CTRL and waits until STATUS shows traffic at 8 Gb/s, so the logic has drained,
+switched banks and woken through its own half-rate path, and gilda_ser32to8 sends every PRBS7 bit
+twice. The same search then starts again from the same point (rise 8, fall 8, td 16) and writes
+each candidate through BANK8. It records two PRBS7 periods of 8 Gb/s bits (508 bits on d) and
+judges the eye on one bit of each doubled pair, so the height is that of the 125 ps eye at its
+best sampling point. The model bench prints the 16 Gb/s bank as rise, fall and td and the 8 Gb/s
+bank as rise_8g, fall_8g and td_8g, with the best eye of each (model_eye_height_ma and
+model_eye_height_8g_ma). The 8 Gb/s eye on the model hardly moves with the codes, 4.49 to
+4.54 mA over the whole search at tt (`make training`, committed parameters, commit 1ddcdc3), so
+that search settles on a broad and flat optimum.
+
+![training trace at 8 Gb/s](../plots/training_8g_tt.png)
+
 The return from idle (`tb/model_idle.sv`) runs with the stated noise and with pclk at 25 MHz, the
 slowest APB clock. After bring-up at 16 Gb/s with host words, the sampling point is the eye centre
 on 384 bits of traffic. The host then raises txidle, waits 64 word clocks after STATUS shows idle,
@@ -373,7 +387,7 @@ the first host word is loaded 22.5 word clocks after txidle falls, so idle_words
 rates while clean_words is 7. A lane whose bring-up fails or times out never carries traffic, and
 the bench then prints the window's length, 96 word clocks, with bring_up = 0. The same runs at 8 Gb/s after a rate switch (one bit of each doubled pair is
 compared), and then with rise 15 and fall 0 in both banks at 8 and 16 Gb/s. The worst of each rate
-is printed. BANK8 holds the codes trained at 16 Gb/s. codes_kept is 1 when BANK16, BANK8 and CAL
+is printed. BANK16 and BANK8 hold the codes trained at their own rates. codes_kept is 1 when BANK16, BANK8 and CAL
 read the same before and after every idle.
 
 The eye width at 1e-12 (`meas/stateye.py`) takes the noise-free model waveform over 1016 bits.

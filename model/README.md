@@ -1,8 +1,12 @@
 # Real-number model of the lane
 
 The model is the Gilda lane and its bench world in real-number SystemVerilog, for Verilator 5
-(`--binary --timing`). It exists so that the logic can train the emphasis codes, calibrate and
-go through idle and wake in seconds, where the transistor lane costs about a CPU second a bit.
+(`--binary --timing`). It exists so that the logic can train the emphasis codes of both banks,
+calibrate and go through idle and wake in seconds, where the transistor lane costs about a CPU
+second a bit. The training bench (`tb/model_train.sv`) searches BANK16 at 16 Gb/s and then, with
+`+bank8`, switches the logic to its half-rate mode and runs the same search for BANK8 on the
+doubled bits. With given codes and `+rate=8` it writes them to BANK8 and records the waveform at
+8 Gb/s.
 Every number that depends on the circuits comes from the parameter file that `bench/fits.py`
 writes at a corner, and the far end uses the same constants as `bench/channel.sp` and
 `bench/supply.sp`.
