@@ -5,7 +5,11 @@ CONFIG := signoff/gilda.toml
 
 .PHONY: deps test unit signoff lane model logic reset flow params training behavioural fallscan optics blocks sweep crossed zcal doubled-wire half-rate window budget
 
+# The budget runs on the report that the sign-off has just written and fails on any missing figure.
+# Its tables go to the build folder, so a CI run leaves doc/budget.md as committed.
 test: deps unit signoff
+	$(PYTHON) budget/budget.py --report build/signoff/gilda/report.json \
+	  --run "sign-off run of $$(git rev-parse --short HEAD) (make test)" --out build/budget.md
 
 # tools and Python packages a fresh machine lacks
 deps:

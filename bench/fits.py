@@ -22,7 +22,7 @@ from meas import prbs7, read_wrdata  # noqa: E402
 
 TEMPLATES = ROOT / "bench/fits"
 LANE = ROOT / "lane/lane.sp"
-LEVELS = ["lane/drv.sp"]
+LEVELS = ["lane/drv.sp", "lane/lm84.sp"]
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 
 UNIT_INTERVAL = 62.5e-12
@@ -633,6 +633,68 @@ def fit_serialiser(context):
     return {"ser_delay": 0.5 * (rise + fall), "ser_dcd": fall - rise, "idd_serialiser": float(current)}, cpu
 
 
+# idle
+
+# por falls at 0.3 ns, and ck2 keeps its 500 ps period from 0.6 ns at tt. The mean is taken over four
+# whole ck2 periods from 1.5 ns, and the two halves of the window must agree, or the run had not settled.
+IDLE_RELEASE = 300e-12
+IDLE_WINDOW = (1.5e-9, 3.5e-9)
+IDLE_PERIOD = 500e-12
+IDLE_SETTLE_LIMIT = 0.02
+
+
+def mean_current(time, current, start, stop):
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return (np.interp(stop, time, cumulative) - np.interp(start, time, cumulative)) / (stop - start)
+
+
+def fit_idle(context):
+    """Mean supply current in idle of the lane's clock group (ckbuf, div2, and lm84 and mux41 gated by en)
+    and of the static delay line, edge gates and dummy, with the clocks running and every enable off."""
+    instances, ports = context["instances"], context["ports"]
+    clocks = [pick(instances, ports, name)[0] for name in ("ckbuf", "div2", "lm84", "mux41")]
+    emphasis = [pick(instances, ports, name)[0] for name in ("dline", "edge")] + [dummy(context)]
+    body = [rendered(instance, "vclk") for instance in clocks]
+    body += [rendered(instance, "vemphasis") for instance in emphasis]
+    ckbuf, div2, lm84 = clocks[:3]
+    nets = {port: net(ckbuf, port) for port in ("ck0", "ck90", "ck180", "ck270")}
+    nets |= {port: net(div2, port) for port in ("por", "ck2", "ckw")}
+    nets |= {f"d{index}": net(lm84, f"d{index}") for index in range(8)}
+    text = filled("idle.sp", {"setup": setup_lines(context), "instances": "\n".join(body),
+                              "release": f"{IDLE_RELEASE:.4e}", "release_end": f"{IDLE_RELEASE + 10e-12:.4e}",
+                              "stop": f"{IDLE_WINDOW[1] + 20e-12:.4e}", "step": context["step"], **nets})
+    _, cpu = simulate(context["folder"], "idle", text)
+    ck2 = f"v({nets['ck2']})"
+    waves = read_wrdata(context["folder"] / "idle.txt", [ck2, "i(vclk)", "i(vemphasis)"])
+    time = waves["time"]
+    if IDLE_WINDOW[1] > time[-1]:
+        raise FitFailed("idle: the run ends inside the window")
+
+    # div2 must be running at its own rate through the window
+    edges, _ = crossings(time, waves[ck2], context["corner"]["vdd"] / 2)
+    inside = edges[(edges >= IDLE_WINDOW[0]) & (edges < IDLE_WINDOW[1])]
+    periods = round((IDLE_WINDOW[1] - IDLE_WINDOW[0]) / IDLE_PERIOD)
+    if len(inside) != 2 * periods:
+        raise FitFailed(f"idle: ck2 crosses mid-supply {len(inside)} times in the window, expected {2 * periods}")
+
+    # The static part still drifts by a few tenths of a microampere after the uic start, so the
+    # settling check is taken on the sum of both supplies.
+    values, halves = {}, np.zeros(2)
+    middle = 0.5 * (IDLE_WINDOW[0] + IDLE_WINDOW[1])
+    for name, source in (("idd_idle_clocks", "i(vclk)"), ("idd_idle_emphasis", "i(vemphasis)")):
+        current = -waves[source]
+        mean = mean_current(time, current, *IDLE_WINDOW)
+        if not math.isfinite(mean) or mean <= 0:
+            raise FitFailed(f"idle: {name} is {mean} A")
+        values[name] = float(mean)
+        halves += (mean_current(time, current, IDLE_WINDOW[0], middle),
+                   mean_current(time, current, middle, IDLE_WINDOW[1]))
+    if abs(halves[1] - halves[0]) > IDLE_SETTLE_LIMIT * sum(values.values()):
+        raise FitFailed(f"idle: the current moves from {halves[0] * 1e6:.4g} to {halves[1] * 1e6:.4g} uA between the "
+                        "window's halves, so the run has not settled")
+    return values, cpu
+
+
 # pulse width, edges and skew at the unit gates
 
 def timing_nets(context):
@@ -1083,12 +1145,14 @@ def run_fits(context):
             pcal, ncal = unit["fit_pcal"], unit["fit_ncal"]
             levels = pool.submit(fit_levels, context, pcal, ncal)
             timing = pool.submit(fit_timing, context, pcal, ncal)
+            idle = pool.submit(fit_idle, context)
             timing_values, spread, td_errors, cpu["timing"] = timing.result()
             td_code = nearest_td(timing_values, CHARGE_TD_TARGET)
             (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
             level_values, level_error, cpu["levels"] = levels.result()
             serial_values, cpu["serialiser"] = serial.result()
             comparator_fit, cpu["comparator"] = comparator.result()
+            idle_values, cpu["idle"] = idle.result()
         except BaseException:
             stop_runs()
             raise
@@ -1103,6 +1167,7 @@ def run_fits(context):
     values |= {"q_ui_trans": with_transition - static, "q_ui_notrans": without - static}
     values |= {"keep_level": level_values["keep_level"], "keep_res": level_values["keep_res"]}
     values |= comparator_fit
+    values |= idle_values
     values |= stated_decap(context["defaults"])
     measured_td = sorted(set(TD_ANCHORS) | set(TD_CHECKS))
     measured_levels = sorted(set(LEVEL_ANCHORS) | set(LEVEL_CHECKS))
@@ -1128,6 +1193,8 @@ def run_fits(context):
              "idd_serialiser is the mean current of ckbuf and mux41 over whole clock periods of 1010 and 0101 data",
              "cmp_offset is the nominal comparator's offset at trim 32, swap low; cmp_trim_lsb the mean trim "
              "step from code 0 to 63",
+             "idd_idle_clocks is the mean current of ckbuf, div2, and lm84 and mux41 with en low, over four ck2 "
+             "periods with every enable off; idd_idle_emphasis that of the delay line, edge gates and dummy there",
              "decap_* is stated, not fitted: the lane's defaults for the decap split, unscaled",
              "wire_load is the wire setting's cw (farads, before cscale) that every run of the fits included"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,

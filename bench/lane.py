@@ -232,6 +232,13 @@ def fitted_values(params):
     return values, fitted
 
 
+def idle_currents(params):
+    """The fitted idle currents, clocks running and every enable off, as the lane prints them."""
+    _, fitted = fitted_values(params)
+    return {"supply_idle_clocks_ma": fitted("idd_idle_clocks") * 1e3,
+            "supply_idle_emphasis_ma": fitted("idd_idle_emphasis") * 1e3}
+
+
 def check_fitted_wire(params, wire):
     """The fits behind the codes and the start current must have run at the lane's wire load."""
     _, fitted = fitted_values(params)
@@ -572,6 +579,7 @@ def main():
         pad_means = mean_pad_levels(corner["vdd"])
         start_current, start_parts = BEHAVIOURAL_START, {}
     setup = (args, corner, header, netlist, chosen, stream)
+    idle = idle_currents(params) if params is not None else {}
 
     # ck2's rises from a short run with d at ck2's falls, then every d edge moved against them
     d_shift, waves_written, placed_figures = 0.0, WAVES, {}
@@ -649,6 +657,7 @@ def main():
         "supply_start_ma": start_current * 1e3,
         **{f"supply_start_{name}_ma": value * 1e3 for name, value in start_parts.items()},
         "supply_traffic_ma": traffic * 1e3,
+        **idle,
         "latency_bits": result["latency_bits"],
         "threshold_ma": result["threshold"],
         "cpu_s": cpu,

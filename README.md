@@ -93,9 +93,9 @@ detail](doc/results.md).
 
 ## Running it on a fresh machine
 
-`make lane` runs the lane bench at tt, and `make test` runs the unit tests and the whole sign-off.
-Each first runs `bench/deps.sh`, which installs the Debian packages of any missing tool and then
-the Python packages in `requirements.txt`.
+`make lane` runs the lane bench at tt, and `make test` runs the unit tests, the whole sign-off and
+the budget on its report. Each first runs `bench/deps.sh`, which installs the Debian packages of any
+missing tool and then the Python packages in `requirements.txt`.
 
 The project needs `signoff`, the sign-off command installed on these machines. It is the project's
 sign-off, and only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
@@ -120,7 +120,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | command | what it does |
 |---|---|
 | `make deps` | installs what a fresh machine lacks (`bench/deps.sh`): the Debian packages of a missing tool, then the packages in `requirements.txt` |
-| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted faults) |
+| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every bench at tt, ss and ff, the logic benches once, the planted faults), then the link and power budget on that run's report, written to `build/budget.md` and failing on any missing figure |
 | `make lane` | `make deps`, then the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
 | `make model`, `make logic`, `make reset` | the model bench at tt (after `make deps`), the logic bench and the reset test through `signoff sim` |
 | `make sweep SWEEP=decap` or `SWEEP=dummy` | the lane sweeps of the decap split at ff and of the dummy size at every corner, outside signoff, written to `build/sweep/` |

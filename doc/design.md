@@ -280,6 +280,7 @@ same codes on the same PRBS7 bits, sent by the logic, and its eye is measured by
 | energy_units_pj_per_bit, energy_predrv_pj_per_bit, energy_clocks_pj_per_bit | the same for the driver sides, for the emphasis path with the predriver and dummy, and for the clock buffers, divider and serialiser, from the lane's own sense sources |
 | energy_parts_error_pct | sum of the three parts less the total, in percent of the total |
 | supply_start_ma, supply_traffic_ma | the bondwires' start current from the fits (and its parts), and the mean supply current measured over the compared bits |
+| supply_idle_clocks_ma, supply_idle_emphasis_ma | idle current from the fits, clocks running and every enable off: the clock supply, and the delay line, edge gates and dummy |
 | latency_bits, threshold_ma | where the eye was found, for the record |
 | rise, fall, td, pcal, ncal | the codes the logic trained and read back |
 | model_eye_height_ma, model_eye_width_ui | the model's eye on the same bits with the same codes |
@@ -316,12 +317,15 @@ fitted levels and output resistance, and the channel, the optics and the supply 
 networks and rate equations as the ngspice bench. The calibration replicas and vref are computed
 from the unit conductance tables, and the comparator decides with its fitted offset and trim step.
 
-`bench/fits.py` makes the parameters at the bench's corner from seven short ngspice runs on the
+`bench/fits.py` makes the parameters at the bench's corner from eight short ngspice runs on the
 corner's schematic netlist, each stepping its codes inside one run on ideal supplies: unit
 conductance against pcal and ncal, the static levels of both sides for every state and wake stage,
 t_d and gate edges against td at the unit gates, the serialiser's delay, duty error and current, the
 charge per UI with and without a data transition (predriver, dummy and both sides, pads open), and
 the comparator's offset at trim 32 and its mean trim step, by bisection at trim codes 32, 0 and 63.
+The eighth run serves the budget alone: it holds en low and every enable off while ckbuf and div2
+run, and averages the clock supply (ckbuf, div2, and lm84 and mux41 with their clocks gated) and the
+supply of the delay line, edge gates and dummy over four ck2 periods from 1.5 ns.
 A group's code moves the pads only just after its own edge, since a disabled unit holds its group's
 steady level, so those levels are measured at emphasis codes 0, 5, 10 and 15 and taken as linear
 between them, with code 8 as a check, and every other state and group is run at code 0 with code 15
