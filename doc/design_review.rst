@@ -396,6 +396,24 @@ netlist, and "behavioural lane" means ``bench/lane.py --behavioural``.
        cores, zcal 1810, 2076 and 1984 CPU s at tt, ss and ff against 4184, 4081 and 4732 s in the
        CI of 2fa0195 (doc/results.md, CPU time); zcal is still over the 1500 s a corner aimed at
        (open item ``zcal_time``).
+   * - R26
+     - The budget charged the 5 mA bias at its 0.25 V across the 50 ohm junction alone, so the
+       slope-normalised efficiency read 38.9 % at tt. "A Differential Push-Pull Voltage Mode Driver
+       for Vertical-Cavity Surface Emitting Laser" (Section 5.4, eq. 5.5) draws the bias from its
+       own supply, and its Table 5.1 gives 18.72 % from 1.36 mW of light at 0.3 mW/mA over 24.2 mW.
+       The idle current of ckbuf and div2, which run in idle, was printed by no bench, so the budget
+       failed on it, and ``make test`` did not run the budget.
+     - major
+     - The bias power is the bias current times a stated bias supply, 2.75 V as in the thesis,
+       because the specification states none; it is a parameter of the budget script, and the
+       junction-only figure stays as a row named so. The fits gain an idle run (clocks running, en
+       low, every enable off) of the clock supply and of the delay line, edge gates and dummy, which
+       the lane bench prints, and ``make test`` runs the budget on the sign-off's report.
+     - Budget tests: Table 5.1's figures give 18.73 %, the printed 18.72 % within their rounding, and
+       every missing figure fails the script. Lane bench (``signoff sim signoff/gilda.toml lane``,
+       commit 8afd50c, schematic): 18.0, 19.1 and 16.7 % at tt, ss and ff at 2.75 V (38.9, 44.2 and
+       33.3 % junction-only), idle clock supply 0.108, 0.097 and 0.127 mA, whole lane in idle
+       0.169, 0.158 and 0.206 mA.
    * - R27
      - The routed logic missed hold by 108.9 ps at slow on the reset pins of wclk flops released by
        ckw_rst_n. ckw_phase, whose bit 1 is wclk, is cleared by the same ckw_rst_n, so wclk first
