@@ -97,9 +97,9 @@ detail](doc/results.md).
 
 ## Running it on a fresh machine
 
-`make lane` runs the lane bench at tt, and `make test` runs the unit tests and the whole sign-off.
-Each first runs `bench/deps.sh`, which installs the Debian packages of any missing tool and then
-the Python packages in `requirements.txt`.
+`make lane` runs the lane bench at tt, and `make test` runs the unit tests, the whole sign-off and
+the budget on its report. Each first runs `bench/deps.sh`, which installs the Debian packages of any
+missing tool and then the Python packages in `requirements.txt`.
 
 The project needs `signoff`, the sign-off command installed on these machines. It is the project's
 sign-off, and only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
@@ -129,7 +129,7 @@ stops with a message where one is missing.
 | command | what it does |
 |---|---|
 | `make deps` | installs what a fresh machine lacks (`bench/deps.sh`): the Debian packages of a missing tool, then the packages in `requirements.txt` |
-| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every analog bench at tt, ss and ff, the logic benches and the flow once, the planted faults) |
+| `make test` | `make deps`, the unit tests of `meas/` and the bench scripts, then `signoff run signoff/gilda.toml` (every analog bench at tt, ss and ff, the logic benches and the flow once, the planted faults), then the link and power budget on that run's report, written to `build/budget.md` and failing on any missing figure |
 | `make lane` | `make deps`, then the lane bench at tt through `signoff sim`, printing its figures and writing `plots/eye_tt.png` |
 | `make model`, `make logic`, `make reset` | the model bench at tt (after `make deps`), the logic bench and the reset test through `signoff sim` |
 | `make flow` | the flow bench through `signoff sim`: the logic through the kit's ORFS flow on asap7, its timing at the slow and fast Liberty one at a time, and `doc/routed_logic.png` |
