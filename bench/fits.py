@@ -41,13 +41,18 @@ EMPHASIS_SIZES = (1, 2, 4, 8)
 # it, because the charge of a transition depends on the pulse.
 CHARGE_TD_TARGET = 27e-12
 
-# The comparator's thresholds are bisections on v(inp) - v(inn): code 32 inside the centre window, codes 0
-# and 63 at a distance from it inside the end window. A threshold within one bisection step of its window's
-# edge was not found.
+# The comparator's thresholds are bisections on v(inp) - v(inn): code 32 in the centre window, codes 0
+# and 63 at a distance from it in the end window. The windows are where the thresholds lie at 0.15 fF of
+# wire; where a threshold lies beyond an edge, the run widens that window by its own width on that side,
+# up to CMP_WIDENINGS times, and bisects the new part with the same steps, so the resolution stays
+# width / 2**steps (39 uV at the centre, 0.35 mV at the ends). The run reports each threshold's
+# widenings and whether it was bracketed.
 CMP_CENTRE_WINDOW = (-10e-3, 10e-3)
 CMP_CENTRE_STEPS = 9
 CMP_END_WINDOW = (40e-3, 130e-3)
 CMP_END_STEPS = 8
+CMP_WIDENINGS = 4
+CMP_CODES = ("32", "0", "63")
 
 RUN_MINUTES = 20
 PARALLEL_RUNS = 2
@@ -340,9 +345,44 @@ def fit_comparator(context):
     text = filled("cmp.sp", {"setup": setup_lines(context, levels=False),
                              "centre_low": CMP_CENTRE_WINDOW[0], "centre_high": CMP_CENTRE_WINDOW[1],
                              "centre_steps": CMP_CENTRE_STEPS, "end_near": CMP_END_WINDOW[0],
-                             "end_far": CMP_END_WINDOW[1], "end_steps": CMP_END_STEPS})
+                             "end_far": CMP_END_WINDOW[1], "end_steps": CMP_END_STEPS,
+                             "widenings": CMP_WIDENINGS})
     log, cpu = simulate(context["folder"], "cmp", text)
-    return comparator_values(log), cpu
+    return comparator_values(log), comparator_widenings(log), cpu
+
+
+def comparator_search(log):
+    """Each threshold's search from the comparator run: threshold, widenings, bracketed and last window.
+
+    A threshold that is not bracketed after CMP_WIDENINGS widenings, a count outside 0 to CMP_WIDENINGS,
+    or an end threshold on the wrong side of code 32's stops the fit.
+    """
+    names = [f"cmp_{what}_{code}" for code in CMP_CODES
+             for what in ("threshold", "widenings", "bracketed", "window_low", "window_high")]
+    found = echoed(log, names, "cmp")
+    search = {}
+    for code in CMP_CODES:
+        threshold, widenings = found[f"cmp_threshold_{code}"], found[f"cmp_widenings_{code}"]
+        bracketed, low, high = (found[f"cmp_{what}_{code}"] for what in ("bracketed", "window_low", "window_high"))
+        if widenings != int(widenings) or not 0 <= widenings <= CMP_WIDENINGS:
+            raise FitFailed(f"cmp: the code-{code} search reports {widenings:g} widenings, "
+                            f"outside 0 to {CMP_WIDENINGS}")
+        if bracketed not in (0, 1):
+            raise FitFailed(f"cmp: the code-{code} search reports bracketed = {bracketed:g}")
+        if not bracketed:
+            raise FitFailed(f"cmp: the code-{code} threshold is not bracketed after {int(widenings)} widenings "
+                            f"of its window (last window {low * 1e3:.4g} to {high * 1e3:.4g} mV)")
+        if not low <= threshold <= high:
+            raise FitFailed(f"cmp: the code-{code} threshold {threshold * 1e3:.4g} mV lies outside its last "
+                            f"window ({low * 1e3:.4g} to {high * 1e3:.4g} mV)")
+        search[code] = {"threshold": threshold, "widenings": int(widenings), "window": (low, high)}
+    centre = search["32"]["threshold"]
+    for code, sign, side in (("0", -1, "below"), ("63", 1, "above")):
+        distance = sign * (search[code]["threshold"] - centre)
+        if distance <= 0:
+            raise FitFailed(f"cmp: the code-{code} threshold lies {abs(distance) * 1e3:.4g} mV "
+                            f"{'above' if side == 'below' else 'below'} code 32's, not {side} it")
+    return search
 
 
 def comparator_values(log):
@@ -351,17 +391,14 @@ def comparator_values(log):
     The model's comparator goes high when v(inp) - v(inn) + offset - (trim - 32) * lsb > 0, so the offset
     is the code-32 threshold with its sign turned and the step is the spread of the end thresholds over 63.
     """
-    found = echoed(log, ["cmp_threshold_32", "cmp_threshold_0", "cmp_threshold_63"], "cmp")
-    centre, low, high = found["cmp_threshold_32"], found["cmp_threshold_0"], found["cmp_threshold_63"]
-    centre_step = (CMP_CENTRE_WINDOW[1] - CMP_CENTRE_WINDOW[0]) / 2 ** CMP_CENTRE_STEPS
-    end_step = (CMP_END_WINDOW[1] - CMP_END_WINDOW[0]) / 2 ** CMP_END_STEPS
-    if not CMP_CENTRE_WINDOW[0] + centre_step < centre < CMP_CENTRE_WINDOW[1] - centre_step:
-        raise FitFailed(f"cmp: the code-32 threshold {centre * 1e3:.3g} mV is at the edge of its window")
-    for name, distance in (("0", centre - low), ("63", high - centre)):
-        if not CMP_END_WINDOW[0] + end_step < distance < CMP_END_WINDOW[1] - end_step:
-            raise FitFailed(f"cmp: the code-{name} threshold lies {distance * 1e3:.3g} mV from code 32, "
-                            "at the edge of its window")
+    search = comparator_search(log)
+    centre, low, high = (search[code]["threshold"] for code in ("32", "0", "63"))
     return {"cmp_offset": -centre, "cmp_trim_lsb": (high - low) / 63}
+
+
+def comparator_widenings(log):
+    """The widenings of the three searches together: 0 where every threshold lay in its first window."""
+    return sum(entry["widenings"] for entry in comparator_search(log).values())
 
 
 # unit conductance
@@ -1088,7 +1125,7 @@ def run_fits(context):
             (with_transition, without), counts, cpu["charge"] = fit_charge(context, pcal, ncal, td_code)
             level_values, level_error, cpu["levels"] = levels.result()
             serial_values, cpu["serialiser"] = serial.result()
-            comparator_fit, cpu["comparator"] = comparator.result()
+            comparator_fit, comparator_widened, cpu["comparator"] = comparator.result()
         except BaseException:
             stop_runs()
             raise
@@ -1132,7 +1169,7 @@ def run_fits(context):
              "wire_load is the wire setting's cw (farads, before cscale) that every run of the fits included"]
     checks = {"td_check_error_ps": td_errors["check"] * 1e12, "td_one_hot_sum_error_ps": td_errors["sum"] * 1e12,
               "td_load_error_ps": td_errors["load"] * 1e12,
-              "level_check_error_mv": level_error * 1e3}
+              "level_check_error_mv": level_error * 1e3, "cmp_widenings": comparator_widened}
     return values, notes, cpu, checks
 
 

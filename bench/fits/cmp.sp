@@ -35,56 +35,111 @@ let supply = v(vdd)
 set half = "$&half"
 set supply = "$&supply"
 
-* Each threshold is a bisection on v(inp) - v(inn). Codes 0 and 63 are searched at a distance
-* from the code-32 threshold, below it for code 0 and above it for code 63.
-set below = "@centre_low@"
-set above = "@centre_high@"
-repeat @centre_steps@
-  let middle = 0.5*($below + $above)
-  set middle = "$&middle"
-  alter vshift $middle
-  tran 2p 0.9n 0 2p
-  let now = v(out)[length(v(out)) - 1]
-  if now gt $half
-    set above = "$middle"
+* Each threshold is a bisection on v(inp) - v(inn) over a window: code 32 in the centre window, codes
+* 0 and 63 at a distance from the code-32 threshold, below it for code 0 and above it for code 63.
+* When every decision of a bisection went one way, the window's edge on that side is decided as
+* well: if the threshold lies beyond it, the window is widened by its own width on that side and
+* the bisection runs again on the new part, which holds the same number of steps, so the
+* resolution stays the same. After @widenings@ widenings a threshold still outside is reported as
+* not bracketed. Decisions only ever change with the window, so a threshold inside the first
+* window sees the same decisions as a plain bisection.
+set centre = 0
+foreach code 32 0 63
+  if $code = 32
+    set low_edge = "@centre_low@"
+    set high_edge = "@centre_high@"
+    set steps = @centre_steps@
   else
-    set below = "$middle"
-  end
-end
-let centre = 0.5*($below + $above)
-set centre = "$&centre"
-echo "cmp_threshold_32 = $centre"
-
-foreach code 0 63
-  if $code = 0
-    alter vt5 0
-    let edge = $centre - @end_far@
-    set below = "$&edge"
-    let edge = $centre - @end_near@
-    set above = "$&edge"
-  else
-    foreach bit 0 1 2 3 4 5
-      alter vt$bit $supply
-    end
-    let edge = $centre + @end_near@
-    set below = "$&edge"
-    let edge = $centre + @end_far@
-    set above = "$&edge"
-  end
-  repeat @end_steps@
-    let middle = 0.5*($below + $above)
-    set middle = "$&middle"
-    alter vshift $middle
-    tran 2p 0.9n 0 2p
-    let now = v(out)[length(v(out)) - 1]
-    if now gt $half
-      set above = "$middle"
+    if $code = 0
+      alter vt5 0
+      let edge = $centre - @end_far@
+      set low_edge = "$&edge"
+      let edge = $centre - @end_near@
+      set high_edge = "$&edge"
     else
-      set below = "$middle"
+      foreach bit 0 1 2 3 4 5
+        alter vt$bit $supply
+      end
+      let edge = $centre + @end_near@
+      set low_edge = "$&edge"
+      let edge = $centre + @end_far@
+      set high_edge = "$&edge"
+    end
+    set steps = @end_steps@
+  end
+  let width = $high_edge - $low_edge
+  set width = "$&width"
+  set widenings = 0
+  set bracketed = 0
+  set searching = 1
+  while $searching = 1
+    set below = "$low_edge"
+    set above = "$high_edge"
+    set went_low = 0
+    set went_high = 0
+    set step = 0
+    while $step lt $steps
+      let count = $step + 1
+      set step = "$&count"
+      let middle = 0.5*($below + $above)
+      set middle = "$&middle"
+      alter vshift $middle
+      tran 2p 0.9n 0 2p
+      let now = v(out)[length(v(out)) - 1]
+      if now gt $half
+        set above = "$middle"
+        set went_high = 1
+      else
+        set below = "$middle"
+        set went_low = 1
+      end
+    end
+    set side = 0
+    if $went_low = 0
+      alter vshift $low_edge
+      tran 2p 0.9n 0 2p
+      let now = v(out)[length(v(out)) - 1]
+      if now gt $half
+        set side = -1
+      end
+    end
+    if $went_high = 0
+      alter vshift $high_edge
+      tran 2p 0.9n 0 2p
+      let now = v(out)[length(v(out)) - 1]
+      if now gt $half
+        set side = 0
+      else
+        set side = 1
+      end
+    end
+    if $side = 0
+      set bracketed = 1
+      set searching = 0
+    else
+      if $widenings ge @widenings@
+        set searching = 0
+      else
+        let count = $widenings + 1
+        set widenings = "$&count"
+        let edge = $low_edge + ($side)*($width)
+        set low_edge = "$&edge"
+        let edge = $high_edge + ($side)*($width)
+        set high_edge = "$&edge"
+      end
     end
   end
   let threshold = 0.5*($below + $above)
-  echo "cmp_threshold_$code = $&threshold"
+  if $code = 32
+    set centre = "$&threshold"
+    echo "cmp_threshold_32 = $centre"
+  else
+    echo "cmp_threshold_$code = $&threshold"
+  end
+  echo "cmp_widenings_$code = $widenings"
+  echo "cmp_bracketed_$code = $bracketed"
+  echo "cmp_window_low_$code = $low_edge"
+  echo "cmp_window_high_$code = $high_edge"
 end
 .endc
 .end
