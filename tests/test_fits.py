@@ -307,30 +307,70 @@ def test_gate_loads_scale_with_k_on_each_sides_nets(tmp_path, monkeypatch):
                      "xloadn_gr0 gnr0 vdd vss predrv_gateload np=3 nn=1 cw={cw}"]
 
 
-CMP_LOG = """Note: Simulation executed from .control section
-cmp_threshold_32 = -2.5e-04
-cmp_threshold_0 = -7.0273e-02
-cmp_threshold_63 = 6.7758e-02
-"""
+CMP_LOG = (CASES / "fits_cmp_tt.log").read_text()
+CMP_WIDENED = (CASES / "fits_cmp_widened.log").read_text()
 
 
 def test_comparator_offset_and_trim_step():
+    # the committed model/params_tt.txt holds these two values
     values = fits.comparator_values(CMP_LOG)
-    assert values["cmp_offset"] == pytest.approx(2.5e-4)
-    assert values["cmp_trim_lsb"] == pytest.approx((6.7758e-2 + 7.0273e-2) / 63)
+    assert values["cmp_offset"] == pytest.approx(0.000683594)
+    assert values["cmp_trim_lsb"] == pytest.approx((0.0662106 + 0.0696876) / 63)
+    assert fits.comparator_widenings(CMP_LOG) == 0
 
 
-@pytest.mark.parametrize("name", ["cmp_threshold_32", "cmp_threshold_0", "cmp_threshold_63"])
+def test_comparator_widened_windows():
+    search = fits.comparator_search(CMP_WIDENED)
+    assert {code: entry["widenings"] for code, entry in search.items()} == {"32": 0, "0": 2, "63": 2}
+    assert search["63"]["window"] == pytest.approx((0.0792773, 0.109277))
+    assert fits.comparator_widenings(CMP_WIDENED) == 4
+    values = fits.comparator_values(CMP_WIDENED)
+    assert values["cmp_trim_lsb"] == pytest.approx((0.0815625 + 0.0862891) / 63)
+
+
+def test_comparator_widened_keeps_the_resolution():
+    # the widened case ran with end windows of 30 mV and 8 steps: each threshold lies in its last window
+    # and 0.12 mV or less from the plain run at the same corner with the 90 mV window
+    search = fits.comparator_search(CMP_WIDENED)
+    for code in ("0", "63"):
+        low, high = search[code]["window"]
+        assert high - low == pytest.approx(0.03, rel=1e-4)
+    assert search["63"]["threshold"] == pytest.approx(0.0816404, abs=0.03 / 2 ** 8)
+    assert search["0"]["threshold"] == pytest.approx(-0.0862502, abs=0.03 / 2 ** 8)
+
+
+def test_comparator_not_bracketed_fails():
+    log = (CASES / "fits_cmp_unbracketed.log").read_text()
+    with pytest.raises(fits.FitFailed, match="code-63 threshold is not bracketed after 4 widenings"):
+        fits.comparator_values(log)
+
+
+@pytest.mark.parametrize("name", ["cmp_threshold_32", "cmp_threshold_0", "cmp_threshold_63", "cmp_widenings_0",
+                                  "cmp_bracketed_63", "cmp_window_low_32", "cmp_window_high_0"])
 def test_comparator_missing_figure_fails(name):
     log = "\n".join(line for line in CMP_LOG.split("\n") if not line.startswith(name + " "))
     with pytest.raises(fits.FitFailed, match=name):
         fits.comparator_values(log)
 
 
-@pytest.mark.parametrize("old, new", [("cmp_threshold_32 = -2.5e-04", "cmp_threshold_32 = 9.99e-03"),
-                                      ("cmp_threshold_0 = -7.0273e-02", "cmp_threshold_0 = -1.3025e-01"),
-                                      ("cmp_threshold_63 = 6.7758e-02", "cmp_threshold_63 = 3.99e-02"),
-                                      ("cmp_threshold_63 = 6.7758e-02", "cmp_threshold_63 = nan")])
-def test_comparator_threshold_outside_its_window_fails(old, new):
-    with pytest.raises(fits.FitFailed):
-        fits.comparator_values(CMP_LOG.replace(old, new))
+@pytest.mark.parametrize("old, new, message", [
+    ("cmp_widenings_0 = 0", "cmp_widenings_0 = 5", "5 widenings"),
+    ("cmp_widenings_0 = 0", "cmp_widenings_0 = 1.5", "1.5 widenings"),
+    ("cmp_bracketed_32 = 1", "cmp_bracketed_32 = 0.5", "bracketed = 0.5"),
+    ("cmp_threshold_63 = 0.0662106", "cmp_threshold_63 = 0.1301", "outside its last window"),
+    ("cmp_threshold_63 = 0.0662106", "cmp_threshold_63 = nan", "cmp_threshold_63 = nan"),
+    ("cmp_window_low_63 = 0.0393164", "cmp_window_low_63 = -0.02", "not above it")])
+def test_comparator_bad_search_fails(old, new, message):
+    log = CMP_LOG.replace(old, new)
+    if "not above" in message:
+        log = log.replace("cmp_threshold_63 = 0.0662106", "cmp_threshold_63 = -0.01")
+    assert log != CMP_LOG
+    with pytest.raises(fits.FitFailed, match=message):
+        fits.comparator_values(log)
+
+
+def test_comparator_deck_has_every_value(tmp_path):
+    text = fits.filled("cmp.sp", {"setup": "", "centre_low": -0.01, "centre_high": 0.01, "centre_steps": 9,
+                                  "end_near": 0.04, "end_far": 0.13, "end_steps": 8, "widenings": 4})
+    assert "if $widenings ge 4" in text
+    assert text.count("tran 2p 0.9n 0 2p") == 3
