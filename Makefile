@@ -47,9 +47,11 @@ flow: deps
 	$(SIGNOFF) sim $(CONFIG) flow
 	cp build/signoff/gilda.sim.flow/spec/flow/tt/routed_logic.png doc/routed_logic.png
 
-# the doubled-wire study: the analog benches at tt, ss and ff with 0.30 fF on every local net, outside CI
+# the doubled-wire study: the analog benches at tt, ss and ff with 0.30 fF on every local net, one run
+# each and at most four cores at a time, outside CI; the table goes to doc/wire_load.md
 doubled-wire: deps
-	$(SIGNOFF) sim $(CONFIG) dline emph zcal model lane -D wire=doubled --out build/signoff/doubled_wire
+	$(PYTHON) bench/wire_study.py --results build/signoff/doubled --signoff $(SIGNOFF) --cores 4
+	$(PYTHON) bench/wire_table.py --results build/signoff/doubled --out doc/wire_load.md --plot plots/wire_margin.png
 
 # block benches of bench/blocks at tt, outside the sign-off
 blocks:

@@ -1,0 +1,5 @@
+[[spec]]
+name = "td_monotonic"
+figure = "dline.nonmonotonic"
+max = 0
+unit = "steps"
