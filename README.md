@@ -112,6 +112,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 - [Results in detail](doc/results.md): notes on the results, CPU time, planted faults, crossed
   corners
 - [Crossed corners](doc/crossed.md): every figure of the crossed-corner runs (generated)
+- [Doubled wire load](doc/wire_load.md): every row of the analog benches at 0.15 and 0.30 fF of wire (generated)
 - [Design failures](doc/failures.md) and the [design review](doc/design_review.rst)
 - [The model](model/README.md)
 
@@ -131,7 +132,7 @@ Verilator 5 and Icarus Verilog 13, and Python 3.11 with the packages in `require
 | `make optics` | the optics and channel-loss plots |
 | `make blocks` | the predriver, serialiser, impedance and comparator block benches at tt, outside CI |
 | `make zcal` | the calibration bench at tt, ss and ff through `signoff sim`, and `plots/zout_margin.png` |
-| `make doubled-wire` | the doubled-wire study: the dline, emph, zcal, model and lane benches at tt, ss and ff with 0.30 fF on every local net (`-D wire=doubled`), outside CI |
+| `make doubled-wire` | the doubled-wire study: the dline, emph, zcal, model and lane benches at tt, ss and ff with 0.30 fF on every local net (`-D wire=doubled`), one run each into `build/signoff/doubled/`, outside CI, then `doc/wire_load.md` and `plots/wire_margin.png` |
 | `make crossed` | the shortest bench of each block at the four crossed corners, outside CI, and `doc/crossed.md` |
 | `make half-rate`, `make window` | the lane at 8 Gb/s at tt, ss and ff, and the 16 Gb/s lane with d[7:0] at each end of its window at tt, outside CI (`doc/half_rate.md`) |
 | `make budget REPORT=...` | the link and power budget from a sign-off report, `doc/budget.md` |
