@@ -22,9 +22,18 @@ DOUBLED_FF = 0.30
 # where a figure comes from; every other figure is the schematic's
 FROM = {"lane.model_eye_error_pct": "model against schematic", "model": "model"}
 
-# Causes of rows that the doubled load breaks, found by looking at the runs. A broken row without
-# one is listed with its cause not found yet.
+# Causes of rows that the doubled load breaks, and of runs that failed, found by looking at the runs.
+# A broken row or failed run without one is listed with its cause not found yet.
 CAUSES = {}
+RUN_CAUSES = {
+    "zcal_ff": "The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, "
+               "and in the search for the comparator offset left after the trim (node tied to vref, swap "
+               "low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at "
+               "all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming "
+               "node vref. A second run of the same command failed at the same decision. It is a failure of "
+               "the bench's solver path, not a missed row, and whether the load or the sample's draw causes "
+               "it is not known. The 0.15 fF bench ran all 30 samples at ff in the README's run.",
+}
 
 # figures no row judges, shown at 0.30 fF for each bench, with the 0.15 fF ones of the standard file's
 # source where it gives them (rows named figure:BENCH.NAME)
@@ -98,7 +107,11 @@ def read_run(results, bench, corner):
             found = WIRE_PRINTED.search(text)
             if found and wire is None:
                 wire = float(found[1] or found[2])
-    return {"record": record, "values": values, "wire": wire, "printed": printed}
+    # signoff sim's own first line gives the reason of a failed run
+    output = Path(results) / f"{bench}_{corner}.log"
+    said = output.read_text(errors="replace").splitlines() if output.exists() else []
+    reason = re.sub(r";? see \S+$", "", said[0].split(": ", 1)[-1]).strip() if said else None
+    return {"record": record, "values": values, "wire": wire, "printed": printed, "reason": reason}
 
 
 def recorded_failed(run):
@@ -218,13 +231,66 @@ def outcome(run):
     if record.get("not_run"):
         return f"not run: {record['not_run']}"
     if record.get("exit") != 0:
-        reason = record.get("reason")
+        reason = record.get("reason") or run.get("reason")
         return f"failed (exit {record.get('exit')})" + (f": {reason}" if reason else "")
     return "completed"
 
 
 def from_text(row):
     return FROM.get(row["figure"], FROM.get(row["bench"], "schematic"))
+
+
+# what a run reads; the study's own scripts and the documents are left out
+READ_BY_RUNS = ["cells", "lane", "bench", "model", "rtl", "tb", "meas", "signoff", ":!bench/wire_table.py",
+                ":!bench/wire_study.py", ":!bench/studies"]
+
+
+def changed_between(older, newer):
+    """Files that runs read and that differ between two commits, or None when git cannot tell."""
+    import subprocess
+    found = subprocess.run(["git", "diff", "--name-only", older, newer, "--", *READ_BY_RUNS], cwd=ROOT,
+                           capture_output=True, text=True)
+    return found.stdout.split() if found.returncode == 0 else None
+
+
+def commit_note(runs):
+    """A sentence on what differs, for the runs, between the commits they ran on."""
+    import subprocess
+    names = list(commits(runs))
+    if len(names) < 2:
+        return ""
+    times = {}
+    for name in names:
+        found = subprocess.run(["git", "log", "-1", "--format=%ct", name], cwd=ROOT, capture_output=True, text=True)
+        if found.returncode != 0:
+            return ""
+        times[name] = int(found.stdout.strip())
+    names.sort(key=times.get)
+    newest = names[-1]
+    parts = []
+    for name in names[:-1]:
+        files = changed_between(name, newest)
+        if files is None:
+            return ""
+        parts.append(f"{name} differs from {newest} in {', '.join(files)}" if files else
+                     f"{name} does not differ from {newest}")
+    return ("In what the runs read (cells, lane, bench scripts and decks, model, logic, measurement code and the "
+            f"sign-off configuration), {'; '.join(parts)}.")
+
+
+def closest(entries, count=4):
+    """The judged rows nearest their limits at 0.30 fF, as a share of the limit."""
+    shares = []
+    for entry in entries:
+        row = entry["row"]
+        limit = row.get("min") or row.get("max")
+        if entry["doubled"] is None or not entry["judged"] or not limit:
+            continue
+        # counts that the bench sets
+        if row.get("unit") in ("bits", "samples", "flag"):
+            continue
+        shares.append((margin(row, entry["doubled"]) / abs(limit), entry))
+    return [entry for _, entry in sorted(shares, key=lambda item: item[0])[:count]]
 
 
 def commits(runs):
@@ -257,6 +323,9 @@ def document(entries, runs, problems, standard_source, plot_name, generator_line
     for commit, names in commits(runs).items():
         lines.append(f"- commit {commit}: {', '.join(names)}")
     lines.append("")
+    note = commit_note(runs)
+    if note:
+        lines += [note, ""]
     lines += ["| run | commit | outcome | wire load printed | CPU s | wall s |", "|---|---|---|---|---|---|"]
     for (bench, corner), run in runs.items():
         record = run["record"] if run else {}
@@ -269,6 +338,13 @@ def document(entries, runs, problems, standard_source, plot_name, generator_line
     lines += [f"The 0.15 fF figures are those of {standard_source}, with the precision published there.", ""]
 
     lines += ["## Rows at both loads", ""]
+    near = closest(entries)
+    if near:
+        lines += ["The rows nearest their limits at 0.30 fF are " + ", ".join(
+            f"{entry['row']['name']} at {entry['corner']} ({number(entry['doubled'])} {entry['row'].get('unit', '')}"
+            f" against {limit_text(entry['row']).split(',')[0]}, "
+            + (f"{number(entry['standard'])} at 0.15 fF)" if entry["standard"] is not None else "no 0.15 fF figure)")
+            for entry in near) + ".", ""]
     lines += ["| row | limit | from | corner | 0.15 fF | margin | 0.30 fF | margin |",
               "|---|---|---|---|---|---|---|---|"]
     previous = None
@@ -323,9 +399,13 @@ def document(entries, runs, problems, standard_source, plot_name, generator_line
         lines.append("No row that the runs measured is missed at 0.30 fF.")
     gaps = [entry for entry in entries if entry["doubled"] is None and entry["judged"]]
     if gaps:
-        names = sorted({f"{entry['row']['bench']} {entry['corner']}" for entry in gaps})
+        names = list(dict.fromkeys(f"{entry['row']['bench']} {entry['corner']}" for entry in gaps))
         lines += ["", f"Rows of {', '.join(names)} have no 0.30 fF figure, because those runs failed or did "
-                      "not run (see Runs)."]
+                      "not run."]
+        for (bench, corner), run in runs.items():
+            if run is not None and recorded_failed(run):
+                cause = RUN_CAUSES.get(f"{bench}_{corner}", "The cause has not been found yet.")
+                lines += ["", f"- {bench} at {corner}, {outcome(run)}. {cause}"]
     lines.append("")
     if problems:
         lines += ["## Problems", ""] + [f"- {problem}" for problem in problems] + [""]

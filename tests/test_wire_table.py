@@ -120,3 +120,26 @@ def test_garbled_figure_stops(study):
                                              (-0.4, "-0.4"), (2.24628, "2.25"), (112.34, "112.3")])
 def test_numbers(value, expected):
     assert wire_table.number(value) == expected
+
+
+def test_reason_of_a_failed_run_from_its_output(study, monkeypatch):
+    results, generate, _ = study
+    monkeypatch.setattr(wire_table, "RUN_CAUSES", {"zcal_ss": "Sample 4's operating point failed."})
+    record = json.loads((results / "zcal_ss/run.json").read_text())
+    (results / "zcal_ss/run.json").write_text(json.dumps(dict(record, exit=1)))
+    (results / "zcal_ss/spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    (results / "zcal_ss.log").write_text("zcal ss: the command of bench zcal exited with 1: zcal: the decide deck "
+                                         "failed (Error); see build/x/command.log\nrow zout, not measured\n")
+    code, text = generate()
+    assert code == 0
+    assert ("| zcal ss | def5678 | failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck "
+            "failed (Error) |") in text
+    assert "- zcal at ss, failed (exit 1): the command of bench zcal exited with 1" in text
+    assert text.rstrip().endswith("Sample 4's operating point failed.")
+
+
+def test_closest_rows_leave_counts_out(study):
+    _, generate, _ = study
+    _, text = generate()
+    assert "The rows nearest their limits at 0.30 fF are td_low at ss (16.4 ps against at most 16 ps" in text
+    assert "zout_samples at" not in text.split("## Rows at both loads")[1].split("|")[0]
