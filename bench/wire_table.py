@@ -30,9 +30,12 @@ RUN_CAUSES = {
                "and in the search for the comparator offset left after the trim (node tied to vref, swap "
                "low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at "
                "all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming "
-               "node vref. A second run of the same command failed at the same decision. It is a failure of "
-               "the bench's solver path, not a missed row, and whether the load or the sample's draw causes "
-               "it is not known. The 0.15 fF bench ran all 30 samples at ff in the README's run.",
+               "node vref. A second run of the same command failed at the same decision. Replaying the sample's "
+               "ngspice commands up to that decision fails the same way, and with `reset` before the "
+               "transient, so that the operating point starts afresh instead of from the state kept from the "
+               "decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the "
+               "bench's solver path, not a missed row. The 0.15 fF bench ran all 30 samples at ff in the "
+               "README's run.",
 }
 
 # figures no row judges, shown at 0.30 fF for each bench, with the 0.15 fF ones of the standard file's
