@@ -62,7 +62,7 @@ def run_one(bench, corner, results, signoff, lock):
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.time() - started, 1),
               "started": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime(started)),
               "finished": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime()),
-              "output": str(log.relative_to(ROOT))}
+              "output": str(log.relative_to(ROOT) if log.is_relative_to(ROOT) else log)}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     with lock:
