@@ -34,8 +34,11 @@ RUN_CAUSES = {
                "ngspice commands up to that decision fails the same way, and with `reset` before the "
                "transient, so that the operating point starts afresh instead of from the state kept from the "
                "decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the "
-               "bench's solver path, not a missed row. The 0.15 fF bench ran all 30 samples at ff in the "
-               "README's run.",
+               "bench's solver path, not a missed row. On a copy of bbd9d8a whose decisions fall back to a "
+               "reset and one more 5 ps transient after the three steps fail, the same command ran all 30 "
+               "samples with zout_error_pct 3.43 % (3.45 % at 0.15 fF), no calibration failure and 0.34 codes "
+               "of offset left. That figure comes from a bench this study does not commit, so the table keeps "
+               "the run as failed.",
 }
 
 # figures no row judges, shown at 0.30 fF for each bench, with the 0.15 fF ones of the standard file's

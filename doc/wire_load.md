@@ -166,4 +166,4 @@ No row that the runs measured is missed at 0.30 fF.
 
 Rows of zcal ff have no 0.30 fF figure, because those runs failed or did not run.
 
-- zcal at ff, failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 1p 1.2e-09 0 1p' (Error). The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in the search for the comparator offset left after the trim (node tied to vref, swap low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming node vref. A second run of the same command failed at the same decision. Replaying the sample's ngspice commands up to that decision fails the same way, and with `reset` before the transient, so that the operating point starts afresh instead of from the state kept from the decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the bench's solver path, not a missed row. The 0.15 fF bench ran all 30 samples at ff in the README's run.
+- zcal at ff, failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 1p 1.2e-09 0 1p' (Error). The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in the search for the comparator offset left after the trim (node tied to vref, swap low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming node vref. A second run of the same command failed at the same decision. Replaying the sample's ngspice commands up to that decision fails the same way, and with `reset` before the transient, so that the operating point starts afresh instead of from the state kept from the decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the bench's solver path, not a missed row. On a copy of bbd9d8a whose decisions fall back to a reset and one more 5 ps transient after the three steps fail, the same command ran all 30 samples with zout_error_pct 3.43 % (3.45 % at 0.15 fF), no calibration failure and 0.34 codes of offset left. That figure comes from a bench this study does not commit, so the table keeps the run as failed.
