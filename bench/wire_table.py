@@ -26,19 +26,17 @@ FROM = {"lane.model_eye_error_pct": "model against schematic", "model": "model"}
 # A broken row or failed run without one is listed with its cause not found yet.
 CAUSES = {}
 RUN_CAUSES = {
-    "zcal_ff": "The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, "
-               "and in the search for the comparator offset left after the trim (node tied to vref, swap "
-               "low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at "
-               "all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming "
-               "node vref. A second run of the same command failed at the same decision. Replaying the sample's "
-               "ngspice commands up to that decision fails the same way, and with `reset` before the "
-               "transient, so that the operating point starts afresh instead of from the state kept from the "
-               "decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the "
-               "bench's solver path, not a missed row. On a copy of bbd9d8a whose decisions fall back to a "
-               "reset and one more 5 ps transient after the three steps fail, the same command ran all 30 "
-               "samples with zout_error_pct 3.43 % (3.45 % at 0.15 fF), no calibration failure and 0.34 codes "
-               "of offset left. That figure comes from a bench this study does not commit, so the table keeps "
-               "the run as failed.",
+    "zcal_ff": ("The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in"
+                " the search for the comparator offset left after the trim (node tied to vref, swap low, inn "
+                "shifted by 0.62 mV, the sixth decision of that search) the transient's operating point failed at"
+                " all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming "
+                "node vref, in two runs of the same command. A replay with `reset` before the transient seemed to"
+                " run through, but ngspice's reset drops every alter (a source altered from 1 to 2 V reads 1 V "
+                "again after a reset), so that decision ran on the deck's own source values and proves nothing. A"
+                " fallback that resets the session and sends the sources and stops again before one more 5 ps "
+                "transient (commit 533fa69) failed at the same decision with the same operating point, so the "
+                "state itself has no operating point that ngspice finds, not the state kept from the decision "
+                "before. The 0.15 fF bench ran all 30 samples at ff in the README's run."),
 }
 
 # figures no row judges, shown at 0.30 fF for each bench, with the 0.15 fF ones of the standard file's

@@ -122,16 +122,6 @@ class Session:
             self.command(f"alter {name} {text}")
             self.values[name] = text
 
-    def restart(self, settings):
-        """Starts the deck afresh. reset drops every alter and stop as well as the kept state, so the
-        sources' values and the settings (stop commands) are sent again."""
-        self.command("reset")
-        held, self.values = self.values, {}
-        for line in settings:
-            self.command(line)
-        for name, text in held.items():
-            self.alter(name, text)
-
     def command(self, line):
         self.process.stdin.write(f"{line}\necho {self.MARK}\n")
         self.process.stdin.flush()
@@ -183,7 +173,6 @@ class Circuits:
         setup = f".include {context['header']}"
         self.vdd = vdd
         self.rerun = 0
-        self.restarts = 0
         self.replica = Session(folder, "replica", filled("replica.sp", {
             "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
             "rprec": RPREC}))
@@ -191,10 +180,10 @@ class Circuits:
             "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
             "cmp": names["xcmp"], "rprec": RPREC, "clock_delay": DECISION_DELAY}))
         low, high = SETTLED * vdd, (1 - SETTLED) * vdd
-        self.stops = [f"stop when v(xcmp.oa) < {low:.6g} when v(xcmp.ob) > {high:.6g} when v(out) > {high:.6g}",
-                      f"stop when v(xcmp.ob) < {low:.6g} when v(xcmp.oa) > {high:.6g} when v(out) < {low:.6g}"]
-        for line in self.stops:
-            self.comparator.command(line)
+        self.comparator.command(f"stop when v(xcmp.oa) < {low:.6g} when v(xcmp.ob) > {high:.6g} "
+                                f"when v(out) > {high:.6g}")
+        self.comparator.command(f"stop when v(xcmp.ob) < {low:.6g} when v(xcmp.oa) > {high:.6g} "
+                                f"when v(out) < {low:.6g}")
 
     def bits(self, session, prefix, code, width):
         for bit in range(width):
@@ -225,18 +214,9 @@ class Circuits:
                     raise BenchFailed(f"a decision's transient did not converge at a {step} step")
                 break
             except BenchFailed:
+                if step == DECISION_STEPS[-1]:
+                    raise
                 self.rerun += 1
-                if step != DECISION_STEPS[-1]:
-                    continue
-
-                # Every step failed from the state the decision before left (seen at ff with doubled
-                # wire), so the decision runs once more from a fresh operating point.
-                self.comparator.restart(self.stops)
-                self.restarts += 1
-                step = DECISION_STEPS[0]
-                lines = self.comparator.command(f"tran {step} {end:.6g} 0 {step}")
-                if not_converged(lines):
-                    raise BenchFailed("a decision's transient did not converge from a fresh operating point either")
         out = self.comparator.value("v(out)[length(v(out)) - 1]")
         if self.comparator.value("time[length(time) - 1]") < end * (1 - 1e-6):
             self.settled(out)
@@ -397,7 +377,6 @@ def calibrate(context, index, seed):
         residuals = {"trim": circuits.offset_left(codes["trim"], 1, 0, codes["pcal"], codes["ncal"])}
         residual = max(residuals.values(), key=abs)
         reruns = circuits.rerun
-        restarts = circuits.restarts
     finally:
         circuits.close()
     mismatches = replayed(context, folder, record, codes, failed)
@@ -455,7 +434,7 @@ def calibrate(context, index, seed):
 
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
             "ncal": ncal, "trim": trim, "orders": order_text, "order_spread_codes": spread,
-            "decisions": len(record), "reruns": reruns, "restarts": restarts,
+            "decisions": len(record), "reruns": reruns,
             "traffic_reruns": traffic_reruns, "predriver_check_pct": predriver_pct,
             **{f"zout_{key}_ohm": value for key, value in found["bench"].items()},
             **{f"traffic_{key}_ohm": value for key, value in found["traffic"].items()},
@@ -834,7 +813,6 @@ def main():
     print(f"offset_left_codes = {abs(worst_offset['offset_left_codes']):.3f}")
     print(f"offset_left_mv = {abs(worst_offset['offset_left_mv']):.3f}")
     print(f"decisions_rerun = {sum(row['reruns'] for row in results)}")
-    print(f"decisions_restarted = {sum(row['restarts'] for row in results)}")
     print(f"traffic_points_rerun = {sum(row['traffic_reruns'] for row in results)}")
     print(f"predriver_check_pct = {results[0]['predriver_check_pct']:+.4f}")
     print(f"pcal_min = {min(row['pcal'] for row in results)}")

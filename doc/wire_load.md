@@ -13,9 +13,10 @@ Each bench ran at each corner on its own, with `signoff sim signoff/gilda.toml B
 - commit 94299ce: lane tt, lane ss
 - commit 9bbad07: lane ff, zcal ss, model ss
 - commit 93b0da5: zcal tt, dline tt
-- commit d443a6e: zcal ff, model tt, model ff, dline ss, dline ff, emph tt, emph ss, emph ff
+- commit 533fa69: zcal ff
+- commit d443a6e: model tt, model ff, dline ss, dline ff, emph tt, emph ss, emph ff
 
-In what the runs read (cells, lane, bench scripts and decks, model, logic, measurement code and the sign-off configuration), 93b0da5 differs from d443a6e in bench/fits.py, bench/fits/cmp.sp; 94299ce does not differ from d443a6e; 9bbad07 does not differ from d443a6e.
+In what the runs read (cells, lane, bench scripts and decks, model, logic, measurement code and the sign-off configuration), 93b0da5 differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/cmp.sp, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 94299ce differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 9bbad07 differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; d443a6e differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv.
 
 | run | commit | outcome | wire load printed | CPU s | wall s |
 |---|---|---|---|---|---|
@@ -24,7 +25,7 @@ In what the runs read (cells, lane, bench scripts and decks, model, logic, measu
 | lane ff | 9bbad07 | completed | 0.3 fF | 897 | 828 |
 | zcal tt | 93b0da5 | completed | 0.3 fF |  | 1215 |
 | zcal ss | 9bbad07 | completed | 0.3 fF | 2042 | 1034 |
-| zcal ff | d443a6e | failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 1p 1.2e-09 0 1p' (Error) | none | 367 | 206 |
+| zcal ff | 533fa69 | failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error) | none | 363 | 204 |
 | model tt | d443a6e | completed | 0.3 fF | 297 | 188 |
 | model ss | 9bbad07 | completed | 0.3 fF | 250 | 180 |
 | model ff | d443a6e | completed | 0.3 fF | 337 | 219 |
@@ -166,4 +167,4 @@ No row that the runs measured is missed at 0.30 fF.
 
 Rows of zcal ff have no 0.30 fF figure, because those runs failed or did not run.
 
-- zcal at ff, failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 1p 1.2e-09 0 1p' (Error). The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in the search for the comparator offset left after the trim (node tied to vref, swap low, inn shifted by 0.62 mV, the sixth decision of that search) the operating point failed at all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming node vref. A second run of the same command failed at the same decision. Replaying the sample's ngspice commands up to that decision fails the same way, and with `reset` before the transient, so that the operating point starts afresh instead of from the state kept from the decision before, the same decision runs through (out low at 1.2 ns). It is a failure of the bench's solver path, not a missed row. On a copy of bbd9d8a whose decisions fall back to a reset and one more 5 ps transient after the three steps fail, the same command ran all 30 samples with zout_error_pct 3.43 % (3.45 % at 0.15 fF), no calibration failure and 0.34 codes of offset left. That figure comes from a bench this study does not commit, so the table keeps the run as failed.
+- zcal at ff, failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error). The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in the search for the comparator offset left after the trim (node tied to vref, swap low, inn shifted by 0.62 mV, the sixth decision of that search) the transient's operating point failed at all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming node vref, in two runs of the same command. A replay with `reset` before the transient seemed to run through, but ngspice's reset drops every alter (a source altered from 1 to 2 V reads 1 V again after a reset), so that decision ran on the deck's own source values and proves nothing. A fallback that resets the session and sends the sources and stops again before one more 5 ps transient (commit 533fa69) failed at the same decision with the same operating point, so the state itself has no operating point that ngspice finds, not the state kept from the decision before. The 0.15 fF bench ran all 30 samples at ff in the README's run.
