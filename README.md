@@ -40,60 +40,94 @@ mismatch samples at each corner. `signoff/pending` lists every open item.
 
 ## Results
 
-Every figure below comes from one CI run of commit 382ce28 (`.ci/run` on a clean clone, empty
+Every figure below comes from one CI run of commit 3f3f9b7 (`.ci/run` on a clean clone, empty
 HOME, with the locked limits beside it for the lock check), which runs `signoff run
 signoff/gilda.toml`.
 The bench column names the bench of that run. Transistor figures come from the schematic netlist,
-because nothing on ASAP7 is drawn, with 381 compared bits a corner, and a transistor run proves no
+because nothing analog on ASAP7 is drawn, with 381 compared bits a corner, and a transistor run proves no
 low error rate. Model figures come from the model fitted at the same corner in the same run, and a
 rate from the model is an estimate under the stated noise (20 uA rms at the optical output and
-0.3 ps rms on each phase edge). Limits are the specification's, and a row marked "ss" or "tt" is
-judged at that corner only. The codes are the ones the logic trained on the model at each corner
-and read back from its registers.
+0.3 ps rms on each phase edge). The flow figures come from the routed logic with its extracted
+SPEF, timed with the kit's slow and fast Liberty. Limits are the specification's, and a row marked
+"ss" or "tt" is judged at that corner only. The codes are the ones the logic trained on the model at
+each corner and read back from its registers.
 
 | row (limit) | bench | from | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the eye centre (0) | lane | schematic | 0 of 381 | 0 of 381 | 0 of 381 |
 | eye height, equivalent VCSEL current (at least 2.0 mA, ss) | lane | schematic | 4.45 mA | 3.82 mA | 4.76 mA |
-| eye width at the threshold (at least 0.6 UI, ss) | lane | schematic | 0.83 UI | 0.82 UI | 0.84 UI |
-| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | lane | schematic | 17.6 mV | 11.7 mV | 21.8 mV |
-| the same in the first and in the last 64-bit window | lane | schematic | 14.7, 17.2 mV | 10.2, 11.2 mV | 21.3, 21.0 mV |
-| die common mode against the board, peak to peak (no limit) | lane | schematic | 0.58 mV | 0.61 mV | 0.41 mV |
-| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | lane | schematic | 0.596 pJ/b | 0.515 pJ/b | 0.710 pJ/b |
+| eye width at the threshold (at least 0.6 UI, ss) | lane | schematic | 0.83 UI | 0.82 UI | 0.83 UI |
+| on-die supply ripple, peak to peak (at most 40 mV; stretch 25 mV) | lane | schematic | 17.6 mV | 11.7 mV | 22.1 mV |
+| the same in the first and in the last 64-bit window | lane | schematic | 14.7, 17.2 mV | 10.2, 11.2 mV | 21.6, 21.1 mV |
+| die common mode against the board, peak to peak (no limit) | lane | schematic | 0.58 mV | 0.61 mV | 0.42 mV |
+| energy per bit, clock buffers in, VCSEL bias out (at most 0.9 pJ/b, tt) | lane | schematic | 0.596 pJ/b | 0.515 pJ/b | 0.709 pJ/b |
 | of it driver sides, emphasis path with predriver and dummy, clocks with serialiser | lane | schematic | 0.273, 0.314, 0.009 pJ/b | 0.246, 0.261, 0.008 pJ/b | 0.304, 0.395, 0.011 pJ/b |
 | sum of the three parts against the total | lane | schematic | -0.05 % | -0.05 % | 0.00 % |
-| supply current, bondwires' start from the fits and measured in traffic | lane | schematic | 14.65, 13.63 mA | 13.32, 12.39 mA | 16.55, 15.45 mA |
-| model eye height on the same bits | lane | model | 4.59 mA | 4.28 mA | 4.83 mA |
-| model against transistors on eye height (at most 20 %) | lane | model and schematic | 3.2 % | 12.0 % | 1.6 % |
-| trained codes rise, fall, td, pcal, ncal | lane | trained on the model | 11, 15, 24, 25, 25 | 11, 15, 16, 40, 38 | 10, 15, 30, 14, 15 |
+| supply current, bondwires' start from the fits and measured in traffic | lane | schematic | 14.65, 13.63 mA | 13.32, 12.39 mA | 16.57, 15.44 mA |
+| supply current in idle, clocks and the emphasis path's static blocks | lane | schematic | 0.108, 0.0015 mA | 0.097, 0.0048 mA | 0.127, 0.0019 mA |
+| model eye height on the same bits | lane | model | 4.60 mA | 4.29 mA | 4.84 mA |
+| model against transistors on eye height (at most 20 %) | lane | model and schematic | 3.3 % | 12.2 % | 1.7 % |
+| trained 16 Gb/s codes rise, fall, td, pcal, ncal | lane | trained on the model | 11, 15, 24, 25, 25 | 11, 15, 16, 40, 38 | 10, 15, 31, 14, 15 |
+| trained 8 Gb/s codes rise, fall, td | model | trained on the model | 3, 8, 22 | 8, 9, 17 | 3, 8, 29 |
 | output impedance after calibration, worst of the mismatch run and of both states (at most 12 %) | zcal | schematic | 2.80 % | 5.75 % | 3.45 % |
 | of it all units alike, and the lane's own steady states | zcal | schematic | 1.79, 2.80 % | 2.81, 5.75 % | 3.45, 3.17 % |
 | mismatch samples (at least 30), calibration failures | zcal | schematic | 30, 0 | 31, 0 | 30, 0 |
 | two input orders apart, offset left after the trim (aims under 2 and under 1 code) | zcal | schematic | 2, 0.31 codes | 2, 0.43 codes | 1, 0.23 codes |
-| samples on the codes with the smallest error, judged on the worse of the all-units and lane-state figures at each code (best_worst_of_both_samples, printed as best_code_samples in this run) | zcal | schematic | 28 of 30 | 2 of 31 | 12 of 30 |
-| the same judged on the lane's own steady states alone (best_lane_states_samples) and on all units alone (best_all_units_samples), recounted from the run's samples.csv | zcal | schematic | 10, 1 of 30 | 0, 4 of 31 | 3, 12 of 30 |
+| samples on the codes with the smallest error, judged on the worse of the all-units and lane-state figures at each code (best_worst_of_both_samples) | zcal | schematic | 28 of 30 | 2 of 31 | 12 of 30 |
+| the same judged on the lane's own steady states alone (best_lane_states_samples) and on all units alone (best_all_units_samples) | zcal | schematic | 10, 1 of 30 | 0, 4 of 31 | 3, 12 of 30 |
 | t_d at the unit gates (at most 16 ps, at least 40 ps) | dline | schematic | 8.75 to 57.6 ps | 13.0 to 80.1 ps | 6.94 to 44.6 ps |
 | largest t_d step (at most 4 ps), steps backwards (0) | dline | schematic | 1.79 ps, 0 | 2.49 ps, 0 | 1.42 ps, 0 |
 | largest rise and fall emphasis (at least 40 %) | emph | schematic | 46.6, 46.6 % | 46.6, 46.6 % | 46.7, 46.7 % |
 | emphasis at code 0 (at most 2.5 %), largest step (at most 5 %) | emph | schematic | 0.00, 0.00 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % | 0.00, 0.00 %; 3.12, 3.12 % |
 | emphasis steps backwards (0) | emph | schematic | 0 | 0 | 0 |
 | static differential spread over codes (at most 5 mV, own row) | emph | schematic | 0.021 mV | 0.0003 mV | 0.0013 mV |
+| lm21's set-up and hold at ck2's rise, worst of both latches and edges (at most 25 ps and 15 ps, own rows) | lm21 | schematic | 11.0, -6.4 ps | 16.3, -9.7 ps | 8.2, -4.2 ps |
 | codes kept over idle | model | model | 1 | 1 | 1 |
 | idle to the first host bit and error-free traffic, 16 and 8 Gb/s (at most 32 word clocks) | model | model | 23, 23 | 23, 23 | 23, 23 |
 | of it the last wrong bit alone (filler and host words), 16 and 8 Gb/s | model | model | 7, 7 | 7, 7 | 7, 7 |
-| eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.77 UI | 0.80 UI | 0.76 UI |
+| eye width at 1e-12 (stretch 0.5 UI) | model | model estimate | 0.77 UI | 0.80 UI | 0.75 UI |
 
-The run took 30 minutes on 8 cores and ended SIGNOFF OPEN. The spec check met 28 of 32 items, the
-four open ones being the logic's flow, not built yet (`signoff/pending`), and all three planted
-faults were caught ([planted faults](doc/results.md#planted-faults)). The logic bench ran 19 tests with 0 failures, and the reset test in
-Icarus found 0 unknown outputs. The three counts of samples on the best codes judge the found codes
-against their neighbours one code either side. On the lane's own steady states alone the found codes
-are one code low in nearly every sample that misses, and on all units alone one code high, so they
-are the best codes only on the worse of the two figures. That count is low at ss because each side's
-impedance in the lane's steady states sits about 4 % above the all-units figure that the calibration
-centres ([best codes](doc/calibration.md#best-codes)).
+| row (limit) | bench | from | slow | fast |
+|---|---|---|---|---|
+| setup slack, recovery and output checks among it (at least 0) | flow | routed layout | 48.2 ps | 316.4 ps |
+| hold slack, removal and output checks among it (at least 0) | flow | routed layout | 42.6 ps | 16.4 ps |
+| recovery and removal slack | flow | routed layout | 242.1, 71.0 ps | 385.0, 30.7 ps |
+| d window slack, set-up side and hold side | flow | routed layout | 257.0, 154.5 ps | 367.8, 66.6 ps |
+| route violations after detailed route (0) | flow | routed layout | 0 | |
+| slew, capacitance and fanout violations (0) | flow | routed layout | 0, 0, 0 | 0, 0, 0 |
+
+The run took 37 minutes on 8 cores and ended SIGNOFF OPEN. The spec check met all 34 items, and
+four of the five planted faults were caught. The fifth, the flow without its hold repair, is not
+caught, because neither of the flow's hold repairs finds a violation in this logic, and it stays on
+the open list ([planted faults](doc/results.md#planted-faults)). The logic bench ran 20 tests with
+0 failures, the reset test in Icarus found 0 unknown outputs, and the budget ran on the run's
+report with every figure present: a slope-normalised efficiency of 18.0, 19.1 and 16.7 % at tt, ss
+and ff with the bias charged at a 2.75 V bias supply ([budget](doc/budget.md)). The three counts
+of samples on the best codes judge the found codes against their neighbours one code either side.
+On the lane's own steady states alone the found codes are one code low in nearly every sample that
+misses, and on all units alone one code high, so they are the best codes only on the worse of the
+two figures. That count is low at ss because each side's impedance in the lane's steady states sits
+about 4 % above the all-units figure that the calibration centres
+([best codes](doc/calibration.md#best-codes)). The 8 Gb/s lane on its own trained codes, the d
+window's ends and the doubled wire ran outside CI ([8 Gb/s and the d window](doc/half_rate.md),
+[wire load](doc/wire_load.md)).
 The notes on these figures, the CPU times and the crossed corners are in [Results in
 detail](doc/results.md).
+
+Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its
+slowest corner in that run. The flow ran 377 s of wall time on 3 cores beside the other benches.
+
+| bench | CPU time in the CI of 3f3f9b7, tt / ss / ff | time-out |
+|---|---|---|
+| lane (ngspice, fits, training, model) | 924 / 900 / 988 s | 80 min |
+| model (fits, Verilator builds, training, idle and eye runs) | 371 / 299 / 357 s | 40 min |
+| zcal (30 or 31 samples over 4 workers) | 1814 / 2105 / 2013 s | 80 min |
+| dline (ngspice analysis time) | 504 / 490 / 491 s | 30 min |
+| emph (ngspice analysis time) | 102 / 97 / 212 s | 20 min |
+| lm21 (not printed by the deck; 45 / 44 / 44 s in its runs of 390d291) | | 5 min |
+| logic, once | 183 s | 10 min |
+| reset, once | 0.1 s | 5 min |
+| flow, once (the stock flow and both corners' timing) | 679 s | 30 min |
 
 ## Running it on a fresh machine
 
@@ -152,7 +186,7 @@ stops with a message where one is missing.
 CI (`.ci/run`) installs make where it is missing, runs `bench/deps.sh` and `make test`, and prints
 `signoff/pending`.
 
-The eye plot is the tt eye of the clean-clone CI run of 382ce28, drawn by `bench/lane.py` and copied by `bench/copy_eyes.py`.
+The eye plot is the tt eye of the clean-clone CI run of 3f3f9b7, drawn by `bench/lane.py` and copied by `bench/copy_eyes.py`.
 
 ![tt eye](plots/eye_tt.png)
 

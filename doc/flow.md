@@ -11,9 +11,9 @@ corners loaded mixes a generated clock's latency between them.
 
 ![Routed logic](routed_logic.png)
 
-The picture is the routed block from the flow bench's run at commit 05b819a (cells and every
-routing layer), drawn by `bench/plot_layout.py` with the flow's KLayout module from the run's
-6_final.gds. `make flow` runs the bench and copies the picture here.
+The picture is the routed block from the flow bench in the clean-clone CI run of commit 3f3f9b7
+(cells and every routing layer), drawn by `bench/plot_layout.py` with the flow's KLayout module from
+the run's 6_final.gds. `make flow` runs the bench and copies the picture here.
 
 ## Clocks and constraints
 
@@ -62,9 +62,9 @@ the d window's own slacks, and the slew, capacitance and fanout violations. The 
 flow fails, when a count or slack is missing or cannot be read, when recovery or removal is not
 timed at all, or when its walk over the endpoints and the timer's own worst slack disagree.
 
-Results of `signoff sim signoff/gilda.toml flow` at commit 05b819a (routed layout with its extracted
-SPEF, timed with the kit's Liberty). The d window figures come from the same run's database, read
-again by the timing script of commit 2e40052.
+Results of the flow bench in the clean-clone CI run of commit 3f3f9b7 (routed layout with its
+extracted SPEF, timed with the kit's Liberty). The first run of the bench
+(`signoff sim signoff/gilda.toml flow`, commit 05b819a) gave the same figures.
 
 | figure (row and limit) | slow | fast |
 |---|---|---|
@@ -78,7 +78,8 @@ again by the timing script of commit 2e40052.
 | route violations after detailed route (flow_drc, at most 0) | 0 | |
 | instances | 7,186 | |
 
-The flow took 364 s of wall time on 3 cores and the bench 702 CPU s, beside one other flow run.
+The flow took 377 s of wall time on 3 cores and the bench 679 CPU s, beside the other benches of
+the sign-off.
 
 ## Planted faults
 
@@ -92,7 +93,9 @@ finds a hold violation in this logic (RSZ-0033 in the tree and the global route 
 above), and the patched copy routed with a hold slack of 16.5 ps at fast against 16.4 ps, and a
 setup slack of 25.0 ps at slow against 48.2 ps (run of `bench/flow.py` on a patched copy of 05b819a).
 The fault stays in as an open item (`signoff/pending`), because no path in this logic needs the
-hold repair that it removes.
+hold repair that it removes. The clean-clone CI run of 3f3f9b7 planted both again with the same
+outcome: a hold slack of -118.8 ps (removal) with the wclk reset from ckw_rst_n, and 16.5 ps at
+fast without the hold repair.
 
 ## Where the stock flow needs help
 

@@ -1,27 +1,32 @@
 # Results in detail
 
-These notes go with the results table of the README, from the CI run of commit f20ecf5. Each row
-of that table says which bench made it and whether it comes from the schematic or the model.
+These notes go with the results table of the README, from the clean-clone CI run of commit 3f3f9b7.
+Each row of that table says which bench made it and whether it comes from the schematic, the model
+or the routed logic.
 
 ## Notes on the results
 
-The lane's pcal and ncal now come from the calibration on the model with the comparator's fitted
-offset and trim step. At ff that moved ncal from 14 to 15, and the ff eye, ripple and energy by
-under 1.2 %. The calibration on transistors is described in
+The lane's pcal and ncal come from the calibration on the model with the comparator's fitted
+offset and trim step. The calibration on transistors is described in
 [Impedance calibration](calibration.md).
 
 The pads return to the die, and the die's common mode moves by under 1 mV against the board. The
-model's error at ss is 11.5 %. The model still leaves out the serialiser's data-dependent edges,
+model's error at ss is 12.2 %. The model still leaves out the serialiser's data-dependent edges,
 which earlier reruns of the ss lane named as the other part of that gap
 ([design failures](failures.md)). The ripple is steady over the compared bits: the first and the
-last 64-bit windows are within 2 mV of each other at every corner. At ff it is 22.0 mV, under the
+last 64-bit windows are within 3 mV of each other at every corner. At ff it is 22.1 mV, under the
 25 mV stretch row but above the 20 mV we aimed at. The dummy at 0.95 of its full size gave 18.6 mV
 there in the dummy size sweep
 ([Design](design.md#supply-decoupling-and-the-dummys-size)), but 0.602 pJ/b at tt, over the
 0.6 pJ/b we aimed at, and the lane runs it at 0.9 because that is the least size that holds the
-stretch row at every corner. In the sweep the dummy at 0.9 costs about 0.13 pJ/b at tt (0.594
-against 0.461 pJ/b without it), where the 800 fF capacitors cost about 0.21 pJ/b. Each part of the
-energy comes from the lane's own sense sources, and the three add up to the total within 0.05 %.
+stretch row at every corner. Each part of the energy comes from the lane's own sense sources, and
+the three add up to the total within 0.06 %.
+
+At ff the 16 Gb/s bank now trains td 31 where the CI run of 382ce28 trained 30, and the ff eye width
+reads 0.83 UI against 0.84 UI. This is not traced yet. The one change to the logic between the two
+runs is the wclk domain's own reset synchroniser, which releases the word clock's flops two wclk
+cycles later ([Layout of the logic](flow.md#resets)), and the fits at tt give the same parameters
+as before apart from the new idle currents.
 
 The model's own supply ripple in traffic is about twice the transistors', on the host's PRBS31
 words rather than PRBS7. Model experiments point to its charge feed, which draws each UI's
@@ -30,46 +35,46 @@ serialiser edge after en. Both are open items (`signoff/pending`) and bear on no
 
 ## CPU time
 
-CPU time of each step in the clean-clone CI run of 382ce28, with every bench and corner side by
+CPU time of each step in the clean-clone CI run of 3f3f9b7, with every bench and corner side by
 side on 8 cores. The dline and emph rows are ngspice's own analysis time; the zcal rows are the
-bench's own processes over its four workers. The spec check took 1426 s of wall time, the planted
-faults 367 s, and the whole of `.ci/run` 30 minutes (190 CPU minutes).
+bench's own processes over its four workers. The spec check took 1548 s of wall time, the planted
+faults 637 s, and the whole of `.ci/run` 37 minutes.
 
 | CPU time (s) | tt | ss | ff |
 |---|---|---|---|
-| lane, ngspice | 646 | 645 | 660 |
-| lane, fits | 173 | 153 | 206 |
-| lane, training | 38 | 38 | 39 |
-| model bench, fits | 182 | 137 | 188 |
-| model bench, idle and eye runs | 45 | 43 | 43 |
-| model bench, Verilator build and training | 63, 11 | 52, 11 | 54, 11 |
-| zcal, 30 samples (31 at ss) | 1810 | 2076 | 1984 |
-| dline, ngspice | 451 | 469 | 460 |
-| emph, ngspice | 100 | 107 | 183 |
+| lane, ngspice | 671 | 670 | 687 |
+| lane, fits (the idle run among them) | 206 | 181 | 256 |
+| lane, training | 47 | 48 | 44 |
+| model bench, fits | 231 | 170 | 227 |
+| model bench, Verilator builds and training of both banks | 69, 21 | 60, 18 | 62, 19 |
+| model bench, idle and eye runs | 51 | 50 | 49 |
+| zcal, 30 samples (31 at ss) | 1814 | 2105 | 2013 |
+| dline, ngspice | 504 | 490 | 491 |
+| emph, ngspice | 102 | 97 | 212 |
 
-The logic bench took 165 CPU s. The zcal bench is still the largest part. Each decision holds the
-sample's replicas, vref and Rprec (R20) and each side is measured one code either side of the found
-codes (R21); since the run of 2fa0195 (4184, 4081 and 4732 s) each decision stops once it has
-settled and both sides are swept at once, with the same decisions and codes (Impedance
-calibration, CPU time). It stays over the 1500 s a corner aimed at (open item `zcal_time`), and
-the fits over about 2 CPU minutes (open item `fit_time`). Each bench's time-out (`minutes` in
-`signoff/gilda.toml`) is at least twice its CPU time at its slowest corner here: lane 80, model 40,
-dline 30, emph 20 and zcal 70 minutes.
+The logic bench took 183 CPU s and the flow bench 679 CPU s (377 s of wall time on 3 cores, the
+stock flow and both corners' timing). The zcal bench is still the largest part and stays over the
+1500 s a corner aimed at (open item `zcal_time`), and the fits over about 2 CPU minutes (open item
+`fit_time`). Each bench's time-out is at least twice its CPU time at its slowest corner here; the
+README lists them.
 
 ## Planted faults
 
-Three faults are planted, each a patch applied to a copy of the project, and the sign-off runs all three:
-`tests/faults/zcal_one_order.patch` (gilda_zcal keeps one input order) against the logic bench,
-`tests/faults/emph_weight_swap.patch` (two rise weights swapped) against row emph_monotonic, and
-`tests/faults/baseleg_slip.patch` (every unit's base pull-down resistor a decade low) against row
-idle_return_16g. With the slipped leg the calibration on the model fails at tt and ff, the lane
-never leaves idle, and the idle bench gives the window's length, 96 word clocks. At ss the leg's
-switch keeps it inside the calibration's range, the calibration balances at ncal 7 and the lane
-comes back in 23 word clocks, so the fault shows at tt and ff. In the clean-clone CI run of
-2fa0195 the patched copy's fits stalled at ff in their levels run, so the fault was not counted;
-the fits now fall back to a supply ramp on the driven states and run the rout and wake points with
-gmin steps (Design failures, Crossed corners). In the clean-clone CI run of 382ce28 all three
-faults were caught.
+Five faults are planted, each a patch applied to a copy of the project, and the sign-off runs all
+five. Four are caught in the clean-clone CI run of 3f3f9b7:
+- `tests/faults/zcal_one_order.patch` (gilda_zcal keeps one input order), by the logic bench.
+- `tests/faults/emph_weight_swap.patch` (two rise weights swapped), by row emph_monotonic.
+- `tests/faults/baseleg_slip.patch` (every unit's base pull-down resistor a decade low), by row
+  idle_return_16g. The calibration on the model fails at tt and ff, the lane never leaves idle, and
+  the idle bench gives the window's length, 96 word clocks. At ss the leg's switch keeps it inside
+  the calibration's range, so the fault shows at tt and ff.
+- `tests/faults/wclk_reset_from_ckw.patch` (lane control released from ckw_rst_n again), by row
+  flow_hold. Its routed logic misses removal from ckw to wclk by about 119 ps at slow.
+
+The fifth, `tests/faults/flow_hold_repair_lost.patch`, takes the hold repair out of the flow and
+is not caught. Neither the repair after the clock tree nor the one after global route finds a hold
+violation in this logic, so the routed logic meets hold as well without them
+([Layout of the logic](flow.md#planted-faults)). It stays in the sign-off and on the open list.
 
 ## Crossed corners
 
