@@ -27,7 +27,8 @@ class DatasheetError(Exception):
 
 
 def number(value):
-    return f"{value:.4g}"
+    # a margin of exactly zero prints as 0, not -0
+    return f"{value + 0.0:.4g}" if value != 0 else "0"
 
 
 def cell(text):
