@@ -1,7 +1,7 @@
 ## Plots
 
 The eyes are the lane bench's optical eyes at tt, ss and ff, as equivalent VCSEL current, from the
-clean-clone CI of 382ce28 (schematic), copied by `bench/copy_eyes.py`.
+clean-clone CI of 3f3f9b7 (schematic), copied by `bench/copy_eyes.py`.
 
 ![eye at tt](../../plots/eye_tt.png)
 ![eye at ss](../../plots/eye_ss.png)
@@ -18,12 +18,13 @@ The training trace is the emphasis search on the model at tt, on the committed t
 
 ![training at tt](../../plots/training_tt.png)
 
-The impedance margin comes from the zcal bench in the CI run of f20ecf5 (schematic), drawn by
-`bench/plot_zcal.py`. That run measured all units driving alike only, before the lane's own steady
-states were added to the bench, and `make zcal` redraws the plot from a new run.
+The impedance margin comes from the zcal bench in the clean-clone CI of 3f3f9b7 (schematic), drawn
+by `bench/plot_zcal.py`: each sample's worst side and state, with all units driving alike and the
+lane's own steady states together. `make zcal` redraws it from a new run.
 
 ![impedance margin](../../plots/zout_margin.png)
 
-The wire-load margin plot comes from the doubled-wire study.
+The wire-load margin plot comes from the doubled-wire study (Wire load, below), drawn by
+`bench/wire_table.py`.
 
-<!-- plots if present plots/wire_load*.png -->
+<!-- plots if present plots/wire_margin.png -->
