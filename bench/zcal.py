@@ -173,6 +173,7 @@ class Circuits:
         setup = f".include {context['header']}"
         self.vdd = vdd
         self.rerun = 0
+        self.skip_newton = False
         self.replica = Session(folder, "replica", filled("replica.sp", {
             "setup": setup + "\n" + copies, "vref": names["xvref"], "replica": names["xreplica"],
             "rprec": RPREC}))
@@ -214,9 +215,21 @@ class Circuits:
                     raise BenchFailed(f"a decision's transient did not converge at a {step} step")
                 break
             except BenchFailed:
-                if step == DECISION_STEPS[-1]:
+                if step != DECISION_STEPS[-1]:
+                    self.rerun += 1
+                    continue
+                if self.skip_newton:
                     raise
-                self.rerun += 1
+
+                # Every step failed (seen at ff with doubled wire, where the plain Newton start leaves
+                # gmin stepping nowhere to go). optran 1 1 1 skips that start, so gmin stepping finds
+                # the point. It stays set for the rest of the sample, which would otherwise stop here.
+                self.comparator.command("optran 1 1 1 1p 2n 100p")
+                self.skip_newton = True
+                step = DECISION_STEPS[0]
+                lines = self.comparator.command(f"tran {step} {end:.6g} 0 {step}")
+                if not_converged(lines):
+                    raise BenchFailed("a decision's transient did not converge without the plain Newton start either")
         out = self.comparator.value("v(out)[length(v(out)) - 1]")
         if self.comparator.value("time[length(time) - 1]") < end * (1 - 1e-6):
             self.settled(out)
@@ -377,6 +390,7 @@ def calibrate(context, index, seed):
         residuals = {"trim": circuits.offset_left(codes["trim"], 1, 0, codes["pcal"], codes["ncal"])}
         residual = max(residuals.values(), key=abs)
         reruns = circuits.rerun
+        skip_newton = int(circuits.skip_newton)
     finally:
         circuits.close()
     mismatches = replayed(context, folder, record, codes, failed)
@@ -434,7 +448,7 @@ def calibrate(context, index, seed):
 
     return {"sample": index, "seed": seed, "done": int(not failed), "retried": retried, "pcal": pcal,
             "ncal": ncal, "trim": trim, "orders": order_text, "order_spread_codes": spread,
-            "decisions": len(record), "reruns": reruns,
+            "decisions": len(record), "reruns": reruns, "without_newton_start": skip_newton,
             "traffic_reruns": traffic_reruns, "predriver_check_pct": predriver_pct,
             **{f"zout_{key}_ohm": value for key, value in found["bench"].items()},
             **{f"traffic_{key}_ohm": value for key, value in found["traffic"].items()},
@@ -813,6 +827,7 @@ def main():
     print(f"offset_left_codes = {abs(worst_offset['offset_left_codes']):.3f}")
     print(f"offset_left_mv = {abs(worst_offset['offset_left_mv']):.3f}")
     print(f"decisions_rerun = {sum(row['reruns'] for row in results)}")
+    print(f"samples_without_newton_start = {sum(row['without_newton_start'] for row in results)}")
     print(f"traffic_points_rerun = {sum(row['traffic_reruns'] for row in results)}")
     print(f"predriver_check_pct = {results[0]['predriver_check_pct']:+.4f}")
     print(f"pcal_min = {min(row['pcal'] for row in results)}")
