@@ -25,19 +25,7 @@ FROM = {"lane.model_eye_error_pct": "model against schematic", "model": "model"}
 # Causes of rows that the doubled load breaks, and of runs that failed, found by looking at the runs.
 # A broken row or failed run without one is listed with its cause not found yet.
 CAUSES = {}
-RUN_CAUSES = {
-    "zcal_ff": ("The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in"
-                " the search for the comparator offset left after the trim (node tied to vref, swap low, inn "
-                "shifted by 0.62 mV, the sixth decision of that search) the transient's operating point failed at"
-                " all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming "
-                "node vref, in two runs of the same command. A replay with `reset` before the transient seemed to"
-                " run through, but ngspice's reset drops every alter (a source altered from 1 to 2 V reads 1 V "
-                "again after a reset), so that decision ran on the deck's own source values and proves nothing. A"
-                " fallback that resets the session and sends the sources and stops again before one more 5 ps "
-                "transient (commit 533fa69) failed at the same decision with the same operating point, so the "
-                "state itself has no operating point that ngspice finds, not the state kept from the decision "
-                "before. The 0.15 fF bench ran all 30 samples at ff in the README's run."),
-}
+RUN_CAUSES = {}
 
 # figures no row judges, shown at 0.30 fF for each bench, with the 0.15 fF ones of the standard file's
 # source where it gives them (rows named figure:BENCH.NAME)
@@ -49,6 +37,8 @@ OTHERS = {
     "dline": ["td_side_diff_ps", "main_pulse_skew_ps"],
     "emph": [],
 }
+# the zcal bench's worst-of-both count was printed as best_code_samples before it had its own name
+RENAMED = {"best_code_samples": "best_worst_of_both_samples"}
 PRINTED = re.compile(r"(?m)^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 WIRE_PRINTED = re.compile(r"(?m)^wire_load_ff\s*=\s*(\S+)\s*$|\bwire_load_ff=([-+.\deE]+)")
@@ -381,7 +371,7 @@ def document(entries, runs, problems, standard_source, plot_name, generator_line
                 cells = []
                 for corner in CORNERS:
                     run = runs[(bench, corner)]
-                    value = run["printed"].get(name) if run else None
+                    value = run["printed"].get(name, run["printed"].get(RENAMED.get(name))) if run else None
                     before = base.get((f"{bench}.{name}", corner))
                     text = "" if value is None else number(value)
                     if before is not None:

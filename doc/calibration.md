@@ -63,7 +63,10 @@ deck of its sample (`bench/mismatch.py`). A sample then runs in three steps:
   comparator, which decides in a transient of up to 1.2 ns from those levels through the replica's
   775 ohm and vref's 10 kohm and 1 pF. The transient stops once both comparator outputs and the
   latch's output sit within a tenth of VDD of their rails (0.54 to 0.84 ns in at tt, about 1 ns at
-  ss), because nothing moves from there until the clock falls. The recorded decisions are then
+  ss), because nothing moves from there until the clock falls. A decision whose transient loses
+  convergence runs again at a 2 ps and then a 1 ps step, and one that fails at every step runs
+  once more without ngspice's plain Newton start (optran), a setting the sample then keeps. So
+  far only one sample needed that, at ff with doubled wire. The recorded decisions are then
   played into gilda_zcal itself in Icarus (`bench/zcal/replay.sv`), which must drive the same
   controls at every one of the 35 strobes and end with the same codes, or the sample fails.
 - the impedance. A DC run at the found codes, with both sides in the same offsets, sweeps a load

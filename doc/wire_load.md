@@ -13,10 +13,10 @@ Each bench ran at each corner on its own, with `signoff sim signoff/gilda.toml B
 - commit 94299ce: lane tt, lane ss
 - commit 9bbad07: lane ff, zcal ss, model ss
 - commit 93b0da5: zcal tt, dline tt
-- commit 533fa69: zcal ff
+- commit b7b0c1a: zcal ff
 - commit d443a6e: model tt, model ff, dline ss, dline ff, emph tt, emph ss, emph ff
 
-In what the runs read (cells, lane, bench scripts and decks, model, logic, measurement code and the sign-off configuration), 93b0da5 differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/cmp.sp, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 94299ce differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 9bbad07 differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; d443a6e differs from 533fa69 in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv.
+In what the runs read (cells, lane, bench scripts and decks, model, logic, measurement code and the sign-off configuration), 93b0da5 differs from b7b0c1a in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/cmp.sp, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 94299ce differs from b7b0c1a in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; 9bbad07 differs from b7b0c1a in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv; d443a6e differs from b7b0c1a in bench/blocks/lm21.sp, bench/blocks/serializer.sp, bench/datasheet.py, bench/fits.py, bench/fits/idle.sp, bench/lane.py, bench/logic.py, bench/model.py, bench/plot_training.py, bench/zcal.py, model/README.md, model/params_tt.txt, signoff/gilda.toml, signoff/pending, tb/model_idle.sv, tb/model_train.sv.
 
 | run | commit | outcome | wire load printed | CPU s | wall s |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ In what the runs read (cells, lane, bench scripts and decks, model, logic, measu
 | lane ff | 9bbad07 | completed | 0.3 fF | 897 | 828 |
 | zcal tt | 93b0da5 | completed | 0.3 fF |  | 1215 |
 | zcal ss | 9bbad07 | completed | 0.3 fF | 2042 | 1034 |
-| zcal ff | 533fa69 | failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error) | none | 363 | 204 |
+| zcal ff | b7b0c1a | completed | 0.3 fF | 1516 | 758 |
 | model tt | d443a6e | completed | 0.3 fF | 297 | 188 |
 | model ss | 9bbad07 | completed | 0.3 fF | 250 | 180 |
 | model ff | d443a6e | completed | 0.3 fF | 337 | 219 |
@@ -73,10 +73,10 @@ The rows nearest their limits at 0.30 fF are model_error at ss (18.3 % against a
 |  |  |  | ff | 1.6 | 18.4 | 3.22 | 16.8 |
 | zout | at most 12 % | schematic | tt | 2.8 | 9.2 | 3.17 | 8.84 |
 |  |  |  | ss | 5.75 | 6.25 | 5.29 | 6.71 |
-|  |  |  | ff | 3.45 | 8.55 | missing (run failed) |  |
+|  |  |  | ff | 3.45 | 8.55 | 3.43 | 8.57 |
 | zout_samples | at least 30 samples | schematic | tt | 30 | 0 | 30 | 0 |
 |  |  |  | ss | 31 | 1 | 31 | 1 |
-|  |  |  | ff | 30 | 0 | missing (run failed) |  |
+|  |  |  | ff | 30 | 0 | 30 | 0 |
 | rise_range | at least 40 % | schematic | tt | 46.6 | 6.6 | 46.6 | 6.64 |
 |  |  |  | ss | 46.6 | 6.6 | 46.6 | 6.61 |
 |  |  |  | ff | 46.7 | 6.7 | 46.7 | 6.65 |
@@ -145,16 +145,16 @@ Where the 0.15 fF source gives the figure, it stands before the arrow.
 | lane | ncal | 25 -> 25 | 38 -> 38 | 15 -> 15 |
 | lane | model_eye_height_ma | 4.59 -> 4.54 | 4.28 -> 4.14 | 4.83 -> 4.82 |
 | lane | supply_traffic_ma | 13.6 -> 13.7 | 12.4 -> 12.7 | 15.4 -> 15.5 |
-| zcal | zout_bench_error_pct | 1.79 -> 1.79 | 2.81 -> 2.81 | 3.45 -> missing |
-| zcal | zout_traffic_error_pct | 2.8 -> 3.17 | 5.75 -> 5.29 | 3.17 -> missing |
-| zcal | calibration_failures | 0 -> 0 | 0 -> 0 | 0 -> missing |
-| zcal | order_spread_codes | 2 -> 1 | 2 -> 2 | 1 -> missing |
-| zcal | offset_left_codes | 0.31 -> 0.346 | 0.43 -> 0.873 | 0.23 -> missing |
-| zcal | best_code_samples | 28 -> 27 | 2 -> 2 | 12 -> missing |
-| zcal | pcal_min | 25 | 40 |  |
-| zcal | pcal_max | 26 | 41 |  |
-| zcal | ncal_min | 25 | 38 |  |
-| zcal | ncal_max | 26 | 40 |  |
+| zcal | zout_bench_error_pct | 1.79 -> 1.79 | 2.81 -> 2.81 | 3.45 -> 3.43 |
+| zcal | zout_traffic_error_pct | 2.8 -> 3.17 | 5.75 -> 5.29 | 3.17 -> 2.98 |
+| zcal | calibration_failures | 0 -> 0 | 0 -> 0 | 0 -> 0 |
+| zcal | order_spread_codes | 2 -> 1 | 2 -> 2 | 1 -> 1 |
+| zcal | offset_left_codes | 0.31 -> 0.346 | 0.43 -> 0.873 | 0.23 -> 0.34 |
+| zcal | best_code_samples | 28 -> 27 | 2 -> 2 | 12 -> 18 |
+| zcal | pcal_min | 25 | 40 | 14 |
+| zcal | pcal_max | 26 | 41 | 15 |
+| zcal | ncal_min | 25 | 38 | 14 |
+| zcal | ncal_max | 26 | 40 | 16 |
 | model | rise | 11 | 14 | 10 |
 | model | fall | 15 | 15 | 15 |
 | model | td | 20 | 12 | 25 |
@@ -164,7 +164,3 @@ Where the 0.15 fF source gives the figure, it stands before the arrow.
 ## Rows the doubled load breaks
 
 No row that the runs measured is missed at 0.30 fF.
-
-Rows of zcal ff have no 0.30 fF figure, because those runs failed or did not run.
-
-- zcal at ff, failed (exit 1): the command of bench zcal exited with 1: zcal: the decide deck failed at 'tran 5p 1.2e-09 0 5p' (Error). The bench stops at its first failed decision. Mismatch sample 4 finished its calibration, and in the search for the comparator offset left after the trim (node tied to vref, swap low, inn shifted by 0.62 mV, the sixth decision of that search) the transient's operating point failed at all three steps (5, 2 and 1 ps) with gmin and source stepping and the transient start, naming node vref, in two runs of the same command. A replay with `reset` before the transient seemed to run through, but ngspice's reset drops every alter (a source altered from 1 to 2 V reads 1 V again after a reset), so that decision ran on the deck's own source values and proves nothing. A fallback that resets the session and sends the sources and stops again before one more 5 ps transient (commit 533fa69) failed at the same decision with the same operating point, so the state itself has no operating point that ngspice finds, not the state kept from the decision before. The 0.15 fF bench ran all 30 samples at ff in the README's run.
