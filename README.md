@@ -145,6 +145,8 @@ stops with a message where one is missing.
 
 ## Documents
 
+- [Datasheet](doc/datasheet.md): the lane for a user who designs it in, pins, registers, modes and
+  every row at every corner (generated from one sign-off run)
 - [Design](doc/design.md): driver and emphasis, the balancing dummy and the supply decoupling, the
   far end and the optics, the lane bench, the model and its fits, training and idle return
 - [Logic](doc/logic.md): modules, bring-up, idle and wake, ports, registers, the logic bench
@@ -156,6 +158,10 @@ stops with a message where one is missing.
   corners
 - [Crossed corners](doc/crossed.md): every figure of the crossed-corner runs (generated)
 - [Doubled wire load](doc/wire_load.md): every row of the analog benches at 0.15 and 0.30 fF of wire (generated)
+- [8 Gb/s and the d window](doc/half_rate.md): the 8 Gb/s bank trained on the model, the 8 Gb/s
+  lane on it, lm21's set-up and hold and the lane at the window's ends
+- [Link and power budget](doc/budget.md): swing, OMA, extinction ratio, energy by part, idle
+  current and the power-conversion efficiency (generated)
 - [Design failures](doc/failures.md) and the [design review](doc/design_review.rst)
 - [The model](model/README.md)
 

@@ -198,6 +198,12 @@ with the setting that `signoff/gilda.toml` names, or with the one given as `--wi
 the header, so a `.param cw` in a deck would quietly override the setting. No deck may define cw,
 and the fits leave the lane's own default for cw out of the parameters they state.
 
+Every analog bench has run at 0.30 fF at tt, ss and ff, and every row stays met there. The rows
+closest to their limits at 0.30 fF are the model's error at ss (18.3 % against 20 %), the ripple at
+ff (22.4 mV against the 25 mV stretch row) and the shortest t_d at ss (14.3 ps against 16 ps).
+[Wire load](wire_load.md) gives every row's figure and margin at both loads, with the runs that
+made them.
+
 Every analog bench prints the load it ran with as wire_load_ff. The dline, emph and lane decks echo
 it from their own cw, the zcal bench reads it from its header, and the fits write it into the
 parameter file as wire_load (farads, before cscale), where the model bench reads it. The lane bench
