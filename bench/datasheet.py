@@ -225,6 +225,15 @@ def open_items(pending):
     return "\n".join(out).strip()
 
 
+# code that the benches run without signoff tracking it as an input
+BENCH_CODE = ("cells/", "lane/", "bench/", "meas/", "model/", "rtl/", "tb/", "flow/", "budget/")
+NOT_RUN = ("bench/datasheet.py", "bench/wire_table.py", "bench/wire_study.py", "bench/studies/")
+
+
+def runs_it(path):
+    return path.startswith(BENCH_CODE) and not path.startswith(NOT_RUN) and not path.endswith(".md")
+
+
 def run_statement(run, verdict, found, changed, dirty, inputs, extra_rows, pending_file):
     report_full, report_short = found["report"]
     head_full, head_short = found["head"]
@@ -236,14 +245,14 @@ def run_statement(run, verdict, found, changed, dirty, inputs, extra_rows, pendi
     else:
         text.append(f"This datasheet was generated at commit {head_short} ({head_full}), HEAD of the checkout, "
                     f"which differs from the report's commit {report_short}.")
-        moved = [path for path in changed if path in inputs]
+        moved = [path for path in changed if path in inputs or runs_it(path)]
         if moved:
-            inputs_text = "is an input" if len(moved) == 1 else "are inputs"
+            inputs_text = "is an input or script" if len(moved) == 1 else "are inputs or scripts"
             text.append(f"Between the two commits {len(changed)} files changed, and {len(moved)} of them {inputs_text} "
                         f"of the run, so figures of the benches that read them can differ at {head_short}: "
                         + ", ".join(f"`{path}`" for path in moved) + ".")
         else:
-            text.append(f"Between the two commits {len(changed)} files changed, none of them an input of the run.")
+            text.append(f"Between the two commits {len(changed)} files changed, none of them an input or script of the run.")
     if dirty:
         text.append("The checkout also has uncommitted changes in " + ", ".join(f"`{path}`" for path in dirty) + ".")
     if extra_rows:

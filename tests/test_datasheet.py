@@ -88,7 +88,7 @@ def test_the_report_of_another_commit_is_named_beside_head(project, tmp_path):
     assert f"at commit {short['reported']} ({project['reported']})" in text
     assert f"generated at commit {short['head']} ({project['head']}), HEAD of the checkout, which differs from " \
            f"the report's commit {short['reported']}" in text
-    assert "2 files changed, and 1 of them is an input of the run" in text
+    assert "2 files changed, and 1 of them is an input or script of the run" in text
     assert "`bench/probe.sp`" in text
     assert "ended SIGNOFF OPEN" in text
 
