@@ -46,10 +46,8 @@ module gilda_logic (
   input  logic        cmp_out
 );
 
-  logic        ckw_rst_meta;
   logic        ckw_rst_n;
   logic [1:0]  ckw_phase;
-  logic        wclk_rst_meta;
   logic        wclk_rst_n;
 
   logic        start;
@@ -96,14 +94,7 @@ module gilda_logic (
   logic [11:0] status;
 
   // Power-on reset into the ckw domain
-  always_ff @(posedge ckw or negedge por_n)
-    if (!por_n) begin
-      ckw_rst_meta <= 1'b0;
-      ckw_rst_n    <= 1'b0;
-    end else begin
-      ckw_rst_meta <= 1'b1;
-      ckw_rst_n    <= ckw_rst_meta;
-    end
+  gilda_sync ckw_reset (.clk(ckw), .rst_n(por_n), .d(1'b1), .q(ckw_rst_n));
 
   // Word clock
   always_ff @(posedge ckw or negedge ckw_rst_n)
@@ -118,14 +109,7 @@ module gilda_logic (
   // Cleared from por_n, not from ckw_rst_n. ckw_rst_n releases on a ckw edge while wclk is held low,
   // so a clear taken from it would leave a removal check from ckw to wclk that STA times against
   // a wclk edge that never comes.
-  always_ff @(posedge wclk or negedge por_n)
-    if (!por_n) begin
-      wclk_rst_meta <= 1'b0;
-      wclk_rst_n    <= 1'b0;
-    end else begin
-      wclk_rst_meta <= 1'b1;
-      wclk_rst_n    <= wclk_rst_meta;
-    end
+  gilda_sync wclk_reset (.clk(wclk), .rst_n(por_n), .d(1'b1), .q(wclk_rst_n));
 
   // Serialiser
   // The word changes on the ckw edge that raises wclk, and the serialiser takes it two ckw cycles
