@@ -81,6 +81,14 @@ extracted SPEF, timed with the kit's Liberty). The first run of the bench
 The flow took 377 s of wall time on 3 cores and the bench 679 CPU s, beside the other benches of
 the sign-off.
 
+The two reset synchronisers were then written as instances of gilda_sync, the logic's own
+two-flop synchroniser, with the same flops and clears (commit 09e6505). Synthesis names them
+differently, so placement moved: `signoff sim signoff/gilda.toml flow` on that commit gave setup
+40.2 ps at slow, hold 15.9 ps at fast, recovery 233.0 ps and removal 32.9 ps, with 0 route and 0
+electrical violations over 7,355 instances (638 CPU s). On patched copies of the same commit
+(`bench/flow.py`), the wclk reset from ckw_rst_n missed removal by 113.9 ps, and the flow without
+its hold repair met hold by the same 15.9 ps. The next clean-clone CI gives its own figures.
+
 ## Planted faults
 
 Two faults are planted against row flow_hold. `tests/faults/wclk_reset_from_ckw.patch` gives lane
