@@ -7,7 +7,7 @@ the logic calibrates (cal_on).
 | cell | what it is |
 |---|---|
 | `replica` | replica A, the pull-ups of two units into the rcal pad, where the precision resistor Rprec returns to ground; replica B, two pull-ups against two pull-downs at an internal node rint; the input select of the comparator (rcal, rint, or vref for the trim) |
-| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim and a half-step trim element on its integrating nodes, and a latch that holds the decision through precharge |
+| `cmp` | StrongARM comparator with an input-order swap ahead of its input pair, a 6-bit capacitive offset trim and a half-step trim element on its integrating nodes, and a latch that holds the decision through precharge. Its inp is on the replica's node and inn on vref. |
 | `vref` | half the supply from two equal 20 kohm resistors with 1 pF |
 
 Rprec is R_unit/2 = 1550 ohm, on the board, so it does not move with the corners. Two units at their

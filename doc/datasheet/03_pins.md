@@ -19,8 +19,9 @@ integrator connects the rest.
 | rcal | replica | analog | the precision resistor Rprec, returned to the board's ground (Impedance calibration, below) |
 
 The replica, the comparator and vref take gilda_logic's cal_ outputs, and the comparator's out
-drives cmp_out. The VCSEL's DC bias comes from the module through its own bias inductors, not from
-the lane.
+drives cmp_out. The comparator's inp takes the replica's node and inn takes vref, so out is high
+when the node is above vref with swap low. Wired the other way round, the calibration fails. The
+VCSEL's DC bias comes from the module through its own bias inductors, not from the lane.
 
 ### Ports of gilda_logic
 
