@@ -114,20 +114,21 @@ window's ends and the doubled wire ran outside CI ([8 Gb/s and the d window](doc
 The notes on these figures, the CPU times and the crossed corners are in [Results in
 detail](doc/results.md).
 
-Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice its CPU time at its
-slowest corner in that run. The flow ran 377 s of wall time on 3 cores beside the other benches.
+Each bench's time-out (`minutes` in `signoff/gilda.toml`) is at least twice the longest time it
+has taken at any corner in a clean-clone CI, and the comment beside it names that run. The flow
+ran 377 s of wall time on 3 cores beside the other benches.
 
 | bench | CPU time in the CI of 3f3f9b7, tt / ss / ff | time-out |
 |---|---|---|
-| lane (ngspice, fits, training, model) | 924 / 900 / 988 s | 80 min |
+| lane (ngspice, fits, training, model) | 924 / 900 / 988 s | 120 min |
 | model (fits, Verilator builds, training, idle and eye runs) | 371 / 299 / 357 s | 40 min |
-| zcal (30 or 31 samples over 4 workers) | 1814 / 2105 / 2013 s | 80 min |
-| dline (ngspice analysis time) | 504 / 490 / 491 s | 30 min |
+| zcal (30 or 31 samples over 4 workers) | 1814 / 2105 / 2013 s | 150 min |
+| dline (ngspice analysis time) | 504 / 490 / 491 s | 40 min |
 | emph (ngspice analysis time) | 102 / 97 / 212 s | 20 min |
 | lm21 (not printed by the deck; 45 / 44 / 44 s in its runs of 390d291) | | 5 min |
 | logic, once | 183 s | 10 min |
 | reset, once | 0.1 s | 5 min |
-| flow, once (the stock flow and both corners' timing) | 679 s | 30 min |
+| flow, once (the stock flow and both corners' timing) | 679 s | 45 min |
 
 ## Running it on a fresh machine
 

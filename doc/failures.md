@@ -441,3 +441,7 @@ The deck now keeps source stepping first and gives the fallback a supply ramp of
 **The flow's hold repair has nothing to repair.** A planted loss of the hold repair (the post-tree repair on setup alone and no repair after global route) routed with a hold slack of 16.5 ps at fast against 16.4 ps with the repair, because neither repair finds a hold violation in this logic (RSZ-0033 in both logs of the run of 05b819a). The fault is not caught by row flow_hold and stays in the sign-off as an open item. A second layout fault, the wclk domain's reset from ckw_rst_n again, misses removal by 118.8 ps and is caught.
 
 **The fanout count crashes the timer.** `sta::max_fanout_violation_count` crashes this OpenROAD, so `flow/corner_sta.tcl` counts each signal net's input pins and output ports against the limit in the constraints (32, worst net 32 in the run of 05b819a). The kit's Liberty sets no fanout limit, so the limit is ours.
+
+## CI time
+
+**Four time-outs were under twice the time of a busier CI run.** The clean-clone CI of 6e66df6 took 72 minutes against 37 for that of 3f3f9b7, with the same analog and model figures, and every bench ran slower beside the others (a load average of 7 to 10 on 8 cores). The lane took up to 2956 s of wall time against its 80 minutes, zcal 4421 CPU s against 80 minutes, dline 1009 s of ngspice analysis time against 30 minutes and the flow 1281 CPU s against 30 minutes. None timed out, but each was under the factor of two by which machines of this kind differ. What made the run slower was not traced. The time-outs are now 120, 150, 40 and 45 minutes, each at least twice the longest time seen, and every bench's entry in `signoff/gilda.toml` names the run its time comes from.

@@ -55,8 +55,8 @@ faults 637 s, and the whole of `.ci/run` 37 minutes.
 The logic bench took 183 CPU s and the flow bench 679 CPU s (377 s of wall time on 3 cores, the
 stock flow and both corners' timing). The zcal bench is still the largest part and stays over the
 1500 s a corner aimed at (open item `zcal_time`), and the fits over about 2 CPU minutes (open item
-`fit_time`). Each bench's time-out is at least twice its CPU time at its slowest corner here; the
-README lists them.
+`fit_time`). Each bench's time-out is at least twice the longest time it has taken in a clean-clone
+CI, and the comment beside it in `signoff/gilda.toml` names that run. The README lists them.
 
 ## Planted faults
 
